@@ -1,0 +1,50 @@
+"""Corner headers for standalone ngspice runs"""
+
+import os
+import sys
+
+# Same corners as the specification's limits file
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "coil_q": 11},
+    "ss": {"process": "ss", "vdd": 1.71, "temp": 125, "coil_q": 10},
+    "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "coil_q": 12},
+}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return os.path.join(root, os.environ.get("PDK", "sky130A"))
+
+
+def kit_cells():
+    return os.path.join(pdk_root(), "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+
+
+def header(corner, vdd=None, temp=None, coil_q=None, mismatch=False, seed=1):
+    """Return header lines equivalent to the sign-off header of a corner."""
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}")
+    c = CORNERS[corner]
+    vdd = c["vdd"] if vdd is None else vdd
+    temp = c["temp"] if temp is None else temp
+    coil_q = c["coil_q"] if coil_q is None else coil_q
+    lib = os.path.join(pdk_root(), "libs.tech", "combined", "sky130.lib.spice")
+    section = c["process"] + ("_mm" if mismatch else "")
+    lines = [
+        f"* corner {corner}",
+        f".lib {lib} {section}",
+        f".option seed={seed}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param coil_q={coil_q}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    args = sys.argv[1:]
+    if not args:
+        sys.exit("usage: python3 -m bbpll.corners CORNER [mm]")
+    sys.stdout.write(header(args[0], mismatch="mm" in args[1:]))

@@ -1,0 +1,145 @@
+"""Waveform measurements"""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform that cannot give the figure asked for."""
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path}: first column is not time")
+    if not rows:
+        raise MeasurementError(f"{path}: no data rows")
+    width = len(header)
+    if any(len(row) != width for row in rows):
+        raise MeasurementError(f"{path}: ragged rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unparsed value ({error})") from error
+    waves = {name: data[:, column] for column, name in enumerate(header)}
+    check_wave(waves["time"], waves[header[1]] if width > 1 else waves["time"])
+    return waves
+
+
+def check_wave(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasurementError("time and value differ in shape")
+    if t.size < 2:
+        raise MeasurementError("fewer than two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasurementError("non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level, direction="rise"):
+    """Times where v crosses level, linearly interpolated."""
+    t, v = check_wave(t, v)
+    above = v >= level
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasurementError(f"unknown direction {direction!r}")
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """Divided-clock edge minus the nearest reference edge, one a reference edge.
+
+    Positive means that the divided clock lags. A reference edge with no
+    divided edge within half a period is an error: the loop has slipped.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if ref_edges.size == 0 or div_edges.size == 0:
+        raise MeasurementError("no edges")
+    errors = []
+    for edge in ref_edges:
+        nearest = div_edges[np.argmin(np.abs(div_edges - edge))]
+        error = nearest - edge
+        if abs(error) >= period / 2:
+            raise MeasurementError(f"no divided edge within half a period of {edge:.4e} s")
+        errors.append(error)
+    return np.array(errors)
+
+
+def mean_of_last(values, count):
+    values = np.asarray(values, dtype=float)
+    if count < 1 or values.size < count:
+        raise MeasurementError(f"need {count} values, have {values.size}")
+    return float(np.mean(values[-count:]))
+
+
+def frequency(edges):
+    """Mean frequency from successive edges of one direction."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two edges")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edges out of order")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def supply_power(t, current, vdd, start, stop):
+    """Mean power drawn from a supply over [start, stop].
+
+    ngspice gives a source's current flowing into its positive node, so a
+    supply that delivers power shows a negative current.
+    """
+    t, current = check_wave(t, current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasurementError("window outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, current)
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return -vdd * charge / (stop - start)
+
+
+def largest_difference(first, second):
+    """Largest magnitude of first minus second, with the index where it falls."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.size == 0:
+        raise MeasurementError("sequences differ in length")
+    difference = np.abs(first - second)
+    if not np.all(np.isfinite(difference)):
+        raise MeasurementError("non-finite value")
+    index = int(np.argmax(difference))
+    return float(difference[index]), index
+
+
+def block_means(values, size):
+    """Means of successive blocks of size values; a short tail is dropped."""
+    values = np.asarray(values, dtype=float)
+    count = values.size // size
+    if size < 1 or count == 0:
+        raise MeasurementError("no whole block")
+    return values[: count * size].reshape(count, size).mean(axis=1)
+
+
+def decisions(t, dec, sample_times, threshold):
+    """Logic level of dec at each sample time."""
+    t, dec = check_wave(t, dec)
+    sample_times = np.asarray(sample_times, dtype=float)
+    if sample_times.size == 0 or sample_times[0] < t[0] or sample_times[-1] > t[-1]:
+        raise MeasurementError("sample times outside the waveform")
+    levels = np.interp(sample_times, t, dec)
+    return [int(level > threshold) for level in levels]
+

@@ -1,0 +1,109 @@
+"""ngspice runs"""
+
+import os
+import subprocess
+import sys
+import time
+
+from bbpll import corners
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Leaf cells in the order that signoff lists them
+LEAF_CELLS = ["coarse_bank", "fine_bank", "coil", "bias", "cml2cmos", "div32", "bbpd"]
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or printed an error."""
+
+
+def log(message):
+    print(message, flush=True)
+
+
+def setting(corner=None):
+    """Header, netlist, run folder and corner figures, from signoff or made here."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": os.environ["SIGNOFF_DIR"],
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+        }
+    corner = corner or "tt"
+    folder = os.path.join(ROOT, "build", "runs", corner)
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as handle:
+        handle.write(corners.header(corner))
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        for cell in LEAF_CELLS:
+            with open(os.path.join(ROOT, "circuits", cell + ".sp")) as source:
+                handle.write(source.read() + "\n")
+    figures = corners.CORNERS[corner]
+    return {"header": header, "netlist": netlist, "dir": folder, "corner": corner,
+            "vdd": figures["vdd"], "temp": figures["temp"]}
+
+
+def start(deck_path):
+    """Start ngspice in batch mode on a deck; returns the process."""
+    folder = os.path.dirname(deck_path)
+    log_path = deck_path.rsplit(".", 1)[0] + ".log"
+    handle = open(log_path, "w")
+    process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck_path)], cwd=folder,
+                               stdout=handle, stderr=subprocess.STDOUT)
+    process.log_path = log_path
+    process.log_handle = handle
+    process.started = time.time()
+    return process
+
+
+def finish(process, timeout):
+    """Wait for a run and check its log; returns the CPU seconds of the child."""
+    before = os.times()
+    try:
+        code = process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise SimulationError(f"time-out after {timeout} s, see {process.log_path}")
+    finally:
+        process.log_handle.close()
+    after = os.times()
+    with open(process.log_path) as handle:
+        text = handle.read()
+    problems = [line for line in text.splitlines()
+                if line.lower().startswith("error") or "fatal" in line.lower()
+                or "could not find a valid modelname" in line.lower()
+                or "simulation(s) aborted" in line.lower()
+                or "timestep too small" in line.lower()]
+    if code != 0 or problems:
+        detail = problems[0] if problems else f"exit code {code}"
+        raise SimulationError(f"{os.path.basename(process.log_path)}: {detail}")
+    return (after.children_user + after.children_system) - (before.children_user + before.children_system)
+
+
+def run_all(deck_paths, timeout):
+    """Run decks at once, one thread each; returns the total CPU seconds."""
+    processes = [start(path) for path in deck_paths]
+    cpu = 0.0
+    failure = None
+    for process in processes:
+        try:
+            cpu += finish(process, timeout)
+        except SimulationError as error:
+            failure = failure or error
+    if failure:
+        raise failure
+    return cpu
+
+
+def main_guard(function):
+    try:
+        function()
+    except Exception as error:
+        print(f"loop bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

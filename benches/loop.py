@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+"""Transistor loop bench"""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from bbpll import measure, spice  # noqa: E402
+
+ROOT = spice.ROOT
+REF_PERIOD = 10e-9
+F_TARGET = 3.2e9
+STEP_ERROR = 8e-12
+CYCLES = 20
+LAST = 8
+TIMEOUT = 1500
+
+# Reference edge at which the closed loop starts; the DCO and divider settle before it
+START_EDGE = 2
+REF_DELAY = 1e-9
+DIV_RELEASE = 3e-9
+PRESET = 4
+
+# First coarse and fine codes tried at each corner
+GUESS = {"tt": (16, 128), "ss": (10, 128), "ff": (22, 128)}
+
+RTL = ["pll_regs.sv", "pi_filter.sv", "gear_ctrl.sv", "pll_core.sv", "pll_cosim.sv"]
+
+DECK = """\
+* PLL transistor loop, {title}
+.include {header}
+.include {netlist}
+.include {kit_cells}
+.include {root}/circuits/dco_core.sp
+.include {root}/circuits/pll_top.sp
+
+* loop supply, measured
+vdd vdd 0 {vdd}
+* load supply, not part of the loop
+vload vload 0 {vdd}
+
+* reference, 50 ohm and 100 ps edges
+vref ref_src 0 pulse(0 {vdd} {ref_delay} 100p 100p 4.9n 10n)
+rref ref_src ref_in 50
+
+* divider release
+vdivrst div_rst_src 0 pwl(0 0 {div_release} 0 {div_release_end} {vdd})
+rdivrst div_rst_src div_rst_in 50
+
+* logic reset and loop run
+vrst rst_src 0 pwl(0 0 {logic_release} 0 {logic_release_end} {vdd})
+vrun run_src 0 pwl(0 0 {run_at} 0 {run_end} {vdd_run})
+
+xtop ref_in vdd div_rst_in preset4 preset3 preset2 preset1 preset0
++ coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0
++ fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
++ dec ref_clk div adc_clk vdd 0 pll_top
+
+* ADC clock driver stand-in
+xadc adc_clk 0 0 vload vload adc_drv sky130_fd_sc_hd__clkbuf_8
+xcadc adc_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+{logic}
+
+.ic v(xtop.tankp)={kick_p} v(xtop.tankn)={kick_n}
+
+.control
+set num_threads=1
+option method=trap
+save time v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(div) v(dec) i(vdd) {probes}
+tran 1p {stop} 0 1p
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {waves} v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(div) v(dec) i(vdd) {probes}
+quit 0
+.endc
+.end
+"""
+
+LOGIC = """\
+* logic through d_cosim
+abridge_in [ref_clk rst_src dec run_src] [clk_d rst_d dec_d run_d] bridge_in
+.model bridge_in adc_bridge in_low={in_low} in_high={in_high} rise_delay=1p fall_delay=1p
+alogic [clk_d rst_d dec_d run_d]
++ [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0 lk] logic
+.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
+abridge_out [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0]
++ [fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
++ coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0 preset4 preset3 preset2 preset1 preset0
++ gear1 gear0] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={half} t_rise=50p t_fall=50p
+"""
+
+PROBES = "v(fine_n7) v(fine_n6) v(fine_n5) v(fine_n4) v(fine_n3) v(fine_n2) v(fine_n1) v(fine_n0) v(gear1) v(gear0)"
+
+
+def compile_logic(folder, name, integrator, coarse, gear):
+    """Compile the RTL with the run's start values."""
+    vvp = os.path.join(folder, name + ".vvp")
+    command = ["iverilog", "-g2012", "-o", vvp,
+               f"-Ppll_cosim.INTEG_INIT={integrator}",
+               f"-Ppll_cosim.COARSE_INIT={coarse}",
+               f"-Ppll_cosim.START_GEAR={gear}",
+               f"-Ppll_cosim.PRESET_INIT={PRESET}",
+               "-Ppll_cosim.FALLBACK=0"]
+    command += [os.path.join(ROOT, "rtl", source) for source in RTL]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SimulationError("iverilog failed: " + result.stderr.strip())
+    return os.path.basename(vvp)
+
+
+def write_deck(setting, name, integrator, coarse, ref_delay, closed, stop):
+    folder = setting["dir"]
+    vdd = setting["vdd"]
+    vvp = compile_logic(folder, name, integrator, coarse, 2)
+    run_at = ref_delay + START_EDGE * REF_PERIOD + 2e-9
+    text = DECK.format(
+        title=name, header=setting["header"], netlist=setting["netlist"],
+        kit_cells=spice_kit_cells(), root=ROOT, vdd=vdd,
+        ref_delay=f"{ref_delay:.15e}", div_release=f"{DIV_RELEASE:.4e}",
+        div_release_end=f"{DIV_RELEASE + 100e-12:.4e}",
+        logic_release=f"{ref_delay + 2e-9:.6e}", logic_release_end=f"{ref_delay + 2.1e-9:.6e}",
+        run_at=f"{run_at:.6e}", run_end=f"{run_at + 100e-12:.6e}",
+        vdd_run=vdd if closed else 0,
+        logic=LOGIC.format(in_low=vdd / 2 - 0.01, in_high=vdd / 2 + 0.01, vvp=vvp, vdd=vdd, half=vdd / 2),
+        kick_p=0.9, kick_n=0.5, probes=PROBES, stop=f"{stop:.6e}",
+        waves=name + ".txt")
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def spice_kit_cells():
+    from bbpll import corners
+    return corners.kit_cells()
+
+
+def read_run(setting, name, vdd, ref_delay):
+    waves = measure.read_wrdata(os.path.join(setting["dir"], name + ".txt"))
+    t = waves["time"]
+    half = vdd / 2
+    tank = waves["v(xtop.tankp)"] - waves["v(xtop.tankn)"]
+    ref_edges = measure.crossings(t, waves["v(ref_clk)"], half, "rise")
+    div_edges = measure.crossings(t, waves["v(div)"], half, "rise")
+    if ref_edges.size < START_EDGE + 1 or div_edges.size < 2:
+        raise measure.MeasurementError(f"{name}: too few reference or divided edges")
+    # Keep the reference edges from the start edge on
+    first = ref_delay + (START_EDGE - 0.5) * REF_PERIOD
+    ref_edges = ref_edges[ref_edges > first]
+    return {"t": t, "tank": tank, "ref": ref_edges, "div": div_edges, "waves": waves}
+
+
+def dco_frequency(run, start, stop):
+    zeros = measure.crossings(run["t"], run["tank"], 0.0, "rise")
+    zeros = zeros[(zeros > start) & (zeros < stop)]
+    return measure.frequency(zeros)
+
+
+def open_loop(setting, coarse, fine, ref_delay):
+    """Open-loop runs at fine codes fine and fine + 1; returns their frequencies and phase."""
+    stop = ref_delay + (START_EDGE + 2) * REF_PERIOD
+    names = [f"open_{coarse}_{fine}", f"open_{coarse}_{fine + 1}"]
+    decks = [write_deck(setting, names[0], fine * 256, coarse, ref_delay, False, stop),
+             write_deck(setting, names[1], (fine + 1) * 256, coarse, ref_delay, False, stop)]
+    spice.log(f"open loop at coarse {coarse}, fine {fine} and {fine + 1}")
+    cpu = spice.run_all(decks, TIMEOUT)
+    runs = [read_run(setting, name, setting["vdd"], ref_delay) for name in names]
+    window = (ref_delay + (START_EDGE - 1) * REF_PERIOD, stop)
+    freqs = [dco_frequency(run, *window) for run in runs]
+    errors = measure.phase_errors(runs[0]["ref"], runs[0]["div"], REF_PERIOD)
+    return freqs, errors[0], cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed PLL loop on transistors")
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args()
+    setting = spice.setting(args.corner)
+    corner = setting["corner"]
+    vdd = setting["vdd"]
+    spice.log(f"loop bench at corner {corner}, run folder {setting['dir']}")
+    coarse, fine = GUESS.get(corner, GUESS["tt"])
+    cpu = 0.0
+
+    # find the codes and fraction
+    for attempt in range(4):
+        (f_low_code, f_high_code), phase, seconds = open_loop(setting, coarse, fine, REF_DELAY)
+        cpu += seconds
+        step = f_high_code - f_low_code
+        spice.log(f"  fine {fine}: {f_low_code / 1e9:.6f} GHz, fine {fine + 1}: "
+                  f"{f_high_code / 1e9:.6f} GHz, step {step / 1e3:.1f} kHz")
+        if step >= 0:
+            raise measure.MeasurementError("fine step is not negative")
+        offset = (F_TARGET - f_low_code) / step
+        if 0 <= offset < 1:
+            break
+        move = int(np.floor(offset))
+        if not 0 <= fine + move <= 254:
+            raise measure.MeasurementError(f"3.2 GHz is outside coarse band {coarse}")
+        fine += move
+    else:
+        raise measure.MeasurementError("open-loop search did not bracket 3.2 GHz")
+    fraction = int(round(offset * 256))
+    integrator = fine * 256 + fraction
+    start_offset_ppm = (f_low_code + offset * step - F_TARGET) / F_TARGET * 1e6
+
+    # move the reference so that the divided clock lags by the step
+    ref_delay = REF_DELAY + phase - STEP_ERROR
+    spice.log(f"closed loop from fine {fine} + {fraction}/256, reference delay {ref_delay * 1e9:.6f} ns")
+    stop = ref_delay + (START_EDGE + CYCLES) * REF_PERIOD - 1e-9
+    deck = write_deck(setting, "closed", integrator, coarse, ref_delay, True, stop)
+    cpu += spice.run_all([deck], TIMEOUT)
+    run = read_run(setting, "closed", vdd, ref_delay)
+    errors = measure.phase_errors(run["ref"], run["div"], REF_PERIOD)
+    if errors.size < CYCLES:
+        raise measure.MeasurementError(f"only {errors.size} reference cycles measured")
+    errors = errors[:CYCLES]
+    waves = run["waves"]
+    samples = run["ref"][:CYCLES] - 1e-9
+    decisions = measure.decisions(run["t"], waves["v(dec)"], samples[1:], vdd / 2)
+    power = measure.supply_power(run["t"], waves["i(vdd)"], vdd, run["ref"][0], run["ref"][CYCLES - 1])
+    lock_error = abs(measure.mean_of_last(errors, LAST))
+
+    for index, error in enumerate(errors):
+        spice.log(f"  cycle {index:2d}: phase error {error * 1e12:+7.2f} ps")
+    spice.log("  decisions " + "".join(str(bit) for bit in decisions))
+    with open(os.path.join(setting["dir"], "phase_errors.csv"), "w") as handle:
+        handle.write("cycle,phase_error_ps\n")
+        for index, error in enumerate(errors):
+            handle.write(f"{index},{error * 1e12:.4f}\n")
+    print(f"lock_error_ps = {lock_error * 1e12:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"start_offset_ppm = {start_offset_ppm:.3f}")
+    print(f"fine_step_khz = {-step / 1e3:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    spice.main_guard(main)

@@ -1,0 +1,137 @@
+"""Measurement code"""
+
+import numpy as np
+import pytest
+
+from bbpll import measure
+from bbpll.measure import MeasurementError
+
+
+def square(t, period, delay, rise=20e-12, high=1.8):
+    phase = np.mod(t - delay, period)
+    ramp = np.clip(phase / rise, 0, 1)
+    fall = np.clip((phase - period / 2) / rise, 0, 1)
+    return high * (ramp - fall)
+
+
+def test_crossings_of_a_sine():
+    print("crossings of a 3.2 GHz sine")
+    t = np.linspace(0, 2e-9, 20001)
+    v = np.sin(2 * np.pi * 3.2e9 * t)
+    rises = measure.crossings(t, v, 0.0, "rise")
+    falls = measure.crossings(t, v, 0.0, "fall")
+    assert rises[0] == pytest.approx(1 / 3.2e9, abs=1e-15)
+    assert falls[0] == pytest.approx(0.5 / 3.2e9, abs=1e-15)
+    assert measure.frequency(rises) == pytest.approx(3.2e9, rel=1e-6)
+
+
+def test_phase_error_sign_and_size():
+    print("divided clock 8 ps late, then 8 ps early")
+    t = np.arange(0, 100e-9, 1e-12)
+    ref = square(t, 10e-9, 1e-9)
+    late = square(t, 10e-9, 1e-9 + 8e-12)
+    early = square(t, 10e-9, 1e-9 - 8e-12)
+    ref_edges = measure.crossings(t, ref, 0.9)
+    lag = measure.phase_errors(ref_edges, measure.crossings(t, late, 0.9), 10e-9)
+    lead = measure.phase_errors(ref_edges, measure.crossings(t, early, 0.9), 10e-9)
+    assert np.allclose(lag, 8e-12, atol=1e-14)
+    assert np.allclose(lead, -8e-12, atol=1e-14)
+
+
+def test_falling_edges_are_not_rising_edges():
+    print("falling edges sit half a period from rising ones")
+    t = np.arange(0, 40e-9, 1e-12)
+    v = square(t, 10e-9, 1e-9)
+    rises = measure.crossings(t, v, 0.9, "rise")
+    falls = measure.crossings(t, v, 0.9, "fall")
+    assert rises[0] == pytest.approx(1e-9 + 10e-12, abs=1e-14)
+    assert falls[0] == pytest.approx(6e-9 + 10e-12, abs=1e-14)
+
+
+def test_slip_is_an_error():
+    print("a divided clock half a period away is refused")
+    with pytest.raises(MeasurementError):
+        measure.phase_errors([10e-9], [15.1e-9, 4.9e-9], 10e-9)
+
+
+def test_mean_of_last():
+    values = [9, 9, 9, 1, 2, 3]
+    assert measure.mean_of_last(values, 3) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError):
+        measure.mean_of_last(values, 7)
+
+
+def test_supply_power_known_answer():
+    print("2 mA from 1.8 V is 3.6 mW")
+    t = np.linspace(0, 10e-9, 101)
+    current = np.full_like(t, -2e-3)
+    assert measure.supply_power(t, current, 1.8, 1e-9, 9e-9) == pytest.approx(3.6e-3, rel=1e-9)
+    dense = np.linspace(0, 10e-9, 100001)
+    pulse = np.where((dense >= 2e-9) & (dense < 4e-9), -4e-3, 0.0)
+    assert measure.supply_power(dense, pulse, 1.8, 0, 10e-9) == pytest.approx(1.44e-3, rel=1e-3)
+
+
+def test_supply_power_window_outside():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasurementError):
+        measure.supply_power(t, np.zeros_like(t), 1.8, 0, 20e-9)
+
+
+def test_largest_difference_in_both_orders():
+    print("the worst difference is found wherever it stands")
+    first = np.array([1.0, 2.0, 3.0])
+    assert measure.largest_difference(first, [1.0, 2.0, 0.0]) == (3.0, 2)
+    assert measure.largest_difference(first, [-2.0, 2.0, 3.0]) == (3.0, 0)
+    assert measure.largest_difference([0.0, 5.0], [0.0, 1.0]) == (4.0, 1)
+    assert measure.largest_difference([5.0, 0.0], [1.0, 0.0]) == (4.0, 0)
+
+
+def test_block_means():
+    assert list(measure.block_means([1, 3, 5, 7, 9], 2)) == [2.0, 6.0]
+    with pytest.raises(MeasurementError):
+        measure.block_means([1, 2], 4)
+
+
+def test_decisions():
+    t = np.linspace(0, 4e-9, 5)
+    dec = np.array([0, 1.8, 1.8, 0, 0])
+    assert measure.decisions(t, dec, [0, 1e-9, 3e-9], 0.9) == [0, 1, 0]
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 2.0]),
+    ([0.0, 1.0], [0.0]),
+])
+def test_garbled_waves_fail(t, v):
+    with pytest.raises(MeasurementError):
+        measure.crossings(np.array(t), np.array(v), 0.5)
+
+
+def test_read_wrdata(tmp_path):
+    print("wrdata file with names and one time column")
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) v(b)\n 0 0 1\n 1e-9 1.8 0.5\n")
+    waves = measure.read_wrdata(path)
+    assert list(waves) == ["time", "v(a)", "v(b)"]
+    assert waves["v(b)"][1] == 0.5
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " v(a) time\n 0 0\n",
+    " time v(a)\n 0 0\n 1e-9\n",
+    " time v(a)\n 0 zero\n 1e-9 1\n",
+    " time v(a)\n",
+])
+def test_read_wrdata_garbled(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(path)
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(tmp_path / "absent.txt")
