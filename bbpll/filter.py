@@ -1,0 +1,263 @@
+"""Loop filter and gear controller, bit for bit"""
+
+from dataclasses import dataclass, field
+
+FRAC = 8
+ONE = 1 << FRAC
+INTEG_MAX = (256 << FRAC) - 1
+CODE_MAX = 255
+LOSS_RUN = 16
+RAIL_CYCLES = 64
+LOCK_CYCLES = 64
+WINDOW = 16
+
+# Fine step and centre of the behavioural DCO
+F0_HZ = 3.2e9
+C0 = 100.25
+STEP_HZ = -210e3
+TREF_S = 10e-9
+DIVIDE = 32
+
+
+# Register map of pll_regs
+ADDRESS = {
+    "kp0": 0x00, "ki0": 0x01, "kp1": 0x02, "ki1": 0x03,
+    "kp2": 0x04, "ki2": 0x05, "kp3": 0x06, "ki3": 0x07,
+    "length0": 0x08, "length1": 0x09, "length2": 0x0A,
+    "mode": 0x0B, "coarse": 0x0C, "preset": 0x0D,
+    "load_value": 0x0E, "load": 0x0F, "status": 0x10, "integ": 0x11,
+}
+
+
+def fixed(x):
+    """Return x in 8.8 fixed point, rounded to the nearest count."""
+    return int(round(x * ONE))
+
+
+@dataclass
+class Registers:
+    kp: list = field(default_factory=lambda: [16 * ONE, 4 * ONE, ONE, ONE // 2])
+    ki: list = field(default_factory=lambda: [8 * ONE, 2 * ONE, ONE // 2, ONE // 64])
+    length: list = field(default_factory=lambda: [16, 40, 40])
+    start_gear: int = 0
+    fallback: int = 0
+    coarse: int = 16
+    integ_load: int = 100 * ONE
+    preset: int = 0
+
+
+@dataclass
+class Outputs:
+    fine: int
+    gear: int
+    locked: int
+    fine_rail: int
+    integ: int
+
+
+class Logic:
+    """Registers of pi_filter and gear_ctrl, advanced one reference edge a call."""
+
+    def __init__(self, regs=None, handover=True):
+        self.regs = regs if regs is not None else Registers()
+        self.handover_enabled = handover
+        self.reset()
+
+    def reset(self):
+        r = self.regs
+        self.integ = r.integ_load
+        self.fine = r.integ_load >> FRAC
+        self.sum = 0
+        self.gear = 3 if r.fallback else r.start_gear
+        self.count = 0
+        self.changes = 0
+        self.same = 0
+        self.prev = 0
+        self.rail = 0
+        self.lock = 0
+        self.losses = 0
+        self.load_pending = 0
+
+    def outputs(self):
+        return Outputs(self.fine, self.gear, int(self.lock == LOCK_CYCLES),
+                       int(self.rail == RAIL_CYCLES), self.integ)
+
+    def step(self, dec, run=1, load=0):
+        """Clock one rising edge with the retimed decision dec."""
+        r = self.regs
+        dec = int(dec)
+        fine_now = self.fine
+
+        # held loop
+        if not run:
+            if load:
+                self.integ = r.integ_load
+            self.fine = self.integ >> FRAC
+            self.sum = 0
+            self.gear = 3 if r.fallback else r.start_gear
+            self.count = self.changes = self.same = self.prev = 0
+            self.rail = self.lock = 0
+            return self.outputs()
+
+        g = self.gear
+        e = -1 if dec else 1
+
+        # decision history
+        change = self.same != 0 and dec != self.prev
+        if self.same != 0 and dec == self.prev:
+            same_new = min(self.same + 1, LOSS_RUN)
+        else:
+            same_new = 1
+        loss = (not r.fallback) and g >= 2 and same_new == LOSS_RUN
+
+        # gear end
+        count_next = (self.count + 1) & 0xFF
+        changes_next = self.changes
+        end = False
+        if g == 0:
+            if self.changes == 3:
+                end = self.count + 1 == r.length[0]
+            else:
+                count_next = 0
+                if change:
+                    changes_next = self.changes + 1
+        elif g in (1, 2):
+            end = self.count + 1 == r.length[g]
+        window = g == 2 and self.count + WINDOW >= r.length[2]
+        handover = (g == 2 and end and not loss and r.length[2] >= WINDOW
+                    and self.handover_enabled)
+
+        # integral path
+        integ_new = min(max(self.integ + e * r.ki[g], 0), INTEG_MAX)
+        sum_new = self.sum + integ_new
+        if handover:
+            integ_new = sum_new >> 4
+        if load:
+            integ_new = r.integ_load
+
+        # proportional path
+        if load:
+            self.fine = integ_new >> FRAC
+        else:
+            s = integ_new + e * r.kp[g]
+            self.fine = min(max((s + ONE // 2) >> FRAC, 0), CODE_MAX)
+        self.integ = integ_new
+        self.sum = sum_new if window and not loss else 0
+
+        # gear schedule
+        if r.fallback:
+            gear_next = 3
+        elif loss:
+            gear_next = 1
+            self.losses += 1
+        elif end and g < 3:
+            gear_next = g + 1
+        else:
+            gear_next = g
+        if gear_next != g:
+            self.count = self.changes = self.same = 0
+        else:
+            self.count = count_next if g != 3 else 0
+            self.changes = changes_next
+            self.same = same_new
+        self.prev = dec
+        self.gear = gear_next
+
+        # rail and lock status
+        if fine_now in (0, CODE_MAX):
+            self.rail = min(self.rail + 1, RAIL_CYCLES)
+        else:
+            self.rail = 0
+        if g == 3 and same_new < LOSS_RUN:
+            self.lock = min(self.lock + 1, LOCK_CYCLES)
+        else:
+            self.lock = 0
+        return self.outputs()
+
+
+    def read(self, addr):
+        """Return what the read port shows before the next edge."""
+        r = self.regs
+        table = {ADDRESS[f"kp{g}"]: r.kp[g] for g in range(4)}
+        table.update({ADDRESS[f"ki{g}"]: r.ki[g] for g in range(4)})
+        table.update({ADDRESS[f"length{g}"]: r.length[g] for g in range(3)})
+        o = self.outputs()
+        table.update({
+            ADDRESS["mode"]: (r.fallback << 2) | r.start_gear,
+            ADDRESS["coarse"]: r.coarse,
+            ADDRESS["preset"]: r.preset,
+            ADDRESS["load_value"]: r.integ_load,
+            ADDRESS["status"]: (o.fine << 8) | (o.fine_rail << 3) | (o.locked << 2) | o.gear,
+            ADDRESS["integ"]: o.integ,
+        })
+        return table.get(addr, 0)
+
+    def write(self, addr, data):
+        r = self.regs
+        for g in range(4):
+            if addr == ADDRESS[f"kp{g}"]:
+                r.kp[g] = data & 0xFFFF
+            if addr == ADDRESS[f"ki{g}"]:
+                r.ki[g] = data & 0xFFFF
+        for g in range(3):
+            if addr == ADDRESS[f"length{g}"]:
+                r.length[g] = data & 0xFF
+        if addr == ADDRESS["mode"]:
+            r.start_gear = data & 3
+            r.fallback = (data >> 2) & 1
+        elif addr == ADDRESS["coarse"]:
+            r.coarse = data & 0x1F
+        elif addr == ADDRESS["preset"]:
+            r.preset = data & 0x1F
+        elif addr == ADDRESS["load_value"]:
+            r.integ_load = data & 0xFFFF
+
+    def clock(self, dec, run=1, we=0, addr=0, wdata=0):
+        """Clock one edge of pll_core: the loop first, then the register write."""
+        out = self.step(dec, run, load=self.load_pending)
+        self.load_pending = int(bool(we) and addr == ADDRESS["load"])
+        if we:
+            self.write(addr, wdata)
+        return out
+
+
+def divided_period(code, f0=F0_HZ, c0=C0, step=STEP_HZ):
+    return DIVIDE / (f0 + (code - c0) * step)
+
+
+class LoopModel:
+    """Discrete-time loop with one reference cycle of latency, phase in ps."""
+
+    def __init__(self, logic, phase_ps=8.0, f0=F0_HZ, c0=C0, step=STEP_HZ,
+                 tref=TREF_S, offset_ps=0.0):
+        self.logic = logic
+        self.phase = phase_ps
+        self.f0, self.c0, self.step_hz, self.tref = f0, c0, step, tref
+        self.offset = offset_ps
+
+    def advance(self, run=1):
+        """Return one cycle's record, then move the phase to the next edge."""
+        code = self.logic.fine
+        dec = int(self.phase + self.offset > 0)
+        gear = self.logic.gear
+        out = self.logic.step(dec, run)
+        record = dict(phase=self.phase, dec=dec, code=code, gear=gear,
+                      next_code=out.fine, integ=out.integ)
+        period = divided_period(code, self.f0, self.c0, self.step_hz)
+        self.phase += (period - self.tref) * 1e12
+        return record
+
+    def run(self, cycles):
+        return [self.advance() for _ in range(cycles)]
+
+
+def gear2_start(phase_ps=8.0, integ=fixed(C0), length2=40, handover=True):
+    regs = Registers(start_gear=2, integ_load=integ)
+    regs.length[2] = length2
+    return LoopModel(Logic(regs, handover=handover), phase_ps=phase_ps)
+
+
+if __name__ == "__main__":
+    model = gear2_start()
+    for n, rec in enumerate(model.run(20)):
+        print(f"{n:3d} {rec['phase']:8.3f} ps  dec {rec['dec']}  code {rec['code']:3d}  gear {rec['gear']}")

@@ -1,0 +1,121 @@
+// Loop register block
+`timescale 1ns/1ps
+
+module pll_regs #(
+    parameter logic [15:0] KP0 = 16'h1000,
+    parameter logic [15:0] KI0 = 16'h0800,
+    parameter logic [15:0] KP1 = 16'h0400,
+    parameter logic [15:0] KI1 = 16'h0200,
+    parameter logic [15:0] KP2 = 16'h0100,
+    parameter logic [15:0] KI2 = 16'h0080,
+    parameter logic [15:0] KP3 = 16'h0080,
+    parameter logic [15:0] KI3 = 16'h0004,
+    parameter logic [7:0]  LENGTH0 = 8'd16,
+    parameter logic [7:0]  LENGTH1 = 8'd40,
+    parameter logic [7:0]  LENGTH2 = 8'd40,
+    parameter logic [1:0]  START_GEAR = 2'd0,
+    parameter logic        FALLBACK = 1'b0,
+    parameter logic [4:0]  COARSE = 5'd16,
+    parameter logic [15:0] INTEG_LOAD = 16'd25600,
+    parameter logic [4:0]  PRESET = 5'd0
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [4:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+    output logic [15:0] kp [4],
+    output logic [15:0] ki [4],
+    output logic [7:0]  length0,
+    output logic [7:0]  length1,
+    output logic [7:0]  length2,
+    output logic [1:0]  start_gear,
+    output logic        fallback,
+    output logic [4:0]  coarse,
+    output logic [15:0] integ_load,
+    output logic        load,
+    output logic [4:0]  preset,
+    input  logic [1:0]  gear,
+    input  logic        locked,
+    input  logic        fine_rail,
+    input  logic [7:0]  fine,
+    input  logic [15:0] integ
+);
+
+    localparam logic [4:0] A_KP0 = 5'h00, A_KI0 = 5'h01, A_KP1 = 5'h02, A_KI1 = 5'h03;
+    localparam logic [4:0] A_KP2 = 5'h04, A_KI2 = 5'h05, A_KP3 = 5'h06, A_KI3 = 5'h07;
+    localparam logic [4:0] A_LENGTH0 = 5'h08, A_LENGTH1 = 5'h09, A_LENGTH2 = 5'h0a;
+    localparam logic [4:0] A_MODE = 5'h0b, A_COARSE = 5'h0c, A_PRESET = 5'h0d;
+    localparam logic [4:0] A_LOAD_VALUE = 5'h0e, A_LOAD = 5'h0f;
+    localparam logic [4:0] A_STATUS = 5'h10, A_INTEG = 5'h11;
+
+    // write port
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            kp[0] <= KP0;  ki[0] <= KI0;
+            kp[1] <= KP1;  ki[1] <= KI1;
+            kp[2] <= KP2;  ki[2] <= KI2;
+            kp[3] <= KP3;  ki[3] <= KI3;
+            length0    <= LENGTH0;
+            length1    <= LENGTH1;
+            length2    <= LENGTH2;
+            start_gear <= START_GEAR;
+            fallback   <= FALLBACK;
+            coarse     <= COARSE;
+            integ_load <= INTEG_LOAD;
+            preset     <= PRESET;
+            load       <= 1'b0;
+        end else begin
+            load <= we && addr == A_LOAD;
+            if (we) begin
+                case (addr)
+                    A_KP0: kp[0] <= wdata;
+                    A_KI0: ki[0] <= wdata;
+                    A_KP1: kp[1] <= wdata;
+                    A_KI1: ki[1] <= wdata;
+                    A_KP2: kp[2] <= wdata;
+                    A_KI2: ki[2] <= wdata;
+                    A_KP3: kp[3] <= wdata;
+                    A_KI3: ki[3] <= wdata;
+                    A_LENGTH0: length0 <= wdata[7:0];
+                    A_LENGTH1: length1 <= wdata[7:0];
+                    A_LENGTH2: length2 <= wdata[7:0];
+                    A_MODE: begin
+                        start_gear <= wdata[1:0];
+                        fallback   <= wdata[2];
+                    end
+                    A_COARSE: coarse <= wdata[4:0];
+                    A_PRESET: preset <= wdata[4:0];
+                    A_LOAD_VALUE: integ_load <= wdata;
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // read port
+    always_comb begin
+        case (addr)
+            A_KP0: rdata = kp[0];
+            A_KI0: rdata = ki[0];
+            A_KP1: rdata = kp[1];
+            A_KI1: rdata = ki[1];
+            A_KP2: rdata = kp[2];
+            A_KI2: rdata = ki[2];
+            A_KP3: rdata = kp[3];
+            A_KI3: rdata = ki[3];
+            A_LENGTH0: rdata = {8'd0, length0};
+            A_LENGTH1: rdata = {8'd0, length1};
+            A_LENGTH2: rdata = {8'd0, length2};
+            A_MODE: rdata = {13'd0, fallback, start_gear};
+            A_COARSE: rdata = {11'd0, coarse};
+            A_PRESET: rdata = {11'd0, preset};
+            A_LOAD_VALUE: rdata = integ_load;
+            A_STATUS: rdata = {fine, 4'd0, fine_rail, locked, gear};
+            A_INTEG: rdata = integ;
+            default: rdata = 16'd0;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,137 @@
+"""Python copy of the loop filter and gear controller"""
+
+import pytest
+
+from bbpll.filter import C0, ONE, Logic, LoopModel, Registers, fixed, gear2_start
+
+
+def logic(**fields):
+    regs = Registers()
+    for name, value in fields.items():
+        setattr(regs, name, value)
+    return Logic(regs)
+
+
+def run(lg, decisions):
+    return [lg.step(d) for d in decisions]
+
+
+def test_known_codes_gear2():
+    lg = logic(start_gear=2, integ_load=fixed(100.25))
+    assert lg.fine == 100
+    out = run(lg, [1, 1, 0, 0, 1, 0])
+    assert [o.fine for o in out] == [99, 98, 101, 101, 99, 101]
+    assert [o.integ for o in out] == [fixed(x) for x in (99.75, 99.25, 99.75, 100.25, 99.75, 100.25)]
+    print("gear 2 codes", [o.fine for o in out])
+
+
+def test_rounding_is_half_up():
+    lg = logic(start_gear=3, integ_load=100 * ONE)
+    lg.regs.ki[3] = 0
+    assert [o.fine for o in run(lg, [0, 1, 0])] == [101, 100, 101]
+
+
+def test_held_code_is_floor():
+    lg = logic(integ_load=fixed(100.99))
+    out = lg.step(1, run=0)
+    assert out.fine == 100 and out.integ == fixed(100.99) and out.gear == 0
+
+
+def test_final_gear_dithers_either_side():
+    lg = logic(start_gear=3, integ_load=fixed(100.25))
+    out = run(lg, [0, 1, 0, 1])
+    assert [o.fine for o in out] == [101, 100, 101, 100]
+    assert out[0].integ == fixed(100.25) + 4
+
+
+def alternate(n):
+    return [k % 2 for k in range(n)]
+
+
+def gear_lengths(lg, decisions):
+    lengths = {}
+    for d in decisions:
+        gear = lg.gear
+        lg.step(d)
+        lengths[gear] = lengths.get(gear, 0) + 1
+    return lengths
+
+
+def test_gear_lengths():
+    lg = logic(start_gear=1)
+    lengths = gear_lengths(lg, alternate(120))
+    assert lengths == {1: 40, 2: 40, 3: 40}
+
+
+def test_gear0_ends_16_after_third_change():
+    lg = logic()
+    head = [1, 1, 1, 0, 0, 1, 1, 0]
+    lengths = gear_lengths(lg, head + [0] * 16 + [1])
+    assert lengths == {0: len(head) + 16, 1: 1}
+    print("gear 0 lasted", lengths[0], "cycles")
+
+
+@pytest.mark.parametrize("gear", [2, 3])
+def test_loss_after_16_equal_not_15(gear):
+    lg = logic(start_gear=gear)
+    run(lg, [1] * 15)
+    assert lg.gear == gear
+    run(lg, [0] * 15)
+    assert lg.gear == gear
+    lg.step(0)
+    assert lg.gear == 1 and lg.losses == 1
+
+
+def test_no_loss_in_gear1_or_fallback():
+    lg = logic(start_gear=1)
+    run(lg, [1] * 30)
+    assert lg.gear == 1 and lg.losses == 0
+    lg = logic(fallback=1)
+    run(lg, [1] * 100)
+    assert lg.gear == 3 and lg.losses == 0
+
+
+def test_clamp_and_rail():
+    lg = logic(integ_load=fixed(250.0))
+    out = run(lg, [0] * 80)
+    assert max(o.fine for o in out) == 255
+    assert out[-1].integ == 255 * ONE + 255
+    # the code reaches 255 at the first edge, so 64 held cycles end at edge 65
+    assert [o.fine_rail for o in out].index(1) == 64
+    lg = logic(integ_load=fixed(5.0))
+    out = run(lg, [1] * 70)
+    assert min(o.fine for o in out) == 0 and out[-1].integ == 0
+    assert out[-1].fine_rail == 1
+    # the flag follows the registered code, so it drops one edge after the code leaves
+    assert lg.step(0).fine_rail == 1
+    assert lg.step(0).fine_rail == 0
+
+
+def test_locked_after_64_cycles_in_gear3():
+    lg = logic(start_gear=3)
+    out = run(lg, alternate(64))
+    assert [o.locked for o in out].index(1) == 63
+    run(lg, [0] * 15)
+    assert lg.outputs().locked == 1
+    lg.step(0)
+    assert lg.outputs().locked == 0 and lg.gear == 1
+
+
+def test_loop_sign():
+    model = LoopModel(logic(start_gear=2, integ_load=fixed(C0)), phase_ps=8.0)
+    records = model.run(6)
+    assert all(r["dec"] == 1 for r in records)
+    assert records[-1]["phase"] < records[0]["phase"] - 5.0
+    assert records[2]["code"] < 100
+
+
+@pytest.mark.parametrize("length2", range(40, 48))
+def test_handover_keeps_lock(length2):
+    model = gear2_start(length2=length2)
+    records = model.run(600)
+    entry = next(n for n, r in enumerate(records) if r["gear"] == 3)
+    print(f"gear 2 of {length2} cycles, gear 3 from cycle {entry}, "
+          f"integrator {records[entry]['integ'] / ONE:.4f}")
+    assert model.logic.losses == 0
+    assert all(r["gear"] == 3 for r in records[entry:])
+    assert abs(records[entry - 1]["integ"] / ONE - C0) < 0.5
