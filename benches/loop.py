@@ -21,13 +21,14 @@ LAST = 8
 TIMEOUT = 1500
 
 # Reference edge at which the closed loop starts; the DCO and divider settle before it
-START_EDGE = 2
-REF_DELAY = 1e-9
+START_EDGE = 1
+REF_DELAY = 5e-9
 DIV_RELEASE = 3e-9
+SETTLE = 5e-9
 PRESET = 4
 
 # First coarse and fine codes tried at each corner
-GUESS = {"tt": (16, 128), "ss": (10, 128), "ff": (22, 128)}
+GUESS = {"tt": (14, 136), "ss": (13, 128), "ff": (14, 128)}
 
 RTL = ["pll_regs.sv", "pi_filter.sv", "gear_ctrl.sv", "pll_core.sv", "pll_cosim.sv"]
 
@@ -53,7 +54,8 @@ vdivrst div_rst_src 0 pwl(0 0 {div_release} 0 {div_release_end} {vdd})
 rdivrst div_rst_src div_rst_in 50
 
 * logic reset and loop run
-vrst rst_src 0 pwl(0 0 {logic_release} 0 {logic_release_end} {vdd})
+* Icarus applies the asynchronous reset only on a falling edge
+vrst rst_src 0 pwl(0 {vdd} 1p {vdd} 2p 0 {logic_release} 0 {logic_release_end} {vdd})
 vrun run_src 0 pwl(0 0 {run_at} 0 {run_end} {vdd_run})
 
 xtop ref_in vdd div_rst_in preset4 preset3 preset2 preset1 preset0
@@ -72,6 +74,8 @@ xcadc adc_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .control
 set num_threads=1
 option method=trap
+* bypass quiet devices; looser absolute tolerances cost no accuracy at 1 ps steps
+option bypass=1 abstol=1e-10 vntol=1e-5
 save time v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(div) v(dec) i(vdd) {probes}
 tran 1p {stop} 0 1p
 set wr_singlescale
@@ -88,8 +92,8 @@ LOGIC = """\
 abridge_in [ref_clk rst_src dec run_src] [clk_d rst_d dec_d run_d] bridge_in
 .model bridge_in adc_bridge in_low={in_low} in_high={in_high} rise_delay=1p fall_delay=1p
 alogic [clk_d rst_d dec_d run_d]
-+ [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0 lk] logic
-.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
++ [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0 lk rail] logic
+.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10e-12
 abridge_out [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0]
 + [fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
 + coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0 preset4 preset3 preset2 preset1 preset0
@@ -103,11 +107,11 @@ PROBES = "v(fine_n7) v(fine_n6) v(fine_n5) v(fine_n4) v(fine_n3) v(fine_n2) v(fi
 def compile_logic(folder, name, integrator, coarse, gear):
     """Compile the RTL with the run's start values."""
     vvp = os.path.join(folder, name + ".vvp")
-    command = ["iverilog", "-g2012", "-o", vvp,
-               f"-Ppll_cosim.INTEG_INIT={integrator}",
-               f"-Ppll_cosim.COARSE_INIT={coarse}",
+    command = ["iverilog", "-g2012", "-s", "pll_cosim", "-o", vvp,
+               f"-Ppll_cosim.INTEG_LOAD={integrator}",
+               f"-Ppll_cosim.COARSE={coarse}",
                f"-Ppll_cosim.START_GEAR={gear}",
-               f"-Ppll_cosim.PRESET_INIT={PRESET}",
+               f"-Ppll_cosim.PRESET={PRESET}",
                "-Ppll_cosim.FALLBACK=0"]
     command += [os.path.join(ROOT, "rtl", source) for source in RTL]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -121,12 +125,14 @@ def write_deck(setting, name, integrator, coarse, ref_delay, closed, stop):
     vdd = setting["vdd"]
     vvp = compile_logic(folder, name, integrator, coarse, 2)
     run_at = ref_delay + START_EDGE * REF_PERIOD + 2e-9
+    # release the logic before reference edge 0, so its reset synchroniser is clear by the start edge
+    release = max(ref_delay - 2e-9, 0.05e-9)
     text = DECK.format(
         title=name, header=setting["header"], netlist=setting["netlist"],
         kit_cells=spice_kit_cells(), root=ROOT, vdd=vdd,
         ref_delay=f"{ref_delay:.15e}", div_release=f"{DIV_RELEASE:.4e}",
         div_release_end=f"{DIV_RELEASE + 100e-12:.4e}",
-        logic_release=f"{ref_delay + 2e-9:.6e}", logic_release_end=f"{ref_delay + 2.1e-9:.6e}",
+        logic_release=f"{release:.6e}", logic_release_end=f"{release + 100e-12:.6e}",
         run_at=f"{run_at:.6e}", run_end=f"{run_at + 100e-12:.6e}",
         vdd_run=vdd if closed else 0,
         logic=LOGIC.format(in_low=vdd / 2 - 0.01, in_high=vdd / 2 + 0.01, vvp=vvp, vdd=vdd, half=vdd / 2),
@@ -166,14 +172,14 @@ def dco_frequency(run, start, stop):
 
 def open_loop(setting, coarse, fine, ref_delay):
     """Open-loop runs at fine codes fine and fine + 1; returns their frequencies and phase."""
-    stop = ref_delay + (START_EDGE + 2) * REF_PERIOD
+    stop = ref_delay + START_EDGE * REF_PERIOD + 1e-9
     names = [f"open_{coarse}_{fine}", f"open_{coarse}_{fine + 1}"]
     decks = [write_deck(setting, names[0], fine * 256, coarse, ref_delay, False, stop),
              write_deck(setting, names[1], (fine + 1) * 256, coarse, ref_delay, False, stop)]
     spice.log(f"open loop at coarse {coarse}, fine {fine} and {fine + 1}")
     cpu = spice.run_all(decks, TIMEOUT)
     runs = [read_run(setting, name, setting["vdd"], ref_delay) for name in names]
-    window = (ref_delay + (START_EDGE - 1) * REF_PERIOD, stop)
+    window = (SETTLE, stop)
     freqs = [dco_frequency(run, *window) for run in runs]
     errors = measure.phase_errors(runs[0]["ref"], runs[0]["div"], REF_PERIOD)
     return freqs, errors[0], cpu
@@ -214,6 +220,8 @@ def main():
 
     # move the reference so that the divided clock lags by the step
     ref_delay = REF_DELAY + phase - STEP_ERROR
+    if ref_delay < 0.2e-9:
+        raise measure.MeasurementError("divided clock too early for the reference; change the preset")
     spice.log(f"closed loop from fine {fine} + {fraction}/256, reference delay {ref_delay * 1e9:.6f} ns")
     stop = ref_delay + (START_EDGE + CYCLES) * REF_PERIOD - 1e-9
     deck = write_deck(setting, "closed", integrator, coarse, ref_delay, True, stop)

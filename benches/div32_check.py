@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""Divide-by-32 bench"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, REPO)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bbpll import corners  # noqa: E402
+from div32_measure import crossings, first_edge_count  # noqa: E402
+
+RELEASE = 2e-9
+
+DECK = """* Divide-by-32 bench
+{header}
+.include {kit_cells}
+.include {repo}/circuits/cml2cmos.sp
+.include {repo}/circuits/div32.sp
+
+* tank stand-in, 100 ohm a side
+vsp sp 0 dc 0.7 sin(0.7 {amp} {freq} 0 0 0)
+vsn sn 0 dc 0.7 sin(0.7 {amp} {freq} 0 0 180)
+rsp sp tankp 100
+rsn sn tankn 100
+
+vddb vddb 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vddl vddl 0 {{vdd}}
+
+* divider clock buffer
+xbufdiv tankp tankn clk vddb 0 cml2cmos
+
+* logic stand-in and its kit reset buffer
+vlogic logic 0 pwl(0 0 {release_start} 0 {release_end} {{vdd}})
+rlogic logic logic_in 50
+xrstbuf logic_in 0 0 vddl vddl rst_n sky130_fd_sc_hd__buf_2
+{presets}
+xdiv clk rst_n p4 p3 p2 p1 p0 div vddd 0 div32
+
+* detector input estimate until circuits/bbpd.sp exists: 5 fF and a kit inverter
+xcdet div 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43
+xinvdet div 0 0 vddl vddl det sky130_fd_sc_hd__inv_1
+.control
+set num_threads=1
+option method=trap
+tran 1p {tstop} 0 {step}
+meas tran idd_div avg i(vddd) from={t_avg0} to={t_avg1}
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(clk) v(rst_n) v(xdiv.q0) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(div)
+.endc
+.end
+"""
+
+
+def deck(corner, preset, freq, amp, periods, step):
+    vdd = corners.CORNERS[corner]["vdd"]
+    presets = "\n".join(
+        f"vp{k} p{k} 0 {vdd if (preset >> k) & 1 else 0}" for k in range(5))
+    tstop = RELEASE + (preset + 1 + 32 * periods + 4) / freq + 2e-9
+    # average over whole divider periods after the first edge
+    t_avg0 = RELEASE + (preset + 2) / freq + 1e-9
+    t_avg1 = t_avg0 + 32 * max(periods - 1, 1) / freq
+    return DECK.format(
+        header=corners.header(corner), kit_cells=corners.kit_cells(), repo=REPO,
+        amp=amp, freq=freq, release_start=RELEASE - 0.05e-9, release_end=RELEASE + 0.05e-9,
+        presets=presets, tstop=tstop, step=step, t_avg0=t_avg0, t_avg1=t_avg1)
+
+
+def ngspice(path, folder):
+    """Run one batch simulation and return its log and its own CPU seconds."""
+    log = os.path.join(folder, "bench.log")
+    with open(log, "w") as f:
+        proc = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=f, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    with open(log) as f:
+        return f.read(), usage.ru_utime + usage.ru_stime
+
+
+def read_waves(path):
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise RuntimeError("garbled waveform file")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def run(corner, preset, freq, amp, periods, step, label):
+    folder = os.path.join("/tmp/div", f"div32_{label}")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    path = os.path.join(folder, "bench.sp")
+    with open(path, "w") as f:
+        f.write(deck(corner, preset, freq, amp, periods, step))
+    waves = os.path.join(folder, "waves.txt")
+    if os.path.exists(waves):
+        os.remove(waves)
+    print(f"running {label}", flush=True)
+    stdout, cpu = ngspice(path, folder)
+    m = re.search(r"^idd_div\s*=\s*([-+0-9.eE]+)", stdout, re.M)
+    if m is None or not os.path.exists(waves):
+        raise RuntimeError(f"{label}: simulation or measurement failed, see {folder}/bench.log")
+    return figures(read_waves(waves), corner, preset, freq, float(m.group(1)), cpu)
+
+
+def figures(w, corner, preset, freq, idd, cpu):
+    vdd = corners.CORNERS[corner]["vdd"]
+    t = w["time"]
+    half = vdd / 2
+    clk = crossings(t, w["v(clk)"], half)
+    release = crossings(t, w["v(rst_n)"], half)[0]
+    stages = [crossings(t, w[f"v(xdiv.q{k})"], half) for k in (4, 3, 2, 1, 0)]
+    div_rise = crossings(t, w["v(div)"], half)
+    div_fall = crossings(t, w["v(div)"], half, rising=False)
+    n, trigger = first_edge_count(release, div_rise, stages, clk)
+    out = {"preset": preset, "first_edge_n": n}
+    out["div_delay_ps"] = (div_rise[div_rise > release][0] - trigger) * 1e12
+    # division ratio from the clk edges between div rising edges
+    after = div_rise[div_rise > release]
+    ratios = [int(np.count_nonzero((clk > a) & (clk <= b))) for a, b in zip(after[:-1], after[1:])]
+    out["div_periods"] = len(ratios)
+    out["ratio_min"] = min(ratios) if ratios else 0
+    out["ratio_max"] = max(ratios) if ratios else 0
+    if len(after) >= 2:
+        period = after[-1] - after[-2]
+        fall = div_fall[div_fall > after[-2]][0]
+        out["duty_pct"] = 100 * (fall - after[-2]) / period
+        out["div_freq_mhz"] = 1e-6 / period
+        low, high = 0.2 * vdd, 0.8 * vdd
+        r20 = crossings(t, w["v(div)"], low)
+        r80 = crossings(t, w["v(div)"], high)
+        f80 = crossings(t, w["v(div)"], high, rising=False)
+        f20 = crossings(t, w["v(div)"], low, rising=False)
+        out["rise_ps"] = (r80[r80 > after[-2]][0] - r20[r20 > after[-2] - 0.2e-9][0]) * 1e12
+        out["fall_ps"] = (f20[f20 > fall - 0.2e-9][0] - f80[f80 > fall - 0.2e-9][0]) * 1e12
+    out["i_div_ma"] = -idd * 1e3
+    out["p_div_mw"] = -idd * vdd * 1e3
+    out["clk_ghz"] = 1e-9 * (len(clk) - 1) / (clk[-1] - clk[0])
+    out["cpu_s"] = cpu
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corners", nargs="*", default=["tt"])
+    parser.add_argument("--presets", nargs="*", type=int, default=[0, 1, 16, 31])
+    parser.add_argument("--freq", type=float, default=3.2e9)
+    parser.add_argument("--amp", type=float, default=0.6)
+    parser.add_argument("--periods", type=int, default=3)
+    parser.add_argument("--step", type=float, default=4e-12)
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    jobs = [(c, p, args.freq, args.amp, args.periods, args.step,
+             f"{c}_p{p}_{args.freq / 1e9:g}") for c in args.corners for p in args.presets]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda j: run(*j), jobs))
+    failed = False
+    for job, f in zip(jobs, results):
+        print(f"run {job[-1]}")
+        for key, value in f.items():
+            print(f"  {key} = {value:.4g}")
+        faults = []
+        if f["first_edge_n"] != job[1] + 1:
+            faults.append("first edge count")
+        if f["div_periods"] < args.periods or f["ratio_min"] != 32 or f["ratio_max"] != 32:
+            faults.append("division ratio")
+        if faults:
+            failed = True
+            print(f"  FAIL {', '.join(faults)}")
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()

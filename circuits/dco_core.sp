@@ -1,0 +1,23 @@
+* LC oscillator core
+
+.subckt dco_core tankp tankn ct vbp coarse4 coarse3 coarse2 coarse1 coarse0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss
+* cross-coupled pair
+xpairp tankp tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
+xpairn tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
+
+* tail, 160 units of 25 uA mirrored from bias; one unit saturates only below about 30 uA with 1.1 V across it
+xtail ct vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=160 m=160
+
+* fixed thin-oxide capacitance
+xfixp vss tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=610 m=610
+xfixn vss tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=610 m=610
+
+* banks
+xcoarse tankp tankn coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss coarse_bank
+xfine tankp tankn fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss fine_bank
+
+* wire estimates
+cwirep tankp vss 20f
+cwiren tankn vss 20f
+.ends

@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan of the PLL was reviewed before any circuit was designed, by working
+concrete cases through it at the worst corner. The table keeps each fault that
+was shown, its severity, the fix that went into the design, and the test or run
+that covers it. A run marked pending belongs to later work and stands in the
+sign-off pending list until it exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With about 3 nH, the pair, buffers, coil shunts, wires and banks fill
+       only 0.45 to 0.6 pF of the 1.43 pF a side. Filling the rest with MIM
+       makes MIM most of the tank, and its ±11.5 % spread moves the band ends
+       past 3.12 and 3.28 GHz at ss and ff.
+     - High
+     - The fixed capacitance is thin-oxide MOS held in inversion. The tank is
+       tallied element by element by simulation in the DCO's documentation.
+     - ``dco_coarse`` rows band_low and band_high at ss and ff (pending)
+   * - 2
+     - At ss and 125 °C with coarse code 0, each off unit is held at the supply
+       by a fully-on minimum PMOS of a few kilohms and loads the tank through its
+       MIM. Thirty-one units halve the loaded Q and the start-up gain falls to
+       1.2 to 1.8.
+     - High
+     - Each off unit is lifted through a kit poly resistor of at least
+       100 kΩ in series with its minimum-size bias device.
+     - ``dco_noise.startup_gain`` at coarse 0 and 31 at ss (pending)
+   * - 3
+     - The pair was sized against the coil alone. The coarse switches, the off
+       units, both buffer inputs and the pair's own output conductance raise
+       the loss 1.5 to 1.7 times, so the start-up gain at ss is below 2.
+     - High
+     - The pair is sized for a gain of 2.5 at ss against every loss at coarse
+       codes 0 and 31.
+     - ``dco_noise.startup_gain`` (pending); the loop bench starts the DCO
+       at tt
+   * - 4
+     - The final gear's closed-loop bandwidth, from the exact discrete-time
+       loop with one cycle of latency and the detector gain at its own
+       steady-state jitter, is 22 to 26 MHz with 10 to 18 dB of peaking.
+     - High
+     - Bandwidth is defined on the exact discrete-time loop. Gears 0 to 2 use
+       Ki/Kp of 0.5, and the final gear Kp 0.5 and Ki 1/64.
+     - ``model.bandwidth_max_mhz`` at every corner (pending)
+   * - 5
+     - In the fallback, no final gain meets the lock time from 0.3 % together
+       with the jitter and bandwidth rows.
+     - High
+     - The final gear is chosen for jitter and bandwidth. The fallback gets a
+       frequency-aided start.
+     - ``model.lock_fallback_us`` and a logic bench case (pending)
+   * - 6
+     - A band search over 512-cycle windows leaves up to 0.75 % of error, and
+       code 0 is never measured, so a DCO too slow there never raises
+       ``cal_fail``.
+     - High
+     - The counter runs over 2048 cycles, the nearer of the last two bands is
+       kept, and codes 0 and 31 are measured.
+     - Logic bench cases at both ends of the range and a calibration that
+       can't succeed (pending)
+   * - 7
+     - A divider reset to zero puts its first rising edge 16 DCO cycles after
+       release, at the detector's wrap point, and loss of lock fires
+       repeatedly.
+     - High
+     - ``div32`` has a 5-bit preset, searched later with the detector's sign.
+       The loop bench releases the divider from a preset whose first edge is
+       not at the wrap point.
+     - ``div32`` bench of the first edge after release; the loop bench at tt
+   * - 8
+     - Trap integration at a 6 ps step shifts a 3.2 GHz tone by about 4 MHz,
+       and the shift follows the step pattern, so a start found on another
+       bench puts the loop tens of picoseconds off.
+     - High
+     - Frequency benches and the loop deck use a fixed 1 ps maximum step. The
+       start codes and the integrator's fraction come from open-loop runs of
+       the loop's own deck.
+     - The loop bench prints ``start_offset_ppm`` and ``lock_error_ps``
+   * - 9
+     - A run in the final gear over 20 cycles from 8 ps does not settle, and
+       small offsets change the model's difference by a third to a half of
+       the step.
+     - Medium
+     - The transistor run starts in gear 2 with the gear controller acting,
+       4-cycle averages are compared, and the model copies the logic's
+       arithmetic bit for bit.
+     - ``loop.lock_error_ps`` at tt; ``loop.model_error_pct`` (pending)
+   * - 10
+     - The CPU time of the plan's benches was 200 to 450 core-minutes against
+       150.
+     - Medium
+     - The fine bench measures carries and derives steps, each fine bit is one
+       multi-finger device, and every bench's CPU time is kept in a table.
+     - The README's bench table
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Gear 2's limit cycle swings the integrator about the target. If the
+       final gear starts at an unlucky point of that swing, Ki of 1/64 cannot
+       recover before 16 equal decisions trip loss of lock, and each trip
+       costs about 96 cycles.
+     - High
+     - On entering the final gear, the integrator is loaded with its mean over
+       gear 2's last 16 cycles.
+     - ``tests/test_filter.py`` handover case over every phase of the
+       handover; the model's worst case over handover states and seeds
+       (pending)
+   * - 2
+     - The coverage rows measure the band ends with every fine capacitor on or
+       off, but the search measures codes 0 and 31 at mid-scale fine, about
+       24 MHz away. A DCO that passes the rows can still raise ``cal_fail``
+       inside 3.12 to 3.28 GHz.
+     - High
+     - The tank is designed so that codes 0 and 31 at mid-scale fine pass
+       3.28 and 3.12 GHz by at least two counts at every corner.
+     - A DCO bench row at mid-scale fine, with the band search (pending)
+   * - 3
+     - The fallback's frequency-aided start times beat periods that grow
+       without bound as the found band gets better, up to 50 µs at 0.01 %,
+       and no sign change arrives at zero error.
+     - High
+     - The beat is timed with the fine code offset by a known 0.6 %, so that
+       it is always fast and its sign is known. The lock row runs over errors
+       from -0.3 % to +0.3 %, zero included.
+     - ``model.lock_fallback_us`` over that range (pending)
+   * - 4
+     - The mid-scale carry of the fine bank switches 255 units, so its
+       mismatch is 16 times that of one unit, and the nominal bench passes.
+     - High
+     - The major carries are run with fixed-seed mismatch before the coil is
+       fixed.
+     - See the DCO's documentation for the run

@@ -1,0 +1,4 @@
+# Sizing tables
+
+tables:
+	python3 tools/tables.py

@@ -1,0 +1,56 @@
+"""Tests of the divider edge measurements"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+from div32_measure import crossings, first_edge_count, trigger_chain  # noqa: E402
+
+
+def square(t, period, delay=0.0):
+    return np.where(((t - delay) % period) < period / 2, 1.0, 0.0)
+
+
+def test_crossings_known_period():
+    t = np.linspace(0.1e-9, 10e-9, 99001)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    rise = crossings(t, v, 0.0, rising=True)
+    fall = crossings(t, v, 0.0, rising=False)
+    assert np.allclose(np.diff(rise), 1e-9, rtol=1e-4)
+    # rising at 1, 2, ... ns and falling half a period earlier
+    assert rise[0] == pytest.approx(1e-9, rel=1e-4)
+    assert fall[0] == pytest.approx(0.5e-9, rel=1e-4)
+
+
+def test_first_edge_count_ripple():
+    # clk edges every 1 ns from 0.5 ns; div rises 2.5 ns after the 7th edge after release
+    clk = 0.5e-9 + 1e-9 * np.arange(40)
+    release = 3.2e-9
+    trigger = clk[clk > release][6]
+    stage = [np.array([trigger + 1.9e-9, trigger + 30e-9]), np.array([trigger + 0.6e-9])]
+    div = np.array([trigger + 2.5e-9])
+    n, found = first_edge_count(release, div, stage, clk)
+    assert n == 7
+    assert found == trigger
+
+
+def test_trigger_chain_order_matters():
+    clk = 1e-9 * np.arange(1, 20)
+    late = np.array([10.3e-9])
+    early = np.array([5.3e-9])
+    # last stage first: the chain must go through 10.3 ns, then 5.3 ns
+    assert trigger_chain(10.5e-9, [late, early], clk) == 5e-9
+    with pytest.raises(ValueError):
+        trigger_chain(10.5e-9, [early, late], clk)
+
+
+def test_garbled_input_fails():
+    with pytest.raises(ValueError):
+        crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(ValueError):
+        crossings([0, 1], [0, 1, 2], 0.5)
+    with pytest.raises(ValueError):
+        first_edge_count(5.0, np.array([1.0]), [], np.array([0.5, 1.5]))
