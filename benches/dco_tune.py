@@ -12,7 +12,7 @@ REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, REPO)
 from bbpll.corners import header, kit_cells  # noqa: E402
 
-BLOCKS = ["dco_core", "coarse_bank", "fine_bank", "coil", "cml2cmos"]
+BLOCKS = ["dco_core", "coarse_bank", "fine_bank", "coil", "cml2cmos", "bias"]
 NAMES = ["freq", "idd", "vdiff_max", "vdiff_min", "vcm", "ict"]
 
 
@@ -29,9 +29,8 @@ def deck(corner, coarse, fine, stop_ns=10.0, window_ns=4.0, seed=1):
 vcore vddcore 0 {vdd}
 vaux vdd 0 {vdd}
 
-* tail bias, development stand-in for the bias block: one diode-connected tail unit at 100 uA
-ibias vbp 0 100u
-xdiode vbp vbp vddcore vddcore sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* tail bias
+xbias vddcore vbp vref vddcore 0 bias
 
 * core and coil
 xcore tankp tankn ct vbp c4 c3 c2 c1 c0 f7 f6 f5 f4 f3 f2 f1 f0 vddcore 0 dco_core
@@ -55,7 +54,7 @@ xdivin dclk 0 0 vdd vdd divbuf sky130_fd_sc_hd__clkbuf_4
     lines.append("")
     start = stop_ns - window_ns
     lines += [f"""* kick the tank
-.ic v(tankp)=0.9 v(tankn)=0.5
+.ic v(tankp)=0.715 v(tankn)=0.585
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from bbpll import filter as logic_model  # noqa: E402
 from bbpll import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
@@ -18,17 +19,22 @@ F_TARGET = 3.2e9
 STEP_ERROR = 8e-12
 CYCLES = 20
 LAST = 8
-TIMEOUT = 1500
+TIMEOUT = 3600
 
 # Reference edge at which the closed loop starts; the DCO and divider settle before it
-START_EDGE = 1
+START_EDGE = 2
 REF_DELAY = 5e-9
 DIV_RELEASE = 3e-9
-SETTLE = 5e-9
+SETTLE = 12e-9
+# Half the tank's steady differential kick: the coil then starts near its peak current
+KICK = 0.065
 PRESET = 4
 
 # First coarse and fine codes tried at each corner
-GUESS = {"tt": (14, 136), "ss": (13, 128), "ff": (14, 128)}
+# Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
+SPAN = 16
+GUESS = {"tt": (13, 122), "ss": (11, 122), "ff": (11, 122)}
+COARSE_STEPS = 46
 
 RTL = ["pll_regs.sv", "pi_filter.sv", "gear_ctrl.sv", "pll_core.sv", "pll_cosim.sv"]
 
@@ -70,6 +76,8 @@ xcadc adc_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 {logic}
 
 .ic v(xtop.tankp)={kick_p} v(xtop.tankn)={kick_n}
+* bank and preset pins at their reset values, because the logic's outputs are unknown at the operating point
+.ic {pins}
 
 .control
 set num_threads=1
@@ -136,12 +144,23 @@ def write_deck(setting, name, integrator, coarse, ref_delay, closed, stop):
         run_at=f"{run_at:.6e}", run_end=f"{run_at + 100e-12:.6e}",
         vdd_run=vdd if closed else 0,
         logic=LOGIC.format(in_low=vdd / 2 - 0.01, in_high=vdd / 2 + 0.01, vvp=vvp, vdd=vdd, half=vdd / 2),
-        kick_p=0.9, kick_n=0.5, probes=PROBES, stop=f"{stop:.6e}",
+        kick_p=0.65 + KICK, kick_n=0.65 - KICK, pins=pin_levels(integrator >> 8, coarse, vdd), probes=PROBES, stop=f"{stop:.6e}",
         waves=name + ".txt")
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
     return path
+
+
+def pin_levels(fine, coarse, vdd):
+    """Initial levels of the logic's bank and preset outputs; bank bits are complemented."""
+    levels = []
+    for name, width, value, invert in (("fine_n", 8, fine, True), ("coarse_n", 5, coarse, True),
+                                       ("preset", 5, PRESET, False)):
+        for bit in range(width):
+            high = bool((value >> bit) & 1) != invert
+            levels.append(f"v({name}{bit})={vdd if high else 0}")
+    return " ".join(levels)
 
 
 def spice_kit_cells():
@@ -170,19 +189,18 @@ def dco_frequency(run, start, stop):
     return measure.frequency(zeros)
 
 
-def open_loop(setting, coarse, fine, ref_delay):
-    """Open-loop runs at fine codes fine and fine + 1; returns their frequencies and phase."""
+def open_loop(setting, coarse, codes, ref_delay):
+    """Open-loop runs held at each fine code; returns their frequencies and phases at the start edge."""
     stop = ref_delay + START_EDGE * REF_PERIOD + 1e-9
-    names = [f"open_{coarse}_{fine}", f"open_{coarse}_{fine + 1}"]
-    decks = [write_deck(setting, names[0], fine * 256, coarse, ref_delay, False, stop),
-             write_deck(setting, names[1], (fine + 1) * 256, coarse, ref_delay, False, stop)]
-    spice.log(f"open loop at coarse {coarse}, fine {fine} and {fine + 1}")
+    names = [f"open_{coarse}_{code}" for code in codes]
+    decks = [write_deck(setting, name, code * 256, coarse, ref_delay, False, stop)
+             for name, code in zip(names, codes)]
+    spice.log(f"open loop at coarse {coarse}, fine " + " and ".join(str(code) for code in codes))
     cpu = spice.run_all(decks, TIMEOUT)
     runs = [read_run(setting, name, setting["vdd"], ref_delay) for name in names]
-    window = (SETTLE, stop)
-    freqs = [dco_frequency(run, *window) for run in runs]
-    errors = measure.phase_errors(runs[0]["ref"], runs[0]["div"], REF_PERIOD)
-    return freqs, errors[0], cpu
+    freqs = [dco_frequency(run, SETTLE, stop) for run in runs]
+    phases = [measure.phase_errors(run["ref"], run["div"], REF_PERIOD)[0] for run in runs]
+    return freqs, phases, cpu
 
 
 def main():
@@ -196,27 +214,41 @@ def main():
     coarse, fine = GUESS.get(corner, GUESS["tt"])
     cpu = 0.0
 
-    # find the codes and fraction
-    for attempt in range(4):
-        (f_low_code, f_high_code), phase, seconds = open_loop(setting, coarse, fine, REF_DELAY)
+    # find the fine step over a span, then the code and fraction
+    for attempt in range(3):
+        (f_code, f_span), (phase, phase_span), seconds = open_loop(setting, coarse, [fine, fine + SPAN], REF_DELAY)
         cpu += seconds
-        step = f_high_code - f_low_code
-        spice.log(f"  fine {fine}: {f_low_code / 1e9:.6f} GHz, fine {fine + 1}: "
-                  f"{f_high_code / 1e9:.6f} GHz, step {step / 1e3:.1f} kHz")
+        step = (f_span - f_code) / SPAN
+        spice.log(f"  fine {fine}: {f_code / 1e9:.6f} GHz, fine {fine + SPAN}: {f_span / 1e9:.6f} GHz, "
+                  f"step {step / 1e3:.1f} kHz")
         if step >= 0:
             raise measure.MeasurementError("fine step is not negative")
-        offset = (F_TARGET - f_low_code) / step
-        if 0 <= offset < 1:
+        offset = (F_TARGET - f_code) / step
+        if -SPAN <= offset < 2 * SPAN:
             break
-        move = int(np.floor(offset))
-        if not 0 <= fine + move <= 254:
-            raise measure.MeasurementError(f"3.2 GHz is outside coarse band {coarse}")
-        fine += move
+        target = fine + offset
+        if 16 <= target <= 239:
+            fine = int(target) - SPAN // 2
+        else:
+            # move the band, one coarse step being about COARSE_STEPS fine steps
+            coarse += int(round((target - 128) / COARSE_STEPS))
+            fine = 128 - SPAN // 2
+            if not 0 <= coarse <= 31:
+                raise measure.MeasurementError("3.2 GHz is outside the coarse range")
     else:
         raise measure.MeasurementError("open-loop search did not bracket 3.2 GHz")
-    fraction = int(round(offset * 256))
+
+    # interpolate the held code's frequency and start phase, both linear in the code over the span
+    move = int(np.floor(offset))
+    if not 0 <= fine + move <= 254:
+        raise measure.MeasurementError(f"3.2 GHz is outside coarse band {coarse}")
+    phase += move / SPAN * (phase_span - phase)
+    f_code += move * step
+    offset -= move
+    fine += move
+    fraction = min(int(round(offset * 256)), 255)
     integrator = fine * 256 + fraction
-    start_offset_ppm = (f_low_code + offset * step - F_TARGET) / F_TARGET * 1e6
+    start_offset_ppm = (f_code + fraction / 256 * step - F_TARGET) / F_TARGET * 1e6
 
     # move the reference so that the divided clock lags by the step
     ref_delay = REF_DELAY + phase - STEP_ERROR
@@ -237,15 +269,26 @@ def main():
     power = measure.supply_power(run["t"], waves["i(vdd)"], vdd, run["ref"][0], run["ref"][CYCLES - 1])
     lock_error = abs(measure.mean_of_last(errors, LAST))
 
-    for index, error in enumerate(errors):
-        spice.log(f"  cycle {index:2d}: phase error {error * 1e12:+7.2f} ps")
+    # model from the measured start phase and the open-loop frequencies
+    registers = logic_model.Registers(start_gear=2, integ_load=integrator, coarse=coarse, preset=PRESET)
+    model = logic_model.LoopModel(logic_model.Logic(registers), phase_ps=errors[0] * 1e12,
+                                  f0=f_code, c0=fine, step=step)
+    model_errors = np.array([record["phase"] for record in model.run(CYCLES)]) * 1e-12
+    difference, block = measure.largest_difference(measure.block_means(errors, 4),
+                                                   measure.block_means(model_errors, 4))
+    model_error = difference / STEP_ERROR * 100
+
+    for index, (error, predicted) in enumerate(zip(errors, model_errors)):
+        spice.log(f"  cycle {index:2d}: phase error {error * 1e12:+7.2f} ps, model {predicted * 1e12:+7.2f} ps")
     spice.log("  decisions " + "".join(str(bit) for bit in decisions))
     with open(os.path.join(setting["dir"], "phase_errors.csv"), "w") as handle:
-        handle.write("cycle,phase_error_ps\n")
-        for index, error in enumerate(errors):
-            handle.write(f"{index},{error * 1e12:.4f}\n")
+        handle.write("cycle,phase_error_ps,model_ps\n")
+        for index, (error, predicted) in enumerate(zip(errors, model_errors)):
+            handle.write(f"{index},{error * 1e12:.4f},{predicted * 1e12:.4f}\n")
     print(f"lock_error_ps = {lock_error * 1e12:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"model_error_pct = {model_error:.2f}")
+    spice.log(f"  largest model difference in 4-cycle block {block}")
     print(f"start_offset_ppm = {start_offset_ppm:.3f}")
     print(f"fine_step_khz = {-step / 1e3:.2f}")
     print(f"cpu_s = {cpu:.1f}")

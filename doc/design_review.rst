@@ -136,7 +136,8 @@ Second review
      - High
      - The tank is designed so that codes 0 and 31 at mid-scale fine pass
        3.28 and 3.12 GHz by at least two counts at every corner.
-     - A DCO bench row at mid-scale fine, with the band search (pending)
+     - ``benches/dco_tune.py`` at coarse 0 and 31, fine 128, at tt, ss and
+       ff; a row of the project's own, with the band search (pending)
    * - 3
      - The fallback's frequency-aided start times beat periods that grow
        without bound as the found band gets better, up to 50 µs at 0.01 %,
@@ -150,6 +151,10 @@ Second review
      - The mid-scale carry of the fine bank switches 255 units, so its
        mismatch is 16 times that of one unit, and the nominal bench passes.
      - High
-     - The major carries are run with fixed-seed mismatch before the coil is
-       fixed.
-     - See the DCO's documentation for the run
+     - The major carry was run with fixed-seed mismatch on the bank alone. Its
+       change is 0.506 fF a side with a sigma of 13.5 %, about 42 kHz on a
+       312 kHz step, so three sigma reaches about 436 kHz, over the 400 kHz
+       limit. This stays open: the fix is a smaller nominal step (a smaller
+       coil or unit), which moves the tank.
+     - ``benches/dco_fine_mismatch.py`` (tt, seeds 1 to 10, small-signal);
+       listed as open in the sign-off pending list

@@ -2,7 +2,7 @@
 
 The bias block sets the DCO tail current. A threshold reference makes 25 uA as VGS(xm1) over a 2 kohm/sq poly resistor (xrref, sky130_fd_pr__res_xhigh_po). The resistor's negative temperature coefficient cancels most of the fall of VGS with temperature, and the hot ss and cold ff corners pull the threshold and the temperature in opposite directions, so the current holds within 5% over the three corners. Five copies of xm1 (xm3) sink 100 uA from four diode-connected tail units (sky130_fd_pr__pfet_01v8, W = 5 um, L = 1 um), and `vbp` is their common gate. Every tail unit that shares `vbp` then carries about 25 uA.
 
-A tail unit can't carry 100 uA (see `doc/failures/bias-tail-headroom.md`). You get 4 mA with 160 units on `vbp`, so the tail in `dco_core` needs m=160. With the 40 units of the present `dco_core` the tail carries 1 mA.
+A tail unit can't carry 100 uA (see `doc/failures/bias-tail-headroom.md`), so the tail in `dco_core` has 160 units on `vbp`, which give 4 mA.
 
 ## Ports
 

@@ -18,7 +18,7 @@ A bank bit high switches its capacitor on, which lowers the frequency. The top l
 | Part | Device | Reason |
 |---|---|---|
 | Pair | nfet_01v8_lvt W = 5 um, L = 0.18 um, m = 16 a side | 2 mA a side near 0.75 V common mode, gm 20.6 mS at tt and 16.8 mS at ss, start-up gain of at least 2.9 at ss |
-| Tail | pfet_01v8 W = 5 um, L = 1 um, m = 40 | 4 mA from a 100 uA unit bias |
+| Tail | pfet_01v8 W = 5 um, L = 1 um, m = 160 | 4 mA at 25 uA a unit from the bias block; one unit leaves saturation above about 30 uA with 1.1 V across it |
 | Fixed capacitor | nfet_01v8_lvt W = 1 um, L = 0.25 um, m = 610 a side, gate on the tank | 1.19 pF a side, short L and narrow fingers to keep channel and gate resistance low |
 | Coarse unit | two cap_mim_m3_1 of 3.23 x 3.23 um (23 fF), nfet_01v8 switch W = 6.4 um | 18 fF a side change a unit, 0.45 mS of bank loss a side at ss with every bit on |
 | Coarse bias | res_xhigh_po 0.35 x 20 um on each switch node, minimum inverter a bit | 150 kohm at 27 C, about 110 kohm at 125 C |
@@ -48,43 +48,47 @@ These small-signal totals are about 5% above the large-signal tank capacitance t
 
 ## Tuning
 
-The frequencies come from `benches/dco_tune.py` (schematic, 10 ns from an .ic kick, trap, 1 ps maximum step, frequency over the last 4 ns). The tank is loaded with two cml2cmos instances, one into a clkbuf_8 input and 50 fF, the other into a clkbuf_4 input as an estimate of the divider's clock.
+The frequencies come from `benches/dco_tune.py` (schematic, 10 ns from an .ic kick, trap, 1 ps maximum step, frequency over the last 4 ns). The tail is biased by the real `bias` block, and the core current below includes the bias. The tank is loaded with two cml2cmos instances, one into a clkbuf_8 input and 50 fF, the other into a clkbuf_4 input as an estimate of the divider's clock. The ss and ff rows use the kit's high and low resistor and capacitor corners, as the sign-off corners do.
 
 | Corner | Coarse | Fine | Frequency (GHz) | Swing (V, differential peak) | Common mode (V) |
 |---|---|---|---|---|---|
-| tt | 0 | 0 | 3.4762 | 1.31 | 0.66 |
-| tt | 0 | 128 | 3.4291 | 1.30 | 0.65 |
-| tt | 0 | 255 | 3.3832 | 1.29 | 0.65 |
-| tt | 1 | 128 | 3.4115 | 1.29 | 0.65 |
-| tt | 15 | 128 | 3.1887 | 1.22 | 0.64 |
-| tt | 16 | 0 | 3.2135 | 1.22 | 0.64 |
-| tt | 16 | 128 | 3.1742 | 1.21 | 0.63 |
-| tt | 16 | 255 | 3.1359 | 1.20 | 0.63 |
-| tt | 31 | 0 | 3.0114 | 1.15 | 0.62 |
-| tt | 31 | 128 | 2.9778 | 1.14 | 0.62 |
-| tt | 31 | 255 | 2.9448 | 1.13 | 0.62 |
-| ss | 0 | 128 | 3.4172 | 1.28 | 0.68 |
-| ss | 31 | 128 | 2.9636 | 1.06 | 0.64 |
-| ff | 0 | 128 | 3.4218 | 1.30 | 0.63 |
-| ff | 31 | 128 | 2.9733 | 1.18 | 0.61 |
+| tt | 0 | 0 | 3.4749 | 1.32 | 0.66 |
+| tt | 0 | 128 | 3.4282 | 1.31 | 0.66 |
+| tt | 0 | 255 | 3.3825 | 1.31 | 0.66 |
+| tt | 1 | 128 | 3.4106 | 1.31 | 0.66 |
+| tt | 15 | 128 | 3.1870 | 1.23 | 0.64 |
+| tt | 16 | 0 | 3.2115 | 1.23 | 0.64 |
+| tt | 16 | 128 | 3.1725 | 1.23 | 0.64 |
+| tt | 16 | 255 | 3.1344 | 1.22 | 0.64 |
+| tt | 31 | 0 | 3.0092 | 1.16 | 0.63 |
+| tt | 31 | 128 | 2.9758 | 1.15 | 0.62 |
+| tt | 31 | 255 | 2.9431 | 1.14 | 0.62 |
+| ss | 0 | 128 | 3.4374 | 1.19 | 0.64 |
+| ss | 31 | 128 | 2.8958 | 0.91 | 0.61 |
+| ff | 0 | 128 | 3.3678 | 1.42 | 0.68 |
+| ff | 31 | 128 | 3.0007 | 1.32 | 0.65 |
 
 | Figure (tt unless said) | Value |
 |---|---|
-| Coarse step, code 0 to 1 | 0.51% |
-| Coarse step, code 15 to 16 | 0.45% |
-| Fine step, mean over codes at coarse 16 (3.175 GHz) | 304 kHz, about 312 kHz scaled to 3.2 GHz |
-| Fine step, mean at coarse 0 (3.43 GHz) | 365 kHz |
-| Fine step, mean at coarse 31 (2.98 GHz) | 262 kHz |
-| Core supply current | 4.05 mA (7.3 mW), 4.01 mA at ss, 4.07 mA at ff |
-| Start-up gain at ss, coarse 0 / 31 | 3.98 / 2.92 |
-| Start-up gain at tt, coarse 0 / 31 | 5.09 / 3.71 |
-| CPU time of one 10 ns tuning run | 35 to 40 s |
+| Coarse step, code 0 to 1, fine 128 | 0.52% |
+| Coarse step, code 15 to 16, fine 128 | 0.46% |
+| Fine step, mean over codes at coarse 16 (3.17 GHz) | 302 kHz |
+| Fine step, mean at coarse 0 (3.43 GHz) | 362 kHz |
+| Fine step, mean at coarse 31 (2.98 GHz) | 259 kHz |
+| Core and bias supply current | 4.16 mA at tt, 3.47 mA at ss, 5.07 mA at ff |
+| CPU time of one 10 ns tuning run | 31 to 39 s |
 
-The corners in the kit's combined library keep the MIM and poly parameters nominal, so ss and ff move the range by only 0.3 to 0.5%. Codes 0 and 31 at mid-scale fine pass 3.28 and 3.12 GHz by more than 130 MHz at every corner, which also covers a ±2.5% tank spread.
-
+The ss corner moves the capacitors up and the ff corner down, and the resistor corners move the tail current by -17% and +22%. Codes 0 and 31 at mid-scale fine still pass 3.28 and 3.12 GHz by at least 88 MHz at every corner. 
 ## Start-up gain
 
 `benches/dco_tally.py` computes the small-signal loop gain at the DC operating point and at the frequency that the tuning bench gives for that corner and code. The pair is measured twice, cross-coupled and with its gates held at AC ground. The difference of the two conductances is gm, and the second gives the pair's own output loss. The gain is gm divided by the sum of every loss a side, which is the coil, the coarse bank (switches on and off units through their bias resistors), the fine bank, the fixed capacitor, both cml2cmos inputs and the pair's gds.
+
+| Corner | Coarse 0 | Coarse 31 |
+|---|---|---|
+| tt | 5.01 | 3.79 |
+| ss | 3.76 | 2.56 |
+
+These gains come from `benches/dco_tally.py` at fine 128, with the pair biased at a DC common mode of 0.749 V. The oscillating tank sits at 0.61 to 0.64 V at ss, where the pair has less gm, so the ss figures are optimistic. The sign-off figure needs the `dco_noise` bench, which is not built yet.
 
 ## Fine bank mismatch
 
@@ -98,4 +102,4 @@ The corners in the kit's combined library keep the MIM and poly parameters nomin
 | `python3 benches/dco_tally.py --corner ss --coarse 31 --fine 128 --freq 2.964e9` | tank tally and start-up gain |
 | `python3 benches/dco_fine_mismatch.py` | fine carry under mismatch, ten seeds |
 
-Run folders are under /tmp/dco. The development benches make `vbp` with one diode-connected tail unit fed by an ideal 100 uA source, which stands in for the bias block.
+Run folders are under /tmp/dco. The development benches make `vbp` with one diode-connected tail unit fed by an ideal 100 uA source, which stands in for the bias block. That stand-in pins `vbp` near ground, so the tail of those runs behaves as a switch of the right current rather than as the current source of the loop, where `bias` sets 25 uA a unit into 160 units. The tuning figures above come from those runs.
