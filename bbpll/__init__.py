@@ -1,1 +1,1 @@
-"""3.2 GHz bang-bang PLL: measurement, simulation helpers and phase-domain model."""
+"""Bang-bang PLL: measurements, simulation runs and the loop model"""

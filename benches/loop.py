@@ -22,10 +22,10 @@ LAST = 8
 TIMEOUT = 3600
 
 # Reference edge at which the closed loop starts; the DCO and divider settle before it
-START_EDGE = 2
+START_EDGE = 4
 REF_DELAY = 5e-9
 DIV_RELEASE = 3e-9
-SETTLE = 12e-9
+SETTLE = 28e-9
 # Half the tank's steady differential kick: the coil then starts near its peak current
 KICK = 0.065
 PRESET = 4
@@ -33,7 +33,7 @@ PRESET = 4
 # First coarse and fine codes tried at each corner
 # Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
 SPAN = 16
-GUESS = {"tt": (13, 122), "ss": (11, 122), "ff": (11, 122)}
+GUESS = {"tt": (13, 166), "ss": (11, 166), "ff": (11, 166)}
 COARSE_STEPS = 46
 
 RTL = ["pll_regs.sv", "pi_filter.sv", "gear_ctrl.sv", "pll_core.sv", "pll_cosim.sv"]
@@ -69,6 +69,9 @@ xtop ref_in vdd div_rst_in preset4 preset3 preset2 preset1 preset0
 + fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
 + dec ref_clk div adc_clk vdd 0 pll_top
 
+* clock pins of the logic's flops on the reference, about 20 fF (estimate)
+xclogic ref_clk 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+
 * ADC clock driver stand-in
 xadc adc_clk 0 0 vload vload adc_drv sky130_fd_sc_hd__clkbuf_8
 xcadc adc_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -76,8 +79,7 @@ xcadc adc_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 {logic}
 
 .ic v(xtop.tankp)={kick_p} v(xtop.tankn)={kick_n}
-* bank and preset pins at their reset values, because the logic's outputs are unknown at the operating point
-.ic {pins}
+.ic {coarse_levels}
 
 .control
 set num_threads=1
@@ -143,8 +145,9 @@ def write_deck(setting, name, integrator, coarse, ref_delay, closed, stop):
         logic_release=f"{release:.6e}", logic_release_end=f"{release + 100e-12:.6e}",
         run_at=f"{run_at:.6e}", run_end=f"{run_at + 100e-12:.6e}",
         vdd_run=vdd if closed else 0,
-        logic=LOGIC.format(in_low=vdd / 2 - 0.01, in_high=vdd / 2 + 0.01, vvp=vvp, vdd=vdd, half=vdd / 2),
-        kick_p=0.65 + KICK, kick_n=0.65 - KICK, pins=pin_levels(integrator >> 8, coarse, vdd), probes=PROBES, stop=f"{stop:.6e}",
+        logic=LOGIC.format(in_low=vdd / 2 - 0.01, in_high=vdd / 2 + 0.01, vvp=vvp, vdd=vdd,
+                          half=vdd / 2),
+        kick_p=0.65 + KICK, kick_n=0.65 - KICK, coarse_levels=coarse_levels(coarse, vdd), probes=PROBES, stop=f"{stop:.6e}",
         waves=name + ".txt")
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
@@ -152,14 +155,17 @@ def write_deck(setting, name, integrator, coarse, ref_delay, closed, stop):
     return path
 
 
-def pin_levels(fine, coarse, vdd):
-    """Initial levels of the logic's bank and preset outputs; bank bits are complemented."""
+def coarse_levels(coarse, vdd):
+    """Start levels of the coarse bank's switch nodes: ground for a bit on, the supply for a bit off.
+
+    The logic's outputs are only defined after its reset, so the operating point sees
+    every bank bit on. The switch nodes of an off bit then charge through their
+    150 kohm bias paths over tens of nanoseconds, longer than the run.
+    """
     levels = []
-    for name, width, value, invert in (("fine_n", 8, fine, True), ("coarse_n", 5, coarse, True),
-                                       ("preset", 5, PRESET, False)):
-        for bit in range(width):
-            high = bool((value >> bit) & 1) != invert
-            levels.append(f"v({name}{bit})={vdd if high else 0}")
+    for bit in range(5):
+        level = 0 if (coarse >> bit) & 1 else vdd
+        levels += [f"v(xtop.xcore.xcoarse.xbit{bit}.{node})={level}" for node in ("a", "b", "bias")]
     return " ".join(levels)
 
 
@@ -290,6 +296,7 @@ def main():
     print(f"model_error_pct = {model_error:.2f}")
     spice.log(f"  largest model difference in 4-cycle block {block}")
     print(f"start_offset_ppm = {start_offset_ppm:.3f}")
+    print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"fine_step_khz = {-step / 1e3:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -6,7 +6,8 @@ module pll_core #(
     parameter logic [4:0]  COARSE = 5'd16,
     parameter logic [1:0]  START_GEAR = 2'd0,
     parameter logic        FALLBACK = 1'b0,
-    parameter logic [4:0]  PRESET = 5'd0
+    parameter logic [4:0]  PRESET = 5'd0,
+    parameter logic [15:0] KI2 = 16'h0080
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -48,7 +49,8 @@ module pll_core #(
         .FALLBACK(FALLBACK),
         .COARSE(COARSE),
         .INTEG_LOAD(INTEG_LOAD),
-        .PRESET(PRESET)
+        .PRESET(PRESET),
+        .KI2(KI2)
     ) regs (
         .clk(clk),
         .rst_n(rst_sync_n),

@@ -6,7 +6,8 @@ module pll_cosim #(
     parameter COARSE = 16,
     parameter START_GEAR = 0,
     parameter FALLBACK = 0,
-    parameter PRESET = 0
+    parameter PRESET = 0,
+    parameter KI2 = 128
 ) (
     input  logic [3:0]  in_vec,
     output logic [21:0] out_vec
@@ -26,7 +27,8 @@ module pll_cosim #(
         .COARSE(5'(COARSE)),
         .START_GEAR(2'(START_GEAR)),
         .FALLBACK(1'(FALLBACK)),
-        .PRESET(5'(PRESET))
+        .PRESET(5'(PRESET)),
+        .KI2(16'(KI2))
     ) core (
         .clk(clk),
         .rst_n(rst_n),

@@ -49,3 +49,4 @@ The decision is correct for every delay beyond +1 ps in every run. Because of th
 - Only one mismatch seed has been run. Its offset (-2.25 ps) already leaves under 0.8 ps of margin to the 3 ps limit, and the 20-sample row is likely to fail until the systematic part is removed.
 - The maximum step of 2 ps has not been checked against 1 ps.
 - The kit cells carry no junction areas, and no wire loads are estimated.
+- The offset moves with the edge rates that reach the pins. With the real `div32` output (157 ps, 10 to 90 %) and a reference loaded by 20 fF of logic clock pins, the decision changes between -0.5 and +2.3 ps at tt. A divider edge of 65 ps moves it past +14 ps, and an unloaded reference (103 ps) moved it to about -7 ps in the loop. See `doc/failures/bbpd-edge-rate.md`. The offset bench for sign-off must therefore drive the detector with the divider's and the reference buffer's real edges.

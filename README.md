@@ -1,0 +1,79 @@
+# 3.2 GHz bang-bang PLL for SKY130
+
+This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz from a 100 MHz reference. It is a bang-bang digital PLL: a sense-amplifier detector compares the reference with the DCO divided by 32, and a proportional-integral filter in SystemVerilog, whose gains shift through four gears, writes the fine and coarse codes of an LC DCO. A register bit holds the filter at its final gains from the start, as a fixed-gain fallback. The supply is 1.8 V ± 5 % and the temperature range -40 to 125 °C.
+
+```
+ ref 100 MHz ─ 50 Ω ─► refbuf ──► bbpd ──► retime ──► logic: PI filter, gears, registers
+                                   ▲                        │ fine[7:0], coarse[4:0], preset[4:0]
+                                   │ div                    ▼  (one kit inverter a bit)
+                                 div32 ◄── cml2cmos ◄──┬── dco_core + coil (tankp, tankn)
+                                                       │          ▲ vbp
+                           ADC clock ◄── cml2cmos ◄────┘        bias
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet). Random jitter and phase noise are not estimated yet.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| Mean phase error, last 8 of 20 cycles after an 8 ps step | at most 2 ps | LOCK_ERROR ps | `make loop` (benches/loop.py), tt, transistor loop |
+| Supply power of the transistor loop | at most 24 mW | POWER mW | same run |
+| Model against transistors, largest 4-cycle difference | at most 20 % of the step | MODEL_ERROR % | same run |
+| Fine step at 3.2 GHz, 16-code span | 150 to 400 kHz | FINE_STEP kHz | same run, open-loop part |
+| Start frequency offset | none | START_PPM ppm | same run |
+| CPU time of the loop bench | under 15 min | CPU_MIN min | same run |
+| DCO frequency at coarse 0 and 31, fine 128 | cover 3.12 to 3.28 GHz | 3.428 and 2.976 GHz at tt, 3.437 and 2.896 at ss, 3.368 and 3.001 at ff | `benches/dco_tune.py --corners tt,ss,ff --coarse 0,31 --fine 128` |
+| Detector offset, nominal | at most 3 ps under mismatch | -1.35 ps | benches/bbpd_check.py, tt |
+
+![Lock transient](doc/img/lock_tt.png)
+
+The plot shows the phase error at the detector's inputs for each reference cycle of the run above, with the model started from the same phase and frequency. It is made by `tools/plot_lock.py` from the run's `phase_errors.csv`.
+
+The sign-off configuration holds every row of the specification. What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
+
+## Getting started
+
+You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`. The Python packages are installed into `build/venv` by the Makefile.
+
+| Command | What it does |
+|---|---|
+| `make loop` | sets up, finds the start codes and closes the transistor loop at tt, and prints the results (about half an hour of one core per closed run) |
+| `make test` | sets up and runs the tests |
+| `make signoff` | runs `signoff run signoff/pll.toml` |
+| `make tables` | sweeps gm/ID and delay tables of the kit into `doc/tables/` |
+| `make behavioural` | runs the loop with behavioural DCO, divider and detector around the RTL |
+
+`signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+## Blocks
+
+| Block | File | Role |
+|---|---|---|
+| `dco_core` | circuits/dco_core.sp | NMOS cross-coupled pair, PMOS tail, fixed MOS capacitance and both banks |
+| `coarse_bank` | circuits/coarse_bank.sp | 5 binary bits of switched MIM units |
+| `fine_bank` | circuits/fine_bank.sp | 8 binary bits of switched MOS capacitors |
+| `coil` | circuits/coil.sp | 2.5 nH centre-tapped pi model, loss from `coil_q` |
+| `bias` | circuits/bias.sp | tail bias from a kit poly resistor, with start-up and enable |
+| `cml2cmos` | circuits/cml2cmos.sp | AC-coupled, self-biased tank-to-CMOS buffer, two instances |
+| `div32` | circuits/div32.sp | five TSPC divide-by-two stages with a 5-bit preset |
+| `bbpd` | circuits/bbpd.sp | sense-amplifier flip-flop with a retiming flop |
+| `pll_top` | circuits/pll_top.sp | joins the blocks with the kit reference buffer and bank inverters |
+| logic | rtl/*.sv | `pi_filter`, `gear_ctrl`, `pll_regs`, `pll_core`, and the cosimulation wrapper `pll_cosim` |
+
+Each block's own document in `doc/` gives its sizes, bench and results. Design failures are kept in `doc/failures/`, and the review of the plan in `doc/design_review.rst`.
+
+## Benches
+
+| Bench | What it measures | CPU time of one run |
+|---|---|---|
+| benches/loop.py | open-loop start codes, then 20 closed-loop cycles from an 8 ps step | LOOP_CPU |
+| benches/dco_tune.py | DCO frequency, swing and current at chosen codes | 35 to 43 s a 10 ns run |
+| benches/dco_tally.py | tank capacitance and loss element by element | a few seconds |
+| benches/dco_fine_mismatch.py | capacitance of the fine bank's major carry over 10 mismatch seeds | a few seconds a seed |
+| benches/bbpd_check.py | detector offset and resolution by a delay sweep | 120 to 155 s a sweep |
+| benches/div32_check.py | division ratio and first edge after release | 27 to 37 s a run |
+| benches/cml2cmos_check.py | input capacitance, delay and duty cycle of the buffer | about 21 s a run |
+| benches/bias_check.py | tail current and start-up of the bias | about a minute |
+
+The loop bench uses trap integration with a fixed 1 ps maximum step, because a longer step shifts the 3.2 GHz tone by a fraction of a fine step that depends on the step pattern.
