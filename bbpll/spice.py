@@ -21,7 +21,7 @@ def log(message):
     print(message, flush=True)
 
 
-def setting(corner=None):
+def setting(corner=None, folder=None):
     """Header, netlist, run folder and corner figures, from signoff or made here."""
     if os.environ.get("SIGNOFF_HEADER"):
         return {
@@ -33,7 +33,7 @@ def setting(corner=None):
             "temp": float(os.environ["SIGNOFF_TEMP"]),
         }
     corner = corner or "tt"
-    folder = os.path.join(ROOT, "build", "runs", corner)
+    folder = folder or os.path.join(ROOT, "build", "runs", corner)
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:

@@ -33,6 +33,8 @@ PRESET = 4
 # First coarse and fine codes tried at each corner
 # Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
 SPAN = 16
+# Integral gain of gear 2 in 8.8 fixed point, as the register is programmed for this run
+GEAR2_KI = 128
 GUESS = {"tt": (13, 166), "ss": (11, 166), "ff": (11, 166)}
 COARSE_STEPS = 46
 
@@ -100,7 +102,8 @@ quit 0
 LOGIC = """\
 * logic through d_cosim
 abridge_in [ref_clk rst_src dec run_src] [clk_d rst_d dec_d run_d] bridge_in
-.model bridge_in adc_bridge in_low={in_low} in_high={in_high} rise_delay=1p fall_delay=1p
+* one threshold: a band between in_low and in_high gives an unknown state, and Verilog counts 0-x and x-1 as two rising edges
+.model bridge_in adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p
 alogic [clk_d rst_d dec_d run_d]
 + [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0 lk rail] logic
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10e-12
@@ -122,7 +125,8 @@ def compile_logic(folder, name, integrator, coarse, gear):
                f"-Ppll_cosim.COARSE={coarse}",
                f"-Ppll_cosim.START_GEAR={gear}",
                f"-Ppll_cosim.PRESET={PRESET}",
-               "-Ppll_cosim.FALLBACK=0"]
+               "-Ppll_cosim.FALLBACK=0",
+               f"-Ppll_cosim.KI2={GEAR2_KI}"]
     command += [os.path.join(ROOT, "rtl", source) for source in RTL]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
@@ -145,7 +149,7 @@ def write_deck(setting, name, integrator, coarse, ref_delay, closed, stop):
         logic_release=f"{release:.6e}", logic_release_end=f"{release + 100e-12:.6e}",
         run_at=f"{run_at:.6e}", run_end=f"{run_at + 100e-12:.6e}",
         vdd_run=vdd if closed else 0,
-        logic=LOGIC.format(in_low=vdd / 2 - 0.01, in_high=vdd / 2 + 0.01, vvp=vvp, vdd=vdd,
+        logic=LOGIC.format(vvp=vvp, vdd=vdd,
                           half=vdd / 2),
         kick_p=0.65 + KICK, kick_n=0.65 - KICK, coarse_levels=coarse_levels(coarse, vdd), probes=PROBES, stop=f"{stop:.6e}",
         waves=name + ".txt")
@@ -209,11 +213,19 @@ def open_loop(setting, coarse, codes, ref_delay):
     return freqs, phases, cpu
 
 
+def set_gear2_ki(value):
+    global GEAR2_KI
+    GEAR2_KI = value
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed PLL loop on transistors")
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--folder", default=None, help="run folder, when run outside signoff")
+    parser.add_argument("--ki2", type=int, default=GEAR2_KI, help="gear 2 integral gain, 8.8 fixed point")
     args = parser.parse_args()
-    setting = spice.setting(args.corner)
+    set_gear2_ki(args.ki2)
+    setting = spice.setting(args.corner, args.folder)
     corner = setting["corner"]
     vdd = setting["vdd"]
     spice.log(f"loop bench at corner {corner}, run folder {setting['dir']}")
@@ -244,14 +256,18 @@ def main():
     else:
         raise measure.MeasurementError("open-loop search did not bracket 3.2 GHz")
 
-    # interpolate the held code's frequency and start phase, both linear in the code over the span
-    move = int(np.floor(offset))
-    if not 0 <= fine + move <= 254:
-        raise measure.MeasurementError(f"3.2 GHz is outside coarse band {coarse}")
-    phase += move / SPAN * (phase_span - phase)
-    f_code += move * step
-    offset -= move
-    fine += move
+    # measure the held code itself, because the steps between codes are not equal
+    for attempt in range(2):
+        if 0 <= offset < 1:
+            break
+        fine += int(np.floor(offset))
+        if not 0 <= fine <= 254:
+            raise measure.MeasurementError(f"3.2 GHz is outside coarse band {coarse}")
+        (f_code,), (phase,), seconds = open_loop(setting, coarse, [fine], REF_DELAY)
+        cpu += seconds
+        offset = (F_TARGET - f_code) / step
+        spice.log(f"  fine {fine}: {f_code / 1e9:.6f} GHz, {offset:+.2f} steps from 3.2 GHz")
+    offset = min(max(offset, 0.0), 1.0)
     fraction = min(int(round(offset * 256)), 255)
     integrator = fine * 256 + fraction
     start_offset_ppm = (f_code + fraction / 256 * step - F_TARGET) / F_TARGET * 1e6
@@ -277,6 +293,7 @@ def main():
 
     # model from the measured start phase and the open-loop frequencies
     registers = logic_model.Registers(start_gear=2, integ_load=integrator, coarse=coarse, preset=PRESET)
+    registers.ki[2] = GEAR2_KI
     model = logic_model.LoopModel(logic_model.Logic(registers), phase_ps=errors[0] * 1e12,
                                   f0=f_code, c0=fine, step=step)
     model_errors = np.array([record["phase"] for record in model.run(CYCLES)]) * 1e-12

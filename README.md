@@ -13,24 +13,24 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). Random jitter and phase noise are not estimated yet.
+Every figure below comes from the schematic (no block is drawn yet). Random jitter and phase noise are not estimated yet. The loop figures come from one run of `make loop` (`benches/loop.py --corner tt`): two open-loop runs of the loop's own deck find the codes and the integrator's fraction, and the closed loop then starts in gear 2 with the divided clock late by the start error and runs for 20 reference cycles.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Mean phase error, last 8 of 20 cycles after an 8 ps step | at most 2 ps | LOCK_ERROR ps | `make loop` (benches/loop.py), tt, transistor loop |
-| Supply power of the transistor loop | at most 24 mW | POWER mW | same run |
-| Model against transistors, largest 4-cycle difference | at most 20 % of the step | MODEL_ERROR % | same run |
-| Fine step at 3.2 GHz, 16-code span | 150 to 400 kHz | FINE_STEP kHz | same run, open-loop part |
-| Start frequency offset | none | START_PPM ppm | same run |
-| CPU time of the loop bench | under 15 min | CPU_MIN min | same run |
+| Mean phase error, last 8 of 20 cycles | at most 2 ps | 2.45 ps, not met | `make loop`, tt, transistor loop, start error 6.1 ps |
+| Supply power of the transistor loop | at most 24 mW | 10.40 mW | same run |
+| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 17.8 % | same run, the filter's bit-exact copy in a phase model started from the deck's phase and frequency |
+| Fine step at 3.2 GHz, mean over 16 codes | 150 to 400 kHz | 320 kHz | same run, open-loop part |
+| Start frequency offset | none | 0.16 ppm | same run |
+| CPU time of the loop bench | under 15 min (plan) | 27 min, not met | same run |
 | DCO frequency at coarse 0 and 31, fine 128 | cover 3.12 to 3.28 GHz | 3.428 and 2.976 GHz at tt, 3.437 and 2.896 at ss, 3.368 and 3.001 at ff | `benches/dco_tune.py --corners tt,ss,ff --coarse 0,31 --fine 128` |
-| Detector offset, nominal | at most 3 ps under mismatch | -1.35 ps | benches/bbpd_check.py, tt |
+| Detector offset, nominal | at most 3 ps under mismatch | -1.35 ps | `benches/bbpd_check.py`, tt, with 57 ps divider edges |
 
 ![Lock transient](doc/img/lock_tt.png)
 
-The plot shows the phase error at the detector's inputs for each reference cycle of the run above, with the model started from the same phase and frequency. It is made by `tools/plot_lock.py` from the run's `phase_errors.csv`.
+The plot shows the phase error at the detector's inputs for each reference cycle of the loop run above, next to the model started from the same phase and frequency. `tools/plot_lock.py` makes it from the run's `phase_errors.csv`.
 
-The sign-off configuration holds every row of the specification. What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
+The lock row on transistors is not met yet. The loop follows its model, and both put the last 8 cycles of gear 2 near 2.4 ps, because gear 2 with an integral gain of half a step still rings through that window. The attempts are kept in `doc/attempts/lock_transistors_tt.md`. The sign-off configuration holds every row of the specification. What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
 
 ## Getting started
 
@@ -38,7 +38,7 @@ You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up, finds the start codes and closes the transistor loop at tt, and prints the results (about half an hour of one core per closed run) |
+| `make loop` | sets up, finds the start codes and closes the transistor loop at tt, and prints the results (about half an hour of CPU) |
 | `make test` | sets up and runs the tests |
 | `make signoff` | runs `signoff run signoff/pll.toml` |
 | `make tables` | sweeps gm/ID and delay tables of the kit into `doc/tables/` |
@@ -67,13 +67,13 @@ Each block's own document in `doc/` gives its sizes, bench and results. Design f
 
 | Bench | What it measures | CPU time of one run |
 |---|---|---|
-| benches/loop.py | open-loop start codes, then 20 closed-loop cycles from an 8 ps step | LOOP_CPU |
+| benches/loop.py | open-loop start codes, then 20 closed-loop cycles from an 8 ps step | 27 min at tt, in three runs |
 | benches/dco_tune.py | DCO frequency, swing and current at chosen codes | 35 to 43 s a 10 ns run |
 | benches/dco_tally.py | tank capacitance and loss element by element | a few seconds |
 | benches/dco_fine_mismatch.py | capacitance of the fine bank's major carry over 10 mismatch seeds | a few seconds a seed |
 | benches/bbpd_check.py | detector offset and resolution by a delay sweep | 120 to 155 s a sweep |
 | benches/div32_check.py | division ratio and first edge after release | 27 to 37 s a run |
 | benches/cml2cmos_check.py | input capacitance, delay and duty cycle of the buffer | about 21 s a run |
-| benches/bias_check.py | tail current and start-up of the bias | about a minute |
+| benches/bias_check.py | tail current and start-up of the bias | not recorded |
 
 The loop bench uses trap integration with a fixed 1 ps maximum step, because a longer step shifts the 3.2 GHz tone by a fraction of a fine step that depends on the step pattern.

@@ -117,6 +117,7 @@ The integrator and the fine code reset to `INTEG_LOAD` and its integer part. A l
 | `START_GEAR` | 0 | start gear |
 | `FALLBACK` | 0 | fallback bit |
 | `PRESET` | 0 | `div32` preset |
+| `KI2` | 128 (0.5) | Ki of gear 2, in 8.8 fixed point |
 
 ```
 iverilog -g2012 -s pll_cosim -o pll_cosim.vvp -Ppll_cosim.INTEG_LOAD=25664 -Ppll_cosim.START_GEAR=2 rtl/*.sv
