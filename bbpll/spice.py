@@ -86,6 +86,17 @@ def finish(process, timeout):
     return (after.children_user + after.children_system) - (before.children_user + before.children_system)
 
 
+def run_batch(path, folder):
+    """Run one batch simulation; returns its log and its own CPU seconds."""
+    log_path = os.path.join(folder, "bench.log")
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(log_path) as handle:
+        return handle.read(), usage.ru_utime + usage.ru_stime
+
+
 def run_all(deck_paths, timeout):
     """Run decks at once, one thread each; returns the total CPU seconds."""
     processes = [start(path) for path in deck_paths]

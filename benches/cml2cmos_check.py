@@ -4,13 +4,12 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, REPO)
-from bbpll import corners  # noqa: E402
+from bbpll import corners, spice  # noqa: E402
 
 FREQ = 3.2e9
 PERIODS = 10
@@ -112,15 +111,7 @@ def deck(corner, amp, freq):
         half=vdd / 2, v20=0.2 * vdd, v80=0.8 * vdd)
 
 
-def ngspice(path, folder):
-    """Run one batch simulation and return its log and its own CPU seconds."""
-    log = os.path.join(folder, "bench.log")
-    with open(log, "w") as f:
-        proc = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=f, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
-    with open(log) as f:
-        return f.read(), usage.ru_utime + usage.ru_stime
+ngspice = spice.run_batch
 
 
 def parse(text):

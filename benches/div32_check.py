@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,7 +12,7 @@ import numpy as np
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, REPO)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bbpll import corners  # noqa: E402
+from bbpll import corners, spice  # noqa: E402
 from div32_measure import crossings, first_edge_count  # noqa: E402
 
 RELEASE = 2e-9
@@ -74,15 +73,7 @@ def deck(corner, preset, freq, amp, periods, step):
         presets=presets, tstop=tstop, step=step, t_avg0=t_avg0, t_avg1=t_avg1)
 
 
-def ngspice(path, folder):
-    """Run one batch simulation and return its log and its own CPU seconds."""
-    log = os.path.join(folder, "bench.log")
-    with open(log, "w") as f:
-        proc = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=f, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
-    with open(log) as f:
-        return f.read(), usage.ru_utime + usage.ru_stime
+ngspice = spice.run_batch
 
 
 def read_waves(path):
