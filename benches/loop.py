@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -82,6 +83,8 @@ xcadc adc_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ic v(xtop.tankp)={kick_p} v(xtop.tankn)={kick_n}
 .ic {coarse_levels}
+* bias nodes from the bias block's own operating point, because the whole deck's can settle in its zero-current state
+.ic {bias_levels}
 
 .control
 set num_threads=1
@@ -151,7 +154,7 @@ def write_deck(setting, name, integrator, coarse, ref_delay, closed, stop):
         vdd_run=vdd if closed else 0,
         logic=LOGIC.format(vvp=vvp, vdd=vdd,
                           half=vdd / 2),
-        kick_p=0.65 + KICK, kick_n=0.65 - KICK, coarse_levels=coarse_levels(coarse, vdd), probes=PROBES, stop=f"{stop:.6e}",
+        kick_p=0.65 + KICK, kick_n=0.65 - KICK, coarse_levels=coarse_levels(coarse, vdd), bias_levels=bias_levels(setting), probes=PROBES, stop=f"{stop:.6e}",
         waves=name + ".txt")
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
@@ -170,6 +173,38 @@ def coarse_levels(coarse, vdd):
     for bit in range(5):
         level = 0 if (coarse >> bit) & 1 else vdd
         levels += [f"v(xtop.xcore.xcoarse.xbit{bit}.{node})={level}" for node in ("a", "b", "bias")]
+    return " ".join(levels)
+
+
+BIAS_NODES = ["vbp", "vref", "xbias.nb", "xbias.pg", "xbias.st"]
+
+
+def bias_levels(setting):
+    """Operating point of the bias block alone, as .ic terms for the loop deck."""
+    folder = setting["dir"]
+    path = os.path.join(folder, "bias_op.sp")
+    nodes = " ".join(f"v({node})" for node in BIAS_NODES)
+    with open(path, "w") as handle:
+        handle.write(f"""* Bias operating point
+.include {setting['header']}
+.include {setting['netlist']}
+vdd vdd 0 {setting['vdd']}
+xbias vdd vbp vref vdd 0 bias
+.control
+set num_threads=1
+op
+print {nodes}
+quit 0
+.endc
+.end
+""")
+    text, _ = spice.run_batch(path, folder)
+    levels = []
+    for node in BIAS_NODES:
+        found = re.search(rf"^v\({re.escape(node)}\)\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if found is None:
+            raise spice.SimulationError(f"bias operating point: no value for {node}")
+        levels.append(f"v(xtop.{node})={float(found.group(1)):.6f}")
     return " ".join(levels)
 
 
@@ -201,7 +236,8 @@ def dco_frequency(run, start, stop):
 
 def open_loop(setting, coarse, codes, ref_delay):
     """Open-loop runs held at each fine code; returns their frequencies and phases at the start edge."""
-    stop = ref_delay + START_EDGE * REF_PERIOD + 1e-9
+    # run past the start edge by more than half a period, so its divided edge is in, early or late
+    stop = ref_delay + START_EDGE * REF_PERIOD + 6e-9
     names = [f"open_{coarse}_{code}" for code in codes]
     decks = [write_deck(setting, name, code * 256, coarse, ref_delay, False, stop)
              for name, code in zip(names, codes)]
