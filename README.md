@@ -30,7 +30,7 @@ Every figure below comes from the schematic (no block is drawn yet). Random jitt
 
 The plot shows the phase error at the detector's inputs for each reference cycle of the loop run above, next to the model started from the same phase and frequency. `tools/plot_lock.py` makes it from the run's `phase_errors.csv`.
 
-The lock row on transistors is not met yet. The loop follows its model, and both put the last 8 cycles of gear 2 near 2.4 ps, because gear 2 with an integral gain of half a step still rings through that window. The attempts are kept in `doc/attempts/lock_transistors_tt.md`. The sign-off configuration holds every row of the specification. What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
+The lock row on transistors is not met yet. The loop follows its model, and both put the last 8 cycles of gear 2 near 2.4 ps, because gear 2 with an integral gain of half a step still rings through that window. A later run of the same bench under `signoff run`, with the three corners at once and the start measured on the held code, gave 3.58 ps from a 7.2 ps start. The attempts are kept in `doc/attempts/lock_transistors_tt.md`. The sign-off configuration holds every row of the specification. What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
 
 ## Getting started
 
