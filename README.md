@@ -22,7 +22,7 @@ Every figure below comes from the schematic (no block is drawn yet). Random jitt
 | Model against transistors, largest 4-cycle difference | at most 20 % of the step | 17.8 % | same run, the filter's bit-exact copy in a phase model started from the deck's phase and frequency |
 | Fine step at 3.2 GHz, mean over 16 codes | 150 to 400 kHz | 320 kHz | same run, open-loop part |
 | Start frequency offset | none | 0.16 ppm | same run |
-| CPU time of the loop bench | under 15 min (plan) | 27 min, not met | same run |
+| CPU time of the loop bench | under 15 min (plan) | 27 min, not met; 42 min under `signoff run` with three corners at once | same run |
 | DCO frequency at coarse 0 and 31, fine 128 | cover 3.12 to 3.28 GHz | 3.428 and 2.976 GHz at tt, 3.437 and 2.896 at ss, 3.368 and 3.001 at ff | `benches/dco_tune.py --corners tt,ss,ff --coarse 0,31 --fine 128` |
 | Detector offset, nominal | at most 3 ps under mismatch | -1.35 ps | `benches/bbpd_check.py`, tt, with 57 ps divider edges |
 
@@ -67,7 +67,7 @@ Each block's own document in `doc/` gives its sizes, bench and results. Design f
 
 | Bench | What it measures | CPU time of one run |
 |---|---|---|
-| benches/loop.py | open-loop start codes, then 20 closed-loop cycles from an 8 ps step | 27 min at tt, in three runs |
+| benches/loop.py | open-loop start codes, then 20 closed-loop cycles from an 8 ps step | 27 to 42 min at tt, in three or four runs |
 | benches/dco_tune.py | DCO frequency, swing and current at chosen codes | 35 to 43 s a 10 ns run |
 | benches/dco_tally.py | tank capacitance and loss element by element | a few seconds |
 | benches/dco_fine_mismatch.py | capacitance of the fine bank's major carry over 10 mismatch seeds | a few seconds a seed |
