@@ -11,5 +11,6 @@ Each attempt is a run of `python3 benches/loop.py --corner tt` (schematic, trap,
 | 5 | one bridge threshold | 6.1 | 2.45 | the transistor loop follows the model within 17.8 %; gear 2 with Ki 1/2 rings through the window, and the model gives 2.37 ps for the same start |
 | 5b | as 5, gear 2 programmed with Ki 1/8 | 6.1 | 9.76 | the DCO still drifts by a fraction of a step over the run, and the slower integrator leaves the phase near -10 ps |
 | 6 | the held code measured by its own open-loop run; `signoff run` with the three corners at once | 7.2 | 3.58 | the model parts from the loop from cycle 1 (76.6 %), because the DCO settles by a fraction of a step during the run |
+| 7 | bias nodes started from the bias block's own operating point | 8.65 | 0.38 | met; the last 8 cycles still swing from -6.5 to +6.4 ps, so the figure depends on where the window falls in the ring; model difference 30.0 % |
 
 The start missed 8 ps in attempts 2 to 5 because the start phase was interpolated between two codes, whose steps are unequal. The bench now measures the held code itself before it closes the loop.
