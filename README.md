@@ -23,7 +23,7 @@ Every figure below comes from the schematic (no block is drawn yet). Random jitt
 | Fine step at 3.2 GHz, mean over 16 codes | 150 to 400 kHz | 324 kHz | same run, open-loop part |
 | Start frequency offset | none | -0.03 ppm | same run |
 | CPU time of the loop bench | under 15 min (plan) | 42 min, not met (27 min for a run alone) | same run |
-| Mean phase error at ss, same bench | at most 2 ps | 6.66 ps, not met | bench `loop`, ss |
+| Mean phase error at ss and ff, same bench | at most 2 ps | 6.66 ps at ss and 3.32 ps at ff, not met | bench `loop`, ss and ff |
 | DCO frequency at coarse 0 and 31, fine 128 | cover 3.12 to 3.28 GHz | 3.428 and 2.976 GHz at tt, 3.437 and 2.896 at ss, 3.368 and 3.001 at ff | `benches/dco_tune.py --corners tt,ss,ff --coarse 0,31 --fine 128` |
 | Detector offset, nominal | at most 3 ps under mismatch | -1.35 ps | `benches/bbpd_check.py`, tt, with 57 ps divider edges |
 
