@@ -31,7 +31,7 @@ Every figure below comes from the schematic (no block is drawn yet). Random jitt
 
 The plot shows the phase error at the detector's inputs for each reference cycle of the tt run above, next to the model started from the same phase and frequency. `tools/plot_lock.py` makes it from the run's `phase_errors.csv`.
 
-Note that gear 2, with an integral gain of half a fine step, still rings through the last 8 cycles, from -6.5 to +6.4 ps in this run. The mean is small because the window spans half a ring, and earlier runs of the same bench gave 2.45 and 3.58 ps (`doc/attempts/lock_transistors_tt.md`). The sign-off configuration holds every row of the specification. What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
+Note that gear 2, with an integral gain of half a fine step, still rings through the last 8 cycles, from -6.5 to +6.4 ps in this run. The mean is small because the window spans half a ring, and runs of earlier versions of the bench gave 2.45 and 3.58 ps (`doc/attempts/lock_transistors_tt.md`). The sign-off configuration holds every row of the specification. What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
 
 ## Getting started
 
