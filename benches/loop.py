@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from bbpll import corners  # noqa: E402
 from bbpll import filter as logic_model  # noqa: E402
 from bbpll import measure, spice  # noqa: E402
 
@@ -146,7 +147,7 @@ def write_deck(setting, name, integrator, coarse, ref_delay, closed, stop):
     release = max(ref_delay - 2e-9, 0.05e-9)
     text = DECK.format(
         title=name, header=setting["header"], netlist=setting["netlist"],
-        kit_cells=spice_kit_cells(), root=ROOT, vdd=vdd,
+        kit_cells=corners.kit_cells(), root=ROOT, vdd=vdd,
         ref_delay=f"{ref_delay:.15e}", div_release=f"{DIV_RELEASE:.4e}",
         div_release_end=f"{DIV_RELEASE + 100e-12:.4e}",
         logic_release=f"{release:.6e}", logic_release_end=f"{release + 100e-12:.6e}",
@@ -208,11 +209,6 @@ quit 0
     return " ".join(levels)
 
 
-def spice_kit_cells():
-    from bbpll import corners
-    return corners.kit_cells()
-
-
 def read_run(setting, name, vdd, ref_delay):
     waves = measure.read_wrdata(os.path.join(setting["dir"], name + ".txt"))
     t = waves["time"]
@@ -270,7 +266,7 @@ def main():
 
     # find the fine step over a span, then the code and fraction
     for attempt in range(3):
-        (f_code, f_span), (phase, phase_span), seconds = open_loop(setting, coarse, [fine, fine + SPAN], REF_DELAY)
+        (f_code, f_span), (phase, _), seconds = open_loop(setting, coarse, [fine, fine + SPAN], REF_DELAY)
         cpu += seconds
         step = (f_span - f_code) / SPAN
         spice.log(f"  fine {fine}: {f_code / 1e9:.6f} GHz, fine {fine + SPAN}: {f_span / 1e9:.6f} GHz, "
