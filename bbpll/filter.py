@@ -37,7 +37,7 @@ def fixed(x):
 @dataclass
 class Registers:
     kp: list = field(default_factory=lambda: [16 * ONE, 4 * ONE, ONE, ONE // 2])
-    ki: list = field(default_factory=lambda: [8 * ONE, 2 * ONE, ONE // 2, ONE // 64])
+    ki: list = field(default_factory=lambda: [ONE, ONE // 4, ONE // 16, ONE // 64])
     length: list = field(default_factory=lambda: [16, 40, 40])
     start_gear: int = 0
     fallback: int = 0

@@ -1,5 +1,7 @@
 """Waveform measurements"""
 
+import warnings
+
 import numpy as np
 
 
@@ -12,22 +14,21 @@ def read_wrdata(path):
     try:
         with open(path) as handle:
             header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
+            if not header or header[0] != "time":
+                raise MeasurementError(f"{path}: first column is not time")
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                data = np.loadtxt(handle, dtype=float, ndmin=2)
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    if not header or header[0] != "time":
-        raise MeasurementError(f"{path}: first column is not time")
-    if not rows:
-        raise MeasurementError(f"{path}: no data rows")
-    width = len(header)
-    if any(len(row) != width for row in rows):
-        raise MeasurementError(f"{path}: ragged rows")
-    try:
-        data = np.array(rows, dtype=float)
     except ValueError as error:
-        raise MeasurementError(f"{path}: unparsed value ({error})") from error
+        raise MeasurementError(f"{path}: ragged or unparsed rows ({error})") from error
+    if data.shape[0] == 0:
+        raise MeasurementError(f"{path}: no data rows")
+    if data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {data.shape[1]} columns under {len(header)} names")
     waves = {name: data[:, column] for column, name in enumerate(header)}
-    check_wave(waves["time"], waves[header[1]] if width > 1 else waves["time"])
+    check_wave(waves["time"], waves[header[1]] if len(header) > 1 else waves["time"])
     return waves
 
 
@@ -59,24 +60,28 @@ def crossings(t, v, level, direction="rise"):
     return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
 
 
-def phase_errors(ref_edges, div_edges, period):
-    """Divided-clock edge minus the nearest reference edge, one a reference edge.
+def nearest_edges(ref_edges, div_edges, period):
+    """Divided-clock edge nearest each reference edge.
 
-    Positive means that the divided clock lags. A reference edge with no
-    divided edge within half a period is an error: the loop has slipped.
+    A reference edge with no divided edge within half a period is an error:
+    the loop has slipped.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     div_edges = np.asarray(div_edges, dtype=float)
     if ref_edges.size == 0 or div_edges.size == 0:
         raise MeasurementError("no edges")
-    errors = []
+    nearest = []
     for edge in ref_edges:
-        nearest = div_edges[np.argmin(np.abs(div_edges - edge))]
-        error = nearest - edge
-        if abs(error) >= period / 2:
+        found = div_edges[np.argmin(np.abs(div_edges - edge))]
+        if abs(found - edge) >= period / 2:
             raise MeasurementError(f"no divided edge within half a period of {edge:.4e} s")
-        errors.append(error)
-    return np.array(errors)
+        nearest.append(found)
+    return np.array(nearest)
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """Divided-clock edge minus the nearest reference edge; positive means that the divided clock lags."""
+    return nearest_edges(ref_edges, div_edges, period) - np.asarray(ref_edges, dtype=float)
 
 
 def mean_of_last(values, count):

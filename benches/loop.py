@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -17,17 +18,24 @@ from bbpll import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 REF_PERIOD = 10e-9
+DIVIDE = 32
 F_TARGET = 3.2e9
 STEP_ERROR = 8e-12
 CYCLES = 20
 LAST = 8
 TIMEOUT = 3600
 
-# Reference edge at which the closed loop starts; the DCO and divider settle before it
+# Reference edge at which the closed loop starts, after HELD cycles at the held code
 START_EDGE = 4
+HELD = 3
 REF_DELAY = 5e-9
 DIV_RELEASE = 3e-9
-SETTLE = 28e-9
+# Open-loop runs: frequency from SETTLE on, phase at PHASE_EDGE
+SETTLE = 5e-9
+PHASE_EDGE = 1
+# Run that measures the fall of the coarse bank's switch nodes, and its window
+DROP_RUN = 8e-9
+DROP_WINDOW = (4e-9, 8e-9)
 # Half the tank's steady differential kick: the coil then starts near its peak current
 KICK = 0.065
 PRESET = 4
@@ -35,146 +43,110 @@ PRESET = 4
 # First coarse and fine codes tried at each corner
 # Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
 SPAN = 16
-# Integral gain of gear 2 in 8.8 fixed point, as the register is programmed for this run
-GEAR2_KI = 128
-GUESS = {"tt": (13, 166), "ss": (11, 166), "ff": (11, 166)}
+GUESS = {"tt": (13, 168), "ss": (11, 170), "ff": (11, 190)}
 COARSE_STEPS = 46
+# Gear 2 gains of the run, 8.8 fixed point
+GEAR2 = [256, 16]
 
 RTL = ["pll_regs.sv", "pi_filter.sv", "gear_ctrl.sv", "pll_core.sv", "pll_cosim.sv"]
+DECK = os.path.join(ROOT, "benches", "loop.sp")
 
-DECK = """\
-* PLL transistor loop, {title}
+PARAMS = """\
+* Loop bench parameters, {name}
 .include {header}
 .include {netlist}
 .include {kit_cells}
 .include {root}/circuits/dco_core.sp
 .include {root}/circuits/pll_top.sp
 
-* loop supply, measured
-vdd vdd 0 {vdd}
-* load supply, not part of the loop
-vload vload 0 {vdd}
-
-* reference, 50 ohm and 100 ps edges
-vref ref_src 0 pulse(0 {vdd} {ref_delay} 100p 100p 4.9n 10n)
-rref ref_src ref_in 50
-
-* divider release
-vdivrst div_rst_src 0 pwl(0 0 {div_release} 0 {div_release_end} {vdd})
-rdivrst div_rst_src div_rst_in 50
-
-* logic reset and loop run
-* Icarus applies the asynchronous reset only on a falling edge
-vrst rst_src 0 pwl(0 {vdd} 1p {vdd} 2p 0 {logic_release} 0 {logic_release_end} {vdd})
-vrun run_src 0 pwl(0 0 {run_at} 0 {run_end} {vdd_run})
-
-xtop ref_in vdd div_rst_in preset4 preset3 preset2 preset1 preset0
-+ coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0
-+ fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
-+ dec ref_clk div adc_clk vdd 0 pll_top
-
-* clock pins of the logic's flops on the reference, about 20 fF (estimate)
-xclogic ref_clk 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
-
-* ADC clock driver stand-in
-xadc adc_clk 0 0 vload vload adc_drv sky130_fd_sc_hd__clkbuf_8
-xcadc adc_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-{logic}
+.param ref_delay={ref_delay:.6e} div_release={div_release:.4e} logic_release={logic_release:.6e}
+.param run_at={run_at:.6e} closed={closed}
+.csparam vdd={{vdd}} half={{vdd/2}} closed={closed} ref_delay={ref_delay:.6e} ref_period={ref_period:.4e}
+.csparam step_error={step_error:.4e} t_stop={stop:.6e} t_align={align:.6e} t_back={back:.6e}
 
 .ic v(xtop.tankp)={kick_p} v(xtop.tankn)={kick_n}
 .ic {coarse_levels}
 * bias nodes from the bias block's own operating point, because the whole deck's can settle in its zero-current state
 .ic {bias_levels}
-
-.control
-set num_threads=1
-option method=trap
-* bypass quiet devices; looser absolute tolerances cost no accuracy at 1 ps steps
-option bypass=1 abstol=1e-10 vntol=1e-5
-save time v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(div) v(dec) i(vdd) {probes}
-tran 1p {stop} 0 1p
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata {waves} v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(div) v(dec) i(vdd) {probes}
-quit 0
-.endc
-.end
 """
 
-LOGIC = """\
-* logic through d_cosim
-abridge_in [ref_clk rst_src dec run_src] [clk_d rst_d dec_d run_d] bridge_in
-* one threshold: a band between in_low and in_high gives an unknown state, and Verilog counts 0-x and x-1 as two rising edges
-.model bridge_in adc_bridge in_low={half} in_high={half} rise_delay=1p fall_delay=1p
-alogic [clk_d rst_d dec_d run_d]
-+ [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0 lk rail] logic
-.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10e-12
-abridge_out [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0]
-+ [fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
-+ coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0 preset4 preset3 preset2 preset1 preset0
-+ gear1 gear0] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={half} t_rise=50p t_fall=50p
-"""
 
-PROBES = "v(fine_n7) v(fine_n6) v(fine_n5) v(fine_n4) v(fine_n3) v(fine_n2) v(fine_n1) v(fine_n0) v(gear1) v(gear0)"
-
-
-def compile_logic(folder, name, integrator, coarse, gear):
+def compile_logic(folder, integrator, coarse, gear):
     """Compile the RTL with the run's start values."""
-    vvp = os.path.join(folder, name + ".vvp")
-    command = ["iverilog", "-g2012", "-s", "pll_cosim", "-o", vvp,
+    command = ["iverilog", "-g2012", "-s", "pll_cosim", "-o", os.path.join(folder, "logic.vvp"),
                f"-Ppll_cosim.INTEG_LOAD={integrator}",
                f"-Ppll_cosim.COARSE={coarse}",
                f"-Ppll_cosim.START_GEAR={gear}",
                f"-Ppll_cosim.PRESET={PRESET}",
                "-Ppll_cosim.FALLBACK=0",
-               f"-Ppll_cosim.KI2={GEAR2_KI}"]
+               f"-Ppll_cosim.KP2={GEAR2[0]}",
+               f"-Ppll_cosim.KI2={GEAR2[1]}"]
     command += [os.path.join(ROOT, "rtl", source) for source in RTL]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise spice.SimulationError("iverilog failed: " + result.stderr.strip())
-    return os.path.basename(vvp)
 
 
-def write_deck(setting, name, integrator, coarse, ref_delay, closed, stop):
-    folder = setting["dir"]
-    vdd = setting["vdd"]
-    vvp = compile_logic(folder, name, integrator, coarse, 2)
-    run_at = ref_delay + START_EDGE * REF_PERIOD + 2e-9
+def write_run(setting, name, integrator, coarse, ref_delay, closed, stop, drop=None):
+    """Fill a run folder with the deck, its parameters and the compiled logic."""
+    folder = os.path.join(setting["dir"], name)
+    os.makedirs(folder, exist_ok=True)
+    compile_logic(folder, integrator, coarse, 2)
+    shutil.copy(DECK, os.path.join(folder, "loop.sp"))
     # release the logic before reference edge 0, so its reset synchroniser is clear by the start edge
     release = max(ref_delay - 2e-9, 0.05e-9)
-    text = DECK.format(
-        title=name, header=setting["header"], netlist=setting["netlist"],
-        kit_cells=corners.kit_cells(), root=ROOT, vdd=vdd,
-        ref_delay=f"{ref_delay:.15e}", div_release=f"{DIV_RELEASE:.4e}",
-        div_release_end=f"{DIV_RELEASE + 100e-12:.4e}",
-        logic_release=f"{release:.6e}", logic_release_end=f"{release + 100e-12:.6e}",
-        run_at=f"{run_at:.6e}", run_end=f"{run_at + 100e-12:.6e}",
-        vdd_run=vdd if closed else 0,
-        logic=LOGIC.format(vvp=vvp, vdd=vdd,
-                          half=vdd / 2),
-        kick_p=0.65 + KICK, kick_n=0.65 - KICK, coarse_levels=coarse_levels(coarse, vdd), bias_levels=bias_levels(setting), probes=PROBES, stop=f"{stop:.6e}",
-        waves=name + ".txt")
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
+    text = PARAMS.format(
+        name=name, header=setting["header"], netlist=setting["netlist"],
+        kit_cells=corners.kit_cells(), root=ROOT,
+        ref_delay=ref_delay, div_release=DIV_RELEASE, logic_release=release,
+        run_at=ref_delay + START_EDGE * REF_PERIOD + 2e-9, closed=int(closed),
+        ref_period=REF_PERIOD, step_error=STEP_ERROR, stop=stop,
+        align=ref_delay + (START_EDGE - 1) * REF_PERIOD + 7.5e-9,
+        back=ref_delay + (START_EDGE - HELD) * REF_PERIOD - 5e-9,
+        kick_p=f"{0.65 + KICK:.4f}", kick_n=f"{0.65 - KICK:.4f}",
+        coarse_levels=coarse_levels(coarse, setting["vdd"], drop), bias_levels=bias_levels(setting))
+    with open(os.path.join(folder, "loop_params.inc"), "w") as handle:
         handle.write(text)
-    return path
+    return os.path.join(folder, "loop.sp")
 
 
-def coarse_levels(coarse, vdd):
+def coarse_levels(coarse, vdd, drop=None):
     """Start levels of the coarse bank's switch nodes: ground for a bit on, the supply for a bit off.
 
     The logic's outputs are only defined after its reset, so the operating point sees
-    every bank bit on. The switch nodes of an off bit then charge through their
-    150 kohm bias paths over tens of nanoseconds, longer than the run.
+    every bank bit on, and the levels are set here. Once the tank swings, the mean of
+    each switch node falls at once by an amount set by its nonlinear junction, and
+    then climbs back through the 150 kohm bias path over about 70 ns. Starting each
+    node higher by its measured fall puts its mean at the settled level from the start.
     """
+    drop = drop or {}
     levels = []
     for bit in range(5):
         level = 0 if (coarse >> bit) & 1 else vdd
-        levels += [f"v(xtop.xcore.xcoarse.xbit{bit}.{node})={level}" for node in ("a", "b", "bias")]
+        for node in ("a", "b"):
+            name = f"xtop.xcore.xcoarse.xbit{bit}.{node}"
+            levels.append(f"v({name})={level + drop.get(name, 0.0):.4f}")
+        levels.append(f"v(xtop.xcore.xcoarse.xbit{bit}.bias)={level}")
     return " ".join(levels)
+
+
+def switch_drop(setting, coarse):
+    """Fall of each coarse switch node's mean in the first nanoseconds of the swing."""
+    name = f"drop_{coarse}"
+    deck = write_run(setting, name, 128 * 256, coarse, REF_DELAY, False, DROP_RUN)
+    spice.log(f"switch nodes of coarse {coarse} after the start")
+    cpu = spice.run_all([deck], TIMEOUT)
+    waves = measure.read_wrdata(os.path.join(setting["dir"], name, "waves.txt"))
+    inside = (waves["time"] > DROP_WINDOW[0]) & (waves["time"] < DROP_WINDOW[1])
+    drop = {}
+    for bit in range(5):
+        level = 0 if (coarse >> bit) & 1 else setting["vdd"]
+        for node in ("a", "b"):
+            name = f"xtop.xcore.xcoarse.xbit{bit}.{node}"
+            drop[name] = level - float(np.mean(waves[f"v({name})"][inside]))
+    spice.log("  " + ", ".join(f"bit {bit} {drop[f'xtop.xcore.xcoarse.xbit{bit}.a'] * 1e3:+.0f} mV"
+                               for bit in range(5)))
+    return drop, cpu
 
 
 BIAS_NODES = ["vbp", "vref", "xbias.nb", "xbias.pg", "xbias.st"]
@@ -182,6 +154,8 @@ BIAS_NODES = ["vbp", "vref", "xbias.nb", "xbias.pg", "xbias.st"]
 
 def bias_levels(setting):
     """Operating point of the bias block alone, as .ic terms for the loop deck."""
+    if "bias_levels" in setting:
+        return setting["bias_levels"]
     folder = setting["dir"]
     path = os.path.join(folder, "bias_op.sp")
     nodes = " ".join(f"v({node})" for node in BIAS_NODES)
@@ -206,21 +180,19 @@ quit 0
         if found is None:
             raise spice.SimulationError(f"bias operating point: no value for {node}")
         levels.append(f"v(xtop.{node})={float(found.group(1)):.6f}")
-    return " ".join(levels)
+    setting["bias_levels"] = " ".join(levels)
+    return setting["bias_levels"]
 
 
-def read_run(setting, name, vdd, ref_delay):
-    waves = measure.read_wrdata(os.path.join(setting["dir"], name + ".txt"))
+def read_run(setting, name, vdd):
+    waves = measure.read_wrdata(os.path.join(setting["dir"], name, "waves.txt"))
     t = waves["time"]
     half = vdd / 2
     tank = waves["v(xtop.tankp)"] - waves["v(xtop.tankn)"]
     ref_edges = measure.crossings(t, waves["v(ref_clk)"], half, "rise")
     div_edges = measure.crossings(t, waves["v(div)"], half, "rise")
-    if ref_edges.size < START_EDGE + 1 or div_edges.size < 2:
+    if ref_edges.size < 2 or div_edges.size < 2:
         raise measure.MeasurementError(f"{name}: too few reference or divided edges")
-    # Keep the reference edges from the start edge on
-    first = ref_delay + (START_EDGE - 0.5) * REF_PERIOD
-    ref_edges = ref_edges[ref_edges > first]
     return {"t": t, "tank": tank, "ref": ref_edges, "div": div_edges, "waves": waves}
 
 
@@ -230,43 +202,34 @@ def dco_frequency(run, start, stop):
     return measure.frequency(zeros)
 
 
-def open_loop(setting, coarse, codes, ref_delay):
-    """Open-loop runs held at each fine code; returns their frequencies and phases at the start edge."""
-    # run past the start edge by more than half a period, so its divided edge is in, early or late
-    stop = ref_delay + START_EDGE * REF_PERIOD + 6e-9
+def open_loop(setting, coarse, codes, drop):
+    """Open-loop runs held at each fine code; returns their frequencies and their phases at the start edge."""
+    # run past edge PHASE_EDGE, so its divided edge is in, early or late
+    stop = REF_DELAY + PHASE_EDGE * REF_PERIOD + 2e-9
     names = [f"open_{coarse}_{code}" for code in codes]
-    decks = [write_deck(setting, name, code * 256, coarse, ref_delay, False, stop)
+    decks = [write_run(setting, name, code * 256, coarse, REF_DELAY, False, stop, drop)
              for name, code in zip(names, codes)]
     spice.log(f"open loop at coarse {coarse}, fine " + " and ".join(str(code) for code in codes))
     cpu = spice.run_all(decks, TIMEOUT)
-    runs = [read_run(setting, name, setting["vdd"], ref_delay) for name in names]
-    freqs = [dco_frequency(run, SETTLE, stop) for run in runs]
-    phases = [measure.phase_errors(run["ref"], run["div"], REF_PERIOD)[0] for run in runs]
+    freqs, phases = [], []
+    for name in names:
+        run = read_run(setting, name, setting["vdd"])
+        frequency = dco_frequency(run, SETTLE, stop)
+        edges = run["ref"][run["ref"] > REF_DELAY + (PHASE_EDGE - 0.5) * REF_PERIOD]
+        phase = measure.phase_errors(edges[:1], run["div"], REF_PERIOD)[0]
+        # carry the phase to the start edge at the held frequency
+        phase += (START_EDGE - PHASE_EDGE) * (DIVIDE / frequency - REF_PERIOD)
+        freqs.append(frequency)
+        phases.append(phase)
     return freqs, phases, cpu
 
 
-def set_gear2_ki(value):
-    global GEAR2_KI
-    GEAR2_KI = value
-
-
-def main():
-    parser = argparse.ArgumentParser(description="closed PLL loop on transistors")
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--folder", default=None, help="run folder, when run outside signoff")
-    parser.add_argument("--ki2", type=int, default=GEAR2_KI, help="gear 2 integral gain, 8.8 fixed point")
-    args = parser.parse_args()
-    set_gear2_ki(args.ki2)
-    setting = spice.setting(args.corner, args.folder)
-    corner = setting["corner"]
-    vdd = setting["vdd"]
-    spice.log(f"loop bench at corner {corner}, run folder {setting['dir']}")
-    coarse, fine = GUESS.get(corner, GUESS["tt"])
-    cpu = 0.0
-
-    # find the fine step over a span, then the code and fraction
+def search(setting):
+    """Open-loop runs at two fine codes a span apart, moved until the span brackets 3.2 GHz."""
+    coarse, fine = GUESS.get(setting["corner"], GUESS["tt"])
+    drop, cpu = switch_drop(setting, coarse)
     for attempt in range(3):
-        (f_code, f_span), (phase, _), seconds = open_loop(setting, coarse, [fine, fine + SPAN], REF_DELAY)
+        (f_code, f_span), (phase, phase_span), seconds = open_loop(setting, coarse, [fine, fine + SPAN], drop)
         cpu += seconds
         step = (f_span - f_code) / SPAN
         spice.log(f"  fine {fine}: {f_code / 1e9:.6f} GHz, fine {fine + SPAN}: {f_span / 1e9:.6f} GHz, "
@@ -274,10 +237,10 @@ def main():
         if step >= 0:
             raise measure.MeasurementError("fine step is not negative")
         offset = (F_TARGET - f_code) / step
-        if -SPAN <= offset < 2 * SPAN:
+        if -SPAN / 4 <= offset <= 1.25 * SPAN:
             break
         target = fine + offset
-        if 16 <= target <= 239:
+        if SPAN <= target <= 255 - 2 * SPAN:
             fine = int(target) - SPAN // 2
         else:
             # move the band, one coarse step being about COARSE_STEPS fine steps
@@ -285,49 +248,68 @@ def main():
             fine = 128 - SPAN // 2
             if not 0 <= coarse <= 31:
                 raise measure.MeasurementError("3.2 GHz is outside the coarse range")
+            drop, seconds = switch_drop(setting, coarse)
+            cpu += seconds
     else:
         raise measure.MeasurementError("open-loop search did not bracket 3.2 GHz")
 
-    # measure the held code itself, because the steps between codes are not equal
-    for attempt in range(2):
-        if 0 <= offset < 1:
-            break
-        fine += int(np.floor(offset))
-        if not 0 <= fine <= 254:
-            raise measure.MeasurementError(f"3.2 GHz is outside coarse band {coarse}")
-        (f_code,), (phase,), seconds = open_loop(setting, coarse, [fine], REF_DELAY)
-        cpu += seconds
-        offset = (F_TARGET - f_code) / step
-        spice.log(f"  fine {fine}: {f_code / 1e9:.6f} GHz, {offset:+.2f} steps from 3.2 GHz")
-    offset = min(max(offset, 0.0), 1.0)
-    fraction = min(int(round(offset * 256)), 255)
-    integrator = fine * 256 + fraction
-    start_offset_ppm = (f_code + fraction / 256 * step - F_TARGET) / F_TARGET * 1e6
+    held = fine + int(np.floor(offset))
+    if not 0 <= held <= 254:
+        raise measure.MeasurementError(f"3.2 GHz is outside coarse band {coarse}")
+    fraction = min(int(round((offset - np.floor(offset)) * 256)), 255)
+    # the held code's divided edge lands within about a DCO cycle of this
+    phase_held = phase + (phase_span - phase) * offset / SPAN
+    return coarse, held, fraction, step, phase_held, drop, cpu
 
-    # move the reference so that the divided clock lags by the step
-    ref_delay = REF_DELAY + phase - STEP_ERROR
+
+def main():
+    parser = argparse.ArgumentParser(description="closed PLL loop on transistors")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--folder", default=None, help="run folder, when run outside signoff")
+    parser.add_argument("--gear2", type=int, nargs=2, default=GEAR2, metavar=("KP", "KI"),
+                        help="gear 2 gains in 8.8 fixed point")
+    args = parser.parse_args()
+    GEAR2[:] = args.gear2
+    setting = spice.setting(args.corner, args.folder)
+    corner = setting["corner"]
+    vdd = setting["vdd"]
+    spice.log(f"loop bench at corner {corner}, run folder {setting['dir']}")
+    coarse, fine, fraction, step, phase, drop, cpu = search(setting)
+    integrator = fine * 256 + fraction
+
+    # close the loop; the deck itself moves the reference to the exact start error
+    ref_delay = round((REF_DELAY + phase - STEP_ERROR) * 1e12) * 1e-12
     if ref_delay < 0.2e-9:
         raise measure.MeasurementError("divided clock too early for the reference; change the preset")
     spice.log(f"closed loop from fine {fine} + {fraction}/256, reference delay {ref_delay * 1e9:.6f} ns")
-    stop = ref_delay + (START_EDGE + CYCLES) * REF_PERIOD - 1e-9
-    deck = write_deck(setting, "closed", integrator, coarse, ref_delay, True, stop)
+    # stop just after the divided edge of the last cycle
+    stop = ref_delay + (START_EDGE + CYCLES - 1) * REF_PERIOD + 1.5e-9
+    deck = write_run(setting, "closed", integrator, coarse, ref_delay, True, stop, drop)
     cpu += spice.run_all([deck], TIMEOUT)
-    run = read_run(setting, "closed", vdd, ref_delay)
-    errors = measure.phase_errors(run["ref"], run["div"], REF_PERIOD)
-    if errors.size < CYCLES:
-        raise measure.MeasurementError(f"only {errors.size} reference cycles measured")
-    errors = errors[:CYCLES]
-    waves = run["waves"]
-    samples = run["ref"][:CYCLES] - 1e-9
-    decisions = measure.decisions(run["t"], waves["v(dec)"], samples[1:], vdd / 2)
-    power = measure.supply_power(run["t"], waves["i(vdd)"], vdd, run["ref"][0], run["ref"][CYCLES - 1])
-    lock_error = abs(measure.mean_of_last(errors, LAST))
+    run = read_run(setting, "closed", vdd)
 
-    # model from the measured start phase and the open-loop frequencies
+    # held cycles before the start edge give the start frequency
+    ref_edges = run["ref"][run["ref"] > ref_delay - 0.5 * REF_PERIOD]
+    if ref_edges.size < START_EDGE + CYCLES:
+        raise measure.MeasurementError(f"only {ref_edges.size} reference edges in the closed run")
+    held_edges = measure.nearest_edges(ref_edges[START_EDGE - HELD:START_EDGE + 1], run["div"], REF_PERIOD)
+    f_held = DIVIDE * HELD / (held_edges[-1] - held_edges[0])
+    start_offset_ppm = (f_held - F_TARGET) / F_TARGET * 1e6
+
+    errors = measure.phase_errors(ref_edges[START_EDGE:START_EDGE + CYCLES], run["div"], REF_PERIOD)
+    waves = run["waves"]
+    samples = ref_edges[START_EDGE:START_EDGE + CYCLES] - 1e-9
+    decisions = measure.decisions(run["t"], waves["v(dec)"], samples[1:], vdd / 2)
+    power = measure.supply_power(run["t"], waves["i(vdd)"], vdd, ref_edges[START_EDGE],
+                                 ref_edges[START_EDGE + CYCLES - 1])
+    lock_error = abs(measure.mean_of_last(errors, LAST))
+    swing = float(np.ptp(errors[-LAST:]))
+
+    # model from the start phase and the held frequency of the same run
     registers = logic_model.Registers(start_gear=2, integ_load=integrator, coarse=coarse, preset=PRESET)
-    registers.ki[2] = GEAR2_KI
+    registers.kp[2], registers.ki[2] = GEAR2
     model = logic_model.LoopModel(logic_model.Logic(registers), phase_ps=errors[0] * 1e12,
-                                  f0=f_code, c0=fine, step=step)
+                                  f0=f_held, c0=fine, step=step)
     model_errors = np.array([record["phase"] for record in model.run(CYCLES)]) * 1e-12
     difference, block = measure.largest_difference(measure.block_means(errors, 4),
                                                    measure.block_means(model_errors, 4))
@@ -336,18 +318,22 @@ def main():
     for index, (error, predicted) in enumerate(zip(errors, model_errors)):
         spice.log(f"  cycle {index:2d}: phase error {error * 1e12:+7.2f} ps, model {predicted * 1e12:+7.2f} ps")
     spice.log("  decisions " + "".join(str(bit) for bit in decisions))
+    spice.log(f"  largest model difference in 4-cycle block {block}")
     with open(os.path.join(setting["dir"], "phase_errors.csv"), "w") as handle:
         handle.write("cycle,phase_error_ps,model_ps\n")
         for index, (error, predicted) in enumerate(zip(errors, model_errors)):
             handle.write(f"{index},{error * 1e12:.4f},{predicted * 1e12:.4f}\n")
     print(f"lock_error_ps = {lock_error * 1e12:.4f}")
+    print(f"lock_swing_ps = {swing * 1e12:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"model_error_pct = {model_error:.2f}")
-    spice.log(f"  largest model difference in 4-cycle block {block}")
     print(f"start_offset_ppm = {start_offset_ppm:.3f}")
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"fine_step_khz = {-step / 1e3:.2f}")
-    print(f"cpu_s = {cpu:.1f}")
+    spice.log(f"  ngspice CPU {cpu:.1f} s")
+    # whole bench: Python, iverilog and every ngspice run
+    times = os.times()
+    print(f"cpu_s = {times.user + times.system + times.children_user + times.children_system:.1f}")
 
 
 if __name__ == "__main__":

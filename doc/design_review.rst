@@ -52,7 +52,8 @@ First review
        steady-state jitter, is 22 to 26 MHz with 10 to 18 dB of peaking.
      - High
      - Bandwidth is defined on the exact discrete-time loop. Gears 0 to 2 use
-       Ki/Kp of 0.5, and the final gear Kp 0.5 and Ki 1/64.
+       Ki/Kp of 1/16 (the first cut's 0.5 rang on transistors), and the final
+       gear Kp 0.5 and Ki 1/64.
      - ``model.bandwidth_max_mhz`` at every corner (pending)
    * - 5
      - In the fallback, no final gain meets the lock time from 0.3 % together

@@ -7,7 +7,8 @@ module pll_core #(
     parameter logic [1:0]  START_GEAR = 2'd0,
     parameter logic        FALLBACK = 1'b0,
     parameter logic [4:0]  PRESET = 5'd0,
-    parameter logic [15:0] KI2 = 16'h0080
+    parameter logic [15:0] KP2 = 16'h0100,
+    parameter logic [15:0] KI2 = 16'h0010
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -50,6 +51,7 @@ module pll_core #(
         .COARSE(COARSE),
         .INTEG_LOAD(INTEG_LOAD),
         .PRESET(PRESET),
+        .KP2(KP2),
         .KI2(KI2)
     ) regs (
         .clk(clk),

@@ -7,7 +7,8 @@ module pll_cosim #(
     parameter START_GEAR = 0,
     parameter FALLBACK = 0,
     parameter PRESET = 0,
-    parameter KI2 = 128
+    parameter KP2 = 256,
+    parameter KI2 = 16
 ) (
     input  logic [3:0]  in_vec,
     output logic [21:0] out_vec
@@ -28,6 +29,7 @@ module pll_cosim #(
         .START_GEAR(2'(START_GEAR)),
         .FALLBACK(1'(FALLBACK)),
         .PRESET(5'(PRESET)),
+        .KP2(16'(KP2)),
         .KI2(16'(KI2))
     ) core (
         .clk(clk),

@@ -3,11 +3,11 @@
 
 module pll_regs #(
     parameter logic [15:0] KP0 = 16'h1000,
-    parameter logic [15:0] KI0 = 16'h0800,
+    parameter logic [15:0] KI0 = 16'h0100,
     parameter logic [15:0] KP1 = 16'h0400,
-    parameter logic [15:0] KI1 = 16'h0200,
+    parameter logic [15:0] KI1 = 16'h0040,
     parameter logic [15:0] KP2 = 16'h0100,
-    parameter logic [15:0] KI2 = 16'h0080,
+    parameter logic [15:0] KI2 = 16'h0010,
     parameter logic [15:0] KP3 = 16'h0080,
     parameter logic [15:0] KI3 = 16'h0004,
     parameter logic [7:0]  LENGTH0 = 8'd16,

@@ -20,8 +20,8 @@ def test_known_codes_gear2():
     lg = logic(start_gear=2, integ_load=fixed(100.25))
     assert lg.fine == 100
     out = run(lg, [1, 1, 0, 0, 1, 0])
-    assert [o.fine for o in out] == [99, 98, 101, 101, 99, 101]
-    assert [o.integ for o in out] == [fixed(x) for x in (99.75, 99.25, 99.75, 100.25, 99.75, 100.25)]
+    assert [o.fine for o in out] == [99, 99, 101, 101, 99, 101]
+    assert [o.integ for o in out] == [fixed(x) for x in (100.1875, 100.125, 100.1875, 100.25, 100.1875, 100.25)]
     print("gear 2 codes", [o.fine for o in out])
 
 
@@ -121,7 +121,9 @@ def test_loop_sign():
     model = LoopModel(logic(start_gear=2, integ_load=fixed(C0)), phase_ps=8.0)
     records = model.run(6)
     assert all(r["dec"] == 1 for r in records)
-    assert records[-1]["phase"] < records[0]["phase"] - 5.0
+    phases = [r["phase"] for r in records]
+    assert all(b < a for a, b in zip(phases[1:], phases[2:]))
+    assert phases[-1] < phases[0] - 3.0
     assert records[2]["code"] < 100
 
 

@@ -54,6 +54,18 @@ def test_slip_is_an_error():
         measure.phase_errors([10e-9], [15.1e-9, 4.9e-9], 10e-9)
 
 
+def test_nearest_edges_pick_each_own_edge():
+    print("divided edges 3 ps late, 4 ps early and 2 ps late, given out of order")
+    ref = [10e-9, 20e-9, 30e-9]
+    div = [29.998e-9, 10.003e-9, 20.002e-9, 19.996e-9 - 3e-9]
+    found = measure.nearest_edges(ref, div, 10e-9)
+    assert np.allclose(found, [10.003e-9, 20.002e-9, 29.998e-9], atol=1e-16)
+    with pytest.raises(MeasurementError):
+        measure.nearest_edges(ref, [], 10e-9)
+    with pytest.raises(MeasurementError):
+        measure.nearest_edges(ref, [10.0e-9, 25.5e-9], 10e-9)
+
+
 def test_mean_of_last():
     values = [9, 9, 9, 1, 2, 3]
     assert measure.mean_of_last(values, 3) == pytest.approx(2.0)

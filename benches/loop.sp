@@ -1,0 +1,102 @@
+PLL transistor loop
+
+* Corner, cells, start levels and timing come from loop_params.inc in the run
+* folder, which benches/loop.py writes beside a copy of this deck. The logic
+* holds its preset codes unless closed=1. With closed=1 the deck moves the
+* reference once, at t_align, so that the divided clock lags it by step_error
+* at the next edge, and the loop runs from there.
+.include loop_params.inc
+
+* loop supply, measured
+vdd vdd 0 {vdd}
+* load supply, not part of the loop
+vload vload 0 {vdd}
+
+* reference, 50 ohm and 100 ps edges
+vref ref_src 0 pulse(0 {vdd} {ref_delay} 100p 100p 4.9n 10n)
+rref ref_src ref_in 50
+
+* divider release
+vdivrst div_rst_src 0 pwl(0 0 {div_release} 0 {div_release+100p} {vdd})
+rdivrst div_rst_src div_rst_in 50
+
+* logic reset and loop run
+* Icarus applies the asynchronous reset only on a falling edge
+vrst rst_src 0 pwl(0 {vdd} 1p {vdd} 2p 0 {logic_release} 0 {logic_release+100p} {vdd})
+vrun run_src 0 pwl(0 0 {run_at} 0 {run_at+100p} {vdd*closed})
+
+xtop ref_in vdd div_rst_in preset4 preset3 preset2 preset1 preset0
++ coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0
++ fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
++ dec ref_clk div adc_clk vdd 0 pll_top
+
+* clock pins of the logic's flops on the reference, about 20 fF (estimate)
+xclogic ref_clk 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+
+* ADC clock driver stand-in
+xadc adc_clk 0 0 vload vload adc_drv sky130_fd_sc_hd__clkbuf_8
+xcadc adc_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* logic through d_cosim
+abridge_in [ref_clk rst_src dec run_src] [clk_d rst_d dec_d run_d] bridge_in
+* one threshold: a band between in_low and in_high gives an unknown state, and Verilog counts 0-x and x-1 as two rising edges
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+alogic [clk_d rst_d dec_d run_d]
++ [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0 lk rail] logic
+.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=10e-12
+abridge_out [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0]
++ [fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
++ coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0 preset4 preset3 preset2 preset1 preset0
++ gear1 gear0] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+
+* KLU solves this deck about 15 % faster than Sparse
+.options klu
+
+.control
+set num_threads=1
+option method=trap
+* Keep the default tolerances and no device bypass. Loosened abstol and vntol
+* moved the DCO by 1 MHz and made it wander, and bypass moved it by 0.3 to
+* 2.3 MHz and let the coarse bank's switch nodes creep.
+option bypass=0
+
+save time v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(div) v(dec) i(vdd)
++ v(fine_n7) v(fine_n6) v(fine_n5) v(fine_n4) v(fine_n3) v(fine_n2) v(fine_n1) v(fine_n0) v(gear1) v(gear0)
++ v(xtop.xcore.xcoarse.xbit0.a) v(xtop.xcore.xcoarse.xbit0.b) v(xtop.xcore.xcoarse.xbit1.a) v(xtop.xcore.xcoarse.xbit1.b) v(xtop.xcore.xcoarse.xbit2.a) v(xtop.xcore.xcoarse.xbit2.b) v(xtop.xcore.xcoarse.xbit3.a) v(xtop.xcore.xcoarse.xbit3.b) v(xtop.xcore.xcoarse.xbit4.a) v(xtop.xcore.xcoarse.xbit4.b)
+
+if closed < 0.5
+  tran 1p $&t_stop 0 1p
+else
+  * held run to t_align, between the reference edges before the start edge
+  stop when time = $&t_align
+  tran 1p $&t_stop 0 1p
+
+  * divided edge at the start edge, from the last held period
+  meas tran div_last when v(div)=$&half rise=last
+  meas tran div_back when v(div)=$&half rise=1 td=$&t_back
+  meas tran ref_last when v(ref_clk)=$&half rise=last
+  let period = (div_last - div_back) / 2
+  let shift = div_last + period - step_error - ref_last - ref_period
+  * a larger move would put an edge inside the reference's high half
+  if abs(shift) > 2e-9
+    echo error: the divided clock is too far from the reference to move it
+    quit 1
+  end
+
+  * keep the reference edges on the 1 ps grid
+  let delay_new = floor((ref_delay + shift) * 1e12 + 0.5) * 1e-12
+  echo reference moved from $&ref_delay to $&delay_new s
+  alter @vref[pulse] = [ 0 $&vdd $&delay_new 100p 100p 4.9n 10n ]
+  resume
+end
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata waves.txt v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(div) v(dec) i(vdd)
++ v(fine_n7) v(fine_n6) v(fine_n5) v(fine_n4) v(fine_n3) v(fine_n2) v(fine_n1) v(fine_n0) v(gear1) v(gear0)
++ v(xtop.xcore.xcoarse.xbit0.a) v(xtop.xcore.xcoarse.xbit0.b) v(xtop.xcore.xcoarse.xbit1.a) v(xtop.xcore.xcoarse.xbit1.b) v(xtop.xcore.xcoarse.xbit2.a) v(xtop.xcore.xcoarse.xbit2.b) v(xtop.xcore.xcoarse.xbit3.a) v(xtop.xcore.xcoarse.xbit3.b) v(xtop.xcore.xcoarse.xbit4.a) v(xtop.xcore.xcoarse.xbit4.b)
+quit 0
+.endc
+.end

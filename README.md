@@ -13,25 +13,26 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). Random jitter and phase noise are not estimated yet. The loop figures come from the bench `loop` (`benches/loop.py`) at tt, run by `signoff run signoff/pll.toml` with the three corners at once. Open-loop runs of the loop's own deck find the codes and the integrator's fraction, and the closed loop then starts in gear 2 with the divided clock late by the start error and runs for 20 reference cycles.
+Every figure below comes from the schematic (no block is drawn yet). Random jitter and phase noise are not estimated yet. The loop figures come from the bench `loop` (`benches/loop.sp`, run by `benches/loop.py`), run by `signoff run signoff/pll.toml` with the three corners at once. Open-loop runs of the loop's own deck find the codes and the integrator's fraction. The closed run holds those codes for three reference cycles, measures the held period, moves its reference so that the divided clock is 8 ps late at the next edge, and then runs for 20 reference cycles in gear 2 (Kp = 1, Ki = 1/16 fine steps) with the gear controller acting.
 
-| Figure | Limit | Value | Run |
-|---|---|---|---|
-| Mean phase error, last 8 of 20 cycles | at most 2 ps | 0.38 ps | bench `loop`, tt, transistor loop, start error 8.65 ps |
-| Supply power of the transistor loop | at most 24 mW | 10.40 mW | same run |
-| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 30.0 %, not met | same run, the filter's bit-exact copy in a phase model started from the deck's phase and frequency |
-| Fine step at 3.2 GHz, mean over 16 codes | 150 to 400 kHz | 324 kHz | same run, open-loop part |
-| Start frequency offset | none | -0.03 ppm | same run |
-| CPU time of the loop bench | under 15 min (plan) | 42 min, not met (27 min for a run alone) | same run |
-| Mean phase error at ss and ff, same bench | at most 2 ps | 6.66 ps at ss and 3.32 ps at ff, not met | bench `loop`, ss and ff |
-| DCO frequency at coarse 0 and 31, fine 128 | cover 3.12 to 3.28 GHz | 3.428 and 2.976 GHz at tt, 3.437 and 2.896 at ss, 3.368 and 3.001 at ff | `benches/dco_tune.py --corners tt,ss,ff --coarse 0,31 --fine 128` |
-| Detector offset, nominal | at most 3 ps under mismatch | -1.35 ps | `benches/bbpd_check.py`, tt, with 57 ps divider edges |
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Mean phase error, last 8 of 20 cycles | at most 2 ps | 0.48 ps | 3.57 ps, not met | 0.35 ps | bench `loop`, transistor loop |
+| Peak-to-peak phase error, last 8 cycles | none | 2.81 ps | 2.86 ps | 2.95 ps | same runs |
+| Start error | 8 ps | 7.97 ps | 8.10 ps | 7.90 ps | same runs |
+| Supply power of the transistor loop | at most 24 mW at tt | 10.39 mW | 8.57 mW | 12.71 mW | same runs |
+| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 17.3 % | 65.1 %, not met | 8.6 % | same runs, the filter's bit-exact copy in a phase model started from the held phase and frequency |
+| Fine step at 3.2 GHz, mean over 16 codes | 150 to 400 kHz | 315.0 kHz | 310.5 kHz | 297.4 kHz | same runs, open-loop part |
+| Held frequency against 3.2 GHz | none | +43 ppm | +59 ppm | +41 ppm | same runs, three held cycles |
+| CPU time of the loop bench | under 15 min | 13.4 min | 13.2 min | 13.7 min | same runs, ngspice and Python |
+| DCO frequency at coarse 0 and 31, fine 128 | cover 3.12 to 3.28 GHz | 3.428 and 2.976 GHz | 3.437 and 2.896 GHz | 3.368 and 3.001 GHz | `benches/dco_tune.py --corners tt,ss,ff --coarse 0,31 --fine 128` |
+| Detector offset, nominal | at most 3 ps under mismatch | -1.35 ps | | | `benches/bbpd_check.py`, tt, with 57 ps divider edges |
 
 ![Lock transient](doc/img/lock_tt.png)
 
 The plot shows the phase error at the detector's inputs for each reference cycle of the tt run above, next to the model started from the same phase and frequency. `tools/plot_lock.py` makes it from the run's `phase_errors.csv`.
 
-Note that gear 2, with an integral gain of half a fine step, still rings through the last 8 cycles, from -6.5 to +6.4 ps in this run. The mean is small because the window spans half a ring, and runs of earlier versions of the bench gave 2.45 and 3.58 ps (`doc/attempts/lock_transistors_tt.md`). The sign-off configuration holds every row of the specification. What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
+At ss the loop settles on the detector's threshold rather than on zero. From cycle 6 the phase error at the detector's inputs is 2 to 5 ps late while the detector still decides "early", because its threshold follows the edge rates of its two pin drivers (`doc/bbpd.md`). The earlier attempts at tt, failures included, are in `doc/attempts/lock_transistors_tt.md`. The sign-off configuration holds every row of the specification. What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
 
 ## Getting started
 
@@ -39,7 +40,7 @@ You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up, finds the start codes and closes the transistor loop at tt, and prints the results (about half an hour of CPU) |
+| `make loop` | sets up, finds the start codes and closes the transistor loop at tt, and prints the results (about 13.4 min of CPU) |
 | `make test` | sets up and runs the tests |
 | `make signoff` | runs `signoff run signoff/pll.toml` |
 | `make tables` | sweeps gm/ID and delay tables of the kit into `doc/tables/` |
@@ -68,7 +69,7 @@ Each block's own document in `doc/` gives its sizes, bench and results. Design f
 
 | Bench | What it measures | CPU time of one run |
 |---|---|---|
-| benches/loop.py | open-loop start codes, then 20 closed-loop cycles from an 8 ps step | 27 to 42 min at tt, in three or four runs |
+| benches/loop.sp, benches/loop.py | open-loop start codes, then 20 closed-loop cycles from an 8 ps step | 13.4 min at tt, 13.2 min at ss and 13.7 min at ff, in four runs |
 | benches/dco_tune.py | DCO frequency, swing and current at chosen codes | 35 to 43 s a 10 ns run |
 | benches/dco_tally.py | tank capacitance and loss element by element | a few seconds |
 | benches/dco_fine_mismatch.py | capacitance of the fine bank's major carry over 10 mismatch seeds | a few seconds a seed |
@@ -77,4 +78,4 @@ Each block's own document in `doc/` gives its sizes, bench and results. Design f
 | benches/cml2cmos_check.py | input capacitance, delay and duty cycle of the buffer | about 21 s a run |
 | benches/bias_check.py | tail current and start-up of the bias | not recorded |
 
-The loop bench uses trap integration with a fixed 1 ps maximum step, because a longer step shifts the 3.2 GHz tone by a fraction of a fine step that depends on the step pattern.
+The loop bench uses trap integration with a fixed 1 ps maximum step, because a longer step shifts the 3.2 GHz tone by a fraction of a fine step that depends on the step pattern. It runs at ngspice's default tolerances without device bypass, because both moved the DCO by up to a few MHz (`doc/failures/loop-dco-wander.md`). You can run its deck by hand: `benches/loop.py` writes `loop_params.inc` beside a copy of `benches/loop.sp` in each run folder, and `ngspice loop.sp` in that folder runs it again.

@@ -21,12 +21,12 @@ The decision that the detector takes at reference edge n is retimed on the falli
 
 | Gear | Kp | Ki | Ends |
 |---|---|---|---|
-| 0 | 16 | 8 | `length0` (16) edges after its third sign change of `dec` |
-| 1 | 4 | 2 | after `length1` (40) edges |
-| 2 | 1 | 0.5 | after `length2` (40) edges |
+| 0 | 16 | 1 | `length0` (16) edges after its third sign change of `dec` |
+| 1 | 4 | 1/4 | after `length1` (40) edges |
+| 2 | 1 | 1/16 | after `length2` (40) edges |
 | 3 | 0.5 | 1/64 | never |
 
-Gains are in fine steps. Each gear starts its own count of edges, sign changes and equal decisions. When `run` is low, the gear returns to the start gear.
+Gains are in fine steps. Gears 0 to 2 keep Ki/Kp at 1/16. At Ki/Kp = 1/2 the integrator's zero sits on the crossover, where the one cycle of latency already costs about 45°, and gear 2 rang through the whole 20-cycle transistor run. Each gear starts its own count of edges, sign changes and equal decisions. When `run` is low, the gear returns to the start gear.
 
 Sixteen equal decisions in a row within gear 2 or 3 are a loss of lock, and the next edge is in gear 1 with the integrator kept. Fifteen are not. With the fallback bit set the filter starts in gear 3 and stays there, and loss of lock is not acted on.
 
@@ -78,11 +78,11 @@ Gains are unsigned 8.8 fixed point. A write takes effect at the edge that sample
 | Address | Name | Bits | Reset | Description |
 |---|---|---|---|---|
 | 0x00 | `kp0` | 15:0 | 0x1000 | Kp of gear 0 (16) |
-| 0x01 | `ki0` | 15:0 | 0x0800 | Ki of gear 0 (8) |
+| 0x01 | `ki0` | 15:0 | 0x0100 | Ki of gear 0 (1) |
 | 0x02 | `kp1` | 15:0 | 0x0400 | Kp of gear 1 (4) |
-| 0x03 | `ki1` | 15:0 | 0x0200 | Ki of gear 1 (2) |
+| 0x03 | `ki1` | 15:0 | 0x0040 | Ki of gear 1 (1/4) |
 | 0x04 | `kp2` | 15:0 | 0x0100 | Kp of gear 2 (1) |
-| 0x05 | `ki2` | 15:0 | 0x0080 | Ki of gear 2 (0.5) |
+| 0x05 | `ki2` | 15:0 | 0x0010 | Ki of gear 2 (1/16) |
 | 0x06 | `kp3` | 15:0 | 0x0080 | Kp of gear 3 (0.5) |
 | 0x07 | `ki3` | 15:0 | 0x0004 | Ki of gear 3 (1/64) |
 | 0x08 | `length0` | 7:0 | 16 | edges of gear 0 after its third sign change |
@@ -117,7 +117,7 @@ The integrator and the fine code reset to `INTEG_LOAD` and its integer part. A l
 | `START_GEAR` | 0 | start gear |
 | `FALLBACK` | 0 | fallback bit |
 | `PRESET` | 0 | `div32` preset |
-| `KI2` | 128 (0.5) | Ki of gear 2, in 8.8 fixed point |
+| `KI2` | 16 (1/16) | Ki of gear 2, in 8.8 fixed point |
 
 ```
 iverilog -g2012 -s pll_cosim -o pll_cosim.vvp -Ppll_cosim.INTEG_LOAD=25664 -Ppll_cosim.START_GEAR=2 rtl/*.sv

@@ -1,6 +1,6 @@
 # Lock on transistors at tt
 
-Each attempt is a run of `python3 benches/loop.py --corner tt` (schematic, trap, 1 ps maximum step), closed in gear 2 for 20 reference cycles. The figure is the magnitude of the mean phase error at the detector's inputs over the last 8 cycles.
+Each attempt is a run of `python3 benches/loop.py --corner tt` (schematic, trap, 1 ps maximum step), closed in gear 2 for 20 reference cycles. Attempts 1 to 7 ran gear 2 at Kp = 1 and Ki = 1/2, the later ones at Ki = 1/16 unless the row says otherwise. The figure is the magnitude of the mean phase error at the detector's inputs over the last 8 cycles.
 
 | Attempt | Change before the run | Start (ps) | Figure (ps) | What the run showed |
 |---|---|---|---|---|
@@ -12,5 +12,9 @@ Each attempt is a run of `python3 benches/loop.py --corner tt` (schematic, trap,
 | 5b | as 5, gear 2 programmed with Ki 1/8 | 6.1 | 9.76 | the DCO still drifts by a fraction of a step over the run, and the slower integrator leaves the phase near -10 ps |
 | 6 | the held code measured by its own open-loop run; `signoff run` with the three corners at once | 7.2 | 3.58 | the model parts from the loop from cycle 1 (76.6 %), because the DCO settles by a fraction of a step during the run |
 | 7 | bias nodes started from the bias block's own operating point | 8.65 | 0.38 | met; the last 8 cycles still swing from -6.5 to +6.4 ps, so the figure depends on where the window falls in the ring; model difference 30.0 % |
+| 8 | none; the landed bench rerun by hand | 10.14 | 5.28 | missed: the phase sat near -9 ps for six cycles of equal decisions, because the DCO ran about a step faster than its open-loop measurement (`doc/failures/loop-dco-wander.md`) |
+| 9 | plain deck, the deck moves its own reference to the start error, gears at Ki/Kp = 1/16, open-loop frequency over 10 to 31 ns | 8.13 | 6.91 | missed: the held code started 1.75 steps fast, and Ki = 1/16 could not follow |
+| 10 | open-loop frequency over the held cycles (15 to 45 ns) | 7.58 | 9.23 | missed: the DCO wandered by up to a step during the run; with gear 2 at Kp = 1.5, Ki = 3/16 the same start gave 1.16 ps but a 6.5 ps swing |
+| 11 | default tolerances without device bypass; the coarse bank's switch nodes started higher by their measured fall; open-loop frequency over 5 to 17 ns | 7.97 | 0.48 | met, with a 2.8 ps swing over the last 8 cycles and the model within 17.3 %; the same bench gave 0.35 ps at ff and 3.57 ps at ss, where the detector's threshold sits about 4 ps late |
 
-The start missed 8 ps in attempts 2 to 5 because the start phase was interpolated between two codes, whose steps are unequal. The bench now measures the held code itself before it closes the loop.
+The start missed 8 ps in attempts 2 to 5 because the start phase was interpolated between two codes, whose steps are unequal. From attempt 9 on, the closed deck measures its own held period just before the start edge and moves the reference so that the start is 8 ps to within the 1 ps grid of the reference edges and the DCO's drift over one cycle.
