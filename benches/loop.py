@@ -167,8 +167,6 @@ vdd vdd 0 {setting['vdd']}
 xbias vdd vbp vref vdd 0 bias
 .control
 set num_threads=1
-* At the default tolerances vbp lands up to 0.2 mV off, which moves the DCO by about 0.5 MHz
-option reltol=1e-6 abstol=1e-15 vntol=1e-9
 op
 print {nodes}
 quit 0
