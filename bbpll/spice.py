@@ -9,6 +9,9 @@ from bbpll import corners
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
+# Start-up lines of every standalone run
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
 # Leaf cells in the order that signoff lists them
 LEAF_CELLS = ["coarse_bank", "fine_bank", "coil", "bias", "cml2cmos", "div32", "bbpd"]
 
@@ -35,6 +38,12 @@ def setting(corner=None, folder=None):
     corner = corner or "tt"
     folder = folder or os.path.join(ROOT, "build", "runs", corner)
     os.makedirs(folder, exist_ok=True)
+    # start ngspice as sign-off does, in the kit's HSPICE compatibility mode, which moves the ss and ff results
+    init = os.path.join(folder, "spiceinit")
+    os.makedirs(init, exist_ok=True)
+    with open(os.path.join(init, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(SPICEINIT) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = init
     header = os.path.join(folder, "header.spice")
     with open(header, "w") as handle:
         handle.write(corners.header(corner))
