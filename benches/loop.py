@@ -43,7 +43,7 @@ PRESET = 4
 # First coarse and fine codes tried at each corner
 # Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
 SPAN = 16
-GUESS = {"tt": (13, 168), "ss": (11, 170), "ff": (11, 190)}
+GUESS = {"tt": (13, 168), "ss": (11, 170), "ff": (11, 202)}
 COARSE_STEPS = 46
 # Gear 2 gains of the run, 8.8 fixed point
 GEAR2 = [256, 16]
