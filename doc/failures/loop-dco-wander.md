@@ -10,3 +10,5 @@ Two causes were found.
 The loop deck now runs at the default tolerances without device bypass. The bench first runs the deck for 8 ns, measures how far each switch node's mean has fallen, and starts every later run with each node that much higher, so that its mean sits at the settled level from the start. The open-loop runs then see a DCO that does not drift, and the closed run moves its own reference to the 8 ps start from the held period that it measures.
 
 Two circuit changes were tried on the way and left out: a 5 pF decoupling capacitor on `vbp` moved the DCO by 3 MHz and kept it drifting, and 1.7 pF on `vref` made the reference loop oscillate. Both runs were made with the loosened tolerances.
+
+Runs by hand also differed from sign-off at ss and ff, because they started ngspice without the kit's HSPICE compatibility mode (`set ngbehavior=hsa`), which sign-off sets. At tt the results were the same to the last digit. At ss and ff the bias block's operating point moved by 0.2 mV and the DCO by 1 to 3 MHz. Runs by hand now start in that mode too.
