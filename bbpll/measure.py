@@ -101,20 +101,24 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def time_mean(t, v, start, stop):
+    """Mean of a waveform over [start, stop], weighted by time."""
+    t, v = check_wave(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasurementError("window outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+    return np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start)
+
+
 def supply_power(t, current, vdd, start, stop):
     """Mean power drawn from a supply over [start, stop].
 
     ngspice gives a source's current flowing into its positive node, so a
     supply that delivers power shows a negative current.
     """
-    t, current = check_wave(t, current)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise MeasurementError("window outside the waveform")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(times, t, current)
-    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
-    return -vdd * charge / (stop - start)
+    return -vdd * time_mean(t, current, start, stop)
 
 
 def largest_difference(first, second):

@@ -25,17 +25,21 @@ CYCLES = 20
 LAST = 8
 TIMEOUT = 3600
 
-# Reference edge at which the closed loop starts, after HELD cycles at the held code
-START_EDGE = 4
-HELD = 3
+# Reference edge at which the closed loop starts. The codes stay held through
+# edge START_EDGE + 1, so edges FIRST_EDGE to START_EDGE + 1 give the held period.
+# The divider's first edge after release comes about 2 ps late, so it is left out.
+START_EDGE = 3
+FIRST_EDGE = 1
 REF_DELAY = 5e-9
 DIV_RELEASE = 3e-9
-# Open-loop runs: frequency from SETTLE on, phase at PHASE_EDGE
-SETTLE = 5e-9
-PHASE_EDGE = 1
+# Open-loop runs: frequency from SETTLE on, phase at edge 0, stop after its divided edge
+SETTLE = 4e-9
+OPEN_RUN = 12e-9
 # Run that measures the fall of the coarse bank's switch nodes, and its window
-DROP_RUN = 8e-9
-DROP_WINDOW = (4e-9, 8e-9)
+DROP_RUN = 5e-9
+DROP_WINDOW = (2e-9, 5e-9)
+# Stop after the last divided edge; the deck moves the reference by under half of it
+TAIL = 0.5e-9
 # Half the tank's steady differential kick: the coil then starts near its peak current
 KICK = 0.065
 PRESET = 4
@@ -62,7 +66,8 @@ PARAMS = """\
 .param ref_delay={ref_delay:.6e} div_release={div_release:.4e} logic_release={logic_release:.6e}
 .param run_at={run_at:.6e} closed={closed}
 .csparam vdd={{vdd}} half={{vdd/2}} closed={closed} ref_delay={ref_delay:.6e} ref_period={ref_period:.4e}
-.csparam step_error={step_error:.4e} t_stop={stop:.6e} t_align={align:.6e} t_back={back:.6e}
+.csparam step_error={step_error:.4e} t_stop={stop:.6e} t_align={align:.6e} t_back={back:.6e} held_span={span}
+.csparam max_shift={max_shift:.4e}
 
 .ic v(xtop.tankp)={kick_p} v(xtop.tankn)={kick_n}
 .ic {coarse_levels}
@@ -102,7 +107,7 @@ def write_run(setting, name, integrator, coarse, ref_delay, closed, stop, drop=N
         run_at=ref_delay + START_EDGE * REF_PERIOD + 2e-9, closed=int(closed),
         ref_period=REF_PERIOD, step_error=STEP_ERROR, stop=stop,
         align=ref_delay + (START_EDGE - 1) * REF_PERIOD + 7.5e-9,
-        back=ref_delay + (START_EDGE - HELD) * REF_PERIOD - 5e-9,
+        back=ref_delay + (FIRST_EDGE - 0.5) * REF_PERIOD, span=START_EDGE - 1 - FIRST_EDGE, max_shift=TAIL / 2,
         kick_p=f"{0.65 + KICK:.4f}", kick_n=f"{0.65 - KICK:.4f}",
         coarse_levels=coarse_levels(coarse, setting["vdd"], drop), bias_levels=bias_levels(setting))
     with open(os.path.join(folder, "loop_params.inc"), "w") as handle:
@@ -136,14 +141,19 @@ def switch_drop(setting, coarse):
     deck = write_run(setting, name, 128 * 256, coarse, REF_DELAY, False, DROP_RUN)
     spice.log(f"switch nodes of coarse {coarse} after the start")
     cpu = spice.run_all([deck], TIMEOUT)
-    waves = measure.read_wrdata(os.path.join(setting["dir"], name, "waves.txt"))
-    inside = (waves["time"] > DROP_WINDOW[0]) & (waves["time"] < DROP_WINDOW[1])
+    run = read_run(setting, name, setting["vdd"], edges=False)
+    # whole tank cycles only, since the switch nodes swing with the tank
+    zeros = measure.crossings(run["t"], run["tank"], 0.0, "rise")
+    zeros = zeros[(zeros > DROP_WINDOW[0]) & (zeros < DROP_WINDOW[1])]
+    if zeros.size < 2:
+        raise measure.MeasurementError(f"{name}: the tank does not swing")
     drop = {}
     for bit in range(5):
         level = 0 if (coarse >> bit) & 1 else setting["vdd"]
         for node in ("a", "b"):
             name = f"xtop.xcore.xcoarse.xbit{bit}.{node}"
-            drop[name] = level - float(np.mean(waves[f"v({name})"][inside]))
+            mean = measure.time_mean(run["t"], run["waves"][f"v({name})"], zeros[0], zeros[-1])
+            drop[name] = level - float(mean)
     spice.log("  " + ", ".join(f"bit {bit} {drop[f'xtop.xcore.xcoarse.xbit{bit}.a'] * 1e3:+.0f} mV"
                                for bit in range(5)))
     return drop, cpu
@@ -184,14 +194,16 @@ quit 0
     return setting["bias_levels"]
 
 
-def read_run(setting, name, vdd):
+def read_run(setting, name, vdd, edges=True, least=2):
     waves = measure.read_wrdata(os.path.join(setting["dir"], name, "waves.txt"))
     t = waves["time"]
     half = vdd / 2
     tank = waves["v(xtop.tankp)"] - waves["v(xtop.tankn)"]
+    if not edges:
+        return {"t": t, "tank": tank, "waves": waves}
     ref_edges = measure.crossings(t, waves["v(ref_clk)"], half, "rise")
     div_edges = measure.crossings(t, waves["v(div)"], half, "rise")
-    if ref_edges.size < 2 or div_edges.size < 2:
+    if ref_edges.size < least or div_edges.size < least:
         raise measure.MeasurementError(f"{name}: too few reference or divided edges")
     return {"t": t, "tank": tank, "ref": ref_edges, "div": div_edges, "waves": waves}
 
@@ -204,8 +216,7 @@ def dco_frequency(run, start, stop):
 
 def open_loop(setting, coarse, codes, drop):
     """Open-loop runs held at each fine code; returns their frequencies and their phases at the start edge."""
-    # run past edge PHASE_EDGE, so its divided edge is in, early or late
-    stop = REF_DELAY + PHASE_EDGE * REF_PERIOD + 2e-9
+    stop = OPEN_RUN
     names = [f"open_{coarse}_{code}" for code in codes]
     decks = [write_run(setting, name, code * 256, coarse, REF_DELAY, False, stop, drop)
              for name, code in zip(names, codes)]
@@ -213,12 +224,12 @@ def open_loop(setting, coarse, codes, drop):
     cpu = spice.run_all(decks, TIMEOUT)
     freqs, phases = [], []
     for name in names:
-        run = read_run(setting, name, setting["vdd"])
+        run = read_run(setting, name, setting["vdd"], least=1)
         frequency = dco_frequency(run, SETTLE, stop)
-        edges = run["ref"][run["ref"] > REF_DELAY + (PHASE_EDGE - 0.5) * REF_PERIOD]
+        edges = run["ref"][run["ref"] > REF_DELAY - 0.5 * REF_PERIOD]
         phase = measure.phase_errors(edges[:1], run["div"], REF_PERIOD)[0]
         # carry the phase to the start edge at the held frequency
-        phase += (START_EDGE - PHASE_EDGE) * (DIVIDE / frequency - REF_PERIOD)
+        phase += START_EDGE * (DIVIDE / frequency - REF_PERIOD)
         freqs.append(frequency)
         phases.append(phase)
     return freqs, phases, cpu
@@ -283,7 +294,7 @@ def main():
         raise measure.MeasurementError("divided clock too early for the reference; change the preset")
     spice.log(f"closed loop from fine {fine} + {fraction}/256, reference delay {ref_delay * 1e9:.6f} ns")
     # stop just after the divided edge of the last cycle
-    stop = ref_delay + (START_EDGE + CYCLES - 1) * REF_PERIOD + 1.5e-9
+    stop = ref_delay + (START_EDGE + CYCLES - 1) * REF_PERIOD + TAIL
     deck = write_run(setting, "closed", integrator, coarse, ref_delay, True, stop, drop)
     cpu += spice.run_all([deck], TIMEOUT)
     run = read_run(setting, "closed", vdd)
@@ -292,8 +303,8 @@ def main():
     ref_edges = run["ref"][run["ref"] > ref_delay - 0.5 * REF_PERIOD]
     if ref_edges.size < START_EDGE + CYCLES:
         raise measure.MeasurementError(f"only {ref_edges.size} reference edges in the closed run")
-    held_edges = measure.nearest_edges(ref_edges[START_EDGE - HELD:START_EDGE + 1], run["div"], REF_PERIOD)
-    f_held = DIVIDE * HELD / (held_edges[-1] - held_edges[0])
+    held_edges = measure.nearest_edges(ref_edges[FIRST_EDGE:START_EDGE + 2], run["div"], REF_PERIOD)
+    f_held = DIVIDE * (held_edges.size - 1) / (held_edges[-1] - held_edges[0])
     start_offset_ppm = (f_held - F_TARGET) / F_TARGET * 1e6
 
     errors = measure.phase_errors(ref_edges[START_EDGE:START_EDGE + CYCLES], run["div"], REF_PERIOD)

@@ -76,10 +76,10 @@ else
   meas tran div_last when v(div)=$&half rise=last
   meas tran div_back when v(div)=$&half rise=1 td=$&t_back
   meas tran ref_last when v(ref_clk)=$&half rise=last
-  let period = (div_last - div_back) / 2
+  let period = (div_last - div_back) / held_span
   let shift = div_last + period - step_error - ref_last - ref_period
-  * a larger move would put an edge inside the reference's high half
-  if abs(shift) > 2e-9
+  * a larger move would leave the last edge past the stop
+  if abs(shift) > max_shift
     echo error: the divided clock is too far from the reference to move it
     quit 1
   end

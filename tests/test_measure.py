@@ -83,6 +83,18 @@ def test_supply_power_known_answer():
     assert measure.supply_power(dense, pulse, 1.8, 0, 10e-9) == pytest.approx(1.44e-3, rel=1e-3)
 
 
+def test_time_mean_over_whole_cycles():
+    print("a sine over whole cycles averages to its offset, over a half cycle it does not")
+    t = np.linspace(0, 2e-9, 20001)
+    v = 1.7 + 0.4 * np.sin(2 * np.pi * 3.2e9 * t)
+    period = 1 / 3.2e9
+    assert measure.time_mean(t, v, 0.2e-9, 0.2e-9 + 4 * period) == pytest.approx(1.7, abs=1e-6)
+    half = measure.time_mean(t, v, 0, period / 2)
+    assert half == pytest.approx(1.7 + 0.8 / np.pi, abs=1e-5)
+    with pytest.raises(MeasurementError):
+        measure.time_mean(t, v, 1e-9, 0.5e-9)
+
+
 def test_supply_power_window_outside():
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasurementError):

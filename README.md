@@ -13,7 +13,7 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). Random jitter and phase noise are not estimated yet. The loop figures come from the bench `loop` (`benches/loop.sp`, run by `benches/loop.py`), run by `signoff run signoff/pll.toml` with the three corners at once. Open-loop runs of the loop's own deck find the codes and the integrator's fraction. The closed run holds those codes for three reference cycles, measures the held period, moves its reference so that the divided clock is 8 ps late at the next edge, and then runs for 20 reference cycles in gear 2 (Kp = 1, Ki = 1/16 fine steps) with the gear controller acting.
+Every figure below comes from the schematic (no block is drawn yet). Random jitter and phase noise are not estimated yet. The loop figures come from the bench `loop` (`benches/loop.sp`, run by `benches/loop.py`), run by `signoff run signoff/pll.toml` with the three corners at once. Open-loop runs of the loop's own deck find the codes and the integrator's fraction. The closed run holds `run` low for its first three reference cycles, measures the held period, moves its reference so that the divided clock is 8 ps late at the start edge, and then runs for 20 reference cycles in gear 2 (Kp = 1, Ki = 1/16 fine steps) with the gear controller acting.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
