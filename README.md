@@ -17,14 +17,14 @@ Every figure below comes from the schematic (no block is drawn yet). Random jitt
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Mean phase error, last 8 of 20 cycles | at most 2 ps | 0.48 ps | 4.12 ps, not met | 0.22 ps | bench `loop`, transistor loop |
-| Peak-to-peak phase error, last 8 cycles | none | 2.81 ps | 2.41 ps | 2.86 ps | same runs |
-| Start error | 8 ps | 7.97 ps | 8.38 ps | 7.67 ps | same runs |
+| Mean phase error, last 8 of 20 cycles | at most 2 ps | 0.54 ps | 4.29 ps, not met | 0.42 ps | bench `loop`, transistor loop |
+| Peak-to-peak phase error, last 8 cycles | none | 2.82 ps | 3.36 ps | 2.86 ps | same runs |
+| Start error | 8 ps | 8.16 ps | 8.29 ps | 8.43 ps | same runs |
 | Supply power of the transistor loop | at most 24 mW at tt | 10.39 mW | 8.57 mW | 12.70 mW | same runs |
-| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 17.3 % | 105.7 %, not met | 7.8 % | same runs, the filter's bit-exact copy in a phase model started from the held phase and frequency |
-| Fine step at 3.2 GHz, mean over 16 codes | 150 to 400 kHz | 315.0 kHz | 310.1 kHz | 310.7 kHz | same runs, open-loop part |
-| Held frequency against 3.2 GHz | none | +43 ppm | +130 ppm | -0.5 ppm | same runs, three held cycles |
-| CPU time of the loop bench | under 15 min (budget) | 16.2 min, not met | 16.3 min | 16.8 min | same runs, ngspice, iverilog and Python |
+| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 21.1 %, not met | 106.2 %, not met | 13.6 % | same runs, the filter's bit-exact copy in a phase model started from the held phase and frequency |
+| Fine step at 3.2 GHz, mean over 16 codes | 150 to 400 kHz | 315.0 kHz | 310.1 kHz | 310.8 kHz | same runs, open-loop part |
+| Held frequency against 3.2 GHz | none | +48 ppm | +136 ppm | +3.7 ppm | same runs, reference edges 1 to 4 at the held code |
+| CPU time of the loop bench | under 15 min (budget) | 13.4 min | 13.5 min | 13.5 min | same runs, ngspice, iverilog and Python |
 | DCO frequency at coarse 0 and 31, fine 128 | cover 3.12 to 3.28 GHz | 3.428 and 2.976 GHz | 3.437 and 2.896 GHz | 3.368 and 3.001 GHz | `benches/dco_tune.py --corners tt,ss,ff --coarse 0,31 --fine 128` |
 | Detector offset, nominal | at most 3 ps under mismatch | -1.35 ps | | | `benches/bbpd_check.py`, tt, with 57 ps divider edges |
 
@@ -32,7 +32,7 @@ Every figure below comes from the schematic (no block is drawn yet). Random jitt
 
 The plot shows the phase error at the detector's inputs for each reference cycle of the tt run above, next to the model started from the same phase and frequency. `tools/plot_lock.py` makes it from the run's `phase_errors.csv`.
 
-At ss the loop settles on the detector's threshold rather than on zero. From cycle 4 the phase error at the detector's inputs is 2 to 5 ps late while the detector still decides "early", because its threshold follows the edge rates of its two pin drivers (`doc/bbpd.md`). The earlier attempts at tt, failures included, are in `doc/attempts/lock_transistors_tt.md`. The sign-off configuration holds every row of the specification. What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
+At ss the loop settles on the detector's threshold rather than on zero. The detector decides "late" only when the divided clock lags by about 5 ps or more, so from cycle 3 the phase error at its inputs stays 2 to 6 ps late. Its threshold follows the edge rates of its two pin drivers (`doc/bbpd.md`). At tt the same threshold sits near +1.3 ps: from cycle 6 the detector decided "early" at +0.4 to +1.1 ps, which the model, deciding at zero, does not, so the model differs by 21.1 %. The earlier attempts at tt, failures included, are in `doc/attempts/lock_transistors_tt.md`. The sign-off configuration holds every row of the specification. What is not met or not built yet is listed, with its reason, in [signoff/pending](signoff/pending).
 
 ## Getting started
 
@@ -40,7 +40,7 @@ You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up, finds the start codes and closes the transistor loop at tt, and prints the results (about 17 min of CPU) |
+| `make loop` | sets up, finds the start codes and closes the transistor loop at tt, and prints the results (about 13 min of CPU) |
 | `make test` | sets up and runs the tests |
 | `make signoff` | runs `signoff run signoff/pll.toml` |
 | `make tables` | sweeps gm/ID and delay tables of the kit into `doc/tables/` |
@@ -69,7 +69,7 @@ Each block's own document in `doc/` gives its sizes, bench and results. Design f
 
 | Bench | What it measures | CPU time of one run |
 |---|---|---|
-| benches/loop.sp, benches/loop.py | open-loop start codes, then 20 closed-loop cycles from an 8 ps step | 16.2 min at tt, 16.3 min at ss and 16.8 min at ff under `signoff run`, in four runs; 16.9 min at tt alone |
+| benches/loop.sp, benches/loop.py | open-loop start codes, then 20 closed-loop cycles from an 8 ps step | 13.4 min at tt, 13.5 min at ss and 13.5 min at ff under `signoff run`, in four runs; 12.7 min at tt alone |
 | benches/dco_tune.py | DCO frequency, swing and current at chosen codes | 35 to 43 s a 10 ns run |
 | benches/dco_tally.py | tank capacitance and loss element by element | a few seconds |
 | benches/dco_fine_mismatch.py | capacitance of the fine bank's major carry over 10 mismatch seeds | a few seconds a seed |

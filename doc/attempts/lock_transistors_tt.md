@@ -16,6 +16,6 @@ Each attempt is a run of `python3 benches/loop.py --corner tt` (schematic, trap,
 | 9 | plain deck, the deck moves its own reference to the start error, gears at Ki/Kp = 1/16, open-loop frequency over 10 to 31 ns | 8.13 | 6.91 | missed: the held code started 1.75 steps fast, and Ki = 1/16 could not follow |
 | 10 | open-loop frequency over the held cycles (15 to 45 ns) | 7.58 | 9.23 | missed: the DCO wandered by up to a step during the run; with gear 2 at Kp = 1.5, Ki = 3/16 the same start gave 1.16 ps but a 6.5 ps swing |
 | 11 | default tolerances without device bypass; the coarse bank's switch nodes started higher by their measured fall; open-loop frequency over 5 to 17 ns | 7.97 | 0.48 | met, with a 2.8 ps swing over the last 8 cycles and the model within 17.3 %; the same bench gave 0.35 ps at ff and 3.57 ps at ss, where the detector's threshold sits about 4 ps late; under `signoff run`, which starts ngspice in the kit's HSPICE compatibility mode, tt gave the same 0.48 ps, ss 4.12 ps and ff 0.22 ps |
-| 12 | shorter runs for the CPU budget: the switch-node fall measured over whole tank cycles from 2 to 5 ns of a 5 ns run, open-loop runs of 12 ns with the frequency from 4 ns on, the loop started at reference edge 3 instead of 4 | 8.16 | 0.54 | met, with a 2.8 ps swing; the model differs by 21.1 %, because from cycle 6 the detector decided "early" at +0.4 to +1.1 ps, which the model, deciding at zero, does not; the bench took 12.7 CPU-minutes against 16.9 |
+| 12 | shorter runs for the CPU budget: the switch-node fall measured over whole tank cycles from 2 to 5 ns of a 5 ns run, open-loop runs of 12 ns with the frequency from 4 ns on, the loop started at reference edge 3 instead of 4 | 8.16 | 0.54 | met, with a 2.8 ps swing; the model differs by 21.1 %, because from cycle 6 the detector decided "early" at +0.4 to +1.1 ps, which the model, deciding at zero, does not; the bench took 12.7 CPU-minutes against 16.9; under `signoff run` tt gave the same 0.54 ps in 13.4 CPU-minutes, ss 4.29 ps and ff 0.42 ps |
 
 The start missed 8 ps in attempts 2 to 5 because the start phase was interpolated between two codes, whose steps are unequal. From attempt 9 on, the closed deck measures its own held period just before the start edge and moves the reference so that the start is 8 ps to within the 1 ps grid of the reference edges and the DCO's drift over one cycle.
