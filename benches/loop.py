@@ -141,7 +141,7 @@ def switch_drop(setting, coarse):
     deck = write_run(setting, name, 128 * 256, coarse, REF_DELAY, False, DROP_RUN)
     spice.log(f"switch nodes of coarse {coarse} after the start")
     cpu = spice.run_all([deck], TIMEOUT)
-    run = read_run(setting, name, setting["vdd"], edges=False)
+    run = read_run(setting, name, setting["vdd"], least=0)
     # whole tank cycles only, since the switch nodes swing with the tank
     zeros = measure.crossings(run["t"], run["tank"], 0.0, "rise")
     zeros = zeros[(zeros > DROP_WINDOW[0]) & (zeros < DROP_WINDOW[1])]
@@ -194,13 +194,11 @@ quit 0
     return setting["bias_levels"]
 
 
-def read_run(setting, name, vdd, edges=True, least=2):
+def read_run(setting, name, vdd, least=2):
     waves = measure.read_wrdata(os.path.join(setting["dir"], name, "waves.txt"))
     t = waves["time"]
     half = vdd / 2
     tank = waves["v(xtop.tankp)"] - waves["v(xtop.tankn)"]
-    if not edges:
-        return {"t": t, "tank": tank, "waves": waves}
     ref_edges = measure.crossings(t, waves["v(ref_clk)"], half, "rise")
     div_edges = measure.crossings(t, waves["v(div)"], half, "rise")
     if ref_edges.size < least or div_edges.size < least:
