@@ -152,3 +152,54 @@ def decisions(t, dec, sample_times, threshold):
     levels = np.interp(sample_times, t, dec)
     return [int(level > threshold) for level in levels]
 
+
+
+def decision_threshold(phases, decisions):
+    """Phase at which the detector's decision changes, from pairs of phase and decision.
+
+    A decision of 1 means that the divided clock lags. The threshold is the middle of
+    the gap between the latest "early" phase and the earliest "late" phase; where the
+    two overlap, it is the phase that leaves the fewest decisions on the wrong side.
+    """
+    phases = np.asarray(phases, dtype=float)
+    decisions = np.asarray(decisions)
+    if phases.shape != decisions.shape or phases.size == 0:
+        raise MeasurementError("phases and decisions differ in length")
+    if not np.all(np.isfinite(phases)) or not np.all(np.isin(decisions, (0, 1))):
+        raise MeasurementError("garbled phase or decision")
+    early, late = phases[decisions == 0], phases[decisions == 1]
+    if early.size == 0 or late.size == 0:
+        raise MeasurementError("decisions of one sign only")
+    if early.max() < late.min():
+        return float(0.5 * (early.max() + late.min()))
+    candidates = np.sort(phases)
+    cuts = np.concatenate(([candidates[0] - 1.0], 0.5 * (candidates[1:] + candidates[:-1]), [candidates[-1] + 1.0]))
+    wrong = np.array([np.sum(early > cut) + np.sum(late < cut) for cut in cuts])
+    best = cuts[wrong == wrong.min()]
+    return float(0.5 * (best.min() + best.max()))
+
+
+def window_frequency_noise(zeros, periods, hop=None):
+    """Spread of the frequency measured over windows of a held run.
+
+    zeros are the rising zero crossings of the tank at one code. Each window spans
+    periods cycles, and the windows start hop cycles apart (periods by default).
+    A quadratic fit over the windows removes the settling drift; the result is the rms
+    of what is left, in Hz, with the drift's slope at the middle in Hz/s.
+    """
+    zeros = np.asarray(zeros, dtype=float)
+    hop = hop or periods
+    if periods < 1 or hop < 1:
+        raise MeasurementError("window and hop must be whole cycles")
+    if np.any(np.diff(zeros) <= 0):
+        raise MeasurementError("crossings out of order")
+    first = np.arange(0, zeros.size - periods, hop)
+    if first.size < 4:
+        raise MeasurementError("fewer than four windows")
+    starts, stops = zeros[first], zeros[first + periods]
+    freqs = periods / (stops - starts)
+    centres = 0.5 * (starts + stops)
+    x = centres - centres.mean()
+    fit = np.polyfit(x, freqs, 2)
+    residual = freqs - np.polyval(fit, x)
+    return float(np.sqrt(np.mean(residual ** 2))), float(fit[1])

@@ -1,5 +1,6 @@
 """ngspice runs"""
 
+import importlib.util
 import os
 import subprocess
 import sys
@@ -13,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 # Leaf cells in the order that signoff lists them
-LEAF_CELLS = ["coarse_bank", "fine_bank", "coil", "bias", "cml2cmos", "div32", "bbpd"]
+LEAF_CELLS = ["coarse_bank", "fine_bank", "bank_drivers", "coil", "bias", "cml2cmos", "div32", "bbpd"]
 
 
 class SimulationError(RuntimeError):
@@ -55,6 +56,17 @@ def setting(corner=None, folder=None):
     figures = corners.CORNERS[corner]
     return {"header": header, "netlist": netlist, "dir": folder, "corner": corner,
             "vdd": figures["vdd"], "temp": figures["temp"]}
+
+
+def load_bench(name):
+    """Import a bench script from benches/ by path, so that no bench shadows a package."""
+    path = os.path.join(ROOT, "benches", name + ".py")
+    if not os.path.exists(path):
+        raise FileNotFoundError(f"no bench script {path}")
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def start(deck_path):

@@ -2,6 +2,7 @@
 """Transistor loop bench"""
 
 import argparse
+import glob
 import os
 import re
 import shutil
@@ -47,12 +48,15 @@ PRESET = 4
 # First coarse and fine codes tried at each corner
 # Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
 SPAN = 16
-GUESS = {"tt": (13, 168), "ss": (11, 170), "ff": (11, 202)}
+GUESS = {"tt": (14, 120), "ss": (11, 170), "ff": (11, 202)}
 COARSE_STEPS = 46
 # Gear 2 gains of the run, 8.8 fixed point
 GEAR2 = [256, 16]
 
-RTL = ["pll_regs.sv", "pi_filter.sv", "gear_ctrl.sv", "pll_core.sv", "pll_cosim.sv"]
+RTL = [os.path.join(ROOT, "rtl")]
+# Windows of the simulator's frequency noise: one reference cycle, started every 8 DCO cycles
+NOISE_WINDOW = 32
+NOISE_HOP = 8
 DECK = os.path.join(ROOT, "benches", "loop.sp")
 
 PARAMS = """\
@@ -86,7 +90,10 @@ def compile_logic(folder, integrator, coarse, gear):
                "-Ppll_cosim.FALLBACK=0",
                f"-Ppll_cosim.KP2={GEAR2[0]}",
                f"-Ppll_cosim.KI2={GEAR2[1]}"]
-    command += [os.path.join(ROOT, "rtl", source) for source in RTL]
+    sources = sorted(glob.glob(os.path.join(RTL[0], "*.sv")))
+    if not sources:
+        raise spice.SimulationError(f"no RTL in {RTL[0]}")
+    command += sources
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise spice.SimulationError("iverilog failed: " + result.stderr.strip())
@@ -275,10 +282,12 @@ def main():
     parser = argparse.ArgumentParser(description="closed PLL loop on transistors")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--folder", default=None, help="run folder, when run outside signoff")
+    parser.add_argument("--rtl", default=RTL[0], help="folder of the logic's SystemVerilog")
     parser.add_argument("--gear2", type=int, nargs=2, default=GEAR2, metavar=("KP", "KI"),
                         help="gear 2 gains in 8.8 fixed point")
     args = parser.parse_args()
     GEAR2[:] = args.gear2
+    RTL[0] = os.path.abspath(args.rtl)
     setting = spice.setting(args.corner, args.folder)
     corner = setting["corner"]
     vdd = setting["vdd"]
@@ -312,13 +321,24 @@ def main():
     power = measure.supply_power(run["t"], waves["i(vdd)"], vdd, ref_edges[START_EDGE],
                                  ref_edges[START_EDGE + CYCLES - 1])
     lock_error = abs(measure.mean_of_last(errors, LAST))
+
+    # detector threshold in the loop, from every decision since the first held edge
+    edges_all = ref_edges[FIRST_EDGE:START_EDGE + CYCLES]
+    phases_all = measure.phase_errors(edges_all[:-1], run["div"], REF_PERIOD)
+    decided = measure.decisions(run["t"], waves["v(dec)"], edges_all[1:] - 1e-9, vdd / 2)
+    threshold = measure.decision_threshold(phases_all, decided)
+
+    # simulator's frequency noise at the held code, over one reference cycle
+    zeros = measure.crossings(run["t"], run["tank"], 0.0, "rise")
+    zeros = zeros[(zeros > SETTLE) & (zeros < ref_edges[START_EDGE + 1])]
+    sim_noise, drift = measure.window_frequency_noise(zeros, NOISE_WINDOW, NOISE_HOP)
     swing = float(np.ptp(errors[-LAST:]))
 
     # model from the start phase and the held frequency of the same run
     registers = logic_model.Registers(start_gear=2, integ_load=integrator, coarse=coarse, preset=PRESET)
     registers.kp[2], registers.ki[2] = GEAR2
     model = logic_model.LoopModel(logic_model.Logic(registers), phase_ps=errors[0] * 1e12,
-                                  f0=f_held, c0=fine, step=step)
+                                  f0=f_held, c0=fine, step=step, offset_ps=-threshold * 1e12)
     model_errors = np.array([record["phase"] for record in model.run(CYCLES)]) * 1e-12
     difference, block = measure.largest_difference(measure.block_means(errors, 4),
                                                    measure.block_means(model_errors, 4))
@@ -339,6 +359,10 @@ def main():
     print(f"start_offset_ppm = {start_offset_ppm:.3f}")
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"fine_step_khz = {-step / 1e3:.2f}")
+    print(f"threshold_ps = {threshold * 1e12:.3f}")
+    print(f"sim_frequency_noise_khz = {sim_noise / 1e3:.3f}")
+    print(f"sim_frequency_noise_limit_khz = {-step / 10e3:.3f}")
+    print(f"held_drift_khz_per_ns = {drift * 1e-12:.3f}")
     spice.log(f"  ngspice CPU {cpu:.1f} s")
     # whole bench: Python, iverilog and every ngspice run
     times = os.times()

@@ -27,25 +27,29 @@ vrun run_src 0 pwl(0 0 {run_at} 0 {run_at+100p} {vdd*closed})
 
 xtop ref_in vdd div_rst_in preset4 preset3 preset2 preset1 preset0
 + coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0
-+ fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
-+ dec ref_clk div adc_clk vdd 0 pll_top
++ fcell_n14 fcell_n13 fcell_n12 fcell_n11 fcell_n10 fcell_n9 fcell_n8 fcell_n7 fcell_n6 fcell_n5 fcell_n4 fcell_n3 fcell_n2 fcell_n1 fcell_n0
++ fine_n3 fine_n2 fine_n1 fine_n0
++ dec ref_clk div ref_logic div_logic adc_clk vdd 0 pll_top
 
-* clock pins of the logic's flops on the reference, about 20 fF (estimate)
-xclogic ref_clk 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* clock pins of the logic's flops behind their own buffers, about 20 fF each (estimate)
+xclogic ref_logic 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+xcdiv div_logic 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * ADC clock driver stand-in
 xadc adc_clk 0 0 vload vload adc_drv sky130_fd_sc_hd__clkbuf_8
 xcadc adc_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * logic through d_cosim
-abridge_in [ref_clk rst_src dec run_src] [clk_d rst_d dec_d run_d] bridge_in
+abridge_in [ref_logic rst_src dec run_src] [clk_d rst_d dec_d run_d] bridge_in
 * one threshold: a band between in_low and in_high gives an unknown state, and Verilog counts 0-x and x-1 as two rising edges
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+* 32 outputs: d_cosim with Icarus hangs on a wider vector
 alogic [clk_d rst_d dec_d run_d]
-+ [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0 lk rail] logic
++ [fc14 fc13 fc12 fc11 fc10 fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0 lk] logic
 .model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=10e-12
-abridge_out [fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0]
-+ [fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
+abridge_out [fc14 fc13 fc12 fc11 fc10 fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 fn3 fn2 fn1 fn0 cn4 cn3 cn2 cn1 cn0 p4 p3 p2 p1 p0 g1 g0]
++ [fcell_n14 fcell_n13 fcell_n12 fcell_n11 fcell_n10 fcell_n9 fcell_n8 fcell_n7 fcell_n6 fcell_n5 fcell_n4 fcell_n3 fcell_n2 fcell_n1 fcell_n0
++ fine_n3 fine_n2 fine_n1 fine_n0
 + coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0 preset4 preset3 preset2 preset1 preset0
 + gear1 gear0] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
@@ -62,7 +66,8 @@ option method=trap
 option bypass=0
 
 save time v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(div) v(dec) i(vdd)
-+ v(fine_n7) v(fine_n6) v(fine_n5) v(fine_n4) v(fine_n3) v(fine_n2) v(fine_n1) v(fine_n0) v(gear1) v(gear0)
++ v(fcell_n14) v(fcell_n13) v(fcell_n12) v(fcell_n11) v(fcell_n10) v(fcell_n9) v(fcell_n8) v(fcell_n7) v(fcell_n6) v(fcell_n5) v(fcell_n4) v(fcell_n3) v(fcell_n2) v(fcell_n1) v(fcell_n0)
++ v(fine_n3) v(fine_n2) v(fine_n1) v(fine_n0) v(gear1) v(gear0)
 + v(xtop.xcore.xcoarse.xbit0.a) v(xtop.xcore.xcoarse.xbit0.b) v(xtop.xcore.xcoarse.xbit1.a) v(xtop.xcore.xcoarse.xbit1.b) v(xtop.xcore.xcoarse.xbit2.a) v(xtop.xcore.xcoarse.xbit2.b) v(xtop.xcore.xcoarse.xbit3.a) v(xtop.xcore.xcoarse.xbit3.b) v(xtop.xcore.xcoarse.xbit4.a) v(xtop.xcore.xcoarse.xbit4.b)
 
 if closed < 0.5
@@ -95,7 +100,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata waves.txt v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(div) v(dec) i(vdd)
-+ v(fine_n7) v(fine_n6) v(fine_n5) v(fine_n4) v(fine_n3) v(fine_n2) v(fine_n1) v(fine_n0) v(gear1) v(gear0)
++ v(fcell_n14) v(fcell_n13) v(fcell_n12) v(fcell_n11) v(fcell_n10) v(fcell_n9) v(fcell_n8) v(fcell_n7) v(fcell_n6) v(fcell_n5) v(fcell_n4) v(fcell_n3) v(fcell_n2) v(fcell_n1) v(fcell_n0)
++ v(fine_n3) v(fine_n2) v(fine_n1) v(fine_n0) v(gear1) v(gear0)
 + v(xtop.xcore.xcoarse.xbit0.a) v(xtop.xcore.xcoarse.xbit0.b) v(xtop.xcore.xcoarse.xbit1.a) v(xtop.xcore.xcoarse.xbit1.b) v(xtop.xcore.xcoarse.xbit2.a) v(xtop.xcore.xcoarse.xbit2.b) v(xtop.xcore.xcoarse.xbit3.a) v(xtop.xcore.xcoarse.xbit3.b) v(xtop.xcore.xcoarse.xbit4.a) v(xtop.xcore.xcoarse.xbit4.b)
 quit 0
 .endc

@@ -1,7 +1,8 @@
 * LC oscillator core
 
 .subckt dco_core tankp tankn ct vbp coarse4 coarse3 coarse2 coarse1 coarse0
-+ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss
++ fcell14 fcell13 fcell12 fcell11 fcell10 fcell9 fcell8 fcell7 fcell6 fcell5 fcell4 fcell3 fcell2 fcell1 fcell0
++ fine3 fine2 fine1 fine0 vdd vss
 * cross-coupled pair
 xpairp tankp tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
 xpairn tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
@@ -15,7 +16,8 @@ xfixn vss tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 p
 
 * banks
 xcoarse tankp tankn coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss coarse_bank
-xfine tankp tankn fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss fine_bank
+xfine tankp tankn fcell14 fcell13 fcell12 fcell11 fcell10 fcell9 fcell8 fcell7 fcell6 fcell5 fcell4 fcell3 fcell2 fcell1 fcell0
++ fine3 fine2 fine1 fine0 vdd vss fine_bank
 
 * wire estimates
 cwirep tankp vss 20f

@@ -159,3 +159,51 @@ def test_read_wrdata_garbled(tmp_path, text):
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_decision_threshold_gap_and_sign():
+    phases = np.array([-3.0, -1.0, 0.5, 2.0, 4.0]) * 1e-12
+    assert measure.decision_threshold(phases, [0, 0, 0, 1, 1]) == pytest.approx(1.25e-12)
+    # swapped decisions put the threshold elsewhere and leave one side wrong
+    assert measure.decision_threshold(phases, [0, 0, 1, 1, 1]) == pytest.approx(-0.25e-12)
+
+
+def test_decision_threshold_overlap():
+    phases = np.array([-2.0, -1.0, 0.0, 1.0, 2.0, 3.0])
+    # one late decision below an early one; the cut leaves one wrong
+    threshold = measure.decision_threshold(phases, [0, 1, 0, 1, 1, 1])
+    assert -1.5 <= threshold <= 0.5
+
+
+@pytest.mark.parametrize("decisions", [[0, 0, 0], [1, 1, 1], [0, 2, 1], [0, 1]])
+def test_decision_threshold_garbled(decisions):
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_threshold([1.0, 2.0, 3.0], decisions)
+
+
+def test_window_frequency_noise_known_answer():
+    rng = np.random.default_rng(3)
+    f0, drift = 3.2e9, 1e3 / 1e-9
+    t = 0.0
+    zeros = []
+    for n in range(32 * 40 + 1):
+        zeros.append(t)
+        t += 1.0 / (f0 + drift * t)
+    noise, slope = measure.window_frequency_noise(zeros, 32)
+    assert noise < 1e3
+    assert slope == pytest.approx(drift, rel=0.05)
+    # 200 kHz of alternate-window frequency error shows as about 100 kHz rms or more
+    jitter = np.array(zeros)
+    step = np.diff(jitter)
+    step[np.arange(step.size) // 32 % 2 == 1] *= 1 + 200e3 / f0
+    noisy = np.concatenate(([0.0], np.cumsum(step)))
+    noise, _ = measure.window_frequency_noise(noisy, 32)
+    assert 60e3 < noise < 150e3
+
+
+def test_window_frequency_noise_short():
+    with pytest.raises(measure.MeasurementError):
+        measure.window_frequency_noise(np.arange(100) / 3.2e9, 32)
+    # sliding windows reach four in the same span
+    noise, _ = measure.window_frequency_noise(np.arange(100) / 3.2e9, 32, hop=8)
+    assert noise < 1.0
