@@ -26,6 +26,7 @@ ADDRESS = {
     "length0": 0x08, "length1": 0x09, "length2": 0x0A,
     "mode": 0x0B, "coarse": 0x0C, "preset": 0x0D,
     "load_value": 0x0E, "load": 0x0F, "status": 0x10, "integ": 0x11,
+    "bias_wait": 0x12, "aid_offset": 0x13, "found": 0x14, "count": 0x15, "aided": 0x16,
 }
 
 
@@ -41,9 +42,12 @@ class Registers:
     length: list = field(default_factory=lambda: [16, 40, 40])
     start_gear: int = 0
     fallback: int = 0
+    manual: int = 0
     coarse: int = 16
     integ_load: int = 100 * ONE
     preset: int = 0
+    bias_wait: int = 500
+    aid_offset: int = 62
 
 
 @dataclass
@@ -73,6 +77,7 @@ class Logic:
         self.changes = 0
         self.same = 0
         self.prev = 0
+        self.fallback_q = 0
         self.rail = 0
         self.lock = 0
         self.losses = 0
@@ -82,20 +87,26 @@ class Logic:
         return Outputs(self.fine, self.gear, int(self.lock == LOCK_CYCLES),
                        int(self.rail == RAIL_CYCLES), self.integ)
 
-    def step(self, dec, run=1, load=0):
-        """Clock one rising edge with the retimed decision dec."""
+    def step(self, dec, run=1, load=0, load_value=None):
+        """Clock one rising edge with the retimed decision dec.
+
+        A load takes load_value, or the load_value register when it is None.
+        """
         r = self.regs
+        if load_value is None:
+            load_value = r.integ_load
         dec = int(dec)
         fine_now = self.fine
 
         # held loop
         if not run:
             if load:
-                self.integ = r.integ_load
+                self.integ = load_value
             self.fine = self.integ >> FRAC
             self.sum = 0
             self.gear = 3 if r.fallback else r.start_gear
             self.count = self.changes = self.same = self.prev = 0
+            self.fallback_q = r.fallback
             self.rail = self.lock = 0
             return self.outputs()
 
@@ -133,7 +144,7 @@ class Logic:
         if handover:
             integ_new = sum_new >> 4
         if load:
-            integ_new = r.integ_load
+            integ_new = load_value
 
         # proportional path
         if load:
@@ -147,6 +158,8 @@ class Logic:
         # gear schedule
         if r.fallback:
             gear_next = 3
+        elif self.fallback_q:
+            gear_next = 1
         elif loss:
             gear_next = 1
             self.losses += 1
@@ -161,6 +174,7 @@ class Logic:
             self.changes = changes_next
             self.same = same_new
         self.prev = dec
+        self.fallback_q = r.fallback
         self.gear = gear_next
 
         # rail and lock status
@@ -183,12 +197,14 @@ class Logic:
         table.update({ADDRESS[f"length{g}"]: r.length[g] for g in range(3)})
         o = self.outputs()
         table.update({
-            ADDRESS["mode"]: (r.fallback << 2) | r.start_gear,
+            ADDRESS["mode"]: (r.manual << 3) | (r.fallback << 2) | r.start_gear,
             ADDRESS["coarse"]: r.coarse,
             ADDRESS["preset"]: r.preset,
             ADDRESS["load_value"]: r.integ_load,
             ADDRESS["status"]: (o.fine << 8) | (o.fine_rail << 3) | (o.locked << 2) | o.gear,
             ADDRESS["integ"]: o.integ,
+            ADDRESS["bias_wait"]: r.bias_wait,
+            ADDRESS["aid_offset"]: r.aid_offset,
         })
         return table.get(addr, 0)
 
@@ -205,12 +221,17 @@ class Logic:
         if addr == ADDRESS["mode"]:
             r.start_gear = data & 3
             r.fallback = (data >> 2) & 1
+            r.manual = (data >> 3) & 1
         elif addr == ADDRESS["coarse"]:
             r.coarse = data & 0x1F
         elif addr == ADDRESS["preset"]:
             r.preset = data & 0x1F
         elif addr == ADDRESS["load_value"]:
             r.integ_load = data & 0xFFFF
+        elif addr == ADDRESS["bias_wait"]:
+            r.bias_wait = data & 0xFFFF
+        elif addr == ADDRESS["aid_offset"]:
+            r.aid_offset = data & 0xFF
 
     def clock(self, dec, run=1, we=0, addr=0, wdata=0):
         """Clock one edge of pll_core: the loop first, then the register write."""

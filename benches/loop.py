@@ -48,7 +48,7 @@ PRESET = 4
 # First coarse and fine codes tried at each corner
 # Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
 SPAN = 16
-GUESS = {"tt": (14, 120), "ss": (11, 170), "ff": (11, 202)}
+GUESS = {"tt": (14, 120), "ss": (12, 124), "ff": (12, 156)}
 COARSE_STEPS = 46
 # Gear 2 gains of the run, 8.8 fixed point
 GEAR2 = [256, 16]
@@ -90,7 +90,8 @@ def compile_logic(folder, integrator, coarse, gear):
                "-Ppll_cosim.FALLBACK=0",
                f"-Ppll_cosim.KP2={GEAR2[0]}",
                f"-Ppll_cosim.KI2={GEAR2[1]}"]
-    sources = sorted(glob.glob(os.path.join(RTL[0], "*.sv")))
+    # packages first, since Icarus reads them before their users
+    sources = sorted(glob.glob(os.path.join(RTL[0], "*.sv")), key=lambda path: (not path.endswith("_pkg.sv"), path))
     if not sources:
         raise spice.SimulationError(f"no RTL in {RTL[0]}")
     command += sources

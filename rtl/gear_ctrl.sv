@@ -31,7 +31,7 @@ module gear_ctrl #(
     logic [8:0] count_inc;
     logic [1:0] changes, changes_next;
     logic [4:0] same, same_new;
-    logic       previous;
+    logic       previous, fallback_q;
     logic [6:0] rail, lock;
     logic       change, finished;
     logic [1:0] gear_next;
@@ -72,6 +72,8 @@ module gear_ctrl #(
 
         if (fallback)
             gear_next = 2'd3;
+        else if (fallback_q)
+            gear_next = 2'd1;
         else if (loss)
             gear_next = 2'd1;
         else if (finished && gear != 2'd3)
@@ -87,9 +89,11 @@ module gear_ctrl #(
             changes  <= 2'd0;
             same     <= 5'd0;
             previous <= 1'b0;
+            fallback_q <= 1'b0;
             rail     <= 7'd0;
             lock     <= 7'd0;
         end else if (!run) begin
+            fallback_q <= fallback;
             gear     <= fallback ? 2'd3 : start_gear;
             count    <= 8'd0;
             changes  <= 2'd0;
@@ -100,6 +104,7 @@ module gear_ctrl #(
         end else begin
             gear     <= gear_next;
             previous <= dec;
+            fallback_q <= fallback;
 
             // restart the counts in a new gear
             if (gear_next != gear) begin

@@ -15,6 +15,7 @@ module pi_filter #(
     input  logic        accumulate,
     input  logic        handover,
     output logic [7:0]  fine,
+    output logic [7:0]  fine_d,
     output logic [15:0] integ
 );
 
@@ -44,6 +45,9 @@ module pi_filter #(
                      : rounded > 11'sd255 ? 8'd255
                      : rounded[7:0];
 
+    // next code, also taken by the bank register
+    assign fine_d = !run ? (load ? load_value[15:8] : integ[15:8]) : fine_next;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             integ <= INTEG_RESET;
@@ -51,11 +55,11 @@ module pi_filter #(
             sum   <= 20'd0;
         end else if (!run) begin
             integ <= load ? load_value : integ;
-            fine  <= load ? load_value[15:8] : integ[15:8];
+            fine  <= fine_d;
             sum   <= 20'd0;
         end else begin
             integ <= integ_next;
-            fine  <= fine_next;
+            fine  <= fine_d;
             sum   <= accumulate ? sum_next : 20'd0;
         end
     end

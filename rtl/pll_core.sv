@@ -1,4 +1,4 @@
-// Loop logic top
+// Filter, gears and registers
 `timescale 1ns/1ps
 
 module pll_core #(
@@ -7,8 +7,8 @@ module pll_core #(
     parameter logic [1:0]  START_GEAR = 2'd0,
     parameter logic        FALLBACK = 1'b0,
     parameter logic [4:0]  PRESET = 5'd0,
-    parameter logic [15:0] KP2 = 16'h0100,
-    parameter logic [15:0] KI2 = 16'h0010
+    parameter logic [15:0] KP2 = bbpll_pkg::KP2,
+    parameter logic [15:0] KI2 = bbpll_pkg::KI2
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -33,7 +33,9 @@ module pll_core #(
     logic [7:0]  length0, length1, length2;
     logic [1:0]  start_gear;
     logic        fallback;
-    logic [15:0] integ_load, integ;
+    logic [15:0] integ_load, integ, bias_wait;
+    logic [7:0]  aid_offset, fine_d;
+    logic        manual;
     logic        load, accumulate, handover, loss;
 
     // release reset on a clock edge
@@ -71,11 +73,20 @@ module pll_core #(
         .integ_load(integ_load),
         .load(load),
         .preset(preset),
+        .bias_wait(bias_wait),
+        .aid_offset(aid_offset),
+        .manual(manual),
         .gear(gear),
         .locked(locked),
         .fine_rail(fine_rail),
+        .cal_fail(1'b0),
+        .state(3'd0),
         .fine(fine),
-        .integ(integ)
+        .integ(integ),
+        .found_coarse(5'd0),
+        .found_preset(5'd0),
+        .count(16'd0),
+        .aided_code(8'd0)
     );
 
     gear_ctrl #(
@@ -113,6 +124,7 @@ module pll_core #(
         .accumulate(accumulate),
         .handover(handover),
         .fine(fine),
+        .fine_d(fine_d),
         .integ(integ)
     );
 

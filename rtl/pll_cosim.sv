@@ -11,44 +11,53 @@ module pll_cosim #(
     parameter KI2 = 16
 ) (
     input  logic [3:0]  in_vec,
-    output logic [21:0] out_vec
+    output logic [31:0] out_vec
 );
 
-    logic       clk, rst_n, dec, run;
-    logic [7:0] fine;
-    logic [4:0] coarse, preset;
-    logic [1:0] gear;
-    logic       locked, fine_rail;
+    logic        clk, rst_n, dec, run;
+    logic [14:0] fine_cells;
+    logic [3:0]  fine_low;
+    logic [4:0]  coarse, preset;
+    logic [1:0]  gear;
+    logic        locked, fine_rail, cal_fail, bias_en, div_rst_n;
     logic [15:0] rdata;
 
     assign {clk, rst_n, dec, run} = in_vec;
 
-    pll_core #(
+    // manual mode: codes and start value from the parameters
+    pll_ctrl #(
         .INTEG_LOAD(16'(INTEG_LOAD)),
         .COARSE(5'(COARSE)),
         .START_GEAR(2'(START_GEAR)),
         .FALLBACK(1'(FALLBACK)),
+        .MANUAL(1'b1),
         .PRESET(5'(PRESET)),
         .KP2(16'(KP2)),
         .KI2(16'(KI2))
-    ) core (
+    ) ctrl (
         .clk(clk),
         .rst_n(rst_n),
         .dec(dec),
+        .div(1'b0),
         .run(run),
         .addr(5'd0),
         .wdata(16'd0),
         .we(1'b0),
         .rdata(rdata),
-        .fine(fine),
-        .coarse(coarse),
+        .bias_en(bias_en),
+        .div_rst_n(div_rst_n),
         .preset(preset),
+        .coarse(coarse),
+        .fine_cells(fine_cells),
+        .fine_low(fine_low),
         .gear(gear),
         .locked(locked),
-        .fine_rail(fine_rail)
+        .fine_rail(fine_rail),
+        .cal_fail(cal_fail)
     );
 
-    // bank bits pass through one inverter each
-    assign out_vec = {~fine, ~coarse, preset, gear, locked, fine_rail};
+    // Each bank bit passes through one kit inverter. The vector stays at 32
+    // bits because d_cosim with Icarus hangs on a wider one.
+    assign out_vec = {~fine_cells, ~fine_low, ~coarse, preset, gear, locked};
 
 endmodule

@@ -2,22 +2,25 @@
 `timescale 1ns/1ps
 
 module pll_regs #(
-    parameter logic [15:0] KP0 = 16'h1000,
-    parameter logic [15:0] KI0 = 16'h0100,
-    parameter logic [15:0] KP1 = 16'h0400,
-    parameter logic [15:0] KI1 = 16'h0040,
-    parameter logic [15:0] KP2 = 16'h0100,
-    parameter logic [15:0] KI2 = 16'h0010,
-    parameter logic [15:0] KP3 = 16'h0080,
-    parameter logic [15:0] KI3 = 16'h0004,
-    parameter logic [7:0]  LENGTH0 = 8'd16,
-    parameter logic [7:0]  LENGTH1 = 8'd40,
-    parameter logic [7:0]  LENGTH2 = 8'd40,
+    parameter logic [15:0] KP0 = bbpll_pkg::KP0,
+    parameter logic [15:0] KI0 = bbpll_pkg::KI0,
+    parameter logic [15:0] KP1 = bbpll_pkg::KP1,
+    parameter logic [15:0] KI1 = bbpll_pkg::KI1,
+    parameter logic [15:0] KP2 = bbpll_pkg::KP2,
+    parameter logic [15:0] KI2 = bbpll_pkg::KI2,
+    parameter logic [15:0] KP3 = bbpll_pkg::KP3,
+    parameter logic [15:0] KI3 = bbpll_pkg::KI3,
+    parameter logic [7:0]  LENGTH0 = bbpll_pkg::LENGTH0,
+    parameter logic [7:0]  LENGTH1 = bbpll_pkg::LENGTH1,
+    parameter logic [7:0]  LENGTH2 = bbpll_pkg::LENGTH2,
     parameter logic [1:0]  START_GEAR = 2'd0,
     parameter logic        FALLBACK = 1'b0,
+    parameter logic        MANUAL = 1'b0,
     parameter logic [4:0]  COARSE = 5'd16,
     parameter logic [15:0] INTEG_LOAD = 16'd25600,
-    parameter logic [4:0]  PRESET = 5'd0
+    parameter logic [4:0]  PRESET = 5'd0,
+    parameter logic [15:0] BIAS_WAIT = bbpll_pkg::BIAS_WAIT,
+    parameter logic [7:0]  AID_OFFSET = bbpll_pkg::AID_OFFSET
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -32,15 +35,24 @@ module pll_regs #(
     output logic [7:0]  length2,
     output logic [1:0]  start_gear,
     output logic        fallback,
+    output logic        manual,
     output logic [4:0]  coarse,
     output logic [15:0] integ_load,
     output logic        load,
     output logic [4:0]  preset,
+    output logic [15:0] bias_wait,
+    output logic [7:0]  aid_offset,
     input  logic [1:0]  gear,
     input  logic        locked,
     input  logic        fine_rail,
+    input  logic        cal_fail,
+    input  logic [2:0]  state,
     input  logic [7:0]  fine,
-    input  logic [15:0] integ
+    input  logic [15:0] integ,
+    input  logic [4:0]  found_coarse,
+    input  logic [4:0]  found_preset,
+    input  logic [15:0] count,
+    input  logic [7:0]  aided_code
 );
 
     localparam logic [4:0] A_KP0 = 5'h00, A_KI0 = 5'h01, A_KP1 = 5'h02, A_KI1 = 5'h03;
@@ -49,6 +61,8 @@ module pll_regs #(
     localparam logic [4:0] A_MODE = 5'h0b, A_COARSE = 5'h0c, A_PRESET = 5'h0d;
     localparam logic [4:0] A_LOAD_VALUE = 5'h0e, A_LOAD = 5'h0f;
     localparam logic [4:0] A_STATUS = 5'h10, A_INTEG = 5'h11;
+    localparam logic [4:0] A_BIAS_WAIT = 5'h12, A_AID_OFFSET = 5'h13;
+    localparam logic [4:0] A_FOUND = 5'h14, A_COUNT = 5'h15, A_AIDED = 5'h16;
 
     // write port
     always_ff @(posedge clk or negedge rst_n) begin
@@ -62,9 +76,12 @@ module pll_regs #(
             length2    <= LENGTH2;
             start_gear <= START_GEAR;
             fallback   <= FALLBACK;
+            manual     <= MANUAL;
             coarse     <= COARSE;
             integ_load <= INTEG_LOAD;
             preset     <= PRESET;
+            bias_wait  <= BIAS_WAIT;
+            aid_offset <= AID_OFFSET;
             load       <= 1'b0;
         end else begin
             load <= we && addr == A_LOAD;
@@ -84,10 +101,13 @@ module pll_regs #(
                     A_MODE: begin
                         start_gear <= wdata[1:0];
                         fallback   <= wdata[2];
+                        manual     <= wdata[3];
                     end
                     A_COARSE: coarse <= wdata[4:0];
                     A_PRESET: preset <= wdata[4:0];
                     A_LOAD_VALUE: integ_load <= wdata;
+                    A_BIAS_WAIT: bias_wait <= wdata;
+                    A_AID_OFFSET: aid_offset <= wdata[7:0];
                     default: ;
                 endcase
             end
@@ -108,12 +128,17 @@ module pll_regs #(
             A_LENGTH0: rdata = {8'd0, length0};
             A_LENGTH1: rdata = {8'd0, length1};
             A_LENGTH2: rdata = {8'd0, length2};
-            A_MODE: rdata = {13'd0, fallback, start_gear};
+            A_MODE: rdata = {12'd0, manual, fallback, start_gear};
             A_COARSE: rdata = {11'd0, coarse};
             A_PRESET: rdata = {11'd0, preset};
             A_LOAD_VALUE: rdata = integ_load;
-            A_STATUS: rdata = {fine, 4'd0, fine_rail, locked, gear};
+            A_STATUS: rdata = {fine, state, cal_fail, fine_rail, locked, gear};
             A_INTEG: rdata = integ;
+            A_BIAS_WAIT: rdata = bias_wait;
+            A_AID_OFFSET: rdata = {8'd0, aid_offset};
+            A_FOUND: rdata = {3'd0, found_preset, 3'd0, found_coarse};
+            A_COUNT: rdata = count;
+            A_AIDED: rdata = {8'd0, aided_code};
             default: rdata = 16'd0;
         endcase
     end

@@ -10,7 +10,8 @@ import pytest
 from bbpll.filter import ADDRESS, C0, Logic, LoopModel, fixed
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = sorted((ROOT / "rtl").glob("*.sv"))
+PACKAGE = ROOT / "rtl" / "bbpll_pkg.sv"
+RTL = [PACKAGE, *sorted(p for p in (ROOT / "rtl").glob("*.sv") if p != PACKAGE)]
 BENCHES = ROOT / "tests" / "rtl"
 SEED = 20261
 
@@ -93,6 +94,12 @@ def build_stimulus():
     s.hold(2)
     s.closed_loop(200, phase_ps=8.0, centre=C0)
 
+    # fallback set and cleared while running
+    s.edge(0, run=1, we=1, addr=ADDRESS["mode"], wdata=6)
+    s.random_decisions(30)
+    s.edge(1, run=1, we=1, addr=ADDRESS["mode"], wdata=2)
+    s.random_decisions(60)
+
     # short gear 2 without handover, then a window of exactly 16
     for length in (10, 16):
         s.hold(2)
@@ -127,7 +134,7 @@ def build_stimulus():
     s.random_decisions(40)
 
     # read every address while running
-    for addr in range(0x14):
+    for addr in range(0x18):
         s.lines.append((1, s.random.getrandbits(1), 0, addr, 0))
     return s.lines
 
@@ -170,6 +177,13 @@ def test_rtl_matches_python(tmp_path):
     assert any(row[3] for row in expected), "never on a rail"
     assert {row[0] for row in expected} >= {0, 255}, "clamps not reached"
     assert logic.losses >= 1, "no loss of lock"
+
+
+def test_manual_mode_matches_core(tmp_path):
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("".join(" ".join(map(str, line)) + "\n" for line in build_stimulus()))
+    output = compile_and_run("tb_manual", "tb_manual.sv", tmp_path, [f"+stimulus={stimulus}"])
+    assert "tb_manual: PASS" in output
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):

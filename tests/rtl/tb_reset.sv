@@ -7,7 +7,7 @@ module tb_reset;
     logic        rst_n = 1'bx;
     logic        dec = 1'b0;
     logic        run = 1'b0;
-    logic [21:0] out_vec;
+    logic [31:0] out_vec;
     integer      errors = 0;
     integer      seed = 7;
 
@@ -36,7 +36,8 @@ module tb_reset;
         run = 1'b0;
         rst_n = 1'b1;
         repeat (4) @(negedge clk) check("after release");
-        if (out_vec[21:14] !== ~8'd100 || out_vec[3:2] !== 2'd2) begin
+        // code 100: six cells on, low bits 4
+        if (out_vec[31:13] !== ~{15'b000000000111111, 4'd4} || out_vec[2:1] !== 2'd2) begin
             $display("tb_reset: wrong reset values %b", out_vec);
             errors = errors + 1;
         end

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Phase-domain model bench"""
+
+import argparse
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from bbpll import filter as logic_model  # noqa: E402
+from bbpll import spice  # noqa: E402
+from model import blocks as block_figures  # noqa: E402
+from model import report  # noqa: E402
+
+# Fine codes measured in the band: both ends and both sides of the bit 6 and bit 7 carries
+FINE_CODES = [0, 63, 64, 127, 128, 191, 192, 255]
+MID_FINE = 128
+COARSE_FIRST = 16
+COARSE_STEP_GUESS = 0.0045
+COARSE_TRIES = 4
+
+# The blocks have no jitter bench of their own yet, so these come from the budget
+REFBUF_JITTER_PS = 0.15
+DIVIDER_JITTER_PS = 0.15
+DETECTOR_JITTER_PS = 0.10
+
+
+def log(message):
+    print(message, flush=True)
+
+
+def cpu():
+    now = os.times()
+    return now.user + now.system + now.children_user + now.children_system
+
+
+def find_band(coarse_bench, setting):
+    """Coarse code nearest the target at mid-scale fine, by a short search."""
+    measured = {}
+    code = COARSE_FIRST
+    for _ in range(COARSE_TRIES):
+        if code in measured:
+            break
+        measured.update(coarse_bench.frequencies(setting, [code], fine=MID_FINE))
+        f = measured[code]
+        # the frequency falls as the coarse code rises
+        move = round(math.log(f / block_figures.F_TARGET_HZ) / math.log(1 + COARSE_STEP_GUESS))
+        code = min(max(code + move, 0), 31)
+    for neighbour in (code - 1, code + 1):
+        if 0 <= neighbour <= 31 and neighbour not in measured:
+            measured.update(coarse_bench.frequencies(setting, [neighbour], fine=MID_FINE))
+    band = min(measured, key=lambda c: abs(measured[c] - block_figures.F_TARGET_HZ))
+    return band, measured
+
+
+def measure_blocks(setting):
+    """Block figures of the setting's corner, from the block benches."""
+    start = cpu()
+    coarse_bench = spice.load_bench("dco_coarse")
+    band, coarse = find_band(coarse_bench, setting)
+    log(f"coarse band {band} of {sorted(coarse)}, {cpu() - start:.0f} s of CPU so far")
+
+    fine_bench = spice.load_bench("dco_fine")
+    fine = fine_bench.code_map(setting, band, FINE_CODES)
+    kicks = block_figures.carry_kicks(fine_bench.carry_kicks(setting, band))
+    log(f"fine map and carry kicks measured, {cpu() - start:.0f} s of CPU so far")
+
+    offset, window, tau = spice.load_bench("bbpd").offset_and_window(setting)
+    log(f"detector measured, {cpu() - start:.0f} s of CPU so far")
+
+    noise = spice.load_bench("dco_noise").sources(setting)
+    log(f"DCO noise measured, {cpu() - start:.0f} s of CPU so far")
+
+    blocks = block_figures.Blocks(
+        corner=setting["corner"], coarse_hz={int(c): float(f) for c, f in coarse.items()}, band=band,
+        fine_hz={int(c): float(f) for c, f in fine.items()}, carry_kicks_ps=kicks,
+        offset_ps=float(offset), window_ps=float(window), tau_ps=float(tau),
+        pn_1mhz_dbc=float(noise["pn_1mhz_dbc"]), flicker_corner_hz=float(noise["flicker_corner_hz"]),
+        refbuf_jitter_ps=REFBUF_JITTER_PS, divider_jitter_ps=DIVIDER_JITTER_PS,
+        detector_jitter_ps=DETECTOR_JITTER_PS, source=f"block benches at {setting['corner']}")
+    return blocks.check()
+
+
+def block_lines(blocks):
+    f = block_figures.fine_map(blocks.fine_hz)
+    return {
+        "band": blocks.band,
+        "band_mhz": blocks.coarse_hz[blocks.band] / 1e6,
+        "fine_span_mhz": (f.max() - f.min()) / 1e6,
+        "offset_ps": blocks.offset_ps,
+        "window_ps": blocks.window_ps,
+        "pn_1mhz_dbc": blocks.pn_1mhz_dbc,
+        "flicker_corner_khz": blocks.flicker_corner_hz / 1e3,
+        "carry_kick_max_ps": max((abs(k) for k in blocks.carry_kicks_ps.values()), default=0.0),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Phase-domain model bench")
+    parser.add_argument("--corner", default="tt", help="corner of a standalone run")
+    parser.add_argument("--blocks", help="run the model from a TOML case of block figures instead of the benches")
+    parser.add_argument("--starts", type=int, default=200, help="lock starts with gears")
+    args = parser.parse_args()
+
+    start = cpu()
+    if args.blocks:
+        if os.environ.get("SIGNOFF_HEADER"):
+            raise RuntimeError("--blocks is for design runs, never under signoff")
+        blocks = block_figures.load(args.blocks)
+        log(f"block figures from {args.blocks}, not measured")
+    else:
+        folder = os.path.join(spice.ROOT, "build", "runs", "model", args.corner)
+        setting = spice.setting(args.corner, folder)
+        log(f"measuring the blocks at {setting['corner']} in {setting['dir']}")
+        blocks = measure_blocks(setting)
+    report.show(block_lines(blocks))
+
+    regs = logic_model.Registers()
+    log("model with the logic's reset gains")
+    figures = report.figures(blocks, regs, starts=args.starts, relocks=max(args.starts // 2, 20),
+                             fallback_starts=max(args.starts // 2, 20))
+    report.show(figures)
+    print(f"cpu_s = {cpu() - start:.1f}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"model bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,27 @@
+// Loop logic defaults
+`timescale 1ns/1ps
+
+package bbpll_pkg;
+
+    // gear gains, 8.8 fine steps
+    localparam logic [15:0] KP0 = 16'h1000;
+    localparam logic [15:0] KI0 = 16'h0100;
+    localparam logic [15:0] KP1 = 16'h0400;
+    localparam logic [15:0] KI1 = 16'h0040;
+    localparam logic [15:0] KP2 = 16'h0100;
+    localparam logic [15:0] KI2 = 16'h0010;
+    localparam logic [15:0] KP3 = 16'h0080;
+    localparam logic [15:0] KI3 = 16'h0004;
+
+    // gear lengths, reference edges
+    localparam logic [7:0] LENGTH0 = 8'd16;
+    localparam logic [7:0] LENGTH1 = 8'd40;
+    localparam logic [7:0] LENGTH2 = 8'd40;
+
+    // sequencer
+    localparam logic [15:0] BIAS_WAIT = 16'd500;
+    localparam logic [7:0]  AID_OFFSET = 8'd62;
+    localparam logic [7:0]  MID_CODE = 8'd128;
+    localparam logic [15:0] COUNT_TARGET = 16'd2048;
+
+endpackage

@@ -1,0 +1,306 @@
+// PLL logic top and sequencer
+`timescale 1ns/1ps
+
+module pll_ctrl #(
+    parameter logic [15:0] INTEG_LOAD = {bbpll_pkg::MID_CODE, 8'h00},
+    parameter logic [4:0]  COARSE = 5'd16,
+    parameter logic [1:0]  START_GEAR = 2'd0,
+    parameter logic        FALLBACK = 1'b0,
+    parameter logic        MANUAL = 1'b0,
+    parameter logic [4:0]  PRESET = 5'd0,
+    parameter logic [15:0] KP2 = bbpll_pkg::KP2,
+    parameter logic [15:0] KI2 = bbpll_pkg::KI2
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        dec,
+    input  logic        div,
+    input  logic        run,
+    input  logic [4:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+    output logic        bias_en,
+    output logic        div_rst_n,
+    output logic [4:0]  preset,
+    output logic [4:0]  coarse,
+    output logic [14:0] fine_cells,
+    output logic [3:0]  fine_low,
+    output logic [1:0]  gear,
+    output logic        locked,
+    output logic        fine_rail,
+    output logic        cal_fail
+);
+
+    typedef enum logic [2:0] {
+        IDLE, BIAS, SEARCH, ALIGN, AIDED, TRACK, LOCKED, FAIL
+    } state_t;
+
+    localparam logic [7:0] MID = bbpll_pkg::MID_CODE;
+
+    state_t      state;
+    logic [1:0]  reset_sync;
+    logic        rst_sync_n;
+    logic [15:0] bias_timer;
+    logic        tracking, loop_run, divider_on;
+
+    logic [15:0] kp [4];
+    logic [15:0] ki [4];
+    logic [7:0]  length0, length1, length2;
+    logic [1:0]  start_gear;
+    logic        fallback, manual;
+    logic [4:0]  reg_coarse, reg_preset;
+    logic [15:0] integ_load, bias_wait;
+    logic [7:0]  aid_offset;
+    logic        reg_load;
+
+    logic        filter_load, accumulate, handover, loss;
+    logic [15:0] filter_load_value, integ;
+    logic [7:0]  filter_fine, filter_fine_d;
+
+    logic        search_start, count_start, count_done, count_busy;
+    logic [15:0] count;
+    logic [4:0]  search_coarse;
+    logic        search_busy, search_done, search_fail;
+
+    logic        align_start, align_busy, align_done;
+    logic [4:0]  align_preset;
+
+    logic        aided_start_pulse, aided_busy, aided_done;
+    logic [7:0]  aided_fine, aided_fine_d;
+    logic [15:0] aided_load_value;
+
+    logic [7:0]  fine, fine_d;
+    logic [4:0]  coarse_d;
+    logic [14:0] cells_d;
+
+    // release reset on a clock edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign rst_sync_n = reset_sync[1];
+
+    // sequencer
+    assign tracking = state == TRACK || state == LOCKED;
+    assign loop_run = manual ? run : tracking;
+    assign divider_on = manual || state != IDLE && state != BIAS;
+    assign search_start = state == BIAS && bias_timer == 16'd0;
+    assign align_start = state == SEARCH && search_done;
+    assign aided_start_pulse = state == ALIGN && align_done && fallback;
+    assign cal_fail = search_fail;
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            state      <= IDLE;
+            bias_timer <= 16'd0;
+            bias_en    <= 1'b0;
+        end else if (manual) begin
+            state   <= IDLE;
+            bias_en <= 1'b1;
+        end else begin
+            case (state)
+                IDLE: begin
+                    state      <= BIAS;
+                    bias_timer <= bias_wait;
+                    bias_en    <= 1'b1;
+                end
+                BIAS:
+                    if (bias_timer == 16'd0)
+                        state <= SEARCH;
+                    else
+                        bias_timer <= bias_timer - 16'd1;
+                SEARCH:
+                    if (search_fail)
+                        state <= FAIL;
+                    else if (search_done)
+                        state <= ALIGN;
+                ALIGN:
+                    if (align_done && fallback)
+                        state <= AIDED;
+                    else if (align_done)
+                        state <= TRACK;
+                AIDED:
+                    if (aided_done)
+                        state <= TRACK;
+                TRACK:
+                    if (locked)
+                        state <= LOCKED;
+                LOCKED:
+                    if (!locked)
+                        state <= TRACK;
+                default: ;
+            endcase
+        end
+    end
+
+    pll_regs #(
+        .START_GEAR(START_GEAR),
+        .FALLBACK(FALLBACK),
+        .MANUAL(MANUAL),
+        .COARSE(COARSE),
+        .INTEG_LOAD(INTEG_LOAD),
+        .PRESET(PRESET),
+        .KP2(KP2),
+        .KI2(KI2)
+    ) regs (
+        .clk(clk),
+        .rst_n(rst_sync_n),
+        .addr(addr),
+        .wdata(wdata),
+        .we(we),
+        .rdata(rdata),
+        .kp(kp),
+        .ki(ki),
+        .length0(length0),
+        .length1(length1),
+        .length2(length2),
+        .start_gear(start_gear),
+        .fallback(fallback),
+        .manual(manual),
+        .coarse(reg_coarse),
+        .integ_load(integ_load),
+        .load(reg_load),
+        .preset(reg_preset),
+        .bias_wait(bias_wait),
+        .aid_offset(aid_offset),
+        .gear(gear),
+        .locked(locked),
+        .fine_rail(fine_rail),
+        .cal_fail(cal_fail),
+        .state(state),
+        .fine(fine),
+        .integ(integ),
+        .found_coarse(search_coarse),
+        .found_preset(align_preset),
+        .count(count),
+        .aided_code(aided_load_value[15:8])
+    );
+
+    freq_counter counter (
+        .clk(clk),
+        .rst_n(rst_sync_n),
+        .div(div),
+        .start(count_start),
+        .busy(count_busy),
+        .done(count_done),
+        .count(count)
+    );
+
+    band_search #(
+        .TARGET(bbpll_pkg::COUNT_TARGET),
+        .COARSE_RESET(COARSE)
+    ) search (
+        .clk(clk),
+        .rst_n(rst_sync_n),
+        .start(search_start),
+        .count_done(count_done),
+        .count(count),
+        .count_start(count_start),
+        .coarse(search_coarse),
+        .busy(search_busy),
+        .done(search_done),
+        .fail(search_fail)
+    );
+
+    align #(
+        .PRESET_RESET(PRESET)
+    ) aligner (
+        .clk(clk),
+        .rst_n(rst_sync_n),
+        .start(align_start),
+        .dec(dec),
+        .divider_on(divider_on),
+        .preset(align_preset),
+        .div_rst_n(div_rst_n),
+        .busy(align_busy),
+        .done(align_done)
+    );
+
+    aided_start #(
+        .BASE(MID)
+    ) aid (
+        .clk(clk),
+        .rst_n(rst_sync_n),
+        .start(aided_start_pulse),
+        .dec(dec),
+        .offset(aid_offset),
+        .fine(aided_fine),
+        .fine_d(aided_fine_d),
+        .load_value(aided_load_value),
+        .busy(aided_busy),
+        .done(aided_done)
+    );
+
+    gear_ctrl #(
+        .GEAR_RESET(FALLBACK ? 2'd3 : START_GEAR)
+    ) gears (
+        .clk(clk),
+        .rst_n(rst_sync_n),
+        .run(loop_run),
+        .dec(dec),
+        .fine(filter_fine),
+        .length0(length0),
+        .length1(length1),
+        .length2(length2),
+        .start_gear(start_gear),
+        .fallback(fallback),
+        .gear(gear),
+        .accumulate(accumulate),
+        .handover(handover),
+        .loss(loss),
+        .locked(locked),
+        .fine_rail(fine_rail)
+    );
+
+    // filter start value: the register in manual mode, else the sequencer's
+    assign filter_load = manual ? reg_load : !tracking;
+    assign filter_load_value = manual ? integ_load
+                             : state == AIDED ? aided_load_value : {MID, 8'h00};
+
+    pi_filter #(
+        .INTEG_RESET(INTEG_LOAD)
+    ) filter (
+        .clk(clk),
+        .rst_n(rst_sync_n),
+        .run(loop_run),
+        .dec(dec),
+        .kp(kp[gear]),
+        .ki(ki[gear]),
+        .load(filter_load),
+        .load_value(filter_load_value),
+        .accumulate(accumulate),
+        .handover(handover),
+        .fine(filter_fine),
+        .fine_d(filter_fine_d),
+        .integ(integ)
+    );
+
+    // bank codes
+    assign fine_d = manual || tracking ? filter_fine_d
+                  : state == AIDED ? aided_fine_d : MID;
+    assign coarse_d = manual ? reg_coarse : search_coarse;
+    assign preset = manual ? reg_preset : align_preset;
+
+    for (genvar i = 0; i < 15; i++)
+        assign cells_d[i] = fine_d[7:4] > 4'(i);
+
+    // Every bank bit comes from this one register stage, so that all bits of a
+    // code step switch on the same edge.
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            fine       <= INTEG_LOAD[15:8];
+            coarse     <= COARSE;
+            fine_cells <= 15'((16'd1 << INTEG_LOAD[15:12]) - 16'd1);
+            fine_low   <= INTEG_LOAD[11:8];
+        end else begin
+            fine       <= fine_d;
+            coarse     <= coarse_d;
+            fine_cells <= cells_d;
+            fine_low   <= fine_d[3:0];
+        end
+    end
+
+endmodule

@@ -1,0 +1,75 @@
+"""Limit cycles, lock runs and the aided start of the model"""
+
+import numpy as np
+import pytest
+
+from bbpll import filter as rtl
+from bbpll.filter import ONE
+from model import blocks, gears, plant, run, scenarios, sequencer
+
+
+def proportional_registers(kp):
+    return rtl.Registers(kp=[kp * ONE] * 4, ki=[0] * 4)
+
+
+def test_latency_and_sign_on_a_trivial_plant():
+    ideal = plant.ideal_plant()
+    controller = sequencer.Filter(gears.held(proportional_registers(1), 0), integ=128 * ONE)
+    phase = run.simulate(controller, ideal, 8, 10.0).phase
+    kd = ideal.period_ps[128] - ideal.period_ps[127]
+    assert kd == pytest.approx(0.975, rel=1e-3)
+    # the decision of edge 0 reaches the phase at edge 2
+    assert phase[1] == pytest.approx(10.0)
+    assert phase[2:8] == pytest.approx(10.0 - kd * np.arange(1, 7), abs=1e-6)
+
+
+def test_proportional_limit_cycle():
+    ideal = plant.ideal_plant()
+    cycle = gears.limit_cycle(ideal, proportional_registers(1), 0)
+    assert cycle.exact and cycle.period == 6
+    assert cycle.amplitude_ps == pytest.approx(1.5 * 0.975, rel=1e-3)
+    cycle = gears.limit_cycle(ideal, proportional_registers(2), 0)
+    assert cycle.amplitude_ps == pytest.approx(3.0 * 0.975, rel=1e-3)
+
+
+def test_lock_time_of_a_known_phase():
+    phase = np.concatenate((np.full(50, 100.0), np.zeros(600)))
+    assert run.lock_time(phase, window=16, tail=512) == 66
+    phase[300] = 40.0
+    assert run.lock_time(phase, window=16, tail=512) == 301 + 16 - 1 + 1
+    ramp = np.linspace(0, 100, 700)
+    assert run.lock_time(ramp, window=16, tail=512) is None
+    with pytest.raises(ValueError):
+        run.lock_time(np.zeros(100), tail=512)
+
+
+def test_gears_lock_from_the_budget():
+    lock = scenarios.lock(blocks.budget_case(), rtl.Registers(), count=8)
+    assert lock.unsettled == 0
+    assert 0.3 < lock.worst_us < 3.0
+
+
+def test_aided_start_finds_the_code():
+    for error in (0.003, -0.003):
+        ideal = plant.ideal_plant(error=error)
+        controller = sequencer.Sequencer(rtl.Registers(), fallback=True)
+        run.simulate(controller, ideal, 1500, 0.0)
+        assert controller.closed_at is not None
+        assert controller.target / ONE == pytest.approx(ideal.lock_code(), abs=1.0)
+        print("aided start", error, controller.target / ONE, ideal.lock_code())
+
+
+def test_wrap_keeps_half_a_period():
+    assert run.wrap(5001.0) == pytest.approx(-4999.0)
+    assert run.wrap(-5001.0) == pytest.approx(4999.0)
+    assert run.wrap(3.0) == 3.0
+
+
+def test_worst_fraction_is_not_below_the_whole_code():
+    budget = plant.plant_of(blocks.budget_case())
+    regs = rtl.Registers()
+    whole = gears.gear_map(budget, regs, 3)
+    worst = gears.worst_map(budget, regs, 3, fractions=[0.0, 0.5])
+    assert worst.crossover_mhz >= whole.crossover_mhz
+    # half a step puts the final gear's two codes exactly either side of the lock code
+    assert worst.crossover_mhz > 1.5 * whole.crossover_mhz

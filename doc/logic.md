@@ -1,21 +1,60 @@
 # Loop logic
 
-The loop logic runs on the buffered 100 MHz reference. Each rising edge it takes the retimed detector decision, updates a proportional-integral filter and writes the DCO's fine code. A gear controller shifts the filter's gains from fast to slow and watches for loss of lock. A small register block holds the gains, the start codes and the status. At this stage the loop starts from preset codes. The sequencer, band search, frequency counter and alignment come later.
+The loop logic runs on the buffered 100 MHz reference. Its top, `pll_ctrl`, holds a start-up sequencer, a proportional-integral filter whose gains shift through four gears, a frequency counter, a coarse-band search, a divider alignment, a frequency-aided start for the fallback, and a register block. Each rising edge the filter takes the retimed detector decision `dec` and writes the fine code. One register stage drives every bank bit, so that all bits of a code step switch on the same edge.
 
-The reset is asynchronous and active low. `pll_core` releases it on the second reference edge after `rst_n` rises.
+The reset `rst_n` is asynchronous and active low. `pll_ctrl` releases it on the second reference edge after `rst_n` rises, so the first edge that acts is the third.
+
+## Sequencer
+
+After reset the sequencer turns on the bias, searches the coarse band, aligns the divider and closes the loop. In the fallback it runs the frequency-aided start before it closes the loop.
+
+| State | Code in `status[7:5]` | What happens | Leaves when |
+|---|---|---|---|
+| idle | 0 | bias off, divider held in reset | the next edge (stays while `manual` is set) |
+| bias | 1 | `bias_en` high, divider held, waits `bias_wait` edges | the wait ends |
+| search | 2 | divider runs, `band_search` with the fine code at 128 | done, or `cal_fail` |
+| align | 3 | `align` searches the divider preset | done |
+| aided | 4 | fallback only: `aided_start` corrects the fine code | done |
+| track | 5 | filter and gears run | `locked` rises |
+| locked | 6 | filter and gears run | `locked` falls (back to track) |
+| cal_fail | 7 | codes held (coarse at 0 or 31, fine at 128) | reset |
+
+A loss of lock never restarts the search. It only sends the filter to gear 1. Setting `manual` sends the sequencer to idle, and clearing it starts the sequence again from idle. Set `manual` only while the sequencer is in idle, track, locked or cal_fail, because a search or alignment in progress is not stopped.
+
+## Band search and frequency counter
+
+`freq_counter` counts rising edges of `div` in a 16-bit counter clocked by `div` itself. The count crosses to the reference domain in Gray code through two flip-flops, and a window of exactly 2048 reference edges is the difference of two samples. On frequency the count is 2048, and one count is 0.049%.
+
+`band_search` measures coarse code 0 (the highest band) and then code 31 (the lowest) at fine code 128. A count below 2048 at code 0, or above 2048 at code 31, raises `cal_fail` and holds that code. Otherwise it halves the bracket until the two codes either side of the target are adjacent, and keeps the one whose count is nearer 2048 (the lower code on a tie). Each measurement waits 9 edges after the code change and counts for 2048 edges, about 2,060 edges in all, so a search of 6 or 7 measurements takes about 12,400 or 14,400 edges.
+
+## Alignment
+
+`align` searches the 5-bit `div32` preset with the detector's sign. Each trial holds the divider in reset for two edges with the preset applied, releases it on an edge r, and reads at edge r+2 the decision that the detector took at edge r+1. The first trial uses preset 0. Its sign says in which direction the aligned preset lies, and four more trials bisect the 16 presets on that side. The preset kept is the first one whose edge lags the reference. The divider is then released once more with it, and the loop starts with the decision of the first reference edge after that release.
+
+A sign alone can't tell which of the two presets either side of the reference edge is nearer. The residual is therefore between 0 and one DCO period late (0 to 312 ps at 3.2 GHz), not half a period. The band's remaining frequency error adds to it by the first decision. In the logic bench the phase at the first decision was 28.7 to 307.8 ps late over its nine cold starts.
+
+## Frequency-aided start
+
+In the fallback the final gains pull in only about 100 kHz, so `aided_start` sets the fine code before the loop closes. With the codes otherwise frozen it times one half beat (from one sign change of `dec` to the next) with the fine code at 128 - `aid_offset` (DCO fast), and one with the code at 128 + `aid_offset` (DCO slow). With half-beat lengths H1 and H2 in reference edges, the correction is
+
+c = `aid_offset` · (H2 - H1) / (H2 + H1), rounded to the nearest step,
+
+and the corrected code is 128 + c. The fine step size cancels out, and the timing is fast at any band error, including zero, as long as the error is smaller than the offset. The division is a restoring divider of 20 edges. The start then waits, still at the slow code, for a sign change from early to late (a zero crossing rather than the wrap), loads the integrator with the corrected code plus one half, and closes the loop in gear 3. A half beat that is not seen within 2047 edges ends the start with the code at 128.
+
+The default offset of 62 steps is about 0.6% at 312 kHz a step. In a sweep of the Python copy against the bench's plant with a 0.6% coarse step (band errors from -0.26% to +0.20%, detector noise 0.3 ps rms), the corrected code was within 0.5 step of the ideal, the aided start took 318 to 445 edges, and the 8-cycle mean phase stayed within 2 ps of its final value from 520 to 671 edges after the start. These figures come from `python3 benches/logic/sweep_aided.py`, a run of the Python copy of the logic and not of the schematic. The lock rows of the specification are judged by the model bench.
 
 ## Filter
 
-A decision `dec` = 1 means the divided clock lagged the reference, so the DCO is slow and the filter lowers the fine code (less capacitance). With e = +1 for `dec` = 0 and e = -1 for `dec` = 1, every edge with `run` high does:
+A decision `dec` = 1 means the divided clock lagged the reference, so the DCO is slow and the filter lowers the fine code (less capacitance). With e = +1 for `dec` = 0 and e = -1 for `dec` = 1, every edge in track or locked does:
 
 | Step | Operation |
 |---|---|
 | Integral | I ← clamp(I + e·Ki) to 0 … 255 + 255/256 |
 | Proportional | fine ← clamp(⌊I + e·Kp + 1/2⌋) to 0 … 255 |
 
-I has 8 integer and 8 fractional bits. Kp and Ki are 16-bit registers in the same 8.8 format. With Kp = 0.5 the code steps between the two codes either side of I. While `run` is low, I keeps its value (or takes the load value on a load strobe) and the fine code is ⌊I⌋.
+I has 8 integer and 8 fractional bits. Kp and Ki are 16-bit registers in the same 8.8 format. With Kp = 0.5 the code steps between the two codes either side of I. While the loop is held, I keeps its value or takes the start value, and the fine code is ⌊I⌋.
 
-The decision that the detector takes at reference edge n is retimed on the falling edge. The filter uses it at edge n+1, and the new code reaches the DCO before edge n+2. This is one cycle of latency. No other register is in the path.
+The decision that the detector takes at reference edge n is retimed on the falling edge. The filter uses it at edge n+1, and the new code reaches the DCO before edge n+2. This is one cycle of latency. The bank register takes the filter's next code directly, so it adds no register to the path.
 
 ## Gears
 
@@ -26,143 +65,178 @@ The decision that the detector takes at reference edge n is retimed on the falli
 | 2 | 1 | 1/16 | after `length2` (40) edges |
 | 3 | 0.5 | 1/64 | never |
 
-Gains are in fine steps. Gears 0 to 2 keep Ki/Kp at 1/16. At Ki/Kp = 1/2 the integrator's zero sits on the crossover, where the one cycle of latency already costs about 45°, and gear 2 rang through the whole 20-cycle transistor run. Each gear starts its own count of edges, sign changes and equal decisions. When `run` is low, the gear returns to the start gear.
+Gains are in fine steps and are the first candidates. Their reset values are set once, in `rtl/bbpll_pkg.sv`. Gears 0 to 2 keep Ki/Kp at 1/16. Each gear starts its own count of edges, sign changes and equal decisions. While the loop is held, the gear returns to the start gear (gear 3 with the fallback bit set).
 
-Sixteen equal decisions in a row within gear 2 or 3 are a loss of lock, and the next edge is in gear 1 with the integrator kept. Fifteen are not. With the fallback bit set the filter starts in gear 3 and stays there, and loss of lock is not acted on.
+Sixteen equal decisions in a row within gear 2 or 3 are a loss of lock, and the next edge is in gear 1 with the integrator kept. Fifteen are not. When gear 2 hands over to gear 3, the integrator is loaded with its mean over the last 16 edges of gear 2. If `length2` is below 16, no mean is loaded.
 
-When gear 2 hands over to gear 3, the integrator is loaded with its mean over the last 16 edges of gear 2 (the sum of those 16 values shifted right by 4, so 8 fractional bits are kept). Without this, gear 3 can start from the edge of gear 2's limit cycle (for example 101.7 for a target of 100.25). Ki = 1/64 can't bring it back before 16 equal decisions trip loss of lock. If `length2` is below 16, no mean is loaded.
+Changes while the loop runs act as follows:
 
-| Check, Python loop model, target code 100.25, 8 ps start in gear 2 | Loss-of-lock events in 400 cycles |
+| Change | Effect |
 |---|---|
-| `length2` = 40 … 47, handover with the mean | 0 for every length |
-| `length2` = 40 … 47, integrator kept as it is | 4 or 5 for lengths 40, 41, 42, 45, 46 and 47. 0 for 43 and 44 |
+| fallback bit set | gear 3 from the edge after the write, integrator kept, loss of lock no longer acted on |
+| fallback bit cleared | gear 1 from the edge after the write, integrator kept, then the gear schedule |
+| gain or length written | used from the edge after the write |
 
 ## Status
 
 | Flag | Asserted when | Cleared when |
 |---|---|---|
-| `locked` | 64 edges in a row in gear 3 without 16 equal decisions in a row | gear leaves 3, 16 equal decisions, or `run` low |
+| `locked` | 64 edges in a row in gear 3 without 16 equal decisions in a row | gear leaves 3, 16 equal decisions, or the loop is held |
 | `fine_rail` | the fine code stays at 0 or at 255 for 64 edges | one edge after the code leaves the rail |
+| `cal_fail` | the band search finds the target beyond code 0 or 31 | reset |
 
 ## Modules
 
 | Module | Function |
 |---|---|
-| `pll_core` | top of this stage, with the reset synchronizer |
+| `pll_ctrl` | top: reset synchroniser, sequencer, bank register |
+| `band_search` | coarse search, `cal_fail` |
+| `freq_counter` | divided clock count over 2048 edges, Gray-code crossing |
+| `align` | divider preset search and release |
+| `aided_start` | frequency-aided start of the fallback |
 | `pi_filter` | integrator, proportional path, rounding, clamp and the handover mean |
-| `gear_ctrl` | gear schedule, loss of lock, `locked` and `fine_rail` |
+| `gear_ctrl` | gear schedule, loss of lock, fallback changes, `locked` and `fine_rail` |
 | `pll_regs` | register block |
-| `pll_cosim` | wrapper for ngspice's d_cosim |
+| `bbpll_pkg` | reset values of the gains, lengths and sequencer settings |
+| `pll_core` | filter, gears and registers alone, with preset codes |
+| `pll_cosim` | `pll_ctrl` in manual mode for ngspice's d_cosim |
 
-| `pll_core` port | Direction | Width | Description |
+`bbpll/sequencer.py` is a bit-exact Python copy of `pll_ctrl`, built on the filter copy in `bbpll/filter.py`. `PllLogic(regs).clock(dec, div_edges, run, we, addr, wdata)` advances it one reference edge and returns its outputs. `div_edges` is the number of rising edges of `div` since the previous reference edge.
+
+## Ports of `pll_ctrl`
+
+| Port | Direction | Width | Description |
 |---|---|---|---|
 | `clk` | in | 1 | buffered reference |
 | `rst_n` | in | 1 | asynchronous reset, active low |
-| `dec` | in | 1 | retimed detector decision |
-| `run` | in | 1 | loop closed when high |
+| `dec` | in | 1 | retimed detector decision, 1 when `div` lags |
+| `div` | in | 1 | divided clock from its own buffer, for the counter |
+| `run` | in | 1 | loop closed when high, in manual mode only |
 | `addr` | in | 5 | register address |
 | `wdata` | in | 16 | write data |
 | `we` | in | 1 | write enable, sampled at the rising edge |
 | `rdata` | out | 16 | read data for `addr`, combinational |
-| `fine` | out | 8 | fine code |
-| `coarse` | out | 5 | coarse code |
+| `bias_en` | out | 1 | bias block enable |
+| `div_rst_n` | out | 1 | `div32` reset, active low |
 | `preset` | out | 5 | `div32` preset |
+| `coarse` | out | 5 | coarse bank code |
+| `fine_cells` | out | 15 | fine bank unary cells, cell i on when fine[7:4] > i |
+| `fine_low` | out | 4 | fine bank binary bits, fine[3:0] |
 | `gear` | out | 2 | current gear |
 | `locked` | out | 1 | lock flag |
 | `fine_rail` | out | 1 | fine code held at a rail |
+| `cal_fail` | out | 1 | band search failed |
+
+`coarse`, `fine_cells` and `fine_low` come from one register stage clocked by the same reference edge.
+
+| Parameter | Default | Sets the reset value of |
+|---|---|---|
+| `INTEG_LOAD` | 0x8000 (128.0) | integrator and fine code, 8.8 |
+| `COARSE` | 16 | coarse code |
+| `START_GEAR` | 0 | start gear |
+| `FALLBACK` | 0 | fallback bit |
+| `MANUAL` | 0 | manual bit |
+| `PRESET` | 0 | preset register |
+| `KP2`, `KI2` | 0x0100, 0x0010 | gains of gear 2 |
 
 ## Registers
 
-Gains are unsigned 8.8 fixed point. A write takes effect at the edge that samples `we`, and the loop uses the new value from the next edge.
+Gains are unsigned 8.8 fixed point. A write takes effect at the edge that samples `we`, and the logic uses the new value from the next edge.
 
 | Address | Name | Bits | Reset | Description |
 |---|---|---|---|---|
-| 0x00 | `kp0` | 15:0 | 0x1000 | Kp of gear 0 (16) |
-| 0x01 | `ki0` | 15:0 | 0x0100 | Ki of gear 0 (1) |
-| 0x02 | `kp1` | 15:0 | 0x0400 | Kp of gear 1 (4) |
-| 0x03 | `ki1` | 15:0 | 0x0040 | Ki of gear 1 (1/4) |
-| 0x04 | `kp2` | 15:0 | 0x0100 | Kp of gear 2 (1) |
-| 0x05 | `ki2` | 15:0 | 0x0010 | Ki of gear 2 (1/16) |
-| 0x06 | `kp3` | 15:0 | 0x0080 | Kp of gear 3 (0.5) |
-| 0x07 | `ki3` | 15:0 | 0x0004 | Ki of gear 3 (1/64) |
+| 0x00 to 0x07 | `kp0`, `ki0` … `kp3`, `ki3` | 15:0 | see the gear table | gains of gears 0 to 3 |
 | 0x08 | `length0` | 7:0 | 16 | edges of gear 0 after its third sign change |
 | 0x09 | `length1` | 7:0 | 40 | edges of gear 1 |
 | 0x0A | `length2` | 7:0 | 40 | edges of gear 2 |
 | 0x0B | `mode` | 1:0 | `START_GEAR` | start gear |
-| 0x0B | `mode` | 2 | `FALLBACK` | fallback: gear 3 only |
-| 0x0C | `coarse` | 4:0 | `COARSE` | coarse code |
-| 0x0D | `preset` | 4:0 | `PRESET` | `div32` preset |
-| 0x0E | `load_value` | 15:0 | `INTEG_LOAD` | integrator load value, 8.8 |
-| 0x0F | `load` | write only | | any write loads `load_value` into the integrator at the next edge |
-| 0x10 | `status` | 1:0, 2, 3, 15:8 | | gear, `locked`, `fine_rail`, fine code (read only) |
+| 0x0B | `mode` | 2 | `FALLBACK` | fallback: gear 3 only, aided start |
+| 0x0B | `mode` | 3 | `MANUAL` | manual: sequencer bypassed |
+| 0x0C | `coarse` | 4:0 | `COARSE` | coarse code in manual mode |
+| 0x0D | `preset` | 4:0 | `PRESET` | `div32` preset in manual mode |
+| 0x0E | `load_value` | 15:0 | `INTEG_LOAD` | integrator load value in manual mode, 8.8 |
+| 0x0F | `load` | write only | | in manual mode, any write loads `load_value` at the next edge |
+| 0x10 | `status` | 15:0 | | fine code (15:8), state (7:5), `cal_fail` (4), `fine_rail` (3), `locked` (2), gear (1:0) |
 | 0x11 | `integ` | 15:0 | | integrator (read only) |
+| 0x12 | `bias_wait` | 15:0 | 500 | edges in the bias state |
+| 0x13 | `aid_offset` | 7:0 | 62 | fine offset of the aided start |
+| 0x14 | `found` | 12:8, 4:0 | | preset from the alignment, coarse code from the search (read only) |
+| 0x15 | `count` | 15:0 | | last frequency count (read only) |
+| 0x16 | `aided` | 7:0 | | corrected code of the last aided start (read only) |
 
-The integrator and the fine code reset to `INTEG_LOAD` and its integer part. A length of 0 means that gear never ends.
+A length of 0 means that gear never ends. In manual mode `bias_en` and `div_rst_n` are high, the codes and preset come from the registers, and `run` closes the loop.
 
 ## Cosimulation wrapper
 
-`pll_cosim` has one input vector and one output vector. The nodes of a vector port are listed most significant bit first.
+`pll_cosim` puts `pll_ctrl` in manual mode for the transistor loop. It has one input vector and one output vector, and the nodes of a vector port are listed most significant bit first.
 
 | Vector | Bits, most significant first |
 |---|---|
 | `in_vec[3:0]` | `clk` `rst_n` `dec` `run` |
-| `out_vec[21:0]` | `fine_n[7:0]` `coarse_n[4:0]` `preset[4:0]` `gear[1:0]` `locked` `fine_rail` |
+| `out_vec[31:0]` | `fine_cells_n[14:0]` `fine_low_n[3:0]` `coarse_n[4:0]` `preset[4:0]` `gear[1:0]` `locked` |
 
-`fine_n` and `coarse_n` are the complements of the codes, because every bank bit is driven through one kit inverter. The register port is tied off. Start values come from parameters that you set when you compile:
-
-| Parameter | Default | Sets the reset value of |
-|---|---|---|
-| `INTEG_LOAD` | 25600 (100.0) | integrator, in 8.8 fixed point |
-| `COARSE` | 16 | coarse code |
-| `START_GEAR` | 0 | start gear |
-| `FALLBACK` | 0 | fallback bit |
-| `PRESET` | 0 | `div32` preset |
-| `KI2` | 16 (1/16) | Ki of gear 2, in 8.8 fixed point |
+The bank bits are complemented, because one kit inverter a bit drives the bank. The output vector must stay at 32 bits, because d_cosim with Icarus hangs on a wider one (`doc/failures/loop-cosim-width.md`). The parameters `INTEG_LOAD`, `COARSE`, `START_GEAR`, `FALLBACK`, `PRESET`, `KP2` and `KI2` set the reset values as before (`INTEG_LOAD` defaults to 25600 here). Compile with the package first:
 
 ```
-iverilog -g2012 -s pll_cosim -o pll_cosim.vvp -Ppll_cosim.INTEG_LOAD=25664 -Ppll_cosim.START_GEAR=2 rtl/*.sv
+iverilog -g2012 -s pll_cosim -o pll_cosim.vvp -Ppll_cosim.INTEG_LOAD=25664 rtl/bbpll_pkg.sv rtl/<the other files>.sv
 ```
 
-The instance and model in ngspice are as follows. `ivlng` is found in `/usr/local/lib/ngspice`, next to `ivlng.vpi`.
+Note that the async reset only acts on a falling edge of `rst_n` in Icarus. Hold `rst_n` high for the first picosecond and then pull it low, so that the outputs are known from the start. Set the delay of every XSPICE gate and bridge (1 ps, 10 ps for the logic), because they default to 1 ns.
 
-```
-alogic [ref rst_n dec run]
-+ [fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
-+  coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0
-+  preset4 preset3 preset2 preset1 preset0 gear1 gear0 locked fine_rail] logic
-.model logic d_cosim simulation="ivlng" sim_args=["pll_cosim.vvp"] delay=10e-12
-```
+The transistor loop (`benches/loop.sp`, `benches/loop.py`) and the behavioural loop (`benches/loop_behavioural.sp`) were written for the earlier 22-bit wrapper around `pll_core`, with eight binary fine bits. They must be updated to the 32-bit vector, the unary cells and the package before they run again.
 
-Note that the async reset only acts on a falling edge of `rst_n` in Icarus. Hold `rst_n` high for the first picosecond and then pull it low, so that the outputs are known from the start. A `rst_n` that is low from time 0 leaves the outputs unknown until the first clock edge. Every XSPICE gate and bridge in the bench has its delay set (1 ps, 10 ps for the logic), because they default to 1 ns.
+## Logic bench
 
-## Behavioural loop
+`python3 benches/logic.py` builds `benches/logic/tb_logic.sv` around `pll_ctrl` with `iverilog -g2012` and runs the cocotb cases in `benches/logic/test_logic.py` (`--case NAME` runs one). A phase-domain plant (`benches/logic/plant.py`) closes the loop in Python. Its DCO runs at f_top·(1 - 0.0045)^coarse at fine code 128, and each fine step lowers it by 312 kHz. Its divider releases 1.5 ns after the edge that raises `div_rst_n`, gives its first edge P + 1 DCO cycles later plus 1.0 ns, and divides by 32. Its detector has an offset of 1 ps and 0.3 ps rms of noise with a fixed seed. The number of divided edges in each reference period is sent to `div` as short pulses in the second half of the period. In every case `bbpll/sequencer.py` runs beside the RTL and every output, including `rdata`, is compared at every edge. Every output bit is also checked for unknowns at every edge. The bench prints `cases`, `failures` and `reset_unknowns`, and one line for each missed case.
 
-`benches/loop_behavioural.sp` closes the loop around the compiled RTL. A `d_osc` stands in for the DCO (3.2 GHz at code 100.25, -210 kHz a code), `d_fdiv` divides by 32, and two `d_dff` form the detector (`div` sampled at the reference's rising edge, `dec` = `div` still low, retimed on the falling edge). `benches/loop_behavioural.py` compiles the wrapper into a run folder, runs a short calibration to place the reference edge 8 ps ahead of the divided edge, runs the loop, and compares every cycle with the Python loop model from the same start. Run it with `make behavioural`.
+| Case | What it checks |
+|---|---|
+| `reset_unknowns` | reset with every input unknown, then 200 edges: no unknown output bit |
+| `cold_start_middle`, `_top`, `_bottom` | search, alignment and lock with gears, 3.2 GHz near coarse 16, 1.5 and 29.4: nearest band within one code and a count, lock, mean phase within 3 ps of the offset |
+| `cold_start_fallback` | the same in the fallback: aided start, corrected code within 3 steps, gear 3 only |
+| `relock_reference_step` | 0.1% faster reference after lock: relock without a new search, coarse code kept |
+| `loss_of_lock` | 400 ps phase jump after lock: gear 1, `locked` falls, relock without a new search |
+| `fine_rail` | reference ramped 5 steps past code 0: fine code 0, `fine_rail`, no restart; ramped back: relock |
+| `fallback_toggle` | fallback set in lock: gear 3 on the next edge with the integrator kept; a `kp3` write; fallback cleared: gear 1 with the integrator kept, relock |
+| `reset_while_locked` | reset in lock with unknown inputs: reset values, then the whole sequence again |
+| `cal_fail_too_fast` | DCO above 3.2 GHz at code 31: `cal_fail`, coarse 31, fine 128 held |
+| `cal_fail_too_slow` | DCO below 3.2 GHz at code 0: `cal_fail`, coarse 0, fine 128 held |
 
-Results of `python3 benches/loop_behavioural.py`, case `short` (gear 2, integrator 100.25, divided clock 8 ps late, 20 cycles):
+Results of `python3 benches/logic.py` (RTL in Icarus 13 around the plant, no transistor corner), 19.2 s of CPU:
 
-| Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Phase (ps) | 8.000 | 7.836 | 7.016 | 5.539 | 4.063 | 1.931 | -0.202 | -2.990 | -3.810 | -4.630 |
-| `dec` | 1 | 1 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
-| Code | 100 | 99 | 98 | 98 | 97 | 97 | 96 | 99 | 99 | 100 |
+| Figure | Result |
+|---|---|
+| `cases` | 12 |
+| `failures` | 0 |
+| `reset_unknowns` | 0 |
 
-| Cycle | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Phase (ps) | -4.795 | -4.959 | -4.466 | -3.974 | -2.826 | -1.677 | 0.128 | 1.933 | 2.425 | 2.261 |
-| `dec` | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 |
-| Code | 100 | 101 | 101 | 102 | 102 | 103 | 103 | 101 | 100 | 100 |
+| Case | Band (nearest) | First phase (ps) | Edges from track or aided to locked |
+|---|---|---|---|
+| `cold_start_middle` | 16 (16) | 90.5 | 176 |
+| `cold_start_top` | 1 (2) | 69.6 | 198 |
+| `cold_start_bottom` | 30 (30) | 307.8 | 194 |
+| `cold_start_fallback` | 7 (7) | 260.8 | 675, of which 326 in the aided start (code 120 against 119.80) |
 
-The code is the one that drives the DCO from that edge to the next. The mean phase over the last 8 cycles is -0.7745 ps in both ngspice and the model. Every decision and code agrees, and the phase differs by at most 0.0001 ps.
+In `cold_start_top` the count of code 1 and code 2 differ from 2048 by almost the same amount, so the search kept code 1. The edges to locked include the 64 edges that the lock flag counts. After the reference step the loop was locked again 272 edges later, and after the phase jump 278 edges later. These runs check the logic, and the lock rows of the specification are judged by the model.
 
-Case `long` (gear 0, DCO 0.3% slow, 8 ps start, 300 cycles) shows every gear acting in ngspice. Gear 1 starts at cycle 42 and gear 2 at cycle 82. Loss of lock at cycle 98 returns the filter to gear 1, gear 2 follows at 138 and gear 3 at 178, and `locked` is high for the last 58 cycles. The model follows until cycle 81 and then parts from ngspice, because `d_osc` applies a frequency step back to its last output transition. The phase error it adds is up to 0.41 ps in this run (see `doc/failures/logic-dosc-phase.md`). The long case is therefore checked for gears, not against the model.
+## Synthesis
+
+`make rtl-synth` reads `rtl/` with `yosys` `read_slang`, synthesises `pll_ctrl` flattened to sky130_fd_sc_hd at tt_025C_1v80 (without the `lpflow` cells), and fails on a latch, a multiple driver or an unmapped cell.
+
+| Figure, `make rtl-synth` | Result |
+|---|---|
+| cells | 3717 |
+| flip-flops | 630 (580 `dfrtp_1`, 50 `dfstp_1`) |
+| cell area | 35,433 µm² |
+| latches, `check` problems | 0 |
 
 ## Verification
 
-| Test | What it checks | Result |
-|---|---|---|
-| `tests/test_filter.py` | known codes, half-up rounding, floor while held, gear lengths, gear 0 end, loss of lock at 16 and not 15, clamps and `fine_rail`, `locked`, loop sign, handover for `length2` = 40 … 47 | 20 pass |
-| `tests/test_rtl.py::test_rtl_matches_python` | 1,860 edges of fixed-seed stimulus (closed-loop runs with noise, random decisions, loss of lock, handover, both rails, fallback, register writes and reads) replayed in Icarus and compared edge by edge with `bbpll/filter.py` | pass |
-| `tests/test_rtl.py::test_reset_leaves_no_unknown_output` | no x or z on any `pll_cosim` output in reset, after release and while running | pass |
+| Test | What it checks |
+|---|---|
+| `tests/test_filter.py` | known codes, half-up rounding, floor while held, gear lengths, gear 0 end, loss of lock at 16 and not 15, clamps and `fine_rail`, `locked`, loop sign, handover for `length2` = 40 … 47 |
+| `tests/test_rtl.py` | 1,956 edges of fixed-seed stimulus replayed into `pll_core` and compared with `bbpll/filter.py`, the same stimulus into `pll_ctrl` in manual mode against `pll_core`, and the reset test of `pll_cosim` |
+| `tests/test_logic_sequencer.py` | Gray code, thermometer, counter window (a factor of 2 fails), search order and nearer band on both sides, `cal_fail` at both ends, alignment for seven aligned presets, aided start within 1.5 steps, manual mode against the filter copy, fallback and gain writes while running, garbled inputs |
+| `tests/test_logic_bench.py` | one cocotb case through `benches/logic.py`, its results reader, garbled, empty and missing results, and a missing simulator |
 
-Run them with `make test-logic`. They take under one second. A missing `iverilog` fails the RTL tests.
+Run them with `make test-logic`. They take about 5 s.
