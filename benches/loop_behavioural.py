@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from bbpll.filter import C0, F0_HZ, STEP_HZ, Logic, LoopModel, Registers, fixed  # noqa: E402
 
 DECK = ROOT / "benches" / "loop_behavioural.sp"
-RTL = sorted((ROOT / "rtl").glob("*.sv"))
+# packages first, since Icarus reads them before their users
+RTL = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (not path.name.endswith("_pkg.sv"), path.name))
 TREF = 10e-9
 TRELEASE = 25e-9
 TRUN = 65e-9
@@ -97,10 +98,11 @@ class Trace:
         return self.states[node][k]
 
     def code(self, time):
-        bits = [self.value(f"fine_n{b}", time) for b in range(8)]
-        if any(b not in "01" for b in bits):
+        cells = [self.value(f"fcell_n{c}", time) for c in range(15)]
+        bits = [self.value(f"fine_n{b}", time) for b in range(4)]
+        if any(b not in "01" for b in cells + bits):
             raise BenchError(f"unknown fine bit at {time * 1e9:.3f} ns")
-        return sum((1 - int(b)) << k for k, b in enumerate(bits))
+        return 16 * sum(1 - int(c) for c in cells) + sum((1 - int(b)) << k for k, b in enumerate(bits))
 
     def gear(self, time):
         return int(self.value("gear1", time)) * 2 + int(self.value("gear0", time))

@@ -18,16 +18,19 @@ actl [rsta runa] [rst_n run] level
 
 * loop logic in Icarus
 alogic [ref rst_n dec run]
-+ [fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
++ [fcell_n14 fcell_n13 fcell_n12 fcell_n11 fcell_n10 fcell_n9 fcell_n8 fcell_n7 fcell_n6 fcell_n5 fcell_n4 fcell_n3 fcell_n2 fcell_n1 fcell_n0
++  fine_n3 fine_n2 fine_n1 fine_n0
 +  coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0
-+  preset4 preset3 preset2 preset1 preset0 gear1 gear0 locked fine_rail] logic
++  preset4 preset3 preset2 preset1 preset0 gear1 gear0 locked] logic
 .model logic d_cosim simulation="ivlng" sim_args=["pll_cosim.vvp"] delay=10e-12
 
 * fine bank, one volt a bit switched on
-afine [fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0]
-+ [vf7 vf6 vf5 vf4 vf3 vf2 vf1 vf0] bank
+afine [fcell_n14 fcell_n13 fcell_n12 fcell_n11 fcell_n10 fcell_n9 fcell_n8 fcell_n7 fcell_n6 fcell_n5 fcell_n4 fcell_n3 fcell_n2 fcell_n1 fcell_n0
++ fine_n3 fine_n2 fine_n1 fine_n0]
++ [vc14 vc13 vc12 vc11 vc10 vc9 vc8 vc7 vc6 vc5 vc4 vc3 vc2 vc1 vc0 vf3 vf2 vf1 vf0] bank
 .model bank dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1e-12 t_fall=1e-12
-bcode code 0 v=255-(128*v(vf7)+64*v(vf6)+32*v(vf5)+16*v(vf4)+8*v(vf3)+4*v(vf2)+2*v(vf1)+v(vf0))
+* each unary cell is worth 16 codes
+bcode code 0 v=255-16*(v(vc0)+v(vc1)+v(vc2)+v(vc3)+v(vc4)+v(vc5)+v(vc6)+v(vc7)+v(vc8)+v(vc9)+v(vc10)+v(vc11)+v(vc12)+v(vc13)+v(vc14))-(8*v(vf3)+4*v(vf2)+2*v(vf1)+v(vf0))
 
 * DCO, 3.2 GHz at code 100.25 and -210 kHz a code
 adco code dco dcoosc
@@ -50,6 +53,7 @@ aretime late ref_n NULL NULL dec dec_n sampler
 set num_threads=1
 tran 10p $&tstop 0 20p
 eprint ref div dec run gear1 gear0 locked
-+ fine_n7 fine_n6 fine_n5 fine_n4 fine_n3 fine_n2 fine_n1 fine_n0
++ fcell_n14 fcell_n13 fcell_n12 fcell_n11 fcell_n10 fcell_n9 fcell_n8 fcell_n7 fcell_n6 fcell_n5 fcell_n4 fcell_n3 fcell_n2 fcell_n1 fcell_n0
++ fine_n3 fine_n2 fine_n1 fine_n0
 .endc
 .end
