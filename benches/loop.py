@@ -48,7 +48,7 @@ PRESET = 4
 # First coarse and fine codes tried at each corner
 # Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
 SPAN = 16
-GUESS = {"tt": (14, 120), "ss": (12, 124), "ff": (12, 156)}
+GUESS = {"tt": (15, 128), "ss": (15, 120), "ff": (15, 156)}
 COARSE_STEPS = 46
 # Gear 2 gains of the run, 8.8 fixed point
 GEAR2 = [256, 16]

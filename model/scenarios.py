@@ -12,7 +12,8 @@ WINDOW = 16
 TOLERANCE_PS = 2.0
 TAIL = 512
 START_ERROR = 0.003
-START_PHASE_PS = 156.0
+# the alignment keeps the lagging preset, so the divided clock starts 0 to 1 DCO period late
+START_PHASE_PS = 312.5
 REF_STEP = 0.001
 
 
@@ -29,9 +30,9 @@ class Lock:
 def starts(count, seed):
     """Start phase and sign of error of each start, the four extremes first."""
     rng = np.random.default_rng(seed)
-    phases = rng.uniform(-START_PHASE_PS, START_PHASE_PS, count)
+    phases = rng.uniform(0.0, START_PHASE_PS, count)
     signs = np.where(rng.random(count) < 0.5, -1.0, 1.0)
-    for k, (p, s) in enumerate([(1, 1), (1, -1), (-1, 1), (-1, -1)][:count]):
+    for k, (p, s) in enumerate([(1, 1), (1, -1), (0, 1), (0, -1)][:count]):
         phases[k], signs[k] = p * START_PHASE_PS, s
     return phases, signs
 
@@ -67,7 +68,7 @@ def relock(blocks, regs, count=100, before=600, after=1500, seed=21):
         step_at = before + int(rng.integers(0, 64))
         plant = plants.plant_of(blocks)
         controller = sequencer.Sequencer(copy.deepcopy(regs))
-        record = run.simulate(controller, plant, step_at + after, rng.uniform(-START_PHASE_PS, START_PHASE_PS),
+        record = run.simulate(controller, plant, step_at + after, rng.uniform(0.0, START_PHASE_PS),
                               np.random.default_rng(seed * 1000 + k),
                               ref_period_ps=T_REF_PS / (1 + sign * REF_STEP), step_at=step_at)
         before_losses = int(np.sum(np.diff(record.gear[:step_at]) < 0))
