@@ -114,7 +114,8 @@ def closed_loop(f_top, fallback, cycles=20000, seed=3):
     plant = Plant(f_top=f_top, offset_s=1e-12, noise_s=0.3e-12, seed=seed)
     out = logic.outputs()
     states = []
-    for _ in range(cycles):
+    # the bias wait comes before the counted cycles
+    for _ in range(cycles + regs.bias_wait):
         dec = plant.detect()
         edges = plant.advance(out.coarse, out.fine, out.div_rst_n, out.preset)
         out = logic.clock(dec, edges)

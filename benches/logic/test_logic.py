@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.types import Logic, LogicArray
 
-from bbpll.filter import ADDRESS
+from bbpll.filter import ADDRESS, Registers
 from bbpll.sequencer import (AIDED, ALIGN, BIAS, FAIL, IDLE, LOCKED, MID, SEARCH, STATE_NAMES,
                              TRACK, PllLogic)
 from plant import Plant
@@ -169,7 +169,7 @@ async def cold_start(h, fallback=False):
     if fallback:
         await h.run_until(lambda o, s: s == BIAS, 10)
         await h.cycle(write=("mode", 4))
-    await h.run_until(lambda o, s: s == SEARCH, 1000)
+    await h.run_until(lambda o, s: s == SEARCH, 1000 + Registers().bias_wait)
     search_start = h.cycle_count
     await h.run_until(lambda o, s: s in (ALIGN, FAIL), 16000)
     assert h.expected.state == ALIGN, "band search failed"
