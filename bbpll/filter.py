@@ -46,7 +46,7 @@ class Registers:
     coarse: int = 16
     integ_load: int = 100 * ONE
     preset: int = 0
-    bias_wait: int = 3000
+    bias_wait: int = 12000
     aid_offset: int = 62
 
 

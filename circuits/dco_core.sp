@@ -10,10 +10,10 @@ xpairn tankn tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.18 ad=1.45 as=1.4
 * tail, 160 units of 25 uA mirrored from bias; one unit saturates only below about 30 uA with 1.1 V across it
 xtail ct vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=160 m=160
 
-* tail gate filter, 500 kohm and 10 pF to the supply, corner about 32 kHz; the bias block's flicker,
+* tail gate filter, 1 Mohm and 20 pF to the supply, corner about 8 kHz; the bias block's flicker,
 * mirrored 40 times, would otherwise set the phase noise at 1 MHz through the amplitude-limited tank
-xrfilt vbp vbpf vss sky130_fd_pr__res_xhigh_po w=0.35 l=67
-xcfilt vbpf vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=45 m=45
+xrfilt vbp vbpf vss sky130_fd_pr__res_xhigh_po w=0.35 l=134
+xcfilt vbpf vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=90 m=90
 
 * fixed thin-oxide capacitance
 xfixp vss tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=610 m=610

@@ -19,7 +19,7 @@ package bbpll_pkg;
     localparam logic [7:0] LENGTH2 = 8'd40;
 
     // sequencer
-    localparam logic [15:0] BIAS_WAIT = 16'd3000;
+    localparam logic [15:0] BIAS_WAIT = 16'd12000;
     localparam logic [7:0]  AID_OFFSET = 8'd62;
     localparam logic [7:0]  MID_CODE = 8'd128;
     localparam logic [15:0] COUNT_TARGET = 16'd2048;

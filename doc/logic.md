@@ -158,7 +158,7 @@ Gains are unsigned 8.8 fixed point. A write takes effect at the edge that sample
 | 0x0F | `load` | write only | | in manual mode, any write loads `load_value` at the next edge |
 | 0x10 | `status` | 15:0 | | fine code (15:8), state (7:5), `cal_fail` (4), `fine_rail` (3), `locked` (2), gear (1:0) |
 | 0x11 | `integ` | 15:0 | | integrator (read only) |
-| 0x12 | `bias_wait` | 15:0 | 3000 | edges in the bias state; 6 time constants of the tail gate filter |
+| 0x12 | `bias_wait` | 15:0 | 12000 | edges in the bias state; 6 time constants of the tail gate filter |
 | 0x13 | `aid_offset` | 7:0 | 62 | fine offset of the aided start |
 | 0x14 | `found` | 12:8, 4:0 | | preset from the alignment, coarse code from the search (read only) |
 | 0x15 | `count` | 15:0 | | last frequency count (read only) |
