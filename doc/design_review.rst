@@ -159,3 +159,102 @@ Second review
        coil or unit), which moves the tank.
      - ``benches/dco_fine_mismatch.py`` (tt, seeds 1 to 10, small-signal);
        listed as open in the sign-off pending list
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop locked at tt on first-cut transistors. Its review read every
+netlist, the loop deck, the logic and the lock run's waveforms, and ran the
+bit-exact filter model over many starts. The table keeps each fault that it
+showed and the fix that went into the design. The figures of each covering run
+are in the README's results table and the block documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Gears 0 to 2 at Ki/Kp = 1/2 put the integrator's zero on the
+       crossover, with about 8° of phase margin. Gear 2 rang ±6 to 8 ps on
+       transistors and gear 1 ±100 to 200 ps in the filter model, which
+       tripped loss of lock and missed 3 µs in a third of starts.
+     - High
+     - Ki/Kp of 1/16 in gears 0 to 2 and Kp 0.5, Ki 1/64 in the final gear,
+       checked against the model's map of every gear (``doc/model.md``). The
+       loop bench prints the peak-to-peak phase of its last 8 cycles beside
+       the mean. The bandwidth row stays open: with one cycle of latency, a
+       gear whose spread is its own limit cycle crosses over near 13 MHz
+       whatever its gains.
+     - ``loop.lock_error_ps`` and ``lock_swing_ps`` at every corner;
+       ``model.lock_gears_us``, ``relock_us``, ``bandwidth_max_mhz``
+   * - 12
+     - One inv_2 drove every binary fine bit, so bit 7's gate reached
+       mid-supply 0.40 ns after bit 0's. At the 127 to 128 carry the DCO's
+       edges moved 8 ps against simultaneous switching.
+     - High
+     - The top four bits are 15 unary cells of 16 units, so no code step
+       swaps more than one cell against the low bits. Every line has its own
+       inv_2 on an equal load (the low bits' gates are padded), and every
+       code bit leaves one register stage of the logic.
+     - ``dco_fine.carry_kick_max_ps`` at every corner (a row of the
+       project's own, at most 0.3 ps)
+   * - 13
+     - The coarse step at ss was 0.63 %, because the 3.23 µm MIM unit grows
+       17.9 % at the high capacitor corner while the MOS fill does not.
+     - High
+     - A 2.9 µm unit (3.05 µm still left only 0.56 % at ss).
+     - ``dco_coarse`` rows coarse_step, band_low, band_high and band_overlap
+       at every corner
+   * - 14
+     - The detector's threshold was set by its two pin drivers, the
+       divider's small output inverter and the reference buffer, whose edge
+       rates differ by about 40 ps.
+     - High
+     - ``div`` reaches the detector through the same kit clkbuf_4 as the
+       reference, and each pin carries one clkbuf_2 that drives the logic's
+       clock pins. The detector was resized for its mismatch.
+     - ``bbpd.offset_ps`` with the real buffers and ``div32`` driving, 20
+       mismatch samples at every corner; ``loop.threshold_ps``
+   * - 15
+     - The model was started at zero detector offset and from a frequency
+       measured in another deck.
+     - High
+     - The closed deck holds ``run`` low for three cycles and the model starts
+       from the phase slope measured there, with the threshold measured from
+       the deck's own decisions.
+     - ``loop.model_error_pct`` at every corner
+   * - 16
+     - Trap at 1 ps shifts 3.2 GHz by about a third of a fine step, and the
+       shift follows the step pattern.
+     - Medium
+     - The loop bench measures the simulator's frequency noise over one
+       reference cycle at the held code and prints it beside a tenth of a
+       fine step. Reference edges stay on the 1 ps grid.
+     - ``loop.sim_frequency_noise_khz`` at every corner
+   * - 17
+     - The tank is voltage-limited, so the fixed MOS capacitance depletes
+       every cycle and the frequency follows the amplitude and the tail.
+     - High
+     - The noise bench takes the ISF at the tail node as well as the tank and
+       gives the pushing. The bias block's flicker, mirrored into the tail,
+       then set the noise at 1 MHz (-92 dBc/Hz at tt), so a 1 MΩ and 20 pF
+       filter now sits on the tail's gate.
+     - ``dco_noise.pn_1mhz_dbc`` by source at every corner
+   * - 18
+     - The loop took 17 to 24 CPU-minutes a corner, with six benches still to
+       come.
+     - Medium
+     - The loop bench stays under 20 CPU-minutes a corner and every other
+       bench under 15.
+     - The README's bench table
+   * - 19
+     - The benches were Python strings that wrote decks.
+     - Medium
+     - Each bench is a plain ngspice deck under ``benches/``; its Python sets
+       the parameters, runs it and measures.
+     - ``benches/*.sp``
