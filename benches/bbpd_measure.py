@@ -1,4 +1,6 @@
-"""Detector waveform measurements"""
+"""Detector measurements"""
+
+import os
 
 import numpy as np
 
@@ -20,43 +22,29 @@ def crossings(t, v, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def decisions(t, dec, op, on, ref_up, ref_down, div_up, vdd):
-    """One record per ref cycle after the first: pin delay, decision and timing.
-
-    The decision is the level of dec at the next rising edge of ref, where the logic reads it.
-    """
-    t = np.asarray(t, dtype=float)
-    dec = np.asarray(dec, dtype=float)
-    split = np.abs(np.asarray(op, dtype=float) - np.asarray(on, dtype=float))
-    half = vdd / 2
-    records = []
-    for k in range(1, len(ref_up) - 1):
-        edge, following = ref_up[k], ref_up[k + 1]
-        period = following - edge
-        near = div_up[np.abs(div_up - edge) < period / 2]
-        if len(near) != 1:
-            raise ValueError(f"cycle {k}: expected one div edge near ref, found {len(near)}")
-        delay = near[0] - edge
-
-        # resolution, comparator outputs apart by half the supply
-        after = (t > edge) & (t < following)
-        resolved = np.nonzero(after & (split > half))[0]
-        resolve = t[resolved[0]] - edge if len(resolved) else np.inf
-
-        # retimed output at the next rising edge
-        level = np.interp(following, t, dec)
-        falling = ref_down[(ref_down > edge) & (ref_down < following)]
-        clk_to_dec = None
-        if len(falling) == 1:
-            moves = np.concatenate([crossings(t, dec, half, True), crossings(t, dec, half, False)])
-            moves = moves[(moves > falling[0]) & (moves < following)]
-            if len(moves):
-                clk_to_dec = moves.max() - falling[0]
-        records.append({"delay": delay, "dec": bool(level > half), "resolve": resolve,
-                        "clk_to_dec": clk_to_dec})
-    if not records:
-        raise ValueError("no complete cycle")
-    return records
+def read_search(path):
+    """Pin delays, decisions and resolution times that benches/bbpd.sp wrote, one run a line."""
+    if not os.path.exists(path):
+        raise ValueError(f"no search file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != ["delay_s", "decision", "resolve_s"]:
+        raise ValueError(f"{path}: no header line")
+    if lines[-1] != ["done"]:
+        raise ValueError(f"{path}: the search did not finish")
+    rows = []
+    for words in lines[1:-1]:
+        try:
+            delay, decision, resolve = (float(word) for word in words)
+        except ValueError:
+            raise ValueError(f"{path}: unreadable line {' '.join(words)!r}") from None
+        if decision not in (0.0, 1.0) or not np.isfinite(delay) or not resolve > 0:
+            raise ValueError(f"{path}: bad values in line {' '.join(words)!r}")
+        rows.append((delay, decision, resolve))
+    if len(rows) < 3:
+        raise ValueError(f"{path}: {len(rows)} runs, too few")
+    delays, decisions, resolves = (np.array(column) for column in zip(*rows))
+    return delays, decisions.astype(bool), resolves
 
 
 def offset_from_sweep(delays, decs):

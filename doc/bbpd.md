@@ -4,49 +4,101 @@ The detector tells the loop on every reference cycle whether the divided clock r
 
 | Port | Direction | Function |
 |---|---|---|
-| ref | in | buffered reference from refbuf (kit clkbuf_4), 100 MHz |
-| div | in | divided clock from `div32` |
-| dec | out | 1 when div rose after ref, valid from about 0.35 ns after the falling edge of ref |
+| ref | in | buffered reference `ref_clk`, 100 MHz, from a kit clkbuf_4 |
+| div | in | divided clock from `div32` through an identical kit clkbuf_4 |
+| dec | out | 1 when div rose after ref, valid shortly after the falling edge of ref |
 | vdd, vss | supply | 1.8 V, 0 V |
 
 ## Design
 
-The comparator does not compare div with a fixed threshold. Each pin drives an identical pair of inverters, and the latch's input pair weighs the two resulting edges (ri and di) against each other while both rise. The outcome depends on which edge is earlier, not on where the latch's clock falls inside the edge, so the clock timing cancels to first order. The comparator clock is taken from the ref path's first stage, and an identical clock driver with a dummy load hangs on the div path's first stage, so both paths carry exactly the same load. The div pin also carries a copy of the retiming clock inverter.
+The comparator does not compare div with a fixed threshold. Each pin drives an identical pair of inverters, and the latch's input pair weighs the two resulting edges (ri and di) against each other while both rise. The outcome depends on which edge is earlier, not on where the latch's clock falls inside the edge, so the clock timing cancels to first order. The comparator clock is taken from the ref path's first stage, and an identical clock driver with a dummy load hangs on the div path's first stage, so both paths carry the same load. The div pin also carries a copy of the retiming clock inverter.
 
-The two pins see edges of different speed. In the testbench the ref pin rises in 120 ps (10 to 90%) and the div pin in 57 ps. The first stage is therefore made strong against its load (4/12 um), so its output edge barely depends on the pin's edge, and the second stage (0.42/3 um) has a high switching point, so a slower falling input adds little delay. A small device gated by the inverted reference holds the latch's tail node at ground between decisions, and inverters between the latch outputs and the NOR latch keep the stored state off the comparator's nodes. Both were added after the failures recorded under `doc/failures/`.
+The threshold moves with the difference between the two pin edges, so both pins must be driven alike. In the loop each pin is driven by a kit clkbuf_4 whose only other load is a kit clkbuf_2 for the logic's clock pins (`doc/failures/bbpd-edge-rate.md`). A small device gated by the inverted reference holds the latch's tail node at ground between decisions, and inverters between the latch outputs and the NOR latch keep the stored state off the comparator's nodes (`doc/failures/bbpd-tail-memory.md`, `doc/failures/bbpd-latch-hysteresis.md`).
+
+The sizes are set by mismatch (`doc/failures/bbpd-latch-mismatch.md`). A fast tail makes the latch weigh ri and di on the steep part of their edges, where a threshold error costs the fewest picoseconds. Then every device whose threshold moves the decision gets enough area. Each figure of sigma in the table is one device's share of the offset at tt, from a 20 mV gate offset in the schematic times the kit's sigma of threshold voltage.
 
 | Device | Size (W/L, um) | Reason |
 |---|---|---|
-| first stage, each path | n 4/0.15, p 12/0.15 | output edge independent of the pin edge |
-| second stage, each path | n 0.42/0.15, p 3/0.15 | high switching point |
-| clock driver and its copy | n 1/0.15, p 3/0.15 | tail and four precharge gates, rises with ri and di |
-| tail | 1/0.15 | decision within 0.2 to 0.45 ns, against 5 ns available |
+| first stage n, each path | 8/0.3 | sets the timing of the rising pin edge; sigma 0.22 ps |
+| first stage p, each path | 2/0.15 | only restores rb, kept small for the load on the kit buffer |
+| second stage p, each path | 12/0.3 | sigma 0.26 ps on the rb edge |
+| second stage n, each path | 0.42/0.15 | turns off on the decision edge and adds no offset |
+| clock driver and its copy | n 1/0.15, p 6/0.15 | drives the tail and four precharge gates |
+| tail | 3/0.15 | fast evaluation, which halved the share of the pair and the latch |
 | tail hold and its copy | 0.42/0.15 | removes memory of the last cycle |
-| input pair | 2/0.3 | matching |
-| cross-coupled pair, n and p | 1/0.15 | |
-| precharge | 1/0.15 | |
+| input pair | 4/0.5 | sigma 0.16 ps |
+| latch n | 4/0.3 | sigma 0.27 ps (1.40 ps at 1/0.15) |
+| latch p, precharge | 1/0.15 | under 0.1 ps each |
+
+Both sides add alike, so the shares sum to about 0.65 ps of sigma at tt. The 20 samples at tt give 0.69 ps.
+
+## Offset bench
+
+`benches/bbpd.sp` is a plain ngspice deck. It drives the detector as the loop does. The reference comes through 50 ohm with 100 ps edges into a kit clkbuf_4, whose output `ref` also drives a kit clkbuf_2 loaded with 20 fF (a MIM capacitor, an estimate of the logic's clock pins). `div32` is clocked by a 3.2 GHz pulse source through 50 ohm with 30 ps edges and released by a kit buf_2. Its output drives a second kit clkbuf_4 with the same clkbuf_2 and 20 fF behind it. A kit inverter loads `dec`.
+
+Each transient takes one decision from the operating point. The divider starts in reset with preset 0, so `div` rises on the first clock edge after release, about 1.8 ns into the run. The parameter `shift` moves the reference source, and so the ref edge at the pin. The deck measures the delay from the ref pin's 50 % crossing to the div pin's (positive when div lags). The decision is the sign of the latch outputs at the end of the run, and the resolution time is the time from the ref pin's crossing until the latch outputs are half a supply apart. A control loop first runs at zero shift, then halves a bracket of ±8 ps with `alterparam` and `reset` until it is under 0.1 ps wide, which takes 9 runs. Each run appends its delay, decision and resolution time to `bbpd_search.txt`, and the first run also writes the 10 to 90 % rise times of both pins to `bbpd_edges.txt`. The deck stops with an error if a measure fails, and never reads a stale one.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| span | 8p | half-width of the starting bracket at the pins |
+| resolution | 0.1p | bracket width at which the search stops |
+| t_max | 2p | maximum time step |
+| t_stop | 3.5n | length of the first run |
+| t_after | 1.5n | length of every later run after the div edge |
+| clk_period, clk_edge | 312.5p, 30p | divider clock |
+
+`benches/bbpd.py --post` reads the file and prints these figures. It fails if the file is missing, unfinished or garbled, or if the decisions do not change sign once within the span.
+
+| Figure | Meaning |
+|---|---|
+| offset_ps | magnitude of the delay at which the decision changes, the midpoint of the last bracket |
+| offset_signed_ps | the same, signed (positive when div must lag for a 50/50 decision) |
+| tau_ps | resolution time constant, a fit of resolution time against the log of the distance from the offset, within 2 ps |
+| window_log10_ps | log10 of the input range, in ps, still unresolved at the retiming edge 5 ns after ref, extrapolated with tau |
+| resolve_max_ps | the longest resolution time of the search |
+| runs | transients in the search |
+
+You can run the deck by hand at tt without mismatch from any empty folder, with `ngspice -b /work/main/benches/bbpd.sp` and then `python3 /work/main/benches/bbpd.py --post --dir .`. The command `python3 benches/bbpd.py --corner ss` runs it with a corner's models, and `--seed N` adds one mismatch sample. Other scripts call `offset_and_window(setting)` through `bbpll.spice.load_bench("bbpd")`. It runs the deck without mismatch in the folder of `setting` and returns the signed offset, the window and tau, in ps. The command line also prints the pin rise times and the CPU time.
+
+Under sign-off the deck runs once for each fixed-seed sample. The bench entry is:
+
+```toml
+[[bench]]
+name = "bbpd"
+deck = "benches/bbpd.sp"
+post = "python3 benches/bbpd.py --post"
+cell = ["div32", "bbpd"]
+minutes = 15
+```
 
 ## Results
 
-Every figure below comes from the schematic, with `benches/bbpd_check.py` (one ngspice run a sweep, trap, maximum step 2 ps). The bench drives ref from a 100 MHz pulse source through 50 ohm with 100 ps edges into a kit clkbuf_4 loaded with a 20 fF MIM capacitor (estimate of the logic's clock pins), and div from a pulse source through 50 ohm into a kit inverter pair (inv_1, inv_2). A kit inverter loads `dec`. Each ref cycle has its own div delay, measured at the detector's pins at their 50% crossings. A coarse sweep (1 ps steps over +/-5 ps) finds the change of decision, and a fine sweep (0.1 ps steps, taken in alternating order so that each decision follows one of the other sign) places it. The offset is the div-to-ref delay at which the decision changes, positive when div lags.
+Every figure comes from the schematic. The mismatch figures come from `signoff sim build/bbpd/pll.toml bbpd --corner CORNER --samples 20 -j 1`, where `build/bbpd/pll.toml` is `signoff/pll.toml` with the bench entry above. Sign-off draws the same 20 fixed seeds at every corner and judges `offset_ps` against 3 ps in each. The mean and sigma are of the signed offset. The nominal figures come from `python3 benches/bbpd.py --corner CORNER`, without mismatch. CPU is the user time of the whole run on one core.
 
-Command: `python3 benches/bbpd_check.py --corner CORNER --span 5e-12 --step 1e-12 --fine-step 0.1e-12 --fine-count 5 --tmax 2e-12`.
+| Corner | Worst offset (ps) | Mean (ps) | Sigma (ps) | Signed range (ps) | Slowest resolution (ps) | Widest window (log10 ps) | CPU, 20 samples (s) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.66 | -0.26 | 0.69 | -1.66 to +0.86 | 680 | -30.0 | 442 |
+| ss, 1.71 V, 125 C | 2.29 | -0.36 | 0.87 | -2.29 to +1.47 | 835 | -25.2 | 517 |
+| ff, 1.89 V, -40 C | 1.22 | -0.15 | 0.56 | -1.22 to +0.58 | 494 | -39.5 | 471 |
 
-| Corner | Offset (ps) | Resolution time constant (ps) | ref fall to dec (ps) | Power with refbuf (uW) | CPU (s) |
-|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | -1.35 | 34 | 244 | 58.5 | 120 |
-| ss, 1.71 V, 125 C | -2.55 | 47 | 341 | 54.2 | 119 |
-| ff, 1.89 V, -40 C | -0.34 | 28 | 180 | 65.7 | 155 |
-| tt_mm, seed 1 (`--seed 1`) | -2.25 | 33 | 246 | 57.0 | 152 |
+The row is met at every corner, with at least 0.7 ps to spare. Mismatch is drawn in every device of the bench, `div32` and the kit buffers included, but the delay is measured at the detector's pins, so only their edge shapes enter the offset. The worst is sample 19 at every corner. A sample costs 22 to 26 CPU seconds, so the bench takes under 9 CPU minutes a corner.
 
-The decision is resolved 0.2 to 0.53 ns after ref's rising edge even 0.05 ps from the offset, so the metastability window at the retiming edge, extrapolated from the resolution time, is far below 1 fs. The fine sweeps show no hysteresis: decisions taken in alternating order change at one delay.
+| Corner | Offset (ps) | Tau (ps) | Window (log10 ps) | Slowest resolution (ps) | Pin rise, 10 to 90 % (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | -0.15 | 51 | -39.7 | 521 | 130 | 21 |
+| ss | -0.21 | 63 | -30.9 | 702 | 163 | 25 |
+| ff | -0.06 | 39 | -52.1 | 386 | 115 | 27 |
 
-The decision is correct for every delay beyond +1 ps in every run. Because of the offset it is wrong between -1 ps and the offset at tt, ss and the mismatch seed, and correct beyond +/-1 ps at ff.
+Every decision is resolved within 0.9 ns of the ref edge, against the 5 ns before the retiming edge. The ref and div pins rise alike to within 0.4 ps, so the two kit buffers see equal loads. The first cut rose in 110 ps at tt, and the larger first stage slows each kit buffer's edge by about a fifth.
+
+The first cut gave a worst offset of 5.03 ps at tt with the same bench and seeds (sigma 1.98 ps). The attempts are listed in `doc/failures/bbpd-latch-mismatch.md`.
+
+The maximum step was checked at tt without mismatch: 1 ps gives -0.152 ps against -0.151 ps at 2 ps (40 against 21 CPU seconds). On the first cut, 2, 1 and 0.5 ps put the change of decision within brackets that agree to 0.01 ps.
 
 ## Open items
 
-- The offset is negative at both corners, so div must lead by 1.35 ps (tt) or 2.55 ps (ss) for a 50/50 decision. The pin-to-comparator paths alone differ by only 0.9 ps in the other direction at tt, so the rest comes from the comparator weighing ri and di near the top of their edges, where the edges still differ. Its cause is not yet pinned down.
-- Only one mismatch seed has been run. Its offset (-2.25 ps) already leaves under 0.8 ps of margin to the 3 ps limit, and the 20-sample row is likely to fail until the systematic part is removed.
-- The maximum step of 2 ps has not been checked against 1 ps.
+- Every decision starts from the operating point, so this bench does not test for memory of the previous decision. The first cut, with the same tail hold and latch inverters, showed no hysteresis when each decision followed one of the other sign.
+- The metastability window is extrapolated from resolution times of 0.2 to 0.9 ns to the 5 ns available, and the retiming flop's own setup is not included.
+- The slower pin edges raise the reference buffer's share of random jitter, which is not yet estimated.
 - The kit cells carry no junction areas, and no wire loads are estimated.
-- The offset moves with the edge rates that reach the pins. With the real `div32` output (157 ps, 10 to 90 %) and a reference loaded by 20 fF of logic clock pins, the decision changes between -0.5 and +2.3 ps at tt. A divider edge of 65 ps moves it past +14 ps, and an unloaded reference (103 ps) moved it to about -7 ps in the loop. See `doc/failures/bbpd-edge-rate.md`. The offset bench for sign-off must therefore drive the detector with the divider's and the reference buffer's real edges.
+- The 20 fF of logic clock pins on each clkbuf_2 is an estimate until the logic's flow gives its load.
