@@ -1,0 +1,670 @@
+#!/usr/bin/env python3
+"""DCO start-up gain and phase noise bench"""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from bbpll import corners  # noqa: E402
+from bbpll import measure, spice  # noqa: E402
+from bbpll.measure import MeasurementError  # noqa: E402
+
+ROOT = spice.ROOT
+DECK = os.path.join(ROOT, "benches", "dco_noise.sp")
+BIAS_DECK = os.path.join(ROOT, "benches", "dco_noise_bias.sp")
+TIMEOUT = 900
+
+# Codes of the noise and pushing runs, and the start-up codes
+CODE = (16, 128)
+STARTUP_CODES = (0, 31)
+
+# Offset of the phase noise figure
+OFFSET = 1e6
+
+# Charge kicks: 3 ps pulses of 5 fC, about 0.5% of the tank's peak charge
+KICK_NODES = ("tankp", "tankn", "ct")
+KICK_SOURCES = {"tankp": "ikp", "tankn": "ikn", "ct": "ikct"}
+KICKS_PER_NODE = 16
+KICK_CHARGE = 5e-15
+KICK_WIDTH_PS = 3
+# Whole picoseconds keep every kick edge on the 1 ps step grid, so the steps stay uniform
+KICK_SPACING_PS = 2193
+FIRST_KICK_PS = 6000
+# Crossings used on each side of a kick
+FIT_BEFORE = 1.2e-9
+SETTLE_AFTER = 1.0e-9
+GUARD = 0.05e-9
+HARMONICS = 6
+
+# Bias points over one cycle for .noise
+BIAS_POINTS = 16
+
+# Pushing: tail trim sink on vbp (40 tail units per unit of it) and supply factors
+TRIM = (-10e-6, 10e-6)
+SUPPLY = (0.95, 1.05)
+PUSH_STOP = 10e-9
+PUSH_START = 6e-9
+
+SOURCE_GROUPS = [
+    ("coil", r"\.xcoil\."),
+    ("pair", r"\.xcore\.xpair"),
+    ("tail", r"\.xcore\.xtail"),
+    ("bias", r"\.xbias\.|\.xcore\.xrfilt|\.xcore\.xcfilt"),
+    ("banks", r"\.xcore\.xcoarse\.|\.xcore\.xfine\.|\.xcore\.xfix|\.xdrivers\."),
+    ("buffers", r"\.xbufadc\.|\.xbufdiv\.|\.xadc\.|\.xcadc\.|\.xdiv\."),
+]
+GENERATORS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs", "thermal")
+
+
+def log(message):
+    print(message, flush=True)
+
+
+# Run folders and decks
+
+def setup_text(setting, kicks=()):
+    lines = [f"* DCO noise bench setup, {setting['corner']}",
+             f".include {setting['header']}",
+             f".include {setting['netlist']}",
+             f".include {corners.kit_cells()}",
+             f".include {core_path(setting)}",
+             ".ic v(tankp)=0.72 v(tankn)=0.58"]
+    for node in KICK_NODES:
+        times = [start for start, where in kicks if where == node]
+        lines.append(kick_source(KICK_SOURCES[node], node, times))
+    return "\n".join(lines) + "\n"
+
+
+def core_path(setting):
+    return os.path.join(setting["dir"], "dco_noise", "dco_core.sp")
+
+
+def snapshot_core(setting):
+    """Copy dco_core.sp once per bench run, so that every deck of the run sees the same core."""
+    os.makedirs(os.path.dirname(core_path(setting)), exist_ok=True)
+    shutil.copy(os.path.join(ROOT, "circuits", "dco_core.sp"), core_path(setting))
+
+
+def kick_source(name, node, starts_ps, charge=KICK_CHARGE, width_ps=KICK_WIDTH_PS):
+    """Current pulses into node: 1 ps ramps, charge over width_ps."""
+    if not starts_ps:
+        return f"{name} 0 {node} dc 0"
+    level = charge / (width_ps * 1e-12)
+    points = ["0 0"]
+    for start in sorted(starts_ps):
+        for offset, value in ((0, 0), (1, level), (width_ps, level), (width_ps + 1, 0)):
+            points.append(f"{(start + offset) * 1e-12:.6e} {value:.6e}")
+    return f"{name} 0 {node} pwl(" + " ".join(points) + ")"
+
+
+def plan_kicks(rise, period, count=KICKS_PER_NODE, nodes=KICK_NODES, first=FIRST_KICK_PS * 1e-12,
+               spacing=KICK_SPACING_PS * 1e-12):
+    """Kick start times in ps and their nodes, the nodes in turn.
+
+    Each node's kicks fall at evenly spread places of the cycle, from a rising crossing and the period
+    of a run without kicks; the nodes' places interleave.
+    """
+    kicks = []
+    for k in range(count * len(nodes)):
+        m, i = divmod(k, len(nodes))
+        place = ((m + i / len(nodes)) / count) % 1.0
+        nominal = first + k * spacing
+        cycles = math.floor((nominal - rise) / period)
+        centre = rise + (cycles + place) * period
+        kicks.append((int(round(centre * 1e12 - (KICK_WIDTH_PS + 1) / 2)), nodes[i]))
+    return kicks
+
+
+def with_params(text, values):
+    """Set .param values of a deck's text; every name must already be there."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\b.*?\b{name}=)(\S+)", re.M)
+        if not pattern.search(text):
+            raise spice.SimulationError(f"deck has no parameter {name}")
+        text = pattern.sub(lambda match: match.group(1) + format_value(value), text, count=1)
+    return text
+
+
+def format_value(value):
+    return f"{value:.6g}" if isinstance(value, float) else str(value)
+
+
+def run_deck(setting, name, deck, values, kicks=()):
+    """Write a run folder, run its deck and return the RESULT figures, the folder and the CPU seconds."""
+    folder = os.path.join(setting["dir"], "dco_noise", name)
+    os.makedirs(folder, exist_ok=True)
+    for stale in os.listdir(folder):
+        if stale.endswith((".txt", ".log")):
+            os.remove(os.path.join(folder, stale))
+    if not os.path.exists(core_path(setting)):
+        snapshot_core(setting)
+    with open(os.path.join(folder, "dco_noise_setup.inc"), "w") as handle:
+        handle.write(setup_text(setting, kicks))
+    with open(deck) as handle:
+        text = with_params(handle.read(), values)
+    path = os.path.join(folder, os.path.basename(deck))
+    with open(path, "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(folder, "run.log")
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", os.path.basename(path)], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        try:
+            _, status, usage = wait_for(process)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            raise spice.SimulationError(f"{name}: time-out after {TIMEOUT} s")
+    with open(log_path) as handle:
+        text = handle.read()
+    check_log(name, text, os.waitstatus_to_exitcode(status))
+    return parse_results(text), folder, usage.ru_utime + usage.ru_stime
+
+
+def wait_for(process):
+    deadline = time.time() + TIMEOUT
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return pid, status, usage
+        if time.time() > deadline:
+            os.kill(process.pid, signal.SIGKILL)
+            raise subprocess.TimeoutExpired(process.args, TIMEOUT)
+        time.sleep(0.2)
+
+
+def check_log(name, text, code):
+    problems = [line for line in text.splitlines()
+                if line.lower().startswith("error") or "fatal" in line.lower()
+                or "could not find a valid modelname" in line.lower()
+                or "simulation(s) aborted" in line.lower()
+                or "timestep too small" in line.lower()
+                or re.match(r"^\w+\s*=?\s*failed", line, re.I)]
+    if code != 0 or problems:
+        detail = problems[0] if problems else f"exit code {code}"
+        raise spice.SimulationError(f"{name}: {detail}")
+
+
+def parse_results(text):
+    values = {}
+    for line in text.splitlines():
+        if line.startswith("RESULT"):
+            fields = line.split()
+            if len(fields) != 3:
+                raise MeasurementError(f"unparsed result line: {line!r}")
+            try:
+                values[fields[1]] = float(fields[2])
+            except ValueError:
+                raise MeasurementError(f"unparsed result line: {line!r}") from None
+    return values
+
+
+def need(values, names, name):
+    missing = [key for key in names if key not in values or not math.isfinite(values[key])]
+    if missing:
+        raise MeasurementError(f"{name}: no result for {' '.join(missing)}")
+
+
+# Start-up gain
+
+def resonance_admittance(freq, z_real, z_imag):
+    """Differential admittance where its susceptance crosses zero, interpolated."""
+    freq = np.asarray(freq, dtype=float)
+    y = 1 / (np.asarray(z_real, dtype=float) + 1j * np.asarray(z_imag, dtype=float))
+    sign = np.sign(y.imag)
+    index = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    if index.size != 1:
+        raise MeasurementError(f"{index.size} resonances in the sweep, expected one")
+    k = index[0]
+    share = y.imag[k] / (y.imag[k] - y.imag[k + 1])
+    return freq[k] + share * (freq[k + 1] - freq[k]), y.real[k] + share * (y.real[k + 1] - y.real[k])
+
+
+def startup_gain(gm, conductance_diff):
+    """Loop gain gm / G a side, from the pair's gm and the tank's differential conductance with the pair in.
+
+    The differential conductance is (G - gm) / 2, with G every loss a side including the pair's gds.
+    """
+    if gm <= 0:
+        raise MeasurementError("pair gm is not positive")
+    loss = gm + 2 * conductance_diff
+    if loss <= 0:
+        raise MeasurementError("tank loss is not positive")
+    return gm / loss, loss
+
+
+def worst_gain(gains):
+    """The entry with the lowest start-up gain of {code: entry}."""
+    if not gains:
+        raise MeasurementError("no start-up gains")
+    return gains[min(gains, key=lambda code: gains[code]["gain"])]
+
+
+def startup(setting, coarse, fine=CODE[1]):
+    name = f"startup_c{coarse}"
+    values, folder, cpu = run_deck(setting, name, DECK, {"coarse": coarse, "fine": fine, "smallsignal": 1})
+    need(values, ("gm", "gds", "itail", "vtank", "vct"), name)
+    sweep = read_table(os.path.join(folder, "dco_noise_ac.txt"))
+    if len(sweep) != 3 or sweep["frequency"].size < 10:
+        raise MeasurementError(f"{name}: impedance sweep has {len(sweep)} columns")
+    real, imag = list(sweep.values())[1:]
+    freq, conductance = resonance_admittance(sweep["frequency"], real, imag)
+    gain, loss = startup_gain(values["gm"], conductance)
+    log(f"start-up coarse {coarse}: gm {values['gm']*1e3:.2f} mS, loss {loss*1e3:.2f} mS a side "
+        f"(pair gds {values['gds']*1e3:.2f} mS), resonance {freq/1e9:.3f} GHz, "
+        f"tail {abs(values['itail'])*1e3:.2f} mA, tank {values['vtank']:.3f} V, gain {gain:.2f}, {cpu:.0f} CPU-s")
+    return {"gain": gain, "gm": values["gm"], "loss": loss, "freq": freq}, cpu
+
+
+# Phase from zero crossings
+
+def crossing_times(t, v):
+    """Rising and falling zero crossings, in time order, with +1 for rising."""
+    rises = measure.crossings(t, v, 0.0, "rise")
+    falls = measure.crossings(t, v, 0.0, "fall")
+    times = np.concatenate([rises, falls])
+    kinds = np.concatenate([np.ones(rises.size), -np.ones(falls.size)])
+    order = np.argsort(times)
+    return times[order], kinds[order]
+
+
+def phase_steps(t, vd, kick_centres, charge, settle_after=SETTLE_AFTER, fit_before=FIT_BEFORE):
+    """Phase step per unit charge (rad/C) of each kick and its place in the cycle (rad from the rising crossing).
+
+    The crossings before a kick and those after its settling share one fit, a + b n + e n^2 + c kind + s after,
+    so that the slow drift of the tank is not taken for a step.
+    """
+    times, kinds = crossing_times(t, vd)
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise MeasurementError("crossings do not alternate")
+    count = np.arange(times.size)
+    kick_centres = np.asarray(kick_centres, dtype=float)
+    ends = np.append(kick_centres[1:], t[-1])
+    places, steps = [], []
+    for centre, end in zip(kick_centres, ends):
+        before = (times > centre - fit_before) & (times < centre - GUARD)
+        after = (times > centre + settle_after) & (times < end - GUARD)
+        if before.sum() < 4 or after.sum() < 4:
+            raise MeasurementError(f"too few crossings around the kick at {centre*1e9:.3f} ns")
+        chosen = before | after
+        n = count[chosen] - count[before][-1]
+        design = np.column_stack([np.ones(n.size), n, n ** 2, kinds[chosen], after[chosen].astype(float)])
+        (a, b, _, c, shift), *_ = np.linalg.lstsq(design, times[chosen], rcond=None)
+        period = 2 * b
+        steps.append(-2 * math.pi * shift / period / charge)
+        # last rising crossing before the kick, from the fit
+        last = np.max(count[before & (kinds > 0)]) - count[before][-1]
+        rise = a + b * last + c
+        places.append(2 * math.pi * ((centre - rise) / period % 1.0))
+    return np.array(places), np.array(steps)
+
+
+def fit_isf(places, steps, harmonics=HARMONICS):
+    """Fourier coefficients of the ISF from scattered samples: [c0, a1, b1, a2, b2, ...]."""
+    places = np.asarray(places, dtype=float)
+    columns = [np.ones_like(places)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(k * places), np.sin(k * places)]
+    design = np.column_stack(columns)
+    if design.shape[0] < design.shape[1]:
+        raise MeasurementError(f"{design.shape[0]} kicks for {design.shape[1]} ISF terms")
+    coef, *_ = np.linalg.lstsq(design, np.asarray(steps, dtype=float), rcond=None)
+    return coef
+
+
+def isf_at(coef, places):
+    places = np.asarray(places, dtype=float)
+    value = np.full_like(places, coef[0])
+    for k in range(1, (len(coef) - 1) // 2 + 1):
+        value += coef[2 * k - 1] * np.cos(k * places) + coef[2 * k] * np.sin(k * places)
+    return value
+
+
+def cycle_samples(t, vd, waves, start, count):
+    """Node voltages at count evenly spaced places of the first whole cycle after start."""
+    rises = measure.crossings(t, vd, 0.0, "rise")
+    rises = rises[rises > start]
+    if rises.size < 2:
+        raise MeasurementError("no whole cycle after the start")
+    places = 2 * math.pi * np.arange(count) / count
+    instants = rises[0] + (rises[1] - rises[0]) * places / (2 * math.pi)
+    return places, {node: np.interp(instants, t, wave) for node, wave in waves.items()}, 1 / (rises[1] - rises[0])
+
+
+# Noise by source
+
+def read_table(path):
+    """A wrdata table with its vector names, frequency first: {name: array}."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not names or names[0] != "frequency" or not rows:
+        raise MeasurementError(f"{path}: no table")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unparsed row ({error})") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasurementError(f"{path}: {data.shape[-1]} columns under {len(names)} names")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def device_name(vector):
+    match = re.match(r"onoise[._](.+)$", vector)
+    if not match or vector == "onoise_spectrum":
+        return None, None
+    name = match.group(1)
+    for generator in GENERATORS:
+        for joint in (".", "_"):
+            if name.endswith(joint + generator):
+                return name[:-len(generator) - 1], generator
+    return name, None
+
+
+def group_of(device):
+    for group, pattern in SOURCE_GROUPS:
+        if re.search(pattern, "." + device):
+            return group
+    return "other"
+
+
+def device_noise(low, high, offset):
+    """Per device: flicker density at the offset and total white density at the carrier, both V/sqrt(Hz)."""
+    low_index = int(np.argmin(np.abs(low["frequency"] - offset)))
+    if abs(low["frequency"][low_index] / offset - 1) > 1e-3:
+        raise MeasurementError(f"no noise point at {offset:g} Hz")
+    found = {}
+    for vector in high:
+        device, generator = device_name(vector)
+        if device is None:
+            continue
+        entry = found.setdefault(device, {"flicker": 0.0, "white": 0.0, "slope": 1.0})
+        if generator is None:
+            entry["white"] = float(high[vector][0])
+        elif generator == "1overf":
+            entry["white_flicker"] = float(high[vector][0])
+            entry["flicker"] = float(low[vector][low_index])
+            lower = low[vector][low["frequency"] < offset * 0.99]
+            if lower.size and entry["flicker"] > 0 and lower[-1] > 0:
+                decade = math.log10(offset / low["frequency"][low["frequency"] < offset * 0.99][-1])
+                entry["slope"] = 2 * math.log10(lower[-1] / entry["flicker"]) / decade
+    for entry in found.values():
+        entry["white"] = math.sqrt(max(entry["white"] ** 2 - entry.pop("white_flicker", 0.0) ** 2, 0.0))
+    return found
+
+
+def dbc(value):
+    return 10 * math.log10(value) if value > 0 else -400.0
+
+
+def level_at(parts, offset, base=OFFSET):
+    """Total L(f) at an offset from the parts at base: white as 1/f^2, each flicker with its own slope."""
+    total = 0.0
+    for entry in parts.values():
+        total += entry["white"] * (base / offset) ** 2
+        total += entry["flicker"] * (base / offset) ** (2 + entry.get("slope", 1.0))
+    return total
+
+
+def flicker_corner(parts, base=OFFSET):
+    """Offset where the flicker parts together equal the white parts together, by bisection in log f."""
+    white = {group: dict(entry, flicker=0.0) for group, entry in parts.items()}
+    flicker = {group: dict(entry, white=0.0) for group, entry in parts.items()}
+    if level_at(white, base) <= 0 or level_at(flicker, base) <= 0:
+        return 0.0
+    low, high = 1.0, 1e11
+    if level_at(flicker, low) < level_at(white, low):
+        return low
+    if level_at(flicker, high) > level_at(white, high):
+        return high
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if level_at(flicker, middle) > level_at(white, middle):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def nominal_run(setting, coarse, fine):
+    """A run without kicks: pushing's reference and the phase from which the kicks are placed."""
+    values = {"coarse": coarse, "fine": fine, "tstop": PUSH_STOP, "tstart": PUSH_START, "smallsignal": 0,
+              "itrim": 0.0, "supply": 1.0}
+    result, folder, cpu = run_deck(setting, "push_nominal", DECK, values)
+    need(result, ("freq", "isup", "vdmax", "itail"), "push_nominal")
+    waves = measure.read_wrdata(os.path.join(folder, "dco_noise_wave.txt"))
+    vd = waves["v(tankp)"] - waves["v(tankn)"]
+    rises = measure.crossings(waves["time"], vd, 0.0, "rise")
+    rises = rises[rises > FIRST_KICK_PS * 1e-12 - 3e-9]
+    if rises.size < 4:
+        raise MeasurementError("push_nominal: too few cycles")
+    period, _ = np.polyfit(np.arange(rises.size), rises, 1)
+    before = rises[rises < FIRST_KICK_PS * 1e-12]
+    if before.size == 0:
+        raise MeasurementError("push_nominal: no crossing before the first kick")
+    result["rise"] = float(before[-1])
+    result["period"] = float(period)
+    log(f"nominal run: {result['freq']/1e9:.5f} GHz, tail {result['itail']*1e3:.3f} mA, "
+        f"swing {result['vdmax']:.3f} V, {cpu:.0f} CPU-s")
+    return result, cpu
+
+
+def isf_run(setting, coarse, fine, nominal):
+    """One transient with charge kicks; returns the ISF coefficients, cycle samples and frequency."""
+    kicks = plan_kicks(nominal["rise"], nominal["period"])
+    stop = (kicks[-1][0] + KICK_SPACING_PS) * 1e-12
+    values, folder, cpu = run_deck(setting, "isf", DECK, {"coarse": coarse, "fine": fine, "tstop": stop,
+                                                         "tstart": FIRST_KICK_PS * 1e-12 - 2.5e-9,
+                                                         "smallsignal": 0}, kicks)
+    need(values, ("freq", "isup", "vdmax"), "isf")
+    result = isf_analyse(folder, kicks)
+    result.update({"isup": values["isup"], "vdmax": values["vdmax"]})
+    log(f"ISF run: {result['f0']/1e9:.4f} GHz, {len(kicks)} kicks, {cpu:.0f} CPU-s")
+    return result, cpu
+
+
+def isf_analyse(folder, kicks):
+    """ISF of each kicked node and the node voltages at the bias points, from the run's waveform."""
+    waves = measure.read_wrdata(os.path.join(folder, "dco_noise_wave.txt"))
+    t = waves["time"]
+    vd = waves["v(tankp)"] - waves["v(tankn)"]
+    steps_ps = np.diff(t[t > 1e-9])
+    if steps_ps.max() > 1.0001e-12:
+        raise MeasurementError(f"time step reached {steps_ps.max()*1e12:.3f} ps")
+    centres = [(start + (KICK_WIDTH_PS + 1) / 2) * 1e-12 for start, _ in kicks]
+    places, steps = phase_steps(t, vd, centres, KICK_CHARGE)
+    isf = {}
+    for node in KICK_NODES:
+        chosen = np.array([where == node for _, where in kicks])
+        isf[node] = fit_isf(places[chosen], steps[chosen])
+        residual = steps[chosen] - isf_at(isf[node], places[chosen])
+        log(f"ISF {node}: peak {np.max(np.abs(steps[chosen])):.3e} rad/C, dc {isf[node][0]:.3e} rad/C, "
+            f"fit residual {np.sqrt(np.mean(residual**2)):.2e} rad/C over {chosen.sum()} kicks")
+    bias_places, held, f0 = cycle_samples(
+        t, vd, {"tankp": waves["v(tankp)"], "tankn": waves["v(tankn)"], "ct": waves["v(ct)"]},
+        FIRST_KICK_PS * 1e-12 - 1.5e-9, BIAS_POINTS)
+    return {"isf": isf, "places": places, "steps": steps, "kicks": kicks, "bias_places": bias_places,
+            "held": held, "f0": f0}
+
+
+def bias_noise(setting, coarse, fine, isf_result):
+    """One .noise run at each bias point; returns the per-device weighted densities and the CPU seconds."""
+    points = []
+    cpu = 0.0
+    weights = {node: isf_at(isf_result["isf"][node], isf_result["bias_places"]) for node in KICK_NODES}
+    for k in range(BIAS_POINTS):
+        held = {node: float(isf_result["held"][node][k]) for node in KICK_NODES}
+        values = {"coarse": coarse, "fine": fine, "vp": held["tankp"], "vn": held["tankn"], "vct": held["ct"],
+                  "wp": float(weights["tankp"][k]), "wn": float(weights["tankn"][k]), "wct": float(weights["ct"][k]),
+                  "f0": float(isf_result["f0"]), "flow": OFFSET}
+        result, folder, seconds = run_deck(setting, f"bias{k:02d}", BIAS_DECK, values)
+        need(result, ("done",), f"bias point {k}")
+        cpu += seconds
+        low = read_table(os.path.join(folder, "dco_noise_low.txt"))
+        high = read_table(os.path.join(folder, "dco_noise_high.txt"))
+        points.append(device_noise(low, high, OFFSET))
+    return points, weights, cpu
+
+
+def noise_parts(points, weights):
+    """Phase noise parts by source at the offset (rad^2/Hz, single sideband)."""
+    signs_ct = np.sign(weights["ct"])
+    signs_p = np.sign(weights["tankp"])
+    signs_n = np.sign(weights["tankn"])
+    parts = {}
+    omega = 2 * math.pi * OFFSET
+    devices = sorted(set().union(*[set(point) for point in points]))
+    for device in devices:
+        group = group_of(device)
+        white = np.array([point.get(device, {}).get("white", 0.0) for point in points])
+        flicker = np.array([point.get(device, {}).get("flicker", 0.0) for point in points])
+        slope = float(np.mean([point.get(device, {}).get("slope", 1.0) for point in points]))
+        if group in ("tail", "bias"):
+            sign = signs_ct
+        elif re.search(r"\.xpairp\.", "." + device):
+            sign = signs_p
+        elif re.search(r"\.xpairn\.", "." + device):
+            sign = signs_n
+        else:
+            # no single node: the magnitude bounds the cycle mean from above
+            sign = np.ones(len(points))
+        entry = parts.setdefault(group, {"white": 0.0, "flicker": 0.0, "slope_weight": 0.0})
+        entry["white"] += float(np.mean(white ** 2)) / (2 * omega ** 2)
+        upconverted = float(np.mean(flicker * sign)) ** 2 / (2 * omega ** 2)
+        entry["flicker"] += upconverted
+        entry["slope_weight"] += upconverted * slope
+    for entry in parts.values():
+        weight = entry.pop("slope_weight")
+        entry["slope"] = weight / entry["flicker"] if entry["flicker"] > 0 else 1.0
+    return parts
+
+
+def sources(setting, coarse=CODE[0], fine=CODE[1], nominal=None):
+    """Phase noise at 1 MHz by source, for the model bench."""
+    cpu_nominal = 0.0
+    if nominal is None:
+        snapshot_core(setting)
+        nominal, cpu_nominal = nominal_run(setting, coarse, fine)
+    isf_result, cpu_isf = isf_run(setting, coarse, fine, nominal)
+    points, weights, cpu_noise = bias_noise(setting, coarse, fine, isf_result)
+    parts = noise_parts(points, weights)
+    by_source = {group: dbc(entry["white"] + entry["flicker"]) for group, entry in parts.items()}
+    return {"pn_1mhz_dbc": dbc(level_at(parts, OFFSET)),
+            "flicker_corner_hz": flicker_corner(parts),
+            "by_source": by_source,
+            "parts": parts,
+            "f0_hz": isf_result["f0"],
+            "isf": isf_result,
+            "weights": weights,
+            "cpu_s": cpu_nominal + cpu_isf + cpu_noise}
+
+
+# Pushing
+
+def pushed_total(parts, isf_dc_ct, tail_hz_per_a):
+    """Total with the tail and bias flicker rescaled from the ISF's dc part at the tail node to the measured pushing.
+
+    Flicker at 1 MHz moves the tail current slowly, so the frequency follows it as in the pushing run;
+    the dc part of the ISF from kicks read over a few nanoseconds can miss slower settling.
+    """
+    if isf_dc_ct == 0:
+        raise MeasurementError("tail ISF has no dc part")
+    scale = (2 * math.pi * tail_hz_per_a / isf_dc_ct) ** 2
+    total = 0.0
+    for group, entry in parts.items():
+        total += entry["white"] + entry["flicker"] * (scale if group in ("tail", "bias") else 1.0)
+    return total
+
+
+def pushing(setting, nominal, coarse=CODE[0], fine=CODE[1]):
+    runs = {f"trim{k}": {"itrim": value} for k, value in enumerate(TRIM)}
+    runs.update({f"supply{k}": {"supply": value} for k, value in enumerate(SUPPLY)})
+    found = {"nominal": nominal}
+    cpu = 0.0
+    for name, change in runs.items():
+        values = {"coarse": coarse, "fine": fine, "tstop": PUSH_STOP, "tstart": PUSH_START, "smallsignal": 0,
+                  "itrim": 0.0, "supply": 1.0}
+        values.update(change)
+        result, _, seconds = run_deck(setting, f"push_{name}", DECK, values)
+        need(result, ("freq", "isup", "vdmax", "itail"), f"push_{name}")
+        cpu += seconds
+        found[name] = result
+        log(f"pushing {name}: {result['freq']/1e9:.5f} GHz, tail {result['itail']*1e3:.3f} mA, "
+            f"swing {result['vdmax']:.3f} V, {seconds:.0f} CPU-s")
+    tail = (found["trim1"]["freq"] - found["trim0"]["freq"]) / (found["trim1"]["itail"] - found["trim0"]["itail"])
+    vdd = setting["vdd"]
+    supply = (found["supply1"]["freq"] - found["supply0"]["freq"]) / ((SUPPLY[1] - SUPPLY[0]) * vdd)
+    return {"tail_hz_per_a": tail, "supply_hz_per_v": supply, "runs": found}, cpu
+
+
+# Main
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--skip-pushing", action="store_true")
+    args = parser.parse_args()
+    folder = args.folder or os.path.join(ROOT, "build", "runs", "noise", args.corner)
+    setting = spice.setting(args.corner, folder)
+    log(f"dco_noise at {setting['corner']}, run folder {setting['dir']}")
+    snapshot_core(setting)
+    cpu = 0.0
+    gains = {}
+    for coarse in STARTUP_CODES:
+        gains[coarse], seconds = startup(setting, coarse)
+        cpu += seconds
+    worst = worst_gain(gains)
+    nominal, seconds = nominal_run(setting, *CODE)
+    cpu += seconds
+    found = sources(setting, nominal=nominal)
+    cpu += found["cpu_s"]
+    lines = [("startup_gain", worst["gain"])]
+    lines += [(f"startup_gain_c{coarse}", gains[coarse]["gain"]) for coarse in STARTUP_CODES]
+    lines += [("pn_1mhz_dbc", found["pn_1mhz_dbc"]), ("flicker_corner_hz", found["flicker_corner_hz"]),
+              ("f0_hz", found["f0_hz"])]
+    for group, entry in sorted(found["parts"].items()):
+        if entry["white"] + entry["flicker"] <= 0:
+            continue
+        lines.append((f"pn_{group}_white_dbc", dbc(entry["white"])))
+        lines.append((f"pn_{group}_flicker_dbc", dbc(entry["flicker"])))
+        lines.append((f"pn_{group}_dbc", dbc(entry["white"] + entry["flicker"])))
+    if not args.skip_pushing:
+        push, seconds = pushing(setting, nominal)
+        cpu += seconds
+        lines += [("push_tail_mhz_per_ma", push["tail_hz_per_a"] / 1e9),
+                  ("push_supply_mhz_per_v", push["supply_hz_per_v"] / 1e6)]
+        quasi_static = pushed_total(found["parts"], found["isf"]["isf"]["ct"][0], push["tail_hz_per_a"])
+        lines.append(("pn_1mhz_push_dbc", dbc(quasi_static)))
+    lines.append(("cpu_s", cpu))
+    summary = {"corner": setting["corner"], "code": CODE, "offset_hz": OFFSET, "f0_hz": found["f0_hz"],
+               "parts": found["parts"],
+               "isf": {node: list(map(float, coef)) for node, coef in found["isf"]["isf"].items()},
+               "figures": dict(lines)}
+    with open(os.path.join(setting["dir"], "dco_noise", "summary.json"), "w") as handle:
+        json.dump(summary, handle, indent=1)
+    for name, value in lines:
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"dco_noise bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
