@@ -464,21 +464,21 @@ def nominal_run(setting, coarse, fine):
     return result, cpu
 
 
-def isf_run(setting, coarse, fine, nominal):
+def isf_run(setting, coarse, fine, nominal, count=KICKS_PER_NODE, harmonics=HARMONICS, points=BIAS_POINTS):
     """One transient with charge kicks; returns the ISF coefficients, cycle samples and frequency."""
-    kicks = plan_kicks(nominal["rise"], nominal["period"])
+    kicks = plan_kicks(nominal["rise"], nominal["period"], count=count)
     stop = (kicks[-1][0] + KICK_SPACING_PS) * 1e-12
     values, folder, cpu = run_deck(setting, "isf", DECK, {"coarse": coarse, "fine": fine, "tstop": stop,
                                                          "tstart": FIRST_KICK_PS * 1e-12 - 2.5e-9,
                                                          "smallsignal": 0}, kicks)
     need(values, ("freq", "isup", "vdmax"), "isf")
-    result = isf_analyse(folder, kicks)
+    result = isf_analyse(folder, kicks, harmonics, points)
     result.update({"isup": values["isup"], "vdmax": values["vdmax"]})
     log(f"ISF run: {result['f0']/1e9:.4f} GHz, {len(kicks)} kicks, {cpu:.0f} CPU-s")
     return result, cpu
 
 
-def isf_analyse(folder, kicks):
+def isf_analyse(folder, kicks, harmonics=HARMONICS, points=BIAS_POINTS):
     """ISF of each kicked node and the node voltages at the bias points, from the run's waveform."""
     waves = measure.read_wrdata(os.path.join(folder, "dco_noise_wave.txt"))
     t = waves["time"]
@@ -491,13 +491,13 @@ def isf_analyse(folder, kicks):
     isf = {}
     for node in KICK_NODES:
         chosen = np.array([where == node for _, where in kicks])
-        isf[node] = fit_isf(places[chosen], steps[chosen])
+        isf[node] = fit_isf(places[chosen], steps[chosen], harmonics)
         residual = steps[chosen] - isf_at(isf[node], places[chosen])
         log(f"ISF {node}: peak {np.max(np.abs(steps[chosen])):.3e} rad/C, dc {isf[node][0]:.3e} rad/C, "
             f"fit residual {np.sqrt(np.mean(residual**2)):.2e} rad/C over {chosen.sum()} kicks")
     bias_places, held, f0 = cycle_samples(
         t, vd, {"tankp": waves["v(tankp)"], "tankn": waves["v(tankn)"], "ct": waves["v(ct)"]},
-        FIRST_KICK_PS * 1e-12 - 1.5e-9, BIAS_POINTS)
+        FIRST_KICK_PS * 1e-12 - 1.5e-9, points)
     return {"isf": isf, "places": places, "steps": steps, "kicks": kicks, "bias_places": bias_places,
             "held": held, "f0": f0}
 
@@ -507,7 +507,7 @@ def bias_noise(setting, coarse, fine, isf_result):
     points = []
     cpu = 0.0
     weights = {node: isf_at(isf_result["isf"][node], isf_result["bias_places"]) for node in KICK_NODES}
-    for k in range(BIAS_POINTS):
+    for k in range(len(isf_result["bias_places"])):
         held = {node: float(isf_result["held"][node][k]) for node in KICK_NODES}
         values = {"coarse": coarse, "fine": fine, "vp": held["tankp"], "vn": held["tankn"], "vct": held["ct"],
                   "wp": float(weights["tankp"][k]), "wn": float(weights["tankn"][k]), "wct": float(weights["ct"][k]),
@@ -554,13 +554,17 @@ def noise_parts(points, weights):
     return parts
 
 
-def sources(setting, coarse=CODE[0], fine=CODE[1], nominal=None):
+# Fewer kicks, harmonics and bias points for the model bench, which needs the level, not the breakdown
+QUICK = {"count": 6, "harmonics": 2, "points": 8}
+
+
+def sources(setting, coarse=CODE[0], fine=CODE[1], nominal=None, quick=False):
     """Phase noise at 1 MHz by source, for the model bench."""
     cpu_nominal = 0.0
     if nominal is None:
         snapshot_core(setting)
         nominal, cpu_nominal = nominal_run(setting, coarse, fine)
-    isf_result, cpu_isf = isf_run(setting, coarse, fine, nominal)
+    isf_result, cpu_isf = isf_run(setting, coarse, fine, nominal, **(QUICK if quick else {}))
     points, weights, cpu_noise = bias_noise(setting, coarse, fine, isf_result)
     parts = noise_parts(points, weights)
     by_source = {group: dbc(entry["white"] + entry["flicker"]) for group, entry in parts.items()}

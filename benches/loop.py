@@ -48,8 +48,8 @@ PRESET = 4
 # First coarse and fine codes tried at each corner
 # Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
 SPAN = 16
-GUESS = {"tt": (15, 128), "ss": (15, 120), "ff": (15, 156)}
-COARSE_STEPS = 46
+GUESS = {"tt": (20, 120), "ss": (17, 120), "ff": (19, 120)}
+COARSE_STEPS = 40
 # Gear 2 gains of the run, 8.8 fixed point
 GEAR2 = [256, 16]
 

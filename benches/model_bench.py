@@ -69,7 +69,7 @@ def measure_blocks(setting):
     offset, window, tau = spice.load_bench("bbpd").offset_and_window(setting)
     log(f"detector measured, {cpu() - start:.0f} s of CPU so far")
 
-    noise = spice.load_bench("dco_noise").sources(setting)
+    noise = spice.load_bench("dco_noise").sources(setting, quick=True)
     log(f"DCO noise measured, {cpu() - start:.0f} s of CPU so far")
 
     blocks = block_figures.Blocks(
