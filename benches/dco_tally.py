@@ -8,12 +8,11 @@ import re
 import subprocess
 import sys
 
-REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, REPO)
-sys.path.insert(0, os.path.join(REPO, "benches"))
-from bbpll.corners import header, kit_cells  # noqa: E402
-from dco_tune import BLOCKS, bits  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from bbpll import corners, spice  # noqa: E402
 
+REPO = spice.ROOT
+dco_coarse = spice.load_bench("dco_coarse")
 CIRCUITS = os.path.join(REPO, "circuits")
 
 
@@ -32,12 +31,15 @@ def renamed(line, suffix, gate_tie=None):
     return " ".join(out)
 
 
-def drivers(name, width, code, suffix):
-    lines = []
-    for k, b in zip(reversed(range(width)), bits(code, width)):
-        level = "0" if b else "{vdd}"
-        lines.append(f"v{name}n{k}{suffix} {name}n{k}{suffix} 0 {level}")
-        lines.append(f"xd{name}{k}{suffix} {name}n{k}{suffix} 0 0 vdd vdd {name}{k}{suffix} sky130_fd_sc_hd__inv_2")
+def drivers(coarse, fine):
+    """One bank_drivers instance for both banks, inputs from sources at the codes."""
+    cells = fine >> 4
+    inputs = [(f"coarse_n{k}", (coarse >> k) & 1) for k in reversed(range(5))]
+    inputs += [(f"fcell_n{k}", int(k < cells)) for k in reversed(range(15))]
+    inputs += [(f"fine_n{k}", (fine >> k) & 1) for k in reversed(range(4))]
+    lines = [f"v{name} {name} 0 {'0' if on else '{vdd}'}" for name, on in inputs]
+    lines.append("xdrivers " + " ".join(name for name, _ in inputs) + " "
+                 + " ".join(name.replace("_n", "") for name, _ in inputs) + " vdd 0 bank_drivers")
     return lines
 
 
@@ -50,18 +52,19 @@ def groups(coarse, fine):
     found["wire"] = [renamed(line, "_wire") for line in core_lines("cwire")]
     found["coil"] = ["xcoil_coil p_coil n_coil vcm_ac0 0 coil"]
     found["buffers"] = ["xb1 p_buffers n_buffers o1 vdd 0 cml2cmos", "xb2 p_buffers n_buffers o2 vdd 0 cml2cmos",
-                        "xl1 o1 0 0 vdd vdd l1 sky130_fd_sc_hd__clkbuf_8", "xl2 o2 0 0 vdd vdd l2 sky130_fd_sc_hd__clkbuf_4",
-                        "xcl1 o1 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85"]
-    found["coarse_bank"] = drivers("c", 5, coarse, "_cb") + [
-        "xcb p_coarse_bank n_coarse_bank " + " ".join(f"c{k}_cb" for k in reversed(range(5))) + " vdd 0 coarse_bank"]
-    found["fine_bank"] = drivers("f", 8, fine, "_fb") + [
-        "xfb p_fine_bank n_fine_bank " + " ".join(f"f{k}_fb" for k in reversed(range(8))) + " vdd 0 fine_bank"]
+                        "xl1 o1 0 0 vdd vdd l1 sky130_fd_sc_hd__clkbuf_8", "xl2 o2 0 vdd 0 q2 vdd 0 div32_stage s=2",
+                        "xcl1 o1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5"]
+    found["coarse_bank"] = drivers(coarse, fine) + [
+        "xcb p_coarse_bank n_coarse_bank " + " ".join(f"coarse{k}" for k in reversed(range(5))) + " vdd 0 coarse_bank"]
+    found["fine_bank"] = [
+        "xfb p_fine_bank n_fine_bank " + " ".join(f"fcell{k}" for k in reversed(range(15))) + " "
+        + " ".join(f"fine{k}" for k in reversed(range(4))) + " vdd 0 fine_bank"]
     return found
 
 
-def deck(corner, coarse, fine, vcm, freq):
-    lines = ["* DCO tank tally", header(corner), f".include {kit_cells()}"]
-    lines += [f".include {os.path.join(CIRCUITS, b + '.sp')}" for b in BLOCKS]
+def deck(setting, coarse, fine, vcm, freq):
+    lines = ["* DCO tank tally", f".include {setting['header']}", f".include {setting['netlist']}",
+             f".include {corners.kit_cells()}"]
     lines += ["vaux vdd 0 {vdd}", f"vcm0 vcm_ac0 0 {vcm}"]
     found = groups(coarse, fine)
     for name, body in found.items():
@@ -78,11 +81,13 @@ def deck(corner, coarse, fine, vcm, freq):
     return "\n".join(lines)
 
 
-def op_deck(corner, coarse, fine):
-    from dco_tune import deck as tune_deck
-    text = tune_deck(corner, coarse, fine)
+def op_deck(setting, coarse, fine, folder):
+    """The coarse bench's deck at the codes, with its transient swapped for an operating point."""
+    with open(os.path.join(folder, "dco_coarse.inc"), "w") as handle:
+        handle.write(dco_coarse.setup_text(setting))
+    text = dco_coarse.deck_text(coarse, fine)
     control = ".control\nset num_threads=1\nop\nlet vc = (v(tankp)+v(tankn))/2\necho OP vcm $&vc\n.endc\n.end\n"
-    return text[:text.index("* kick the tank")] + control
+    return text[:text.index(".control")] + control
 
 
 def coil_inductance():
@@ -102,12 +107,13 @@ def ngspice(text, path):
 
 def tally(corner, coarse, fine, freq, folder):
     tag = f"{corner}_c{coarse}_f{fine}"
-    text = ngspice(op_deck(corner, coarse, fine), os.path.join(folder, tag + "_op.sp"))
+    setting = spice.setting(corner, folder)
+    text = ngspice(op_deck(setting, coarse, fine, folder), os.path.join(folder, tag + "_op.sp"))
     match = re.search(r"^OP vcm (\S+)", text, re.M)
     if not match:
         raise RuntimeError(f"{tag}: operating point failed")
     vcm = float(match.group(1))
-    text = ngspice(deck(corner, coarse, fine, vcm, freq), os.path.join(folder, tag + "_tally.sp"))
+    text = ngspice(deck(setting, coarse, fine, vcm, freq), os.path.join(folder, tag + "_tally.sp"))
     omega = 2 * math.pi * freq
     table = {}
     for name, real, imag in re.findall(r"^TALLY (\w+) (\S+) (\S+)", text, re.M):
@@ -127,7 +133,7 @@ def main():
     parser.add_argument("--coarse", type=int, default=0)
     parser.add_argument("--fine", type=int, default=128)
     parser.add_argument("--freq", type=float, default=3.2e9)
-    parser.add_argument("--folder", default="/tmp/dco/tally")
+    parser.add_argument("--folder", default=os.path.join(REPO, "build", "runs", "dco_tally"))
     args = parser.parse_args()
     os.makedirs(args.folder, exist_ok=True)
     print(f"tally {args.corner} coarse {args.coarse} fine {args.fine} at {args.freq/1e9:.3f} GHz", flush=True)

@@ -9,11 +9,11 @@ xbit0 tankp tankn coarse0 vdd vss coarse_bit units=1
 .ends
 
 .subckt coarse_bit tankp tankn bit vdd vss units=1
-* MIM pair, 23 fF each side a unit
-xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=3.23 l=3.23 mult={units} m={units}
-xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=3.23 l=3.23 mult={units} m={units}
+* MIM pair, 18.6 fF each; 2.9 um keeps the top band's step near 0.52% at ss
+xcp tankp a sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 mult={units} m={units}
+xcn tankn b sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 mult={units} m={units}
 
-* switch, 6.4 um a unit for about 0.3 mS of bank loss at ss with all bits on
+* switch, 6.4 um a unit for about 0.42 mS of bank loss a side at ss with all bits on
 xsw a bit b vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.86 as=1.86 pd=13.38 ps=13.38 mult={units} m={units}
 
 * bias, 150 kohm at 27 C and 110 kohm at 125 C keeps each off bit under 10 uS of loss
