@@ -137,5 +137,5 @@ def main_guard(function):
     try:
         function()
     except Exception as error:
-        print(f"loop bench failed: {error}", file=sys.stderr, flush=True)
+        print(f"{os.path.basename(sys.argv[0])} failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

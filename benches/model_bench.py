@@ -16,8 +16,8 @@ from model import report  # noqa: E402
 # Fine codes measured in the band: both ends and both sides of the bit 6 and bit 7 carries
 FINE_CODES = [0, 63, 64, 127, 128, 191, 192, 255]
 MID_FINE = 128
-COARSE_FIRST = 16
-COARSE_STEP_GUESS = 0.0045
+COARSE_FIRST = 19
+COARSE_STEP_GUESS = 0.004
 COARSE_TRIES = 4
 
 # The blocks have no jitter bench of their own yet, so these come from the budget
