@@ -26,13 +26,13 @@ with Kd the phase that one fine step moves in one reference cycle (fine step tim
 
 ### Sequencer
 
-The lock runs use `bbpll.sequencer.PllLogic`, the bit-exact copy of `pll_ctrl`, entered at the end of its alignment with the band already found. With gears the loop then starts in gear 0 from mid-scale fine. In the fallback the sequencer first runs its frequency-aided start: it times one half-beat at fine code 128 - 62 and one at 128 + 62, divides to find the corrected code, and closes the loop in gear 3 on the next zero crossing at the slow code. The phase at the start is the alignment's worst residual, half a DCO cycle.
+The lock runs use `bbpll.sequencer.PllLogic`, the bit-exact copy of `pll_ctrl`, entered at the end of its alignment with the band already found. With gears the loop then starts in gear 0 from mid-scale fine. In the fallback the sequencer first runs its frequency-aided start: it times one half-beat at fine code 128 - 62 and one at 128 + 62, divides to find the corrected code, and closes the loop in gear 3 on the next zero crossing at the slow code. The phase at the start lies within the alignment's residual: it keeps the lagging preset, so the divided clock starts 0 to 1 DCO period (312.5 ps) late.
 
 ## Definitions of the rows
 
 | Figure | Definition |
 |---|---|
-| `lock_gears_us` | worst of 200 starts from mid-scale fine in gear 0, at +0.3 % or -0.3 % frequency error and a start phase within ±156 ps (the four extremes included), until the 16-cycle mean phase stays within 2 ps of the mean of the run's last 512 cycles; the time counts to the end of the first such window |
+| `lock_gears_us` | worst of 200 starts from mid-scale fine in gear 0, at +0.3 % or -0.3 % frequency error and a start phase from 0 to 312.5 ps late (both ends included), until the 16-cycle mean phase stays within 2 ps of the mean of the run's last 512 cycles; the time counts to the end of the first such window |
 | `lock_fallback_us` | the same over 100 starts in the fallback, the aided start included |
 | `relock_us` | worst of 100 runs locked with gears, after a reference step of +0.1 % or -0.1 % at a random cycle between 600 and 663 |
 | `relock_band_searches` | entries of the sequencer into its band search during the relock runs |
@@ -82,7 +82,7 @@ These figures come from the model with block figures typed in from the architect
 
 ![Lock transients](img/model_lock.png)
 
-The plot shows the phase at the detector for one start with gears (dotted lines at the gear changes) and one in the fallback, both from +0.3 % and +156 ps, from the budget case.
+The plot shows the phase at the detector for one start with gears (dotted lines at the gear changes) and one in the fallback, both from +0.3 % and +156 ps, from the budget case (drawn before the start range became 0 to 312.5 ps).
 
 ## Choosing the gains
 
@@ -105,4 +105,4 @@ Gear 3 settles the transistor loop's 8 ps step without ringing: from a lock code
 
 ## Limits of the model
 
-The jitter of the reference buffer, the divider and the detector is the budget, not a measurement. The fine map holds the carries that the bench measures and treats every other step as equal. The model starts its lock runs after the sequencer's band search and alignment, from a 0.3 % error and half a DCO cycle of phase, and does not run the search or the alignment themselves.
+The jitter of the reference buffer, the divider and the detector is the budget, not a measurement. The fine map holds the carries that the bench measures and treats every other step as equal. The model starts its lock runs after the sequencer's band search and alignment, from a 0.3 % error and 0 to 1 DCO period of phase, and does not run the search or the alignment themselves.
