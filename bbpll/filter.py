@@ -161,7 +161,7 @@ class Logic:
         elif self.fallback_q:
             gear_next = 1
         elif loss:
-            gear_next = 1
+            gear_next = 0
             self.losses += 1
         elif end and g < 3:
             gear_next = g + 1

@@ -12,6 +12,8 @@ DIVIDE = 32
 F_TARGET_HZ = DIVIDE * F_REF_HZ
 FINE_BITS = 8
 FINE_CODES = 1 << FINE_BITS
+# first bit of the bank's unary cells
+UNARY_FROM = 4
 
 
 class BlockError(ValueError):
@@ -77,7 +79,7 @@ def carry_bit(name):
                 raise BlockError(f"carry name {name!r} is not a code pair")
             return (a ^ b).bit_length() - 1
     digits = text.removeprefix("bit").removeprefix("b").removeprefix("c")
-    if digits.isdigit() and 1 <= int(digits) < FINE_BITS:
+    if digits.isdigit() and 0 <= int(digits) < FINE_BITS:
         return int(digits)
     raise BlockError(f"carry name {name!r} is not understood")
 
@@ -86,6 +88,10 @@ def carry_kicks(table):
     """Map carry names from the fine bench to kicks by carry bit."""
     kicks = {}
     for name, kick in table.items():
+        # a unary cell against the 15 low units is the carry into bits 4 to 7 alike
+        if str(name).strip().lower() == "cell":
+            kicks.update({bit: float(kick) for bit in range(UNARY_FROM, FINE_BITS)})
+            continue
         bit = carry_bit(name)
         if bit == 0:
             continue

@@ -74,8 +74,9 @@ module gear_ctrl #(
             gear_next = 2'd3;
         else if (fallback_q)
             gear_next = 2'd1;
+        // gear 0 pulls a relock's frequency error in within a few cycles; gear 1 rang for microseconds
         else if (loss)
-            gear_next = 2'd1;
+            gear_next = 2'd0;
         else if (finished && gear != 2'd3)
             gear_next = gear + 2'd1;
         else

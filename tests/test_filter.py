@@ -79,7 +79,7 @@ def test_loss_after_16_equal_not_15(gear):
     run(lg, [0] * 15)
     assert lg.gear == gear
     lg.step(0)
-    assert lg.gear == 1 and lg.losses == 1
+    assert lg.gear == 0 and lg.losses == 1
 
 
 def test_no_loss_in_gear1_or_fallback():
@@ -114,7 +114,7 @@ def test_locked_after_64_cycles_in_gear3():
     run(lg, [0] * 15)
     assert lg.outputs().locked == 1
     lg.step(0)
-    assert lg.outputs().locked == 0 and lg.gear == 1
+    assert lg.outputs().locked == 0 and lg.gear == 0
 
 
 def test_loop_sign():

@@ -43,6 +43,15 @@ def test_carry_names():
         blocks.carry_bit("major")
 
 
+def test_fine_bench_carry_names():
+    kicks = blocks.carry_kicks({"bit0": 0.05, "bit1": 0.02, "bit2": -0.03, "bit3": 0.04, "cell": 0.12})
+    assert 0 not in kicks
+    assert kicks[1] == 0.02 and kicks[3] == 0.04
+    assert all(kicks[bit] == 0.12 for bit in range(4, 8))
+    with pytest.raises(blocks.BlockError):
+        blocks.carry_kicks({"bit9": 0.1})
+
+
 def test_missing_case_fails(tmp_path):
     with pytest.raises(blocks.BlockError):
         blocks.load(tmp_path / "none.toml")

@@ -257,12 +257,12 @@ async def relock_reference_step(dut):
 
 @cocotb.test()
 async def loss_of_lock(dut):
-    """A 400 ps phase jump trips loss of lock to gear 1, and the loop relocks."""
+    """A 400 ps phase jump trips loss of lock to gear 0, and the loop relocks."""
     h = await setup(dut, F_TOP["middle"])
     coarse = await cold_start(h)
     jump_at = len(h.log)
     h.plant.cycles_to_rise += 0.4e-9 * h.plant.frequency_now
-    await h.run_until(lambda o, s: o["gear"] == 1, 100)
+    await h.run_until(lambda o, s: o["gear"] == 0, 100)
     assert h.expected.locked == 0
     await h.run_until(lambda o, s: s == LOCKED, 3000)
     h.dut._log.info(f"relocked after {len(h.log) - jump_at} cycles")

@@ -19,7 +19,7 @@ After reset the sequencer turns on the bias, searches the coarse band, aligns th
 | locked | 6 | filter and gears run | `locked` falls (back to track) |
 | cal_fail | 7 | codes held (coarse at 0 or 31, fine at 128) | reset |
 
-A loss of lock never restarts the search. It only sends the filter to gear 1. Setting `manual` sends the sequencer to idle, and clearing it starts the sequence again from idle. Set `manual` only while the sequencer is in idle, track, locked or cal_fail, because a search or alignment in progress is not stopped.
+A loss of lock never restarts the search. It only sends the filter back to gear 0, whose gains pull a relock's frequency error in within a few cycles. Setting `manual` sends the sequencer to idle, and clearing it starts the sequence again from idle. Set `manual` only while the sequencer is in idle, track, locked or cal_fail, because a search or alignment in progress is not stopped.
 
 ## Band search and frequency counter
 
@@ -67,7 +67,7 @@ The decision that the detector takes at reference edge n is retimed on the falli
 
 Gains are in fine steps and are the first candidates. Their reset values are set once, in `rtl/bbpll_pkg.sv`. Gears 0 to 2 keep Ki/Kp at 1/16. Each gear starts its own count of edges, sign changes and equal decisions. While the loop is held, the gear returns to the start gear (gear 3 with the fallback bit set).
 
-Sixteen equal decisions in a row within gear 2 or 3 are a loss of lock, and the next edge is in gear 1 with the integrator kept. Fifteen are not. When gear 2 hands over to gear 3, the integrator is loaded with its mean over the last 16 edges of gear 2. If `length2` is below 16, no mean is loaded.
+Sixteen equal decisions in a row within gear 2 or 3 are a loss of lock, and the next edge is in gear 0 with the integrator kept. The model chose gear 0: entering gear 1 with a relock's 10 steps of error excited its orbit, and the worst relock took 1.87 us on the budget case against 1.15 us through gear 0. Fifteen are not. When gear 2 hands over to gear 3, the integrator is loaded with its mean over the last 16 edges of gear 2. If `length2` is below 16, no mean is loaded.
 
 Changes while the loop runs act as follows:
 
@@ -195,7 +195,7 @@ The transistor loop (`benches/loop.sp`, `benches/loop.py`) and the behavioural l
 | `cold_start_middle`, `_top`, `_bottom` | search, alignment and lock with gears, 3.2 GHz near coarse 16, 1.5 and 29.4: nearest band within one code and a count, lock, mean phase within 3 ps of the offset |
 | `cold_start_fallback` | the same in the fallback: aided start, corrected code within 3 steps, gear 3 only |
 | `relock_reference_step` | 0.1% faster reference after lock: relock without a new search, coarse code kept |
-| `loss_of_lock` | 400 ps phase jump after lock: gear 1, `locked` falls, relock without a new search |
+| `loss_of_lock` | 400 ps phase jump after lock: gear 0, `locked` falls, relock without a new search |
 | `fine_rail` | reference ramped 5 steps past code 0: fine code 0, `fine_rail`, no restart; ramped back: relock |
 | `fallback_toggle` | fallback set in lock: gear 3 on the next edge with the integrator kept; a `kp3` write; fallback cleared: gear 1 with the integrator kept, relock |
 | `reset_while_locked` | reset in lock with unknown inputs: reset values, then the whole sequence again |

@@ -86,7 +86,7 @@ The plot shows the phase at the detector for one start with gears (dotted lines 
 
 ## Choosing the gains
 
-The bandwidth row and the lock and relock rows pull the gears apart, and the lock code's fraction moves every gear's map. The table above holds the whole lock code of the case. With the fine map moved by part of a step, gear 3 reaches 11.1 MHz at half a step (its two codes then average exactly to the lock code, so its σ is the bare limit cycle), gear 0 reaches 13.3 MHz, and gear 2 falls to 8.0 to 9.8 MHz away from the whole code. The proposed gear 2 below reaches 10.6 to 12.9 MHz between 3/8 and 5/8 of a step. No gear of any set of gains tried stays under 10 MHz at every fraction, so the row is out of reach by gains alone. A gear whose σ is its own limit cycle has a crossover set by the latency alone: with Kp only, σ is about 0.96 Kp Kd and the crossover is about 13 MHz whatever Kp is. σ grows against Kp Kd only through a large Ki/Kp or, for Kp of 0.5, 0.75 and 1.5, through the rounding of the code. Every gear with Kp of 2 or more therefore needs Ki/Kp of about 0.37 or more to stay under 10 MHz, which leaves 8 to 13° of margin. Such gears carry large orbits that do not decay (±130 ps with a period of about 56 cycles in gear 1 at Kp 4, Ki 1.5), and the relock, which enters gear 1 with about 160 ps and 10 steps of error, excites them. Gear 2 then trips loss of lock and the loop returns to gear 1.
+The bandwidth row and the lock and relock rows pull the gears apart, and the lock code's fraction moves every gear's map. The table above holds the whole lock code of the case. With the fine map moved by part of a step, gear 3 reaches 11.1 MHz at half a step (its two codes then average exactly to the lock code, so its σ is the bare limit cycle), gear 0 reaches 13.3 MHz, and gear 2 falls to 8.0 to 9.8 MHz away from the whole code. The proposed gear 2 below reaches 10.6 to 12.9 MHz between 3/8 and 5/8 of a step. No gear of any set of gains tried stays under 10 MHz at every fraction, so the row is out of reach by gains alone. A gear whose σ is its own limit cycle has a crossover set by the latency alone: with Kp only, σ is about 0.96 Kp Kd and the crossover is about 13 MHz whatever Kp is. σ grows against Kp Kd only through a large Ki/Kp or, for Kp of 0.5, 0.75 and 1.5, through the rounding of the code. Every gear with Kp of 2 or more therefore needs Ki/Kp of about 0.37 or more to stay under 10 MHz, which leaves 8 to 13° of margin. Such gears carry large orbits that do not decay (±130 ps with a period of about 56 cycles in gear 1 at Kp 4, Ki 1.5), and the relock, which enters gear 1 with about 160 ps and 10 steps of error, excites them. Gear 2 then tripped loss of lock and the loop returned to gear 1. A loss of lock now returns to gear 0, which brought the worst relock of the budget case from 1.87 to 1.15 us (`python3 benches/model_bench.py --blocks tests/cases/model_blocks_tt.toml`).
 
 | Attempt | Gains, gears 0 to 3 (Kp/Ki) | Largest crossover | Lock | Relock | Jitter |
 |---|---|---|---|---|---|
