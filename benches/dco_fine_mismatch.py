@@ -1,63 +1,76 @@
 #!/usr/bin/env python3
-"""Fine bank major carry under mismatch"""
+"""Fine bank elements under mismatch"""
 
-import math
+import argparse
 import os
-import re
 import statistics
-import subprocess
 import sys
 
-REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, REPO)
-from bbpll.corners import header  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from bbpll import spice  # noqa: E402
 
-FOLDER = "/tmp/dco/mismatch"
-FREQ = 3.2e9
+fine = spice.load_bench("dco_fine")
 
 
-def deck(seed, vcm):
-    gates = " ".join(f"g{k}" for k in reversed(range(8)))
-    lines = ["* Fine bank carry under mismatch", header("tt", mismatch=True, seed=seed),
-             f".include {os.path.join(REPO, 'circuits', 'fine_bank.sp')}",
-             "vdd vdd 0 {vdd}",
-             f"vp p 0 dc {vcm} ac 0.5", f"vn n 0 dc {vcm} ac 0.5 180",
-             f"xfb p n {gates} vdd 0 fine_bank"]
-    lines += [f"vg{k} g{k} 0 0" for k in range(8)]
-    lines += [".control", "set num_threads=1"]
-    # code 127, then code 128
-    lines += [f"alter vg{k} dc = 1.8" for k in range(7)]
-    lines += [f"ac lin 1 {FREQ} {FREQ}", "let c127 = 2*imag(-i(vp))/(2*pi*" + str(FREQ) + ")", "echo C127 $&c127"]
-    lines += [f"alter vg{k} dc = 0" for k in range(7)] + ["alter vg7 dc = 1.8"]
-    lines += [f"ac lin 1 {FREQ} {FREQ}", "let c128 = 2*imag(-i(vp))/(2*pi*" + str(FREQ) + ")", "echo C128 $&c128"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def carry(seed, vcm=0.65):
-    path = os.path.join(FOLDER, f"seed{seed}.sp")
+def cells_with(setting, replace):
+    """A copy of the run's cell netlist with some leaf cells taken from other files."""
+    path = os.path.join(setting["dir"], "cells_trial.spice")
     with open(path, "w") as handle:
-        handle.write(deck(seed, vcm))
-    done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=FOLDER)
-    text = done.stdout + done.stderr
-    low = re.search(r"^C127 (\S+)", text, re.M)
-    high = re.search(r"^C128 (\S+)", text, re.M)
-    if not low or not high:
-        raise RuntimeError(f"seed {seed}: measurement missing")
-    return float(high.group(1)) - float(low.group(1))
+        for cell in spice.LEAF_CELLS:
+            source = replace.get(cell, os.path.join(spice.ROOT, "circuits", cell + ".sp"))
+            with open(source) as part:
+                handle.write(part.read() + "\n")
+    return path
 
 
 def main():
-    os.makedirs(FOLDER, exist_ok=True)
-    steps = []
-    for seed in range(1, 11):
-        step = carry(seed)
-        steps.append(step)
-        print(f"seed {seed}: carry 127 to 128 changes {step*1e15:+.3f} fF a side", flush=True)
-    mean = statistics.mean(steps)
-    sigma = statistics.stdev(steps)
-    print(f"mean {mean*1e15:.3f} fF, sigma {sigma*1e15:.3f} fF ({100*sigma/mean:.1f}% of the mean)")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--seeds", type=int, default=10)
+    parser.add_argument("--vcm", type=float, default=0.64)
+    parser.add_argument("--amp", type=float, default=0.61)
+    parser.add_argument("--freq", type=float, default=3.2e9)
+    parser.add_argument("--step", type=float, default=340e3, help="nominal unit step in Hz, to express the carries")
+    parser.add_argument("--fine-bank", default=None, help="trial netlist of fine_bank")
+    parser.add_argument("--drivers", default=None, help="trial netlist of bank_drivers")
+    args = parser.parse_args()
+    folder = args.folder or os.path.join(spice.ROOT, "build", "runs", "fine", f"mismatch_{args.corner}")
+    setting = spice.setting(args.corner, folder)
+    replace = {}
+    if args.fine_bank:
+        replace["fine_bank"] = os.path.abspath(args.fine_bank)
+    if args.drivers:
+        replace["bank_drivers"] = os.path.abspath(args.drivers)
+    if replace:
+        setting["netlist"] = cells_with(setting, replace)
+
+    swing = (args.vcm, args.amp, args.freq)
+    nominal, cpu = fine.bank_elements(setting, *swing)
+    unit = nominal["fine0"]
+    spice.log("nominal, in units of fine0: cell " + " ".join(f"{nominal[f'fcell{k}'] / unit:.3f}" for k in range(15))
+              + ", bits " + " ".join(f"{nominal[f'fine{j}'] / unit:.3f}" for j in range(3, -1, -1)))
+    carries = []
+    for seed in range(1, args.seeds + 1):
+        elements, seconds = fine.bank_elements(setting, *swing, seed=seed)
+        cpu += seconds
+        steps = [fine.step_capacitance(elements, k) / unit * args.step for k in range(15, 255, 16)]
+        carries += steps
+        spice.log(f"seed {seed}: major carries {min(steps) / 1e3:.1f} to {max(steps) / 1e3:.1f} kHz")
+    nominal_carry = fine.step_capacitance(nominal, 15) / unit * args.step
+    print(f"unit_ff = {unit * 1e15:.4f}")
+    print(f"cell_units = {nominal['fcell0'] / unit:.4f}")
+    print(f"carry_nominal_khz = {nominal_carry / 1e3:.1f}")
+    if len(carries) > 1:
+        print(f"carry_sigma_khz = {statistics.stdev(carries) / 1e3:.1f}")
+        print(f"carry_min_khz = {min(carries) / 1e3:.1f}")
+        print(f"carry_max_khz = {max(carries) / 1e3:.1f}")
+    print(f"cpu_s = {cpu:.0f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except Exception as error:
+        print(f"fine mismatch bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

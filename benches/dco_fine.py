@@ -1,0 +1,483 @@
+#!/usr/bin/env python3
+"""DCO fine bank bench"""
+
+import argparse
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from bbpll import corners, measure, spice  # noqa: E402
+
+ROOT = spice.ROOT
+DECK = os.path.join(ROOT, "benches", "dco_fine.sp")
+BANK_DECK = os.path.join(ROOT, "benches", "dco_fine_bank.sp")
+
+SLOTS = 27
+# Codes of the runs of a band, one run for each end, so that no run jumps across the band
+# A code after a cell carry is held for two slots, since a carry settles over more than one slot
+CHAINS = {"low": [0, 1, 2, 3, 4, 7, 8, 15, 16, 16], "high": [239, 240, 240, 241, 242, 243, 244, 247, 248]}
+# The start band also checks the middle of the band directly
+MIDDLE_CHAIN = [126, 127, 128, 128, 129]
+SETTLE = 2.8e-9
+T_SWITCH = 3.7e-9
+T_HOLD = 1.08e-9
+GUARD = 0.25e-9
+JUMP_GUARD = 0.25e-9
+# Settling time constants tried by the fit; a lone step settles with about 0.5 ns, and longer
+# ones trade against the frequency of a short window
+TAUS = [0.4e-9, 0.5e-9, 0.6e-9]
+TIMEOUT = 600
+
+# Carry types by the trailing ones of k mod 16, and the code of each type at the two ends of a band
+CARRIES = ["bit0", "bit1", "bit2", "bit3", "cell"]
+LOW_END = {"bit0": 0, "bit1": 1, "bit2": 3, "bit3": 7, "cell": 15}
+HIGH_END = {"bit0": 240, "bit1": 241, "bit2": 243, "bit3": 247, "cell": 239}
+MIDDLE = 127
+
+TARGET = (3.12e9, 3.28e9)
+START_BAND = {"tt": 16, "ss": 14, "ff": 17}
+SEEDS = range(1, 11)
+# cycles of each state of the bank run; the first is dropped
+BANK_CYCLES = 3
+LINES = [f"fcell{k}" for k in range(14, -1, -1)] + [f"fine{k}" for k in range(3, -1, -1)]
+UNITS = {**{f"fcell{k}": 16 for k in range(15)}, "fine3": 8, "fine2": 4, "fine1": 2, "fine0": 1}
+
+
+def carry_type(k):
+    """Carry type of the step from k to k+1."""
+    if not 0 <= k < 255:
+        raise ValueError(f"no step from code {k}")
+    ones = 0
+    while ones < 4 and (k >> ones) & 1:
+        ones += 1
+    return CARRIES[ones]
+
+
+def lines_on(code):
+    """Bank lines that are on at a fine code."""
+    if not 0 <= code <= 255:
+        raise ValueError(f"fine code {code} out of range")
+    on = {f"fcell{k}" for k in range(code >> 4)}
+    on |= {f"fine{j}" for j in range(4) if (code >> j) & 1}
+    return on
+
+
+def set_params(text, values):
+    """Replace .param settings of a deck; every name must be there exactly once."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\b.*?\s){re.escape(name)}=\S+", re.M)
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise spice.SimulationError(f"deck has {len(found)} settings of {name}")
+        text = pattern.sub(lambda match: f"{match.group(1)}{name}={value}", text)
+    return text
+
+
+def header_file(setting, seed=None):
+    """Corner header, with the kit's mismatch switched on for a seed."""
+    if seed is None:
+        return setting["header"]
+    path = os.path.join(setting["dir"], f"header_mm{seed}.spice")
+    if os.environ.get("SIGNOFF_HEADER"):
+        with open(setting["header"]) as handle:
+            text = handle.read()
+        if not re.search(r"MC_MM_SWITCH\s*=\s*0", text):
+            raise spice.SimulationError("sign-off header has no mismatch switch to set")
+        text = re.sub(r"MC_MM_SWITCH\s*=\s*0", "MC_MM_SWITCH=1", text)
+        text, count = re.subn(r"^(\.option\s+seed\s*=\s*)\d+", rf"\g<1>{seed}", text, flags=re.M | re.I)
+        if count == 0:
+            text += f"\n.option seed={seed}\n"
+    else:
+        text = corners.header(setting["corner"], mismatch=True, seed=seed)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def run_deck(source, folder, setup, values):
+    """Copy a deck into its run folder with its settings and run it; returns CPU seconds."""
+    os.makedirs(folder, exist_ok=True)
+    with open(source) as handle:
+        text = set_params(handle.read(), values)
+    name = os.path.basename(source)
+    with open(os.path.join(folder, name.replace(".sp", "_setup.inc")), "w") as handle:
+        handle.write(setup)
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return spice.finish(spice.start(path), TIMEOUT)
+
+
+def oscillator_setup(setting):
+    return (f".include {setting['header']}\n.include {setting['netlist']}\n"
+            f".include {corners.kit_cells()}\n.include {ROOT}/circuits/dco_core.sp\n")
+
+
+# oscillator runs
+
+def fit_slots(t, tank, edges, guards, settling=None):
+    """Phase line of every window from the tank's zero crossings.
+
+    Window s is fitted over (edges[s] + guards[s], edges[s + 1]), in half
+    cycles, as n = a_s + 2 f_s (t - edges[s]), plus c_s exp(-(t - edges[s]) / tau)
+    where settling[s] is set: a carry or a jump kicks the amplitude, and the
+    frequency settles with one time constant tau of the run, chosen for the
+    least residual. One offset between rising and falling crossings is
+    shared by the run.
+    """
+    windows = len(edges) - 1
+    settling = [True] * windows if settling is None else settling
+    rises = measure.crossings(t, tank, 0.0, "rise")
+    falls = measure.crossings(t, tank, 0.0, "fall")
+    times = np.concatenate([rises, falls])
+    falling = np.concatenate([np.zeros(rises.size), np.ones(falls.size)])
+    order = np.argsort(times)
+    times, falling = times[order], falling[order]
+    count = np.arange(times.size, dtype=float)
+    picked, window_of = [], []
+    for s in range(windows):
+        inside = np.nonzero((times > edges[s] + guards[s]) & (times < edges[s + 1]))[0]
+        if inside.size < (5 if settling[s] else 4):
+            raise measure.MeasurementError(f"window {s}: {inside.size} crossings, too few")
+        picked.append(inside)
+        window_of += [s] * inside.size
+    picked = np.concatenate(picked)
+    window_of = np.array(window_of)
+    since = times[picked] - np.array(edges[:-1])[window_of]
+    rows = np.arange(picked.size)
+    best = None
+    for tau in TAUS:
+        matrix = np.zeros((picked.size, 3 * windows + 1))
+        matrix[rows, 3 * window_of] = 1.0
+        matrix[rows, 3 * window_of + 1] = since * 1e9
+        decay = np.exp(-since / tau) * np.array(settling, dtype=float)[window_of]
+        matrix[rows, 3 * window_of + 2] = decay
+        matrix[:, -1] = falling[picked]
+        # drop the settling columns of windows without one
+        used = np.ones(3 * windows + 1, dtype=bool)
+        used[3 * np.nonzero(~np.array(settling, dtype=bool))[0] + 2] = False
+        solution = np.zeros(3 * windows + 1)
+        solution[used], *_ = np.linalg.lstsq(matrix[:, used], count[picked], rcond=None)
+        residual = float(np.sqrt(np.mean((count[picked] - matrix @ solution) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, tau, solution)
+    residual, tau, solution = best
+    offsets = solution[0:3 * windows:3]
+    # half cycles per ns to Hz
+    freqs = solution[1:3 * windows:3] * 1e9 / 2
+    return offsets, freqs, residual, tau
+
+
+def landing(t, waves, line, edge, vdd):
+    """Time after a logic edge at which a bank line crosses mid-supply."""
+    inside = (t > edge) & (t < edge + 0.9 * T_HOLD)
+    times = np.concatenate([measure.crossings(t[inside], waves[f"v({line})"][inside], vdd / 2, way)
+                            for way in ("rise", "fall")])
+    if times.size != 1:
+        raise measure.MeasurementError(f"line {line} crosses mid-supply {times.size} times after {edge:.3e} s")
+    return float(times[0]) - edge
+
+
+def analyse_band(waves, codes, vdd):
+    """Frequencies, steps, kicks and landing times of one chain run."""
+    t = waves["time"]
+    tank = waves["v(tankp)"] - waves["v(tankn)"]
+    slot_edges = [SETTLE] + [T_SWITCH + s * T_HOLD for s in range(len(codes) - 1)] + [T_SWITCH + (len(codes) - 1) * T_HOLD]
+    # one window for every run of equal codes
+    held, edges, guards, lands, settling = [codes[0]], [slot_edges[0]], [0.0], [], [True]
+    for s in range(1, len(codes)):
+        if codes[s] == codes[s - 1]:
+            settling[-1] = True
+            continue
+        changed = sorted(lines_on(codes[s - 1]) ^ lines_on(codes[s]))
+        times = [landing(t, waves, line, slot_edges[s], vdd) for line in changed]
+        lands.append((min(times), max(times)))
+        guard = GUARD if abs(codes[s] - codes[s - 1]) == 1 else JUMP_GUARD
+        held.append(codes[s])
+        settling.append(True)
+        edges.append(slot_edges[s])
+        guards.append(max(guard, max(times) + 0.15e-9))
+    edges.append(slot_edges[-1])
+    offsets, freqs, residual, tau = fit_slots(t, tank, edges, guards, settling)
+    result = {"freq": {}, "steps": {}, "kicks": {}, "landing": {}, "residual": residual, "tau": tau}
+    for code, freq in zip(held, freqs):
+        result["freq"][code] = float(freq)
+    for s in range(1, len(held)):
+        before, after = held[s - 1], held[s]
+        if after != before + 1:
+            continue
+        # both lines at the logic's edge, in half cycles, then as a phase advance in seconds
+        span = edges[s] - edges[s - 1]
+        jump = offsets[s] - (offsets[s - 1] + 2 * freqs[s - 1] * span)
+        # a step is the fall in frequency, positive for a monotonic bank
+        result["steps"][before] = float(freqs[s - 1] - freqs[s])
+        result["kicks"][before] = float(jump / (2 * freqs[s - 1]))
+        result["landing"][before] = lands[s - 1]
+    inside = t > SETTLE
+    result["vcm"] = float(np.mean(0.5 * (waves["v(tankp)"][inside] + waves["v(tankn)"][inside])))
+    result["amp"] = float(0.5 * (np.max(waves["v(tankp)"][inside]) - np.min(waves["v(tankp)"][inside])))
+    return result
+
+
+def chain_run(setting, coarse, codes, name):
+    """One oscillator run through a chain of codes.
+
+    The buffers' input level measured at the end of a run starts the next one.
+    """
+    if len(codes) > SLOTS:
+        raise ValueError(f"{len(codes)} codes for {SLOTS} slots")
+    levels = setting.setdefault("fine_levels", {"bias_in": 0.478 * setting["vdd"], "drop_off": 0.06, "drop_on": 0.009})
+    folder = os.path.join(setting["dir"], f"fine_band{coarse}_{name}")
+    stop = T_SWITCH + (len(codes) - 1) * T_HOLD
+    padded = codes + [codes[-1]] * (SLOTS - len(codes))
+    values = {"coarse": coarse, **{f"fine{s}": code for s, code in enumerate(padded)},
+              "t_switch": f"{T_SWITCH:.4e}", "t_hold": f"{T_HOLD:.4e}", "t_stop": f"{stop:.4e}",
+              **{key: f"{value:.5f}" for key, value in levels.items()}}
+    cpu = run_deck(DECK, folder, oscillator_setup(setting), values)
+    waves = measure.read_wrdata(os.path.join(folder, "waves.txt"))
+    result = analyse_band(waves, codes, setting["vdd"])
+    t = waves["time"]
+    window = (t[-1] - T_HOLD, t[-1] - 0.01e-9)
+    levels["bias_in"] = 0.5 * (measure.time_mean(t, waves["v(xbufadc.gp)"], *window)
+                               + measure.time_mean(t, waves["v(xbufdiv.gp)"], *window))
+    setting["fine_cpu"] = setting.get("fine_cpu", 0.0) + cpu
+    spice.log(f"coarse {coarse} {name}: {result['freq'][codes[0]] / 1e9:.5f} to {result['freq'][codes[-1]] / 1e9:.5f} GHz, "
+              f"fit residual {result['residual'] * 1e6:.2f} u half cycles, settling {result['tau'] * 1e9:.1f} ns, {cpu:.0f} s CPU")
+    return result
+
+
+def band_run(setting, coarse, middle=False):
+    """Oscillator runs at both ends of a band, merged; cached in the setting."""
+    if not 0 <= coarse <= 31:
+        raise ValueError(f"coarse code {coarse} out of range")
+    cache = setting.setdefault("fine_bands", {}).setdefault(coarse, {})
+    chains = dict(CHAINS, middle=MIDDLE_CHAIN) if middle else CHAINS
+    for name, codes in chains.items():
+        if name not in cache:
+            cache[name] = chain_run(setting, coarse, codes, name)
+    merged = {"freq": {}, "steps": {}, "kicks": {}, "landing": {}}
+    for part in cache.values():
+        for key in merged:
+            merged[key].update(part[key])
+    merged["vcm"], merged["amp"] = cache["low"]["vcm"], cache["low"]["amp"]
+    return merged
+
+
+def mid_scale(result):
+    """Frequency at code 128, from the two ends of a band."""
+    steps = derived_steps(result)
+    return result["freq"][0] - sum(steps[k] for k in range(128))
+
+
+# maps derived from a band run
+
+def derived_steps(result):
+    """Every step k to k+1 of a band, interpolated in code between its type's two measured ends."""
+    steps = {}
+    for k in range(255):
+        kind = carry_type(k)
+        low, high = LOW_END[kind], HIGH_END[kind]
+        s_low, s_high = result["steps"][low], result["steps"][high]
+        steps[k] = s_low + (s_high - s_low) * (k - low) / (high - low)
+    return steps
+
+
+def code_map(setting, coarse, codes):
+    """Frequency of fine codes within one band, from its carry map."""
+    result = band_run(setting, coarse)
+    steps = derived_steps(result)
+    # anchor at code 0 and take off the derived steps
+    table = np.concatenate([[result["freq"][0]], result["freq"][0] - np.cumsum([steps[k] for k in range(255)])])
+    return {int(code): float(table[code]) for code in codes}
+
+
+def carry_kicks(setting, coarse):
+    """Phase kick in ps of every carry type, the larger of the band's two ends."""
+    result = band_run(setting, coarse)
+    kicks = {}
+    for kind in CARRIES:
+        pair = [result["kicks"][LOW_END[kind]], result["kicks"][HIGH_END[kind]]]
+        kicks[kind] = float(max(pair, key=abs) * 1e12)
+    return kicks
+
+
+def covering_bands(setting):
+    """Bands that the band search can pick for a target in 3.12 to 3.28 GHz.
+
+    The search keeps the band whose mid-scale frequency is nearest the target,
+    so a band is picked when the half-way points to its neighbours enclose part
+    of the range. Bands are run outward from the start band while the next one,
+    predicted from the last coarse step, may still be picked.
+    """
+    start = START_BAND.get(setting["corner"], 16)
+    mids = {start: mid_scale(band_run(setting, start, middle=True))}
+    predicted = {}
+    for direction in (-1, 1):
+        code = start
+        while 0 <= code + direction <= 31:
+            back = code - direction
+            step = abs(mids[back] - mids[code]) if back in mids else 0.005 * mids[code]
+            guess = mids[code] - direction * step
+            predicted[code + direction] = guess
+            if not TARGET[0] - 0.6 * step <= guess <= TARGET[1] + 0.6 * step:
+                break
+            code += direction
+            mids[code] = mid_scale(band_run(setting, code))
+    picked = []
+    for code in sorted(mids):
+        upper = mids.get(code - 1, predicted.get(code - 1))
+        lower = mids.get(code + 1, predicted.get(code + 1))
+        top = (mids[code] + upper) / 2 if upper is not None else float("inf")
+        bottom = (mids[code] + lower) / 2 if lower is not None else 0.0
+        if bottom <= TARGET[1] and top >= TARGET[0]:
+            picked.append(code)
+    return picked, mids
+
+
+# bank elements under a driven swing
+
+def bank_elements(setting, vcm, amp, freq, seed=None):
+    """Capacitance change a side of every bank line, in farads, from the bank alone."""
+    tag = "nominal" if seed is None else f"seed{seed}"
+    folder = os.path.join(setting["dir"], f"fine_bank_{tag}")
+    setup = f".include {header_file(setting, seed)}\n.include {setting['netlist']}\n.include {corners.kit_cells()}\n"
+    values = {"vcm": f"{vcm:.4f}", "amp": f"{amp:.4f}", "freq": f"{freq:.6e}", "cycles": BANK_CYCLES}
+    cpu = run_deck(BANK_DECK, folder, setup, values)
+    waves = measure.read_wrdata(os.path.join(folder, "bank.txt"))
+    caps = state_capacitance(waves["time"], waves["i(vtankp)"], waves["i(vtankn)"], amp, freq, len(LINES) + 1, BANK_CYCLES)
+    return {line: caps[j + 1] - caps[0] for j, line in enumerate(LINES)}, cpu
+
+
+def state_capacitance(t, current_p, current_n, amp, freq, states, cycles=4):
+    """Capacitance a side of each state, from the quadrature fundamental over its last whole cycles."""
+    period = 1 / freq
+    caps = []
+    for state in range(states):
+        start, stop = (state * cycles + 1) * period, (state + 1) * cycles * period
+        if stop > t[-1] + 1e-15:
+            raise measure.MeasurementError(f"state {state} runs past the end of the run")
+        grid = np.linspace(start, stop, 64 * (cycles - 1) + 1)
+        phase = np.cos(2 * np.pi * freq * grid)
+        # a source's current flows into its positive node, so the bank draws -i
+        sides = []
+        for current, sign in ((current_p, 1.0), (current_n, -1.0)):
+            drawn = -np.interp(grid, t, current)
+            quadrature = 2 * np.trapezoid(drawn * phase, grid) / (stop - start)
+            sides.append(sign * quadrature / (2 * np.pi * freq * amp))
+        caps.append(0.5 * (sides[0] + sides[1]))
+    return np.array(caps)
+
+
+def step_capacitance(elements, k):
+    """Capacitance change a side of the step from k to k+1."""
+    on, off = lines_on(k + 1) - lines_on(k), lines_on(k) - lines_on(k + 1)
+    return sum(elements[line] for line in on) - sum(elements[line] for line in off)
+
+
+def mismatch_steps(result, nominal, elements):
+    """Every step of a band with one seed's elements, moved from the nominal by the band's df/dC."""
+    steps = derived_steps(result)
+    # df/dC at each end from the widest measured span there
+    low = (result["freq"][0] - result["freq"][16]) / span_capacitance(nominal, 0, 16)
+    high = (result["freq"][239] - result["freq"][248]) / span_capacitance(nominal, 239, 248)
+    moved = {}
+    for k in range(255):
+        slope = low + (high - low) * k / 248
+        moved[k] = steps[k] + slope * (step_capacitance(elements, k) - step_capacitance(nominal, k))
+    return moved
+
+
+def span_capacitance(elements, first, last):
+    return sum(step_capacitance(elements, k) for k in range(first, last))
+
+
+# bench
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--bands", default=None, help="comma-separated coarse codes instead of the covering bands")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS))
+    args = parser.parse_args()
+    folder = args.folder or os.path.join(ROOT, "build", "runs", "fine", args.corner)
+    setting = spice.setting(args.corner, folder)
+    spice.log(f"fine bench at corner {setting['corner']}, run folder {setting['dir']}")
+
+    if args.bands:
+        bands = [int(code) for code in args.bands.split(",")]
+        band_run(setting, bands[len(bands) // 2], middle=True)
+        for code in bands:
+            band_run(setting, code)
+    else:
+        bands, mids = covering_bands(setting)
+        spice.log("mid-scale frequencies: " + ", ".join(f"{code}: {mids[code] / 1e9:.4f}" for code in sorted(mids)))
+    if not bands:
+        raise measure.MeasurementError("no band covers the output range")
+    spice.log("covering bands " + " ".join(str(code) for code in bands))
+
+    # direct check in the start band
+    start = bands[len(bands) // 2] if args.bands else START_BAND.get(setting["corner"], 16)
+    checked = band_run(setting, start, middle=True)
+    derived = derived_steps(checked)
+    check_max = max(abs(derived[k] - checked["steps"][k]) for k in (126, 127, 128))
+    spice.log(f"coarse {start} middle: measured " + ", ".join(
+        f"{k}>{k + 1} {checked['steps'][k] / 1e3:.1f}" for k in (126, 127, 128)) + " kHz, derived " + ", ".join(
+        f"{k}>{k + 1} {derived[k] / 1e3:.1f}" for k in (126, 127, 128)) + " kHz")
+
+    # steps and kicks of every band
+    all_steps, kick_max, skew_max = [], 0.0, 0.0
+    for code in bands:
+        result = band_run(setting, code)
+        steps = derived_steps(result)
+        all_steps += list(steps.values())
+        kick_max = max([kick_max] + [abs(kick) for kick in result["kicks"].values()])
+        skew_max = max([skew_max] + [late - early for early, late in result["landing"].values()])
+        spice.log(f"  coarse {code}: steps " + ", ".join(
+            f"{k}>{k + 1} {result['steps'][k] / 1e3:.1f}" for k in sorted(result["steps"]))
+            + " kHz; kicks " + ", ".join(f"{k}>{k + 1} {result['kicks'][k] * 1e15:+.0f}" for k in sorted(result["kicks"]))
+            + " fs")
+
+    # mismatch from the bank alone, with the swing of the band nearest the middle of the range
+    centre = min(bands, key=lambda code: abs(mid_scale(band_run(setting, code)) - sum(TARGET) / 2))
+    reference = band_run(setting, centre)
+    swing = (reference["vcm"], reference["amp"], mid_scale(reference))
+    nominal, cpu = bank_elements(setting, *swing)
+    setting["fine_cpu"] = setting.get("fine_cpu", 0.0) + cpu
+    spice.log("bank elements, nominal: cell " + " ".join(f"{nominal[f'fcell{k}'] * 1e15:.3f}" for k in range(15))
+              + " fF; bits " + " ".join(f"{nominal[f'fine{j}'] * 1e15:.3f}" for j in range(3, -1, -1)) + " fF")
+    carries, every = [], []
+    for seed in list(SEEDS)[:args.seeds]:
+        elements, cpu = bank_elements(setting, *swing, seed=seed)
+        setting["fine_cpu"] += cpu
+        seed_carries = []
+        for code in bands:
+            moved = mismatch_steps(band_run(setting, code), nominal, elements)
+            every += list(moved.values())
+            seed_carries += [moved[k] for k in range(15, 255, 16)]
+        carries += seed_carries
+        spice.log(f"  seed {seed}: major carries {min(seed_carries) / 1e3:.1f} to {max(seed_carries) / 1e3:.1f} kHz")
+
+    print(f"bands = {len(bands)}")
+    print(f"step_min_khz = {min(all_steps) / 1e3:.2f}")
+    print(f"step_max_khz = {max(all_steps) / 1e3:.2f}")
+    print(f"carry_kick_max_ps = {kick_max * 1e12:.4f}")
+    print(f"landing_skew_max_ps = {skew_max * 1e12:.2f}")
+    print(f"middle_check_khz = {check_max / 1e3:.2f}")
+    if carries:
+        print(f"carry_mismatch_min_khz = {min(carries) / 1e3:.2f}")
+        print(f"carry_mismatch_max_khz = {max(carries) / 1e3:.2f}")
+        print(f"mismatch_step_min_khz = {min(every) / 1e3:.2f}")
+        print(f"mismatch_step_max_khz = {max(every) / 1e3:.2f}")
+    print(f"cpu_s = {setting['fine_cpu']:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"fine bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

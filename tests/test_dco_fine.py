@@ -1,0 +1,171 @@
+"""Fine bank bench measurements"""
+
+import os
+
+import numpy as np
+import pytest
+
+from bbpll import measure, spice
+
+fine = spice.load_bench("dco_fine")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def chain_waves(codes, freqs, kicks_ps, vdd=1.8):
+    """Tank and bank lines of a chain with known frequencies and phase advances at each edge."""
+    t = np.arange(0.0, fine.T_SWITCH + (len(codes) - 1) * fine.T_HOLD + 1e-12, 1e-12)
+    edges = [fine.T_SWITCH + s * fine.T_HOLD for s in range(len(codes) - 1)]
+    frequency = np.full(t.size, freqs[0])
+    phase = np.zeros(t.size)
+    for s, edge in enumerate(edges, start=1):
+        frequency[t >= edge] = freqs[s]
+        phase[t >= edge] += kicks_ps[s - 1] * 1e-12 * freqs[s]
+    cycles = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))]) + phase
+    waves = {"time": t,
+             "v(tankp)": 0.65 + 0.6 * np.sin(2 * np.pi * cycles),
+             "v(tankn)": 0.65 - 0.6 * np.sin(2 * np.pi * cycles)}
+    for line in fine.LINES:
+        level = np.full(t.size, 0.0 if line in fine.lines_on(codes[0]) else vdd)
+        for s, edge in enumerate(edges, start=1):
+            level[t >= edge + 60e-12] = 0.0 if line in fine.lines_on(codes[s]) else vdd
+            # a 40 ps ramp, so that each change crosses mid-supply once
+            ramp = (t >= edge + 40e-12) & (t < edge + 80e-12)
+            if (line in fine.lines_on(codes[s])) != (line in fine.lines_on(codes[s - 1])):
+                start = 0.0 if line in fine.lines_on(codes[s - 1]) else vdd
+                stop = vdd - start
+                level[ramp] = start + (stop - start) * (t[ramp] - edge - 40e-12) / 40e-12
+        waves[f"v({line})"] = level
+    return waves
+
+
+def test_carry_types_and_lines():
+    assert [fine.carry_type(k) for k in (0, 1, 3, 7, 15, 16, 239, 240, 241, 243, 247)] == \
+        ["bit0", "bit1", "bit2", "bit3", "cell", "bit0", "cell", "bit0", "bit1", "bit2", "bit3"]
+    assert fine.lines_on(128) == {f"fcell{k}" for k in range(8)}
+    assert fine.lines_on(19) == {"fcell0", "fine1", "fine0"}
+    with pytest.raises(ValueError):
+        fine.carry_type(255)
+    with pytest.raises(ValueError):
+        fine.lines_on(256)
+
+
+def test_chain_frequencies_steps_and_kicks():
+    codes = [14, 15, 16, 17]
+    freqs = [3.2e9, 3.2e9 - 300e3, 3.2e9 - 650e3, 3.2e9 - 950e3]
+    kicks = [0.05, -0.2, 0.1]
+    result = fine.analyse_band(chain_waves(codes, freqs, kicks), codes, 1.8)
+    for code, freq in zip(codes, freqs):
+        assert result["freq"][code] == pytest.approx(freq, abs=1e3)
+    assert result["steps"][14] == pytest.approx(300e3, abs=2e3)
+    assert result["steps"][15] == pytest.approx(350e3, abs=2e3)
+    assert result["steps"][16] == pytest.approx(300e3, abs=2e3)
+    # a phase advance is positive, and the kicks keep their order
+    assert result["kicks"][14] * 1e12 == pytest.approx(0.05, abs=0.01)
+    assert result["kicks"][15] * 1e12 == pytest.approx(-0.2, abs=0.01)
+    assert result["kicks"][16] * 1e12 == pytest.approx(0.1, abs=0.01)
+    early, late = result["landing"][15]
+    assert early == pytest.approx(60e-12, abs=2e-12) and late == pytest.approx(60e-12, abs=2e-12)
+
+
+def test_chain_that_stops_short_fails():
+    codes = [0, 1, 2]
+    waves = chain_waves(codes, [3.2e9, 3.1997e9, 3.1994e9], [0.0, 0.0])
+    cut = waves["time"] < fine.T_SWITCH + 0.5 * fine.T_HOLD
+    with pytest.raises(measure.MeasurementError):
+        fine.analyse_band({name: wave[cut] for name, wave in waves.items()}, codes, 1.8)
+
+
+def test_state_capacitance():
+    freq, amp = 3.2e9, 0.6
+    caps = [10e-15, 12e-15, 9e-15]
+    t = np.arange(0.0, 3 * 4 / freq + 1e-12, 1e-12)
+    state = np.minimum((t * freq / 4).astype(int), 2)
+    slope = amp * 2 * np.pi * freq * np.cos(2 * np.pi * freq * t)
+    # ngspice gives a source's current into its positive node, so a load draws -i
+    current_p = -np.array(caps)[state] * slope
+    current_n = np.array(caps)[state] * slope
+    found = fine.state_capacitance(t, current_p, current_n, amp, freq, 3)
+    assert found == pytest.approx(caps, rel=1e-3)
+    with pytest.raises(measure.MeasurementError):
+        fine.state_capacitance(t, current_p, current_n, amp, freq, 4)
+
+
+def band(low, high):
+    """A band result whose every carry type steps by low at code 0 and by high at code 255."""
+    result = {"steps": {}, "freq": {}}
+    for kind in fine.CARRIES:
+        for end in (fine.LOW_END[kind], fine.HIGH_END[kind]):
+            result["steps"][end] = low + (high - low) * end / 255
+    steps = [low + (high - low) * k / 255 for k in range(255)]
+    freqs = 3.3e9 - np.concatenate([[0.0], np.cumsum(steps)])
+    result["freq"] = {code: float(freqs[code]) for code in range(256)}
+    return result
+
+
+def test_derived_steps_and_code_map(monkeypatch):
+    result = band(300e3, 360e3)
+    steps = fine.derived_steps(result)
+    assert steps[0] == pytest.approx(300e3)
+    assert steps[127] == pytest.approx(300e3 + 60e3 * 127 / 255)
+    assert steps[254] == pytest.approx(300e3 + 60e3 * 254 / 255)
+    monkeypatch.setattr(fine, "band_run", lambda setting, coarse: result)
+    table = fine.code_map({}, 16, [0, 128, 255])
+    assert table[0] == pytest.approx(3.3e9)
+    assert table[128] == pytest.approx(result["freq"][128], abs=1.0)
+    assert table[255] < table[128] < table[0]
+
+
+def test_mismatch_moves_the_right_step():
+    result = band(330e3, 330e3)
+    nominal = {line: fine.UNITS[line] * 0.4e-15 for line in fine.LINES}
+    assert fine.mismatch_steps(result, nominal, nominal)[15] == pytest.approx(330e3)
+    heavier = dict(nominal, fcell0=nominal["fcell0"] + 0.1e-15)
+    moved = fine.mismatch_steps(result, nominal, heavier)
+    # 16 units span 16 steps, so 0.1 fF is a quarter of a step, on the carry into cell 0 only
+    assert moved[15] == pytest.approx(330e3 * 1.25, rel=1e-3)
+    assert moved[31] == pytest.approx(330e3)
+    lighter = dict(nominal, fine0=nominal["fine0"] - 0.1e-15)
+    moved = fine.mismatch_steps(result, nominal, lighter)
+    assert moved[0] == pytest.approx(330e3 * 0.75, rel=1e-2)
+    assert moved[1] == pytest.approx(330e3 * 1.25, rel=1e-2)
+
+
+def test_covering_bands(monkeypatch):
+    mids = {code: 3.43e9 - 15.5e6 * code for code in range(32)}
+    ran = []
+
+    def run(setting, coarse, middle=False):
+        ran.append(coarse)
+        return coarse
+
+    monkeypatch.setattr(fine, "band_run", run)
+    monkeypatch.setattr(fine, "mid_scale", lambda coarse: mids[coarse])
+    picked, _ = fine.covering_bands({"corner": "tt"})
+    # the half-way points of bands 10 and 20 reach into 3.12 to 3.28 GHz, those of 9 and 21 do not
+    assert picked == list(range(10, 21))
+    assert min(ran) >= 9 and max(ran) <= 21
+
+
+def test_params_and_garbled_waves():
+    text = ".param coarse=16\n.param fine0=127 fine1=128\n"
+    assert "fine1=5" in fine.set_params(text, {"fine1": 5})
+    with pytest.raises(spice.SimulationError):
+        fine.set_params(text, {"fine2": 5})
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(os.path.join(CASES, "dco_fine_garbled.txt"))
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(os.path.join(CASES, "no_such_file.txt"))
+
+
+def test_mismatch_header_from_signoff(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    setting = {"header": str(header), "dir": str(tmp_path), "corner": "tt"}
+    text = open(fine.header_file(setting, 7)).read()
+    assert "MC_MM_SWITCH=1" in text and "MC_MM_SWITCH=0" not in text
+    assert ".option seed=7" in text and "seed=1" not in text
+    assert fine.header_file(setting) == str(header)
+    header.write_text(".temp 27\n")
+    with pytest.raises(spice.SimulationError):
+        fine.header_file(setting, 7)
