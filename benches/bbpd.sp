@@ -9,8 +9,8 @@ Bang-bang detector offset
 
 .param vdd=1.8
 * search span at the pins and its end, seconds
-.param span=8p
-.param resolution=0.1p
+.param span=4p
+.param resolution=0.25p
 * ref source shift, set by the search
 .param shift=0
 .param ref_delay=1.5n

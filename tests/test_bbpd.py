@@ -57,7 +57,7 @@ def test_deck_takes_the_setting():
     assert not any(line.startswith(".lib") or "circuits/" in line for line in lines)
     # the setting's supply and the overrides come after the deck's own values
     assert lines.index(".param vdd=1.71") > lines.index(".param vdd=1.8")
-    assert lines.index(".param span=6p") > lines.index(".param span=8p")
+    assert lines.index(".param span=6p") > lines.index(".param span=4p")
 
 
 def test_pin_edges():

@@ -36,7 +36,7 @@ Both sides add alike, so the shares sum to about 0.65 ps of sigma at tt. The 20 
 
 `benches/bbpd.sp` is a plain ngspice deck. It drives the detector as the loop does. The reference comes through 50 ohm with 100 ps edges into a kit clkbuf_4, whose output `ref` also drives a kit clkbuf_2 loaded with 20 fF (a MIM capacitor, an estimate of the logic's clock pins). `div32` is clocked by a 3.2 GHz pulse source through 50 ohm with 30 ps edges and released by a kit buf_2. Its output drives a second kit clkbuf_4 with the same clkbuf_2 and 20 fF behind it. A kit inverter loads `dec`.
 
-Each transient takes one decision from the operating point. The divider starts in reset with preset 0, so `div` rises on the first clock edge after release, about 1.8 ns into the run. The parameter `shift` moves the reference source, and so the ref edge at the pin. The deck measures the delay from the ref pin's 50 % crossing to the div pin's (positive when div lags). The decision is the sign of the latch outputs at the end of the run, and the resolution time is the time from the ref pin's crossing until the latch outputs are half a supply apart. A control loop first runs at zero shift, then halves a bracket of ±8 ps with `alterparam` and `reset` until it is under 0.1 ps wide, which takes 9 runs. Each run appends its delay, decision and resolution time to `bbpd_search.txt`, and the first run also writes the 10 to 90 % rise times of both pins to `bbpd_edges.txt`. The deck stops with an error if a measure fails, and never reads a stale one.
+Each transient takes one decision from the operating point. The divider starts in reset with preset 0, so `div` rises on the first clock edge after release, about 1.8 ns into the run. The parameter `shift` moves the reference source, and so the ref edge at the pin. The deck measures the delay from the ref pin's 50 % crossing to the div pin's (positive when div lags). The decision is the sign of the latch outputs at the end of the run, and the resolution time is the time from the ref pin's crossing until the latch outputs are half a supply apart. A control loop first runs at zero shift, then halves a bracket of ±4 ps with `alterparam` and `reset` until it is under 0.25 ps wide, which takes 6 runs. An offset beyond ±4 ps reads as the bracket's end, which already fails the 3 ps row. The 20-sample figures below were taken with a ±8 ps bracket and 0.1 ps; the shorter search gives -0.122 ps for the nominal tt run (-0.151 ps before) and -1.692 ps for tt seed 19 (-1.662 ps before), in 14 and 19 CPU-s. Each run appends its delay, decision and resolution time to `bbpd_search.txt`, and the first run also writes the 10 to 90 % rise times of both pins to `bbpd_edges.txt`. The deck stops with an error if a measure fails, and never reads a stale one.
 
 | Parameter | Default | Meaning |
 |---|---|---|
