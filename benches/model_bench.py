@@ -114,6 +114,8 @@ def main():
         setting = spice.setting(args.corner, folder)
         log(f"measuring the blocks at {setting['corner']} in {setting['dir']}")
         blocks = measure_blocks(setting)
+        # keep the measured figures, so that design runs can replay them with --blocks
+        block_figures.save(blocks, os.path.join(setting["dir"], "blocks.toml"))
     report.show(block_lines(blocks))
 
     regs = logic_model.Registers()

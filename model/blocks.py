@@ -99,6 +99,41 @@ def carry_kicks(table):
     return kicks
 
 
+def save(blocks, path):
+    """Write block figures as a TOML case file that load() reads back."""
+    def table(values):
+        return "\n".join(f'"{key}" = {float(value)!r}' for key, value in sorted(values.items()))
+    text = f"""# Block figures measured by the model bench ({blocks.source})
+corner = "{blocks.corner}"
+
+[dco]
+band = {blocks.band}
+
+[dco.coarse_hz]
+{table(blocks.coarse_hz)}
+
+[dco.fine_hz]
+{table(blocks.fine_hz)}
+
+[dco.carry_kicks_ps]
+{table({f"bit{bit}": kick for bit, kick in blocks.carry_kicks_ps.items()})}
+
+[detector]
+offset_ps = {blocks.offset_ps!r}
+window_ps = {blocks.window_ps!r}
+tau_ps = {blocks.tau_ps!r}
+
+[noise]
+pn_1mhz_dbc = {blocks.pn_1mhz_dbc!r}
+flicker_corner_hz = {blocks.flicker_corner_hz!r}
+refbuf_jitter_ps = {blocks.refbuf_jitter_ps!r}
+divider_jitter_ps = {blocks.divider_jitter_ps!r}
+detector_jitter_ps = {blocks.detector_jitter_ps!r}
+"""
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
 def load(path):
     """Read block figures from a TOML case file."""
     try:

@@ -22,7 +22,8 @@ module gear_ctrl #(
     output logic       fine_rail
 );
 
-    localparam logic [4:0] LOSS_RUN = 5'd16;
+    // 31 equal decisions: at 16 the DCO's own noise tripped false losses in gears 2 and 3 at ss and ff
+    localparam logic [4:0] LOSS_RUN = 5'd31;
     localparam logic [6:0] RAIL_CYCLES = 7'd64;
     localparam logic [6:0] LOCK_CYCLES = 7'd64;
     localparam logic [8:0] WINDOW = 9'd16;

@@ -72,11 +72,11 @@ def test_gear0_ends_16_after_third_change():
 
 
 @pytest.mark.parametrize("gear", [2, 3])
-def test_loss_after_16_equal_not_15(gear):
-    lg = logic(start_gear=gear)
-    run(lg, [1] * 15)
+def test_loss_after_31_equal_not_30(gear):
+    lg = logic(start_gear=gear, length=[16, 40, 200])
+    run(lg, [1] * 30)
     assert lg.gear == gear
-    run(lg, [0] * 15)
+    run(lg, [0] * 30)
     assert lg.gear == gear
     lg.step(0)
     assert lg.gear == 0 and lg.losses == 1
@@ -111,7 +111,7 @@ def test_locked_after_64_cycles_in_gear3():
     lg = logic(start_gear=3)
     out = run(lg, alternate(64))
     assert [o.locked for o in out].index(1) == 63
-    run(lg, [0] * 15)
+    run(lg, [0] * 30)
     assert lg.outputs().locked == 1
     lg.step(0)
     assert lg.outputs().locked == 0 and lg.gear == 0

@@ -74,3 +74,13 @@ def test_garbled_case_fails(tmp_path):
 def test_fine_codes_must_span_the_bank():
     with pytest.raises(blocks.BlockError):
         blocks.fine_weights({100: 3.2e9, 101: 3.1997e9, 102: 3.1994e9})
+
+
+def test_saved_blocks_read_back(tmp_path):
+    case = blocks.load(CASE)
+    case.carry_kicks_ps = {1: 0.02, 4: 0.12}
+    blocks.save(case, tmp_path / "blocks.toml")
+    again = blocks.load(tmp_path / "blocks.toml")
+    assert again.fine_hz == case.fine_hz and again.coarse_hz == case.coarse_hz
+    assert again.carry_kicks_ps == case.carry_kicks_ps
+    assert (again.offset_ps, again.pn_1mhz_dbc, again.band) == (case.offset_ps, case.pn_1mhz_dbc, case.band)

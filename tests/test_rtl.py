@@ -80,10 +80,10 @@ def build_stimulus():
     s.closed_loop(400, phase_ps=0.0, centre=54.3)
     s.random_decisions(300)
 
-    # loss of lock after 16 equal decisions
-    s.constant(1, 15)
+    # loss of lock after 31 equal decisions
+    s.constant(1, 30)
     s.constant(0, 1)
-    s.constant(0, 16)
+    s.constant(0, 31)
     s.random_decisions(60)
 
     # gear 2 start at the target with 8 ps of error

@@ -67,7 +67,7 @@ The decision that the detector takes at reference edge n is retimed on the falli
 
 Gains are in fine steps and are the first candidates. Their reset values are set once, in `rtl/bbpll_pkg.sv`. Gears 0 to 2 keep Ki/Kp at 1/16. Each gear starts its own count of edges, sign changes and equal decisions. While the loop is held, the gear returns to the start gear (gear 3 with the fallback bit set).
 
-Sixteen equal decisions in a row within gear 2 or 3 are a loss of lock, and the next edge is in gear 0 with the integrator kept. The model chose gear 0: entering gear 1 with a relock's 10 steps of error excited its orbit, and the worst relock took 1.87 us on the budget case against 1.15 us through gear 0. Fifteen are not. When gear 2 hands over to gear 3, the integrator is loaded with its mean over the last 16 edges of gear 2. If `length2` is below 16, no mean is loaded.
+Thirty-one equal decisions in a row within gear 2 or 3 are a loss of lock, and the next edge is in gear 0 with the integrator kept. Thirty are not. The model chose both. Entering gear 1 with a relock's 10 steps of error excited its orbit, and the worst relock took 1.87 us on the budget case against 1.15 us through gear 0. With 16 equal decisions the DCO's own noise tripped false losses in gears 2 and 3: on the blocks measured at ff the worst lock took 3.35 us and the worst relock 3.5 us, against 1.37 and 1.41 us with 31 (`python3 benches/model_bench.py --blocks` on the blocks that `--corner ff` saved). When gear 2 hands over to gear 3, the integrator is loaded with its mean over the last 16 edges of gear 2. If `length2` is below 16, no mean is loaded.
 
 Changes while the loop runs act as follows:
 
@@ -81,7 +81,7 @@ Changes while the loop runs act as follows:
 
 | Flag | Asserted when | Cleared when |
 |---|---|---|
-| `locked` | 64 edges in a row in gear 3 without 16 equal decisions in a row | gear leaves 3, 16 equal decisions, or the loop is held |
+| `locked` | 64 edges in a row in gear 3 without 31 equal decisions in a row | gear leaves 3, 31 equal decisions, or the loop is held |
 | `fine_rail` | the fine code stays at 0 or at 255 for 64 edges | one edge after the code leaves the rail |
 | `cal_fail` | the band search finds the target beyond code 0 or 31 | reset |
 
