@@ -187,7 +187,9 @@ are in the README's results table and the block documents.
      - Ki/Kp of 1/16 in gears 0 to 2 and Kp 0.5, Ki 1/64 in the final gear,
        checked against the model's map of every gear (``doc/model.md``). The
        loop bench prints the peak-to-peak phase of its last 8 cycles beside
-       the mean. The bandwidth row stays open: with one cycle of latency, a
+       the mean. A loss of lock returns to gear 0 and is called at 31 equal
+       decisions, because gear 1 rang on a relock and 16 decisions tripped on
+       the DCO's noise at ss and ff. The bandwidth row stays open: with one cycle of latency, a
        gear whose spread is its own limit cycle crosses over near 13 MHz
        whatever its gains.
      - ``loop.lock_error_ps`` and ``lock_swing_ps`` at every corner;
