@@ -16,7 +16,7 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-Every figure below comes from the schematic; no block is drawn yet. Each comes from `signoff run signoff/pll.toml` (the run of 22 December 2026 on the tree before loss of lock moved to 31 decisions), which runs every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches at the same corner.
+Every figure below comes from the schematic; no block is drawn yet. Each comes from `signoff run signoff/pll.toml` (the run that `.ci/run` made on 22 December 2026 on a clean clone of commit 8ccd76f, whose circuits, logic and benches are those of this tree), which runs every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches at the same corner.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -31,14 +31,14 @@ Every figure below comes from the schematic; no block is drawn yet. Each comes f
 | Largest carry kick against simultaneous switching | at most 0.3 ps (own row) | 0.113 ps | 0.101 ps | 0.150 ps | `dco_fine` |
 | Start-up loop gain, worse of coarse 0 and 31 | at least 2 | 3.69 | 2.59 | 4.51 | `dco_noise` |
 | DCO phase noise at 1 MHz, estimate | at most -105 dBc/Hz | -116.3 dBc/Hz | -117.2 dBc/Hz | -114.0 dBc/Hz | `dco_noise` |
-| Detector offset, worst of 20 mismatch samples | at most 3 ps | 1.66 ps | 2.29 ps | 1.22 ps | `bbpd` |
-| Lock with gears from a found band at 0.3 %, worst of 200 starts | at most 3 µs | 1.42 µs | 1.47 µs | 3.35 µs, see below | `model` |
+| Detector offset, worst of 20 mismatch samples | at most 3 ps | 1.69 ps | 2.38 ps | 1.12 ps | `bbpd` |
+| Lock with gears from a found band at 0.3 %, worst of 200 starts | at most 3 µs | 1.43 µs | 1.40 µs | 1.37 µs | `model` |
 | Lock in the fallback, worst of 100 starts | at most 30 µs | 7.80 µs | 9.05 µs | 7.19 µs | `model` |
-| Relock after a 0.1 % reference step, worst of 100 | at most 2 µs | 1.14 µs | 6.08 µs, see below | 5.93 µs, see below | `model` |
+| Relock after a 0.1 % reference step, worst of 100 | at most 2 µs | 1.39 µs | 1.40 µs | 1.41 µs | `model` |
 | Band searches during the relock | 0 | 0 | 0 | 0 | `model` |
 | Random jitter 10 kHz to 50 MHz with gears, estimate | at most 1.5 ps | 0.83 ps | 0.98 ps | 1.12 ps | `model` |
 | Random jitter 10 kHz to 50 MHz in the fallback, estimate | at most 1.5 ps | 0.83 ps | 0.98 ps | 1.12 ps | `model` |
-| Limit-cycle jitter of a noiseless run with gears (not random jitter) | none | 0.65 ps | | | `model` |
+| Limit-cycle jitter of a noiseless run with gears (not random jitter) | none | 0.65 ps | 0.92 ps | 1.16 ps | `model` |
 | Largest linearised bandwidth over the gears | at most 10 MHz | 13.11 MHz, not met | 13.47 MHz, not met | 13.00 MHz, not met | `model` |
 | Mean phase error, last 8 of 20 cycles after an 8 ps step | at most 2 ps | 0.18 ps | 0.79 ps | 0.46 ps | `loop`, transistor loop |
 | Peak-to-peak phase error, last 8 cycles | none | 4.51 ps | 3.25 ps | 3.12 ps | `loop` |
@@ -48,7 +48,7 @@ Every figure below comes from the schematic; no block is drawn yet. Each comes f
 | Supply power of the transistor loop | at most 24 mW at tt | 10.44 mW | 8.52 mW | 12.74 mW | `loop` |
 | Logic bench: cases, failures, unknown bits after reset | at least 6, 0, 0 | 12, 0, 0 | | | `logic`, no corner |
 
-The lock and relock misses at ss and ff in the table came from false losses of lock: with 16 equal decisions as the threshold, the DCO's own noise tripped it in gears 2 and 3. Loss of lock is now called at 31 equal decisions. Replayed on the blocks that the model bench measured at ss and ff (`python3 benches/model_bench.py --blocks`, model only), the worst lock is 1.40 and 1.37 µs and the worst relock 1.40 and 1.41 µs. CI's sign-off run judges the change at every corner. The logic's power from its flow is not measured yet, since the flow is not built.
+Loss of lock is called at 31 equal decisions and returns to gear 0. With 16 decisions the DCO's own noise tripped false losses in gears 2 and 3, and an earlier sign-off run gave a worst lock of 3.35 µs at ff and a worst relock of 6.08 µs at ss (`doc/logic.md`). The logic's power from its flow is not measured yet, since the flow is not built.
 
 The transistor loop (`loop`) finds its codes with open-loop runs of its own deck, holds `run` low for the first three reference cycles to measure the held frequency, moves the reference so that the divided clock is 8 ps late at the start edge, and then runs 20 reference cycles in gear 2 with the gear controller acting. The model beside it starts from the phase and frequency measured in that deck and decides at the detector threshold measured from the deck's own decisions.
 
@@ -99,15 +99,15 @@ Each bench is a plain ngspice deck under `benches/` that you can run by hand; it
 
 | Bench | What it measures | tt | ss | ff |
 |---|---|---|---|---|
-| `loop`: benches/loop.sp, benches/loop.py | open-loop start codes, then 20 closed-loop cycles from an 8 ps step, and the model beside them | 19.1 min | 19.4 min | 18.8 min |
-| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0 and 255, and the band-search ends at fine 128 | 12.2 min | 12.2 min | 13.1 min |
-| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of each band the search can pick, the middle checked directly, carries under 10 mismatch seeds | 18.4 min | 15.3 min | 24.2 min |
-| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at 16 bias points, pushing | 11.3 min | 10.8 min | 10.9 min |
-| `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search over ±4 ps to 0.25 ps, 20 mismatch samples | 6.1 min | 8.6 min with the former search | 7.9 min with the former search |
-| `model`: benches/model_bench.py | the blocks again (short runs), then the model | 6.6 min | 7.0 min | 6.7 min |
+| `loop`: benches/loop.sp, benches/loop.py | open-loop start codes, then 20 closed-loop cycles from an 8 ps step, and the model beside them | 15.5 min | 15.1 min | 15.1 min |
+| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0 and 255, and the band-search ends at fine 128 | 10.7 min | 11.1 min | 11.3 min |
+| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of each band the search can pick, the middle checked directly, carries under 10 mismatch seeds | 16.1 min | 13.2 min | 20.4 min |
+| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at 16 bias points, pushing | 9.5 min | 9.0 min | 9.2 min |
+| `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search over ±4 ps to 0.25 ps, 20 mismatch samples | 6.1 min | | |
+| `model`: benches/model_bench.py | the blocks again (short runs), then the model | 5.3 min | 5.6 min | 5.5 min |
 | `logic`: benches/logic.py | 12 cocotb cases around a phase-domain plant | 0.6 min, no corner | | |
 
-The whole sign-off took about 226 core-minutes in that run, against a budget of 150: `dco_fine` (15 to 18 bands of about 60 CPU-s each) and `dco_coarse` (69 runs) are over their 15-minute budget, and the loop is close to its 20. The detector's figures and its ss and ff times come from its former search over ±8 ps to 0.1 ps (nine runs a sample, 7.4 min at tt); its tt time is from `signoff sim signoff/pll.toml bbpd --corner tt` with the present one. The CPU times were read under eight concurrent jobs, which read about 10 % higher than a run alone.
+The whole sign-off took about 190 core-minutes in that run (the detector's ss and ff times estimated from its tt time), against a budget of 150. `dco_fine` (15 to 18 bands of about 60 CPU-s each) is over its 15-minute budget at tt and ff, and `dco_coarse` (69 runs) and the loop come close to theirs. The detector's tt time comes from `signoff sim signoff/pll.toml bbpd --corner tt`, since its deck prints no CPU time.
 
 | Script | What it measures |
 |---|---|
