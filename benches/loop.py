@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bbpll import corners  # noqa: E402
-from bbpll import filter as logic_model  # noqa: E402
+from model import filter as logic_model  # noqa: E402
 from bbpll import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bbpll.filter import C0, F0_HZ, STEP_HZ, Logic, LoopModel, Registers, fixed  # noqa: E402
+from model.filter import C0, F0_HZ, STEP_HZ, Logic, LoopModel, Registers, fixed  # noqa: E402
 
 DECK = ROOT / "benches" / "loop_behavioural.sp"
 # packages first, since Icarus reads them before their users

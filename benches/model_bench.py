@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bbpll import filter as logic_model  # noqa: E402
+from model import filter as logic_model  # noqa: E402
 from bbpll import spice  # noqa: E402
 from model import blocks as block_figures  # noqa: E402
 from model import report  # noqa: E402

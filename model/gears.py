@@ -4,8 +4,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from bbpll import filter as rtl
-from bbpll.filter import ONE
+from model import filter as rtl
+from model.filter import ONE
 from model import linear, plant as plants, run, sequencer
 
 SETTLE = 1024

@@ -2,7 +2,7 @@
 
 import time
 
-from bbpll.filter import ONE
+from model.filter import ONE
 from model import gears, plant as plants, scenarios
 
 

@@ -1,8 +1,8 @@
 """Filter and sequencer around the loop"""
 
-from bbpll import filter as rtl
-from bbpll import sequencer as rtl_sequencer
-from bbpll.filter import FRAC
+from model import filter as rtl
+from model import pll_ctrl as rtl_sequencer
+from model.filter import FRAC
 
 MID = rtl_sequencer.MID << FRAC
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from bbpll.filter import C0, ONE, Logic, LoopModel, Registers, fixed, gear2_start
+from model.filter import C0, ONE, Logic, LoopModel, Registers, fixed, gear2_start
 
 
 def logic(**fields):

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from bbpll.filter import ADDRESS, FRAC, Logic, Registers
-from bbpll.sequencer import (AIDED, ALIGN, FAIL, LOCKED, SEARCH, TRACK, Align, BandSearch,
+from model.filter import ADDRESS, FRAC, Logic, Registers
+from model.pll_ctrl import (AIDED, ALIGN, FAIL, LOCKED, SEARCH, TRACK, Align, BandSearch,
                              FreqCounter, PllLogic, binary, cells, gray)
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "logic"))

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from bbpll import filter as rtl
-from bbpll.filter import ONE
+from model import filter as rtl
+from model.filter import ONE
 from model import blocks, gears, plant, run, scenarios, sequencer
 
 

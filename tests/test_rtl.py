@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from bbpll.filter import ADDRESS, C0, Logic, LoopModel, fixed
+from model.filter import ADDRESS, C0, Logic, LoopModel, fixed
 
 ROOT = Path(__file__).resolve().parents[1]
 PACKAGE = ROOT / "rtl" / "bbpll_pkg.sv"

@@ -9,8 +9,8 @@ from dataclasses import replace
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bbpll import filter as logic_model  # noqa: E402
-from bbpll.filter import fixed  # noqa: E402
+from model import filter as logic_model  # noqa: E402
+from model.filter import fixed  # noqa: E402
 from model import blocks as block_figures, gears, plant as plants, scenarios  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

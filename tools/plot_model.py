@@ -14,7 +14,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from bbpll import filter as logic_model  # noqa: E402
+from model import filter as logic_model  # noqa: E402
 from model import blocks as block_figures, plant as plants, run, scenarios, sequencer  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

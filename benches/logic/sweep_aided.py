@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT), str(Path(__file__).resolve().parent)]
 
-from bbpll.sequencer import AIDED, FRAC, LOCKED, MID, TRACK, PllLogic, Registers  # noqa: E402
+from model.pll_ctrl import AIDED, FRAC, LOCKED, MID, TRACK, PllLogic, Registers  # noqa: E402
 from plant import Plant  # noqa: E402
 
 

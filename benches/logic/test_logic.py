@@ -8,8 +8,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.types import Logic, LogicArray
 
-from bbpll.filter import ADDRESS, Registers
-from bbpll.sequencer import (AIDED, ALIGN, BIAS, FAIL, IDLE, LOCKED, MID, SEARCH, STATE_NAMES,
+from model.filter import ADDRESS, Registers
+from model.pll_ctrl import (AIDED, ALIGN, BIAS, FAIL, IDLE, LOCKED, MID, SEARCH, STATE_NAMES,
                              TRACK, PllLogic)
 from plant import Plant
 
@@ -41,7 +41,7 @@ class Mismatch(AssertionError):
 
 
 class Harness:
-    """Drives the RTL and bbpll.sequencer side by side, one reference period a step."""
+    """Drives the RTL and model.pll_ctrl side by side, one reference period a step."""
 
     def __init__(self, dut, plant, regs=None):
         self.dut = dut
@@ -80,7 +80,7 @@ class Harness:
         }
         diff = {k: (got[k], model[k]) for k in OUTPUTS if got[k] is not None and got[k] != model[k]}
         if diff:
-            raise Mismatch(f"cycle {self.cycle_count}: RTL and bbpll.sequencer differ (rtl, python) {diff}")
+            raise Mismatch(f"cycle {self.cycle_count}: RTL and model.pll_ctrl differ (rtl, python) {diff}")
 
     async def reset(self, cycles=3):
         self.dut.rst_n.value = 1

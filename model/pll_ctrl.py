@@ -3,7 +3,7 @@
 import copy
 from dataclasses import dataclass
 
-from bbpll.filter import ADDRESS, FRAC, Logic, Registers
+from model.filter import ADDRESS, FRAC, Logic, Registers
 
 MID = 128
 TARGET = 2048

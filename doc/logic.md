@@ -101,7 +101,7 @@ Changes while the loop runs act as follows:
 | `pll_core` | filter, gears and registers alone, with preset codes |
 | `pll_cosim` | `pll_ctrl` in manual mode for ngspice's d_cosim |
 
-`bbpll/sequencer.py` is a bit-exact Python copy of `pll_ctrl`, built on the filter copy in `bbpll/filter.py`. `PllLogic(regs).clock(dec, div_edges, run, we, addr, wdata)` advances it one reference edge and returns its outputs. `div_edges` is the number of rising edges of `div` since the previous reference edge.
+`model/pll_ctrl.py` is a bit-exact Python copy of `pll_ctrl`, built on the filter copy in `model/filter.py`. `PllLogic(regs).clock(dec, div_edges, run, we, addr, wdata)` advances it one reference edge and returns its outputs. `div_edges` is the number of rising edges of `div` since the previous reference edge.
 
 ## Ports of `pll_ctrl`
 
@@ -187,7 +187,7 @@ The transistor loop (`benches/loop.sp`, `benches/loop.py`) and the behavioural l
 
 ## Logic bench
 
-`python3 benches/logic.py` builds `benches/logic/tb_logic.sv` around `pll_ctrl` with `iverilog -g2012` and runs the cocotb cases in `benches/logic/test_logic.py` (`--case NAME` runs one). A phase-domain plant (`benches/logic/plant.py`) closes the loop in Python. Its DCO runs at f_top·(1 - 0.0045)^coarse at fine code 128, and each fine step lowers it by 312 kHz. Its divider releases 1.5 ns after the edge that raises `div_rst_n`, gives its first edge P + 1 DCO cycles later plus 1.0 ns, and divides by 32. Its detector has an offset of 1 ps and 0.3 ps rms of noise with a fixed seed. The number of divided edges in each reference period is sent to `div` as short pulses in the second half of the period. In every case `bbpll/sequencer.py` runs beside the RTL and every output, including `rdata`, is compared at every edge. Every output bit is also checked for unknowns at every edge. The bench prints `cases`, `failures` and `reset_unknowns`, and one line for each missed case.
+`python3 benches/logic.py` builds `benches/logic/tb_logic.sv` around `pll_ctrl` with `iverilog -g2012` and runs the cocotb cases in `benches/logic/test_logic.py` (`--case NAME` runs one). A phase-domain plant (`benches/logic/plant.py`) closes the loop in Python. Its DCO runs at f_top·(1 - 0.0045)^coarse at fine code 128, and each fine step lowers it by 312 kHz. Its divider releases 1.5 ns after the edge that raises `div_rst_n`, gives its first edge P + 1 DCO cycles later plus 1.0 ns, and divides by 32. Its detector has an offset of 1 ps and 0.3 ps rms of noise with a fixed seed. The number of divided edges in each reference period is sent to `div` as short pulses in the second half of the period. In every case `model/pll_ctrl.py` runs beside the RTL and every output, including `rdata`, is compared at every edge. Every output bit is also checked for unknowns at every edge. The bench prints `cases`, `failures` and `reset_unknowns`, and one line for each missed case.
 
 | Case | What it checks |
 |---|---|
@@ -235,7 +235,7 @@ In `cold_start_top` the count of code 1 and code 2 differ from 2048 by almost th
 | Test | What it checks |
 |---|---|
 | `tests/test_filter.py` | known codes, half-up rounding, floor while held, gear lengths, gear 0 end, loss of lock at 16 and not 15, clamps and `fine_rail`, `locked`, loop sign, handover for `length2` = 40 … 47 |
-| `tests/test_rtl.py` | 1,956 edges of fixed-seed stimulus replayed into `pll_core` and compared with `bbpll/filter.py`, the same stimulus into `pll_ctrl` in manual mode against `pll_core`, and the reset test of `pll_cosim` |
+| `tests/test_rtl.py` | 1,956 edges of fixed-seed stimulus replayed into `pll_core` and compared with `model/filter.py`, the same stimulus into `pll_ctrl` in manual mode against `pll_core`, and the reset test of `pll_cosim` |
 | `tests/test_logic_sequencer.py` | Gray code, thermometer, counter window (a factor of 2 fails), search order and nearer band on both sides, `cal_fail` at both ends, alignment for seven aligned presets, aided start within 1.5 steps, manual mode against the filter copy, fallback and gain writes while running, garbled inputs |
 | `tests/test_logic_bench.py` | one cocotb case through `benches/logic.py`, its results reader, garbled, empty and missing results, and a missing simulator |
 

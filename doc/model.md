@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model is a Python package (`model/`) that runs the loop one reference cycle at a time. It copies the logic's filter and gear controller bit for bit by calling `bbpll.filter.Logic`, and puts around it the DCO's measured code-to-frequency map, the phase kicks of the fine carries, the detector's offset and metastability window, and the noise of every block. The bench `model` measures the blocks at its corner, runs the model and prints every model row of the specification.
+The model is a Python package (`model/`) that runs the loop one reference cycle at a time. It copies the logic's filter and gear controller bit for bit by calling `model.filter.Logic`, and puts around it the DCO's measured code-to-frequency map, the phase kicks of the fine carries, the detector's offset and metastability window, and the noise of every block. The bench `model` measures the blocks at its corner, runs the model and prints every model row of the specification.
 
 ## Loop as modelled
 
@@ -19,14 +19,14 @@ with Kd the phase that one fine step moves in one reference cycle (fine step tim
 | Band | the coarse code nearest 3.2 GHz at mid-scale fine; the fine map is shifted so that code 128 sits at the start error | `model/plant.py` |
 | DCO noise | a random walk of the period with sigma = sqrt(L(1 MHz) Tref) × 1 MHz / f0 (0.039 ps a reference cycle at -118 dBc/Hz), shaped by 1 + fc/f above the flicker corner fc | `model/plant.py` |
 | Reference buffer, divider, detector | white timing noise at the detector input, one draw a cycle | `model/plant.py` |
-| Gear held alone | `bbpll.filter.Logic` with one gear's gains in every gear and the fallback bit set | `model/gears.py` |
-| Sequencer | `bbpll.sequencer.PllLogic` from the end of alignment | `model/sequencer.py` |
+| Gear held alone | `model.filter.Logic` with one gear's gains in every gear and the fallback bit set | `model/gears.py` |
+| Sequencer | `model.pll_ctrl.PllLogic` from the end of alignment | `model/sequencer.py` |
 | Linearised map | crossover, closed-loop -3 dB, peaking and phase margin from L(z) on the unit circle | `model/linear.py` |
 | Runs | lock, relock and jitter over many starts, fixed seeds | `model/scenarios.py` |
 
 ### Sequencer
 
-The lock runs use `bbpll.sequencer.PllLogic`, the bit-exact copy of `pll_ctrl`, entered at the end of its alignment with the band already found. With gears the loop then starts in gear 0 from mid-scale fine. In the fallback the sequencer first runs its frequency-aided start: it times one half-beat at fine code 128 - 62 and one at 128 + 62, divides to find the corrected code, and closes the loop in gear 3 on the next zero crossing at the slow code. The phase at the start lies within the alignment's residual: it keeps the lagging preset, so the divided clock starts 0 to 1 DCO period (312.5 ps) late.
+The lock runs use `model.pll_ctrl.PllLogic`, the bit-exact copy of `pll_ctrl`, entered at the end of its alignment with the band already found. With gears the loop then starts in gear 0 from mid-scale fine. In the fallback the sequencer first runs its frequency-aided start: it times one half-beat at fine code 128 - 62 and one at 128 + 62, divides to find the corrected code, and closes the loop in gear 3 on the next zero crossing at the slow code. The phase at the start lies within the alignment's residual: it keeps the lagging preset, so the divided clock starts 0 to 1 DCO period (312.5 ps) late.
 
 ## Definitions of the rows
 
