@@ -203,3 +203,27 @@ def window_frequency_noise(zeros, periods, hop=None):
     fit = np.polyfit(x, freqs, 2)
     residual = freqs - np.polyval(fit, x)
     return float(np.sqrt(np.mean(residual ** 2))), float(fit[1])
+
+
+def fine_codes(t, cells, low, sample_times, vdd):
+    """Fine code at each sample time from the logic's active-low bank lines.
+
+    cells are the 15 unary cell lines, each worth 16 codes, and low the 4
+    binary lines, least significant first. A line between a quarter and three
+    quarters of vdd is switching, and that sample fails.
+    """
+    if len(cells) != 15 or len(low) != 4:
+        raise MeasurementError(f"{len(cells)} cell and {len(low)} binary lines, need 15 and 4")
+    sample_times = np.asarray(sample_times, dtype=float)
+    if sample_times.size == 0:
+        raise MeasurementError("no sample times")
+    codes = np.zeros(sample_times.size, dtype=int)
+    for weight, line in [(16, line) for line in cells] + [(1 << bit, line) for bit, line in enumerate(low)]:
+        t_line, v = check_wave(t, line)
+        if sample_times[0] < t_line[0] or sample_times[-1] > t_line[-1]:
+            raise MeasurementError("sample times outside the waveform")
+        levels = np.interp(sample_times, t_line, v) / vdd
+        if np.any((levels > 0.25) & (levels < 0.75)):
+            raise MeasurementError("a fine line is switching at a sample time")
+        codes += weight * (levels < 0.5)
+    return codes

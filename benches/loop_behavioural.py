@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural loop run against the Python loop model"""
+"""Behavioural loop run against the phase-domain model"""
 
 import argparse
 import shutil
@@ -12,7 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.filter import C0, F0_HZ, STEP_HZ, Logic, LoopModel, Registers, fixed  # noqa: E402
+from model import plant, sequencer  # noqa: E402
+from model import run as loop_run  # noqa: E402
+from model.blocks import F_TARGET_HZ  # noqa: E402
+from model.filter import Registers, fixed  # noqa: E402
 
 DECK = ROOT / "benches" / "loop_behavioural.sp"
 # packages first, since Icarus reads them before their users
@@ -20,9 +23,12 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (not path.name.endswi
 TREF = 10e-9
 TRELEASE = 25e-9
 TRUN = 65e-9
+# Behavioural DCO of the deck: the target at code C0, and STEP_HZ a code
+C0 = 100.25
+STEP_HZ = -210e3
 
 # Integrator start for a 0.3 percent slow DCO
-SLOW_CODE = C0 + 0.003 * F0_HZ / -STEP_HZ
+SLOW_CODE = C0 + 0.003 * F_TARGET_HZ / -STEP_HZ
 
 CASES = {
     "short": dict(cycles=20, start_gear=2, load=fixed(C0), phase_ps=8.0, exact=True),
@@ -146,9 +152,10 @@ def run_case(name, case, folder):
                             gear=trace.gear(probe), locked=int(trace.value("locked", probe))))
 
     # model from the same start
-    regs = Registers(start_gear=case["start_gear"], integ_load=case["load"])
-    model = LoopModel(Logic(regs), phase_ps=records[0]["phase"])
-    expected = model.run(case["cycles"])
+    controller = sequencer.Filter(Registers(start_gear=case["start_gear"]), integ=case["load"])
+    model = loop_run.simulate(controller, plant.ideal_plant(STEP_HZ, centre=C0), case["cycles"], records[0]["phase"])
+    expected = [dict(phase=phase, dec=dec, code=code, gear=gear)
+                for phase, dec, code, gear in zip(model.phase, model.dec, model.code, model.gear)]
     return records, expected
 
 

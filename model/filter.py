@@ -11,14 +11,6 @@ RAIL_CYCLES = 64
 LOCK_CYCLES = 64
 WINDOW = 16
 
-# Fine step and centre of the behavioural DCO
-F0_HZ = 3.2e9
-C0 = 100.25
-STEP_HZ = -210e3
-TREF_S = 10e-9
-DIVIDE = 32
-
-
 # Register map of pll_regs
 ADDRESS = {
     "kp0": 0x00, "ki0": 0x01, "kp1": 0x02, "ki1": 0x03,
@@ -188,7 +180,6 @@ class Logic:
             self.lock = 0
         return self.outputs()
 
-
     def read(self, addr):
         """Return what the read port shows before the next edge."""
         r = self.regs
@@ -240,45 +231,3 @@ class Logic:
         if we:
             self.write(addr, wdata)
         return out
-
-
-def divided_period(code, f0=F0_HZ, c0=C0, step=STEP_HZ):
-    return DIVIDE / (f0 + (code - c0) * step)
-
-
-class LoopModel:
-    """Discrete-time loop with one reference cycle of latency, phase in ps."""
-
-    def __init__(self, logic, phase_ps=8.0, f0=F0_HZ, c0=C0, step=STEP_HZ,
-                 tref=TREF_S, offset_ps=0.0):
-        self.logic = logic
-        self.phase = phase_ps
-        self.f0, self.c0, self.step_hz, self.tref = f0, c0, step, tref
-        self.offset = offset_ps
-
-    def advance(self, run=1):
-        """Return one cycle's record, then move the phase to the next edge."""
-        code = self.logic.fine
-        dec = int(self.phase + self.offset > 0)
-        gear = self.logic.gear
-        out = self.logic.step(dec, run)
-        record = dict(phase=self.phase, dec=dec, code=code, gear=gear,
-                      next_code=out.fine, integ=out.integ)
-        period = divided_period(code, self.f0, self.c0, self.step_hz)
-        self.phase += (period - self.tref) * 1e12
-        return record
-
-    def run(self, cycles):
-        return [self.advance() for _ in range(cycles)]
-
-
-def gear2_start(phase_ps=8.0, integ=fixed(C0), length2=40, handover=True):
-    regs = Registers(start_gear=2, integ_load=integ)
-    regs.length[2] = length2
-    return LoopModel(Logic(regs, handover=handover), phase_ps=phase_ps)
-
-
-if __name__ == "__main__":
-    model = gear2_start()
-    for n, rec in enumerate(model.run(20)):
-        print(f"{n:3d} {rec['phase']:8.3f} ps  dec {rec['dec']}  code {rec['code']:3d}  gear {rec['gear']}")

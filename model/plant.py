@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.blocks import DIVIDE, F_TARGET_HZ, FINE_CODES, T_REF_PS, bit_kicks, bits, fine_map
+from model.blocks import DIVIDE, F_TARGET_HZ, FINE_CODES, T_REF_PS, BlockError, bit_kicks, bits, fine_map
 
 
 @dataclass
@@ -86,8 +86,30 @@ def plant_of(blocks, error=0.0, noise=None, offset=True):
                  noise_of(blocks) if noise is None else noise)
 
 
-def ideal_plant(step_hz=-312e3, error=0.0, noise=None):
-    """Plant with equal fine steps, no kicks and a perfect detector."""
-    f = F_TARGET_HZ * (1 + error) + (np.arange(FINE_CODES) - FINE_CODES // 2) * step_hz
+def ideal_plant(step_hz=-312e3, error=0.0, noise=None, centre=FINE_CODES // 2):
+    """Plant with equal fine steps, no kicks and a perfect detector, with code centre at the target times (1 + error)."""
+    f = F_TARGET_HZ * (1 + error) + (np.arange(FINE_CODES) - centre) * step_hz
     return Plant(f, np.zeros(FINE_CODES), 0.0, 0.0, quiet() if noise is None else noise)
+
+
+def measured_plant(f_hz, step_hz, offset_ps=0.0, noise=None):
+    """Plant from frequencies measured at some fine codes, with no kicks.
+
+    Codes between two measured ones are interpolated, and codes beyond them
+    move by step_hz a code from the nearest measured one. offset_ps is the
+    phase at which the detector's decision changes.
+    """
+    if not f_hz:
+        raise BlockError("no measured fine codes")
+    codes = np.array(sorted(f_hz))
+    values = np.array([float(f_hz[code]) for code in codes])
+    if codes[0] < 0 or codes[-1] >= FINE_CODES or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BlockError(f"measured fine map out of range: {dict(f_hz)}")
+    if not math.isfinite(step_hz) or step_hz == 0 or not math.isfinite(offset_ps):
+        raise BlockError(f"fine step {step_hz!r} Hz or offset {offset_ps!r} ps")
+    every = np.arange(FINE_CODES)
+    f = np.interp(every, codes, values)
+    f = np.where(every < codes[0], values[0] + (every - codes[0]) * step_hz, f)
+    f = np.where(every > codes[-1], values[-1] + (every - codes[-1]) * step_hz, f)
+    return Plant(f, np.zeros(FINE_CODES), float(offset_ps), 0.0, quiet() if noise is None else noise)
 

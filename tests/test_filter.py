@@ -1,8 +1,15 @@
 """Python copy of the loop filter and gear controller"""
 
+import numpy as np
 import pytest
 
-from model.filter import C0, ONE, Logic, LoopModel, Registers, fixed, gear2_start
+from model import plant, sequencer
+from model import run as loop_run
+from model.filter import ONE, Logic, Registers, fixed
+
+# Lock code and fine step of the plant around the filter
+CENTRE = 100.25
+STEP_HZ = -210e3
 
 
 def logic(**fields):
@@ -117,23 +124,31 @@ def test_locked_after_64_cycles_in_gear3():
     assert lg.outputs().locked == 0 and lg.gear == 0
 
 
+def gear2_run(cycles, phase_ps=8.0, length2=40):
+    """Gear 2 from the lock code with one cycle of latency; returns the record and the filter."""
+    regs = Registers(start_gear=2)
+    regs.length[2] = length2
+    controller = sequencer.Filter(regs, integ=fixed(CENTRE))
+    record = loop_run.simulate(controller, plant.ideal_plant(STEP_HZ, centre=CENTRE), cycles, phase_ps)
+    return record, controller.logic
+
+
 def test_loop_sign():
-    model = LoopModel(logic(start_gear=2, integ_load=fixed(C0)), phase_ps=8.0)
-    records = model.run(6)
-    assert all(r["dec"] == 1 for r in records)
-    phases = [r["phase"] for r in records]
+    record, _ = gear2_run(6)
+    assert all(record.dec == 1)
+    phases = record.phase
     assert all(b < a for a, b in zip(phases[1:], phases[2:]))
     assert phases[-1] < phases[0] - 3.0
-    assert records[2]["code"] < 100
+    assert record.code[2] < 100
 
 
 @pytest.mark.parametrize("length2", range(40, 48))
 def test_handover_keeps_lock(length2):
-    model = gear2_start(length2=length2)
-    records = model.run(600)
-    entry = next(n for n, r in enumerate(records) if r["gear"] == 3)
-    print(f"gear 2 of {length2} cycles, gear 3 from cycle {entry}, "
-          f"integrator {records[entry]['integ'] / ONE:.4f}")
-    assert model.logic.losses == 0
-    assert all(r["gear"] == 3 for r in records[entry:])
-    assert abs(records[entry - 1]["integ"] / ONE - C0) < 0.5
+    record, logic = gear2_run(600, length2=length2)
+    entry = int(np.argmax(record.gear == 3))
+    assert logic.losses == 0
+    assert record.gear[entry - 1] == 2 and all(record.gear[entry:] == 3)
+    # the integrator that the handover loads, from the same run cut after it
+    _, handed = gear2_run(entry + 1, length2=length2)
+    print(f"gear 2 of {length2} cycles, gear 3 from cycle {entry}, integrator {handed.integ / ONE:.4f}")
+    assert abs(handed.integ / ONE - CENTRE) < 0.5

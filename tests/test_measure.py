@@ -207,3 +207,41 @@ def test_window_frequency_noise_short():
     # sliding windows reach four in the same span
     noise, _ = measure.window_frequency_noise(np.arange(100) / 3.2e9, 32, hop=8)
     assert noise < 1.0
+
+
+def bank_lines(t, codes_at, vdd=1.8):
+    """Active-low cell and binary lines that hold each (start, code) from its start time."""
+    cells = [np.full(t.size, vdd) for _ in range(15)]
+    low = [np.full(t.size, vdd) for _ in range(4)]
+    for start, code in codes_at:
+        after = t >= start
+        for cell in range(15):
+            cells[cell][after] = 0.0 if cell < code // 16 else vdd
+        for bit in range(4):
+            low[bit][after] = 0.0 if (code >> bit) & 1 else vdd
+    return cells, low
+
+
+def test_fine_codes_known_answer():
+    print("code 139 for 10 ns, then 120")
+    t = np.linspace(0, 20e-9, 2001)
+    cells, low = bank_lines(t, [(0.0, 139), (10e-9, 120)])
+    codes = measure.fine_codes(t, cells, low, [5e-9, 15e-9], 1.8)
+    assert list(codes) == [139, 120]
+    # the binary lines in the other order read 141
+    assert list(measure.fine_codes(t, cells, low[::-1], [5e-9], 1.8)) == [141]
+
+
+def test_fine_codes_garbled():
+    t = np.linspace(0, 20e-9, 2001)
+    cells, low = bank_lines(t, [(0.0, 139)])
+    low[2] = np.full(t.size, 0.9)
+    with pytest.raises(MeasurementError):
+        measure.fine_codes(t, cells, low, [5e-9], 1.8)
+    with pytest.raises(MeasurementError):
+        measure.fine_codes(t, cells[:14], low, [5e-9], 1.8)
+    cells, low = bank_lines(t, [(0.0, 139)])
+    with pytest.raises(MeasurementError):
+        measure.fine_codes(t, cells, low, [25e-9], 1.8)
+    with pytest.raises(MeasurementError):
+        measure.fine_codes(t, cells, low, [], 1.8)

@@ -7,13 +7,18 @@ from pathlib import Path
 
 import pytest
 
-from model.filter import ADDRESS, C0, Logic, LoopModel, fixed
+from model import plant
+from model.blocks import T_REF_PS
+from model.filter import ADDRESS, Logic, fixed
 
 ROOT = Path(__file__).resolve().parents[1]
 PACKAGE = ROOT / "rtl" / "bbpll_pkg.sv"
 RTL = [PACKAGE, *sorted(p for p in (ROOT / "rtl").glob("*.sv") if p != PACKAGE)]
 BENCHES = ROOT / "tests" / "rtl"
 SEED = 20261
+# Lock code and fine step of the plant in the closed-loop parts
+C0 = 100.25
+STEP_HZ = -210e3
 
 
 def tool(name):
@@ -56,12 +61,13 @@ class Stimulus:
             self.edge(0, run=0)
 
     def closed_loop(self, cycles, phase_ps, centre, noise_ps=0.3):
-        loop = LoopModel(self.logic, phase_ps=phase_ps, c0=centre)
+        periods = plant.ideal_plant(STEP_HZ, centre=centre).period_ps
+        phase = phase_ps
         for _ in range(cycles):
-            dec = int(loop.phase + self.random.gauss(0.0, noise_ps) > 0)
+            dec = int(phase + self.random.gauss(0.0, noise_ps) > 0)
             code = self.logic.fine
             self.edge(dec)
-            loop.phase += (32 / (loop.f0 + (code - centre) * loop.step_hz) - loop.tref) * 1e12
+            phase += periods[code] - T_REF_PS
 
     def random_decisions(self, cycles):
         for _ in range(cycles):

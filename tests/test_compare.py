@@ -1,0 +1,87 @@
+"""Model beside the transistor loop"""
+
+import numpy as np
+import pytest
+
+from model import compare, plant
+from model.blocks import BlockError
+from model.filter import ONE, Registers
+
+F = 3.2e9
+STEP = -285e3
+CARRY = -70e3
+
+
+def carry_map(codes, centre=127.5):
+    """Equal steps with an extra jump into code 128."""
+    return {c: F + (c - centre) * STEP + (CARRY if c >= 128 else 0.0) for c in codes}
+
+
+def gear2():
+    regs = Registers(start_gear=2)
+    regs.kp[2], regs.ki[2] = ONE, ONE // 16
+    return regs
+
+
+def test_anchored_map_moves_every_code_alike():
+    open_hz = {126: 3.2004e9, 127: 3.2001e9, 128: 3.1997e9}
+    anchored = compare.anchored_map(open_hz, 127, 3.2002e9)
+    assert anchored[127] == 3.2002e9
+    assert anchored[126] - anchored[127] == pytest.approx(300e3)
+    assert anchored[128] - anchored[127] == pytest.approx(-400e3)
+    with pytest.raises(BlockError):
+        compare.anchored_map(open_hz, 125, 3.2e9)
+
+
+def test_measured_plant_keeps_interpolates_and_extends():
+    measured = carry_map([126, 127, 128, 130])
+    loop = plant.measured_plant(measured, STEP, offset_ps=0.4)
+    for code, f in measured.items():
+        assert loop.f_hz[code] == f
+    assert loop.f_hz[129] == pytest.approx(0.5 * (measured[128] + measured[130]))
+    assert loop.f_hz[120] == pytest.approx(measured[126] + 6 * -STEP)
+    assert loop.f_hz[140] == pytest.approx(measured[130] + 10 * STEP)
+    assert loop.offset_ps == 0.4 and not loop.kick_ps.any()
+
+
+@pytest.mark.parametrize("measured, step", [({}, STEP), ({127: float("nan")}, STEP), ({300: F}, STEP),
+                                            ({127: F}, 0.0), ({127: -F}, STEP)])
+def test_measured_plant_garbled(measured, step):
+    with pytest.raises(BlockError):
+        plant.measured_plant(measured, step)
+
+
+def test_replay_codes_of_gear2():
+    codes = compare.replay_codes(gear2(), 127 * ONE + ONE // 2, [1, 1, 0, 0])
+    assert codes == [127, 126, 126, 128, 129]
+    with pytest.raises(BlockError):
+        compare.replay_codes(gear2(), 127 * ONE, [1, 2])
+
+
+def periods(measured, codes):
+    return np.array([32e12 / measured[c] for c in codes])
+
+
+def test_model_run_from_a_late_start():
+    measured = carry_map(range(120, 136))
+    record = compare.model_run(gear2(), 127 * ONE + ONE // 2, measured, STEP, 0.0, 8.0, 6)
+    # held first edge, then the code falls while the divided clock lags
+    assert list(record.code[:3]) == [127, 126, 126]
+    assert list(record.dec[:4]) == [1, 1, 1, 1]
+    expected = 8.0 + np.cumsum(periods(measured, record.code[:5]) - 10000.0)
+    assert record.phase[1:6] == pytest.approx(expected, abs=1e-9)
+    assert record.phase[1] == pytest.approx(8.0 - 0.4453, abs=1e-3)
+    assert record.phase[5] < record.phase[1] - 3.0
+
+
+def test_model_run_threshold_and_carry():
+    measured = carry_map(range(120, 136))
+    plain = {c: F + (c - 127.5) * STEP for c in range(120, 136)}
+    late = compare.model_run(gear2(), 127 * ONE + ONE // 2, measured, STEP, 10.0, 8.0, 6)
+    flat = compare.model_run(gear2(), 127 * ONE + ONE // 2, plain, STEP, 10.0, 8.0, 6)
+    # a threshold above the phase reads as early, so the code rises across the carry
+    assert late.dec[0] == 0 and list(late.code[:3]) == [127, 129, 129]
+    extra = 32e12 / measured[129] - 32e12 / plain[129]
+    assert extra == pytest.approx(0.2187, abs=1e-3)
+    assert late.phase[2] - flat.phase[2] == pytest.approx(extra, abs=1e-9)
+    assert late.phase[3] - flat.phase[3] == pytest.approx(2 * extra, abs=1e-9)
