@@ -2,10 +2,11 @@ DCO coarse tuning
 
 * Corner, cells and dco_core come from dco_coarse.inc in the run folder, which
 * benches/dco_coarse.py writes beside a copy of this deck with the codes set
-* (--hand COARSE,FINE writes one such folder without running it).
+* (--hand COARSE,FINE writes one such folder without running it). The deck runs
+* once for each pair of codes on its compose line.
 .include dco_coarse.inc
 
-.param coarse=16 fine=128 t_stop=3.6n t_settle=1.5n
+.param coarse=16 fine=128 t_stop=1.6n t_settle=0.3n
 
 * bank codes, active low at the drivers
 .param cn4={vdd*(1-(floor(coarse/16)-2*floor(coarse/32)))}
@@ -73,7 +74,8 @@ xdiv0 dco_clk 0 vdd 0 div2 vdd 0 div32_stage s=2
 
 * kick the tank
 * Holding the ends 0.12 V apart drives about 26 mA through the coil's series
-* loss, so the tank starts near its settled energy and settles within 1.5 ns.
+* loss, so the tank starts near its settled energy. The frequency then settles
+* as one exponential of about 0.55 ns, which the script fits.
 .ic v(tankp)=0.71 v(tankn)=0.59
 
 .csparam t_stop={t_stop} t_settle={t_settle}
@@ -81,17 +83,37 @@ xdiv0 dco_clk 0 vdd 0 div2 vdd 0 div32_stage s=2
 .control
 set num_threads=1
 option method=trap
+set wr_vecnames
+set wr_singlescale
 save time v(tankp) v(tankn) i(vcore)
-tran 1p $&t_stop 0 1p
 
-* frequency over five whole cycles after the settling time
-meas tran t_first when v(tankp)=v(tankn) rise=1 td=$&t_settle
-meas tran t_last when v(tankp)=v(tankn) rise=6 td=$&t_settle
-let freq = 5 / (t_last - t_first)
-meas tran tank_max max v(tankp) from=$&t_settle to=$&t_stop
-meas tran tank_min min v(tankp) from=$&t_settle to=$&t_stop
-meas tran core_current avg i(vcore) from=$&t_settle to=$&t_stop
-print freq
+* one run a pair of codes, coarse then fine; run K writes dco_coarse_tank_K.txt
+compose codes values 16 128
+let runs = length(codes) / 2
+let k = 0
+while k < runs
+  let c = codes[2 * k]
+  let f = codes[2 * k + 1]
+  alterparam coarse = $&c
+  alterparam fine = $&f
+  reset
+  tran 1p $&t_stop 0 1p
+
+  * swing and core current after the settling start
+  * Each figure starts from a value that fails, because a failed meas keeps the old one.
+  let tank_max = -1
+  let tank_min = 10
+  let core_current = 1
+  meas tran tank_max max v(tankp) from=$&t_settle to=$&t_stop
+  meas tran tank_min min v(tankp) from=$&t_settle to=$&t_stop
+  meas tran core_current avg i(vcore) from=$&t_settle to=$&t_stop
+  let vd = v(tankp) - v(tankn)
+  set run = "$&k"
+  wrdata dco_coarse_tank_{$run}.txt vd
+  echo RESULT $&k $&c $&f $&tank_max $&tank_min $&core_current
+  let k = k + 1
+end
+echo DONE $&k
 * batch mode would otherwise measure again after the control section
 quit 0
 .endc

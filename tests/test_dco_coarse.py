@@ -1,9 +1,10 @@
-"""DCO coarse bench: figures, log parsing and code drive"""
+"""DCO coarse bench: figures, settling fit, log parsing and code drive"""
 
 import os
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 from bbpll import spice
@@ -72,37 +73,110 @@ def test_gap_in_codes_fails():
         dco_coarse.figures(bands)
 
 
+def settling_tone(settled, amount, tau, stop=2.2e-9, step=1e-12):
+    """Tank difference whose frequency is settled - amount exp(-t / tau), on a 1 ps grid."""
+    t = np.arange(0, stop + step / 2, step)
+    phase = 2 * np.pi * (settled * t + amount * tau * (np.exp(-t / tau) - 1))
+    return t, 0.6 * np.sin(phase + 0.3)
+
+
+@pytest.mark.parametrize("amount", [9e6, -6e6])
+def test_settled_frequency_of_a_known_settling(amount):
+    print(f"3.25 GHz reached from {amount / 1e6:+.0f} MHz below with a 0.55 ns time constant")
+    t, vd = settling_tone(3.25e9, amount, 0.55e-9)
+    settled, tau, residual = dco_coarse.settled_frequency(t, vd)
+    # the last cycle alone is still 0.2 to 0.3 MHz off
+    assert settled == pytest.approx(3.25e9, abs=20e3)
+    assert tau == pytest.approx(0.55e-9, rel=0.05)
+    assert residual < 10e3
+
+
+def test_settled_frequency_of_a_steady_tone():
+    print("a steady 3.1 GHz tone")
+    t, vd = settling_tone(3.1e9, 0.0, 0.55e-9)
+    settled, _, _ = dco_coarse.settled_frequency(t, vd)
+    assert settled == pytest.approx(3.1e9, abs=5e3)
+
+
+def test_settling_that_is_no_exponential_fails():
+    print("a tone whose frequency jumps by 1 MHz halfway is refused")
+    t = np.arange(0, 2.2e-9, 1e-12)
+    freq = np.where(t < 1.4e-9, 3.2e9, 3.201e9)
+    vd = np.sin(2 * np.pi * np.cumsum(freq) * 1e-12)
+    with pytest.raises(BenchError):
+        dco_coarse.settled_frequency(t, vd)
+
+
+def test_too_few_cycles_fail():
+    print("a run that stops after 1 ns")
+    t, vd = settling_tone(3.25e9, 9e6, 0.55e-9, stop=1.0e-9)
+    with pytest.raises(BenchError):
+        dco_coarse.settled_frequency(t, vd)
+
+
+def test_garbled_tank_fails():
+    t, vd = settling_tone(3.25e9, 9e6, 0.55e-9)
+    vd[1000] = np.nan
+    with pytest.raises(Exception):
+        dco_coarse.settled_frequency(t, vd)
+
+
 def test_parse_a_real_log():
-    print("log of ss, coarse 0, fine 0")
-    values = dco_coarse.parse_log(read_case("dco_coarse_ss_c0_f0.log"))
-    assert values["freq"] == pytest.approx(3.4853066442e9)
-    assert 5 / (values["t_last"] - values["t_first"]) == pytest.approx(values["freq"], rel=1e-5)
-    assert values["core_current"] == pytest.approx(-3.456359e-3)
+    print("log of three runs at tt")
+    pairs = [(0, 0), (0, 255), (31, 255)]
+    runs = dco_coarse.parse_log(read_case("dco_coarse_tt_three.log"), pairs)
+    assert len(runs) == 3
+    assert runs[2]["core_current"] < 0 and runs[2]["tank_max"] > runs[2]["tank_min"] + 1
+
+
+def test_log_of_other_codes_fails():
+    print("a log whose second run is not the pair asked for")
+    with pytest.raises(BenchError):
+        dco_coarse.parse_log(read_case("dco_coarse_tt_three.log"), [(0, 0), (1, 255), (31, 255)])
+
+
+def test_unfinished_log_fails():
+    print("a log that stops after two runs")
+    text = read_case("dco_coarse_tt_three.log")
+    text = text[:text.index("RESULT 2 ")]
+    with pytest.raises(BenchError):
+        dco_coarse.parse_log(text, [(0, 0), (0, 255), (31, 255)])
 
 
 def test_failed_measurement_fails():
-    print("log with a failed crossing and no frequency")
+    print("a run whose measurements kept their failing start values")
+    text = read_case("dco_coarse_tt_three.log")
+    text = re.sub(r"^RESULT 1 0 255 .*$", "RESULT 1 0 255 -1 10 1", text, flags=re.M)
     with pytest.raises(BenchError):
-        dco_coarse.parse_log(read_case("dco_coarse_failed.log"))
+        dco_coarse.parse_log(text, [(0, 0), (0, 255), (31, 255)])
 
 
-def test_garbled_frequency_fails():
-    print("log with an unparsed frequency")
-    text = read_case("dco_coarse_ss_c0_f0.log").replace("freq = 3.4853066442e+09", "freq = 3.48e+0.9")
+def test_garbled_result_fails():
+    print("log with an unparsed figure")
+    text = read_case("dco_coarse_tt_three.log")
+    text = re.sub(r"^(RESULT 0 0 0 \S+)", r"\1e+0.9", text, flags=re.M)
     with pytest.raises(BenchError):
-        dco_coarse.parse_log(text)
+        dco_coarse.parse_log(text, [(0, 0), (0, 255), (31, 255)])
 
 
 def test_deck_codes_out_of_range_fail():
     with pytest.raises(BenchError):
-        dco_coarse.deck_text(32, 0)
+        dco_coarse.deck_text([(32, 0)])
     with pytest.raises(BenchError):
-        dco_coarse.deck_text(0, 256)
+        dco_coarse.deck_text([(0, 0), (0, 256)])
+    with pytest.raises(BenchError):
+        dco_coarse.deck_text([])
+
+
+def test_deck_lists_every_pair():
+    text = dco_coarse.deck_text([(3, 0), (3, 255), (4, 0)])
+    assert re.search(r"^compose codes values 3 0 3 255 4 0$", text, re.M)
+    assert re.search(r"^\.param coarse=3 fine=0 ", text, re.M)
 
 
 def drive_levels(coarse, fine, folder):
     """Levels of the deck's bank inputs at the codes, from an operating point of its sources alone."""
-    text = dco_coarse.deck_text(coarse, fine)
+    text = dco_coarse.deck_text([(coarse, fine)])
     lines = [line for line in text.splitlines()
              if line.startswith(".param") or re.match(r"^v(cn|fc|fn)\d+ ", line)]
     names = [line.split()[1] for line in lines if line.startswith("v")]
