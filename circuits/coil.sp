@@ -2,7 +2,7 @@
 
 .subckt coil tankp tankn ct vss
 * two coupled halves, tap at the midpoint
-.param ldiff=2.5n kcoil=0.5 lhalf={ldiff/(2*(1+kcoil))}
+.param ldiff=2.25n kcoil=0.5 lhalf={ldiff/(2*(1+kcoil))}
 .param rseries={6.283185307*3.2e9*ldiff/coil_q}
 
 lp tankp p1 {lhalf}

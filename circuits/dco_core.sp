@@ -16,8 +16,8 @@ xrfilt vbp vbpf vss sky130_fd_pr__res_xhigh_po w=0.35 l=134
 xcfilt vbpf vdd vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=90 m=90
 
 * fixed thin-oxide capacitance
-xfixp vss tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=610 m=610
-xfixn vss tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=610 m=610
+xfixp vss tankp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=755 m=755
+xfixn vss tankn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=755 m=755
 
 * banks
 xcoarse tankp tankn coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss coarse_bank
