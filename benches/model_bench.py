@@ -20,11 +20,6 @@ COARSE_FIRST = 19
 COARSE_STEP_GUESS = 0.004
 COARSE_TRIES = 4
 
-# The blocks have no jitter bench of their own yet, so these come from the budget
-REFBUF_JITTER_PS = 0.15
-DIVIDER_JITTER_PS = 0.15
-DETECTOR_JITTER_PS = 0.10
-
 
 def log(message):
     print(message, flush=True)
@@ -55,31 +50,44 @@ def find_band(coarse_bench, setting):
 
 
 def measure_blocks(setting):
-    """Block figures of the setting's corner, from the block benches."""
-    start = cpu()
+    """Block figures of the setting's corner, from the block benches, and the CPU seconds of each part."""
+    parts = {}
+    mark = cpu()
+
+    def part(name):
+        nonlocal mark
+        now = cpu()
+        parts[f"cpu_{name}_s"] = now - mark
+        mark = now
+        log(f"{name.replace('_', ' ')} measured, {now:.0f} s of CPU so far")
+
     coarse_bench = spice.load_bench("dco_coarse")
     band, coarse = find_band(coarse_bench, setting)
-    log(f"coarse band {band} of {sorted(coarse)}, {cpu() - start:.0f} s of CPU so far")
+    log(f"coarse band {band} of {sorted(coarse)}")
+    part("coarse")
 
     fine_bench = spice.load_bench("dco_fine")
     fine = fine_bench.code_map(setting, band, FINE_CODES)
     kicks = block_figures.carry_kicks(fine_bench.carry_kicks(setting, band))
-    log(f"fine map and carry kicks measured, {cpu() - start:.0f} s of CPU so far")
+    part("fine")
 
     offset, window, tau = spice.load_bench("bbpd").offset_and_window(setting)
-    log(f"detector measured, {cpu() - start:.0f} s of CPU so far")
+    part("detector_offset")
 
     noise = spice.load_bench("dco_noise").sources(setting, quick=True)
-    log(f"DCO noise measured, {cpu() - start:.0f} s of CPU so far")
+    part("dco_noise")
+
+    jitter = spice.load_bench("jitter_sources").measure_all(setting)
+    part("jitter_sources")
 
     blocks = block_figures.Blocks(
         corner=setting["corner"], coarse_hz={int(c): float(f) for c, f in coarse.items()}, band=band,
         fine_hz={int(c): float(f) for c, f in fine.items()}, carry_kicks_ps=kicks,
         offset_ps=float(offset), window_ps=float(window), tau_ps=float(tau),
         pn_1mhz_dbc=float(noise["pn_1mhz_dbc"]), flicker_corner_hz=float(noise["flicker_corner_hz"]),
-        refbuf_jitter_ps=REFBUF_JITTER_PS, divider_jitter_ps=DIVIDER_JITTER_PS,
-        detector_jitter_ps=DETECTOR_JITTER_PS, source=f"block benches at {setting['corner']}")
-    return blocks.check()
+        refbuf_jitter_ps=jitter["refbuf_jitter_ps"], divider_jitter_ps=jitter["divider_jitter_ps"],
+        detector_jitter_ps=jitter["detector_jitter_ps"], source=f"block benches at {setting['corner']}")
+    return blocks.check(), {**jitter, **parts}
 
 
 def block_lines(blocks):
@@ -93,6 +101,9 @@ def block_lines(blocks):
         "pn_1mhz_dbc": blocks.pn_1mhz_dbc,
         "flicker_corner_khz": blocks.flicker_corner_hz / 1e3,
         "carry_kick_max_ps": max((abs(k) for k in blocks.carry_kicks_ps.values()), default=0.0),
+        "refbuf_jitter_ps": blocks.refbuf_jitter_ps,
+        "divider_jitter_ps": blocks.divider_jitter_ps,
+        "detector_jitter_ps": blocks.detector_jitter_ps,
     }
 
 
@@ -104,6 +115,7 @@ def main():
     args = parser.parse_args()
 
     start = cpu()
+    details = {}
     if args.blocks:
         if os.environ.get("SIGNOFF_HEADER"):
             raise RuntimeError("--blocks is for design runs, never under signoff")
@@ -113,10 +125,11 @@ def main():
         folder = os.path.join(spice.ROOT, "build", "runs", "model", args.corner)
         setting = spice.setting(args.corner, folder)
         log(f"measuring the blocks at {setting['corner']} in {setting['dir']}")
-        blocks = measure_blocks(setting)
+        blocks, details = measure_blocks(setting)
         # keep the measured figures, so that design runs can replay them with --blocks
         block_figures.save(blocks, os.path.join(setting["dir"], "blocks.toml"))
     report.show(block_lines(blocks))
+    report.show({name: value for name, value in details.items() if name not in block_lines(blocks)})
 
     regs = logic_model.Registers()
     log("model with the logic's reset gains")

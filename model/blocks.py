@@ -32,9 +32,10 @@ class Blocks:
     tau_ps: float = 0.0
     pn_1mhz_dbc: float = -118.0
     flicker_corner_hz: float = 0.0
-    refbuf_jitter_ps: float = 0.0
-    divider_jitter_ps: float = 0.0
-    detector_jitter_ps: float = 0.0
+    # measured at the corner, never defaulted: a missing one fails check()
+    refbuf_jitter_ps: float = None
+    divider_jitter_ps: float = None
+    detector_jitter_ps: float = None
     source: str = ""
 
     def check(self):
@@ -59,6 +60,10 @@ class Blocks:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or not low <= value <= high:
                 raise BlockError(f"{name} = {value!r} is outside {low} to {high}")
+        # a device's noise is never exactly zero, so a zero jitter is a measurement that did not run
+        for name in ("refbuf_jitter_ps", "divider_jitter_ps", "detector_jitter_ps"):
+            if getattr(self, name) <= 0:
+                raise BlockError(f"{name} = {getattr(self, name)!r} is not a measured jitter")
         for bit, kick in self.carry_kicks_ps.items():
             if not 1 <= bit < FINE_BITS or not math.isfinite(kick) or abs(kick) > 100:
                 raise BlockError(f"carry kick {bit!r}: {kick!r} ps")

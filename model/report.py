@@ -12,6 +12,7 @@ def log(message):
 
 def figures(blocks, regs, starts=200, relocks=100, fallback_starts=100):
     """Run the model on one corner's block figures; returns figures by name."""
+    started_all = time.process_time()
     out = {}
     plant = plants.plant_of(blocks)
     code = plant.lock_code()
@@ -29,6 +30,7 @@ def figures(blocks, regs, starts=200, relocks=100, fallback_starts=100):
         cycle = gears.limit_cycle(plant, regs, g)
         step = gears.step_response(plant, regs, g)
         crossovers.append(max(m.crossover_mhz, worst.crossover_mhz))
+        out[f"bandwidth_gear{g}_mhz"] = crossovers[-1]
         log(f"gear {g}: Kp {regs.kp[g] / ONE:g}, Ki {regs.ki[g] / ONE:g} fine steps")
         out[f"gear{g}_sigma_ps"] = m.sigma_ps
         out[f"gear{g}_crossover_mhz"] = m.crossover_mhz
@@ -44,6 +46,7 @@ def figures(blocks, regs, starts=200, relocks=100, fallback_starts=100):
         out[f"gear{g}_step_pp_ps"] = step.peak_to_peak_ps
         out[f"gear{g}_step_undershoot_ps"] = step.undershoot_ps
     out["bandwidth_max_mhz"] = max(crossovers)
+    out["bandwidth_worst_gear"] = max(range(4), key=lambda g: crossovers[g])
     log(f"gear map done in {time.process_time() - started:.1f} s of CPU")
 
     # lock with gears
@@ -73,13 +76,13 @@ def figures(blocks, regs, starts=200, relocks=100, fallback_starts=100):
     out["relock_losses"] = relock.losses
     log(f"relock, {relock.starts} steps, done in {time.process_time() - started:.1f} s of CPU")
 
-    # jitter
+    # jitter: noise-driven runs, and noiseless runs whose jitter is the limit cycle alone
     started = time.process_time()
     for mode, fallback in (("gears", False), ("fallback", True)):
         out[f"jitter_{mode}_ps"] = scenarios.locked_jitter(blocks, regs, fallback=fallback)[0]
-        out[f"limit_cycle_jitter_{mode}_ps"] = scenarios.locked_jitter(blocks, regs, fallback=fallback,
-                                                                      noise=False)[0]
+        out[f"limit_cycle_{mode}_ps"] = scenarios.locked_jitter(blocks, regs, fallback=fallback, noise=False)[0]
     log(f"jitter runs done in {time.process_time() - started:.1f} s of CPU")
+    out["cpu_model_s"] = time.process_time() - started_all
     return out
 
 

@@ -84,3 +84,22 @@ def test_saved_blocks_read_back(tmp_path):
     assert again.fine_hz == case.fine_hz and again.coarse_hz == case.coarse_hz
     assert again.carry_kicks_ps == case.carry_kicks_ps
     assert (again.offset_ps, again.pn_1mhz_dbc, again.band) == (case.offset_ps, case.pn_1mhz_dbc, case.band)
+
+
+def test_unmeasured_jitter_fails():
+    case = blocks.load(CASE)
+    for name in ("refbuf_jitter_ps", "divider_jitter_ps", "detector_jitter_ps"):
+        for value in (None, 0.0, -0.1, float("nan")):
+            bad = blocks.Blocks(**{**case.__dict__, name: value})
+            with pytest.raises(blocks.BlockError):
+                bad.check()
+    text = open(CASE).read()
+    assert "divider_jitter_ps" in text
+
+
+def test_missing_jitter_in_a_case_fails(tmp_path):
+    text = open(CASE).read()
+    bad = tmp_path / "bad.toml"
+    bad.write_text("\n".join(line for line in text.split("\n") if not line.startswith("divider_jitter_ps")))
+    with pytest.raises(blocks.BlockError):
+        blocks.load(bad)

@@ -73,3 +73,18 @@ def test_worst_fraction_is_not_below_the_whole_code():
     assert worst.crossover_mhz >= whole.crossover_mhz
     # half a step puts the final gear's two codes exactly either side of the lock code
     assert worst.crossover_mhz > 1.5 * whole.crossover_mhz
+
+
+def test_report_gives_every_gear_and_the_limit_cycle_apart():
+    from model import report
+
+    out = report.figures(blocks.budget_case(), rtl.Registers(), starts=4, relocks=4, fallback_starts=4)
+    per_gear = [out[f"bandwidth_gear{g}_mhz"] for g in range(4)]
+    assert out["bandwidth_max_mhz"] == max(per_gear)
+    assert per_gear[out["bandwidth_worst_gear"]] == max(per_gear)
+    assert len(set(per_gear)) > 1
+    # the noiseless runs are printed apart; noise can dither the limit cycle down as well as add to it
+    for mode in ("gears", "fallback"):
+        assert out[f"limit_cycle_{mode}_ps"] > 0 and out[f"jitter_{mode}_ps"] > 0
+        assert out[f"limit_cycle_{mode}_ps"] != out[f"jitter_{mode}_ps"]
+    assert "limit_cycle_jitter_gears_ps" not in out

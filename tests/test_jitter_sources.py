@@ -1,0 +1,161 @@
+"""Jitter of the reference buffer, divider and detector"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import jitter_sources as js  # noqa: E402
+from bbpll.measure import MeasurementError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+
+
+def ramp(t, start, stop, rising=True):
+    """A rail-to-rail ramp from start to stop."""
+    v = np.clip((t - start) / (stop - start), 0.0, 1.0) * VDD
+    return v if rising else VDD - v
+
+
+def test_edge_of_a_ramp():
+    t = np.arange(0, 200e-12, 0.5e-12)
+    found = js.edge(t, ramp(t, 50e-12, 150e-12), VDD, t[-1])
+    assert found["direction"] == "rise"
+    assert found["time"] == pytest.approx(100e-12, abs=0.1e-12)
+    # the window opens where the node leaves its rail by a tenth of the supply
+    assert found["start"] == pytest.approx(60e-12, abs=0.6e-12)
+    assert found["slew"] == pytest.approx(VDD / 100e-12, rel=1e-3)
+    falling = js.edge(t, ramp(t, 50e-12, 150e-12, rising=False), VDD, t[-1])
+    assert falling["direction"] == "fall" and falling["slew"] < 0
+    assert js.edge(t, ramp(t, 50e-12, 150e-12), VDD, t[-1], direction="fall") is None
+    assert js.edge(t, ramp(t, 50e-12, 150e-12), VDD, 90e-12) is None
+
+
+def test_path_edges_follow_the_chain():
+    t = np.arange(0, 400e-12, 0.5e-12)
+    # a toggles twice, so only its edge before b's counts
+    a = ramp(t, 20e-12, 60e-12) - ramp(t, 300e-12, 340e-12) + 0.0
+    waves = {"time": t, "a": np.clip(a, 0, VDD), "b": ramp(t, 60e-12, 120e-12, rising=False),
+             "out": ramp(t, 120e-12, 200e-12)}
+    nodes = [("out", None, "rise", None), ("b", "out", None, None), ("a", "b", None, None)]
+    edges = js.path_edges(waves, nodes, VDD)
+    assert edges["out"]["time"] == pytest.approx(160e-12, abs=0.2e-12)
+    assert edges["b"]["direction"] == "fall" and edges["b"]["time"] == pytest.approx(90e-12, abs=0.2e-12)
+    assert edges["a"]["direction"] == "rise" and edges["a"]["time"] == pytest.approx(40e-12, abs=0.2e-12)
+    del waves["a"]
+    with pytest.raises(MeasurementError):
+        js.path_edges(waves, nodes, VDD)
+
+
+def test_grid_and_weights():
+    times = js.grid([(0.0, 10e-12), (20e-12, 24e-12)], 2e-12)
+    assert times[0] == 0.0 and times[-1] == pytest.approx(24e-12)
+    assert 10e-12 in times and 20e-12 in times
+    inside = times <= 10e-12 + 1e-18
+    weights = js.trapezoid_weights(times, inside)
+    assert weights.sum() == pytest.approx(10e-12)
+    assert weights[~inside].sum() == 0
+
+
+def test_noise_table_splits_white_and_flicker():
+    table = js.read_table(os.path.join(CASES, "model_jitter_noise.txt"), "frequency")
+    white, flicker = js.split_noise(table)
+    assert white == pytest.approx([2.4e-13, 1.6e-15], rel=1e-6)
+    assert list(flicker) == ["m.xa.x1.msky130_fd_pr__nfet_01v8"]
+    assert flicker["m.xa.x1.msky130_fd_pr__nfet_01v8"] == pytest.approx([1e-7, 3e-8])
+
+
+def test_jitter_by_hand():
+    white, flicker = np.array([2.4e-13, 1.6e-15]), {"m1": np.array([1e-7, 3e-8])}
+    white_s, flicker_s = js.jitter_from_noise([1e-12, 1e-12], white, flicker)
+    # variance of a white current's charge over T is S T / 2
+    assert white_s == pytest.approx(math.sqrt(1e-12 * (2.4e-13 + 1.6e-15) / 2), rel=1e-9)
+    assert flicker_s == pytest.approx(1.3e-19 * math.sqrt(1e6 * math.log(5000)), rel=1e-9)
+    # white adds in power over instants, flicker in amplitude
+    double_white, double_flicker = js.jitter_from_noise([2e-12, 2e-12], white, flicker)
+    assert double_white == pytest.approx(math.sqrt(2) * white_s)
+    assert double_flicker == pytest.approx(2 * flicker_s)
+
+
+def test_garbled_or_missing_noise_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        js.read_table(os.path.join(CASES, "model_jitter_noise_garbled.txt"), "frequency")
+    with pytest.raises(MeasurementError):
+        js.read_table(tmp_path / "none.txt", "frequency")
+    text = open(os.path.join(CASES, "model_jitter_noise.txt")).read().split("\n")
+    changed = tmp_path / "changed.txt"
+    changed.write_text("\n".join(text[:2] + [text[2].replace("onoise.rload ", "onoise.rother ")] + text[3:]))
+    with pytest.raises(MeasurementError):
+        js.read_table(changed, "frequency")
+    with pytest.raises(MeasurementError):
+        js.split_noise({"frequency": np.array([1e6]), "onoise_spectrum": np.array([1e-7])})
+    with pytest.raises(MeasurementError):
+        js.split_noise({"onoise.m1.1overf": np.array([1e-7])})
+
+
+def test_latch_slope_and_kick_weight():
+    balance = js.read_kicks(os.path.join(CASES, "model_jitter_kicks.txt"), 4)
+    sample, slope = js.linear_sample(balance, 1, 2, 0.25e-12, VDD)
+    # the last sample is beyond the linear range
+    assert sample == 4
+    assert slope == pytest.approx(0.04 / 0.5e-12)
+    runs = [{"name": "xdet.op", "time": 1e-10}]
+    weights = js.kick_weights(runs, balance, sample, slope, 0.2e-15)
+    assert weights["xdet.op"][0][1] == pytest.approx(0.004 / 0.2e-15 / slope)
+    # div early and late swapped gives the opposite sign
+    _, swapped = js.linear_sample(balance, 2, 1, 0.25e-12, VDD)
+    assert swapped == pytest.approx(-slope)
+
+
+def test_bent_or_short_kicks_fail(tmp_path):
+    balance = js.read_kicks(os.path.join(CASES, "model_jitter_kicks.txt"), 4)
+    bent = balance.copy()
+    bent[2] = bent[0] + 3 * (bent[2] - bent[0])
+    with pytest.raises(MeasurementError):
+        js.linear_sample(bent, 1, 2, 0.25e-12, VDD)
+    with pytest.raises(MeasurementError):
+        js.read_kicks(os.path.join(CASES, "model_jitter_kicks.txt"), 5)
+    short = tmp_path / "short.txt"
+    short.write_text(open(os.path.join(CASES, "model_jitter_kicks.txt")).read().replace(" 0.6000 0.6000\n", "\n"))
+    with pytest.raises(MeasurementError):
+        js.read_kicks(short, 4)
+
+
+def test_coupled_input_by_slope():
+    t = np.arange(0, 400e-12, 0.5e-12)
+    slope = 1e10
+    waves = {"time": t, "xbufdiv.gp": slope * t, "xbufdiv.gn": -slope * t,
+             "xbufdiv.ap": ramp(t, 100e-12, 200e-12, rising=False),
+             "xbufdiv.an": ramp(t, 100e-12, 200e-12)}
+    values = {"gp_noise_v": 3e-4, "gn_noise_v": 4e-4}
+    assert js.coupled_inputs(values, waves, VDD) == pytest.approx(5e-4 / slope, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        js.coupled_inputs({"gp_noise_v": 3e-4}, waves, VDD)
+
+
+def test_hold_include_holds_and_weights():
+    t = np.array([0.0, 10e-12, 20e-12])
+    waves = {"time": t, "a": np.array([0.0, 0.9, 1.8]), "vdd": np.full(3, VDD), "ref_src": np.array([0, 1.8, 1.8]),
+             "m.x1.m0#body": np.zeros(3)}
+    text, names = js.hold_text(waves, np.array([5e-12, 15e-12]), {"a": np.array([2.0, 0.0])}, ["ref_src"])
+    assert names == ["a"]
+    assert "bh0 hh0 0 v = pwl(v(point), 0, 0.45, 1, 1.35)" in text
+    assert ".func held_ref_src(x) {pwl(x, 0, 0.9, 1, 1.8)}" in text
+    assert "bout out 0 v = pwl(v(point), 0, 2, 1, 0) * i(vh0)" in text
+
+
+def test_failed_runs_fail():
+    with pytest.raises(Exception):
+        js.check_log("x", "Error: no such device\nRESULT done 1\n", 0)
+    with pytest.raises(Exception):
+        js.check_log("x", "nothing finished\n", 0)
+    with pytest.raises(Exception):
+        js.check_log("x", "RESULT done 1\n", 1)
+    js.check_log("x", "RESULT done 1\n", 0)
+    with pytest.raises(MeasurementError):
+        js.results("RESULT gp_noise_v\n")
