@@ -387,7 +387,7 @@ def edge_path(setting, name, path):
     """Jitter of a buffer or divider edge from held .noise along the edge; returns figures and CPU seconds."""
     vdd = setting["vdd"]
     driven = path["driven"]
-    params = {"hold": 0, "points": 1, "t_stop": path["t_stop"]}
+    params = {"hold": 0, "points": 1, "t_stop": path["t_stop"], "fnoise": FNOISE}
     folder, values, cpu = run(setting, name, path["deck"], params, idle_text(driven))
     waves = measure.read_wrdata(os.path.join(folder, WAVE))
     edges = path_edges(waves, path["nodes"], vdd)
@@ -421,8 +421,8 @@ def edge_path(setting, name, path):
     folder, _, seconds = run(setting, name, path["deck"], params, text)
     cpu += seconds
     table = read_table(os.path.join(folder, NOISE), "frequency")
-    if len(table["frequency"]) != len(times):
-        raise MeasurementError(f"{name}: {len(table['frequency'])} noise rows for {len(times)} instants")
+    if len(table["frequency"]) != len(times) or np.any(np.abs(table["frequency"] / FNOISE - 1) > 1e-6):
+        raise MeasurementError(f"{name}: {len(table['frequency'])} noise rows for {len(times)} instants at {FNOISE:g} Hz")
     white, flicker = split_noise(table)
     white_s, flicker_s = jitter_from_noise(step, white, flicker)
     log(f"{name}: {len(edges)} nodes on the edge, {len(times)} held instants, "
@@ -530,7 +530,7 @@ def detector(setting):
     path = DETECTOR
     driven = path["driven"]
     name = "detector"
-    params = {"hold": 0, "points": 1, "kicks": 1, "t_stop": 0.8e-9}
+    params = {"hold": 0, "points": 1, "kicks": 1, "t_stop": 0.8e-9, "fnoise": FNOISE}
     folder, _, cpu = run(setting, name, path["deck"], params, kick_text([], driven=driven))
     waves = measure.read_wrdata(os.path.join(folder, WAVE))
     samples = latch_samples(waves, vdd)
@@ -586,16 +586,15 @@ def detector(setting):
     folder, _, seconds = run(setting, name, path["deck"], params, text)
     cpu += seconds
     table = read_table(os.path.join(folder, NOISE), "frequency")
-    if len(table["frequency"]) != len(times):
-        raise MeasurementError(f"{name}: {len(table['frequency'])} noise rows for {len(times)} instants")
+    if len(table["frequency"]) != len(times) or np.any(np.abs(table["frequency"] / FNOISE - 1) > 1e-6):
+        raise MeasurementError(f"{name}: {len(table['frequency'])} noise rows for {len(times)} instants at {FNOISE:g} Hz")
     white, flicker = split_noise(table)
     white_s, flicker_s = jitter_from_noise(step, white, flicker)
     log(f"{name}: balance slope {slope * 1e-12 * 1e3:.2f} mV/ps at {(samples[sample]) * 1e9:.3f} ns, "
         f"{len(kick_rows)} kicks, {len(times)} held instants, white {white_s * 1e12:.4f} ps, "
         f"flicker {flicker_s * 1e12:.4f} ps, {cpu:.1f} CPU-s")
-    largest = {node: max(abs(w) for _, w in series) for node, series in points.items()}
     return {"white_ps": white_s * 1e12, "flicker_ps": flicker_s * 1e12, "slope_v_per_ps": slope * 1e-12,
-            "weights": points, "largest": largest, "cpu": cpu}
+            "weights": points, "cpu": cpu}
 
 
 # Whole bench
