@@ -17,12 +17,17 @@ BANK_DECK = os.path.join(ROOT, "benches", "dco_fine_bank.sp")
 
 SLOTS = 27
 # Codes of the runs of a band, one run for each end, so that no run jumps across the band
-# A code after a cell carry is held for two slots, since a carry settles over more than one slot
-CHAINS = {"low": [0, 1, 2, 3, 4, 7, 8, 15, 16, 16], "high": [239, 240, 240, 241, 242, 243, 244, 247, 248]}
+# A code after a cell carry or a jump is held for two slots: a carry settles over more than one
+# slot, and after a jump the rising lines' last tens of millivolts, slowed by their decoupling,
+# moved the next step by up to 80 kHz
+CHAINS = {"low": [0, 1, 2, 3, 4, 7, 7, 8, 15, 15, 16, 16], "high": [239, 240, 240, 241, 242, 243, 244, 247, 247, 248]}
 # The start band also checks the middle of the band directly
 MIDDLE_CHAIN = [126, 127, 128, 128, 129]
 SETTLE = 2.8e-9
 T_SWITCH = 3.7e-9
+# A probe of a band's mid-scale frequency needs about 0.2 MHz, so it starts its window earlier
+PROBE_SETTLE = 1.5e-9
+PROBE_STOP = 2.5e-9
 T_HOLD = 1.08e-9
 GUARD = 0.25e-9
 JUMP_GUARD = 0.25e-9
@@ -38,7 +43,12 @@ HIGH_END = {"bit0": 240, "bit1": 241, "bit2": 243, "bit3": 247, "cell": 239}
 MIDDLE = 127
 
 TARGET = (3.12e9, 3.28e9)
-START_BAND = {"tt": 16, "ss": 14, "ff": 17}
+START_BAND = {"tt": 19, "ss": 16, "ff": 19}
+# coarse step guessed before two bands are measured, as a fraction of the frequency
+GUESS_STEP = 0.004
+# A half-way point between bands nearer an end of the range than this is measured on both sides;
+# the line through three measured bands predicts the others within about 0.2 MHz
+MARGIN = 1.5e6
 SEEDS = range(1, 11)
 # cycles of each state of the bank run; the first is dropped
 BANK_CYCLES = 3
@@ -181,11 +191,11 @@ def landing(t, waves, line, edge, vdd):
     return float(times[0]) - edge
 
 
-def analyse_band(waves, codes, vdd):
+def analyse_band(waves, codes, vdd, settle=SETTLE, switch=T_SWITCH):
     """Frequencies, steps, kicks and landing times of one chain run."""
     t = waves["time"]
     tank = waves["v(tankp)"] - waves["v(tankn)"]
-    slot_edges = [SETTLE] + [T_SWITCH + s * T_HOLD for s in range(len(codes) - 1)] + [T_SWITCH + (len(codes) - 1) * T_HOLD]
+    slot_edges = [settle] + [switch + s * T_HOLD for s in range(len(codes) - 1)] + [switch + (len(codes) - 1) * T_HOLD]
     # one window for every run of equal codes
     held, edges, guards, lands, settling = [codes[0]], [slot_edges[0]], [0.0], [], [True]
     for s in range(1, len(codes)):
@@ -216,54 +226,90 @@ def analyse_band(waves, codes, vdd):
         result["steps"][before] = float(freqs[s - 1] - freqs[s])
         result["kicks"][before] = float(jump / (2 * freqs[s - 1]))
         result["landing"][before] = lands[s - 1]
-    inside = t > SETTLE
-    result["vcm"] = float(np.mean(0.5 * (waves["v(tankp)"][inside] + waves["v(tankn)"][inside])))
-    result["amp"] = float(0.5 * (np.max(waves["v(tankp)"][inside]) - np.min(waves["v(tankp)"][inside])))
+    last = max(edges[-2] + guards[-1], edges[-1] - T_HOLD)
+    result["swing"] = tank_swing(t, waves["v(tankp)"], waves["v(tankn)"], freqs[-1], last, edges[-1])
+    result["vcm"], result["amp"] = result["swing"]["vcm"], result["swing"]["amp"]
     return result
 
 
-def chain_run(setting, coarse, codes, name):
+def tank_swing(t, tankp, tankn, freq, start, stop):
+    """Common mode, swing a side and the common mode's second harmonic over a window.
+
+    The sides are fitted as vcm + amp sin(theta) + cm2 sin(2 theta + phase) and
+    vcm - amp sin(theta) + cm2 sin(2 theta + phase), with theta = 2 pi freq t + theta0;
+    phase is in degrees.
+    """
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 20 or (stop - start) * freq < 2:
+        raise measure.MeasurementError(f"window of {(stop - start) * 1e9:.2f} ns too short for the tank's swing")
+    ts = t[inside]
+    omega = 2 * np.pi * freq * ts
+    difference = 0.5 * (tankp[inside] - tankn[inside])
+    common = 0.5 * (tankp[inside] + tankn[inside])
+    first = np.linalg.lstsq(np.column_stack([np.sin(omega), np.cos(omega)]), difference, rcond=None)[0]
+    second = np.linalg.lstsq(np.column_stack([np.ones(ts.size), np.sin(2 * omega), np.cos(2 * omega)]),
+                             common, rcond=None)[0]
+    amp, theta0 = float(np.hypot(*first)), float(np.arctan2(first[1], first[0]))
+    cm2, cm2_angle = float(np.hypot(second[1], second[2])), float(np.arctan2(second[2], second[1]))
+    phase = np.degrees(cm2_angle - 2 * theta0)
+    return {"vcm": float(second[0]), "amp": amp, "freq": float(freq), "cm2": cm2,
+            "phase": float((phase + 180.0) % 360.0 - 180.0)}
+
+
+def chain_run(setting, coarse, codes, name, settle=SETTLE, switch=T_SWITCH):
     """One oscillator run through a chain of codes.
 
-    The buffers' input level measured at the end of a run starts the next one.
+    The buffers' input level measured at the end of a run starts the next one,
+    unless the run is a short probe, too short to settle it.
     """
     if len(codes) > SLOTS:
         raise ValueError(f"{len(codes)} codes for {SLOTS} slots")
     levels = setting.setdefault("fine_levels", {"bias_in": 0.478 * setting["vdd"], "drop_off": 0.06, "drop_on": 0.009})
     folder = os.path.join(setting["dir"], f"fine_band{coarse}_{name}")
-    stop = T_SWITCH + (len(codes) - 1) * T_HOLD
+    stop = switch + (len(codes) - 1) * T_HOLD
     padded = codes + [codes[-1]] * (SLOTS - len(codes))
     values = {"coarse": coarse, **{f"fine{s}": code for s, code in enumerate(padded)},
-              "t_switch": f"{T_SWITCH:.4e}", "t_hold": f"{T_HOLD:.4e}", "t_stop": f"{stop:.4e}",
+              "t_switch": f"{switch:.4e}", "t_hold": f"{T_HOLD:.4e}", "t_stop": f"{stop:.4e}",
               **{key: f"{value:.5f}" for key, value in levels.items()}}
     cpu = run_deck(DECK, folder, oscillator_setup(setting), values)
     waves = measure.read_wrdata(os.path.join(folder, "waves.txt"))
-    result = analyse_band(waves, codes, setting["vdd"])
+    result = analyse_band(waves, codes, setting["vdd"], settle, switch)
     t = waves["time"]
     window = (t[-1] - T_HOLD, t[-1] - 0.01e-9)
-    levels["bias_in"] = 0.5 * (measure.time_mean(t, waves["v(xbufadc.gp)"], *window)
-                               + measure.time_mean(t, waves["v(xbufdiv.gp)"], *window))
+    if switch >= T_SWITCH:
+        levels["bias_in"] = 0.5 * (measure.time_mean(t, waves["v(xbufadc.gp)"], *window)
+                                   + measure.time_mean(t, waves["v(xbufdiv.gp)"], *window))
     setting["fine_cpu"] = setting.get("fine_cpu", 0.0) + cpu
     spice.log(f"coarse {coarse} {name}: {result['freq'][codes[0]] / 1e9:.5f} to {result['freq'][codes[-1]] / 1e9:.5f} GHz, "
               f"fit residual {result['residual'] * 1e6:.2f} u half cycles, settling {result['tau'] * 1e9:.1f} ns, {cpu:.0f} s CPU")
     return result
 
 
-def band_run(setting, coarse, middle=False):
-    """Oscillator runs at both ends of a band, merged; cached in the setting."""
+def band_run(setting, coarse, chains=("low", "high")):
+    """Oscillator runs of a band, merged; each chain is cached in the setting."""
     if not 0 <= coarse <= 31:
         raise ValueError(f"coarse code {coarse} out of range")
     cache = setting.setdefault("fine_bands", {}).setdefault(coarse, {})
-    chains = dict(CHAINS, middle=MIDDLE_CHAIN) if middle else CHAINS
-    for name, codes in chains.items():
+    codes = dict(CHAINS, middle=MIDDLE_CHAIN)
+    for name in chains:
         if name not in cache:
-            cache[name] = chain_run(setting, coarse, codes, name)
+            cache[name] = chain_run(setting, coarse, codes[name], name)
     merged = {"freq": {}, "steps": {}, "kicks": {}, "landing": {}}
-    for part in cache.values():
+    for name in chains:
         for key in merged:
-            merged[key].update(part[key])
-    merged["vcm"], merged["amp"] = cache["low"]["vcm"], cache["low"]["amp"]
+            merged[key].update(cache[name][key])
+    merged["swing"] = cache[chains[0]]["swing"]
     return merged
+
+
+def probe(setting, coarse):
+    """Frequency at mid-scale fine from a short run; cached in the setting."""
+    if not 0 <= coarse <= 31:
+        raise ValueError(f"coarse code {coarse} out of range")
+    cache = setting.setdefault("fine_probes", {})
+    if coarse not in cache:
+        cache[coarse] = chain_run(setting, coarse, [MIDDLE], "probe", PROBE_SETTLE, PROBE_STOP)["freq"][MIDDLE]
+    return cache[coarse]
 
 
 def mid_scale(result):
@@ -304,69 +350,105 @@ def carry_kicks(setting, coarse):
     return kicks
 
 
-def covering_bands(setting):
+def predicted_mids(measured):
+    """Mid-scale frequency of every band, from a straight line of 1 / f^2 against the coarse code.
+
+    The coarse bank adds equal units, so 1 / f^2 grows nearly in proportion to
+    the code; one measured band takes the slope from GUESS_STEP.
+    """
+    codes = np.array(sorted(measured), dtype=float)
+    inverse = np.array([measured[int(code)] ** -2 for code in codes])
+    if codes.size == 1:
+        slope, offset = 2 * GUESS_STEP * inverse[0], inverse[0] - 2 * GUESS_STEP * inverse[0] * codes[0]
+    else:
+        slope, offset = np.polyfit(codes, inverse, 1)
+    if slope <= 0:
+        raise measure.MeasurementError("mid-scale frequency does not fall with the coarse code")
+    return {code: float((offset + slope * code) ** -0.5) for code in range(32)}
+
+
+def picked_bands(mids):
     """Bands that the band search can pick for a target in 3.12 to 3.28 GHz.
 
     The search keeps the band whose mid-scale frequency is nearest the target,
     so a band is picked when the half-way points to its neighbours enclose part
-    of the range. Bands are run outward from the start band while the next one,
-    predicted from the last coarse step, may still be picked.
+    of the range.
     """
-    start = START_BAND.get(setting["corner"], 16)
-    mids = {start: mid_scale(band_run(setting, start, middle=True))}
-    predicted = {}
-    for direction in (-1, 1):
-        code = start
-        while 0 <= code + direction <= 31:
-            back = code - direction
-            step = abs(mids[back] - mids[code]) if back in mids else 0.005 * mids[code]
-            guess = mids[code] - direction * step
-            predicted[code + direction] = guess
-            if not TARGET[0] - 0.6 * step <= guess <= TARGET[1] + 0.6 * step:
-                break
-            code += direction
-            mids[code] = mid_scale(band_run(setting, code))
     picked = []
-    for code in sorted(mids):
-        upper = mids.get(code - 1, predicted.get(code - 1))
-        lower = mids.get(code + 1, predicted.get(code + 1))
-        top = (mids[code] + upper) / 2 if upper is not None else float("inf")
-        bottom = (mids[code] + lower) / 2 if lower is not None else 0.0
+    for code in range(32):
+        top = (mids[code] + mids[code - 1]) / 2 if code > 0 else float("inf")
+        bottom = (mids[code] + mids[code + 1]) / 2 if code < 31 else 0.0
         if bottom <= TARGET[1] and top >= TARGET[0]:
             picked.append(code)
-    return picked, mids
+    if not picked:
+        raise measure.MeasurementError("no band covers the output range")
+    if picked != list(range(picked[0], picked[-1] + 1)):
+        raise measure.MeasurementError(f"covering bands {picked} are not adjacent")
+    return picked
+
+
+def covering_bands(setting, start, start_mid):
+    """Covering bands, from measured mid-scale frequencies and the line through them.
+
+    The start band and the predicted top and bottom bands are measured; a band
+    whose half-way point to a neighbour lies within MARGIN of either end of the
+    range is measured too, with that neighbour, until no such point is left.
+    Bands between the two ends are predicted only, since the steps follow f^3
+    and the rows lie at the top and bottom bands.
+    """
+    measured = {start: start_mid}
+    while True:
+        mids = {**predicted_mids(measured), **measured}
+        picked = picked_bands(mids)
+        needed = [code for code in (picked[0], picked[-1]) if code not in measured]
+        for code in range(31):
+            half_way = (mids[code] + mids[code + 1]) / 2
+            if min(abs(half_way - edge) for edge in TARGET) < MARGIN:
+                needed += [c for c in (code, code + 1) if c not in measured]
+        if not needed:
+            if any(measured[a] <= measured[b] for a in measured for b in measured if a < b):
+                raise measure.MeasurementError("measured mid-scale frequencies do not fall with the coarse code")
+            return picked, measured
+        for code in sorted(set(needed)):
+            measured[code] = probe(setting, code)
 
 
 # bank elements under a driven swing
 
-def bank_elements(setting, vcm, amp, freq, seed=None):
+def bank_elements(setting, swing, seed=None):
     """Capacitance change a side of every bank line, in farads, from the bank alone."""
     tag = "nominal" if seed is None else f"seed{seed}"
     folder = os.path.join(setting["dir"], f"fine_bank_{tag}")
     setup = f".include {header_file(setting, seed)}\n.include {setting['netlist']}\n.include {corners.kit_cells()}\n"
-    values = {"vcm": f"{vcm:.4f}", "amp": f"{amp:.4f}", "freq": f"{freq:.6e}", "cycles": BANK_CYCLES}
+    values = {"vcm": f"{swing['vcm']:.4f}", "amp": f"{swing['amp']:.4f}", "freq": f"{swing['freq']:.6e}",
+              "cm2": f"{swing['cm2']:.4f}", "phase": f"{swing['phase']:.2f}", "cycles": BANK_CYCLES}
     cpu = run_deck(BANK_DECK, folder, setup, values)
     waves = measure.read_wrdata(os.path.join(folder, "bank.txt"))
-    caps = state_capacitance(waves["time"], waves["i(vtankp)"], waves["i(vtankn)"], amp, freq, len(LINES) + 1, BANK_CYCLES)
-    return {line: caps[j + 1] - caps[0] for j, line in enumerate(LINES)}, cpu
+    caps = state_capacitance(waves["time"], waves["i(vtankp)"], waves["i(vtankn)"], waves["v(tankp)"],
+                             waves["v(tankn)"], swing["freq"], len(LINES) + 2, BANK_CYCLES)
+    # Take the lines against the last state, all off: the first still carries the start, which
+    # moved every line alike by up to 0.06 fF and a carry, which swaps five lines, by 0.3 of a step
+    return {line: caps[j + 1] - caps[-1] for j, line in enumerate(LINES)}, cpu
 
 
-def state_capacitance(t, current_p, current_n, amp, freq, states, cycles=4):
-    """Capacitance a side of each state, from the quadrature fundamental over its last whole cycles."""
+def state_capacitance(t, current_p, current_n, volt_p, volt_n, freq, states, cycles=4, dropped=1):
+    """Capacitance a side of each state, from the fundamentals of current and voltage over its last whole cycles."""
     period = 1 / freq
     caps = []
     for state in range(states):
-        start, stop = (state * cycles + 1) * period, (state + 1) * cycles * period
+        start, stop = (state * cycles + dropped) * period, (state + 1) * cycles * period
         if stop > t[-1] + 1e-15:
             raise measure.MeasurementError(f"state {state} runs past the end of the run")
-        grid = np.linspace(start, stop, 64 * (cycles - 1) + 1)
-        phase = np.cos(2 * np.pi * freq * grid)
-        # a source's current flows into its positive node, so the bank draws -i
+        grid = np.linspace(start, stop, 64 * (cycles - dropped) + 1)
+        turn = np.exp(-2j * np.pi * freq * grid)
         sides = []
-        for current, sign in ((current_p, 1.0), (current_n, -1.0)):
-            drawn = -np.interp(grid, t, current)
-            quadrature = 2 * np.trapezoid(drawn * phase, grid) / (stop - start)
-            sides.append(sign * quadrature / (2 * np.pi * freq * amp))
+        for current, volt in ((current_p, volt_p), (current_n, volt_n)):
+            # a source's current flows into its positive node, so the bank draws -i
+            drawn = np.trapezoid(-np.interp(grid, t, current) * turn, grid)
+            across = np.trapezoid(np.interp(grid, t, volt) * turn, grid)
+            if abs(across) < 1e-12 * (stop - start):
+                raise measure.MeasurementError(f"state {state}: no swing on a side")
+            sides.append((drawn / across).imag / (2 * np.pi * freq))
         caps.append(0.5 * (sides[0] + sides[1]))
     return np.array(caps)
 
@@ -396,77 +478,98 @@ def span_capacitance(elements, first, last):
 
 # bench
 
+def middle_prediction(top, bottom, middle):
+    """Steps 126 to 129 of the start band, from the top and bottom bands' maps.
+
+    Each step is interpolated between the two bands in f^3 at the start band's
+    frequency, which is how the steps of the bands between them follow.
+    """
+    found = {}
+    for k in (126, 127, 128):
+        f_top, f_bottom = mid_scale(top), mid_scale(bottom)
+        s_top, s_bottom = derived_steps(top)[k], derived_steps(bottom)[k]
+        weight = (middle["freq"][k] ** 3 - f_bottom ** 3) / (f_top ** 3 - f_bottom ** 3)
+        found[k] = s_bottom + (s_top - s_bottom) * weight
+    return found
+
+
+def log_band(code, result):
+    spice.log(f"  coarse {code}: steps " + ", ".join(
+        f"{k}>{k + 1} {result['steps'][k] / 1e3:.1f}" for k in sorted(result["steps"]))
+        + " kHz; kicks " + ", ".join(f"{k}>{k + 1} {result['kicks'][k] * 1e15:+.0f}" for k in sorted(result["kicks"]))
+        + " fs")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--bands", default=None, help="comma-separated coarse codes instead of the covering bands")
+    parser.add_argument("--bands", default=None, help="top and bottom coarse codes instead of the covering bands")
+    parser.add_argument("--start", type=int, default=None, help="start band, whose middle is checked directly")
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
     args = parser.parse_args()
     folder = args.folder or os.path.join(ROOT, "build", "runs", "fine", args.corner)
     setting = spice.setting(args.corner, folder)
     spice.log(f"fine bench at corner {setting['corner']}, run folder {setting['dir']}")
 
+    # the start band's middle, measured directly
+    start = START_BAND.get(setting["corner"], 16) if args.start is None else args.start
+    middle = band_run(setting, start, chains=("middle",))
     if args.bands:
-        bands = [int(code) for code in args.bands.split(",")]
-        band_run(setting, bands[len(bands) // 2], middle=True)
-        for code in bands:
-            band_run(setting, code)
+        top, bottom = sorted(int(code) for code in args.bands.split(","))
+        bands = list(range(top, bottom + 1))
     else:
-        bands, mids = covering_bands(setting)
+        bands, mids = covering_bands(setting, start, middle["freq"][MIDDLE])
+        top, bottom = bands[0], bands[-1]
         spice.log("mid-scale frequencies: " + ", ".join(f"{code}: {mids[code] / 1e9:.4f}" for code in sorted(mids)))
-    if not bands:
-        raise measure.MeasurementError("no band covers the output range")
-    spice.log("covering bands " + " ".join(str(code) for code in bands))
+    spice.log(f"covering bands {top} to {bottom}")
 
-    # direct check in the start band
-    start = bands[len(bands) // 2] if args.bands else START_BAND.get(setting["corner"], 16)
-    checked = band_run(setting, start, middle=True)
-    derived = derived_steps(checked)
-    check_max = max(abs(derived[k] - checked["steps"][k]) for k in (126, 127, 128))
+    # every carry type at both ends of the top and bottom bands
+    ends = {code: band_run(setting, code) for code in sorted({top, bottom})}
+    predicted = middle_prediction(ends[top], ends[bottom], middle)
+    check_max = max(abs(predicted[k] - middle["steps"][k]) for k in (126, 127, 128))
     spice.log(f"coarse {start} middle: measured " + ", ".join(
-        f"{k}>{k + 1} {checked['steps'][k] / 1e3:.1f}" for k in (126, 127, 128)) + " kHz, derived " + ", ".join(
-        f"{k}>{k + 1} {derived[k] / 1e3:.1f}" for k in (126, 127, 128)) + " kHz")
+        f"{k}>{k + 1} {middle['steps'][k] / 1e3:.1f}" for k in (126, 127, 128)) + " kHz, from the end bands " + ", ".join(
+        f"{k}>{k + 1} {predicted[k] / 1e3:.1f}" for k in (126, 127, 128)) + " kHz")
 
-    # steps and kicks of every band
-    all_steps, kick_max, skew_max = [], 0.0, 0.0
-    for code in bands:
-        result = band_run(setting, code)
-        steps = derived_steps(result)
-        all_steps += list(steps.values())
+    all_steps, kick_max, skew_max = list(middle["steps"].values()), 0.0, 0.0
+    for code, result in list(ends.items()) + [(start, middle)]:
+        if code in ends:
+            all_steps += list(derived_steps(result).values())
         kick_max = max([kick_max] + [abs(kick) for kick in result["kicks"].values()])
         skew_max = max([skew_max] + [late - early for early, late in result["landing"].values()])
-        spice.log(f"  coarse {code}: steps " + ", ".join(
-            f"{k}>{k + 1} {result['steps'][k] / 1e3:.1f}" for k in sorted(result["steps"]))
-            + " kHz; kicks " + ", ".join(f"{k}>{k + 1} {result['kicks'][k] * 1e15:+.0f}" for k in sorted(result["kicks"]))
-            + " fs")
+        log_band(code, result)
 
-    # mismatch from the bank alone, with the swing of the band nearest the middle of the range
-    centre = min(bands, key=lambda code: abs(mid_scale(band_run(setting, code)) - sum(TARGET) / 2))
-    reference = band_run(setting, centre)
-    swing = (reference["vcm"], reference["amp"], mid_scale(reference))
-    nominal, cpu = bank_elements(setting, *swing)
+    # mismatch from the bank alone, under the start band's swing and common mode
+    swing = middle["swing"]
+    spice.log(f"tank swing: common mode {swing['vcm']:.3f} V, {swing['amp']:.3f} V a side, second harmonic "
+              f"{swing['cm2'] * 1e3:.1f} mV at {swing['phase']:+.0f} deg")
+    nominal, cpu = bank_elements(setting, swing)
     setting["fine_cpu"] = setting.get("fine_cpu", 0.0) + cpu
     spice.log("bank elements, nominal: cell " + " ".join(f"{nominal[f'fcell{k}'] * 1e15:.3f}" for k in range(15))
               + " fF; bits " + " ".join(f"{nominal[f'fine{j}'] * 1e15:.3f}" for j in range(3, -1, -1)) + " fF")
     carries, every = [], []
     for seed in list(SEEDS)[:args.seeds]:
-        elements, cpu = bank_elements(setting, *swing, seed=seed)
+        elements, cpu = bank_elements(setting, swing, seed=seed)
         setting["fine_cpu"] += cpu
         seed_carries = []
-        for code in bands:
-            moved = mismatch_steps(band_run(setting, code), nominal, elements)
+        for result in ends.values():
+            moved = mismatch_steps(result, nominal, elements)
             every += list(moved.values())
             seed_carries += [moved[k] for k in range(15, 255, 16)]
         carries += seed_carries
         spice.log(f"  seed {seed}: major carries {min(seed_carries) / 1e3:.1f} to {max(seed_carries) / 1e3:.1f} kHz")
 
     print(f"bands = {len(bands)}")
+    print(f"band_top = {top}")
+    print(f"band_bottom = {bottom}")
     print(f"step_min_khz = {min(all_steps) / 1e3:.2f}")
     print(f"step_max_khz = {max(all_steps) / 1e3:.2f}")
     print(f"carry_kick_max_ps = {kick_max * 1e12:.4f}")
     print(f"landing_skew_max_ps = {skew_max * 1e12:.2f}")
     print(f"middle_check_khz = {check_max / 1e3:.2f}")
+    print(f"tank_cm2_mv = {swing['cm2'] * 1e3:.1f}")
+    print(f"cell_units = {nominal['fcell0'] / nominal['fine0']:.3f}")
     if carries:
         print(f"carry_mismatch_min_khz = {min(carries) / 1e3:.2f}")
         print(f"carry_mismatch_max_khz = {max(carries) / 1e3:.2f}")

@@ -4,17 +4,22 @@ DCO fine bank elements under a driven swing
 * which benches/dco_fine.py writes beside a copy of this deck.
 .include dco_fine_bank_setup.inc
 
-* tank swing a side, taken from the oscillator's own run
-.param vcm=0.64 amp=0.61 freq=3.2e9
-* one state for every line: state 0 all off, state j line j alone on
-.param cycles=4 t_state={cycles/freq} t_edge=100p t_stop={20.25*t_state} t_step=5p
+* tank swing a side and its common mode at twice the frequency, taken from the oscillator's own run
+.param vcm=0.64 amp=0.61 freq=3.2e9 cm2=0.05 phase=0
+* source resistance a side, about the coil's even-mode reactance at twice the frequency
+.param rsource=10
+* one state for every line: states 0 and 20 all off, state j line j alone on; state 0 settles the start
+.param cycles=4 t_state={cycles/freq} t_edge=100p t_stop={21.25*t_state} t_step=5p
 .csparam t_stop={t_stop} t_step={t_step}
 
 vdd vdd 0 {vdd}
 
-* fixture swing, sides in antiphase
-vtankp tankp 0 sin({vcm} {amp} {freq})
-vtankn tankn 0 sin({vcm} {-amp} {freq})
+* fixture swing, sides in antiphase over a shared common mode
+vcm2 cm 0 sin({vcm} {cm2} {2*freq} 0 0 {phase})
+vtankp swingp cm sin(0 {amp} {freq})
+vtankn swingn cm sin(0 {-amp} {freq})
+rsourcep swingp tankp {rsource}
+rsourcen swingn tankn {rsource}
 
 xfine tankp tankn fcell14 fcell13 fcell12 fcell11 fcell10 fcell9 fcell8 fcell7 fcell6 fcell5 fcell4 fcell3 fcell2 fcell1 fcell0
 + fine3 fine2 fine1 fine0 vdd 0 fine_bank
@@ -68,10 +73,10 @@ vfine_n0 fine_n0 0 pwl(0 {vdd} {19*t_state-t_edge/2} {vdd} {19*t_state+t_edge/2}
 .control
 set num_threads=1
 option method=trap
-save i(vtankp) i(vtankn)
+save i(vtankp) i(vtankn) v(tankp) v(tankn)
 tran $&t_step $&t_stop 0 $&t_step
 set wr_vecnames
 set wr_singlescale
-wrdata bank.txt i(vtankp) i(vtankn)
+wrdata bank.txt i(vtankp) i(vtankn) v(tankp) v(tankn)
 .endc
 .end

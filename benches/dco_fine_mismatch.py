@@ -31,6 +31,8 @@ def main():
     parser.add_argument("--vcm", type=float, default=0.64)
     parser.add_argument("--amp", type=float, default=0.61)
     parser.add_argument("--freq", type=float, default=3.2e9)
+    parser.add_argument("--cm2", type=float, default=0.05, help="common mode at twice the frequency, amplitude in V")
+    parser.add_argument("--phase", type=float, default=0.0, help="phase of that common mode in degrees")
     parser.add_argument("--step", type=float, default=340e3, help="nominal unit step in Hz, to express the carries")
     parser.add_argument("--fine-bank", default=None, help="trial netlist of fine_bank")
     parser.add_argument("--drivers", default=None, help="trial netlist of bank_drivers")
@@ -45,14 +47,14 @@ def main():
     if replace:
         setting["netlist"] = cells_with(setting, replace)
 
-    swing = (args.vcm, args.amp, args.freq)
-    nominal, cpu = fine.bank_elements(setting, *swing)
+    swing = {"vcm": args.vcm, "amp": args.amp, "freq": args.freq, "cm2": args.cm2, "phase": args.phase}
+    nominal, cpu = fine.bank_elements(setting, swing)
     unit = nominal["fine0"]
     spice.log("nominal, in units of fine0: cell " + " ".join(f"{nominal[f'fcell{k}'] / unit:.3f}" for k in range(15))
               + ", bits " + " ".join(f"{nominal[f'fine{j}'] / unit:.3f}" for j in range(3, -1, -1)))
     carries = []
     for seed in range(1, args.seeds + 1):
-        elements, seconds = fine.bank_elements(setting, *swing, seed=seed)
+        elements, seconds = fine.bank_elements(setting, swing, seed=seed)
         cpu += seconds
         steps = [fine.step_capacitance(elements, k) / unit * args.step for k in range(15, 255, 16)]
         carries += steps

@@ -80,14 +80,36 @@ def test_state_capacitance():
     caps = [10e-15, 12e-15, 9e-15]
     t = np.arange(0.0, 3 * 4 / freq + 1e-12, 1e-12)
     state = np.minimum((t * freq / 4).astype(int), 2)
-    slope = amp * 2 * np.pi * freq * np.cos(2 * np.pi * freq * t)
+    # the source resistance turns the node's swing, so the current leads it by a quarter cycle
+    volt_p = 0.68 + amp * np.sin(2 * np.pi * freq * t + 0.3) + 0.04 * np.sin(4 * np.pi * freq * t)
+    volt_n = 0.68 - amp * np.sin(2 * np.pi * freq * t + 0.3) + 0.04 * np.sin(4 * np.pi * freq * t)
+    slope = amp * 2 * np.pi * freq * np.cos(2 * np.pi * freq * t + 0.3)
     # ngspice gives a source's current into its positive node, so a load draws -i
     current_p = -np.array(caps)[state] * slope
     current_n = np.array(caps)[state] * slope
-    found = fine.state_capacitance(t, current_p, current_n, amp, freq, 3)
+    found = fine.state_capacitance(t, current_p, current_n, volt_p, volt_n, freq, 3)
     assert found == pytest.approx(caps, rel=1e-3)
+    # a current that lags is a loss or an inductance, never a capacitance
+    assert np.all(fine.state_capacitance(t, -current_p, -current_n, volt_p, volt_n, freq, 3) < 0)
     with pytest.raises(measure.MeasurementError):
-        fine.state_capacitance(t, current_p, current_n, amp, freq, 4)
+        fine.state_capacitance(t, current_p, current_n, volt_p, volt_n, freq, 4)
+    with pytest.raises(measure.MeasurementError):
+        fine.state_capacitance(t, current_p, current_n, volt_p, np.zeros(t.size), freq, 3)
+
+
+@pytest.mark.parametrize("phase", [-120.0, 35.0])
+def test_tank_swing(phase):
+    freq = 3.2e9
+    t = np.arange(0.0, 3e-9, 1e-12)
+    theta = 2 * np.pi * freq * t + 0.7
+    common = 0.66 + 0.037 * np.sin(2 * theta + np.radians(phase))
+    found = fine.tank_swing(t, common + 0.71 * np.sin(theta), common - 0.71 * np.sin(theta), freq, 0.5e-9, 2.9e-9)
+    assert found["vcm"] == pytest.approx(0.66, abs=1e-3)
+    assert found["amp"] == pytest.approx(0.71, abs=1e-3)
+    assert found["cm2"] == pytest.approx(0.037, abs=1e-3)
+    assert found["phase"] == pytest.approx(phase, abs=1.0)
+    with pytest.raises(measure.MeasurementError):
+        fine.tank_swing(t, common, common, freq, 0.5e-9, 0.6e-9)
 
 
 def band(low, high):
@@ -131,19 +153,72 @@ def test_mismatch_moves_the_right_step():
 
 
 def test_covering_bands(monkeypatch):
-    mids = {code: 3.43e9 - 15.5e6 * code for code in range(32)}
+    # 1 / f^2 in proportion to the code, about 0.45% a step near 3.2 GHz
+    mids = {code: (3.43e9 ** -2 * (1 + 0.0092 * code)) ** -0.5 for code in range(32)}
     ran = []
 
-    def run(setting, coarse, middle=False):
+    def probe(setting, coarse):
         ran.append(coarse)
-        return coarse
+        return mids[coarse]
 
-    monkeypatch.setattr(fine, "band_run", run)
-    monkeypatch.setattr(fine, "mid_scale", lambda coarse: mids[coarse])
-    picked, _ = fine.covering_bands({"corner": "tt"})
-    # the half-way points of bands 10 and 20 reach into 3.12 to 3.28 GHz, those of 9 and 21 do not
-    assert picked == list(range(10, 21))
-    assert min(ran) >= 9 and max(ran) <= 21
+    monkeypatch.setattr(fine, "probe", probe)
+    picked, measured = fine.covering_bands({}, 16, mids[16])
+    expected = [code for code in range(32)
+                if (mids[code] + mids[min(code + 1, 31)]) / 2 <= 3.28e9 and (mids[code] + mids[max(code - 1, 0)]) / 2 >= 3.12e9]
+    assert picked == expected and len(picked) > 5
+    # the two ends are measured, each band once, and the bands between them are not
+    top, bottom = picked[0], picked[-1]
+    assert {top, bottom} <= set(measured)
+    assert len(set(ran)) == len(ran) and len(ran) <= 4
+    assert not set(ran) & set(range(top + 2, bottom - 1))
+
+
+def test_covering_bands_near_an_edge(monkeypatch):
+    # a half-way point 0.5 MHz above 3.28 GHz is measured on both sides
+    mids = {code: 3.43e9 - 14e6 * code for code in range(32)}
+    shift = 3.2805e9 - (mids[10] + mids[11]) / 2
+    mids = {code: f + shift for code, f in mids.items()}
+    ran = []
+
+    def probe(setting, coarse):
+        ran.append(coarse)
+        return mids[coarse]
+
+    monkeypatch.setattr(fine, "probe", probe)
+    picked, measured = fine.covering_bands({}, 16, mids[16])
+    assert picked[0] == 11 and {10, 11} <= set(ran)
+
+
+def test_covering_bands_bent_and_out_of_order(monkeypatch):
+    # a curve that the straight line misses at first still ends on measured bands
+    mids = {code: 3.45e9 - 14e6 * code + 0.2e6 * code ** 2 for code in range(32)}
+    monkeypatch.setattr(fine, "probe", lambda setting, coarse: mids[coarse])
+    picked, measured = fine.covering_bands({}, 12, mids[12])
+    assert picked == fine.picked_bands(mids)
+    # a band measured above its upper neighbour fails
+    swapped = dict(mids)
+    swapped[picked[0]], swapped[picked[0] + 1] = mids[picked[0] + 1], mids[picked[0]]
+    monkeypatch.setattr(fine, "probe", lambda setting, coarse: swapped[coarse])
+    with pytest.raises(measure.MeasurementError):
+        fine.covering_bands({}, 12, swapped[12])
+
+
+def test_middle_prediction():
+    # steps of every type in proportion to f^3, bands at 3.3 and 3.1 GHz at mid-scale
+    def band_at(f_mid):
+        result = {"steps": {}, "freq": {}}
+        step = 320e3 * (f_mid / 3.2e9) ** 3
+        for kind in fine.CARRIES:
+            for end in (fine.LOW_END[kind], fine.HIGH_END[kind]):
+                result["steps"][end] = step
+        result["freq"] = {code: f_mid + step * (128 - code) for code in range(256)}
+        return result
+    middle = {"freq": {code: 3.2e9 + 320e3 * (128 - code) for code in range(125, 131)}}
+    found = fine.middle_prediction(band_at(3.3e9), band_at(3.1e9), middle)
+    for k in (126, 127, 128):
+        assert found[k] == pytest.approx(320e3, rel=2e-3)
+    # swapped ends give the same answer
+    assert fine.middle_prediction(band_at(3.1e9), band_at(3.3e9), middle)[127] == pytest.approx(found[127])
 
 
 def test_params_and_garbled_waves():
