@@ -12,7 +12,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from bbpll import corners, spice  # noqa: E402
-from bbpd_measure import offset_from_sweep, read_search, window_from_resolution  # noqa: E402
+from bbpd_measure import offset_from_sweep, read_search, window_about_change  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "bbpd.sp")
 SEARCH = "bbpd_search.txt"
@@ -26,7 +26,7 @@ def figures(path):
     """Signed offset, resolution time constant, metastability window and slowest decision, in seconds."""
     delays, decisions, resolves = read_search(path)
     offset = offset_from_sweep(delays, decisions)
-    tau, window = window_from_resolution(delays - offset, resolves, AVAILABLE)
+    tau, window, _ = window_about_change(delays, decisions, resolves, AVAILABLE)
     return {"offset": offset, "tau": tau, "window": window, "resolve_max": resolves.max(), "runs": len(delays)}
 
 

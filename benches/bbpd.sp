@@ -11,6 +11,9 @@ Bang-bang detector offset
 * search span at the pins and its end, seconds
 .param span=4p
 .param resolution=0.25p
+* where the search starts, near the offset of the samples, and its first step out
+.param start=-0.25p
+.param first_step=0.96p
 * ref source shift, set by the search
 .param shift=0
 .param ref_delay=1.5n
@@ -18,9 +21,8 @@ Bang-bang detector offset
 .param clk_period=312.5p
 .param clk_edge=30p
 .param release=0.25n
-* first run, and the time each later run goes on after the div edge
+* longest run; each run stops once the latch has decided
 .param t_stop=3.5n
-.param t_after=1.5n
 .param t_max=2p
 .csparam half={vdd/2}
 .csparam low={0.1*vdd}
@@ -29,7 +31,8 @@ Bang-bang detector offset
 .csparam resolution={resolution}
 .csparam t_stop={t_stop}
 .csparam t_max={t_max}
-.csparam t_after={t_after}
+.csparam start={start}
+.csparam first_step={first_step}
 
 vdd vdd 0 {vdd}
 
@@ -68,23 +71,33 @@ set num_threads=1
 option method=trap
 save v(ref) v(div) v(xdut.op) v(xdut.on)
 
-* Each run takes one decision from the operating point, divider in reset.
-* Run 0 finds the pin delay at zero shift and where to stop, and every
-* later run halves the bracket about the change of decision.
+* Each run takes one decision from the operating point, divider in reset,
+* and stops once a latch output has fallen after the div edge. Run 0 finds the pin delay at zero
+* shift. The later runs start at the delay start, step out from it by
+* first_step, doubling the step, until the decision changes, and then halve
+* the bracket about the change until it is under the resolution.
 echo delay_s decision resolve_s > bbpd_search.txt
-let lo = -span
-let hi = span
+let have_lo = 0
+let have_hi = 0
+let lo = 0
+let hi = 0
+let reach = first_step
+let target = start
 let shift_now = 0
 let delay_at_zero = 0
-let t_end = t_stop
 let step = 0
+let points = 0
 while step < 40
   if step > 0
-    let shift_now = delay_at_zero - (lo + hi) / 2
+    let shift_now = delay_at_zero - target
     alterparam shift = $&shift_now
     reset
   end
-  tran 1p $&t_end 0 $&t_max
+  stop when v(xdut.op) < $&low when v(div) > $&high
+  stop when v(xdut.on) < $&low when v(div) > $&high
+  tran 1p $&t_stop 0 $&t_max
+  delete all
+  let points = points + length(time)
 
   * pin edges, resolution and decision
   let ref_edge = -1
@@ -119,24 +132,52 @@ while step < 40
     end
     echo ref_rise_s div_rise_s > bbpd_edges.txt
     echo $&ref_rise $&div_rise >> bbpd_edges.txt
+    let delay_at_zero = delay
   end
 
-  * halve the bracket
-  if step = 0
-    let delay_at_zero = delay
-    let t_end = div_edge + t_after
-  else
+  * next delay: out from the start until the decision changes, then halves
+  if step > 0
     if decision
-      let hi = delay
+      if (have_hi = 0) | (delay < hi)
+        let hi = delay
+      end
+      let have_hi = 1
     else
-      let lo = delay
+      if (have_lo = 0) | (delay > lo)
+        let lo = delay
+      end
+      let have_lo = 1
     end
-  end
-  if hi - lo < resolution
-    break
+    if have_lo & have_hi
+      if hi - lo < resolution
+        break
+      end
+      let target = (lo + hi) / 2
+    else
+      * An offset beyond the span reads as the span's end, and the post script fails it.
+      if have_lo
+        if lo > span - resolution
+          break
+        end
+        let target = start + reach
+        if target > span
+          let target = span
+        end
+      else
+        if hi < resolution - span
+          break
+        end
+        let target = start - reach
+        if target < -span
+          let target = -span
+        end
+      end
+      let reach = 2 * reach
+    end
   end
   let step = step + 1
 end
 echo done >> bbpd_search.txt
+echo time_points = $&points
 .endc
 .end

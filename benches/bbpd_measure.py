@@ -63,16 +63,44 @@ def offset_from_sweep(delays, decs):
     return 0.5 * (delays[first_one - 1] + delays[first_one])
 
 
-def window_from_resolution(distance, resolve, available, span=2e-12):
-    """Fit resolve = a - tau ln|distance| near the offset; return tau and the width of
-    the input range left unresolved after the time available."""
+def log_fit(distance, resolve, span=2e-12):
+    """Fit resolve = a - tau ln|distance| over the points within span; returns tau, a and the squared error."""
     distance = np.abs(np.asarray(distance, dtype=float))
     resolve = np.asarray(resolve, dtype=float)
     use = (distance > 0) & (distance < span) & np.isfinite(resolve)
     if use.sum() < 3:
         raise ValueError("too few cycles near the offset to fit")
-    slope, intercept = np.polyfit(np.log(distance[use]), resolve[use], 1)
-    tau = -slope
+    design = np.column_stack([np.ones(use.sum()), np.log(distance[use])])
+    (intercept, slope), *_ = np.linalg.lstsq(design, resolve[use], rcond=None)
+    error = float(np.sum((design @ (intercept, slope) - resolve[use]) ** 2))
+    return -slope, intercept, error
+
+
+def window_from_resolution(distance, resolve, available, span=2e-12):
+    """Fit resolve = a - tau ln|distance| near the offset; return tau and the width of
+    the input range left unresolved after the time available."""
+    tau, intercept, _ = log_fit(distance, resolve, span)
     if tau <= 0:
         raise ValueError("resolution time does not grow toward the offset")
     return tau, 2 * np.exp((intercept - available) / tau)
+
+
+def window_about_change(delays, decs, resolve, available, span=2e-12, grid=201):
+    """Tau and window as window_from_resolution, with the distance taken from the point of the final
+    bracket that fits best, since a search that ends near its bracket's middle leaves that point unknown
+    by up to half the bracket. Returns tau, window and that point."""
+    delays = np.asarray(delays, dtype=float)
+    decs = np.asarray(decs, dtype=bool)
+    resolve = np.asarray(resolve, dtype=float)
+    middle = offset_from_sweep(delays, decs)
+    low = delays[~decs & (delays < middle)].max()
+    high = delays[decs & (delays > middle)].min()
+    best = None
+    for change in np.linspace(low, high, grid)[1:-1]:
+        tau, intercept, error = log_fit(delays - change, resolve, span)
+        if tau > 0 and (best is None or error < best[0]):
+            best = (error, tau, intercept, change)
+    if best is None:
+        raise ValueError("resolution time does not grow toward the offset")
+    _, tau, intercept, change = best
+    return tau, 2 * np.exp((intercept - available) / tau), change
