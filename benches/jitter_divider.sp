@@ -12,25 +12,28 @@ Divider jitter
 .include jitter_hold.inc
 
 .param vdd=1.8
-* 0 edge transient, 1 held operating points, 2 held noise
-.param hold=0 points=1
+* 0 edge transient, 1 held operating points, 2 held noise, 3 charge kicks
+.param hold=0 points=1 kicks=1
+.param held={(hold > 0.5) * (hold < 2.5)}
 .param t_stop=3n t_max=1p fnoise=1e6
 * tank swing of the DCO per side, 0 to 1.2 V as the coarse bench measures it at tt
 .param f_tank=3.2e9 v_cm=0.6 v_amp=0.6
-.csparam hold={hold} points={points} t_stop={t_stop} t_max={t_max} fnoise={fnoise} div_high={0.9*vdd}
+.csparam hold={hold} points={points} kicks={kicks} t_stop={t_stop} t_max={t_max} fnoise={fnoise} div_high={0.9*vdd}
 
 vdd vdd 0 {vdd}
 vpoint point 0 dc 0
+* kick run, whose kick sources jitter_hold.inc defines
+vkick kick 0 dc -1
 
 * tank: a sine each side through 50 ohm; its noise is the DCO's, so the resistors are quiet
-btp tank_p 0 v = hold > 0.5 ? held_tank_p(v(point)) : v_cm + v_amp * sin(2 * pi * f_tank * time)
-btn tank_n 0 v = hold > 0.5 ? held_tank_n(v(point)) : v_cm - v_amp * sin(2 * pi * f_tank * time)
+btp tank_p 0 v = held > 0.5 ? held_tank_p(v(point)) : v_cm + v_amp * sin(2 * pi * f_tank * time)
+btn tank_n 0 v = held > 0.5 ? held_tank_n(v(point)) : v_cm - v_amp * sin(2 * pi * f_tank * time)
 rtp tank_p tankp 50 noisy=0
 rtn tank_n tankn 50 noisy=0
 xbufdiv tankp tankn dco_clk vdd 0 cml2cmos
 
 * divider release through the loop's reset buffer; preset 0 puts div's edge on the first clk edge
-brst rst_src 0 v = hold > 0.5 ? held_rst_src(v(point)) : vdd * pwl(time, 0, 0, 0.15n, 0, 0.25n, 1, 1, 1)
+brst rst_src 0 v = held > 0.5 ? held_rst_src(v(point)) : vdd * pwl(time, 0, 0, 0.15n, 0, 0.25n, 1, 1, 1)
 rrst rst_src rst_in 50 noisy=0
 xrstbuf rst_in 0 0 vdd vdd div_rst_n sky130_fd_sc_hd__buf_2
 xdiv dco_clk div_rst_n 0 0 0 0 0 div_raw vdd 0 div32
@@ -78,6 +81,20 @@ if hold = 2
     alter vpoint dc = k
     noise v(out) vin lin 1 $&fnoise $&fnoise 1
     wrdata jitter_noise.txt all
+    destroy all
+    let k = k + 1
+  end
+end
+if hold = 3
+  * output edges of each kick run, run 0 without kicks
+  set appendwrite
+  stop when v(div) > $&div_high
+  let k = 0
+  while k < kicks
+    alter vkick dc = k
+    * 2 ps steps against the kicks' 4 ps width: every run alike, so their differences hold
+    tran 2p $&t_stop 0 2p
+    wrdata jitter_kicks.txt v(dco_clk) v(xdiv.q0) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(div)
     destroy all
     let k = k + 1
   end

@@ -10,17 +10,20 @@ Reference buffer jitter
 .include jitter_hold.inc
 
 .param vdd=1.8
-* 0 edge transient, 1 held operating points, 2 held noise
-.param hold=0 points=1
+* 0 edge transient, 1 held operating points, 2 held noise, 3 charge kicks
+.param hold=0 points=1 kicks=1
+.param held={(hold > 0.5) * (hold < 2.5)}
 .param t_stop=0.9n t_max=0.5p fnoise=1e6
-.csparam hold={hold} points={points} t_stop={t_stop} t_max={t_max} fnoise={fnoise}
+.csparam hold={hold} points={points} kicks={kicks} t_stop={t_stop} t_max={t_max} fnoise={fnoise}
 
 vdd vdd 0 {vdd}
 vpoint point 0 dc 0
+* kick run, whose kick sources jitter_hold.inc defines
+vkick kick 0 dc -1
 
 * reference: 50 ohm, 100 ps edge; the generator's own noise is not the buffer's, so its resistor is quiet
 * a B source, so that the held runs can set it to the instant's voltage
-bref ref_src 0 v = hold > 0.5 ? held_ref_src(v(point)) : vdd * pwl(time, 0, 0, 0.3n, 0, 0.4n, 1, 1, 1)
+bref ref_src 0 v = held > 0.5 ? held_ref_src(v(point)) : vdd * pwl(time, 0, 0, 0.3n, 0, 0.4n, 1, 1, 1)
 rref ref_src ref_in 50 noisy=0
 xrefbuf ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 
@@ -56,6 +59,18 @@ if hold = 2
     alter vpoint dc = k
     noise v(out) vin lin 1 $&fnoise $&fnoise 1
     wrdata jitter_noise.txt all
+    destroy all
+    let k = k + 1
+  end
+end
+if hold = 3
+  * output edges of each kick run, run 0 without kicks
+  set appendwrite
+  let k = 0
+  while k < kicks
+    alter vkick dc = k
+    tran 0.5p $&t_stop 0 $&t_max
+    wrdata jitter_kicks.txt v(ref)
     destroy all
     let k = k + 1
   end

@@ -46,6 +46,9 @@ REFBUF = {
     "driven": ["ref_src"],
     "t_stop": 0.9e-9,
     "spacing": 2e-12,
+    # kicked nodes and the edge that measures them, in the order of the path
+    "segments": [(["xrefbuf.a_27_47#"], "ref"), (["ref"], "ref")],
+    "edges": [("ref", None, "rise", None)],
 }
 
 
@@ -69,12 +72,33 @@ def divider_nodes():
 
 
 STAGE_NODES = ["nck", "c", "gm", "x1", "a", "b", "y", "z"]
+
+
+def divider_segments():
+    """Kicked nodes of each stage with the stage's output edge, which measures them.
+
+    A stage's clock input belongs to the stage, so that its kick is measured
+    after the stage has restored the edge's shape.
+    """
+    segments = [([f"xbufdiv.{name}" for name in ("ap", "an", "bp", "bn", "cp")], "dco_clk")]
+    for k in range(5):
+        clock = "dco_clk" if k == 0 else f"xdiv.q{k - 1}"
+        segments.append(([clock] + [f"xdiv.x{k}.{name}" for name in STAGE_NODES], f"xdiv.q{k}"))
+    segments.append((["xdiv.q4", "xdiv.qb", "div_raw", "xdivbuf.a_27_47#"], "div"))
+    segments.append((["div"], "div"))
+    return segments
+
+
 DIVIDER = {
     "deck": "jitter_divider.sp",
     "nodes": divider_nodes(),
     "driven": ["tank_p", "tank_n", "rst_src"],
     "t_stop": 3.0e-9,
     "spacing": 8e-12,
+    "segments": divider_segments(),
+    "edges": [("div", None, "rise", None), ("xdiv.q4", "div", "rise", None)]
+             + [(f"xdiv.q{k}", f"xdiv.q{k + 1}", "rise", None) for k in range(3, -1, -1)]
+             + [("dco_clk", "xdiv.q0", "rise", None)],
 }
 # Inputs of the buffer, AC coupled from the tank: their noise is slow, so it is taken from
 # .noise at the operating point and divided by their slope where the next stage switches
@@ -272,6 +296,106 @@ def trapezoid_weights(times, inside):
     return weights
 
 
+# Kick weights of edge nodes
+
+def kick_plan(segments, edges, place, charge):
+    """Kick runs: run r kicks the r-th node of every segment of one parity, at place in its window.
+
+    Segments of one parity never neighbour, so the edge that measures a
+    segment is not kicked in the same run, and a segment's own effect is the
+    shift of its edge less the shift of the edge two segments before.
+    """
+    runs = []
+    for parity in (0, 1):
+        chosen = [k for k in range(parity, len(segments), 2)]
+        depth = max(len([n for n in segments[k][0] if n in edges]) for k in chosen)
+        for r in range(depth):
+            kicks = []
+            for k in chosen:
+                nodes = [n for n in segments[k][0] if n in edges]
+                if r < len(nodes):
+                    e = edges[nodes[r]]
+                    kicks.append({"node": nodes[r], "segment": k, "charge": charge,
+                                  "time": e["start"] + place * (e["time"] - e["start"])})
+            runs.append(kicks)
+    return runs
+
+
+def kick_sources(runs):
+    """B sources of the kicks, each on in its own run only."""
+    lines = [".func kick_pulse(t) {exp(-(t / 4p) ** 2) / (sqrt(pi) * 4p)}"]
+    count = 0
+    for r, kicks in enumerate(runs, start=1):
+        for kick in kicks:
+            lines.append(f"bkick{count} 0 {kick['node']} i = (abs(v(kick) - {r}) < 0.5) * {kick['charge']:.6g}"
+                         f" * kick_pulse(time - {kick['time']:.6g})")
+            count += 1
+    return "\n".join(lines) + "\n"
+
+
+def split_runs(path, count):
+    """Waves of each run from a wrdata file that every run appended to."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    runs = []
+    for fields in lines:
+        if fields[0] == "time":
+            runs.append({"names": [name[2:-1] if name.startswith("v(") else name for name in fields], "rows": []})
+        elif not runs:
+            raise MeasurementError(f"{path}: rows before a header")
+        else:
+            try:
+                runs[-1]["rows"].append([float(x) for x in fields])
+            except ValueError:
+                raise MeasurementError(f"{path}: unparsed row") from None
+    if len(runs) != count:
+        raise MeasurementError(f"{path}: {len(runs)} runs of {count}")
+    waves = []
+    for found in runs:
+        data = np.array(found["rows"])
+        if data.ndim != 2 or data.shape[1] != len(found["names"]):
+            raise MeasurementError(f"{path}: ragged rows")
+        waves.append({name: data[:, k] for k, name in enumerate(found["names"])})
+    return waves
+
+
+def local_shifts(plan, shifts, segments):
+    """Shift of each kicked node's own segment per unit charge, from the measured edge shifts of each run."""
+    found = {}
+    for kicks, shift in zip(plan, shifts):
+        for kick in kicks:
+            k = kick["segment"]
+            edge_name = segments[k][1]
+            before = shift[segments[k - 2][1]] if k >= 2 else 0.0
+            found[kick["node"]] = (shift[edge_name] - before) / kick["charge"]
+    return found
+
+
+def kick_ratios(setting, name, path, params, edges, held_current, place=0.6, charge=0.5e-15):
+    """Kick weight of every edge node over its window weight -1/I; returns ratios and CPU seconds."""
+    plan = kick_plan(path["segments"], edges, place, charge)
+    runs = len(plan) + 1
+    values = dict(params, hold=3, kicks=runs, points=1)
+    folder, _, cpu = run(setting, name, path["deck"], values, idle_text(path["driven"]) + kick_sources(plan))
+    waves = split_runs(os.path.join(folder, KICKS), runs)
+    times = []
+    for wave in waves:
+        measure.check_wave(wave["time"], wave["time"])
+        times.append({n: e["time"] for n, e in path_edges(wave, path["edges"], setting["vdd"]).items()})
+    shifts = [{n: t[n] - times[0][n] for n in t} for t in times[1:]]
+    local = local_shifts(plan, shifts, path["segments"])
+    ratios = {node: local[node] / (-1.0 / held_current[node]) for node in local}
+    for node, ratio in ratios.items():
+        if not 0 < ratio < 2:
+            raise MeasurementError(f"{name}: kick weight of {node} is {ratio:.2f} of its window weight")
+    log(f"{name}: {len(plan)} kick runs, kick over window weight {min(ratios.values()):.2f} "
+        f"to {max(ratios.values()):.2f}")
+    return ratios, cpu
+
+
 # Held runs
 
 def pwl_func(values, argument="v(point)"):
@@ -402,18 +526,27 @@ def edge_path(setting, name, path):
     held = read_table(os.path.join(folder, CURRENTS), "v-sweep")
     check_held(held, waves, names, times)
 
-    # weights: a charge q into a node before its crossing moves the crossing by -q / I
-    weights = {}
-    inside_any = np.zeros(len(times), dtype=bool)
+    # weights: a charge q into a node before its crossing moves the crossing by about -q / I,
+    # scaled by the kick of each node against that weight
+    currents = {}
     for node, found in edges.items():
         k = names.index(node)
         current = float(np.interp(found["time"], times, held[f"vh{k}#branch"]))
         if current == 0 or np.sign(current) != (1 if found["direction"] == "rise" else -1):
             raise MeasurementError(f"{node}: held current {current:.3e} A against a {found['direction']} edge")
-        inside = (times >= found["start"] - 1e-16) & (times <= found["time"] + 1e-16)
-        weights[node] = np.where(inside, -1.0 / current, 0.0)
-        inside_any |= inside
+        currents[node] = current
         found["current"] = current
+    ratios, seconds = kick_ratios(setting, name, path, params, edges, currents)
+    cpu += seconds
+    weights = {}
+    inside_any = np.zeros(len(times), dtype=bool)
+    for node, found in edges.items():
+        if node not in ratios:
+            raise MeasurementError(f"{name}: {node} was not kicked")
+        inside = (times >= found["start"] - 1e-16) & (times <= found["time"] + 1e-16)
+        weights[node] = np.where(inside, -ratios[node] / currents[node], 0.0)
+        inside_any |= inside
+        found["ratio"] = ratios[node]
     step = trapezoid_weights(times, inside_any)
 
     text, names = hold_text(waves, times, weights, driven=driven)

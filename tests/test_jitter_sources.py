@@ -159,3 +159,37 @@ def test_failed_runs_fail():
     js.check_log("x", "RESULT done 1\n", 0)
     with pytest.raises(MeasurementError):
         js.results("RESULT gp_noise_v\n")
+
+
+def test_kick_plan_never_kicks_a_measuring_edge():
+    segments = [(["a", "b"], "m1"), (["c"], "m2"), (["d", "e", "f", "quiet"], "m3")]
+    edges = {name: {"start": 10e-12 * k, "time": 10e-12 * k + 20e-12} for k, name in enumerate("abcdef")}
+    plan = js.kick_plan(segments, edges, 0.5, 1e-15)
+    assert [[kick["node"] for kick in kicks] for kicks in plan] == [["a", "d"], ["b", "e"], ["f"], ["c"]]
+    assert plan[0][1]["time"] == pytest.approx(edges["d"]["start"] + 10e-12)
+    text = js.kick_sources(plan)
+    assert text.count("bkick") == 6 and "bkick5 0 c i = (abs(v(kick) - 4) < 0.5)" in text
+
+
+def test_local_shift_takes_off_the_segment_two_before():
+    segments = [(["a"], "m1"), (["c"], "m2"), (["d"], "m3")]
+    plan = [[{"node": "a", "segment": 0, "charge": 1e-15}, {"node": "d", "segment": 2, "charge": 1e-15}],
+            [{"node": "c", "segment": 1, "charge": 1e-15}]]
+    shifts = [{"m1": 1e-12, "m2": 1e-12, "m3": 1.5e-12}, {"m1": 0.0, "m2": 0.7e-12, "m3": 0.7e-12}]
+    local = js.local_shifts(plan, shifts, segments)
+    assert local["a"] == pytest.approx(1e3)
+    assert local["d"] == pytest.approx(0.5e3)
+    assert local["c"] == pytest.approx(0.7e3)
+
+
+def test_runs_split_at_their_headers(tmp_path):
+    waves = js.split_runs(os.path.join(CASES, "model_jitter_runs.txt"), 2)
+    assert list(waves[0]) == ["time", "ref"] and len(waves[1]["time"]) == 3
+    with pytest.raises(MeasurementError):
+        js.split_runs(os.path.join(CASES, "model_jitter_runs.txt"), 3)
+    bad = tmp_path / "bad.txt"
+    bad.write_text(open(os.path.join(CASES, "model_jitter_runs.txt")).read().replace("9.00000000e-01", "nan?"))
+    with pytest.raises(MeasurementError):
+        js.split_runs(bad, 2)
+    with pytest.raises(MeasurementError):
+        js.split_runs(tmp_path / "none.txt", 2)
