@@ -35,7 +35,15 @@ OFFSET = 1e6
 # Charge kicks: 3 ps pulses of 5 fC, about 0.5% of the tank's peak charge
 KICK_NODES = ("tankp", "tankn", "ct")
 KICK_SOURCES = {"tankp": "ikp", "tankn": "ikn", "ct": "ikct"}
-KICKS_PER_NODE = 16
+# Kicks: the nodes in this order, repeated; the k-th of n kicks falls at k/n of the cycle
+# Each tank kick follows a tail kick and each tail kick a tank kick, because a kick's slow settling
+# reaches into the next kick's window, and a tail kick after a tail kick read up to 6% of the ISF's peak off.
+KICK_PATTERN = ("tankp", "ct", "tankn", "ct")
+KICK_REPEATS = 8
+# Harmonics of each node's ISF
+# Above the third harmonic the tank nodes' ISFs hold about 2% of their first or less, so their 8 kicks fit 3
+# harmonics; the tail node's holds 8% of its peak at the sixth and takes 16 kicks.
+HARMONICS = {"tankp": 3, "tankn": 3, "ct": 6}
 KICK_CHARGE = 5e-15
 KICK_WIDTH_PS = 3
 # Whole picoseconds keep every kick edge on the 1 ps step grid, so the steps stay uniform
@@ -45,7 +53,6 @@ FIRST_KICK_PS = 6000
 FIT_BEFORE = 1.2e-9
 SETTLE_AFTER = 1.0e-9
 GUARD = 0.05e-9
-HARMONICS = 6
 
 # Bias points over one cycle for .noise
 BIAS_POINTS = 16
@@ -53,8 +60,11 @@ BIAS_POINTS = 16
 # Pushing: tail trim sink on vbp (40 tail units per unit of it) and supply factors
 TRIM = (-10e-6, 10e-6)
 SUPPLY = (0.95, 1.05)
-PUSH_STOP = 10e-9
-PUSH_START = 6e-9
+# Each pushing run's settled frequency comes from a fit of its cycles between these times
+PUSH_START = 0.6e-9
+PUSH_STOP = 2.2e-9
+# The nominal run goes on to the first kick
+NOMINAL_STOP = FIRST_KICK_PS * 1e-12 + 0.4e-9
 
 SOURCE_GROUPS = [
     ("coil", r"\.xcoil\."),
@@ -108,21 +118,33 @@ def kick_source(name, node, starts_ps, charge=KICK_CHARGE, width_ps=KICK_WIDTH_P
     return f"{name} 0 {node} pwl(" + " ".join(points) + ")"
 
 
-def plan_kicks(rise, period, count=KICKS_PER_NODE, nodes=KICK_NODES, first=FIRST_KICK_PS * 1e-12,
-               spacing=KICK_SPACING_PS * 1e-12):
-    """Kick start times in ps and their nodes, the nodes in turn.
+def per_node(value, nodes=KICK_NODES):
+    """A figure of each node, from one figure for all or a figure of each."""
+    if isinstance(value, dict):
+        if set(value) != set(nodes):
+            raise MeasurementError(f"expected a figure for each of {', '.join(nodes)}")
+        return dict(value)
+    return {node: value for node in nodes}
 
-    Each node's kicks fall at evenly spread places of the cycle, from a rising crossing and the period
-    of a run without kicks; the nodes' places interleave.
+
+def plan_kicks(rise, period, pattern=KICK_PATTERN, repeats=KICK_REPEATS, first=FIRST_KICK_PS * 1e-12,
+               spacing=KICK_SPACING_PS * 1e-12):
+    """Kick start times in ps and their nodes, the pattern's nodes in turn.
+
+    The k-th of n kicks falls k/n of a cycle after a rising crossing, from a rising crossing and the
+    period of a run without kicks, so each node's kicks spread evenly over the cycle and the nodes' places
+    interleave.
     """
+    if set(pattern) != set(KICK_NODES) or repeats < 1:
+        raise MeasurementError(f"a kick pattern must hold each of {', '.join(KICK_NODES)}")
+    sequence = list(pattern) * repeats
     kicks = []
-    for k in range(count * len(nodes)):
-        m, i = divmod(k, len(nodes))
-        place = ((m + i / len(nodes)) / count) % 1.0
+    for k, node in enumerate(sequence):
+        place = k / len(sequence)
         nominal = first + k * spacing
         cycles = math.floor((nominal - rise) / period)
         centre = rise + (cycles + place) * period
-        kicks.append((int(round(centre * 1e12 - (KICK_WIDTH_PS + 1) / 2)), nodes[i]))
+        kicks.append((int(round(centre * 1e12 - (KICK_WIDTH_PS + 1) / 2)), node))
     return kicks
 
 
@@ -311,7 +333,7 @@ def phase_steps(t, vd, kick_centres, charge, settle_after=SETTLE_AFTER, fit_befo
     return np.array(places), np.array(steps)
 
 
-def fit_isf(places, steps, harmonics=HARMONICS):
+def fit_isf(places, steps, harmonics):
     """Fourier coefficients of the ISF from scattered samples: [c0, a1, b1, a2, b2, ...]."""
     places = np.asarray(places, dtype=float)
     columns = [np.ones_like(places)]
@@ -441,14 +463,25 @@ def flicker_corner(parts, base=OFFSET):
     return math.sqrt(low * high)
 
 
-def nominal_run(setting, coarse, fine):
-    """A run without kicks: pushing's reference and the phase from which the kicks are placed."""
-    values = {"coarse": coarse, "fine": fine, "tstop": PUSH_STOP, "tstart": PUSH_START, "smallsignal": 0,
-              "itrim": 0.0, "supply": 1.0}
-    result, folder, cpu = run_deck(setting, "push_nominal", DECK, values)
-    need(result, ("freq", "isup", "vdmax", "itail"), "push_nominal")
+def settled_frequency(folder, name):
+    """Settled frequency of a run from its first PUSH_STOP, as the coarse bench measures it."""
     waves = measure.read_wrdata(os.path.join(folder, "dco_noise_wave.txt"))
     vd = waves["v(tankp)"] - waves["v(tankn)"]
+    early = waves["time"] <= PUSH_STOP + 1e-13
+    try:
+        freq, _, _ = spice.load_bench("dco_coarse").settled_frequency(waves["time"][early], vd[early], PUSH_START)
+    except RuntimeError as error:
+        raise MeasurementError(f"{name}: {error}") from None
+    return freq, waves, vd
+
+
+def nominal_run(setting, coarse, fine):
+    """A run without kicks: pushing's reference and the phase from which the kicks are placed."""
+    values = {"coarse": coarse, "fine": fine, "tstop": NOMINAL_STOP, "tstart": PUSH_START, "smallsignal": 0,
+              "itrim": 0.0, "supply": 1.0}
+    result, folder, cpu = run_deck(setting, "push_nominal", DECK, values)
+    need(result, ("isup", "vdmax", "itail"), "push_nominal")
+    result["freq"], waves, vd = settled_frequency(folder, "push_nominal")
     rises = measure.crossings(waves["time"], vd, 0.0, "rise")
     rises = rises[rises > FIRST_KICK_PS * 1e-12 - 3e-9]
     if rises.size < 4:
@@ -464,14 +497,15 @@ def nominal_run(setting, coarse, fine):
     return result, cpu
 
 
-def isf_run(setting, coarse, fine, nominal, count=KICKS_PER_NODE, harmonics=HARMONICS, points=BIAS_POINTS):
+def isf_run(setting, coarse, fine, nominal, pattern=KICK_PATTERN, repeats=KICK_REPEATS, harmonics=HARMONICS,
+            points=BIAS_POINTS):
     """One transient with charge kicks; returns the ISF coefficients, cycle samples and frequency."""
-    kicks = plan_kicks(nominal["rise"], nominal["period"], count=count)
+    kicks = plan_kicks(nominal["rise"], nominal["period"], pattern, repeats)
     stop = (kicks[-1][0] + KICK_SPACING_PS) * 1e-12
     values, folder, cpu = run_deck(setting, "isf", DECK, {"coarse": coarse, "fine": fine, "tstop": stop,
                                                          "tstart": FIRST_KICK_PS * 1e-12 - 2.5e-9,
                                                          "smallsignal": 0}, kicks)
-    need(values, ("freq", "isup", "vdmax"), "isf")
+    need(values, ("isup", "vdmax"), "isf")
     result = isf_analyse(folder, kicks, harmonics, points)
     result.update({"isup": values["isup"], "vdmax": values["vdmax"]})
     log(f"ISF run: {result['f0']/1e9:.4f} GHz, {len(kicks)} kicks, {cpu:.0f} CPU-s")
@@ -491,7 +525,7 @@ def isf_analyse(folder, kicks, harmonics=HARMONICS, points=BIAS_POINTS):
     isf = {}
     for node in KICK_NODES:
         chosen = np.array([where == node for _, where in kicks])
-        isf[node] = fit_isf(places[chosen], steps[chosen], harmonics)
+        isf[node] = fit_isf(places[chosen], steps[chosen], per_node(harmonics)[node])
         residual = steps[chosen] - isf_at(isf[node], places[chosen])
         log(f"ISF {node}: peak {np.max(np.abs(steps[chosen])):.3e} rad/C, dc {isf[node][0]:.3e} rad/C, "
             f"fit residual {np.sqrt(np.mean(residual**2)):.2e} rad/C over {chosen.sum()} kicks")
@@ -555,7 +589,7 @@ def noise_parts(points, weights):
 
 
 # Fewer kicks, harmonics and bias points for the model bench, which needs the level, not the breakdown
-QUICK = {"count": 6, "harmonics": 2, "points": 8}
+QUICK = {"pattern": KICK_NODES, "repeats": 6, "harmonics": 2, "points": 8}
 
 
 def sources(setting, coarse=CODE[0], fine=CODE[1], nominal=None, quick=False):
@@ -604,8 +638,9 @@ def pushing(setting, nominal, coarse=CODE[0], fine=CODE[1]):
         values = {"coarse": coarse, "fine": fine, "tstop": PUSH_STOP, "tstart": PUSH_START, "smallsignal": 0,
                   "itrim": 0.0, "supply": 1.0}
         values.update(change)
-        result, _, seconds = run_deck(setting, f"push_{name}", DECK, values)
-        need(result, ("freq", "isup", "vdmax", "itail"), f"push_{name}")
+        result, folder, seconds = run_deck(setting, f"push_{name}", DECK, values)
+        need(result, ("isup", "vdmax", "itail"), f"push_{name}")
+        result["freq"], _, _ = settled_frequency(folder, f"push_{name}")
         cpu += seconds
         found[name] = result
         log(f"pushing {name}: {result['freq']/1e9:.5f} GHz, tail {result['itail']*1e3:.3f} mA, "

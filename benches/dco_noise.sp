@@ -84,12 +84,11 @@ if smallsignal < 0.5
   save v(tankp) v(tankn) v(ct) i(vsup)
   tran 1p $&tstop 0 1p
   let vd = v(tankp) - v(tankn)
-  meas tran ta when vd=0 rise=1 td=$&tstart
-  meas tran tb when vd=0 rise=9 td=$&tstart
+  * A failed meas keeps the old value, so each starts from one that fails.
+  let isup = 1
+  let vdmax = -1
   meas tran isup avg i(vsup) from=$&tstart to=$&tstop
   meas tran vdmax max vd from=$&tstart to=$&tstop
-  let freq = 8 / (tb - ta)
-  echo RESULT freq $&freq
   echo RESULT isup $&isup
   echo RESULT vdmax $&vdmax
   wrdata dco_noise_wave.txt v(tankp) v(tankn) v(ct)

@@ -84,10 +84,21 @@ def test_isf_fit_returns_its_series():
     print("a known series sampled at 16 places comes back")
     coef = np.array([-2.0, 3.9, -2.5, 1.0, 0.0, 0.1, -0.5, 0, 0, 0, 0, 0, 0]) * 1e11
     places = np.linspace(0, 2 * np.pi, 16, endpoint=False) + 0.05
-    found = bench.fit_isf(places, bench.isf_at(coef, places))
+    found = bench.fit_isf(places, bench.isf_at(coef, places), 6)
     assert np.allclose(found, coef, atol=1e-3 * 1e11)
     with pytest.raises(MeasurementError):
-        bench.fit_isf(places[:8], bench.isf_at(coef, places[:8]))
+        bench.fit_isf(places[:8], bench.isf_at(coef, places[:8]), 6)
+
+
+def test_isf_fit_of_eight_kicks_to_the_third_harmonic():
+    print("a tank-like series to the third harmonic, 8 places, comes back; a fourth harmonic does not alias into it")
+    coef = np.array([-2.2, 4.9, 0.3, 0.8, -0.2, 0.4, 0.2]) * 1e11
+    places = np.linspace(0, 2 * np.pi, 8, endpoint=False) + 0.05
+    found = bench.fit_isf(places, bench.isf_at(coef, places), 3)
+    assert np.allclose(found, coef, atol=1e-3 * 1e11)
+    fourth = np.concatenate([coef, [0.1e11, 0.0]])
+    found = bench.fit_isf(places, bench.isf_at(fourth, places), 3)
+    assert np.allclose(found, coef, atol=0.02 * 1e11)
 
 
 def test_kick_source_charge():
@@ -194,14 +205,29 @@ def test_pushed_total_rescales_tail_flicker_only():
 
 
 def test_planned_kicks_spread_over_the_cycle():
-    print("each node's 16 kicks land a sixteenth of a cycle apart, whatever the period")
+    print("each node's kicks land evenly over the cycle, whatever the period: 8 at each tank node, 16 at the tail")
+    counts = {"tankp": 8, "tankn": 8, "ct": 16}
+    offsets = {"tankp": 0, "ct": 1, "tankn": 2}
     for period in (310.27e-12, 313.94e-12):
         rise = 5.9e-9
         kicks = bench.plan_kicks(rise, period)
         starts = np.array([start for start, _ in kicks]) * 1e-12
         assert np.all(np.diff(starts) > 1.5e-9)
-        for i, node in enumerate(bench.KICK_NODES):
+        assert len(kicks) == 32
+        for node in bench.KICK_NODES:
             centres = np.array([start for start, where in kicks if where == node]) * 1e-12 + 2.0e-12
             places = np.sort(((centres - rise) / period) % 1.0)
-            expected = (np.arange(16) + i / 3) / 16
+            expected = (np.arange(counts[node]) * 32 / counts[node] + offsets[node]) / 32
             assert np.allclose(places, expected, atol=0.004)
+
+
+def test_tail_and_tank_kicks_alternate():
+    print("every tank kick follows a tail kick and every tail kick a tank kick")
+    kicks = bench.plan_kicks(5.9e-9, 310.27e-12)
+    nodes = [where for _, where in kicks]
+    assert all((previous == "ct") != (node == "ct") for previous, node in zip(nodes, nodes[1:]))
+    print("one kick of each node in turn, 16 times, as the nodes in turn")
+    kicks = bench.plan_kicks(5.9e-9, 310.27e-12, pattern=bench.KICK_NODES, repeats=16)
+    assert [where for _, where in kicks[:6]] == ["tankp", "tankn", "ct"] * 2
+    with pytest.raises(MeasurementError):
+        bench.plan_kicks(5.9e-9, 310.27e-12, pattern=("tankp", "ct"), repeats=8)
