@@ -17,10 +17,8 @@ BANK_DECK = os.path.join(ROOT, "benches", "dco_fine_bank.sp")
 
 SLOTS = 27
 # Codes of the runs of a band, one run for each end, so that no run jumps across the band
-# A code after a cell carry or a jump is held for two slots: a carry settles over more than one
-# slot, and after a jump the rising lines' last tens of millivolts, slowed by their decoupling,
-# moved the next step by up to 80 kHz
-CHAINS = {"low": [0, 1, 2, 3, 4, 7, 7, 8, 15, 15, 16, 16], "high": [239, 240, 240, 241, 242, 243, 244, 247, 247, 248]}
+# A code after a cell carry is held for two slots, since a carry settles over more than one slot
+CHAINS = {"low": [0, 1, 2, 3, 4, 7, 8, 15, 16, 16], "high": [239, 240, 240, 241, 242, 243, 244, 247, 248]}
 # The start band also checks the middle of the band directly
 MIDDLE_CHAIN = [126, 127, 128, 128, 129]
 SETTLE = 2.8e-9
@@ -31,6 +29,8 @@ PROBE_STOP = 2.5e-9
 T_HOLD = 1.08e-9
 GUARD = 0.25e-9
 JUMP_GUARD = 0.25e-9
+# a window starts this long after the last line of its step crosses mid-supply
+LINE_TAIL = 0.1e-9
 # Settling time constants tried by the fit; a lone step settles with about 0.5 ns, and longer
 # ones trade against the frequency of a short window
 TAUS = [0.4e-9, 0.5e-9, 0.6e-9]
@@ -209,7 +209,7 @@ def analyse_band(waves, codes, vdd, settle=SETTLE, switch=T_SWITCH):
         held.append(codes[s])
         settling.append(True)
         edges.append(slot_edges[s])
-        guards.append(max(guard, max(times) + 0.15e-9))
+        guards.append(max(guard, max(times) + LINE_TAIL))
     edges.append(slot_edges[-1])
     offsets, freqs, residual, tau = fit_slots(t, tank, edges, guards, settling)
     result = {"freq": {}, "steps": {}, "kicks": {}, "landing": {}, "residual": residual, "tau": tau}

@@ -15,45 +15,25 @@ xdc0 coarse_n0 vss vss vdd vdd coarse0 sky130_fd_sc_hd__inv_2
 
 * fine lines, alike so that every line of a code step lands together; an on unit couples the tank's
 * common mode at twice the frequency onto its line, and with an inv_2 a cell line bounced enough to
-* make a carry read 1.3 unit steps at ff; inv_4 with decoupling holds it near inv_8 at half the MOSFETs
-xdfc14 fcell_n14 vss vss vdd vdd fcell14 sky130_fd_sc_hd__inv_4
-xdfc13 fcell_n13 vss vss vdd vdd fcell13 sky130_fd_sc_hd__inv_4
-xdfc12 fcell_n12 vss vss vdd vdd fcell12 sky130_fd_sc_hd__inv_4
-xdfc11 fcell_n11 vss vss vdd vdd fcell11 sky130_fd_sc_hd__inv_4
-xdfc10 fcell_n10 vss vss vdd vdd fcell10 sky130_fd_sc_hd__inv_4
-xdfc9 fcell_n9 vss vss vdd vdd fcell9 sky130_fd_sc_hd__inv_4
-xdfc8 fcell_n8 vss vss vdd vdd fcell8 sky130_fd_sc_hd__inv_4
-xdfc7 fcell_n7 vss vss vdd vdd fcell7 sky130_fd_sc_hd__inv_4
-xdfc6 fcell_n6 vss vss vdd vdd fcell6 sky130_fd_sc_hd__inv_4
-xdfc5 fcell_n5 vss vss vdd vdd fcell5 sky130_fd_sc_hd__inv_4
-xdfc4 fcell_n4 vss vss vdd vdd fcell4 sky130_fd_sc_hd__inv_4
-xdfc3 fcell_n3 vss vss vdd vdd fcell3 sky130_fd_sc_hd__inv_4
-xdfc2 fcell_n2 vss vss vdd vdd fcell2 sky130_fd_sc_hd__inv_4
-xdfc1 fcell_n1 vss vss vdd vdd fcell1 sky130_fd_sc_hd__inv_4
-xdfc0 fcell_n0 vss vss vdd vdd fcell0 sky130_fd_sc_hd__inv_4
-xdf3 fine_n3 vss vss vdd vdd fine3 sky130_fd_sc_hd__inv_4
-xdf2 fine_n2 vss vss vdd vdd fine2 sky130_fd_sc_hd__inv_4
-xdf1 fine_n1 vss vss vdd vdd fine1 sky130_fd_sc_hd__inv_4
-xdf0 fine_n0 vss vss vdd vdd fine0 sky130_fd_sc_hd__inv_4
-
-* line decoupling, about 50 fF while the line is high; 100 fF slows the rising line past 0.5 ns
-xcdfc14 vss fcell14 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc13 vss fcell13 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc12 vss fcell12 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc11 vss fcell11 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc10 vss fcell10 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc9 vss fcell9 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc8 vss fcell8 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc7 vss fcell7 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc6 vss fcell6 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc5 vss fcell5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc4 vss fcell4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc3 vss fcell3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc2 vss fcell2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc1 vss fcell1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdfc0 vss fcell0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdf3 vss fine3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdf2 vss fine2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdf1 vss fine1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
-xcdf0 vss fine0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
+* make a carry read 1.3 unit steps at ff; clkinv_4's wide pull-up holds the on line near inv_8 with
+* 10 MOSFETs against 16, and lands in about 50 ps, where MOS decoupling left a slow tail on rising lines
+xdfc14 fcell_n14 vss vss vdd vdd fcell14 sky130_fd_sc_hd__clkinv_4
+xdfc13 fcell_n13 vss vss vdd vdd fcell13 sky130_fd_sc_hd__clkinv_4
+xdfc12 fcell_n12 vss vss vdd vdd fcell12 sky130_fd_sc_hd__clkinv_4
+xdfc11 fcell_n11 vss vss vdd vdd fcell11 sky130_fd_sc_hd__clkinv_4
+xdfc10 fcell_n10 vss vss vdd vdd fcell10 sky130_fd_sc_hd__clkinv_4
+xdfc9 fcell_n9 vss vss vdd vdd fcell9 sky130_fd_sc_hd__clkinv_4
+xdfc8 fcell_n8 vss vss vdd vdd fcell8 sky130_fd_sc_hd__clkinv_4
+xdfc7 fcell_n7 vss vss vdd vdd fcell7 sky130_fd_sc_hd__clkinv_4
+xdfc6 fcell_n6 vss vss vdd vdd fcell6 sky130_fd_sc_hd__clkinv_4
+xdfc5 fcell_n5 vss vss vdd vdd fcell5 sky130_fd_sc_hd__clkinv_4
+xdfc4 fcell_n4 vss vss vdd vdd fcell4 sky130_fd_sc_hd__clkinv_4
+xdfc3 fcell_n3 vss vss vdd vdd fcell3 sky130_fd_sc_hd__clkinv_4
+xdfc2 fcell_n2 vss vss vdd vdd fcell2 sky130_fd_sc_hd__clkinv_4
+xdfc1 fcell_n1 vss vss vdd vdd fcell1 sky130_fd_sc_hd__clkinv_4
+xdfc0 fcell_n0 vss vss vdd vdd fcell0 sky130_fd_sc_hd__clkinv_4
+xdf3 fine_n3 vss vss vdd vdd fine3 sky130_fd_sc_hd__clkinv_4
+xdf2 fine_n2 vss vss vdd vdd fine2 sky130_fd_sc_hd__clkinv_4
+xdf1 fine_n1 vss vss vdd vdd fine1 sky130_fd_sc_hd__clkinv_4
+xdf0 fine_n0 vss vss vdd vdd fine0 sky130_fd_sc_hd__clkinv_4
 .ends
