@@ -13,9 +13,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from bbpll import corners  # noqa: E402
+from bbpll import corners, measure, spice  # noqa: E402
+from model import compare  # noqa: E402
 from model import filter as logic_model  # noqa: E402
-from bbpll import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 REF_PERIOD = 10e-9
@@ -36,6 +36,13 @@ DIV_RELEASE = 3e-9
 # Open-loop runs: frequency from SETTLE on, phase at edge 0, stop after its divided edge
 SETTLE = 4e-9
 OPEN_RUN = 12e-9
+# Open-loop runs at the codes that the closed run visits, and their frequency window.
+# The DCO still settles in the window, but the steps between codes agree within
+# 2 kHz with those of a window from 4 to 12 ns.
+MAP_RUN = 4e-9
+MAP_WINDOW = (2e-9, 4e-9)
+# ngspice runs at once, two unless LOOP_PARALLEL says otherwise
+PARALLEL = int(os.environ.get("LOOP_PARALLEL", "2"))
 # Run that measures the fall of the coarse bank's switch nodes, and its window
 DROP_RUN = 5e-9
 DROP_WINDOW = (2e-9, 5e-9)
@@ -48,7 +55,7 @@ PRESET = 4
 # First coarse and fine codes tried at each corner
 # Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
 SPAN = 16
-GUESS = {"tt": (20, 120), "ss": (17, 120), "ff": (19, 120)}
+GUESS = {"tt": (20, 96), "ss": (17, 54), "ff": (19, 96)}
 COARSE_STEPS = 40
 # Gear 2 gains of the run, 8.8 fixed point
 GEAR2 = [256, 16]
@@ -64,8 +71,8 @@ PARAMS = """\
 .include {header}
 .include {netlist}
 .include {kit_cells}
-.include {root}/circuits/dco_core.sp
-.include {root}/circuits/pll_top.sp
+.include {circuits}/dco_core.sp
+.include {circuits}/pll_top.sp
 
 .param ref_delay={ref_delay:.6e} div_release={div_release:.4e} logic_release={logic_release:.6e}
 .param run_at={run_at:.6e} closed={closed}
@@ -78,6 +85,15 @@ PARAMS = """\
 * bias nodes from the bias block's own operating point, because the whole deck's can settle in its zero-current state
 .ic {bias_levels}
 """
+
+
+def snapshot_circuits(folder):
+    """Copy the levels above the leaf cells into the run folder, so that every run of the bench simulates the same circuit."""
+    target = os.path.join(folder, "circuits")
+    os.makedirs(target, exist_ok=True)
+    for name in ("dco_core.sp", "pll_top.sp"):
+        shutil.copy(os.path.join(ROOT, "circuits", name), os.path.join(target, name))
+    return target
 
 
 def compile_logic(folder, integrator, coarse, gear):
@@ -110,7 +126,7 @@ def write_run(setting, name, integrator, coarse, ref_delay, closed, stop, drop=N
     release = max(ref_delay - 2e-9, 0.05e-9)
     text = PARAMS.format(
         name=name, header=setting["header"], netlist=setting["netlist"],
-        kit_cells=corners.kit_cells(), root=ROOT,
+        kit_cells=corners.kit_cells(), circuits=setting["circuits"],
         ref_delay=ref_delay, div_release=DIV_RELEASE, logic_release=release,
         run_at=ref_delay + START_EDGE * REF_PERIOD + 2e-9, closed=int(closed),
         ref_period=REF_PERIOD, step_error=STEP_ERROR, stop=stop,
@@ -227,7 +243,7 @@ def open_loop(setting, coarse, codes, drop):
     decks = [write_run(setting, name, code * 256, coarse, REF_DELAY, False, stop, drop)
              for name, code in zip(names, codes)]
     spice.log(f"open loop at coarse {coarse}, fine " + " and ".join(str(code) for code in codes))
-    cpu = spice.run_all(decks, TIMEOUT)
+    cpu = run_in_pairs(decks)
     freqs, phases = [], []
     for name in names:
         run = read_run(setting, name, setting["vdd"], least=1)
@@ -239,6 +255,27 @@ def open_loop(setting, coarse, codes, drop):
         freqs.append(frequency)
         phases.append(phase)
     return freqs, phases, cpu
+
+
+def run_in_pairs(decks):
+    cpu = 0.0
+    for first in range(0, len(decks), PARALLEL):
+        cpu += spice.run_all(decks[first:first + PARALLEL], TIMEOUT)
+    return cpu
+
+
+def fine_map(setting, coarse, codes, drop):
+    """Open-loop frequency of each code over the same short window."""
+    names = {code: f"map_{coarse}_{code}" for code in codes}
+    decks = [write_run(setting, names[code], code * 256, coarse, REF_DELAY, False, MAP_RUN, drop)
+             for code in codes]
+    spice.log(f"open loop at coarse {coarse} for the fine map, fine " + ", ".join(str(code) for code in codes))
+    cpu = run_in_pairs(decks)
+    freqs = {}
+    for code in codes:
+        run = read_run(setting, names[code], setting["vdd"], least=0)
+        freqs[code] = dco_frequency(run, *MAP_WINDOW)
+    return freqs, cpu
 
 
 def search(setting):
@@ -289,10 +326,12 @@ def main():
     args = parser.parse_args()
     GEAR2[:] = args.gear2
     RTL[0] = os.path.abspath(args.rtl)
-    setting = spice.setting(args.corner, args.folder)
+    # ngspice runs in the run folder, so every path in it must be absolute
+    setting = spice.setting(args.corner, args.folder and os.path.abspath(args.folder))
+    setting["circuits"] = snapshot_circuits(setting["dir"])
     corner = setting["corner"]
     vdd = setting["vdd"]
-    spice.log(f"loop bench at corner {corner}, run folder {setting['dir']}")
+    spice.log(f"loop bench at corner {corner}, run folder {setting['dir']}, at most {PARALLEL} ngspice runs at once")
     coarse, fine, fraction, step, phase, drop, cpu = search(setting)
     integrator = fine * 256 + fraction
 
@@ -335,24 +374,51 @@ def main():
     sim_noise, drift = measure.window_frequency_noise(zeros, NOISE_WINDOW, NOISE_HOP)
     swing = float(np.ptp(errors[-LAST:]))
 
-    # model from the start phase and the held frequency of the same run
+    # codes of the closed run in the middle of each cycle; the last cycle's code moves no measured edge
+    middles = ref_edges[START_EDGE:START_EDGE + CYCLES - 1] + REF_PERIOD / 2
+    codes = measure.fine_codes(run["t"], [waves[f"v(fcell_n{cell})"] for cell in range(15)],
+                               [waves[f"v(fine_n{bit})"] for bit in range(4)], middles, vdd)
     registers = logic_model.Registers(start_gear=2, integ_load=integrator, coarse=coarse, preset=PRESET)
     registers.kp[2], registers.ki[2] = GEAR2
-    model = logic_model.LoopModel(logic_model.Logic(registers), phase_ps=errors[0] * 1e12,
-                                  f0=f_held, c0=fine, step=step, offset_ps=-threshold * 1e12)
-    model_errors = np.array([record["phase"] for record in model.run(CYCLES)]) * 1e-12
+    replayed = compare.replay_codes(registers, integrator, decisions)
+    mismatches = int(np.sum(np.array(replayed[:-1]) != codes))
+    if codes[0] != fine:
+        raise measure.MeasurementError(f"closed run held fine {codes[0]}, not {fine}")
+
+    # fine map at every code visited, from open-loop runs of the same deck
+    visited = sorted(set(int(code) for code in codes))
+    open_freqs, seconds = fine_map(setting, coarse, visited, drop)
+    cpu += seconds
+    freqs = compare.anchored_map(open_freqs, fine, f_held)
+    for code in visited:
+        spice.log(f"  fine {code}: {freqs[code] / 1e9:.6f} GHz"
+                  + (f", step from {code - 1} {(freqs[code] - freqs[code - 1]) / 1e3:+.1f} kHz"
+                     if code - 1 in freqs else ""))
+
+    # model from the start phase, held frequency and threshold of the same run
+    record = compare.model_run(registers, integrator, freqs, step, threshold * 1e12, errors[0] * 1e12, CYCLES)
+    model_errors = record.phase * 1e-12
+    unmeasured = int(np.sum(~np.isin(record.code[:-1], visited)))
     difference, block = measure.largest_difference(measure.block_means(errors, 4),
                                                    measure.block_means(model_errors, 4))
     model_error = difference / STEP_ERROR * 100
 
-    for index, (error, predicted) in enumerate(zip(errors, model_errors)):
-        spice.log(f"  cycle {index:2d}: phase error {error * 1e12:+7.2f} ps, model {predicted * 1e12:+7.2f} ps")
+    for index in range(CYCLES):
+        code = f"{codes[index]:3d}" if index < codes.size else "  -"
+        spice.log(f"  cycle {index:2d}: phase error {errors[index] * 1e12:+7.2f} ps, fine {code}, "
+                  f"model {model_errors[index] * 1e12:+7.2f} ps, fine {record.code[index]:3d}")
     spice.log("  decisions " + "".join(str(bit) for bit in decisions))
     spice.log(f"  largest model difference in 4-cycle block {block}")
+    if mismatches:
+        spice.log(f"  the logic's copy gives other codes for the loop's decisions in {mismatches} cycles")
+    if unmeasured:
+        spice.log(f"  the model ran {unmeasured} cycles at codes outside the measured map")
     with open(os.path.join(setting["dir"], "phase_errors.csv"), "w") as handle:
-        handle.write("cycle,phase_error_ps,model_ps\n")
-        for index, (error, predicted) in enumerate(zip(errors, model_errors)):
-            handle.write(f"{index},{error * 1e12:.4f},{predicted * 1e12:.4f}\n")
+        handle.write("cycle,phase_error_ps,model_ps,code,model_code\n")
+        for index in range(CYCLES):
+            code = codes[index] if index < codes.size else ""
+            handle.write(f"{index},{errors[index] * 1e12:.4f},{model_errors[index] * 1e12:.4f},"
+                         f"{code},{record.code[index]}\n")
     print(f"lock_error_ps = {lock_error * 1e12:.4f}")
     print(f"lock_swing_ps = {swing * 1e12:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
@@ -364,6 +430,9 @@ def main():
     print(f"sim_frequency_noise_khz = {sim_noise / 1e3:.3f}")
     print(f"sim_frequency_noise_limit_khz = {-step / 10e3:.3f}")
     print(f"held_drift_khz_per_ns = {drift * 1e-12:.3f}")
+    print(f"map_codes = {len(visited)}")
+    print(f"model_unmeasured_cycles = {unmeasured}")
+    print(f"logic_code_mismatches = {mismatches}")
     spice.log(f"  ngspice CPU {cpu:.1f} s")
     # whole bench: Python, iverilog and every ngspice run
     times = os.times()
