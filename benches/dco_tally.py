@@ -85,7 +85,7 @@ def op_deck(setting, coarse, fine, folder):
     """The coarse bench's deck at the codes, with its transient swapped for an operating point."""
     with open(os.path.join(folder, "dco_coarse.inc"), "w") as handle:
         handle.write(dco_coarse.setup_text(setting))
-    text = dco_coarse.deck_text(coarse, fine)
+    text = dco_coarse.deck_text([(coarse, fine)])
     control = ".control\nset num_threads=1\nop\nlet vc = (v(tankp)+v(tankn))/2\necho OP vcm $&vc\n.endc\n.end\n"
     return text[:text.index(".control")] + control
 

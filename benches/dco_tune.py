@@ -30,18 +30,19 @@ def main():
     failed = []
     for corner in args.corners.split(","):
         setting = spice.setting(corner, os.path.join(args.folder, corner))
-        for coarse in (int(code) for code in args.coarse.split(",")):
-            for fine in (int(code) for code in args.fine.split(",")):
-                try:
-                    values = dco_coarse.run(setting, coarse, fine, stop=stop, settle=stop - WINDOW)
-                except (spice.SimulationError, dco_coarse.BenchError) as error:
-                    print(f"{corner} coarse {coarse} fine {fine} failed: {error}", flush=True)
-                    failed.append(f"{corner}_c{coarse}_f{fine}")
-                    continue
-                middle = (values["tank_max"] + values["tank_min"]) / 2
-                print(f"{corner} coarse {coarse} fine {fine}: {values['freq'] / 1e9:.5f} GHz, "
-                      f"tankp {values['tank_min']:.3f} to {values['tank_max']:.3f} V (middle {middle:.3f} V), "
-                      f"core and bias {-values['core_current'] * 1e3:.2f} mA, {values['cpu']:.0f} s CPU", flush=True)
+        pairs = [(int(coarse), int(fine)) for coarse in args.coarse.split(",") for fine in args.fine.split(",")]
+        try:
+            found, cpu = dco_coarse.run(setting, pairs, "tune", stop=stop, settle=stop - WINDOW)
+        except (spice.SimulationError, dco_coarse.BenchError) as error:
+            print(f"{corner} failed: {error}", flush=True)
+            failed.append(corner)
+            continue
+        for (coarse, fine), values in found.items():
+            middle = (values["tank_max"] + values["tank_min"]) / 2
+            print(f"{corner} coarse {coarse} fine {fine}: {values['freq'] / 1e9:.5f} GHz, "
+                  f"tankp {values['tank_min']:.3f} to {values['tank_max']:.3f} V (middle {middle:.3f} V), "
+                  f"core and bias {-values['core_current'] * 1e3:.2f} mA", flush=True)
+        print(f"{corner}: {len(pairs)} runs in {cpu:.0f} s CPU", flush=True)
     if failed:
         sys.exit(f"failed: {' '.join(failed)}")
 

@@ -1,13 +1,13 @@
 # DCO fine bank
 
-The fine bank tunes the DCO in steps of about 310 kHz near 3.2 GHz. It holds 15 unary cells for the top four bits of the 8-bit fine code and four binary bits for the low four. Every unit is the same switched MOS capacitor, so a cell is exactly 16 units and a code step never swaps more than one cell against the low bits. One kit inverter drives each line, and every line carries the same gate load, so all the lines of a code step land together.
+The fine bank tunes the DCO in steps of about 280 kHz near 3.2 GHz. It holds 15 unary cells for the top four bits of the 8-bit fine code and four binary bits for the low four. Every unit is the same switched MOS capacitor, so a cell is 16 units and a code step never swaps more than one cell against the low bits. Every line has the same driver and the same gate load, so all the lines of a code step land together.
 
 ## Ports
 
 | Block | Ports | Notes |
 |---|---|---|
 | `fine_bank` | tankp tankn fcell14..0 fine3..0 vdd vss | a line high switches its capacitance on and lowers the frequency |
-| `bank_drivers` | coarse_n4..0 fcell_n14..0 fine_n3..0 coarse4..0 fcell14..0 fine3..0 vdd vss | one sky130_fd_sc_hd__inv_2 a line; the logic drives the active-low inputs from one register stage |
+| `bank_drivers` | coarse_n4..0 fcell_n14..0 fine_n3..0 coarse4..0 fcell14..0 fine3..0 vdd vss | a sky130_fd_sc_hd__clkinv_4 on each fine line, an inv_2 on each coarse line; the logic drives the active-low inputs from one register stage |
 
 A fine code c turns on cells 0 to (c >> 4) - 1 and the low bits c & 15. Mid-scale (128) is cells 0 to 7 with the low bits off.
 
@@ -23,17 +23,17 @@ A fine code c turns on cells 0 to (c >> 4) - 1 and the low bits c & 15. Mid-scal
 
 | Part | Device | Reason |
 |---|---|---|
-| Unit | nfet_01v8_lvt W = 0.42 um, L = 0.15 um, source and drain on the tank, gate on the line, one a side | smallest device, about 0.37 fF a side over the swing; the low threshold keeps an on unit in strong inversion at the tank's peak |
+| Unit | nfet_01v8_lvt W = 0.42 um, L = 0.15 um, source and drain on the tank, gate on the line, one a side | smallest device with a model, about 0.37 fF a side over the swing; the low threshold keeps an on unit in strong inversion at the tank's peak |
 | Cell | one unit with `m` and `mult` 16 a side | `mult` keeps the kit's mismatch scaled to the area |
 | Low bits | units with `m` and `mult` 8, 4, 2 and 1 a side | binary weights |
 | Padding | nfet_01v8_lvt gates to vss, 16, 24, 28 and 30 units on fine3 to fine0 | every line carries 32 unit gates, as a cell does |
-| Driver | sky130_fd_sc_hd__inv_2 on every line | holds the line against the tank's swing (see below) |
+| Fine line driver | sky130_fd_sc_hd__clkinv_4 | its 6 um pull-up holds the on line against the tank's common mode (see below), and it lands in about 50 ps |
 
-The gate of an on unit sees the tank through its channel, so the tank's swing couples into the line. A weak driver lets the line bounce with the swing, and the bounce changes the unit's capacitance. A cell line couples 32 units to the tank while a low line couples at most 16 and holds the rest as padding to ground, so a bouncing line makes a cell worth less than 16 low units. The note `doc/failures/dco-fine-driver-impedance.md` gives the figures.
+An on unit couples its gate line to the tank through its channel. The two sides of the tank cancel on a line, but the tank's common mode, which swings about 35 mV at twice the frequency, does not. A cell line couples 32 units to the tank, while a low line couples 2 to 16 and holds the rest of its load as padding to ground, so a line that bounces makes a cell worth more or less than 16 low units. With an inv_2 on every line a carry into a cell read 1.3 unit steps at ff. The note `doc/failures/dco-fine-gate-line-bounce.md` compares the drivers that were tried. The clkinv_4 costs 10 kit MOSFETs a line, against 16 for an inv_8, which held the carry about 15 kHz lower. MOS decoupling on the line held it as well, but left a slow tail on every rising line that the bench could not separate from the step.
 
 ## Testbench
 
-`benches/dco_fine.sp` is a plain deck. It contains the DCO core with the real `bias` block, the coil, both cml2cmos buffers (the ADC buffer into a clkbuf_8 and 50 fF, the divider buffer into a copy of div32's 2x clock input inverter and the gate that it drives), and `bank_drivers`. Each active-low driver input is fed from a source with 100 ps edges through 1 kohm, which stands for the register's output. It runs with trap at a fixed maximum step of 1 ps.
+`benches/dco_fine.sp` is a plain deck. It contains the DCO core with the real `bias` block, the coil, both cml2cmos buffers (the ADC buffer into a clkbuf_8 and 50 fF, the divider buffer into div32's first stage) and `bank_drivers`. Each active-low driver input is fed from a source with 100 ps edges through 1 kohm, which stands for the register's output. It runs with trap at a fixed maximum step of 1 ps.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -47,52 +47,61 @@ The gate of an on unit sees the tank through its channel, so the tank's swing co
 
 With the defaults the deck takes one step, from 127 to 128, at 6 ns. The buffers' self-biased inputs and the coarse switch nodes settle over 3 ns and tens of nanoseconds, and they pull the frequency by up to 0.3 MHz on the way, so the deck starts them at their levels under the swing.
 
-`benches/dco_fine.py` runs the deck twice for every band, once through 0, 1, 2, 3, 4, 7, 8, 15, 16 and once through 239, 240, 241, 242, 243, 244, 247, 248, with a new code every 1.08 ns from 3.7 ns on. The code after a cell carry is held for two slots. Each run holds every carry type at one end of the band, and no run jumps across the band, because a jump of tens of megahertz moves the slow nodes again. The start band gets a third run through 126 to 129, which checks the middle of the band directly.
+`benches/dco_fine.py` runs the deck in these steps.
 
-The script finds the zero crossings of the tank and fits one phase line to every window, with an exponential settling term. A carry kicks the tank's amplitude, and the frequency then settles with a time constant of about 0.5 ns, which the fit chooses once for the run from 0.4, 0.5 and 0.6 ns. A step is the fall in frequency between two adjacent windows. A carry kick is the jump, at the logic's edge, between the phase lines fitted before and after the change, given as the DCO's phase advance in picoseconds. Every step of a band is then derived from its carry type, interpolated in code between that type's two measured ends. The bands measured are those that the band search can pick for a target in 3.12 to 3.28 GHz (the half-way points to the neighbouring bands' mid-scale frequencies enclose part of the range).
+1. The start band (coarse 19 at tt and ff, 16 at ss, the band nearest 3.2 GHz at mid-scale) runs through codes 126, 127, 128, 128 and 129. This checks the middle of a band directly and gives the tank's swing and common mode for the bank-alone runs.
+2. Short probes (2.5 ns, frequency from 1.5 ns) measure the mid-scale frequency of other bands. A straight line of 1 / f^2 against the coarse code through the measured bands predicts the rest, since the coarse bank adds equal units. The bands that the band search can pick for a target in 3.12 to 3.28 GHz are those whose half-way points to their neighbours enclose part of the range. The predicted top and bottom bands are measured, and so is every band whose half-way point to a neighbour lies within 1.5 MHz of either end of the range, until none is left.
+3. The top and bottom covering bands run twice each, once through 0, 1, 2, 3, 4, 7, 8, 15, 16, 16 and once through 239, 240, 240, 241, 242, 243, 244, 247, 248, with a new code every 1.08 ns from 3.7 ns on. Each run holds every carry type at one end of the band. The code after a cell carry is held for two slots, and no run jumps across the band, because a jump of tens of megahertz moves the slow nodes again.
 
-Mismatch comes from `benches/dco_fine_bank.sp`, which drives the bank and its drivers alone with the tank's measured common mode and swing. It turns on one line at a time and takes each line's capacitance from the fundamental of the tank current. Ten seeds of the kit's mismatch give each line's change from nominal. Each change is turned into frequency with the band's own df/dC, taken from the oscillator over codes 0 to 16 and 239 to 248, and added to the derived nominal steps.
+The largest steps lie in the top band and the smallest in the bottom band, because the step grows as f^3 from band to band, so the bands between them are not run. The middle check compares the start band's measured steps with the steps of the two end bands interpolated in f^3 at the start band's frequency.
+
+The script finds the zero crossings of the tank and fits one phase line to every window, from 0.1 ns after the last line of the step crosses mid-supply, with an exponential settling term. A carry kicks the tank's amplitude, and the frequency then settles with a time constant of about 0.5 ns, which the fit chooses once for the run from 0.4, 0.5 and 0.6 ns. A step is the fall in frequency between two adjacent windows. A carry kick is the jump, at the logic's edge, between the phase lines fitted before and after the change, given as the DCO's phase advance in picoseconds. Every step of an end band is derived from its carry type, interpolated in code between that type's two measured ends.
+
+Mismatch comes from `benches/dco_fine_bank.sp`, which drives the bank and its drivers alone. Each side is fed through 10 ohm (about the coil's even-mode reactance at twice the frequency) from a sine at the tank's measured swing and common mode, plus the common mode's second harmonic at its measured amplitude and phase, so that the lines bounce as in the oscillator. The deck turns on one line at a time and takes each line's capacitance from the fundamentals of the current and the voltage at the bank, against a final state with every line off. The first state carries the start of the run and moved every line alike by up to 0.06 fF, so it is not used. Ten seeds of the kit's mismatch give each line's change from nominal. Each change is turned into frequency with the band's own df/dC, taken from the oscillator over codes 0 to 16 and 239 to 248, and added to the derived nominal steps.
 
 | Figure | Meaning |
 |---|---|
-| `bands` | number of covering bands |
-| `step_min_khz`, `step_max_khz` | smallest and largest step over every code of every covering band, nominal |
+| `bands`, `band_top`, `band_bottom` | number of covering bands and the two ends |
+| `step_min_khz`, `step_max_khz` | smallest and largest step over every code of the two end bands and the start band's measured steps, nominal |
 | `carry_kick_max_ps` | largest kick over every measured single step |
 | `landing_skew_max_ps` | largest spread of the lines' mid-supply crossings within one step |
-| `middle_check_khz` | largest difference between the measured and derived steps 126 to 129 |
-| `carry_mismatch_min_khz`, `carry_mismatch_max_khz` | cell carries over ten seeds in every covering band |
-| `mismatch_step_min_khz`, `mismatch_step_max_khz` | every step over ten seeds in every covering band |
+| `middle_check_khz` | largest difference between the start band's measured steps 126 to 129 and those interpolated from the end bands |
+| `tank_cm2_mv` | the tank's common mode at twice the frequency, amplitude, start band |
+| `cell_units` | a cell in units of fine0 in the bank-alone run, nominal |
+| `carry_mismatch_min_khz`, `carry_mismatch_max_khz` | cell carries over ten seeds in the two end bands |
+| `mismatch_step_min_khz`, `mismatch_step_max_khz` | every step over ten seeds in the two end bands |
 | `cpu_s` | CPU seconds of all the ngspice runs |
 
-The model bench imports the script with `bbpll.spice.load_bench("dco_fine")` and calls `code_map(setting, coarse, codes)` for the frequency of fine codes in a band and `carry_kicks(setting, coarse)` for the kick of each carry type in picoseconds. Both reuse the two runs of the band.
+The model bench imports the script with `bbpll.spice.load_bench("dco_fine")` and calls `code_map(setting, coarse, codes)` for the frequency of fine codes in a band and `carry_kicks(setting, coarse)` for the kick of each carry type in picoseconds. Both run the band's two end runs.
 
 ## Results
 
-Every figure below comes from the schematic, with the command `python3 benches/dco_fine.py --corner CORNER` (ten mismatch seeds, the kit's corner models, trap with a 1 ps maximum step). The steps are nominal, the mismatch rows come from the bank-alone runs scaled by each band's df/dC, and the CPU time is that of every ngspice run of the bench.
+Every figure below comes from the schematic, with the command `signoff sim signoff/pll.toml dco_fine --corner CORNER --out build/sim/fine/final2-CORNER` (ten mismatch seeds, the kit's corner models, trap with a 1 ps maximum step), with clkinv_4 line drivers, the 2.25 nH coil and the fixed capacitor of 755 units. The steps are nominal, the mismatch rows come from the bank-alone runs scaled by each band's df/dC, and the CPU time is that of every ngspice run of the bench.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Covering bands | | 13 to 27 (15) | 12 to 23 (12) | 11 to 28 (18) |
-| `step_min_khz` | at least 150 | 239.0 | 228.3 | 239.1 |
-| `step_max_khz` | at most 400 | 399.4 | 322.5 | 450.3 |
-| `carry_kick_max_ps` | at most 0.3 | 0.113 | 0.101 | 0.150 |
-| `landing_skew_max_ps` | | 29.9 | 23.7 | 36.3 |
-| `middle_check_khz` | | 19.0 | 32.6 | 18.4 |
-| `carry_mismatch_min_khz` | at least 150 | 258.4 | 218.1 | 294.4 |
-| `carry_mismatch_max_khz` | at most 400 | 428.5 | 334.6 | 474.7 |
-| `mismatch_step_min_khz` | | 227.8 | 218.1 | 234.7 |
-| `mismatch_step_max_khz` | | 428.5 | 336.2 | 474.7 |
-| CPU | 900 s | 1005 s | 781 s | 1269 s |
+| Covering bands (top to bottom) | | 12 to 27 (16) | 10 to 22 (13) | 10 to 29 (20) |
+| Start band, mid-scale frequency | | 19, 3.2047 GHz | 16, 3.1964 GHz | 19, 3.2022 GHz |
+| `step_min_khz` | at least 150 | 231.70 | 216.46 | 229.33 |
+| `step_max_khz` | at most 400 | 330.59 | 290.17 | 362.05 |
+| `carry_kick_max_ps` | at most 0.3 | 0.0167 | 0.0132 | 0.0338 |
+| `landing_skew_max_ps` | | 7.78 | 22.77 | 7.26 |
+| `middle_check_khz` | | 5.38 | 31.50 | 14.70 |
+| `tank_cm2_mv` | | 34.3 | 24.1 | 37.5 |
+| `cell_units` | | 16.250 | 16.155 | 16.405 |
+| `carry_mismatch_min_khz` | at least 150 | 230.36 | 207.30 | 237.31 |
+| `carry_mismatch_max_khz` | at most 400 | 351.59 | 312.10 | 370.85 |
+| `mismatch_step_min_khz` | | 223.56 | 207.30 | 223.09 |
+| `mismatch_step_max_khz` | | 351.59 | 312.10 | 370.85 |
+| CPU (s) | 900 | 946 | 902 | 954 |
 
-The largest nominal steps are the cell carries at the top of the highest bands. The oscillator reads a cell carry at 1.1 to 1.2 unit steps (at tt, coarse 13: 365 kHz at 239 to 240 against about 300 kHz for the steps beside it), while the bank alone under a sine reads it at 0.96 units. Part of that excess can still be the carry's settling, which the 1.08 ns slots resolve to about 20 kHz (the middle check). The step limits are met at ss, met with no margin at tt, and missed at ff, where the cell carries of the top bands read 407 to 450 kHz. The carries under mismatch, which add the bank's spread to the nominal carry, miss 400 kHz at tt and ff.
+The largest nominal step is the cell carry from 239 to 240 in the top band at ff (362.1 kHz against 257 to 304 kHz for the other steps at that end of coarse 10). The carry 15 to 16 of the same band reads 331.4 kHz, as does the bit3 carry beside it, so a carry into a cell still reads about 1.1 to 1.3 unit steps in the oscillator, while the bank alone under the tank's common mode reads it as 16.2 to 16.4 units of `fine0`. Mismatch adds up to 9 kHz to the largest carry at ff (370.85 kHz, seed 9). The start band's measured steps lie within 5 to 32 kHz of those interpolated in f^3 from the end bands, which is about the spread of single 1.08 ns slots. The kicks fell from 0.11 to 0.15 ps with inv_2 to under 0.04 ps, because the clkinv_4's wide pull-up and narrow pull-down land rising and falling lines within 8 ps of each other at tt and ff.
 
-The kicks are largest on the cell carries (up to 0.11 ps at tt and 0.15 ps at ff), where a cell line rises while four low lines fall about 30 ps earlier. An inv_2 rises more slowly than it falls, so the falling lines always land first.
-
-The bench takes about 60 CPU-s a band, two runs of 13 to 14 ns at 2.2 to 2.6 CPU-s a nanosecond. The 15 bands of tt and the 18 bands of ff put it over the 900 CPU-s budget, and ss (12 bands) stays under it.
+The bench ran 5 to 6 oscillator runs of 2.5 ns (probes), one of 8 ns (the start band) and four of 12.3 to 13.4 ns (the end bands), about 72 ns of oscillator in all, and 11 bank-alone runs. The CPU times above were measured while the machine ran 8 to 10 simulations on 8 cores, at about 10.7 CPU-s a nanosecond of oscillator, four times the 2.2 to 2.6 CPU-s a nanosecond of the earlier clean-clone sign-off run. Two runs of one chain started together put the clkinv_4 deck at about 1.1 times an inv_4 deck, and an inv_4 deck with decoupling at 1.4 times an inv_2 deck. At the earlier run's rate and about 1.4 times the inv_2 deck's cost, the bench comes to about 72 ns at 3.6 CPU-s a nanosecond plus 11 bank runs of about 3 s, near 5 CPU-minutes a corner. This is an estimate, and the next clean sign-off run gives the figure.
 
 ## Mismatch attempts
 
-The major carries under mismatch were the first miss. Each attempt below is a bank-alone run (`python3 benches/dco_fine_mismatch.py --corner tt --seeds 10`, schematic, seeds 1 to 10), with the carries expressed at a 340 kHz unit step.
+The major carries under mismatch were the first miss. Each attempt below is a bank-alone run (`python3 benches/dco_fine_mismatch.py --corner tt --seeds 10`, schematic, seeds 1 to 10, purely differential swing, inv_2 drivers), with the carries expressed at a 340 kHz unit step.
 
 | Attempt | Change | Sigma of the carries | Range over 10 seeds |
 |---|---|---|---|
@@ -101,15 +110,13 @@ The major carries under mismatch were the first miss. Each attempt below is a ba
 | 3 | units of twice the width, which would need twice the tank capacitance | 28.1 kHz | 270.4 to 415.5 kHz |
 | 4 | nfet_01v8_lvt units, adopted | 12.0 kHz | 296.6 to 360.6 kHz |
 
-With the lvt units the spread of the carries is small, and the row now turns on the nominal cell carry at the top of the highest bands. The next step is to trim the cell against the low bits, for example with a stronger driver on every line or a cell of 15 units and a padding unit, and to measure the cell carry with longer windows at the top band.
-
 ## Running the benches
 
 | Command | Runs |
 |---|---|
-| `python3 benches/dco_fine.py --corner tt` | every covering band, the middle check and ten mismatch seeds; run folders under build/runs/fine/tt |
-| `python3 benches/dco_fine.py --corner tt --bands 16,17 --seeds 2` | chosen bands only, with fewer seeds, while you work on the bank |
-| `python3 benches/dco_fine_mismatch.py --corner tt --fine-bank FILE` | the bank alone over ten seeds, with a trial netlist of the bank or of the drivers (`--drivers`) |
-| `signoff sim signoff/pll.toml dco_fine --corner tt` | the bench as sign-off runs it |
+| `python3 benches/dco_fine.py --corner tt` | the start band's middle, the probes, both end bands and ten mismatch seeds; run folders under build/runs/fine/tt |
+| `python3 benches/dco_fine.py --corner tt --bands 12,27 --seeds 2` | chosen end bands, with fewer seeds, while you work on the bank |
+| `python3 benches/dco_fine_mismatch.py --corner tt --drivers FILE --cm2 0.035 --phase 104` | the bank alone over ten seeds, with a trial netlist of the drivers (or of the bank, `--fine-bank`) |
+| `signoff sim signoff/pll.toml dco_fine --corner tt --out FOLDER` | the bench as sign-off runs it |
 
 To run the deck by hand, copy `benches/dco_fine.sp` into a folder, write `dco_fine_setup.inc` there with the `.include` lines of a corner header (`python3 -m bbpll.corners tt`), the leaf cells, the kit's standard cells and `circuits/dco_core.sp`, set the parameters, and run `ngspice -b dco_fine.sp`. It writes the tank and every bank line to `waves.txt`.
