@@ -23,7 +23,8 @@ from bbpll.measure import MeasurementError  # noqa: E402
 ROOT = spice.ROOT
 DECK = os.path.join(ROOT, "benches", "dco_noise.sp")
 BIAS_DECK = os.path.join(ROOT, "benches", "dco_noise_bias.sp")
-TIMEOUT = 900
+# wall seconds of one deck; the run with kicks took 900 s on a loaded machine
+TIMEOUT = 2400
 
 # Codes of the noise and pushing runs, and the start-up codes
 CODE = (16, 128)
