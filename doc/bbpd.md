@@ -36,16 +36,28 @@ Both sides add alike, so the shares sum to about 0.65 ps of sigma at tt. The 20 
 
 `benches/bbpd.sp` is a plain ngspice deck. It drives the detector as the loop does. The reference comes through 50 ohm with 100 ps edges into a kit clkbuf_4, whose output `ref` also drives a kit clkbuf_2 loaded with 20 fF (a MIM capacitor, an estimate of the logic's clock pins). `div32` is clocked by a 3.2 GHz pulse source through 50 ohm with 30 ps edges and released by a kit buf_2. Its output drives a second kit clkbuf_4 with the same clkbuf_2 and 20 fF behind it. A kit inverter loads `dec`.
 
-Each transient takes one decision from the operating point. The divider starts in reset with preset 0, so `div` rises on the first clock edge after release, about 1.8 ns into the run. The parameter `shift` moves the reference source, and so the ref edge at the pin. The deck measures the delay from the ref pin's 50 % crossing to the div pin's (positive when div lags). The decision is the sign of the latch outputs at the end of the run, and the resolution time is the time from the ref pin's crossing until the latch outputs are half a supply apart. A control loop first runs at zero shift, then halves a bracket of ±4 ps with `alterparam` and `reset` until it is under 0.25 ps wide, which takes 6 runs. An offset beyond ±4 ps reads as the bracket's end, which already fails the 3 ps row. The 20-sample figures below were taken with a ±8 ps bracket and 0.1 ps; the shorter search gives -0.122 ps for the nominal tt run (-0.151 ps before) and -1.692 ps for tt seed 19 (-1.662 ps before), in 14 and 19 CPU-s. Each run appends its delay, decision and resolution time to `bbpd_search.txt`, and the first run also writes the 10 to 90 % rise times of both pins to `bbpd_edges.txt`. The deck stops with an error if a measure fails, and never reads a stale one.
+Each transient takes one decision from the operating point. The divider starts in reset with preset 0, so `div` rises on the first clock edge after release, about 1.8 ns into the run. The parameter `shift` moves the reference source, and so the ref edge at the pin. The deck measures the delay from the ref pin's 50 % crossing to the div pin's (positive when div lags). The decision is the sign of the latch outputs when the run stops, and the resolution time is the time from the ref pin's crossing until the latch outputs are half a supply apart. A run stops once the div pin is above 90 % of the supply and one latch output has fallen below 10 % (`stop when` in the deck), since nothing after the decision enters the figures (`doc/failures/cpu-bbpd-early-stop.md`).
+
+A control loop finds the change of decision with `alterparam` and `reset`:
+
+1. Run 0 at zero shift gives the pin delay, which mismatch moves by tens of picoseconds from sample to sample, and the pin rise times.
+2. Run 1 is placed at a delay of -0.25 ps (`start`), near the mean offset of the samples at every corner.
+3. The search steps out on the side that the decision points to, by 0.96 ps (`first_step`) and then doubling the step, until the decision changes. A step beyond ±4 ps (`span`) is held at the span's end.
+4. It halves the bracket until it is under 0.25 ps (`resolution`) wide. The offset is its middle.
+
+An offset within 0.96 ps of the start takes 5 runs, as most samples do, and one within 1.92 ps takes 6. The earlier search halved a bracket of ±4 ps from the middle and took 6 or 7 runs, each 1.5 ns past the div edge. At tt the 20 samples now need 121 thousand time points against 235 thousand, and every sample's offset moved by at most 0.16 ps, under the resolution. An offset beyond ±4 ps reads as the span's end, and the post script fails it. Each run appends its delay, decision and resolution time to `bbpd_search.txt`, and run 0 also writes the 10 to 90 % rise times of both pins to `bbpd_edges.txt`. The deck stops with an error if a measure fails, and never reads a stale one. It prints the time points of all its runs as `time_points`.
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| span | 8p | half-width of the starting bracket at the pins |
-| resolution | 0.1p | bracket width at which the search stops |
+| span | 4p | the search's reach on either side of zero, at the pins |
+| resolution | 0.25p | bracket width at which the search stops |
+| start, first_step | -0.25p, 0.96p | delay of run 1, and the first step out from it |
 | t_max | 2p | maximum time step |
-| t_stop | 3.5n | length of the first run |
-| t_after | 1.5n | length of every later run after the div edge |
+| t_stop | 3.5n | longest run, if the latch never decides |
+| ref_delay, release | 1.5n, 0.25n | reference source delay at zero shift, and the divider's release |
 | clk_period, clk_edge | 312.5p, 30p | divider clock |
+
+The divider's release stays at 0.25 ns. Releasing it one clock period sooner would cut each run by about 15 %, but it moved the offset at ss by 0.25 ps (`doc/failures/cpu-bbpd-release.md`).
 
 `benches/bbpd.py --post` reads the file and prints these figures. It fails if the file is missing, unfinished or garbled, or if the decisions do not change sign once within the span.
 
@@ -53,10 +65,11 @@ Each transient takes one decision from the operating point. The divider starts i
 |---|---|
 | offset_ps | magnitude of the delay at which the decision changes, the midpoint of the last bracket |
 | offset_signed_ps | the same, signed (positive when div must lag for a 50/50 decision) |
-| tau_ps | resolution time constant, a fit of resolution time against the log of the distance from the offset, within 2 ps |
+| tau_ps | resolution time constant, a fit of resolution time against the log of the distance from the change of decision, within 2 ps; the change is taken at the point of the last bracket that fits best, because with few runs near the middle the midpoint alone left tau from 49 to 115 ps over the tt samples |
 | window_log10_ps | log10 of the input range, in ps, still unresolved at the retiming edge 5 ns after ref, extrapolated with tau |
 | resolve_max_ps | the longest resolution time of the search |
 | runs | transients in the search |
+| time_points | time points of all the runs, printed by the deck |
 
 You can run the deck by hand at tt without mismatch from any empty folder, with `ngspice -b /work/main/benches/bbpd.sp` and then `python3 /work/main/benches/bbpd.py --post --dir .`. The command `python3 benches/bbpd.py --corner ss` runs it with a corner's models, and `--seed N` adds one mismatch sample. Other scripts call `offset_and_window(setting)` through `bbpll.spice.load_bench("bbpd")`. It runs the deck without mismatch in the folder of `setting` and returns the signed offset, the window and tau, in ps. The command line also prints the pin rise times and the CPU time.
 
@@ -73,21 +86,21 @@ minutes = 15
 
 ## Results
 
-Every figure comes from the schematic. The mismatch figures come from `signoff sim build/bbpd/pll.toml bbpd --corner CORNER --samples 20 -j 1`, where `build/bbpd/pll.toml` is `signoff/pll.toml` with the bench entry above. Sign-off draws the same 20 fixed seeds at every corner and judges `offset_ps` against 3 ps in each. The mean and sigma are of the signed offset. The nominal figures come from `python3 benches/bbpd.py --corner CORNER`, without mismatch. CPU is the user time of the whole run on one core.
+Every figure comes from the schematic. The mismatch figures come from `signoff sim signoff/pll.toml bbpd --corner CORNER -j 1`, which draws the 20 fixed seeds of the row at every corner and judges `offset_ps` against 3 ps in each, run on 22 December 2026 on a machine shared with other runs (load about 7 on 8 cores). The mean and sigma are of the signed offset. The nominal figures come from `python3 benches/bbpd.py --corner CORNER`, without mismatch. CPU is the user and system time of the whole sign-off command on one core, which that load inflates, so the time points of the runs are given beside it.
 
-| Corner | Worst offset (ps) | Mean (ps) | Sigma (ps) | Signed range (ps) | Slowest resolution (ps) | Widest window (log10 ps) | CPU, 20 samples (s) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.66 | -0.26 | 0.69 | -1.66 to +0.86 | 680 | -30.0 | 442 |
-| ss, 1.71 V, 125 C | 2.29 | -0.36 | 0.87 | -2.29 to +1.47 | 835 | -25.2 | 517 |
-| ff, 1.89 V, -40 C | 1.22 | -0.15 | 0.56 | -1.22 to +0.58 | 494 | -39.5 | 471 |
+| Corner | Worst offset (ps) | Mean (ps) | Sigma (ps) | Signed range (ps) | Slowest resolution (ps) | Widest window (log10 ps) | Runs a sample | Time points, 20 samples | CPU, 20 samples (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.57 | -0.25 | 0.64 | -1.57 to +0.84 | 675 | -38.9 | 5 to 6 | 120936 | 412 |
+| ss, 1.71 V, 125 C | 2.29 | -0.36 | 0.85 | -2.29 to +1.55 | 824 | -30.5 | 5 to 8 | 155007 | 552 |
+| ff, 1.89 V, -40 C | 1.33 | -0.14 | 0.56 | -1.33 to +0.61 | 479 | -50.2 | 5 to 6 | 105189 | 446 |
 
-The row is met at every corner, with at least 0.7 ps to spare. Mismatch is drawn in every device of the bench, `div32` and the kit buffers included, but the delay is measured at the detector's pins, so only their edge shapes enter the offset. The worst is sample 19 at every corner. A sample costs 22 to 26 CPU seconds, so the bench takes under 9 CPU minutes a corner.
+The row is met at every corner, with at least 0.7 ps to spare. Mismatch is drawn in every device of the bench, `div32` and the kit buffers included, but the delay is measured at the detector's pins, so only their edge shapes enter the offset. The worst is sample 19 at every corner. The earlier search gave 1.69, 2.38 and 1.12 ps under the same command (tt, ss, ff), within the 0.25 ps resolution of either search. At tt under load it took 6 or 7 runs a sample and 235124 time points, so the bench now needs about half its former CPU.
 
-| Corner | Offset (ps) | Tau (ps) | Window (log10 ps) | Slowest resolution (ps) | Pin rise, 10 to 90 % (ps) | CPU (s) |
+| Corner | Offset (ps) | Tau (ps) | Window (log10 ps) | Slowest resolution (ps) | Pin rise, 10 to 90 % (ps) | Runs |
 |---|---|---|---|---|---|---|
-| tt | -0.15 | 51 | -39.7 | 521 | 130 | 21 |
-| ss | -0.21 | 63 | -30.9 | 702 | 163 | 25 |
-| ff | -0.06 | 39 | -52.1 | 386 | 115 | 27 |
+| tt | -0.13 | 50 | -40.2 | 457 | 130 | 5 |
+| ss | -0.13 | 63 | -30.9 | 691 | 163 | 5 |
+| ff | -0.04 | 39 | -52.3 | 372 | 115 | 6 |
 
 Every decision is resolved within 0.9 ns of the ref edge, against the 5 ns before the retiming edge. The ref and div pins rise alike to within 0.4 ps, so the two kit buffers see equal loads. The first cut rose in 110 ps at tt, and the larger first stage slows each kit buffer's edge by about a fifth.
 
