@@ -388,8 +388,9 @@ def kick_ratios(setting, name, path, params, edges, held_current, place=0.6, cha
     shifts = [{n: t[n] - times[0][n] for n in t} for t in times[1:]]
     local = local_shifts(plan, shifts, path["segments"])
     ratios = {node: local[node] / (-1.0 / held_current[node]) for node in local}
+    # a node off the edge's path can take no part (a ratio near 0), but none takes twice its window weight
     for node, ratio in ratios.items():
-        if not 0 < ratio < 2:
+        if not abs(ratio) < 2:
             raise MeasurementError(f"{name}: kick weight of {node} is {ratio:.2f} of its window weight")
     log(f"{name}: {len(plan)} kick runs, kick over window weight {min(ratios.values()):.2f} "
         f"to {max(ratios.values()):.2f}")
