@@ -135,6 +135,8 @@ def main():
     parser.add_argument("--freq", type=float, default=3.2e9)
     parser.add_argument("--folder", default=os.path.join(REPO, "build", "runs", "dco_tally"))
     args = parser.parse_args()
+    # the decks include files by path from their own folder
+    args.folder = os.path.abspath(args.folder)
     os.makedirs(args.folder, exist_ok=True)
     print(f"tally {args.corner} coarse {args.coarse} fine {args.fine} at {args.freq/1e9:.3f} GHz", flush=True)
     vcm, table = tally(args.corner, args.coarse, args.fine, args.freq, args.folder)

@@ -126,7 +126,7 @@ The fine bank's steps, carries and mismatch are described in `doc/dco_fine.md`, 
 | `python3 benches/dco_coarse.py --corner ss --codes 0,1` | coarse codes 0 and 1 only | 51 to 62 s |
 | `python3 benches/dco_coarse.py --corner tt --hand 16,128` | writes one run folder for a run by hand | none |
 | `python3 benches/dco_tune.py --corners tt,ss,ff --coarse 0,16,31 --fine 0,128,255 --stop 10` | frequency, swing and current at chosen codes, all codes of a corner in one ngspice run of the coarse deck | 47 CPU-s for one 4 ns run at tt on a loaded machine |
-| `python3 benches/dco_tally.py --corner ss --coarse 31 --fine 128 --freq 3.0132e9 --folder FOLDER` | tank tally and start-up gain; give an absolute folder | a few seconds |
+| `python3 benches/dco_tally.py --corner ss --coarse 31 --fine 128 --freq 3.0132e9 --folder FOLDER` | tank tally and start-up gain | a few seconds |
 | `python3 tools/plot_dco_coarse.py RUN/tt/dco_coarse_tt.csv RUN/ss/dco_coarse_ss.csv RUN/ff/dco_coarse_ff.csv` | the tuning plot | none |
 
 Run folders are under `build/runs/` unless `--folder` names another. Every run starts ngspice in the kit's HSPICE compatibility mode, as sign-off does.
