@@ -97,7 +97,7 @@ Every figure below comes from the schematic, with the command `signoff sim signo
 
 The largest nominal step is the cell carry from 239 to 240 in the top band at ff (362.1 kHz against 257 to 304 kHz for the other steps at that end of coarse 10). The carry 15 to 16 of the same band reads 331.4 kHz, as does the bit3 carry beside it, so a carry into a cell still reads about 1.1 to 1.3 unit steps in the oscillator, while the bank alone under the tank's common mode reads it as 16.2 to 16.4 units of `fine0`. Mismatch adds up to 9 kHz to the largest carry at ff (370.85 kHz, seed 9). The start band's measured steps lie within 5 to 32 kHz of those interpolated in f^3 from the end bands, which is about the spread of single 1.08 ns slots. The kicks fell from 0.11 to 0.15 ps with inv_2 to under 0.04 ps, because the clkinv_4's wide pull-up and narrow pull-down land rising and falling lines within 8 ps of each other at tt and ff.
 
-The bench ran 5 to 6 oscillator runs of 2.5 ns (probes), one of 8 ns (the start band) and four of 12.3 to 13.4 ns (the end bands), about 72 ns of oscillator in all, and 11 bank-alone runs. The CPU times above were measured while the machine ran 8 to 10 simulations on 8 cores, at about 10.7 CPU-s a nanosecond of oscillator, four times the 2.2 to 2.6 CPU-s a nanosecond of the earlier clean-clone sign-off run. Two runs of one chain started together put the clkinv_4 deck at about 1.1 times an inv_4 deck, and an inv_4 deck with decoupling at 1.4 times an inv_2 deck. At the earlier run's rate and about 1.4 times the inv_2 deck's cost, the bench comes to about 72 ns at 3.6 CPU-s a nanosecond plus 11 bank runs of about 3 s, near 5 CPU-minutes a corner. This is an estimate, and the next clean sign-off run gives the figure.
+The bench ran 5 to 6 oscillator runs of 2.5 ns (probes), one of 8 ns (the start band) and four of 12.3 to 13.4 ns (the end bands), about 72 ns of oscillator in all, and 11 bank-alone runs. The CPU times above were measured while the machine ran 8 to 10 simulations on 8 cores, at about 10.7 CPU-s a nanosecond of oscillator, four times the 2.2 to 2.6 CPU-s a nanosecond of the earlier clean-clone sign-off run. Two pairs of 3.7 ns runs at coarse 19, tt, each pair started together, put the deck with clkinv_4 drivers at 1.56 and 1.25 times the deck with inv_2 drivers (39 against 25 and 35 against 28 CPU-s). At the earlier run's rate and about 1.4 times the inv_2 deck's cost, the bench comes to about 72 ns at 3.6 CPU-s a nanosecond plus 11 bank runs of about 3 s, near 5 CPU-minutes a corner. This is an estimate, and the next clean sign-off run gives the figure.
 
 ## Mismatch attempts
 
