@@ -18,7 +18,7 @@ with Kd the phase that one fine step moves in one reference cycle (fine step tim
 | Carry kicks | the kick of setting each bit alone, solved from the measured carry kicks with bit 0 as the reference; clearing a bit gives the opposite kick | `model/blocks.py` |
 | Band | the coarse code nearest 3.2 GHz at mid-scale fine; the fine map is shifted so that code 128 sits at the start error | `model/plant.py` |
 | DCO noise | a random walk of the period with sigma = sqrt(L(1 MHz) Tref) × 1 MHz / f0 (0.039 ps a reference cycle at -118 dBc/Hz), shaped by 1 + fc/f above the flicker corner fc | `model/plant.py` |
-| Reference buffer, divider, detector | white timing noise at the detector input, one draw a cycle | `model/plant.py` |
+| Reference buffer, divider, detector | white timing noise at the detector input, one draw a cycle, of the rms that `benches/jitter_sources.py` estimates at the corner (see Noise sources) | `model/plant.py` |
 | Gear held alone | `model.filter.Logic` with one gear's gains in every gear and the fallback bit set | `model/gears.py` |
 | Sequencer | `model.pll_ctrl.PllLogic` from the end of alignment | `model/sequencer.py` |
 | Linearised map | crossover, closed-loop -3 dB, peaking and phase margin from L(z) on the unit circle | `model/linear.py` |
@@ -27,6 +27,40 @@ with Kd the phase that one fine step moves in one reference cycle (fine step tim
 ### Sequencer
 
 The lock runs use `model.pll_ctrl.PllLogic`, the bit-exact copy of `pll_ctrl`, entered at the end of its alignment with the band already found. With gears the loop then starts in gear 0 from mid-scale fine. In the fallback the sequencer first runs its frequency-aided start: it times one half-beat at fine code 128 - 62 and one at 128 + 62, divides to find the corrected code, and closes the loop in gear 3 on the next zero crossing at the slow code. The phase at the start lies within the alignment's residual: it keeps the lagging preset, so the divided clock starts 0 to 1 DCO period (312.5 ps) late.
+
+## Noise sources
+
+The model draws the jitter of the reference buffer, the divider and the detector once a cycle as white timing noise at the detector's input. `benches/jitter_sources.py` estimates each rms at the bench's corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with three plain decks. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from `.noise` at bias points of the edge and from simulated sensitivities.
+
+| Source | Deck | Drive and load |
+|---|---|---|
+| Reference buffer | benches/jitter_refbuf.sp | 50 Ω generator with a 100 ps edge into the kit's clkbuf_4, loaded by the logic's clkbuf_2 with its pins and by the detector, as in `pll_top` |
+| Divider | benches/jitter_divider.sp | a 3.2 GHz sine of 0.6 V a side about 0.6 V through 50 Ω into `cml2cmos`, then `div32` released with preset 0 through the loop's reset buffer, its clkbuf_4, the logic's clkbuf_2 with its pins and the detector |
+| Detector | benches/jitter_detector.sp | `ref` and `div` each through 50 Ω, a 100 ps edge and the loop's clkbuf_4 and clkbuf_2 loads, at equal times |
+
+### Buffer and divider edges
+
+1. A transient of one rising edge at the detector's pin (1 ps or 0.5 ps steps) gives every node's voltage. For each node on the edge's path the bench takes the crossing of half the supply that leads to the output's edge: the last one before the next node's edge, and for each TSPC stage the one between its clock's rising edge and its output's edge. The node's window opens where it last sat within a tenth of the supply of its rail.
+2. A DC sweep holds every circuit node at its voltage at each instant of the windows (one instant every 2 ps in the buffer and 8 ps in the divider, and each crossing). The current in a node's holding source is the charging current I of that node in the transient.
+3. A charge q into a node before its crossing moves the crossing by about -q/I(crossing), and the edge passes that delay on to the output. Because the next stage answers to the whole waveform and not only to its crossing, the bench measures each node's own weight with a 0.5 fC kick (a 4 ps Gaussian) at 0.6 of its window, and scales -1/I by the ratio over the whole window. The nodes are grouped by the stage whose output edge measures them (a stage's clock input belongs to the stage, so that the stage restores the edge's shape before it is measured). One run kicks one node of every other stage at once: a stage's own shift is its output edge's shift less that of the stage two before, since the stage between is not kicked and passes a clean shift on unchanged. The divider needs ten or eleven kick runs at 2 ps steps and the buffer two.
+4. At each instant a `.noise` run at 1 MHz takes the output Σ w·i, with i each holding source's current and w the node's weight inside its window and zero outside, so the noise of a device that feeds two nodes keeps its correlation.
+5. The white part (every generator but the flicker generator) gives the edge's variance as the sum over the instants of S(t)/2 times the instant's share of the window. The flicker part is slow against an edge, so each device's amplitude adds over the instants before the devices add in power, and its 1/f density is integrated from 10 kHz to 50 MHz.
+
+The buffer's input pin is held but not weighted (`doc/failures/noise-resistor-node.md`), and the 50 Ω resistors of the generators and of the tank drive are quiet, since their noise belongs to the reference generator and to the DCO. The divider's AC-coupled buffer inputs sit on 170 kΩ and the coupling capacitors, so their noise is slow (below about 25 MHz). It is taken as the integrated `.noise` of each input at the operating point, 1 kHz to 20 GHz, over its slope where the next stage crosses, and both inputs count in full.
+
+At tt the kicks gave 0.92 of -1/I at the reference buffer's two nodes, 0.66 to 0.97 at the divider's stage nodes and outputs, 0.2 to 0.23 at the short stack nodes (y) and 0.33 to 0.44 at the divider buffer's first two stages, whose cross-coupled second stage averages both sides. Without the kicks the divider's estimate at tt was 0.57 ps instead of 0.38 ps (see the failure note on the divider). `check_kicks` kicks single nodes at several places of their windows for design runs: at tt and ss its weights for stage 2 of the divider stayed within 10 % across the window (b 0.76 to 0.79, c 0.86 to 0.96, nck 0.78 to 0.82, q2 0.68 to 0.74 of -1/I), which supports one kick a node.
+
+### Detector
+
+The detector's noise is referred to its input as the delay of `div` that moves its decision by as much. With both pins at equal times, the bench samples the latch's balance v(op) - v(on) at six times after its common mode falls through 60 % of the supply, and keeps the latest sample at which the balance is still under 15 % of the supply and moves linearly (within 20 %) for `div` 0.25 ps early and late. The balance's slope against the delay of `div` comes from those two runs. Charge kicks of 0.2 fC (2 ps Gaussian) into the div side's nodes (db, di, x1, op) at five times and into the common nodes (clk, tail) at three times give each node's weight, the delay of `div` that the charge equals. A ref-side node takes minus its mirror's weight, since both sides are the same at the balance point. The weights are interpolated onto instants 4 ps apart, and steps 2, 4 and 5 above give the rms. The clock and tail nodes come out more than 20 times below the pair and the latch, as the design intends.
+
+### Approximations
+
+- Each instant is a DC operating point, so capacitive currents of the moving edge are missing from `.noise`, and a node's weight has the shape of -1/I at its crossing over its whole window, scaled by one kick.
+- A stage's edge is taken to pass a clean shift on one for one, which the kick grouping relies on.
+- Noise after the detector's chosen sample time is left out; later charges move the balance less (its weight falls from about 5 to 0.15 ps/fC over the latch's evaluation).
+- The tank drive is a pure sine of the tt swing at every corner; the DCO's own noise is its own source in the model.
+- Each source is drawn white from cycle to cycle; its flicker part is folded into that rms over 10 kHz to 50 MHz, and so is the slow noise of the coupled inputs.
 
 ## Definitions of the rows
 
@@ -37,8 +71,12 @@ The lock runs use `model.pll_ctrl.PllLogic`, the bit-exact copy of `pll_ctrl`, e
 | `relock_us` | worst of 100 runs locked with gears, after a reference step of +0.1 % or -0.1 % at a random cycle between 600 and 663 |
 | `relock_band_searches` | entries of the sequencer into its band search during the relock runs |
 | `jitter_gears_ps`, `jitter_fallback_ps` | rms of the output's time error from 10 kHz to 50 MHz over 131072 locked cycles of a noise-driven run (Welch, 16384-sample Hann segments), an estimate |
-| `limit_cycle_jitter_gears_ps` and `_fallback_ps` | the same from a noiseless run, printed apart and never a random-jitter figure |
-| `bandwidth_max_mhz` | largest crossover of L(z) over the four gears, each taken at the measured lock code and at the worst of eight fractions of the lock code |
+| `limit_cycle_gears_ps`, `limit_cycle_fallback_ps` | the same from a noiseless run (no DCO, buffer, divider or detector noise), printed apart and never a random-jitter figure |
+| `bandwidth_gearN_mhz` | crossover of L(z) of gear N, the larger of the one at the measured lock code and the worst of eight fractions of the lock code |
+| `bandwidth_max_mhz`, `bandwidth_worst_gear` | the largest of the four and its gear |
+| `refbuf_jitter_ps`, `divider_jitter_ps`, `detector_jitter_ps` | each source's rms at the detector's input, white and flicker together, an estimate (see Noise sources); `_white_ps` and `_flicker_ps` give the parts, `divider_coupled_ps` the buffer's AC-coupled inputs |
+| `dco_period_jitter_ps` | the DCO's rms period error over one reference cycle, from its phase noise at 1 MHz |
+| `cpu_NAME_s` | CPU seconds of each part of the bench: coarse band, fine map, detector offset, DCO noise, jitter sources (and each source alone), the model; `cpu_s` is the whole bench |
 | `gearN_worst_sigma_ps`, `_worst_crossover_mhz`, `_worst_phase_margin_deg` | the map of gear N at the lock-code fraction (0, 1/8, ... 7/8 of a step) that gives the largest crossover |
 | `gearN_sigma_ps`, `_crossover_mhz`, `_minus3db_mhz`, `_peaking_db`, `_phase_margin_deg` | the linearised map of gear N |
 | `gearN_limit_period_cycles`, `_limit_amplitude_ps` | noiseless limit cycle of gear N held alone: period of its decisions and half its peak-to-peak phase |
@@ -51,15 +89,50 @@ A run whose own last 512 cycles spread by more than 4 ps in their 16-cycle means
 | Command | What it does |
 |---|---|
 | `python3 benches/model_bench.py --corner tt` | measures the blocks at tt with the block benches and runs the model, as signoff does |
+| `python3 benches/jitter_sources.py --corner tt` | estimates the reference buffer's, divider's and detector's jitter at tt alone |
 | `python3 benches/model_bench.py --blocks tests/cases/model_blocks_tt.toml` | runs the model from the budget case, without the block benches |
 | `python3 tools/model_gears.py --gains reset,proposed` | runs the map, lock, relock and jitter for candidate gains (`--step-khz` and `--offset-ps` vary the case) |
 | `python3 tools/plot_model.py` | draws `doc/img/model_lock.png` from the budget case |
 
-Under signoff the bench takes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` through `bbpll.spice.setting()`. It calls `dco_coarse.frequencies` on four to six coarse codes around 3.2 GHz, `dco_fine.code_map` on fine codes 0, 63, 64, 127, 128, 191, 192 and 255 with `dco_fine.carry_kicks` in that band, `bbpd.offset_and_window` and `dco_noise.sources`. Any failure of a block bench ends the bench with a non-zero exit, and it never falls back to the case file. No block bench measures the jitter of the reference buffer, the divider or the detector yet, so the bench uses their budgets (0.15, 0.15 and 0.1 ps rms). The model itself takes about 27 s of CPU at 200 starts.
+Under signoff the bench takes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` through `bbpll.spice.setting()`. It calls `dco_coarse.frequencies` on four to six coarse codes around 3.2 GHz, `dco_fine.code_map` on fine codes 0, 63, 64, 127, 128, 191, 192 and 255 with `dco_fine.carry_kicks` in that band, `bbpd.offset_and_window`, `dco_noise.sources` and `jitter_sources.measure_all`. Any failure of a block bench ends the bench with a non-zero exit, and it never falls back to the case file. No figure of the bench is typed in, and a block figure that is missing or zero fails `Blocks.check()`.
+
+## Results at the corners
+
+These figures come from the model bench on the schematic's block benches at each corner, with the reset gains, on the tree of 22 December 2026 (the bench of commit 93c760b at tt and ff and of ed1e3b4 at ss, which differ only in a bound of the kick check). Each run is `signoff sim signoff/pll.toml model --corner CORNER` with the bench's time-out raised from 20 to 45 minutes in a copy of that configuration, because the machine was shared with other runs (load 8 to 9 on 8 cores), which also inflates the CPU figures. The random jitter and the three sources are estimates (see Noise sources).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Reference buffer jitter (white, flicker) | none | 0.063 ps (0.059, 0.023) | 0.117 ps (0.109, 0.041) | 0.032 ps (0.030, 0.011) |
+| Divider jitter (white, flicker, coupled inputs) | none | 0.378 ps (0.369, 0.071, 0.037) | 0.524 ps (0.511, 0.112, 0.041) | 0.369 ps (0.365, 0.040, 0.031) |
+| Detector input-referred jitter (white, flicker) | none | 0.113 ps (0.111, 0.021) | 0.219 ps (0.216, 0.036) | 0.072 ps (0.070, 0.014) |
+| Detector balance slope at its sample | none | 480 mV/ps | 188 mV/ps | 406 mV/ps |
+| DCO phase noise at 1 MHz, and period jitter over a reference cycle | none | -117.0 dBc/Hz, 0.044 ps | -117.4 dBc/Hz, 0.042 ps | -114.6 dBc/Hz, 0.058 ps |
+| Random jitter with gears | at most 1.5 ps | 1.16 ps | 1.02 ps | 0.83 ps |
+| Random jitter in the fallback | at most 1.5 ps | 1.16 ps | 1.02 ps | 0.83 ps |
+| Limit cycle of a noiseless run, with gears and in the fallback (not random jitter) | none | 1.14 and 1.14 ps | 0.84 and 0.84 ps | 0.62 and 0.62 ps |
+| Lock with gears, worst of 200 | at most 3 µs | 1.89 µs | 14.91 µs, not met | 1.45 µs |
+| Lock in the fallback, worst of 100 | at most 30 µs | 8.56 µs | 77.68 µs, not met | 8.15 µs |
+| Relock, worst of 100 | at most 2 µs | 1.40 µs | 1.84 µs | 1.47 µs |
+| Band searches during the relock | 0 | 0 | 0 | 0 |
+| Crossover of gears 0, 1, 2 and 3 at the worst lock-code fraction | none | 13.12, 13.32, 11.15, 8.54 MHz | 13.35, 13.08, 8.98, 5.74 MHz | 13.05, 12.77, 10.55, 7.11 MHz |
+| Largest crossover (gear) | at most 10 MHz | 13.32 MHz (gear 1), not met | 13.35 MHz (gear 0), not met | 13.05 MHz (gear 0), not met |
+| Fine step at the lock code | none | 274.9 kHz | 241.9 kHz | 286.4 kHz |
+
+At ss the divider's 0.52 ps lies where the model's lock breaks (between 0.45 and 0.6 ps, `doc/failures/noise-divider-ripple.md`): the lock with gears (worst 14.91 µs, median 1.09 µs) and the fallback (worst 77.7 µs, median 9.5 µs) miss their rows in a few starts, while the relock meets its own. With the first estimate the slowest starts reached gear 3 as usual and then missed the 2 ps window because the 16-cycle mean phase wandered as the loop followed the noisy divided edge; this run's starts were not traced. The input noise also raises σ in gears 2 and 3 and so lowers their crossover; gears 0 and 1, whose σ is their own limit cycle, keep the largest. The first estimate of the divider, without the kicks, was 0.57 ps at tt and 0.87 ps at ss and broke the lock rows at ss and the fallback at tt.
+
+| Part of the bench, CPU seconds | tt | ss | ff |
+|---|---|---|---|
+| Coarse band | 47 | 74 | 60 |
+| Fine map and carry kicks | 299 | 267 | 296 |
+| Detector offset | 27 | 26 | 25 |
+| DCO noise | 867 | 643 | 796 |
+| Jitter sources (buffer, divider, detector) | 117 (9, 70, 36) | 108 (8, 71, 28) | 115 (12, 69, 32) |
+| Model | 63 | 50 | 57 |
+| Whole bench | 1420 | 1169 | 1349 |
 
 ## Results from the budget case
 
-These figures come from the model with block figures typed in from the architecture's budgets (`tests/cases/model_blocks_tt.toml`: 312 kHz fine step, 0.45 % coarse step, 1 ps detector offset, 0.1 ps window, -118 dBc/Hz at 1 MHz, 0.15/0.15/0.1 ps of white jitter), not from the block benches. The command is `python3 benches/model_bench.py --blocks tests/cases/model_blocks_tt.toml` with the logic's reset gains, and it took 26.5 s of CPU. The jitter figures are estimates.
+These figures come from the model with block figures typed in from the architecture's budgets, for design runs of the gains only (`tests/cases/model_blocks_tt.toml`: 312 kHz fine step, 0.45 % coarse step, 1 ps detector offset, 0.1 ps window, -118 dBc/Hz at 1 MHz, 0.15/0.15/0.1 ps of white jitter), not from the block benches. The command is `python3 benches/model_bench.py --blocks tests/cases/model_blocks_tt.toml` with the logic's reset gains, and it took 26.5 s of CPU. The jitter figures are estimates.
 
 | Figure | Limit | Model, budget case |
 |---|---|---|
@@ -105,4 +178,4 @@ Gear 3 settles the transistor loop's 8 ps step without ringing: from a lock code
 
 ## Limits of the model
 
-The jitter of the reference buffer, the divider and the detector is the budget, not a measurement. The fine map holds the carries that the bench measures and treats every other step as equal. The model starts its lock runs after the sequencer's band search and alignment, from a 0.3 % error and 0 to 1 DCO period of phase, and does not run the search or the alignment themselves.
+The jitter of the reference buffer, the divider and the detector is an estimate from `.noise` at bias points of the edge and kicked sensitivities (see Noise sources), drawn white from cycle to cycle. The fine map holds the carries that the bench measures and treats every other step as equal. The model starts its lock runs after the sequencer's band search and alignment, from a 0.3 % error and 0 to 1 DCO period of phase, and does not run the search or the alignment themselves.
