@@ -34,3 +34,6 @@ The fine map comes from the loop's own deck. After the closed run, the bench rea
 | 128 to 129 | -285.7 kHz | -282.2 kHz |
 
 Attempt 13 and the table come from the closed run of `signoff sim signoff/pll.toml loop --corner tt` on the schematic of commit e7417aa, with its held code 127 + 137/256. The open-loop runs at codes 126 to 129 were made afterwards with the same deck, corner files and cells (5 ns long, with the frequency taken from 2 to 4 ns as the bench now does), and the new comparison was applied to that closed run. Logic codes agreed in every cycle and the model stayed on measured codes.
+
+On the circuits of commit 0eb621a (clkinv_4 line drivers, 2.25 nH coil), `python3 benches/loop.py --corner tt` held 103 + 185/256 at coarse 20 and gave 1.32 ps with a 3.8 ps swing, the model within 2.6 %, logic codes equal in every cycle, and 51.7 CPU-minutes on a machine loaded with eight other runs; the four 4 ns open-loop runs of the map took about 160 CPU-s of that. The same bench at ss gave 1.03 ps and 12.1 %. The lock plot comes from that tt run.
+
