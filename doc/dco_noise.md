@@ -10,7 +10,7 @@ The `dco_noise` bench measures three things on the schematic of the LC oscillato
 | `signoff sim signoff/pll.toml dco_noise --corner tt` | the same, as sign-off runs it |
 | `python3 tools/plot_dco_noise.py build/runs/noise/tt/dco_noise/summary.json` | the plot of noise by source, from a run's summary |
 
-The bench writes a copy of `benches/dco_noise.sp` or `benches/dco_noise_bias.sp` into a run folder beside `dco_noise_setup.inc`, which holds the corner header, the cells and the kick sources. You can run any copy by hand with `ngspice -b` in its folder and change its `.param` line. One corner takes 520 to 590 CPU-s on one core: about 5 s for start-up, 30 s for the kick-free nominal run, 320 to 350 s for the kick run, 50 s for the 16 bias points and 130 s for pushing.
+The bench writes a copy of `benches/dco_noise.sp` or `benches/dco_noise_bias.sp` into a run folder beside `dco_noise_setup.inc`, which holds the corner header, the cells and the kick sources. You can run any copy by hand with `ngspice -b` in its folder and change its `.param` line. The bench runs 9 decks and 16 `.noise` decks, about 91 ns of transient at a 1 ps step in all, against 161 ns before the kick run and the pushing runs were shortened. Most of its CPU goes to the run with kicks (76 ns). The CPU of each run is in the table of results below.
 
 ## Start-up gain
 
@@ -22,17 +22,19 @@ The deck runs with `smallsignal=1`: an operating point and an AC sweep from 2.5 
 | ss | 3.50 | 4.44 | 2.59 | 5.99 | 15.54 | 3.27 |
 | ff | 5.12 | 5.23 | 4.51 | 5.94 | 26.76 | 4.88 |
 
-These come from `signoff sim build/noise/pll.toml dco_noise --corner CORNER` (a scratch copy of `signoff/pll.toml` with the bench entry added). The small-signal resonance lies at 3.36 to 3.38 GHz at coarse 0 and 2.93 to 3.04 GHz at coarse 31. The loss at coarse 31 is higher because the coil's parallel resistance falls with frequency and every coarse switch is on. The row's limit is 2, and ss at coarse 31 is the tightest case.
+These come from `signoff sim build/noise/pll.toml dco_noise --corner CORNER` (a scratch copy of `signoff/pll.toml` with the bench entry added), on the circuits with the 2.5 nH coil. The present circuits are in the results below. The small-signal resonance lies at 3.36 to 3.38 GHz at coarse 0 and 2.93 to 3.04 GHz at coarse 31. The loss at coarse 31 is higher because the coil's parallel resistance falls with frequency and every coarse switch is on. The row's limit is 2, and ss at coarse 31 is the tightest case.
 
 ## Phase noise method
 
 The phase noise follows the impulse sensitivity function method (V. Orhan, *Design of a 2.4 GHz Low Power LC VCO in UMC 0.18 µm Technology*, section 3.3.2, after Hajimiri and Lee).
 
-1. A nominal run without kicks (10 ns) gives the period and a rising zero crossing of `tankp - tankn` before 6 ns, when the amplitude has settled.
-2. One transient of about 110 ns puts 48 charge kicks of 5 fC (3 ps pulses with 1 ps edges, about 0.5% of the tank's peak charge) into `tankp`, `tankn` and the tail node `ct` in turn, 16 on each node at evenly spread places of the cycle, about 2.2 ns apart. The kick edges sit on the 1 ps step grid, so every step of the run is 1 ps.
-3. The phase step of each kick is read from the zero crossings. One fit covers the crossings of the 1.2 ns before the kick and those from 1 ns after it to the next kick, with a shared quadratic term for the tank's slow drift and one step term. A 13-term Fourier series (up to the sixth harmonic) through each node's 16 steps gives that node's ISF in rad/C.
+1. A nominal run without kicks (6.4 ns) gives the period and a rising zero crossing of `tankp - tankn` before 6 ns, when the amplitude has settled.
+2. One transient of about 76 ns puts 32 charge kicks of 5 fC (3 ps pulses with 1 ps edges, about 0.5% of the tank's peak charge) into `tankp`, `ct`, `tankn` and `ct` in turn, about 2.2 ns apart: 8 into each tank node and 16 into the tail node `ct`. The k-th of the 32 kicks falls k/32 of a cycle after a rising crossing, so each node's kicks spread evenly over the cycle. The kick edges sit on the 1 ps step grid, so every step of the run is 1 ps.
+3. The phase step of each kick is read from the zero crossings. One fit covers the crossings of the 1.2 ns before the kick and those from 1 ns after it to the next kick, with a shared quadratic term for the tank's slow drift and one step term. A Fourier series through each node's steps gives that node's ISF in rad/C: 7 terms (to the third harmonic) through the 8 steps of each tank node, and 13 terms (to the sixth) through the 16 of `ct`.
 4. At 16 bias points of one steady cycle, `benches/dco_noise_bias.sp` holds `tankp`, `tankn` and `ct` at their voltages of that instant and runs `.noise` with the Sparse solver. Its output is the ISF-weighted sum of the currents of the three held nodes, and of the coil on its own held ports, so each device's contribution is already weighted by the ISF of the node it drives, with the correct signs where it drives more than one.
 5. The white part of each device is the mean over the cycle of its weighted density at the carrier. Its flicker part (the `1overf` generator at 1 MHz) is taken with the sign of the ISF of its node (`ct` for the tail and the bias block, its own drain for each pair device), averaged over the cycle and then squared, because only the dc part of the weighted flicker reaches the phase at low offsets. Other devices take the magnitude, which bounds their part from above. Devices are independent and add in power. L(Δf) is the sum divided by 2(2πΔf)².
+
+The kick counts follow the ISF's shape. In the run with 16 kicks at every node (tt, `signoff sim signoff/pll.toml dco_noise --corner tt` on the circuits of commit e7417aa), the tank nodes' harmonics above the third held about 2% of their first or less (0.08 to 0.11, 0.07 to 0.10 and 0.02·10^11 rad/C for the fourth to the sixth, against 4.9 to 5.1·10^11 for the first), while the tail node's held 0.29·10^11 rad/C at the sixth, 8% of its peak. Refitting that run's tank steps from every other kick to the third harmonic moved the ISF by at most 3.7% of its peak at the bias points. A tail kick that follows a tail kick reads the slow settling of the first in its window: with kicks in the order tankp, tankn, ct, ct the tail steps fell up to 6% of the peak off the 48-kick ISF, in a pattern that alternated from kick to kick. In the order tankp, ct, tankn, ct every tank kick follows a tail kick and every tail kick a tank kick, as in the 48-kick run. The tail node's fit still leaves 1.3·10^10 rad/C rms (about 4% of its peak) against 0.05·10^10 with 48 kicks, since each tail kick now follows a tank kick at another place of the cycle, and its dc part moved by 0.4%.
 
 The dc part of the ISF is about -1.6·10^11 rad/C at ss and -2.2 to -2.6·10^11 rad/C at tt and ff, equal at all three nodes to within 2%. Charge of any kind moves the common mode, and the fixed MOS capacitor, which depletes in every trough, turns that into frequency. This is what upconverts the tail's low-frequency noise. For a tail current that changes slowly the frequency follows it as in the pushing runs, which move 25 to 35% more than the dc part of the ISF predicts, because the kicks are read within about 2 ns and miss slower settling. The bench therefore also prints `pn_1mhz_push_dbc`, the total with the tail and bias flicker scaled to the measured pushing.
 
@@ -52,11 +54,35 @@ The dc part of the ISF is about -1.6·10^11 rad/C at ss and -2.2 to -2.6·10^11 
 | Carrier (GHz), coarse 16, fine 128 | 3.247 | 3.214 | 3.230 |
 | CPU of the whole bench (s) | 550 | 596 | 552 |
 
-The figures are estimates from the schematic, from `signoff sim build/noise/pll.toml dco_noise --corner CORNER` run between 16:26 and 16:55 on the tree with the 1 MΩ, 20 pF tail-gate filter in `dco_core` and the lvt fine bank. The limit is -105 dBc/Hz, and the leanest corner is ff, where the bias block's flicker (-116.0 dBc/Hz) lies 2 dB above all the other sources together. The white parts together give -117.8 to -119.1 dBc/Hz, near the -118 dBc/Hz that Leeson's formula gives for the plan. The flicker corner is where the low-frequency parts, each extrapolated with the slope of its `.noise` density between 100 kHz and 1 MHz, meet the white parts.
+The figures are estimates from the schematic, from `signoff sim build/noise/pll.toml dco_noise --corner CORNER` run between 16:26 and 16:55 on the tree with the 1 MΩ, 20 pF tail-gate filter in `dco_core`, the lvt fine bank and the 2.5 nH coil, with the earlier method (48 kicks, 10 ns pushing runs). The limit is -105 dBc/Hz, and the leanest corner is ff, where the bias block's flicker (-116.0 dBc/Hz) lies 2 dB above all the other sources together. The white parts together give -117.8 to -119.1 dBc/Hz, near the -118 dBc/Hz that Leeson's formula gives for the plan. The flicker corner is where the low-frequency parts, each extrapolated with the slope of its `.noise` density between 100 kHz and 1 MHz, meet the white parts.
 
 ![Phase noise by source at tt](img/dco_noise_by_source.png)
 
 The plot shows tt, drawn by `tools/plot_dco_noise.py` from that run's summary, with white parts falling as 1/f² and each flicker part with the slope of its `.noise` density between 100 kHz and 1 MHz. It starts at 100 kHz because that slope holds only near 1 MHz: below the tail-gate filter's corner the bias block's part turns back to 1/f³.
+
+### Shorter method and present circuits
+
+The bench now takes 8 kicks at each tank node and 16 at `ct` in one 76 ns run, and its pushing from 2.2 ns runs, where it took 16 kicks at each node in 111 ns and pushing from 10 ns runs. Both versions ran at tt on the circuits of commit e7417aa (2.5 nH coil), the earlier one under `signoff sim signoff/pll.toml dco_noise --corner tt` and the present one as `python3 benches/dco_noise.py --corner tt`. The total moved by 0.04 dB and no source by more than 0.22 dB.
+
+| Figure at tt, commit e7417aa | 48 kicks, 10 ns pushing | 32 kicks, 2.2 ns pushing |
+|---|---|---|
+| `pn_1mhz_dbc` (dBc/Hz) | -116.34 | -116.38 |
+| pair, tail, bias, coil (dBc/Hz) | -120.66, -124.11, -120.67, -127.02 | -120.76, -124.09, -120.64, -127.24 |
+| flicker corner (MHz) | 0.870 | 0.878 |
+| pushing, tail (MHz/mA) and supply (MHz/V) | -47.0, -114.6 | -46.8, -114.2 |
+| transient time of the bench (ns) | 161 | 91 |
+
+On the present circuits (commit 0eb621a: 2.25 nH coil, more fixed capacitance and clkinv_4 drivers on the fine lines) the bench gives the figures below (ss was not run) from `signoff sim build/cpu/pll_patience.toml dco_noise --corner CORNER -j 1`, where that file is `signoff/pll.toml` with `patience = 3`. The machine was shared with other runs at a load of about 7 on 8 cores, which roughly doubled every run's CPU against the clean-clone run of the README (the run with kicks took 12.3 CPU-s a nanosecond against 6.6 in the earlier version's run at 21:16 and about 3 in the clean-clone run), and the bench's 20-minute time-out would have stopped it.
+
+| Figure | tt | ff |
+|---|---|---|
+| `startup_gain` (coarse 0, coarse 31) | 3.39 (4.07, 3.39) | 4.16 (4.67, 4.16) |
+| `pn_1mhz_dbc` (dBc/Hz), estimate | -117.15 | -114.85 |
+| pair, tail, bias, coil (dBc/Hz) | -121.25, -125.14, -121.58, -127.81 | -122.12, -123.56, -116.82, -128.93 |
+| `pn_1mhz_push_dbc` (dBc/Hz) | -116.05 | -113.07 |
+| pushing, tail (MHz/mA) and supply (MHz/V) | -42.3, -100.2 | -49.1, -108.9 |
+| carrier, coarse 16, fine 128 (GHz) | 3.236 | 3.228 |
+| CPU of the bench under that load (s) | 1352 | 963 |
 
 ### Tail flicker
 
@@ -75,7 +101,7 @@ At ff the bias block still leads, through `xm1` (-116.8 dBc/Hz alone). The step 
 
 ## Pushing
 
-The pushing runs repeat the nominal 10 ns run with a trim current of ±10 µA drawn from `vbp`, which moves the tail by about ±0.39 mA through the mirror, and with the supply of the oscillator, bias, drivers and buffers at ±5%. The frequency is the mean over the last 8 cycles before 10 ns, with trap at a fixed 1 ps step in every run. The tail current is the tail device's drain current at the operating point.
+The pushing runs repeat the nominal run, 2.2 ns long, with a trim current of ±10 µA drawn from `vbp`, which moves the tail by about ±0.39 mA through the mirror, and with the supply of the oscillator, bias, drivers and buffers at ±5%. The frequency is the settled frequency that the coarse bench also measures: a fit of f - a exp(-(t - 0.6 ns)/tau) to the frequency of every cycle from 0.6 to 2.2 ns, with trap at a fixed 1 ps step in every run. The settling cancels in the pushing, which is a difference of two runs. The tail current is the tail device's drain current at the operating point.
 
 | Corner | df/dI tail (MHz/mA) | df/dVdd (MHz/V) | Nominal tail (mA) | Nominal swing (V, differential peak) |
 |---|---|---|---|---|
