@@ -260,3 +260,91 @@ are in the README's results table and the block documents.
      - Each bench is a plain ngspice deck under ``benches/``; its Python sets
        the parameters, runs it and measures.
      - ``benches/*.sp``
+
+Review of the loop at three corners
+-----------------------------------
+
+The logic, the model and every block bench ran at tt, ss and ff, and a
+clean-clone sign-off met 21 of the 28 binding rows in 189 CPU-minutes. The
+review read the benches, the model, the loop deck and the run folders, ran
+long-hold fine decks, and ran the model with each gear held alone, with extra
+latency and with decimated updates. The table keeps each fault that it showed
+and the fix that went into the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The bandwidth row reads 13.0 to 13.5 MHz against 10. In a gear whose
+       spread is its own limit cycle the detector gain falls as Kp rises, so
+       the crossover is set by the loop's timing (latency, update rate,
+       Ki/Kp) and not by Kp. The pending reason named the wrong gear.
+     - High
+     - No design change yet. The model bench prints every gear's crossover
+       at its worst lock-code fraction, and the pending reason names the
+       worst gear at each corner. The planned fix (an extra register stage
+       in gears 0 to 2, a sub-step proportional path with a dithered
+       integrator in the final gear) waits until the rest of the
+       specification stands.
+     - ``model.bandwidth_max_mhz`` and ``model.bandwidth_gearN_mhz`` at
+       every corner; pending
+   * - 21
+     - The largest fine step was 450 kHz at ff and carries under mismatch
+       reached 475 kHz. Each cell line holds 32 gates that couple the tank's
+       common mode at twice the frequency onto the line through its inv_2,
+       so a cell read 1.14 units in the oscillator and 1.00 on the bank
+       alone, whose bench drove a purely differential sine.
+     - High
+     - Every fine line has a driver with the devices of clkinv_4 (at ff a cell
+       carry read 392 kHz with it, 426 kHz with inv_2). The coil went from
+       2.5 to 2.25 nH and the fixed capacitor from 610 to 755 units, which
+       lowered the step about 10 %. The bank-alone bench drives the tank's
+       common mode at twice the frequency. MOS decoupling on the lines was
+       tried and dropped, because it left a slow tail on every rising line.
+     - ``dco_fine`` rows fine_step_min, fine_step_max,
+       fine_carry_mismatch_min and _max, fine_carry_kick at every corner
+   * - 22
+     - The reference buffer's, divider's and detector's jitter were typed
+       in from the budget (0.15, 0.15 and 0.10 ps) at every corner, though
+       they feed both jitter rows and the spread of the bandwidth row.
+     - Medium
+     - The model bench estimates each at its own corner from held
+       ``.noise`` along the edge, each node weighted by a measured charge kick,
+       and prints every source and the random jitter apart from the limit
+       cycle of a noiseless run. The measured divider jitter at ss (0.52 ps)
+       now holds the lock rows open there (``doc/attempts/lock_noise.md``).
+     - ``model.refbuf_jitter_ps``, ``divider_jitter_ps`` and
+       ``detector_jitter_ps`` at every corner
+   * - 23
+     - The sign-off took 189 CPU-minutes against 150, ``dco_fine`` 47 of
+       them, because it ran two chains in every covering band.
+     - Medium
+     - ``dco_fine`` measures every carry type in the top and bottom
+       covering bands and the start band's middle. ``dco_coarse`` runs its 69
+       code pairs in one ngspice and fits the settling. ``dco_noise`` uses
+       fewer kicks, and ``bbpd`` starts each sample's search near its offset
+       and stops each run at the latch's decision. The bank drivers are
+       written as the kit cells' devices with their fingers as ``m``, which
+       halves the DCO deck's CPU.
+     - The README's bench table; ``.ci/run``'s CPU time
+   * - 24
+     - The agreement row compared the transistor loop with a second, simpler
+       loop with one uniform step, not with the model that carries the
+       lock, jitter and bandwidth rows. At tt the held code dithers across
+       the 127 to 128 cell carry, which that loop did not have (18.2 %
+       against 20 %).
+     - High
+     - The loop bench runs the model of ``model/`` (its plant, run and
+       bit-exact filter) over a fine map that 4 ns open-loop runs of the
+       loop's own deck measure at every code the closed run visits, carries
+       included. The second loop model is removed and the bit-exact logic
+       lives in ``model/``. The bench also checks that the model's logic,
+       fed the deck's decisions, gives every fine code of the run.
+     - ``loop.model_error_pct`` and ``loop.logic_code_mismatches`` at every
+       corner

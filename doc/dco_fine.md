@@ -7,7 +7,7 @@ The fine bank tunes the DCO in steps of about 280 kHz near 3.2 GHz. It holds 15 
 | Block | Ports | Notes |
 |---|---|---|
 | `fine_bank` | tankp tankn fcell14..0 fine3..0 vdd vss | a line high switches its capacitance on and lowers the frequency |
-| `bank_drivers` | coarse_n4..0 fcell_n14..0 fine_n3..0 coarse4..0 fcell14..0 fine3..0 vdd vss | a sky130_fd_sc_hd__clkinv_4 on each fine line, an inv_2 on each coarse line; the logic drives the active-low inputs from one register stage |
+| `bank_drivers` | coarse_n4..0 fcell_n14..0 fine_n3..0 coarse4..0 fcell14..0 fine3..0 vdd vss | the devices of a sky130_fd_sc_hd__clkinv_4 on each fine line and of an inv_2 on each coarse line; the logic drives the active-low inputs from one register stage |
 
 A fine code c turns on cells 0 to (c >> 4) - 1 and the low bits c & 15. Mid-scale (128) is cells 0 to 7 with the low bits off.
 
@@ -29,7 +29,7 @@ A fine code c turns on cells 0 to (c >> 4) - 1 and the low bits c & 15. Mid-scal
 | Padding | nfet_01v8_lvt gates to vss, 16, 24, 28 and 30 units on fine3 to fine0 | every line carries 32 unit gates, as a cell does |
 | Fine line driver | sky130_fd_sc_hd__clkinv_4 | its 6 um pull-up holds the on line against the tank's common mode (see below), and it lands in about 50 ps |
 
-An on unit couples its gate line to the tank through its channel. The two sides of the tank cancel on a line, but the tank's common mode, which swings about 35 mV at twice the frequency, does not. A cell line couples 32 units to the tank, while a low line couples 2 to 16 and holds the rest of its load as padding to ground, so a line that bounces makes a cell worth more or less than 16 low units. With an inv_2 on every line a carry into a cell read 1.3 unit steps at ff. The note `doc/failures/dco-fine-gate-line-bounce.md` compares the drivers that were tried. The clkinv_4 costs 10 kit MOSFETs a line, against 16 for an inv_8, which held the carry about 15 kHz lower. MOS decoupling on the line held it as well, but left a slow tail on every rising line that the bench could not separate from the step.
+An on unit couples its gate line to the tank through its channel. The two sides of the tank cancel on a line, but the tank's common mode, which swings about 35 mV at twice the frequency, does not. A cell line couples 32 units to the tank, while a low line couples 2 to 16 and holds the rest of its load as padding to ground, so a line that bounces makes a cell worth more or less than 16 low units. With an inv_2 on every line a carry into a cell read 1.3 unit steps at ff. The note `doc/failures/dco-fine-gate-line-bounce.md` compares the drivers that were tried. The clkinv_4 costs 10 kit MOSFETs a line, against 16 for an inv_8, which held the carry about 15 kHz lower. The drivers are written as the cells' own devices with their parallel fingers given as `m` (four nfet_01v8 of 0.42 um and six pfet_01v8_hvt of 1 um for clkinv_4), with junction areas, which the kit's cell netlists leave out. The simulator then evaluates two devices a line instead of ten, and a 4 ns run of the DCO at coarse 19 took 13 CPU-s against 23 with the cell instances, at 3.20400 against 3.20403 GHz (`benches/dco_tune.py`, tt, both runs started together on an otherwise idle machine). MOS decoupling on the line held it as well, but left a slow tail on every rising line that the bench could not separate from the step.
 
 ## Testbench
 
