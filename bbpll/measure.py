@@ -32,6 +32,21 @@ def read_wrdata(path):
     return waves
 
 
+def result_lines(text):
+    """Values of a deck's "RESULT name value" lines."""
+    values = {}
+    for line in text.splitlines():
+        if line.startswith("RESULT"):
+            fields = line.split()
+            if len(fields) != 3:
+                raise MeasurementError(f"unparsed result line: {line!r}")
+            try:
+                values[fields[1]] = float(fields[2])
+            except ValueError:
+                raise MeasurementError(f"unparsed result line: {line!r}") from None
+    return values
+
+
 def check_wave(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)

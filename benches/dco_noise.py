@@ -220,18 +220,7 @@ def check_log(name, text, code):
         raise spice.SimulationError(f"{name}: {detail}")
 
 
-def parse_results(text):
-    values = {}
-    for line in text.splitlines():
-        if line.startswith("RESULT"):
-            fields = line.split()
-            if len(fields) != 3:
-                raise MeasurementError(f"unparsed result line: {line!r}")
-            try:
-                values[fields[1]] = float(fields[2])
-            except ValueError:
-                raise MeasurementError(f"unparsed result line: {line!r}") from None
-    return values
+parse_results = measure.result_lines
 
 
 def need(values, names, name):

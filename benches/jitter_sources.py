@@ -203,18 +203,7 @@ def check_log(name, text, code):
         raise spice.SimulationError(f"{name}: the deck did not finish")
 
 
-def results(text):
-    values = {}
-    for line in text.splitlines():
-        if line.startswith("RESULT"):
-            fields = line.split()
-            if len(fields) != 3:
-                raise MeasurementError(f"unparsed result line: {line!r}")
-            try:
-                values[fields[1]] = float(fields[2])
-            except ValueError:
-                raise MeasurementError(f"unparsed result line: {line!r}") from None
-    return values
+results = measure.result_lines
 
 
 # Edges
