@@ -183,7 +183,7 @@ iverilog -g2012 -s pll_cosim -o pll_cosim.vvp -Ppll_cosim.INTEG_LOAD=25664 rtl/b
 
 Note that the async reset only acts on a falling edge of `rst_n` in Icarus. Hold `rst_n` high for the first picosecond and then pull it low, so that the outputs are known from the start. Set the delay of every XSPICE gate and bridge (1 ps, 10 ps for the logic), because they default to 1 ns.
 
-The transistor loop (`benches/loop.sp`, `benches/loop.py`) and the behavioural loop (`benches/loop_behavioural.sp`) were written for the earlier 22-bit wrapper around `pll_core`, with eight binary fine bits. They must be updated to the 32-bit vector, the unary cells and the package before they run again.
+The transistor loop (`benches/loop.sp`, `benches/loop.py`) and the behavioural loop (`benches/loop_behavioural.sp`) both use this 32-bit wrapper, with the package compiled first.
 
 ## Logic bench
 
