@@ -318,7 +318,8 @@ and the fix that went into the design.
        ``.noise`` along the edge, each node weighted by a measured charge kick,
        and prints every source and the random jitter apart from the limit
        cycle of a noiseless run. The measured divider jitter at ss (0.52 ps)
-       now holds the lock rows open there (``doc/attempts/lock_noise.md``).
+       now holds the fallback's lock row open there
+       (``doc/attempts/lock_noise.md``).
      - ``model.refbuf_jitter_ps``, ``divider_jitter_ps`` and
        ``detector_jitter_ps`` at every corner
    * - 23
@@ -331,7 +332,9 @@ and the fix that went into the design.
        fewer kicks, and ``bbpd`` starts each sample's search near its offset
        and stops each run at the latch's decision. The bank drivers are
        written as the kit cells' devices with their fingers as ``m``, which
-       halves the DCO deck's CPU.
+       halves the DCO deck's CPU. The clean-clone ``.ci/run`` still took
+       275 CPU-minutes on a machine that gives each simulation about half
+       its speed when every core is busy, so the budget stays open.
      - The README's bench table; ``.ci/run``'s CPU time
    * - 24
      - The agreement row compared the transistor loop with a second, simpler

@@ -13,4 +13,8 @@ Each attempt below is a run of the model on the blocks that the bench measured a
 | 3 | 0.25 / 1/64 | 8.10 / 1.11 µs | 77.04 / 12.59 µs | 9.83 µs | 0.78 ps | 3.14 MHz |
 | 4 | 0.25 / 1/128 | 5.21 / 1.11 µs | 79.09 / 12.85 µs | 6.01 µs | 0.78 ps | 3.03 MHz |
 
+| 5, built, sign-off run | 0.5 / 1/64, the final drivers (with junction areas) | 2.04 / 1.09 µs | 42.07 / 9.34 µs | 1.50 µs | 1.04 ps | 5.82 MHz |
+
+Attempts 1 to 4 ran on blocks measured with the clkinv_4 cell instances. Attempt 5 is the bench `model` at ss in the clean-clone run of `.ci/run` on 23 December 2026, whose drivers are the same devices written with `m` and with junction areas. Its fine map differs by a few tens of kHz, and the lock with gears then meets 3 µs at ss. The fallback's worst start (start 72 of seed 11) closes the loop at cycle 504 and is locked from about cycle 900, but the 16-cycle mean strays 4 ps at cycle 4,190, so the figure is 42.07 µs.
+
 None of the final gear's gains keeps the locked loop's 16-cycle mean within 2 ps over a whole run, and the lower gains lose the relock row. The stray comes from the divider's jitter, which is almost all in its four minimum-size ripple stages (`doc/model.md`). The next attempt is in the circuit: a retiming flop on the divided clock, clocked by the DCO's buffer, or larger stages 1 to 4, each checked again by the `loop` and `bbpd` benches.

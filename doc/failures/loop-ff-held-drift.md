@@ -1,0 +1,7 @@
+# Loop comparison at ff: the held drift
+
+The sign-off run of the `loop` bench at ff (the clean-clone `.ci/run` of 23 December 2026, schematic) gave a model difference of 20.81 % against at most 20 %, where tt and ss gave 2.41 and 12.04 %. The model follows the transistors to within 0.1 ps for the first seven cycles at fine 133. From cycle 8, at fine 135, it falls 0.03 ps a cycle behind, and at cycle 14 the transistors sit at -0.40 ps and the model at +0.20 ps, on either side of the detector's threshold of +0.08 ps. The two loops then decide differently and part.
+
+The fine map is not the cause. Its steps, from 4 ns open-loop runs of the same deck, match the slopes of the closed run itself: 133 to 135 is -514 kHz in both. The closed run's DCO runs about 10 kHz above the map, whose code 134 is anchored at the frequency of the held cycles. The deck still drifts upwards by 1.4 kHz/ns (`held_drift_khz_per_ns`), so the held cycles read the DCO lower than it runs later in the closed run.
+
+The fix is not built. Either the deck starts nearer its settled state, so that the drift falls well under a kHz per ns, or the model takes the measured drift as a slow ramp of the whole map. The row stays in the pending list until one of them is run at every corner.
