@@ -120,6 +120,8 @@ These figures come from the model bench on the schematic's block benches at each
 
 At ss the divider's 0.52 ps lies where the model's lock breaks (between 0.45 and 0.6 ps, `doc/failures/noise-divider-ripple.md`): the lock with gears (worst 14.91 µs, median 1.09 µs) and the fallback (worst 77.7 µs, median 9.5 µs) miss their rows in a few starts, while the relock meets its own. With the first estimate the slowest starts reached gear 3 as usual and then missed the 2 ps window because the 16-cycle mean phase wandered as the loop followed the noisy divided edge; this run's starts were not traced. The input noise also raises σ in gears 2 and 3 and so lowers their crossover; gears 0 and 1, whose σ is their own limit cycle, keep the largest. The first estimate of the divider, without the kicks, was 0.57 ps at tt and 0.87 ps at ss and broke the lock rows at ss and the fallback at tt.
 
+The clean-clone sign-off run of 23 December 2026 (commit e43fd20, the drivers written with `m` and with junction areas) gave 1.55, 2.04 and 1.71 µs with gears and 9.07, 42.07 and 9.05 µs in the fallback at tt, ss and ff (README). Its slowest starts were traced on the run's `blocks.toml`: they are locked within about 1 µs with gears and 9 µs in the fallback, and the figure is set by one late stray of the locked loop's 16-cycle mean past 2 ps, which the lock-time measure counts as not yet locked (`doc/attempts/lock_noise.md`).
+
 | Part of the bench, CPU seconds | tt | ss | ff |
 |---|---|---|---|
 | Coarse band | 47 | 74 | 60 |
