@@ -52,7 +52,7 @@ These small-signal totals lie about 7.5% above the large-signal tank capacitance
 
 ## Coarse tuning
 
-`benches/dco_coarse.py` runs the deck `benches/dco_coarse.sp` once for each code pair, one ngspice at a time. The deck holds the oscillator with its real `bias` block, the coil, and `bank_drivers` fed from DC sources at the codes. Two cml2cmos instances load the tank. The ADC buffer drives a kit clkbuf_8 and 50 fF, and the divider buffer drives the first stage of `div32`, which is the divider's whole clock input. Each run kicks the tank by 0.12 V, runs 3.6 ns with trap at a 1 ps maximum step, and takes the frequency over five whole cycles from 1.5 ns. You can run the deck by hand in a folder that holds the `dco_coarse.inc` the script writes (corner header, kit cells, leaf cells and `dco_core`), after setting the codes on its `.param` line. The option `--hand COARSE,FINE` writes such a folder and prints the command, which starts ngspice in the kit's HSPICE compatibility mode.
+`benches/dco_coarse.py` runs the deck `benches/dco_coarse.sp` once for all its code pairs, in one ngspice. The deck holds the oscillator with its real `bias` block, the coil, and `bank_drivers` fed from DC sources at the codes. Two cml2cmos instances load the tank. The ADC buffer drives a kit clkbuf_8 and 50 fF, and the divider buffer drives the first stage of `div32`, which is the divider's whole clock input. Each run starts the tank near its swing, runs 1.6 ns with trap at a 1 ps maximum step, and fits the frequency of each cycle from 0.3 ns with a settling f - a·exp(-t/τ). A run fails if the fit's residual passes 50 kHz, if it moves the frequency more than 0.2 % from the last cycle, or if τ sits at the end of its range (`doc/failures/cpu-coarse-settling.md`). You can run the deck by hand in a folder that holds the `dco_coarse.inc` the script writes (corner header, kit cells, leaf cells and `dco_core`), after setting the codes on its `.param` line. The option `--hand COARSE,FINE` writes such a folder and prints the command, which starts ngspice in the kit's HSPICE compatibility mode.
 
 The bench runs every coarse code at fine 0 and 255, and codes 0, 1, 15, 16 and 31 at fine 128 as well, 69 runs a corner. It prints these figures.
 
@@ -122,7 +122,7 @@ The fine bank's steps, carries and mismatch are described in `doc/dco_fine.md`, 
 
 | Command | Runs | CPU time |
 |---|---|---|
-| `python3 benches/dco_coarse.py --corner tt` | every coarse band at fine 0 and 255, 69 runs | 656 to 706 s a corner |
+| `python3 benches/dco_coarse.py --corner tt` | every coarse band at fine 0 and 255, 69 runs in one ngspice | 622 to 661 CPU-s a corner in the clean-clone sign-off run of 23 December 2026, eight simulations at once |
 | `python3 benches/dco_coarse.py --corner ss --codes 0,1` | coarse codes 0 and 1 only | 51 to 62 s |
 | `python3 benches/dco_coarse.py --corner tt --hand 16,128` | writes one run folder for a run by hand | none |
 | `python3 benches/dco_tune.py --corners tt,ss,ff --coarse 0,16,31 --fine 0,128,255 --stop 10` | frequency, swing and current at chosen codes, all codes of a corner in one ngspice run of the coarse deck | 47 CPU-s for one 4 ns run at tt on a loaded machine |
