@@ -82,7 +82,7 @@ The figures come from `signoff sim signoff/pll.toml dco_coarse --corner CORNER` 
 
 ![Coarse bands](img/dco_coarse_tuning.png)
 
-The plot shows every band from fine 0 to fine 255 at each corner, with the output range of 3.12 to 3.28 GHz shaded. `tools/plot_dco_coarse.py` makes it from the three runs' `dco_coarse_CORNER.csv`.
+The plot shows every band from fine 0 to fine 255 at each corner, with the output range of 3.12 to 3.28 GHz shaded. `tools/plot_dco_coarse.py` makes it from the `dco_coarse_CORNER.csv` of each corner in the clean-clone sign-off run of 23 December 2026 (schematic, the drivers written with `m`), whose figures are in the README.
 
 | Corner | Coarse | Fine 0 (GHz) | Fine 128 (GHz) | Fine 255 (GHz) |
 |---|---|---|---|---|
