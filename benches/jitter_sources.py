@@ -322,32 +322,40 @@ def kick_sources(runs):
     return "\n".join(lines) + "\n"
 
 
-def split_runs(path, count):
-    """Waves of each run from a wrdata file that every run appended to."""
+def wrdata_blocks(path, first):
+    """Blocks of a wrdata file, each under its own header line, as (names, rows)."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    runs = []
+    blocks = []
     for fields in lines:
-        if fields[0] == "time":
-            runs.append({"names": [name[2:-1] if name.startswith("v(") else name for name in fields], "rows": []})
-        elif not runs:
+        if fields[0] == first:
+            blocks.append((fields, []))
+        elif not blocks:
             raise MeasurementError(f"{path}: rows before a header")
+        elif len(fields) != len(blocks[-1][0]):
+            raise MeasurementError(f"{path}: row of {len(fields)} columns under {len(blocks[-1][0])} names")
         else:
             try:
-                runs[-1]["rows"].append([float(x) for x in fields])
+                blocks[-1][1].append([float(x) for x in fields])
             except ValueError:
                 raise MeasurementError(f"{path}: unparsed row") from None
-    if len(runs) != count:
-        raise MeasurementError(f"{path}: {len(runs)} runs of {count}")
+    return blocks
+
+
+def split_runs(path, count):
+    """Waves of each run from a wrdata file that every run appended to."""
+    blocks = wrdata_blocks(path, "time")
+    if len(blocks) != count:
+        raise MeasurementError(f"{path}: {len(blocks)} runs of {count}")
     waves = []
-    for found in runs:
-        data = np.array(found["rows"])
-        if data.ndim != 2 or data.shape[1] != len(found["names"]):
-            raise MeasurementError(f"{path}: ragged rows")
-        waves.append({name: data[:, k] for k, name in enumerate(found["names"])})
+    for names, rows in blocks:
+        if not rows:
+            raise MeasurementError(f"{path}: a run without rows")
+        data = np.array(rows)
+        waves.append({(name[2:-1] if name.startswith("v(") else name): data[:, k] for k, name in enumerate(names)})
     return waves
 
 
@@ -422,26 +430,13 @@ def idle_text(driven=()):
 
 def read_table(path, first):
     """Rows of a wrdata file whose header may repeat, as {name: array}."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    if not lines or lines[0][0] != first:
+    blocks = wrdata_blocks(path, first)
+    if not blocks:
         raise MeasurementError(f"{path}: no table")
-    names = lines[0]
-    rows = []
-    for fields in lines:
-        if fields[0] == first:
-            if fields != names:
-                raise MeasurementError(f"{path}: the columns change between rows")
-            continue
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}: row of {len(fields)} columns under {len(names)} names")
-        try:
-            rows.append([float(x) for x in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}: unparsed row") from None
+    names = blocks[0][0]
+    if any(found != names for found, _ in blocks):
+        raise MeasurementError(f"{path}: the columns change between rows")
+    rows = [row for _, block in blocks for row in block]
     if not rows:
         raise MeasurementError(f"{path}: no rows")
     data = np.array(rows)
