@@ -225,7 +225,7 @@ class Logic:
             r.aid_offset = data & 0xFF
 
     def clock(self, dec, run=1, we=0, addr=0, wdata=0):
-        """Clock one edge of pll_core: the loop first, then the register write."""
+        """Clock one edge of the filter, gears and registers: the loop first, then the register write."""
         out = self.step(dec, run, load=self.load_pending)
         self.load_pending = int(bool(we) and addr == ADDRESS["load"])
         if we:

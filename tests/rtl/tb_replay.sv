@@ -1,7 +1,7 @@
-// Stimulus replay bench for pll_core
+// Stimulus replay bench for pll_ctrl in manual mode
 `timescale 1ns/1ps
 
-module tb_pll_core;
+module tb_replay;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -15,27 +15,34 @@ module tb_pll_core;
     logic [4:0]  coarse, preset;
     logic [1:0]  gear;
     logic        locked, fine_rail;
+    logic [14:0] fine_cells;
+    logic [3:0]  fine_low;
+    logic        bias_en, div_rst_n, cal_fail;
 
     string  stimulus_path, log_path;
     integer stimulus, log_file, fields, cycles;
     integer next_run, next_dec, next_we, next_addr, next_wdata;
 
-    pll_core dut (
-        .clk(clk), .rst_n(rst_n), .dec(dec), .run(run),
+    pll_ctrl #(.INTEG_LOAD(16'd25600), .MANUAL(1'b1)) dut (
+        .clk(clk), .rst_n(rst_n), .dec(dec), .div(1'b0), .run(run),
         .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-        .fine(fine), .coarse(coarse), .preset(preset),
-        .gear(gear), .locked(locked), .fine_rail(fine_rail)
+        .bias_en(bias_en), .div_rst_n(div_rst_n), .preset(preset), .coarse(coarse),
+        .fine_cells(fine_cells), .fine_low(fine_low), .gear(gear),
+        .locked(locked), .fine_rail(fine_rail), .cal_fail(cal_fail)
     );
+
+    // fine code from the thermometer cells and the binary bits
+    assign fine = {4'($countones(fine_cells)), fine_low};
 
     always #5 clk = ~clk;
 
     initial begin
         if (!$value$plusargs("stimulus=%s", stimulus_path) || !$value$plusargs("log=%s", log_path))
-            $fatal(1, "tb_pll_core: give +stimulus=FILE +log=FILE");
+            $fatal(1, "tb_replay: give +stimulus=FILE +log=FILE");
         stimulus = $fopen(stimulus_path, "r");
         log_file = $fopen(log_path, "w");
         if (stimulus == 0 || log_file == 0)
-            $fatal(1, "tb_pll_core: cannot open %s or %s", stimulus_path, log_path);
+            $fatal(1, "tb_replay: cannot open %s or %s", stimulus_path, log_path);
 
         // reset, then let the synchronizer release
         repeat (2) @(negedge clk);
@@ -59,10 +66,10 @@ module tb_pll_core;
                          dut.integ, coarse, preset, read_before);
             cycles = cycles + 1;
             if (cycles % 2000 == 0)
-                $display("tb_pll_core: %0d cycles", cycles);
+                $display("tb_replay: %0d cycles", cycles);
             @(negedge clk);
         end
-        $display("tb_pll_core: replayed %0d cycles", cycles);
+        $display("tb_replay: replayed %0d cycles", cycles);
         $fclose(log_file);
         $finish;
     end

@@ -92,7 +92,7 @@ You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the
 | `div32` | circuits/div32.sp | five TSPC divide-by-two stages with a 5-bit preset |
 | `bbpd` | circuits/bbpd.sp | sense-amplifier flip-flop with a retiming flop |
 | `pll_top` | circuits/pll_top.sp | joins the blocks with the kit clock buffers |
-| logic | rtl/*.sv | `pll_ctrl` (sequencer), `band_search`, `freq_counter`, `align`, `aided_start`, `pi_filter`, `gear_ctrl`, `pll_regs`, `pll_core`, and the cosimulation wrapper `pll_cosim` |
+| logic | rtl/*.sv | `pll_ctrl` (sequencer), `band_search`, `freq_counter`, `align`, `aided_start`, `pi_filter`, `gear_ctrl`, `pll_regs`, and the cosimulation wrapper `pll_cosim` |
 | model | model/*.py | linearised gain of each gear, limit cycles, lock runs and the transistor loop's comparison, around the bit-exact copy of the logic (`model/filter.py`, `model/pll_ctrl.py`) |
 
 Each block's own document in `doc/` gives its sizes, bench and results: `dco.md`, `dco_fine.md`, `dco_noise.md`, `bbpd.md`, `div32.md`, `cml2cmos.md`, `bias.md`, `logic.md` and `model.md`. Design failures are kept in `doc/failures/`, and the reviews of the plan, of the first transistor loop and of the loop at three corners in `doc/design_review.rst`.

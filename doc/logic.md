@@ -98,7 +98,6 @@ Changes while the loop runs act as follows:
 | `gear_ctrl` | gear schedule, loss of lock, fallback changes, `locked` and `fine_rail` |
 | `pll_regs` | register block |
 | `bbpll_pkg` | reset values of the gains, lengths and sequencer settings |
-| `pll_core` | filter, gears and registers alone, with preset codes |
 | `pll_cosim` | `pll_ctrl` in manual mode for ngspice's d_cosim |
 
 `model/pll_ctrl.py` is a bit-exact Python copy of `pll_ctrl`, built on the filter copy in `model/filter.py`. `PllLogic(regs).clock(dec, div_edges, run, we, addr, wdata)` advances it one reference edge and returns its outputs. `div_edges` is the number of rising edges of `div` since the previous reference edge.
@@ -235,7 +234,7 @@ In `cold_start_top` the count of code 1 and code 2 differ from 2048 by almost th
 | Test | What it checks |
 |---|---|
 | `tests/test_filter.py` | known codes, half-up rounding, floor while held, gear lengths, gear 0 end, loss of lock at 16 and not 15, clamps and `fine_rail`, `locked`, loop sign, handover for `length2` = 40 … 47 |
-| `tests/test_rtl.py` | 1,956 edges of fixed-seed stimulus replayed into `pll_core` and compared with `model/filter.py`, the same stimulus into `pll_ctrl` in manual mode against `pll_core`, and the reset test of `pll_cosim` |
+| `tests/test_rtl.py` | 1,986 edges of fixed-seed stimulus replayed into `pll_ctrl` in manual mode and compared edge by edge with `model/filter.py` (codes, gear, lock, rail, integrator and every register read below the sequencer's status registers), and the reset test of `pll_cosim` |
 | `tests/test_logic_sequencer.py` | Gray code, thermometer, counter window (a factor of 2 fails), search order and nearer band on both sides, `cal_fail` at both ends, alignment for seven aligned presets, aided start within 1.5 steps, manual mode against the filter copy, fallback and gain writes while running, garbled inputs |
 | `tests/test_logic_bench.py` | one cocotb case through `benches/logic.py`, its results reader, garbled, empty and missing results, and a missing simulator |
 
