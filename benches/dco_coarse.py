@@ -23,6 +23,9 @@ MID_CODES = (0, 1, 15, 16, 31)
 # Start of the fitted crossings and end of each run
 SETTLE = 0.3e-9
 STOP = 1.6e-9
+# Largest time step of trap. A 2 ps step lowers every frequency by about 0.01 % against 1 ps,
+# the same at every code, so the steps and the overlap do not move.
+STEP = 2e-12
 # Time constants that the settling fit may take
 TAU_RANGE = (0.1e-9, 3e-9)
 # Largest fit residual, and largest step from the last cycle to the settled frequency
@@ -48,17 +51,20 @@ def setup_text(setting):
             f".include {corners.kit_cells()}\n.include {setting['dco_core']}\n")
 
 
-def deck_text(pairs, stop=STOP, settle=SETTLE):
+def deck_text(pairs, stop=STOP, settle=SETTLE, step=STEP):
     """The deck with its runs set, one (coarse, fine) pair a run."""
     if not pairs:
         raise BenchError("no codes to run")
+    if not 0 < step <= 2e-12:
+        raise BenchError(f"time step of {step * 1e12:g} ps, above the 2 ps that the frequencies allow")
     for coarse, fine in pairs:
         if not (0 <= coarse <= 31 and 0 <= fine <= 255):
             raise BenchError(f"code out of range: coarse {coarse}, fine {fine}")
     with open(DECK) as handle:
         text = handle.read()
     coarse, fine = pairs[0]
-    line = f".param coarse={coarse} fine={fine} t_stop={stop * 1e9:g}n t_settle={settle * 1e9:g}n"
+    line = (f".param coarse={coarse} fine={fine} t_stop={stop * 1e9:g}n t_settle={settle * 1e9:g}n "
+            f"t_step={step * 1e12:g}p")
     text, count = PARAM_LINE.subn(line, text)
     if count != 1:
         raise BenchError(f"{DECK}: expected one .param line of codes, found {count}")
@@ -69,6 +75,42 @@ def deck_text(pairs, stop=STOP, settle=SETTLE):
     return text
 
 
+def tank_crossings(t, vd, direction="rise"):
+    """Zero crossings of the tank, each a root of the cubic through the two samples on either side.
+
+    Linear interpolation between samples 2 ps apart misplaces a crossing by a part of a femtosecond
+    that follows the tank's shape, which moved single frequencies by up to 25 ppm against 1 ps.
+    """
+    t, vd = measure.check_wave(t, vd)
+    above = vd >= 0.0
+    if direction == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise BenchError(f"unknown direction {direction!r}")
+    v0, v1 = vd[index], vd[index + 1]
+    width = t[index + 1] - t[index]
+    # Take the first and last intervals as straight lines, since they lack a sample outside.
+    u = -v0 / (v1 - v0)
+    inner = (index >= 1) & (index + 2 < t.size)
+    rows = index[inner]
+    if rows.size:
+        x = (t[rows[:, None] + np.arange(-1, 3)] - t[rows, None]) / width[inner, None]
+        y = vd[rows[:, None] + np.arange(-1, 3)]
+        coef = np.linalg.solve(x[:, :, None] ** np.arange(4), y[:, :, None])[:, :, 0]
+        root = u[inner].copy()
+        for _ in range(8):
+            value = coef[:, 0] + root * (coef[:, 1] + root * (coef[:, 2] + root * coef[:, 3]))
+            slope = coef[:, 1] + root * (2 * coef[:, 2] + root * 3 * coef[:, 3])
+            root = np.clip(root - value / slope, 0.0, 1.0)
+        value = coef[:, 0] + root * (coef[:, 1] + root * (coef[:, 2] + root * coef[:, 3]))
+        if not np.all(np.abs(value) <= 1e-9 * np.abs(v1[inner] - v0[inner])):
+            raise BenchError("a tank crossing has no single root between its samples")
+        u[inner] = root
+    return t[index] + u * width
+
+
 def settled_frequency(t, vd, start=SETTLE):
     """Settled frequency of a tank started near its swing, with the fit's time constant and worst residual.
 
@@ -77,7 +119,7 @@ def settled_frequency(t, vd, start=SETTLE):
     """
     points = []
     for direction in ("rise", "fall"):
-        edges = measure.crossings(t, vd, 0.0, direction)
+        edges = tank_crossings(t, vd, direction)
         edges = edges[edges > start]
         if edges.size < 4:
             raise BenchError(f"fewer than four {direction} crossings after {start * 1e9:g} ns")
@@ -154,23 +196,23 @@ def parse_log(text, pairs):
     return [found[k] for k in range(len(pairs))]
 
 
-def write_run(setting, pairs, name, stop=STOP, settle=SETTLE):
+def write_run(setting, pairs, name, stop=STOP, settle=SETTLE, step=STEP):
     """Run folder of a list of code pairs, with its setup and its deck."""
     folder = os.path.join(setting["dir"], "dco_coarse", name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "dco_coarse.inc"), "w") as handle:
         handle.write(setup_text(setting))
     with open(os.path.join(folder, "dco_coarse.sp"), "w") as handle:
-        handle.write(deck_text(pairs, stop, settle))
+        handle.write(deck_text(pairs, stop, settle, step))
     return folder
 
 
-def run(setting, pairs, name, stop=STOP, settle=SETTLE):
+def run(setting, pairs, name, stop=STOP, settle=SETTLE, step=STEP):
     """One ngspice run of the deck over code pairs; returns {(coarse, fine): figures} and its CPU seconds."""
     pairs = [(int(coarse), int(fine)) for coarse, fine in pairs]
     if len(set(pairs)) != len(pairs):
         raise BenchError("a code pair is asked for twice")
-    folder = write_run(setting, pairs, name, stop, settle)
+    folder = write_run(setting, pairs, name, stop, settle, step)
     for stale in os.listdir(folder):
         if stale.startswith("dco_coarse_tank_"):
             os.remove(os.path.join(folder, stale))
@@ -243,11 +285,12 @@ def main():
     parser.add_argument("--folder", default=None, help="run folder, when run outside signoff")
     parser.add_argument("--codes", default=None, help="first and last coarse code, for a partial sweep (for example 0,3)")
     parser.add_argument("--hand", default=None, help="write the run folder of one code pair (for example 16,128) and stop")
+    parser.add_argument("--step", type=float, default=STEP * 1e12, help="largest time step in ps")
     args = parser.parse_args()
     setting = spice.setting(args.corner, args.folder)
     if args.hand:
         coarse, fine = (int(value) for value in args.hand.split(","))
-        folder = write_run(setting, [(coarse, fine)], f"c{coarse}_f{fine}")
+        folder = write_run(setting, [(coarse, fine)], f"c{coarse}_f{fine}", step=args.step * 1e-12)
         init = os.environ.get("SPICE_USERINIT_DIR")
         prefix = f"SPICE_USERINIT_DIR={init} " if init else ""
         spice.log(f"run it with: cd {folder} && {prefix}ngspice -b dco_coarse.sp")
@@ -256,10 +299,11 @@ def main():
     if args.codes:
         first, last = (int(value) for value in args.codes.split(","))
         codes = range(first, last + 1)
-    spice.log(f"dco_coarse at corner {setting['corner']}, coarse {codes[0]} to {codes[-1]}, run folder {setting['dir']}")
+    spice.log(f"dco_coarse at corner {setting['corner']}, coarse {codes[0]} to {codes[-1]}, {args.step:g} ps step, "
+              f"run folder {setting['dir']}")
 
     pairs = [(code, fine) for code in codes for fine in FINE_ENDS + ((128,) if code in MID_CODES else ())]
-    found, cpu = run(setting, pairs, "sweep")
+    found, cpu = run(setting, pairs, "sweep", step=args.step * 1e-12)
     bands = {code: {} for code in codes}
     for (code, fine), values in found.items():
         bands[code][fine] = values["freq"]

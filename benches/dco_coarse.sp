@@ -6,7 +6,7 @@ DCO coarse tuning
 * once for each pair of codes on its compose line.
 .include dco_coarse.inc
 
-.param coarse=16 fine=128 t_stop=1.6n t_settle=0.3n
+.param coarse=16 fine=128 t_stop=1.6n t_settle=0.3n t_step=2p
 
 * bank codes, active low at the drivers
 .param cn4={vdd*(1-(floor(coarse/16)-2*floor(coarse/32)))}
@@ -78,7 +78,7 @@ xdiv0 dco_clk 0 vdd 0 div2 vdd 0 div32_stage s=2
 * as one exponential of about 0.55 ns, which the script fits.
 .ic v(tankp)=0.71 v(tankn)=0.59
 
-.csparam t_stop={t_stop} t_settle={t_settle}
+.csparam t_stop={t_stop} t_settle={t_settle} t_step={t_step}
 
 .control
 set num_threads=1
@@ -97,7 +97,7 @@ while k < runs
   alterparam coarse = $&c
   alterparam fine = $&f
   reset
-  tran 1p $&t_stop 0 1p
+  tran $&t_step $&t_stop 0 $&t_step
 
   * swing and core current after the settling start
   * Each figure starts from a value that fails, because a failed meas keeps the old one.

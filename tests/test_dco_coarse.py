@@ -121,6 +121,30 @@ def test_garbled_tank_fails():
         dco_coarse.settled_frequency(t, vd)
 
 
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_tank_crossings_of_a_distorted_tone(direction):
+    print(f"3.3 GHz with second and third harmonics on a 2 ps grid, {direction} crossings")
+    t = np.arange(0, 3e-9, 2e-12)
+    phase = 2 * np.pi * 3.3e9 * t + 0.3
+    vd = 0.6 * np.sin(phase) + 0.12 * np.sin(3 * phase + 0.5) + 0.05 * np.cos(2 * phase)
+    edges = dco_coarse.tank_crossings(t, vd, direction)
+    assert edges.size == {"rise": 9, "fall": 10}[direction]
+    # linear interpolation reads these cycles up to about 24 kHz off
+    assert np.max(np.abs(1 / np.diff(edges) - 3.3e9)) < 1e3
+    later = dco_coarse.tank_crossings(t + 0.5e-9, vd, direction)
+    assert np.allclose(later - edges, 0.5e-9, atol=1e-18)
+
+
+def test_tank_crossings_of_garbled_waves_fail():
+    t = np.arange(0, 1e-9, 2e-12)
+    vd = np.sin(2 * np.pi * 3.2e9 * t)
+    with pytest.raises(BenchError):
+        dco_coarse.tank_crossings(t, vd, "up")
+    vd[100] = np.nan
+    with pytest.raises(Exception):
+        dco_coarse.tank_crossings(t, vd, "rise")
+
+
 def test_parse_a_real_log():
     print("log of three runs at tt")
     pairs = [(0, 0), (0, 255), (31, 255)]
@@ -171,7 +195,14 @@ def test_deck_codes_out_of_range_fail():
 def test_deck_lists_every_pair():
     text = dco_coarse.deck_text([(3, 0), (3, 255), (4, 0)])
     assert re.search(r"^compose codes values 3 0 3 255 4 0$", text, re.M)
-    assert re.search(r"^\.param coarse=3 fine=0 ", text, re.M)
+    assert re.search(r"^\.param coarse=3 fine=0 .* t_step=2p$", text, re.M)
+    assert re.search(r"^  tran \$&t_step \$&t_stop 0 \$&t_step$", text, re.M)
+
+
+def test_deck_step_above_2ps_fails():
+    assert re.search(r" t_step=1p$", dco_coarse.deck_text([(3, 0)], step=1e-12), re.M)
+    with pytest.raises(BenchError):
+        dco_coarse.deck_text([(3, 0)], step=4e-12)
 
 
 def drive_levels(coarse, fine, folder):
