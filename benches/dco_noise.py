@@ -33,7 +33,10 @@ STARTUP_CODES = (0, 31)
 # Offset of the phase noise figure
 OFFSET = 1e6
 
-# Charge kicks: 3 ps pulses of 5 fC, about 0.5% of the tank's peak charge
+# Maximum time step of every transient
+STEP_PS = 2
+
+# Charge kicks: 4 ps triangles of 5 fC, about 0.5% of the tank's peak charge
 KICK_NODES = ("tankp", "tankn", "ct")
 KICK_SOURCES = {"tankp": "ikp", "tankn": "ikn", "ct": "ikct"}
 # Kicks: the nodes in this order, repeated; the k-th of n kicks falls at k/n of the cycle
@@ -46,10 +49,12 @@ KICK_REPEATS = 8
 # harmonics; the tail node's holds 8% of its peak at the sixth and takes 16 kicks.
 HARMONICS = {"tankp": 3, "tankn": 3, "ct": 6}
 KICK_CHARGE = 5e-15
-KICK_WIDTH_PS = 3
-# Whole picoseconds keep every kick edge on the 1 ps step grid, so the steps stay uniform
+# Kick edges on the step grid keep every step of the run at the maximum step
+KICK_RAMP_PS = 2
 KICK_SPACING_PS = 2193
 FIRST_KICK_PS = 6000
+# The bias points come from the last whole cycle that starts this long before the first kick
+BIAS_CYCLE_BEFORE = 0.75e-9
 # Crossings used on each side of a kick
 FIT_BEFORE = 1.2e-9
 SETTLE_AFTER = 1.0e-9
@@ -64,8 +69,6 @@ SUPPLY = (0.95, 1.05)
 # Each pushing run's settled frequency comes from a fit of its cycles between these times
 PUSH_START = 0.6e-9
 PUSH_STOP = 2.2e-9
-# The nominal run goes on to the first kick
-NOMINAL_STOP = FIRST_KICK_PS * 1e-12 + 0.4e-9
 
 SOURCE_GROUPS = [
     ("coil", r"\.xcoil\."),
@@ -107,16 +110,24 @@ def snapshot_core(setting):
     shutil.copy(os.path.join(ROOT, "circuits", "dco_core.sp"), core_path(setting))
 
 
-def kick_source(name, node, starts_ps, charge=KICK_CHARGE, width_ps=KICK_WIDTH_PS):
-    """Current pulses into node: 1 ps ramps, charge over width_ps."""
+def kick_source(name, node, starts_ps, charge=KICK_CHARGE, ramp_ps=KICK_RAMP_PS):
+    """Current triangles into node, ramp_ps up and ramp_ps down."""
     if not starts_ps:
         return f"{name} 0 {node} dc 0"
-    level = charge / (width_ps * 1e-12)
+    level = charge / (ramp_ps * 1e-12)
     points = ["0 0"]
     for start in sorted(starts_ps):
-        for offset, value in ((0, 0), (1, level), (width_ps, level), (width_ps + 1, 0)):
+        for offset, value in ((0, 0), (ramp_ps, level), (2 * ramp_ps, 0)):
             points.append(f"{(start + offset) * 1e-12:.6e} {value:.6e}")
     return f"{name} 0 {node} pwl(" + " ".join(points) + ")"
+
+
+def kick_centre(start_ps, ramp_ps=KICK_RAMP_PS):
+    return (start_ps + ramp_ps) * 1e-12
+
+
+def step_of(setting):
+    return setting.get("step_ps", STEP_PS)
 
 
 def per_node(value, nodes=KICK_NODES):
@@ -128,16 +139,20 @@ def per_node(value, nodes=KICK_NODES):
     return {node: value for node in nodes}
 
 
-def plan_kicks(rise, period, pattern=KICK_PATTERN, repeats=KICK_REPEATS, first=FIRST_KICK_PS * 1e-12,
-               spacing=KICK_SPACING_PS * 1e-12):
-    """Kick start times in ps and their nodes, the pattern's nodes in turn.
+def plan_kicks(rise, period, pattern=KICK_PATTERN, repeats=KICK_REPEATS, first=None, spacing=None,
+               step_ps=STEP_PS, ramp_ps=KICK_RAMP_PS):
+    """Kick start times in ps on the kick grid and their nodes, the pattern's nodes in turn.
 
-    The k-th of n kicks falls k/n of a cycle after a rising crossing, from a rising crossing and the
-    period of a run without kicks, so each node's kicks spread evenly over the cycle and the nodes' places
-    interleave.
+    The k-th of n kicks falls k/n of a period after a whole number of periods from rise, so each node's
+    kicks spread evenly over the cycle and the nodes' places interleave. The places are measured again
+    from the run, so rise need not be a crossing: only the period must hold over the run.
     """
+    first = FIRST_KICK_PS * 1e-12 if first is None else first
+    spacing = KICK_SPACING_PS * 1e-12 if spacing is None else spacing
     if set(pattern) != set(KICK_NODES) or repeats < 1:
         raise MeasurementError(f"a kick pattern must hold each of {', '.join(KICK_NODES)}")
+    if ramp_ps % step_ps:
+        raise MeasurementError(f"a {ramp_ps} ps kick ramp is off the {step_ps} ps step grid")
     sequence = list(pattern) * repeats
     kicks = []
     for k, node in enumerate(sequence):
@@ -145,7 +160,7 @@ def plan_kicks(rise, period, pattern=KICK_PATTERN, repeats=KICK_REPEATS, first=F
         nominal = first + k * spacing
         cycles = math.floor((nominal - rise) / period)
         centre = rise + (cycles + place) * period
-        kicks.append((int(round(centre * 1e12 - (KICK_WIDTH_PS + 1) / 2)), node))
+        kicks.append((ramp_ps * int(round((centre * 1e12 - ramp_ps) / ramp_ps)), node))
     return kicks
 
 
@@ -159,11 +174,25 @@ def with_params(text, values):
     return text
 
 
+def with_points(text, blocks):
+    """Put control blocks in place of the deck's lines from "* points" to "* end of points"."""
+    lines = text.splitlines()
+    try:
+        first = lines.index("* points")
+        last = lines.index("* end of points")
+    except ValueError:
+        raise spice.SimulationError("deck has no point lines") from None
+    if last < first:
+        raise spice.SimulationError("deck's point lines are out of order")
+    body = [line for block in blocks for line in block]
+    return "\n".join(lines[:first] + body + lines[last + 1:]) + "\n"
+
+
 def format_value(value):
     return f"{value:.6g}" if isinstance(value, float) else str(value)
 
 
-def run_deck(setting, name, deck, values, kicks=()):
+def run_deck(setting, name, deck, values, kicks=(), points=None):
     """Write a run folder, run its deck and return the RESULT figures, the folder and the CPU seconds."""
     folder = os.path.join(setting["dir"], "dco_noise", name)
     os.makedirs(folder, exist_ok=True)
@@ -176,6 +205,8 @@ def run_deck(setting, name, deck, values, kicks=()):
         handle.write(setup_text(setting, kicks))
     with open(deck) as handle:
         text = with_params(handle.read(), values)
+    if points is not None:
+        text = with_points(text, points)
     path = os.path.join(folder, os.path.basename(deck))
     with open(path, "w") as handle:
         handle.write(text)
@@ -466,22 +497,13 @@ def settled_frequency(folder, name):
 
 
 def nominal_run(setting, coarse, fine):
-    """A run without kicks: pushing's reference and the phase from which the kicks are placed."""
-    values = {"coarse": coarse, "fine": fine, "tstop": NOMINAL_STOP, "tstart": PUSH_START, "smallsignal": 0,
-              "itrim": 0.0, "supply": 1.0}
+    """A run without kicks: pushing's reference and the settled period by which the kicks are placed."""
+    values = {"coarse": coarse, "fine": fine, "tstop": PUSH_STOP, "tstart": PUSH_START, "smallsignal": 0,
+              "itrim": 0.0, "supply": 1.0, "tmax": step_of(setting) * 1e-12}
     result, folder, cpu = run_deck(setting, "push_nominal", DECK, values)
     need(result, ("isup", "vdmax", "itail"), "push_nominal")
-    result["freq"], waves, vd = settled_frequency(folder, "push_nominal")
-    rises = measure.crossings(waves["time"], vd, 0.0, "rise")
-    rises = rises[rises > FIRST_KICK_PS * 1e-12 - 3e-9]
-    if rises.size < 4:
-        raise MeasurementError("push_nominal: too few cycles")
-    period, _ = np.polyfit(np.arange(rises.size), rises, 1)
-    before = rises[rises < FIRST_KICK_PS * 1e-12]
-    if before.size == 0:
-        raise MeasurementError("push_nominal: no crossing before the first kick")
-    result["rise"] = float(before[-1])
-    result["period"] = float(period)
+    result["freq"], _, _ = settled_frequency(folder, "push_nominal")
+    result["period"] = 1 / result["freq"]
     log(f"nominal run: {result['freq']/1e9:.5f} GHz, tail {result['itail']*1e3:.3f} mA, "
         f"swing {result['vdmax']:.3f} V, {cpu:.0f} CPU-s")
     return result, cpu
@@ -490,27 +512,28 @@ def nominal_run(setting, coarse, fine):
 def isf_run(setting, coarse, fine, nominal, pattern=KICK_PATTERN, repeats=KICK_REPEATS, harmonics=HARMONICS,
             points=BIAS_POINTS):
     """One transient with charge kicks; returns the ISF coefficients, cycle samples and frequency."""
-    kicks = plan_kicks(nominal["rise"], nominal["period"], pattern, repeats)
+    step = step_of(setting)
+    kicks = plan_kicks(FIRST_KICK_PS * 1e-12, nominal["period"], pattern, repeats, step_ps=step)
     stop = (kicks[-1][0] + KICK_SPACING_PS) * 1e-12
     values, folder, cpu = run_deck(setting, "isf", DECK, {"coarse": coarse, "fine": fine, "tstop": stop,
-                                                         "tstart": FIRST_KICK_PS * 1e-12 - 2.5e-9,
-                                                         "smallsignal": 0}, kicks)
+                                                         "tstart": FIRST_KICK_PS * 1e-12 - BIAS_CYCLE_BEFORE,
+                                                         "smallsignal": 0, "tmax": step * 1e-12}, kicks)
     need(values, ("isup", "vdmax"), "isf")
-    result = isf_analyse(folder, kicks, harmonics, points)
+    result = isf_analyse(folder, kicks, harmonics, points, step)
     result.update({"isup": values["isup"], "vdmax": values["vdmax"]})
     log(f"ISF run: {result['f0']/1e9:.4f} GHz, {len(kicks)} kicks, {cpu:.0f} CPU-s")
     return result, cpu
 
 
-def isf_analyse(folder, kicks, harmonics=HARMONICS, points=BIAS_POINTS):
+def isf_analyse(folder, kicks, harmonics=HARMONICS, points=BIAS_POINTS, step_ps=STEP_PS):
     """ISF of each kicked node and the node voltages at the bias points, from the run's waveform."""
     waves = measure.read_wrdata(os.path.join(folder, "dco_noise_wave.txt"))
     t = waves["time"]
     vd = waves["v(tankp)"] - waves["v(tankn)"]
     steps_ps = np.diff(t[t > 1e-9])
-    if steps_ps.max() > 1.0001e-12:
+    if steps_ps.max() > 1.0001e-12 * step_ps:
         raise MeasurementError(f"time step reached {steps_ps.max()*1e12:.3f} ps")
-    centres = [(start + (KICK_WIDTH_PS + 1) / 2) * 1e-12 for start, _ in kicks]
+    centres = [kick_centre(start) for start, _ in kicks]
     places, steps = phase_steps(t, vd, centres, KICK_CHARGE)
     isf = {}
     for node in KICK_NODES:
@@ -521,27 +544,58 @@ def isf_analyse(folder, kicks, harmonics=HARMONICS, points=BIAS_POINTS):
             f"fit residual {np.sqrt(np.mean(residual**2)):.2e} rad/C over {chosen.sum()} kicks")
     bias_places, held, f0 = cycle_samples(
         t, vd, {"tankp": waves["v(tankp)"], "tankn": waves["v(tankn)"], "ct": waves["v(ct)"]},
-        FIRST_KICK_PS * 1e-12 - 1.5e-9, points)
+        FIRST_KICK_PS * 1e-12 - BIAS_CYCLE_BEFORE, points)
     return {"isf": isf, "places": places, "steps": steps, "kicks": kicks, "bias_places": bias_places,
             "held": held, "f0": f0}
 
 
+# Held sources and weight sources of the bias deck, by node
+HELD_SOURCES = {"tankp": ("vtp",), "tankn": ("vtn",), "ct": ("vtct",)}
+WEIGHT_SOURCES = {"tankp": ("hwtp", "hwcp"), "tankn": ("hwtn", "hwcn"), "ct": ("hwtct", "hwcct")}
+
+
+def point_block(k, held, weight):
+    """Control lines of one bias point: held voltages and weights, both noise runs and their tables."""
+    lines = [f"* bias point {k}"]
+    for node in KICK_NODES:
+        lines += [f"alter {source} dc = {held[node]:.9g}" for source in HELD_SOURCES[node]]
+        lines += [f"alter {source} gain = {weight[node]:.9g}" for source in WEIGHT_SOURCES[node]]
+    lines += ["noise v(out) vin dec 1 $&flow10 $&flow 1",
+              "setplot noise1",
+              f"wrdata dco_noise_low_{k:02d}.txt all",
+              "noise v(out) vin lin 1 $&f0 $&f0 1",
+              "setplot noise3",
+              f"wrdata dco_noise_high_{k:02d}.txt all",
+              "destroy all",
+              f"echo RESULT done{k:02d} 1"]
+    return lines
+
+
+def check_table(table, frequencies, name):
+    if table["frequency"].size != len(frequencies) or not np.allclose(table["frequency"], frequencies, rtol=1e-5):
+        raise MeasurementError(f"{name}: noise at the wrong frequencies")
+    return table
+
+
 def bias_noise(setting, coarse, fine, isf_result):
-    """One .noise run at each bias point; returns the per-device weighted densities and the CPU seconds."""
-    points = []
-    cpu = 0.0
+    """.noise at every bias point in one deck; returns the per-device weighted densities and the CPU seconds."""
     weights = {node: isf_at(isf_result["isf"][node], isf_result["bias_places"]) for node in KICK_NODES}
-    for k in range(len(isf_result["bias_places"])):
+    count = len(isf_result["bias_places"])
+    blocks = []
+    for k in range(count):
         held = {node: float(isf_result["held"][node][k]) for node in KICK_NODES}
-        values = {"coarse": coarse, "fine": fine, "vp": held["tankp"], "vn": held["tankn"], "vct": held["ct"],
-                  "wp": float(weights["tankp"][k]), "wn": float(weights["tankn"][k]), "wct": float(weights["ct"][k]),
-                  "f0": float(isf_result["f0"]), "flow": OFFSET}
-        result, folder, seconds = run_deck(setting, f"bias{k:02d}", BIAS_DECK, values)
-        need(result, ("done",), f"bias point {k}")
-        cpu += seconds
-        low = read_table(os.path.join(folder, "dco_noise_low.txt"))
-        high = read_table(os.path.join(folder, "dco_noise_high.txt"))
+        blocks.append(point_block(k, held, {node: float(weights[node][k]) for node in KICK_NODES}))
+    values = {"coarse": coarse, "fine": fine, "f0": float(isf_result["f0"]), "flow": OFFSET}
+    result, folder, cpu = run_deck(setting, "bias", BIAS_DECK, values, points=blocks)
+    need(result, [f"done{k:02d}" for k in range(count)], "bias points")
+    points = []
+    for k in range(count):
+        low = check_table(read_table(os.path.join(folder, f"dco_noise_low_{k:02d}.txt")), (OFFSET / 10, OFFSET),
+                          f"bias point {k}")
+        high = check_table(read_table(os.path.join(folder, f"dco_noise_high_{k:02d}.txt")), (isf_result["f0"],),
+                           f"bias point {k}")
         points.append(device_noise(low, high, OFFSET))
+    log(f"noise at {count} bias points, {cpu:.0f} CPU-s")
     return points, weights, cpu
 
 
@@ -626,7 +680,7 @@ def pushing(setting, nominal, coarse=CODE[0], fine=CODE[1]):
     cpu = 0.0
     for name, change in runs.items():
         values = {"coarse": coarse, "fine": fine, "tstop": PUSH_STOP, "tstart": PUSH_START, "smallsignal": 0,
-                  "itrim": 0.0, "supply": 1.0}
+                  "itrim": 0.0, "supply": 1.0, "tmax": step_of(setting) * 1e-12}
         values.update(change)
         result, folder, seconds = run_deck(setting, f"push_{name}", DECK, values)
         need(result, ("isup", "vdmax", "itail"), f"push_{name}")
@@ -648,10 +702,14 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--skip-pushing", action="store_true")
+    parser.add_argument("--step-ps", type=int, default=STEP_PS, help="maximum time step of the transients")
     args = parser.parse_args()
     folder = args.folder or os.path.join(ROOT, "build", "runs", "noise", args.corner)
     setting = spice.setting(args.corner, folder)
-    log(f"dco_noise at {setting['corner']}, run folder {setting['dir']}")
+    if args.step_ps < 1:
+        raise MeasurementError("the maximum step must be a whole number of picoseconds")
+    setting["step_ps"] = args.step_ps
+    log(f"dco_noise at {setting['corner']}, {args.step_ps} ps maximum step, run folder {setting['dir']}")
     snapshot_core(setting)
     cpu = 0.0
     gains = {}

@@ -6,9 +6,9 @@ DCO noise bench
 .include dco_noise_setup.inc
 
 .param coarse=16 fine=128 supply=1 itrim=0 smallsignal=0
-.param tstop=12n tstart=8n fstart=2.5e9 fstop=4e9
+.param tstop=12n tstart=8n tmax=2p fstart=2.5e9 fstop=4e9
 .param vsup={vdd*supply}
-.csparam smallsignal={smallsignal} tstop={tstop} tstart={tstart} fstart={fstart} fstop={fstop}
+.csparam smallsignal={smallsignal} tstop={tstop} tstart={tstart} tmax={tmax} fstart={fstart} fstop={fstop}
 
 * supply of the oscillator, its bias, drivers and buffers
 vsup vdd 0 {vsup}
@@ -82,7 +82,7 @@ if smallsignal < 0.5
   op
   echo RESULT itail $&@m.xcore.xtail.msky130_fd_pr__pfet_01v8[id]
   save v(tankp) v(tankn) v(ct) i(vsup)
-  tran 1p $&tstop 0 1p
+  tran $&tmax $&tstop 0 $&tmax
   let vd = v(tankp) - v(tankn)
   * A failed meas keeps the old value, so each starts from one that fails.
   let isup = 1

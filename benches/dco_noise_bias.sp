@@ -5,6 +5,9 @@ DCO noise at one bias point of the cycle
 * weighted by the node's ISF (wp, wn, wct in rad/C), at out. The coil sits on
 * its own held ports, because held tank nodes would short it at DC.
 * dco_noise_setup.inc comes from benches/dco_noise.py, as for dco_noise.sp.
+* The script also replaces the lines between "* points" and "* end of points"
+* with one block for each bias point, which sets the held voltages and the
+* weights with alter, so that the netlist is read once for every point.
 .include dco_noise_setup.inc
 
 .param coarse=16 fine=128 supply=1 itrim=0
@@ -76,7 +79,12 @@ vpre pre 0 0
 xdiv dco_clk div_rst_n pre pre pre pre pre div_raw vload 0 div32
 
 * ISF-weighted sum of the held nodes' currents; the coil's tap sees the tail node's ISF
-bout out 0 v = {wp}*(i(vtp) + i(vcp)) + {wn}*(i(vtn) + i(vcn)) + {wct}*(i(vtct) + i(vcct))
+hwtp out out1 vtp {wp}
+hwcp out1 out2 vcp {wp}
+hwtn out2 out3 vtn {wn}
+hwcn out3 out4 vcn {wn}
+hwtct out4 out5 vtct {wct}
+hwcct out5 0 vcct {wct}
 
 * input for .noise, not connected to the circuit
 vin in 0 dc 0 ac 1
@@ -88,7 +96,8 @@ rin in 0 1k
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-op
+* points
+* Each noise analysis finds its own operating point.
 noise v(out) vin dec 1 $&flow10 $&flow 1
 setplot noise1
 wrdata dco_noise_low.txt all
@@ -96,5 +105,6 @@ noise v(out) vin lin 1 $&f0 $&f0 1
 setplot noise3
 wrdata dco_noise_high.txt all
 echo RESULT done 1
+* end of points
 .endc
 .end

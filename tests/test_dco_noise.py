@@ -102,13 +102,53 @@ def test_isf_fit_of_eight_kicks_to_the_third_harmonic():
 
 
 def test_kick_source_charge():
-    print("a kick of 5 fC over 3 ps with 1 ps edges")
+    print("two kicks of 5 fC as 4 ps triangles, every corner on the 2 ps grid")
     line = bench.kick_source("ikp", "tankp", [1000, 3000])
     values = [float(field) for field in line[line.index("(") + 1:-1].split()]
     t, i = np.array(values[0::2]), np.array(values[1::2])
     assert np.trapezoid(i, t) == pytest.approx(2 * 5e-15, rel=1e-6)
     assert t[1] == pytest.approx(1e-9) and np.all(np.diff(t) > 0)
+    assert np.allclose(t[1:4] * 1e12, [1000, 1002, 1004])
+    assert i[2] == pytest.approx(2.5e-3) and i[3] == 0
+    assert np.allclose((t * 1e12 / 2) % 1, 0, atol=1e-6)
+    assert bench.kick_centre(1000) == pytest.approx(1002e-12)
     assert bench.kick_source("ikp", "tankp", []) == "ikp 0 tankp dc 0"
+
+
+def test_kicks_stay_on_the_step_grid():
+    print("every planned kick starts on the 2 ps grid at a 1 and a 2 ps step; a ramp off the grid is refused")
+    for step in (1, 2):
+        kicks = bench.plan_kicks(4.0e-9, 309.03e-12, step_ps=step)
+        assert all(start % 2 == 0 for start, _ in kicks)
+    with pytest.raises(MeasurementError):
+        bench.plan_kicks(4.0e-9, 309.03e-12, step_ps=2, ramp_ps=3)
+
+
+def test_point_blocks_replace_the_deck_lines():
+    print("each bias point's lines replace the deck's one point; a deck without the marks fails")
+    text = "title\n.control\n* points\nnoise v(out) vin dec 1 1 10 1\n* end of points\n.endc\n"
+    held = {"tankp": 0.9, "tankn": 0.4, "ct": 0.63}
+    weight = {"tankp": 2.5e11, "tankn": -5.2e11, "ct": -1.1e11}
+    blocks = [bench.point_block(0, held, weight), bench.point_block(1, held, weight)]
+    found = bench.with_points(text, blocks)
+    assert "dec 1 1 10" not in found
+    assert found.count("alter vtp dc = 0.9\n") == 2
+    assert "alter hwcn gain = -5.2e+11" in found and "alter hwtct gain = -1.1e+11" in found
+    assert "wrdata dco_noise_high_01.txt all" in found and "echo RESULT done01 1" in found
+    assert found.index("dco_noise_low_00.txt") < found.index("dco_noise_low_01.txt")
+    assert found.endswith(".endc\n")
+    with pytest.raises(SimulationError):
+        bench.with_points("title\n.control\n.endc\n", blocks)
+
+
+def test_noise_tables_at_the_wrong_frequencies_fail():
+    print("a table at 100 kHz and 1 MHz passes for the low run and fails as the carrier's")
+    low = bench.read_table(os.path.join(CASES, "dco_noise_low.txt"))
+    assert bench.check_table(low, (1e5, 1e6), "low") is low
+    with pytest.raises(MeasurementError):
+        bench.check_table(low, (3.2e9,), "high")
+    with pytest.raises(MeasurementError):
+        bench.check_table(low, (1e6, 1e5), "low")
 
 
 def test_device_names_and_groups():
@@ -209,16 +249,19 @@ def test_planned_kicks_spread_over_the_cycle():
     counts = {"tankp": 8, "tankn": 8, "ct": 16}
     offsets = {"tankp": 0, "ct": 1, "tankn": 2}
     for period in (310.27e-12, 313.94e-12):
-        rise = 5.9e-9
+        rise = 3.9e-9
         kicks = bench.plan_kicks(rise, period)
         starts = np.array([start for start, _ in kicks]) * 1e-12
         assert np.all(np.diff(starts) > 1.5e-9)
         assert len(kicks) == 32
         for node in bench.KICK_NODES:
             centres = np.array([start for start, where in kicks if where == node]) * 1e-12 + 2.0e-12
-            places = np.sort(((centres - rise) / period) % 1.0)
+            places = ((centres - rise) / period) % 1.0
             expected = (np.arange(counts[node]) * 32 / counts[node] + offsets[node]) / 32
-            assert np.allclose(places, expected, atol=0.004)
+            # a 1 ps rounding to the kick grid is 0.0032 of a cycle
+            miss = (places[:, None] - expected[None, :] + 0.5) % 1.0 - 0.5
+            assert np.all(np.min(np.abs(miss), axis=1) < 0.004)
+            assert sorted(np.argmin(np.abs(miss), axis=1)) == list(range(counts[node]))
 
 
 def test_tail_and_tank_kicks_alternate():
