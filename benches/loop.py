@@ -33,9 +33,10 @@ START_EDGE = 3
 FIRST_EDGE = 1
 REF_DELAY = 5e-9
 DIV_RELEASE = 3e-9
-# Open-loop runs: frequency from SETTLE on, phase at edge 0, stop after its divided edge
+# Open-loop runs of the search: frequency from SETTLE on, phase at edge 0. With the switch
+# nodes started settled, 4 to 8 ns reads both codes 1 to 3 kHz below 4 to 12 ns.
 SETTLE = 4e-9
-OPEN_RUN = 12e-9
+OPEN_RUN = 8e-9
 # Open-loop runs at the codes that the closed run visits, and their frequency window.
 # The DCO still settles in the window, but the steps between codes agree within
 # 2 kHz with those of a window from 4 to 12 ns.
@@ -43,9 +44,13 @@ MAP_RUN = 4e-9
 MAP_WINDOW = (2e-9, 4e-9)
 # ngspice runs at once, two unless LOOP_PARALLEL says otherwise
 PARALLEL = int(os.environ.get("LOOP_PARALLEL", "2"))
-# Run that measures the fall of the coarse bank's switch nodes, and its window
-DROP_RUN = 5e-9
-DROP_WINDOW = (2e-9, 5e-9)
+# Runs that set the start levels of the coarse bank's switch nodes, and the window of their early mean
+LEVEL_RUN = 5e-9
+LEVEL_WINDOW = (2e-9, 5e-9)
+# A first correction under this is kept as it is, since it gives no usable slope
+LEVEL_LEAST = 2e-3
+# Maximum time step; the reference edges stay on its grid
+STEP = 2e-12
 # Stop after the last divided edge; the deck moves the reference by under half of it
 TAIL = 0.5e-9
 # Half the tank's steady differential kick: the coil then starts near its peak current
@@ -55,7 +60,7 @@ PRESET = 4
 # First coarse and fine codes tried at each corner
 # Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
 SPAN = 16
-GUESS = {"tt": (20, 96), "ss": (17, 54), "ff": (19, 96)}
+GUESS = {"tt": (20, 96), "ss": (17, 54), "ff": (19, 126)}
 COARSE_STEPS = 40
 # Gear 2 gains of the run, 8.8 fixed point
 GEAR2 = [256, 16]
@@ -78,7 +83,7 @@ PARAMS = """\
 .param run_at={run_at:.6e} closed={closed}
 .csparam vdd={{vdd}} half={{vdd/2}} closed={closed} ref_delay={ref_delay:.6e} ref_period={ref_period:.4e}
 .csparam step_error={step_error:.4e} t_stop={stop:.6e} t_align={align:.6e} t_back={back:.6e} held_span={span}
-.csparam max_shift={max_shift:.4e}
+.csparam max_shift={max_shift:.4e} t_step={step:.4e}
 
 .ic v(xtop.tankp)={kick_p} v(xtop.tankn)={kick_n}
 .ic {coarse_levels}
@@ -116,7 +121,7 @@ def compile_logic(folder, integrator, coarse, gear):
         raise spice.SimulationError("iverilog failed: " + result.stderr.strip())
 
 
-def write_run(setting, name, integrator, coarse, ref_delay, closed, stop, drop=None):
+def write_run(setting, name, integrator, coarse, ref_delay, closed, stop, levels=None):
     """Fill a run folder with the deck, its parameters and the compiled logic."""
     folder = os.path.join(setting["dir"], name)
     os.makedirs(folder, exist_ok=True)
@@ -132,55 +137,97 @@ def write_run(setting, name, integrator, coarse, ref_delay, closed, stop, drop=N
         ref_period=REF_PERIOD, step_error=STEP_ERROR, stop=stop,
         align=ref_delay + (START_EDGE - 1) * REF_PERIOD + 7.5e-9,
         back=ref_delay + (FIRST_EDGE - 0.5) * REF_PERIOD, span=START_EDGE - 1 - FIRST_EDGE, max_shift=TAIL / 2,
-        kick_p=f"{0.65 + KICK:.4f}", kick_n=f"{0.65 - KICK:.4f}",
-        coarse_levels=coarse_levels(coarse, setting["vdd"], drop), bias_levels=bias_levels(setting))
+        step=STEP, kick_p=f"{0.65 + KICK:.4f}", kick_n=f"{0.65 - KICK:.4f}",
+        coarse_levels=coarse_levels(coarse, setting["vdd"], levels), bias_levels=bias_levels(setting))
     with open(os.path.join(folder, "loop_params.inc"), "w") as handle:
         handle.write(text)
     return os.path.join(folder, "loop.sp")
 
 
-def coarse_levels(coarse, vdd, drop=None):
-    """Start levels of the coarse bank's switch nodes: ground for a bit on, the supply for a bit off.
+SWITCH_NODES = [f"xtop.xcore.xcoarse.xbit{bit}.{node}" for bit in range(5) for node in ("a", "b")]
+
+
+def switch_bias(coarse, vdd):
+    """Bias level of each coarse switch node: ground for a bit on, the supply for a bit off."""
+    return {name: 0.0 if (coarse >> int(name.split("xbit")[1][0])) & 1 else vdd for name in SWITCH_NODES}
+
+
+def coarse_levels(coarse, vdd, levels=None):
+    """Start levels of the coarse bank's switch nodes, as .ic terms; the bias levels unless levels gives them.
 
     The logic's outputs are only defined after its reset, so the operating point sees
-    every bank bit on, and the levels are set here. Once the tank swings, the mean of
-    each switch node falls at once by an amount set by its nonlinear junction, and
-    then climbs back through the 150 kohm bias path over about 70 ns. Starting each
-    node higher by its measured fall puts its mean at the settled level from the start.
+    every bank bit on, and the levels are set here.
     """
-    drop = drop or {}
-    levels = []
-    for bit in range(5):
-        level = 0 if (coarse >> bit) & 1 else vdd
-        for node in ("a", "b"):
-            name = f"xtop.xcore.xcoarse.xbit{bit}.{node}"
-            levels.append(f"v({name})={level + drop.get(name, 0.0):.4f}")
-        levels.append(f"v(xtop.xcore.xcoarse.xbit{bit}.bias)={level}")
-    return " ".join(levels)
+    bias = switch_bias(coarse, vdd)
+    levels = levels or bias
+    terms = [f"v({name})={levels[name]:.4f}" for name in SWITCH_NODES]
+    terms += [f"v(xtop.xcore.xcoarse.xbit{bit}.bias)={bias[f'xtop.xcore.xcoarse.xbit{bit}.a']}" for bit in range(5)]
+    return " ".join(terms)
 
 
-def switch_drop(setting, coarse):
-    """Fall of each coarse switch node's mean in the first nanoseconds of the swing."""
-    name = f"drop_{coarse}"
-    deck = write_run(setting, name, 128 * 256, coarse, REF_DELAY, False, DROP_RUN)
-    spice.log(f"switch nodes of coarse {coarse} after the start")
-    cpu = spice.run_all([deck], TIMEOUT)
-    run = read_run(setting, name, setting["vdd"], least=0)
+def early_means(run):
+    """Mean of each coarse switch node over the whole tank cycles of LEVEL_WINDOW."""
     # whole tank cycles only, since the switch nodes swing with the tank
     zeros = measure.crossings(run["t"], run["tank"], 0.0, "rise")
-    zeros = zeros[(zeros > DROP_WINDOW[0]) & (zeros < DROP_WINDOW[1])]
+    zeros = zeros[(zeros > LEVEL_WINDOW[0]) & (zeros < LEVEL_WINDOW[1])]
     if zeros.size < 2:
-        raise measure.MeasurementError(f"{name}: the tank does not swing")
-    drop = {}
+        raise measure.MeasurementError("the tank does not swing in the level window")
+    return {name: float(measure.time_mean(run["t"], run["waves"][f"v({name})"], zeros[0], zeros[-1]))
+            for name in SWITCH_NODES}
+
+
+def secant_levels(bias, first, first_means, second, second_means):
+    """Start level of each node whose early mean lands on its bias level, one secant step from two runs.
+
+    The early mean moves by less than the start level, because the tank's swing
+    through the switch's junctions takes part of any extra charge at once.
+    """
+    levels = {}
+    for name, target in bias.items():
+        values = [first.get(name), first_means.get(name), second.get(name), second_means.get(name)]
+        if any(value is None or not np.isfinite(value) for value in values):
+            raise measure.MeasurementError(f"no start level or early mean for {name}")
+        moved = second[name] - first[name]
+        if abs(moved) < LEVEL_LEAST:
+            levels[name] = second[name]
+            continue
+        slope = (second_means[name] - first_means[name]) / moved
+        if not 0.2 <= slope <= 1.5:
+            raise measure.MeasurementError(f"{name}: early mean moves {slope:.2f} of its start level")
+        levels[name] = second[name] + (target - second_means[name]) / slope
+    return levels
+
+
+def switch_start_error(means, bias):
+    """Largest distance of a switch node's early mean from its bias level."""
+    if set(means) != set(bias) or not bias:
+        raise measure.MeasurementError("early means and bias levels name different nodes")
+    errors = [abs(means[name] - bias[name]) for name in bias]
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("non-finite early mean")
+    return float(max(errors))
+
+
+def switch_means(setting, name, coarse, levels):
+    deck = write_run(setting, name, 128 * 256, coarse, REF_DELAY, False, LEVEL_RUN, levels)
+    cpu = spice.run_all([deck], TIMEOUT)
+    return early_means(read_run(setting, name, setting["vdd"], least=0)), cpu
+
+
+def start_levels(setting, coarse):
+    """Start levels of the coarse switch nodes: one run from the bias levels, one from its correction, a secant step."""
+    bias = switch_bias(coarse, setting["vdd"])
+    spice.log(f"switch nodes of coarse {coarse} from their bias levels and from the first correction")
+    first_means, cpu = switch_means(setting, f"levels_{coarse}_bias", coarse, bias)
+    corrected = {name: 2 * bias[name] - first_means[name] for name in SWITCH_NODES}
+    second_means, seconds = switch_means(setting, f"levels_{coarse}_corrected", coarse, corrected)
+    levels = secant_levels(bias, bias, first_means, corrected, second_means)
     for bit in range(5):
-        level = 0 if (coarse >> bit) & 1 else setting["vdd"]
-        for node in ("a", "b"):
-            name = f"xtop.xcore.xcoarse.xbit{bit}.{node}"
-            mean = measure.time_mean(run["t"], run["waves"][f"v({name})"], zeros[0], zeros[-1])
-            drop[name] = level - float(mean)
-    spice.log("  " + ", ".join(f"bit {bit} {drop[f'xtop.xcore.xcoarse.xbit{bit}.a'] * 1e3:+.0f} mV"
-                               for bit in range(5)))
-    return drop, cpu
+        name = f"xtop.xcore.xcoarse.xbit{bit}.a"
+        spice.log(f"  bit {bit} a: early mean {(first_means[name] - bias[name]) * 1e3:+.0f} mV from its bias level, "
+                  f"{(second_means[name] - bias[name]) * 1e3:+.1f} mV from {(corrected[name] - bias[name]) * 1e3:+.0f} mV, "
+                  f"start {(levels[name] - bias[name]) * 1e3:+.0f} mV")
+    return levels, cpu + seconds
 
 
 BIAS_NODES = ["vbp", "vref", "xbias.nb", "xbias.pg", "xbias.st"]
@@ -236,11 +283,11 @@ def dco_frequency(run, start, stop):
     return measure.frequency(zeros)
 
 
-def open_loop(setting, coarse, codes, drop):
+def open_loop(setting, coarse, codes, levels):
     """Open-loop runs held at each fine code; returns their frequencies and their phases at the start edge."""
     stop = OPEN_RUN
     names = [f"open_{coarse}_{code}" for code in codes]
-    decks = [write_run(setting, name, code * 256, coarse, REF_DELAY, False, stop, drop)
+    decks = [write_run(setting, name, code * 256, coarse, REF_DELAY, False, stop, levels)
              for name, code in zip(names, codes)]
     spice.log(f"open loop at coarse {coarse}, fine " + " and ".join(str(code) for code in codes))
     cpu = run_in_pairs(decks)
@@ -264,10 +311,10 @@ def run_in_pairs(decks):
     return cpu
 
 
-def fine_map(setting, coarse, codes, drop):
+def fine_map(setting, coarse, codes, levels):
     """Open-loop frequency of each code over the same short window."""
     names = {code: f"map_{coarse}_{code}" for code in codes}
-    decks = [write_run(setting, names[code], code * 256, coarse, REF_DELAY, False, MAP_RUN, drop)
+    decks = [write_run(setting, names[code], code * 256, coarse, REF_DELAY, False, MAP_RUN, levels)
              for code in codes]
     spice.log(f"open loop at coarse {coarse} for the fine map, fine " + ", ".join(str(code) for code in codes))
     cpu = run_in_pairs(decks)
@@ -278,13 +325,13 @@ def fine_map(setting, coarse, codes, drop):
     return freqs, cpu
 
 
-def search(setting):
+def search(setting, cpu):
     """Open-loop runs at two fine codes a span apart, moved until the span brackets 3.2 GHz."""
     coarse, fine = GUESS.get(setting["corner"], GUESS["tt"])
-    drop, cpu = switch_drop(setting, coarse)
+    levels, cpu["levels"] = start_levels(setting, coarse)
     for attempt in range(3):
-        (f_code, f_span), (phase, phase_span), seconds = open_loop(setting, coarse, [fine, fine + SPAN], drop)
-        cpu += seconds
+        (f_code, f_span), (phase, phase_span), seconds = open_loop(setting, coarse, [fine, fine + SPAN], levels)
+        cpu["search"] += seconds
         step = (f_span - f_code) / SPAN
         spice.log(f"  fine {fine}: {f_code / 1e9:.6f} GHz, fine {fine + SPAN}: {f_span / 1e9:.6f} GHz, "
                   f"step {step / 1e3:.1f} kHz")
@@ -302,8 +349,8 @@ def search(setting):
             fine = 128 - SPAN // 2
             if not 0 <= coarse <= 31:
                 raise measure.MeasurementError("3.2 GHz is outside the coarse range")
-            drop, seconds = switch_drop(setting, coarse)
-            cpu += seconds
+            levels, seconds = start_levels(setting, coarse)
+            cpu["levels"] += seconds
     else:
         raise measure.MeasurementError("open-loop search did not bracket 3.2 GHz")
 
@@ -313,7 +360,7 @@ def search(setting):
     fraction = min(int(round((offset - np.floor(offset)) * 256)), 255)
     # the held code's divided edge lands within about a DCO cycle of this
     phase_held = phase + (phase_span - phase) * offset / SPAN
-    return coarse, held, fraction, step, phase_held, drop, cpu
+    return coarse, held, fraction, step, phase_held, levels
 
 
 def main():
@@ -332,26 +379,31 @@ def main():
     corner = setting["corner"]
     vdd = setting["vdd"]
     spice.log(f"loop bench at corner {corner}, run folder {setting['dir']}, at most {PARALLEL} ngspice runs at once")
-    coarse, fine, fraction, step, phase, drop, cpu = search(setting)
+    # ngspice CPU seconds of each part
+    cpu = {"levels": 0.0, "search": 0.0, "closed": 0.0, "map": 0.0}
+    coarse, fine, fraction, step, phase, levels = search(setting, cpu)
     integrator = fine * 256 + fraction
 
     # close the loop; the deck itself moves the reference to the exact start error
-    ref_delay = round((REF_DELAY + phase - STEP_ERROR) * 1e12) * 1e-12
+    ref_delay = round((REF_DELAY + phase - STEP_ERROR) / STEP) * STEP
     if ref_delay < 0.2e-9:
         raise measure.MeasurementError("divided clock too early for the reference; change the preset")
     spice.log(f"closed loop from fine {fine} + {fraction}/256, reference delay {ref_delay * 1e9:.6f} ns")
     # stop just after the divided edge of the last cycle
     stop = ref_delay + (START_EDGE + CYCLES - 1) * REF_PERIOD + TAIL
-    deck = write_run(setting, "closed", integrator, coarse, ref_delay, True, stop, drop)
-    cpu += spice.run_all([deck], TIMEOUT)
+    deck = write_run(setting, "closed", integrator, coarse, ref_delay, True, stop, levels)
+    cpu["closed"] = spice.run_all([deck], TIMEOUT)
     run = read_run(setting, "closed", vdd)
 
     # held cycles before the start edge give the start frequency
     ref_edges = run["ref"][run["ref"] > ref_delay - 0.5 * REF_PERIOD]
     if ref_edges.size < START_EDGE + CYCLES:
         raise measure.MeasurementError(f"only {ref_edges.size} reference edges in the closed run")
+    # Take the held frequency from the tank, as the map is. The divider's delay still
+    # settles over the first held edges, which the divided edges would read as frequency.
     held_edges = measure.nearest_edges(ref_edges[FIRST_EDGE:START_EDGE + 2], run["div"], REF_PERIOD)
-    f_held = DIVIDE * (held_edges.size - 1) / (held_edges[-1] - held_edges[0])
+    f_held = dco_frequency(run, held_edges[0], held_edges[-1])
+    f_held_divided = DIVIDE * (held_edges.size - 1) / (held_edges[-1] - held_edges[0])
     start_offset_ppm = (f_held - F_TARGET) / F_TARGET * 1e6
 
     errors = measure.phase_errors(ref_edges[START_EDGE:START_EDGE + CYCLES], run["div"], REF_PERIOD)
@@ -372,6 +424,18 @@ def main():
     zeros = measure.crossings(run["t"], run["tank"], 0.0, "rise")
     zeros = zeros[(zeros > SETTLE) & (zeros < ref_edges[START_EDGE + 1])]
     sim_noise, drift = measure.window_frequency_noise(zeros, NOISE_WINDOW, NOISE_HOP)
+
+    # frequency of the held cycles, one reference cycle a window
+    bounds = np.concatenate(([LEVEL_WINDOW[0]], ref_edges[:START_EDGE + 2]))
+    with open(os.path.join(setting["dir"], "held_frequency.csv"), "w") as handle:
+        handle.write("start_ns,stop_ns,frequency_ghz\n")
+        for begin, end in zip(bounds[:-1], bounds[1:]):
+            frequency = dco_frequency(run, begin, end)
+            spice.log(f"  held {begin * 1e9:5.1f} to {end * 1e9:5.1f} ns: {frequency / 1e9:.6f} GHz")
+            handle.write(f"{begin * 1e9:.3f},{end * 1e9:.3f},{frequency / 1e9:.7f}\n")
+
+    # early mean of the coarse switch nodes against their bias levels, in the closed run itself
+    switch_error = switch_start_error(early_means(run), switch_bias(coarse, vdd))
     swing = float(np.ptp(errors[-LAST:]))
 
     # codes of the closed run in the middle of each cycle; the last cycle's code moves no measured edge
@@ -387,8 +451,7 @@ def main():
 
     # fine map at every code visited, from open-loop runs of the same deck
     visited = sorted(set(int(code) for code in codes))
-    open_freqs, seconds = fine_map(setting, coarse, visited, drop)
-    cpu += seconds
+    open_freqs, cpu["map"] = fine_map(setting, coarse, visited, levels)
     freqs = compare.anchored_map(open_freqs, fine, f_held)
     for code in visited:
         spice.log(f"  fine {code}: {freqs[code] / 1e9:.6f} GHz"
@@ -430,10 +493,14 @@ def main():
     print(f"sim_frequency_noise_khz = {sim_noise / 1e3:.3f}")
     print(f"sim_frequency_noise_limit_khz = {-step / 10e3:.3f}")
     print(f"held_drift_khz_per_ns = {drift * 1e-12:.3f}")
+    print(f"switch_start_error_mv = {switch_error * 1e3:.2f}")
+    print(f"held_divided_offset_khz = {(f_held_divided - f_held) / 1e3:.2f}")
     print(f"map_codes = {len(visited)}")
     print(f"model_unmeasured_cycles = {unmeasured}")
     print(f"logic_code_mismatches = {mismatches}")
-    spice.log(f"  ngspice CPU {cpu:.1f} s")
+    spice.log(f"  ngspice CPU {sum(cpu.values()):.1f} s")
+    for part, seconds in cpu.items():
+        print(f"cpu_{part}_s = {seconds:.1f}")
     # whole bench: Python, iverilog and every ngspice run
     times = os.times()
     print(f"cpu_s = {times.user + times.system + times.children_user + times.children_system:.1f}")

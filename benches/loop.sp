@@ -71,11 +71,11 @@ save time v(xtop.tankp) v(xtop.tankn) v(ref_clk) v(div) v(dec) i(vdd)
 + v(xtop.xcore.xcoarse.xbit0.a) v(xtop.xcore.xcoarse.xbit0.b) v(xtop.xcore.xcoarse.xbit1.a) v(xtop.xcore.xcoarse.xbit1.b) v(xtop.xcore.xcoarse.xbit2.a) v(xtop.xcore.xcoarse.xbit2.b) v(xtop.xcore.xcoarse.xbit3.a) v(xtop.xcore.xcoarse.xbit3.b) v(xtop.xcore.xcoarse.xbit4.a) v(xtop.xcore.xcoarse.xbit4.b)
 
 if closed < 0.5
-  tran 1p $&t_stop 0 1p
+  tran $&t_step $&t_stop 0 $&t_step
 else
   * held run to t_align, between the reference edges before the start edge
   stop when time = $&t_align
-  tran 1p $&t_stop 0 1p
+  tran $&t_step $&t_stop 0 $&t_step
 
   * divided edge at the start edge, from the last held period
   meas tran div_last when v(div)=$&half rise=last
@@ -89,8 +89,8 @@ else
     quit 1
   end
 
-  * keep the reference edges on the 1 ps grid
-  let delay_new = floor((ref_delay + shift) * 1e12 + 0.5) * 1e-12
+  * keep the reference edges on the time-step grid
+  let delay_new = floor((ref_delay + shift) / t_step + 0.5) * t_step
   echo reference moved from $&ref_delay to $&delay_new s
   alter @vref[pulse] = [ 0 $&vdd $&delay_new 100p 100p 4.9n 10n ]
   resume

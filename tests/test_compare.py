@@ -3,6 +3,8 @@
 import numpy as np
 import pytest
 
+from bbpll import spice
+from bbpll.measure import MeasurementError
 from model import compare, plant
 from model.blocks import BlockError
 from model.filter import ONE, Registers
@@ -85,3 +87,79 @@ def test_model_run_threshold_and_carry():
     assert extra == pytest.approx(0.2187, abs=1e-3)
     assert late.phase[2] - flat.phase[2] == pytest.approx(extra, abs=1e-9)
     assert late.phase[3] - flat.phase[3] == pytest.approx(2 * extra, abs=1e-9)
+
+
+# Start levels of the coarse switch nodes
+
+LOOP = spice.load_bench("loop")
+VDD = 1.89
+OFF = "xtop.xcore.xcoarse.xbit2.a"
+ON = "xtop.xcore.xcoarse.xbit0.a"
+
+
+def linear_means(levels, bias, fall, slope):
+    """Early mean of each node that falls by fall[name] from its bias level and follows slope[name] of its start."""
+    return {name: bias[name] - fall[name] + slope[name] * (levels[name] - bias[name]) for name in bias}
+
+
+def test_switch_bias_of_coarse_19():
+    bias = LOOP.switch_bias(19, VDD)
+    assert len(bias) == 10
+    assert [bias[f"xtop.xcore.xcoarse.xbit{bit}.b"] for bit in range(5)] == [0.0, 0.0, VDD, VDD, 0.0]
+    assert "xbit2.bias)=1.89" in LOOP.coarse_levels(19, VDD) and "xbit4.a)=0.0000" in LOOP.coarse_levels(19, VDD)
+
+
+def test_secant_levels_land_on_the_bias_levels():
+    bias = LOOP.switch_bias(19, VDD)
+    fall = {name: 0.0005 for name in bias}
+    slope = {name: 1.0 for name in bias}
+    fall[OFF], slope[OFF] = 0.159, 0.77
+    fall[ON], slope[ON] = -0.020, 0.9
+    first = linear_means(bias, bias, fall, slope)
+    corrected = {name: 2 * bias[name] - first[name] for name in bias}
+    levels = LOOP.secant_levels(bias, bias, first, corrected, linear_means(corrected, bias, fall, slope))
+    assert levels[OFF] == pytest.approx(VDD + 0.159 / 0.77, abs=1e-9)
+    assert levels[ON] == pytest.approx(-0.020 / 0.9, abs=1e-9)
+    # a correction under 2 mV is kept
+    assert levels["xtop.xcore.xcoarse.xbit1.b"] == pytest.approx(0.0005, abs=1e-12)
+    settled = linear_means(levels, bias, fall, slope)
+    assert settled[OFF] == pytest.approx(VDD, abs=1e-9) and settled[ON] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["reversed", "nan", "missing"])
+def test_secant_levels_garbled(garble):
+    bias = {OFF: VDD}
+    first, corrected = {OFF: VDD}, {OFF: VDD + 0.159}
+    first_means, second_means = {OFF: VDD - 0.159}, {OFF: VDD - 0.040}
+    if garble == "reversed":
+        second_means[OFF] = VDD - 0.200
+    elif garble == "nan":
+        second_means[OFF] = float("nan")
+    else:
+        del second_means[OFF]
+    with pytest.raises(MeasurementError):
+        LOOP.secant_levels(bias, first, first_means, corrected, second_means)
+
+
+def test_switch_start_error_picks_the_worst_in_either_order():
+    bias = {OFF: VDD, ON: 0.0}
+    assert LOOP.switch_start_error({OFF: VDD - 0.037, ON: 0.004}, bias) == pytest.approx(0.037)
+    assert LOOP.switch_start_error({OFF: VDD - 0.004, ON: -0.037}, bias) == pytest.approx(0.037)
+    with pytest.raises(MeasurementError):
+        LOOP.switch_start_error({OFF: VDD}, bias)
+    with pytest.raises(MeasurementError):
+        LOOP.switch_start_error({OFF: VDD, ON: float("nan")}, bias)
+
+
+def test_early_means_over_whole_tank_cycles():
+    t = np.arange(0.0, 5e-9, 1e-12)
+    swing = np.sin(2 * np.pi * 3.2e9 * t + 0.3)
+    waves = {f"v({name})": np.full(t.size, 0.5) + 0.4 * swing for name in LOOP.SWITCH_NODES}
+    waves[f"v({OFF})"] = VDD - 0.037 + 0.45 * swing
+    # a slow ramp outside the window must not count
+    waves[f"v({ON})"] = np.where(t < 2e-9, 0.3, 0.0) - 0.45 * swing
+    means = LOOP.early_means({"t": t, "tank": 1.2 * swing, "waves": waves})
+    assert means[OFF] == pytest.approx(VDD - 0.037, abs=2e-4)
+    assert means[ON] == pytest.approx(0.0, abs=2e-4)
+    with pytest.raises(MeasurementError):
+        LOOP.early_means({"t": t, "tank": np.zeros(t.size), "waves": waves})
