@@ -2,6 +2,7 @@
 """DCO fine bank bench"""
 
 import argparse
+import itertools
 import os
 import re
 import sys
@@ -11,17 +12,20 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from bbpll import corners, measure, spice  # noqa: E402
 
+tank_crossings = spice.load_bench("dco_coarse").tank_crossings
+
 ROOT = spice.ROOT
 DECK = os.path.join(ROOT, "benches", "dco_fine.sp")
 BANK_DECK = os.path.join(ROOT, "benches", "dco_fine_bank.sp")
 
 SLOTS = 27
 # Codes of the runs of a band, one run for each end, so that no run jumps across the band
-# A code after a cell carry is held for two slots, since a carry settles over more than one slot
-CHAINS = {"low": [0, 1, 2, 3, 4, 7, 8, 15, 16, 16], "high": [239, 240, 240, 241, 242, 243, 244, 247, 248]}
+# A code after a cell carry is held for two slots, since a carry settles over more than one slot,
+# and so is 15 after the jump from 8, whose kick a single slot left to the fit's time constant
+CHAINS = {"low": [0, 1, 2, 3, 4, 7, 8, 15, 15, 16, 16], "high": [239, 240, 240, 241, 242, 243, 244, 247, 248]}
 # The start band also checks the middle of the band directly
 MIDDLE_CHAIN = [126, 127, 128, 128, 129]
-SETTLE = 2.8e-9
+SETTLE = 2.0e-9
 T_SWITCH = 3.7e-9
 # A probe of a band's mid-scale frequency needs about 0.2 MHz, so it starts its window earlier
 PROBE_SETTLE = 1.5e-9
@@ -34,7 +38,13 @@ LINE_TAIL = 0.1e-9
 # Settling time constants tried by the fit; a lone step settles with about 0.5 ns, and longer
 # ones trade against the frequency of a short window
 TAUS = [0.4e-9, 0.5e-9, 0.6e-9]
+# The first window still follows the tank's start, whose frequency settles with a time
+# constant of its own, near 0.6 ns at tt; the fit chooses it apart from the carries' one.
+START_TAUS = list(np.arange(0.30, 0.91, 0.05) * 1e-9)
 TIMEOUT = 600
+# Largest time step of trap and the sources' edge; every edge lies on the step grid
+STEP = 2e-12
+EDGE = 100e-12
 
 # Carry types by the trailing ones of k mod 16, and the code of each type at the two ends of a band
 CARRIES = ["bit0", "bit1", "bit2", "bit3", "cell"]
@@ -134,14 +144,15 @@ def fit_slots(t, tank, edges, guards, settling=None):
     Window s is fitted over (edges[s] + guards[s], edges[s + 1]), in half
     cycles, as n = a_s + 2 f_s (t - edges[s]), plus c_s exp(-(t - edges[s]) / tau)
     where settling[s] is set: a carry or a jump kicks the amplitude, and the
-    frequency settles with one time constant tau of the run, chosen for the
-    least residual. One offset between rising and falling crossings is
-    shared by the run.
+    frequency settles with one time constant tau of the run. The first window
+    settles from the tank's start with a time constant of its own. Both are
+    chosen for the least residual. One offset between rising and falling
+    crossings is shared by the run.
     """
     windows = len(edges) - 1
     settling = [True] * windows if settling is None else settling
-    rises = measure.crossings(t, tank, 0.0, "rise")
-    falls = measure.crossings(t, tank, 0.0, "fall")
+    rises = tank_crossings(t, tank, "rise")
+    falls = tank_crossings(t, tank, "fall")
     times = np.concatenate([rises, falls])
     falling = np.concatenate([np.zeros(rises.size), np.ones(falls.size)])
     order = np.argsort(times)
@@ -159,11 +170,12 @@ def fit_slots(t, tank, edges, guards, settling=None):
     since = times[picked] - np.array(edges[:-1])[window_of]
     rows = np.arange(picked.size)
     best = None
-    for tau in TAUS:
+    for tau, start_tau in itertools.product(TAUS, START_TAUS):
         matrix = np.zeros((picked.size, 3 * windows + 1))
         matrix[rows, 3 * window_of] = 1.0
         matrix[rows, 3 * window_of + 1] = since * 1e9
-        decay = np.exp(-since / tau) * np.array(settling, dtype=float)[window_of]
+        taus = np.where(window_of == 0, start_tau, tau)
+        decay = np.exp(-since / taus) * np.array(settling, dtype=float)[window_of]
         matrix[rows, 3 * window_of + 2] = decay
         matrix[:, -1] = falling[picked]
         # drop the settling columns of windows without one
@@ -256,6 +268,19 @@ def tank_swing(t, tankp, tankn, freq, start, stop):
             "phase": float((phase + 180.0) % 360.0 - 180.0)}
 
 
+def whole_cycles(t, tank, span):
+    """The last whole tank cycles of a run within span, rising crossing to rising crossing.
+
+    The buffers' inputs carry the tank's swing, so a mean over part of a cycle moved
+    their level by up to 80 mV from run to run.
+    """
+    rises = tank_crossings(t, tank, "rise")
+    inside = rises[rises >= rises[-1] - span] if rises.size else rises
+    if inside.size < 2:
+        raise measure.MeasurementError(f"no whole tank cycle in the last {span * 1e9:.2f} ns")
+    return float(inside[0]), float(inside[-1])
+
+
 def chain_run(setting, coarse, codes, name, settle=SETTLE, switch=T_SWITCH):
     """One oscillator run through a chain of codes.
 
@@ -264,18 +289,23 @@ def chain_run(setting, coarse, codes, name, settle=SETTLE, switch=T_SWITCH):
     """
     if len(codes) > SLOTS:
         raise ValueError(f"{len(codes)} codes for {SLOTS} slots")
+    step = setting.get("fine_step", STEP)
+    for time in (switch, T_HOLD, EDGE / 2):
+        if abs(time / step - round(time / step)) > 1e-6:
+            raise ValueError(f"edge at {time * 1e12:g} ps is off the {step * 1e12:g} ps step grid")
     levels = setting.setdefault("fine_levels", {"bias_in": 0.478 * setting["vdd"], "drop_off": 0.06, "drop_on": 0.009})
     folder = os.path.join(setting["dir"], f"fine_band{coarse}_{name}")
     stop = switch + (len(codes) - 1) * T_HOLD
     padded = codes + [codes[-1]] * (SLOTS - len(codes))
     values = {"coarse": coarse, **{f"fine{s}": code for s, code in enumerate(padded)},
               "t_switch": f"{switch:.4e}", "t_hold": f"{T_HOLD:.4e}", "t_stop": f"{stop:.4e}",
+              "t_step": f"{step:.4e}", "t_edge": f"{EDGE:.4e}",
               **{key: f"{value:.5f}" for key, value in levels.items()}}
     cpu = run_deck(DECK, folder, oscillator_setup(setting), values)
     waves = measure.read_wrdata(os.path.join(folder, "waves.txt"))
     result = analyse_band(waves, codes, setting["vdd"], settle, switch)
     t = waves["time"]
-    window = (t[-1] - T_HOLD, t[-1] - 0.01e-9)
+    window = whole_cycles(t, waves["v(tankp)"] - waves["v(tankn)"], T_HOLD)
     if switch >= T_SWITCH:
         levels["bias_in"] = 0.5 * (measure.time_mean(t, waves["v(xbufadc.gp)"], *window)
                                    + measure.time_mean(t, waves["v(xbufdiv.gp)"], *window))
@@ -507,10 +537,14 @@ def main():
     parser.add_argument("--bands", default=None, help="top and bottom coarse codes instead of the covering bands")
     parser.add_argument("--start", type=int, default=None, help="start band, whose middle is checked directly")
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
+    parser.add_argument("--step", type=float, default=STEP * 1e12, help="largest time step of the oscillator runs in ps")
     args = parser.parse_args()
     folder = args.folder or os.path.join(ROOT, "build", "runs", "fine", args.corner)
     setting = spice.setting(args.corner, folder)
-    spice.log(f"fine bench at corner {setting['corner']}, run folder {setting['dir']}")
+    if not 0 < args.step <= 2:
+        raise ValueError(f"time step of {args.step:g} ps, above the 2 ps that the steps allow")
+    setting["fine_step"] = args.step * 1e-12
+    spice.log(f"fine bench at corner {setting['corner']}, {args.step:g} ps step, run folder {setting['dir']}")
 
     # the start band's middle, measured directly
     start = START_BAND.get(setting["corner"], 16) if args.start is None else args.start

@@ -5,12 +5,14 @@ DCO fine bank steps and carry kicks
 .include dco_fine_setup.inc
 
 * fine codes of 27 slots; slot 0 holds to t_switch, each later slot for t_hold
+* Keep t_switch, t_hold and t_edge/2 whole multiples of t_step, so that every edge falls on the
+* step grid and trap's steps stay uniform between edges.
 .param coarse=16
 .param fine0=127 fine1=128 fine2=128 fine3=128 fine4=128 fine5=128 fine6=128 fine7=128 fine8=128
 .param fine9=128 fine10=128 fine11=128 fine12=128 fine13=128 fine14=128 fine15=128 fine16=128 fine17=128
 .param fine18=128 fine19=128 fine20=128 fine21=128 fine22=128 fine23=128 fine24=128 fine25=128 fine26=128
-.param t_switch=6n t_hold=6n t_edge=100p t_stop=12n
-.csparam t_stop={t_stop}
+.param t_switch=6n t_hold=6n t_edge=100p t_stop=12n t_step=2p
+.csparam t_stop={t_stop} t_step={t_step}
 
 * logic edges, one per slot change
 .param e1={t_switch} e2={t_switch+1*t_hold} e3={t_switch+2*t_hold} e4={t_switch+3*t_hold} e5={t_switch+4*t_hold} e6={t_switch+5*t_hold}
@@ -373,7 +375,7 @@ vfine0 fine_src0 0 pwl(0 {bitn(fine0,1)} {e1a} {bitn(fine0,1)} {e1b} {bitn(fine1
 set num_threads=1
 option method=trap
 save v(tankp) v(tankn) v(fcell14) v(fcell13) v(fcell12) v(fcell11) v(fcell10) v(fcell9) v(fcell8) v(fcell7) v(fcell6) v(fcell5) v(fcell4) v(fcell3) v(fcell2) v(fcell1) v(fcell0) v(fine3) v(fine2) v(fine1) v(fine0) v(xbufadc.gp) v(xbufdiv.gp) v(xcore.xcoarse.xbit4.a) v(xcore.xcoarse.xbit3.a) v(xcore.xcoarse.xbit2.a) v(xcore.xcoarse.xbit1.a) v(xcore.xcoarse.xbit0.a)
-tran 1p $&t_stop 0 1p
+tran $&t_step $&t_stop 0 $&t_step
 set wr_vecnames
 set wr_singlescale
 wrdata waves.txt v(tankp) v(tankn) v(fcell14) v(fcell13) v(fcell12) v(fcell11) v(fcell10) v(fcell9) v(fcell8) v(fcell7) v(fcell6) v(fcell5) v(fcell4) v(fcell3) v(fcell2) v(fcell1) v(fcell0) v(fine3) v(fine2) v(fine1) v(fine0) v(xbufadc.gp) v(xbufdiv.gp) v(xcore.xcoarse.xbit4.a) v(xcore.xcoarse.xbit3.a) v(xcore.xcoarse.xbit2.a) v(xcore.xcoarse.xbit1.a) v(xcore.xcoarse.xbit0.a)

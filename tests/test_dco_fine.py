@@ -11,11 +11,17 @@ fine = spice.load_bench("dco_fine")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def chain_waves(codes, freqs, kicks_ps, vdd=1.8):
-    """Tank and bank lines of a chain with known frequencies and phase advances at each edge."""
+def chain_waves(codes, freqs, kicks_ps, vdd=1.8, start=None):
+    """Tank and bank lines of a chain with known frequencies and phase advances at each edge.
+
+    start, as (amount, tau), lowers the first code's frequency by amount exp(-t / tau).
+    """
     t = np.arange(0.0, fine.T_SWITCH + (len(codes) - 1) * fine.T_HOLD + 1e-12, 1e-12)
     edges = [fine.T_SWITCH + s * fine.T_HOLD for s in range(len(codes) - 1)]
     frequency = np.full(t.size, freqs[0])
+    if start is not None:
+        first = t < edges[0]
+        frequency[first] -= start[0] * np.exp(-t[first] / start[1])
     phase = np.zeros(t.size)
     for s, edge in enumerate(edges, start=1):
         frequency[t >= edge] = freqs[s]
@@ -65,6 +71,41 @@ def test_chain_frequencies_steps_and_kicks():
     assert result["kicks"][16] * 1e12 == pytest.approx(0.1, abs=0.01)
     early, late = result["landing"][15]
     assert early == pytest.approx(60e-12, abs=2e-12) and late == pytest.approx(60e-12, abs=2e-12)
+
+
+def test_first_step_after_a_slow_start():
+    print("the first code still settling from the start with 0.75 ns, 3 MHz below at t = 0")
+    codes = [239, 240, 240, 241]
+    freqs = [3.2e9, 3.2e9 - 300e3, 3.2e9 - 300e3, 3.2e9 - 580e3]
+    result = fine.analyse_band(chain_waves(codes, freqs, [0.0, 0.0, 0.0], start=(3e6, 0.75e-9)), codes, 1.8)
+    assert result["steps"][239] == pytest.approx(300e3, abs=3e3)
+    assert result["steps"][240] == pytest.approx(280e3, abs=3e3)
+
+
+def test_buffer_level_over_whole_cycles():
+    print("a 0.85 V level under 0.3 V of the tank's swing, averaged over the last whole cycles")
+    t = np.arange(0, 5e-9, 2e-12)
+    tank = 1.2 * np.sin(2 * np.pi * 3.2e9 * t + 0.4)
+    level = 0.85 + 0.3 * np.sin(2 * np.pi * 3.2e9 * t + 1.0)
+    start, stop = fine.whole_cycles(t, tank, fine.T_HOLD)
+    assert stop - start == pytest.approx(3 / 3.2e9, rel=1e-6)
+    assert measure.time_mean(t, level, start, stop) == pytest.approx(0.85, abs=1e-3)
+    with pytest.raises(measure.MeasurementError):
+        fine.whole_cycles(t[:100], tank[:100], fine.T_HOLD)
+
+
+def test_edges_off_the_step_grid_fail():
+    with pytest.raises(ValueError):
+        fine.chain_run({}, 19, [127, 128], "grid", switch=3.701e-9)
+    with pytest.raises(ValueError):
+        fine.chain_run({"fine_step": 3e-12}, 19, [127, 128], "grid")
+
+
+def test_deck_steps_at_the_bench_step():
+    with open(fine.DECK) as handle:
+        text = fine.set_params(handle.read(), {"t_step": f"{fine.STEP:.4e}"})
+    assert "t_step=2.0000e-12" in text
+    assert "tran $&t_step $&t_stop 0 $&t_step" in text
 
 
 def test_chain_that_stops_short_fails():
