@@ -143,9 +143,10 @@ def plan_kicks(rise, period, pattern=KICK_PATTERN, repeats=KICK_REPEATS, first=N
                step_ps=STEP_PS, ramp_ps=KICK_RAMP_PS):
     """Kick start times in ps on the kick grid and their nodes, the pattern's nodes in turn.
 
-    The k-th of n kicks falls k/n of a period after a whole number of periods from rise, so each node's
-    kicks spread evenly over the cycle and the nodes' places interleave. The places are measured again
-    from the run, so rise need not be a crossing: only the period must hold over the run.
+    The k-th of n kicks falls k/n of a period after a whole number of periods from a rising crossing, so
+    each node's kicks spread evenly over the cycle and the nodes' places interleave. The places are
+    measured again from the run with kicks; the quick plan's few kicks at `ct` alias its sixth harmonic
+    onto its dc part, so they are kept at these places, where that was checked against the full plan.
     """
     first = FIRST_KICK_PS * 1e-12 if first is None else first
     spacing = KICK_SPACING_PS * 1e-12 if spacing is None else spacing
@@ -497,13 +498,19 @@ def settled_frequency(folder, name):
 
 
 def nominal_run(setting, coarse, fine):
-    """A run without kicks: pushing's reference and the settled period by which the kicks are placed."""
+    """A run without kicks: pushing's reference, and the settled period and last rising crossing that place the kicks."""
     values = {"coarse": coarse, "fine": fine, "tstop": PUSH_STOP, "tstart": PUSH_START, "smallsignal": 0,
               "itrim": 0.0, "supply": 1.0, "tmax": step_of(setting) * 1e-12}
     result, folder, cpu = run_deck(setting, "push_nominal", DECK, values)
     need(result, ("isup", "vdmax", "itail"), "push_nominal")
-    result["freq"], _, _ = settled_frequency(folder, "push_nominal")
+    result["freq"], waves, vd = settled_frequency(folder, "push_nominal")
     result["period"] = 1 / result["freq"]
+    # The rest of the settling moves the phase at the first kick by about 0.002 of a cycle.
+    rises = measure.crossings(waves["time"], vd, 0.0, "rise")
+    rises = rises[rises > PUSH_START]
+    if rises.size == 0:
+        raise MeasurementError("push_nominal: no rising crossing")
+    result["rise"] = float(rises[-1])
     log(f"nominal run: {result['freq']/1e9:.5f} GHz, tail {result['itail']*1e3:.3f} mA, "
         f"swing {result['vdmax']:.3f} V, {cpu:.0f} CPU-s")
     return result, cpu
@@ -513,7 +520,7 @@ def isf_run(setting, coarse, fine, nominal, pattern=KICK_PATTERN, repeats=KICK_R
             points=BIAS_POINTS):
     """One transient with charge kicks; returns the ISF coefficients, cycle samples and frequency."""
     step = step_of(setting)
-    kicks = plan_kicks(FIRST_KICK_PS * 1e-12, nominal["period"], pattern, repeats, step_ps=step)
+    kicks = plan_kicks(nominal["rise"], nominal["period"], pattern, repeats, step_ps=step)
     stop = (kicks[-1][0] + KICK_SPACING_PS) * 1e-12
     values, folder, cpu = run_deck(setting, "isf", DECK, {"coarse": coarse, "fine": fine, "tstop": stop,
                                                          "tstart": FIRST_KICK_PS * 1e-12 - BIAS_CYCLE_BEFORE,

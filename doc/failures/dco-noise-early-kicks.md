@@ -4,4 +4,4 @@ To shorten the run with kicks, its first kick was moved from 6 ns to 4 ns after 
 
 The cause is the tank's settling. At 4 ns the frequency still climbs by about 24 kHz every 0.5 ns, against about 1 kHz at 6 ns, and the first kick's fit window reaches back to 2.8 ns. The shared quadratic term of the fit follows a steady drift, but not the bend of an exponential settling, so the first kicks, all at `tankp` and `ct`, read part of the settling as their step.
 
-The first kick stays at 6 ns. The nominal run, which only gives the period by which the kicks are placed, is now 2.2 ns long like the pushing runs, because the places are measured again from the run with kicks.
+The first kick stays at 6 ns.
