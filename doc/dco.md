@@ -52,7 +52,7 @@ These small-signal totals lie about 7.5% above the large-signal tank capacitance
 
 ## Coarse tuning
 
-`benches/dco_coarse.py` runs the deck `benches/dco_coarse.sp` once for all its code pairs, in one ngspice. The deck holds the oscillator with its real `bias` block, the coil, and `bank_drivers` fed from DC sources at the codes. Two cml2cmos instances load the tank. The ADC buffer drives a kit clkbuf_8 and 50 fF, and the divider buffer drives the first stage of `div32`, which is the divider's whole clock input. Each run starts the tank near its swing, runs 1.6 ns with trap at a 1 ps maximum step, and fits the frequency of each cycle from 0.3 ns with a settling f - a·exp(-t/τ). A run fails if the fit's residual passes 50 kHz, if it moves the frequency more than 0.2 % from the last cycle, or if τ sits at the end of its range (`doc/failures/cpu-coarse-settling.md`). You can run the deck by hand in a folder that holds the `dco_coarse.inc` the script writes (corner header, kit cells, leaf cells and `dco_core`), after setting the codes on its `.param` line. The option `--hand COARSE,FINE` writes such a folder and prints the command, which starts ngspice in the kit's HSPICE compatibility mode.
+`benches/dco_coarse.py` runs the deck `benches/dco_coarse.sp` once for all its code pairs, in one ngspice. The deck holds the oscillator with its real `bias` block, the coil, and `bank_drivers` fed from DC sources at the codes. Two cml2cmos instances load the tank. The ADC buffer drives a kit clkbuf_8 and 50 fF, and the divider buffer drives the first stage of `div32`, which is the divider's whole clock input. Each run starts the tank near its swing, runs 1.6 ns with trap at a 2 ps maximum step, and fits the frequency of each cycle from 0.3 ns with a settling f - a·exp(-t/τ). Each zero crossing of the tank is the root of the cubic through the two samples on either side, because a straight line between samples 2 ps apart misplaces it with the tank's shape. A run fails if the fit's residual passes 50 kHz, if it moves the frequency more than 0.2 % from the last cycle, or if τ sits at the end of its range (`doc/failures/cpu-coarse-settling.md`). You can run the deck by hand in a folder that holds the `dco_coarse.inc` the script writes (corner header, kit cells, leaf cells and `dco_core`), after setting the codes on its `.param` line. The option `--hand COARSE,FINE` writes such a folder and prints the command, which starts ngspice in the kit's HSPICE compatibility mode.
 
 The bench runs every coarse code at fine 0 and 255, and codes 0, 1, 15, 16 and 31 at fine 128 as well, 69 runs a corner. It prints these figures.
 
@@ -69,39 +69,68 @@ The step is largest at fine 0, where the tank holds the least capacitance, so it
 
 | Figure | Limit | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
 |---|---|---|---|---|
-| Highest frequency (GHz) | at least 3.28 | 3.4649 | 3.4665 | 3.4170 |
-| Lowest frequency (GHz) | at most 3.12 | 3.0547 | 2.9854 | 3.0742 |
-| Largest coarse step (%) | at most 0.6 | 0.377 | 0.464 | 0.305 |
-| Smallest coarse step (%) | none | 0.303 | 0.366 | 0.250 |
-| Least overlap (coarse steps) | at least 0.5 | 5.06 | 3.70 | 6.36 |
-| Coarse 0 and 31 at fine 128 (GHz) | above 3.2833 and below 3.1169 | 3.4245 and 3.0843 | 3.4268 and 3.0132 | 3.3780 and 3.1038 |
-| Band nearest 3.2 GHz at fine 128 | none | 19 | 16 | 19 |
-| CPU time of the sweep (s) | under 900 (budget) | 889.6 | 919.7 | 984.3 |
+| Highest frequency (GHz) | at least 3.28 | 3.4645 | 3.4661 | 3.4166 |
+| Lowest frequency (GHz) | at most 3.12 | 3.0540 | 2.9849 | 3.0735 |
+| Largest coarse step (%) | at most 0.6 | 0.3772 | 0.4640 | 0.3050 |
+| Smallest coarse step (%) | none | 0.3028 | 0.3654 | 0.2496 |
+| Least overlap (coarse steps) | at least 0.5 | 5.1055 | 3.7245 | 6.4061 |
+| Coarse 0 and 31 at fine 128 (GHz) | above 3.2833 and below 3.1169 | 3.42377 and 3.08374 | 3.42615 and 3.01276 | 3.37733 and 3.10330 |
+| CPU time of the sweep (s) | | 275.7 | 377.7 | 377.6 |
 
-The figures come from `signoff sim signoff/pll.toml dco_coarse --corner CORNER` (schematic, the 2.25 nH coil and the fixed capacitor of 755 units), run while the machine was shared with other simulations, which inflates the CPU times. The band nearest 3.2 GHz comes from the fine bench's probes at the same corner (`doc/dco_fine.md`). The ss and ff corners use the kit's high and low resistor and capacitor corners, as the sign-off corners do.
+The figures come from `signoff sim signoff/pll.toml dco_coarse --corner CORNER --out FOLDER` (schematic, the 2.25 nH coil, the fixed capacitor of 755 units and the drivers written with `m`, 2 ps step), run while the machine ran seven to nine simulations on 8 cores. The ss and ff corners use the kit's high and low resistor and capacitor corners, as the sign-off corners do.
+
+### Time step
+
+The first table compares the coarse bench's figures in the clean-clone sign-off run of 23 December 2026 (1 ps step, crossings by straight lines) with the runs above (2 ps step, cubic crossings). The middle columns take the 1 ps run's stored waves through the present script, so they differ from the runs above by the step alone. Trap lowers every frequency by (ωh)²/12, about 0.003 to 0.004 % at 1 ps and 0.012 to 0.016 % at 2 ps over the range, and the 2 ps runs read 0.009 to 0.012 % below the 1 ps ones at every code of every corner. The largest step moves by at most 0.0002 percentage points and the least overlap by at most 0.006 steps.
+
+| Figure | tt 1 ps, sign-off | tt 1 ps, present script | tt 2 ps | ss 1 ps, sign-off | ss 1 ps, present script | ss 2 ps | ff 1 ps, sign-off | ff 1 ps, present script | ff 2 ps |
+|---|---|---|---|---|---|---|---|---|---|
+| Highest frequency (GHz) | 3.4649 | 3.4649 | 3.4645 | 3.4665 | 3.4665 | 3.4661 | 3.4169 | 3.4169 | 3.4166 |
+| Lowest frequency (GHz) | 3.0543 | 3.0543 | 3.0540 | 2.9851 | 2.9851 | 2.9849 | 3.0738 | 3.0738 | 3.0735 |
+| Largest coarse step (%) | 0.3773 | 0.3774 | 0.3772 | 0.4639 | 0.4641 | 0.4640 | 0.3048 | 0.3049 | 0.3050 |
+| Least overlap (steps) | 5.1020 | 5.1053 | 5.1055 | 3.7244 | 3.7246 | 3.7245 | 6.4118 | 6.4076 | 6.4061 |
+| Coarse 0, fine 128 (GHz) | 3.42409 | 3.42412 | 3.42377 | 3.42654 | 3.42654 | 3.42615 | 3.37768 | 3.37767 | 3.37733 |
+| Coarse 31, fine 128 (GHz) | 3.08401 | 3.08402 | 3.08374 | 3.01303 | 3.01303 | 3.01276 | 3.10360 | 3.10358 | 3.10330 |
+| CPU (s) | 630.3 | | 275.7 | 618.1 | | 377.7 | 660.2 | | 377.6 |
+
+The fine bench ran at both steps with the present script, the 2 ps runs under `signoff sim signoff/pll.toml dco_fine --corner CORNER --out FOLDER` and the 1 ps runs as `python3 benches/dco_fine.py --corner CORNER --step 1 --folder FOLDER`, with the same corner header. The sign-off run of 23 December 2026 took the same runs at 1 ps with the earlier fit, which read the first step of a run from the tank's start and held code 15 for one slot.
+
+| Figure | Limit | tt 1 ps, sign-off | tt 1 ps | tt 2 ps | ss 1 ps, sign-off | ss 1 ps | ss 2 ps | ff 1 ps, sign-off | ff 1 ps | ff 2 ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `step_min_khz` | at least 150 | 231.84 | 232.67 | 229.57 | 216.23 | 225.80 | 227.72 | 219.61 | 234.42 | 230.17 |
+| `step_max_khz` | at most 400 | 328.10 | 309.71 | 308.88 | 289.64 | 303.07 | 306.20 | 361.64 | 335.95 | 323.80 |
+| `carry_kick_max_ps` | at most 0.3 | 0.0157 | 0.0133 | 0.0144 | 0.0130 | 0.0113 | 0.0084 | 0.0339 | 0.0293 | 0.0334 |
+| `carry_mismatch_min_khz` | at least 150 | 228.58 | 233.40 | 232.24 | 205.05 | 228.55 | 228.17 | 249.58 | 256.85 | 253.37 |
+| `carry_mismatch_max_khz` | at most 400 | 349.27 | 330.89 | 330.05 | 309.65 | 319.89 | 314.89 | 370.41 | 352.48 | 336.63 |
+| CPU (s) | | 458 | 548 | 275 | 462 | 396 | 285 | 500 | 382 | 273 |
+
+With the present script the two steps agree within 5 kHz at tt and ss. At ff the low run of coarse 10 chose a settling time constant of 0.4 ns at 2 ps and 0.5 ns at 1 ps, whose residuals differ by 5 %, and its cell carry 15 to 16 read 317.8 against 336.0 kHz. Taken at the same time constant, the two steps give 317.8 and 318.3 kHz (0.4 ns) or 334.7 and 336.0 kHz (0.5 ns), so the difference is the fit's choice and not the step. The design failure notes on the fine bench's first window and on its buffer level give the causes of the earlier fit's errors.
+
+The CPU times depend on the load. The sign-off run had eight simulations at once, and the 2 ps runs had seven to nine. Runs started together on the same machine compare the steps directly. The coarse bench over codes 0 to 7 (18 runs, `python3 benches/dco_coarse.py --corner tt --codes 0,7 --step 1` and `--step 2`) took 127.7 against 70.4 CPU-s, one low chain of the fine bench (ff, coarse 29) 84.6 against 39.3 CPU-s, and the whole fine bench at tt 548 against 275 CPU-s.
 
 ![Coarse bands](img/dco_coarse_tuning.png)
 
 The plot shows every band from fine 0 to fine 255 at each corner, with the output range of 3.12 to 3.28 GHz shaded. `tools/plot_dco_coarse.py` makes it from the `dco_coarse_CORNER.csv` of each corner in the clean-clone sign-off run of 23 December 2026 (schematic, the drivers written with `m`), whose figures are in the README.
 
+The table gives the five bands that the bench also runs at fine 128, from the 2 ps runs of the results above.
+
 | Corner | Coarse | Fine 0 (GHz) | Fine 128 (GHz) | Fine 255 (GHz) |
 |---|---|---|---|---|
-| tt | 0 | 3.46491 | 3.42448 | 3.38563 |
-| tt | 1 | 3.45188 | 3.41187 | 3.37339 |
-| tt | 15 | 3.28249 | 3.24750 | 3.21374 |
-| tt | 16 | 3.27118 | 3.23648 | 3.20301 |
-| tt | 31 | 3.11480 | 3.08427 | 3.05475 |
-| ss | 0 | 3.46654 | 3.42677 | 3.38842 |
-| ss | 1 | 3.45057 | 3.41125 | 3.37332 |
-| ss | 15 | 3.24355 | 3.20969 | 3.17696 |
-| ss | 16 | 3.22939 | 3.19588 | 3.16350 |
-| ss | 31 | 3.04193 | 3.01318 | 2.98540 |
-| ff | 0 | 3.41695 | 3.37798 | 3.34053 |
-| ff | 1 | 3.40657 | 3.36793 | 3.33081 |
-| ff | 15 | 3.27114 | 3.23662 | 3.20339 |
-| ff | 16 | 3.26242 | 3.22813 | 3.19509 |
-| ff | 31 | 3.13448 | 3.10382 | 3.07418 |
-
+| tt | 0 | 3.46451 | 3.42377 | 3.38464 |
+| tt | 1 | 3.45149 | 3.41116 | 3.37241 |
+| tt | 15 | 3.28214 | 3.24687 | 3.21291 |
+| tt | 16 | 3.27081 | 3.23585 | 3.20218 |
+| tt | 31 | 3.11449 | 3.08374 | 3.05404 |
+| ss | 0 | 3.46610 | 3.42615 | 3.38765 |
+| ss | 1 | 3.45014 | 3.41065 | 3.37256 |
+| ss | 15 | 3.24319 | 3.20918 | 3.17633 |
+| ss | 16 | 3.22904 | 3.19538 | 3.16287 |
+| ss | 31 | 3.04163 | 3.01276 | 2.98487 |
+| ff | 0 | 3.41660 | 3.37733 | 3.33966 |
+| ff | 1 | 3.40621 | 3.36729 | 3.32994 |
+| ff | 15 | 3.27083 | 3.23607 | 3.20264 |
+| ff | 16 | 3.26209 | 3.22757 | 3.19436 |
+| ff | 31 | 3.13418 | 3.10330 | 3.07353 |
 
 ## Start-up gain
 
@@ -122,8 +151,9 @@ The fine bank's steps, carries and mismatch are described in `doc/dco_fine.md`, 
 
 | Command | Runs | CPU time |
 |---|---|---|
-| `python3 benches/dco_coarse.py --corner tt` | every coarse band at fine 0 and 255, 69 runs in one ngspice | 622 to 661 CPU-s a corner in the clean-clone sign-off run of 23 December 2026, eight simulations at once |
-| `python3 benches/dco_coarse.py --corner ss --codes 0,1` | coarse codes 0 and 1 only | 51 to 62 s |
+| `python3 benches/dco_coarse.py --corner tt` | every coarse band at fine 0 and 255, 69 runs in one ngspice at a 2 ps step | 276 to 378 CPU-s a corner under `signoff sim` with seven to nine simulations at once |
+| `python3 benches/dco_coarse.py --corner tt --step 1` | the same at a 1 ps step | 618 to 660 CPU-s a corner in the clean-clone sign-off run of 23 December 2026, eight simulations at once |
+| `python3 benches/dco_coarse.py --corner ss --codes 0,1` | coarse codes 0 and 1 only | about a tenth of the sweep |
 | `python3 benches/dco_coarse.py --corner tt --hand 16,128` | writes one run folder for a run by hand | none |
 | `python3 benches/dco_tune.py --corners tt,ss,ff --coarse 0,16,31 --fine 0,128,255 --stop 10` | frequency, swing and current at chosen codes, all codes of a corner in one ngspice run of the coarse deck | 47 CPU-s for one 4 ns run at tt on a loaded machine |
 | `python3 benches/dco_tally.py --corner ss --coarse 31 --fine 128 --freq 3.0132e9 --folder FOLDER` | tank tally and start-up gain | a few seconds |

@@ -33,7 +33,7 @@ An on unit couples its gate line to the tank through its channel. The two sides 
 
 ## Testbench
 
-`benches/dco_fine.sp` is a plain deck. It contains the DCO core with the real `bias` block, the coil, both cml2cmos buffers (the ADC buffer into a clkbuf_8 and 50 fF, the divider buffer into div32's first stage) and `bank_drivers`. Each active-low driver input is fed from a source with 100 ps edges through 1 kohm, which stands for the register's output. It runs with trap at a fixed maximum step of 1 ps.
+`benches/dco_fine.sp` is a plain deck. It contains the DCO core with the real `bias` block, the coil, both cml2cmos buffers (the ADC buffer into a clkbuf_8 and 50 fF, the divider buffer into div32's first stage) and `bank_drivers`. Each active-low driver input is fed from a source with 100 ps edges through 1 kohm, which stands for the register's output. It runs with trap at a fixed maximum step of 2 ps, and every source edge falls on that grid, so the simulator takes the same steps in every slot.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -43,6 +43,7 @@ An on unit couples its gate line to the tank through its channel. The two sides 
 | `t_hold` | 6 ns | length of every later slot |
 | `t_edge` | 100 ps | source edge |
 | `t_stop` | 12 ns | end of the run |
+| `t_step` | 2 ps | largest time step; `t_switch`, `t_hold` and half of `t_edge` must be whole multiples of it |
 | `bias_in`, `drop_off`, `drop_on` | 0.853 V, 80 mV, 9 mV | start levels of the slow nodes |
 
 With the defaults the deck takes one step, from 127 to 128, at 6 ns. The buffers' self-biased inputs and the coarse switch nodes settle over 3 ns and tens of nanoseconds, and they pull the frequency by up to 0.3 MHz on the way, so the deck starts them at their levels under the swing.
@@ -51,11 +52,11 @@ With the defaults the deck takes one step, from 127 to 128, at 6 ns. The buffers
 
 1. The start band (coarse 19 at tt and ff, 16 at ss, the band nearest 3.2 GHz at mid-scale) runs through codes 126, 127, 128, 128 and 129. This checks the middle of a band directly and gives the tank's swing and common mode for the bank-alone runs.
 2. Short probes (2.5 ns, frequency from 1.5 ns) measure the mid-scale frequency of other bands. A straight line of 1 / f^2 against the coarse code through the measured bands predicts the rest, since the coarse bank adds equal units. The bands that the band search can pick for a target in 3.12 to 3.28 GHz are those whose half-way points to their neighbours enclose part of the range. The predicted top and bottom bands are measured, and so is every band whose half-way point to a neighbour lies within 1.5 MHz of either end of the range, until none is left.
-3. The top and bottom covering bands run twice each, once through 0, 1, 2, 3, 4, 7, 8, 15, 16, 16 and once through 239, 240, 240, 241, 242, 243, 244, 247, 248, with a new code every 1.08 ns from 3.7 ns on. Each run holds every carry type at one end of the band. The code after a cell carry is held for two slots, and no run jumps across the band, because a jump of tens of megahertz moves the slow nodes again.
+3. The top and bottom covering bands run twice each, once through 0, 1, 2, 3, 4, 7, 8, 15, 15, 16, 16 and once through 239, 240, 240, 241, 242, 243, 244, 247, 248, with a new code every 1.08 ns from 3.7 ns on. Each run holds every carry type at one end of the band. The code after a cell carry is held for two slots, and so is 15 after the jump from 8, because the fit's time constant otherwise moved the cell carry 15 to 16 by about 27 kHz for each 0.1 ns. No run jumps across the band, because a jump of tens of megahertz moves the slow nodes again.
 
 The largest steps lie in the top band and the smallest in the bottom band, because the step grows as f^3 from band to band, so the bands between them are not run. The middle check compares the start band's measured steps with the steps of the two end bands interpolated in f^3 at the start band's frequency.
 
-The script finds the zero crossings of the tank and fits one phase line to every window, from 0.1 ns after the last line of the step crosses mid-supply, with an exponential settling term. A carry kicks the tank's amplitude, and the frequency then settles with a time constant of about 0.5 ns, which the fit chooses once for the run from 0.4, 0.5 and 0.6 ns. A step is the fall in frequency between two adjacent windows. A carry kick is the jump, at the logic's edge, between the phase lines fitted before and after the change, given as the DCO's phase advance in picoseconds. Every step of an end band is derived from its carry type, interpolated in code between that type's two measured ends.
+The script finds the zero crossings of the tank, each as the root of the cubic through the two samples on either side, and fits one phase line to every window, from 0.1 ns after the last line of the step crosses mid-supply, with an exponential settling term. A carry kicks the tank's amplitude, and the frequency then settles with a time constant of about 0.5 ns, which the fit chooses once for the run from 0.4, 0.5 and 0.6 ns. The first window starts at 2.0 ns, while the tank still settles from its start, and the fit gives it a time constant of its own from 0.30 to 0.90 ns. A step is the fall in frequency between two adjacent windows. A carry kick is the jump, at the logic's edge, between the phase lines fitted before and after the change, given as the DCO's phase advance in picoseconds. Every step of an end band is derived from its carry type, interpolated in code between that type's two measured ends.
 
 Mismatch comes from `benches/dco_fine_bank.sp`, which drives the bank and its drivers alone. Each side is fed through 10 ohm (about the coil's even-mode reactance at twice the frequency) from a sine at the tank's measured swing and common mode, plus the common mode's second harmonic at its measured amplitude and phase, so that the lines bounce as in the oscillator. The deck turns on one line at a time and takes each line's capacitance from the fundamentals of the current and the voltage at the bank, against a final state with every line off. The first state carries the start of the run and moved every line alike by up to 0.06 fF, so it is not used. Ten seeds of the kit's mismatch give each line's change from nominal. Each change is turned into frequency with the band's own df/dC, taken from the oscillator over codes 0 to 16 and 239 to 248, and added to the derived nominal steps.
 
@@ -76,28 +77,28 @@ The model bench imports the script with `bbpll.spice.load_bench("dco_fine")` and
 
 ## Results
 
-Every figure below comes from the schematic, with the command `signoff sim signoff/pll.toml dco_fine --corner CORNER --out build/sim/fine/final2-CORNER` (ten mismatch seeds, the kit's corner models, trap with a 1 ps maximum step), with clkinv_4 line drivers, the 2.25 nH coil and the fixed capacitor of 755 units. The steps are nominal, the mismatch rows come from the bank-alone runs scaled by each band's df/dC, and the CPU time is that of every ngspice run of the bench.
+Every figure below comes from the schematic, with the command `signoff sim signoff/pll.toml dco_fine --corner CORNER --out FOLDER` (ten mismatch seeds, the kit's corner models, trap with a 2 ps maximum step), with clkinv_4 line drivers, the 2.25 nH coil and the fixed capacitor of 755 units. The steps are nominal, the mismatch rows come from the bank-alone runs scaled by each band's df/dC, and the CPU time is that of every ngspice run of the bench, measured while the machine ran seven to nine simulations on 8 cores.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Covering bands (top to bottom) | | 12 to 27 (16) | 10 to 22 (13) | 10 to 29 (20) |
-| Start band, mid-scale frequency | | 19, 3.2047 GHz | 16, 3.1964 GHz | 19, 3.2022 GHz |
-| `step_min_khz` | at least 150 | 231.70 | 216.46 | 229.33 |
-| `step_max_khz` | at most 400 | 330.59 | 290.17 | 362.05 |
-| `carry_kick_max_ps` | at most 0.3 | 0.0167 | 0.0132 | 0.0338 |
-| `landing_skew_max_ps` | | 7.78 | 22.77 | 7.26 |
-| `middle_check_khz` | | 5.38 | 31.50 | 14.70 |
-| `tank_cm2_mv` | | 34.3 | 24.1 | 37.5 |
-| `cell_units` | | 16.250 | 16.155 | 16.405 |
-| `carry_mismatch_min_khz` | at least 150 | 230.36 | 207.30 | 237.31 |
-| `carry_mismatch_max_khz` | at most 400 | 351.59 | 312.10 | 370.85 |
-| `mismatch_step_min_khz` | | 223.56 | 207.30 | 223.09 |
-| `mismatch_step_max_khz` | | 351.59 | 312.10 | 370.85 |
-| CPU (s) | 900 | 946 | 902 | 954 |
+| Start band, mid-scale frequency | | 19, 3.2044 GHz | 16, 3.1961 GHz | 19, 3.2019 GHz |
+| `step_min_khz` | at least 150 | 229.57 | 227.72 | 230.17 |
+| `step_max_khz` | at most 400 | 308.88 | 306.20 | 323.80 |
+| `carry_kick_max_ps` | at most 0.3 | 0.0144 | 0.0084 | 0.0334 |
+| `landing_skew_max_ps` | | 7.77 | 24.36 | 7.44 |
+| `middle_check_khz` | | 18.75 | 11.34 | 11.03 |
+| `tank_cm2_mv` | | 34.3 | 24.1 | 37.6 |
+| `cell_units` | | 16.268 | 16.141 | 16.412 |
+| `carry_mismatch_min_khz` | at least 150 | 232.24 | 228.17 | 253.37 |
+| `carry_mismatch_max_khz` | at most 400 | 330.05 | 314.89 | 336.63 |
+| `mismatch_step_min_khz` | | 221.44 | 223.20 | 223.83 |
+| `mismatch_step_max_khz` | | 330.05 | 314.89 | 336.63 |
+| CPU (s) | | 275 | 285 | 273 |
 
-The largest nominal step is the cell carry from 239 to 240 in the top band at ff (362.1 kHz against 257 to 304 kHz for the other steps at that end of coarse 10). The carry 15 to 16 of the same band reads 331.4 kHz, as does the bit3 carry beside it, so a carry into a cell still reads about 1.1 to 1.3 unit steps in the oscillator, while the bank alone under the tank's common mode reads it as 16.2 to 16.4 units of `fine0`. Mismatch adds up to 9 kHz to the largest carry at ff (370.85 kHz, seed 9). The start band's measured steps lie within 5 to 32 kHz of those interpolated in f^3 from the end bands, which is about the spread of single 1.08 ns slots. The kicks fell from 0.11 to 0.15 ps with inv_2 to under 0.04 ps, because the clkinv_4's wide pull-up and narrow pull-down land rising and falling lines within 8 ps of each other at tt and ff.
+The largest nominal step is the cell carry from 239 to 240 in the top band at ff (323.8 kHz, against 273.8 to 287.0 kHz for the other steps at that end of coarse 10), and the cell carry 15 to 16 of the same band reads 317.8 kHz. A run of that high chain with the first change at 8 ns, after the tank's start has settled, gives 319.2 kHz for the carry (ff, coarse 10, 2 ps step). A carry into a cell still reads about 1.05 to 1.15 unit steps in the oscillator, while the bank alone under the tank's common mode reads it as 16.1 to 16.4 units of `fine0`. Mismatch adds up to 13 kHz to the largest carry at ff. The start band's measured steps differ by at most 11 to 19 kHz from those interpolated in f^3 from the end bands, which is about the spread of single 1.08 ns slots. The kicks stay under 0.04 ps, because the clkinv_4's wide pull-up and narrow pull-down land rising and falling lines within 8 ps of each other at tt and ff.
 
-The bench ran 5 to 6 oscillator runs of 2.5 ns (probes), one of 8 ns (the start band) and four of 12.3 to 13.4 ns (the end bands), about 72 ns of oscillator in all, and 11 bank-alone runs. The CPU times above were measured while the machine ran 8 to 10 simulations on 8 cores, at about 10.7 CPU-s a nanosecond of oscillator, four times the 2.2 to 2.6 CPU-s a nanosecond of the earlier clean-clone sign-off run. Two pairs of 3.7 ns runs at coarse 19, tt, each pair started together, put the deck with clkinv_4 drivers at 1.56 and 1.25 times the deck with inv_2 drivers (39 against 25 and 35 against 28 CPU-s). At the earlier run's rate and about 1.4 times the inv_2 deck's cost, the bench comes to about 72 ns at 3.6 CPU-s a nanosecond plus 11 bank runs of about 3 s, near 5 CPU-minutes a corner. This is an estimate, and the next clean sign-off run gives the figure.
+The bench ran 2 to 4 probes of 2.5 ns, one run of 8 ns (the start band) and four of 12.3 to 14.5 ns (the end bands), about 70 ns of oscillator in all, and 11 bank-alone runs, which took a sixth to a fifth of the CPU. The 1 ps and 2 ps comparison, with a pair of whole runs at tt, is in the DCO document under "Time step".
 
 ## Mismatch attempts
 
@@ -115,6 +116,7 @@ The major carries under mismatch were the first miss. Each attempt below is a ba
 | Command | Runs |
 |---|---|
 | `python3 benches/dco_fine.py --corner tt` | the start band's middle, the probes, both end bands and ten mismatch seeds; run folders under build/runs/fine/tt |
+| `python3 benches/dco_fine.py --corner tt --step 1` | the same with a 1 ps maximum step in the oscillator runs |
 | `python3 benches/dco_fine.py --corner tt --bands 12,27 --seeds 2` | chosen end bands, with fewer seeds, while you work on the bank |
 | `python3 benches/dco_fine_mismatch.py --corner tt --drivers FILE --cm2 0.035 --phase 104` | the bank alone over ten seeds, with a trial netlist of the drivers (or of the bank, `--fine-bank`) |
 | `signoff sim signoff/pll.toml dco_fine --corner tt --out FOLDER` | the bench as sign-off runs it |
