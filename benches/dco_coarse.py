@@ -75,42 +75,6 @@ def deck_text(pairs, stop=STOP, settle=SETTLE, step=STEP):
     return text
 
 
-def tank_crossings(t, vd, direction="rise"):
-    """Zero crossings of the tank, each a root of the cubic through the two samples on either side.
-
-    Linear interpolation between samples 2 ps apart misplaces a crossing by a part of a femtosecond
-    that follows the tank's shape, which moved single frequencies by up to 25 ppm against 1 ps.
-    """
-    t, vd = measure.check_wave(t, vd)
-    above = vd >= 0.0
-    if direction == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    elif direction == "fall":
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    else:
-        raise BenchError(f"unknown direction {direction!r}")
-    v0, v1 = vd[index], vd[index + 1]
-    width = t[index + 1] - t[index]
-    # Take the first and last intervals as straight lines, since they lack a sample outside.
-    u = -v0 / (v1 - v0)
-    inner = (index >= 1) & (index + 2 < t.size)
-    rows = index[inner]
-    if rows.size:
-        x = (t[rows[:, None] + np.arange(-1, 3)] - t[rows, None]) / width[inner, None]
-        y = vd[rows[:, None] + np.arange(-1, 3)]
-        coef = np.linalg.solve(x[:, :, None] ** np.arange(4), y[:, :, None])[:, :, 0]
-        root = u[inner].copy()
-        for _ in range(8):
-            value = coef[:, 0] + root * (coef[:, 1] + root * (coef[:, 2] + root * coef[:, 3]))
-            slope = coef[:, 1] + root * (2 * coef[:, 2] + root * 3 * coef[:, 3])
-            root = np.clip(root - value / slope, 0.0, 1.0)
-        value = coef[:, 0] + root * (coef[:, 1] + root * (coef[:, 2] + root * coef[:, 3]))
-        if not np.all(np.abs(value) <= 1e-9 * np.abs(v1[inner] - v0[inner])):
-            raise BenchError("a tank crossing has no single root between its samples")
-        u[inner] = root
-    return t[index] + u * width
-
-
 def settled_frequency(t, vd, start=SETTLE):
     """Settled frequency of a tank started near its swing, with the fit's time constant and worst residual.
 
@@ -119,7 +83,7 @@ def settled_frequency(t, vd, start=SETTLE):
     """
     points = []
     for direction in ("rise", "fall"):
-        edges = tank_crossings(t, vd, direction)
+        edges = measure.tank_crossings(t, vd, direction)
         edges = edges[edges > start]
         if edges.size < 4:
             raise BenchError(f"fewer than four {direction} crossings after {start * 1e9:g} ns")

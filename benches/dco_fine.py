@@ -12,7 +12,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from bbpll import corners, measure, spice  # noqa: E402
 
-tank_crossings = spice.load_bench("dco_coarse").tank_crossings
 
 ROOT = spice.ROOT
 DECK = os.path.join(ROOT, "benches", "dco_fine.sp")
@@ -151,8 +150,8 @@ def fit_slots(t, tank, edges, guards, settling=None):
     """
     windows = len(edges) - 1
     settling = [True] * windows if settling is None else settling
-    rises = tank_crossings(t, tank, "rise")
-    falls = tank_crossings(t, tank, "fall")
+    rises = measure.tank_crossings(t, tank, "rise")
+    falls = measure.tank_crossings(t, tank, "fall")
     times = np.concatenate([rises, falls])
     falling = np.concatenate([np.zeros(rises.size), np.ones(falls.size)])
     order = np.argsort(times)
@@ -274,7 +273,7 @@ def whole_cycles(t, tank, span):
     The buffers' inputs carry the tank's swing, so a mean over part of a cycle moved
     their level by up to 80 mV from run to run.
     """
-    rises = tank_crossings(t, tank, "rise")
+    rises = measure.tank_crossings(t, tank, "rise")
     inside = rises[rises >= rises[-1] - span] if rises.size else rises
     if inside.size < 2:
         raise measure.MeasurementError(f"no whole tank cycle in the last {span * 1e9:.2f} ns")

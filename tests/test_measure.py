@@ -245,3 +245,27 @@ def test_fine_codes_garbled():
         measure.fine_codes(t, cells, low, [25e-9], 1.8)
     with pytest.raises(MeasurementError):
         measure.fine_codes(t, cells, low, [], 1.8)
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_tank_crossings_of_a_distorted_tone(direction):
+    print(f"3.3 GHz with second and third harmonics on a 2 ps grid, {direction} crossings")
+    t = np.arange(0, 3e-9, 2e-12)
+    phase = 2 * np.pi * 3.3e9 * t + 0.3
+    vd = 0.6 * np.sin(phase) + 0.12 * np.sin(3 * phase + 0.5) + 0.05 * np.cos(2 * phase)
+    edges = measure.tank_crossings(t, vd, direction)
+    assert edges.size == {"rise": 9, "fall": 10}[direction]
+    # linear interpolation reads these cycles up to about 24 kHz off
+    assert np.max(np.abs(1 / np.diff(edges) - 3.3e9)) < 1e3
+    later = measure.tank_crossings(t + 0.5e-9, vd, direction)
+    assert np.allclose(later - edges, 0.5e-9, atol=1e-18)
+
+
+def test_tank_crossings_of_garbled_waves_fail():
+    t = np.arange(0, 1e-9, 2e-12)
+    vd = np.sin(2 * np.pi * 3.2e9 * t)
+    with pytest.raises(MeasurementError):
+        measure.tank_crossings(t, vd, "up")
+    vd[100] = np.nan
+    with pytest.raises(Exception):
+        measure.tank_crossings(t, vd, "rise")
