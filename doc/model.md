@@ -178,6 +178,78 @@ The relock is close to its limit and sensitive to the fine step. With the fine s
 
 Gear 3 settles the transistor loop's 8 ps step without ringing: from a lock code of 127.7 (`python3 tools/model_gears.py --gains reset,proposed --fraction 0.3`), the last 8 of 20 cycles have a mean of -0.38 ps and a peak-to-peak of 1.4 ps, against -0.14 and 4.1 ps for the reset gear 2, -0.63 and 3.8 ps for the proposed gear 2 and 0.98 and 12.8 ps for gear 1.
 
+## Comparison with the transistor loop
+
+The bench `loop` runs the corner's whole transistor loop and this model beside it, and prints `model_error_pct`: the largest difference between 4-cycle means of the two phase errors over the 20 reference cycles after the 8 ps step, as a share of the step. The model is the plant and run of `model/` with the bit-exact filter in gear 2, with the gains and loaded integrator of the RTL in the deck. It starts from the phase error that the deck measures at the start edge and from the deck's held frequency, and it decides at the detector threshold found from the deck's own decisions. It has no noise, no metastable window and no carry kicks.
+
+The bench prepares and runs the deck in four steps, each at a 2 ps maximum step with the reference edges on that grid.
+
+| Step | Runs | What it gives |
+|---|---|---|
+| Start levels | two 5 ns runs at fine 128, from the bias levels and from the first correction | a start level for each coarse switch node whose mean over the tank cycles from 2 to 5 ns lands on its bias level, by one secant step (see the failure note Loop comparison at ff: the held drift) |
+| Search | two 8 ns open-loop runs 16 codes apart, frequency from 4 to 8 ns, moved until they bracket 3.2 GHz | coarse code, held code, integrator fraction, fine step and the phase at the start edge |
+| Closed run | one run of 3 held reference cycles and 20 cycles in gear 2 | phase errors, decisions, codes, threshold, power, and the held frequency from the tank's zero crossings between divided edges 1 and 4 |
+| Fine map | one 4 ns open-loop run at each code visited, frequency from 2 to 4 ns | the map that the model steps through, moved so that the held code sits at the held frequency |
+
+The held frequency comes from the tank, as the map does, because the divider's delay still settles over the first held edges (see the failure note Held frequency read from the divided edges).
+
+### Figures at tt, 1 ps and 2 ps
+
+The 1 ps column is the clean-clone sign-off run of 23 December 2026 (commit e43fd20), which also started the switch nodes from their measured fall alone and took the held frequency from the divided edges. The 2 ps column is `signoff sim signoff/pll.toml loop --corner tt` on the bench of commit e2d6559 with `LOOP_PARALLEL=1`, run beside the same bench at ss and ff on a machine shared with other simulations (load 7 to 9 on 8 cores). Both are schematic runs. The start code and fraction come from each run's own search, and a 2 ps step reads every frequency about 0.01 % lower (fine 96: 3.202043 GHz at 1 ps, 3.201791 GHz at 2 ps), so the held code moved by one.
+
+| Figure | tt, 1 ps, sign-off | tt, 2 ps |
+|---|---|---|
+| Held code | 103 + 209/256 | 102 + 218/256 |
+| Start error (ps) | 8.263 | 7.490 |
+| Mean phase error, last 8 cycles (ps) | 0.534 | 1.201 |
+| Peak-to-peak, last 8 cycles (ps) | 2.875 | 4.307 |
+| Model difference (%) | 2.41 | 5.27 |
+| Detector threshold in the loop (ps) | -0.065 | -0.368 |
+| Fine step of the search (kHz) | 261.37 | 261.33 |
+| Simulator's frequency noise (kHz) | 2.026 | 0.323 |
+| Held drift (kHz/ns) | 1.371 | 0.116 |
+| Largest early mean of a switch node off its bias level (mV) | not measured | 0.35 |
+| Divided edges' held frequency less the tank's (kHz) | not measured | 19.11 |
+| Power (mW) | 10.452 | 10.453 |
+| Codes visited, cycles off the map, logic mismatches | 4, 0, 0 | 4, 0, 0 |
+| Bench CPU (s) | 2145 | 1357 |
+
+### Figures at the three corners, 2 ps
+
+These come from the three runs `signoff sim signoff/pll.toml loop --corner C` of commit e2d6559 above, schematic, made at the same time. The sign-off run at 1 ps gave 2.41, 12.04 and 20.81 % of model difference.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Mean phase error, last 8 of 20 cycles after the 8 ps step | at most 2 ps | 1.20 ps | 0.92 ps | 0.87 ps |
+| Peak-to-peak, last 8 cycles | none | 4.31 ps | 2.25 ps | 3.70 ps |
+| Model difference | at most 20 % | 5.27 % | 7.17 % | 2.16 % |
+| Cycles whose fine code the logic's copy does not reproduce | 0 | 0 | 0 | 0 |
+| Simulator's frequency noise over one reference cycle | at most 15 kHz | 0.32 kHz | 0.47 kHz | 0.20 kHz |
+| Power | at most 24 mW at tt | 10.45 mW | 8.53 mW | 12.76 mW |
+| Held code | none | 102 + 218/256 | 61 + 124/256 | 133 + 177/256 |
+| Start error | none | 7.49 ps | 8.92 ps | 8.66 ps |
+| Detector threshold in the loop | none | -0.37 ps | -0.37 ps | -0.24 ps |
+| Held drift | none | 0.116 kHz/ns | 0.120 kHz/ns | 0.029 kHz/ns |
+| Largest early mean of a switch node off its bias level | none | 0.35 mV | 0.55 mV | 1.08 mV |
+| Divided edges' held frequency less the tank's | none | 19.1 kHz | 65.6 kHz | 4.6 kHz |
+| Codes visited, cycles off the map | none | 4, 0 | 3, 0 | 4, 0 |
+
+The start error spreads over the 2 ps grid of the reference edges and the divider's settling between divided edges 1 and 2, from which the deck moves its reference.
+
+### CPU
+
+The bench prints the ngspice CPU of each step (`cpu_levels_s`, `cpu_search_s`, `cpu_closed_s`, `cpu_map_s`) and `cpu_s` for the whole bench. The closed run is about 85 % of it, and it is bound by its maximum step.
+
+| CPU seconds, 2 ps | tt | ss | ff |
+|---|---|---|---|
+| Start levels | 54 | 45 | 54 |
+| Search | 84 | 77 | 90 |
+| Closed run | 1157 | 1127 | 1181 |
+| Fine map | 57 | 49 | 78 |
+| Whole bench, as run above | 1357 | 1302 | 1407 |
+
+The same bench at tt run alone afterwards (`signoff sim signoff/pll.toml loop --corner tt`, two ngspice runs at once, load 3 to 6 from other simulations) gave every figure to the last digit and took 1157 s (44 s start levels, 79 s search, 962 s closed run, 68 s fine map). The sign-off runs eight simulations at once, which costs about 1.5 to 2 times the CPU of a run alone, so the bench is still over its budget of 20 minutes a corner there. The closed run takes 83 % of the bench, and it cannot be shorter than its 20 locked cycles and the held cycles before them.
+
 ## Limits of the model
 
 The jitter of the reference buffer, the divider and the detector is an estimate from `.noise` at bias points of the edge and kicked sensitivities (see Noise sources), drawn white from cycle to cycle. The fine map holds the carries that the bench measures and treats every other step as equal. The model starts its lock runs after the sequencer's band search and alignment, from a 0.3 % error and 0 to 1 DCO period of phase, and does not run the search or the alignment themselves.
