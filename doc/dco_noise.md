@@ -7,10 +7,11 @@ The `dco_noise` bench measures three things on the schematic of the LC oscillato
 | Command | Runs |
 |---|---|
 | `python3 benches/dco_noise.py --corner tt` | the whole bench at one corner, run folders under build/runs/noise/CORNER |
+| `python3 benches/dco_noise.py --corner tt --step-ps 1` | the same with every transient at a 1 ps maximum step, for a comparison |
 | `signoff sim signoff/pll.toml dco_noise --corner tt` | the same, as sign-off runs it |
 | `python3 tools/plot_dco_noise.py build/runs/noise/tt/dco_noise/summary.json` | the plot of noise by source, from a run's summary |
 
-The bench writes a copy of `benches/dco_noise.sp` or `benches/dco_noise_bias.sp` into a run folder beside `dco_noise_setup.inc`, which holds the corner header, the cells and the kick sources. You can run any copy by hand with `ngspice -b` in its folder and change its `.param` line. The bench runs 9 decks and 16 `.noise` decks, about 91 ns of transient at a 1 ps step in all, against 161 ns before the kick run and the pushing runs were shortened. Most of its CPU goes to the run with kicks (76 ns). The CPU of each run is in the table of results below.
+The bench writes a copy of `benches/dco_noise.sp` or `benches/dco_noise_bias.sp` into a run folder beside `dco_noise_setup.inc`, which holds the corner header, the cells and the kick sources. You can run any copy by hand with `ngspice -b` in its folder and change its `.param` line. The bench runs 8 decks with a transient or an AC sweep and one `.noise` deck that holds all 16 bias points, about 87 ns of transient at a 2 ps maximum step in all. Most of its CPU goes to the run with kicks (76 ns).
 
 ## Start-up gain
 
@@ -28,10 +29,10 @@ These come from `signoff sim build/noise/pll.toml dco_noise --corner CORNER` (a 
 
 The phase noise follows the impulse sensitivity function method (V. Orhan, *Design of a 2.4 GHz Low Power LC VCO in UMC 0.18 µm Technology*, section 3.3.2, after Hajimiri and Lee).
 
-1. A nominal run without kicks (6.4 ns) gives the period and a rising zero crossing of `tankp - tankn` before 6 ns, when the amplitude has settled.
-2. One transient of about 76 ns puts 32 charge kicks of 5 fC (3 ps pulses with 1 ps edges, about 0.5% of the tank's peak charge) into `tankp`, `ct`, `tankn` and `ct` in turn, about 2.2 ns apart: 8 into each tank node and 16 into the tail node `ct`. The k-th of the 32 kicks falls k/32 of a cycle after a rising crossing, so each node's kicks spread evenly over the cycle. The kick edges sit on the 1 ps step grid, so every step of the run is 1 ps.
+1. A nominal run without kicks, 2.2 ns long like the pushing runs, gives the settled frequency and its last rising zero crossing of `tankp - tankn`, from which the kicks are placed.
+2. One transient of about 76 ns puts 32 charge kicks of 5 fC (4 ps triangles, 2 ps up and 2 ps down, about 0.5% of the tank's peak charge) into `tankp`, `ct`, `tankn` and `ct` in turn, about 2.2 ns apart from 6 ns on, when the amplitude has settled: 8 into each tank node and 16 into the tail node `ct`. The k-th of the 32 kicks falls k/32 of a settled period after a whole number of periods from that crossing, so each node's kicks spread evenly over the cycle, and each kick's place is then measured from the run's own crossings. The kick edges sit on the 2 ps step grid, so every step of the run is 2 ps.
 3. The phase step of each kick is read from the zero crossings. One fit covers the crossings of the 1.2 ns before the kick and those from 1 ns after it to the next kick, with a shared quadratic term for the tank's slow drift and one step term. A Fourier series through each node's steps gives that node's ISF in rad/C: 7 terms (to the third harmonic) through the 8 steps of each tank node, and 13 terms (to the sixth) through the 16 of `ct`.
-4. At 16 bias points of one steady cycle, `benches/dco_noise_bias.sp` holds `tankp`, `tankn` and `ct` at their voltages of that instant and runs `.noise` with the Sparse solver. Its output is the ISF-weighted sum of the currents of the three held nodes, and of the coil on its own held ports, so each device's contribution is already weighted by the ISF of the node it drives, with the correct signs where it drives more than one.
+4. At 16 bias points of the last whole cycle that starts 0.75 ns before the first kick, `benches/dco_noise_bias.sp` holds `tankp`, `tankn` and `ct` at their voltages of that instant and runs `.noise` with the Sparse solver. Its output is the ISF-weighted sum of the currents of the three held nodes, and of the coil on its own held ports, so each device's contribution is already weighted by the ISF of the node it drives, with the correct signs where it drives more than one. One ngspice run reads the netlist once and sets each point's held voltages and weights with `alter` before its two `.noise` analyses, which saves the netlist and most operating points of 15 runs.
 5. The white part of each device is the mean over the cycle of its weighted density at the carrier. Its flicker part (the `1overf` generator at 1 MHz) is taken with the sign of the ISF of its node (`ct` for the tail and the bias block, its own drain for each pair device), averaged over the cycle and then squared, because only the dc part of the weighted flicker reaches the phase at low offsets. Other devices take the magnitude, which bounds their part from above. Devices are independent and add in power. L(Δf) is the sum divided by 2(2πΔf)².
 
 The kick counts follow the ISF's shape. In the run with 16 kicks at every node (tt, `signoff sim signoff/pll.toml dco_noise --corner tt` on the circuits of commit e7417aa), the tank nodes' harmonics above the third held about 2% of their first or less (0.08 to 0.11, 0.07 to 0.10 and 0.02·10^11 rad/C for the fourth to the sixth, against 4.9 to 5.1·10^11 for the first), while the tail node's held 0.29·10^11 rad/C at the sixth, 8% of its peak. Refitting that run's tank steps from every other kick to the third harmonic moved the ISF by at most 3.7% of its peak at the bias points. A tail kick that follows a tail kick reads the slow settling of the first in its window: with kicks in the order tankp, tankn, ct, ct the tail steps fell up to 6% of the peak off the 48-kick ISF, in a pattern that alternated from kick to kick. In the order tankp, ct, tankn, ct every tank kick follows a tail kick and every tail kick a tank kick, as in the 48-kick run. The tail node's fit still leaves 1.3·10^10 rad/C rms (about 4% of its peak) against 0.05·10^10 with 48 kicks, since each tail kick now follows a tank kick at another place of the cycle, and its dc part moved by 0.4%.
@@ -84,6 +85,41 @@ On the present circuits (commit 0eb621a: 2.25 nH coil, more fixed capacitance an
 | carrier, coarse 16, fine 128 (GHz) | 3.236 | 3.228 |
 | CPU of the bench under that load (s) | 1352 | 963 |
 
+### Maximum step of 2 ps
+
+Every transient of the bench now runs at a 2 ps maximum step, where it ran at 1 ps, which halves the steps of every DCO run. The trapezoidal rule lowers an LC tank's frequency by about (ωh)²/12, so the nominal run's settled frequency at tt moved from 3.23616 to 3.23584 GHz (-0.0099%). That shift is the same in every run, so it cancels in the pushing and in the phase steps. The kicks became 4 ps triangles on the 2 ps grid, where they were 3 ps pulses with 1 ps edges. Both carry 5 fC and are centred 2 ps after their start.
+
+The table compares four runs at tt on the present circuits (schematic). The first is the bench of the clean-clone sign-off run of the README (1 ps, 3 ps pulses, a 6.4 ns nominal run and 16 `.noise` decks). The second and third are `python3 benches/dco_noise.py --corner tt --step-ps 1` and `--step-ps 2` of the bench with the triangles and the single `.noise` deck, but still with the 6.4 ns nominal run. The 1 ps run's bias points and pushing were run again from its own kick run after the table check had stopped it (failure note "Noise table refused for a rounded carrier"). The last is the present bench, `signoff sim signoff/pll.toml dco_noise --corner tt`. The ISF figures are the peak and dc part of the fitted series and the magnitudes of its harmonics, in 10^11 rad/C, and the phase noise figures are estimates.
+
+| Figure at tt | 1 ps, sign-off run | 1 ps, triangles | 2 ps, triangles | Present bench, 2 ps |
+|---|---|---|---|---|
+| `tankp` ISF: peak, dc, harmonics 1 to 3 | 6.60, -1.992, 4.43 0.68 0.45 | 6.60, -1.993, 4.43 0.68 0.44 | 6.62, -1.967, 4.43 0.66 0.46 | 6.59, -1.965, 4.42 0.67 0.46 |
+| `tankn` ISF: peak, dc, harmonics 1 to 3 | 6.43, -2.066, 4.42 0.69 0.26 | 6.43, -2.061, 4.42 0.68 0.26 | 6.38, -2.039, 4.42 0.72 0.24 | 6.39, -2.047, 4.42 0.72 0.23 |
+| `ct` ISF: peak, dc, harmonics 2, 4 and 6 | 2.98, -2.022, 0.78 0.12 0.17 | 2.97, -2.022, 0.77 0.12 0.17 | 3.03, -1.994, 0.79 0.12 0.19 | 3.05, -1.993, 0.79 0.12 0.20 |
+| Largest ISF difference from the 1 ps run with triangles, `tankp`, `tankn`, `ct` (% of peak) | 0.13, 0.22, 0.54 | | 1.22, 1.37, 3.27 | 1.17, 1.41, 4.08 |
+| `pn_1mhz_dbc` (dBc/Hz) | -117.145 | -117.145 | -117.233 | -117.236 |
+| Pair, tail, bias, coil (dBc/Hz) | -121.25, -125.14, -121.58, -127.82 | -121.25, -125.14, -121.58, -127.82 | -121.33, -125.24, -121.70, -127.80 | -121.33, -125.24, -121.70, -127.81 |
+| Flicker corner (kHz) | 852.9 | 852.7 | 848.8 | 848.8 |
+| `pn_1mhz_push_dbc` (dBc/Hz) | -116.05 | -116.05 | -116.09 | -116.09 |
+| Pushing, tail (MHz/mA) and supply (MHz/V) | -42.27, -100.25 | -42.27, -100.28 | -42.24, -100.24 | -42.24, -100.24 |
+| CPU of the bench (s) | 939 | 790, the sum of its runs | 501 | 336 |
+
+At 2 ps the fitted ISFs lie within 1.4% of their peak of the 1 ps ISFs at the tank nodes and within 4.1% at `ct`, their dc parts are 0.7 to 1.4% smaller, and the total is 0.09 dB lower. The triangles against the pulses at 1 ps change the ISF by at most 0.54% of its peak and the total by less than 0.001 dB, so a 4 ps kick is still short against the 309 ps cycle. The present bench places its kicks from the 2.2 ns nominal run's last rising crossing, carried forward by whole settled periods, so they fall where they fell before, and its figures match the third column's. Kicks placed at an arbitrary phase moved the ISFs by several percent and the model bench's quick plan by 0.5 dB (failure note "Quick kick plan aliased by the kicks' places"). The zero crossings stay linearly interpolated: read with the cubic crossings of the frequency benches, the present tt run's ISFs move by at most 0.9% of their peak and their dc parts by 0.3%. The CPU figures come from a machine with 5 to 9 runs on 8 cores, like the sign-off run, so they scatter by about 20% from run to run.
+
+The kick count, the spacing, the first kick and the pushing runs stay as they were. 32 kicks are the fewest that fit the third harmonic at each tank node and the sixth at `ct` with every tail kick after a tank kick. The four pushing runs are 2.2 ns long and cost about 55 CPU-s together. A first kick at 4 ns instead of 6 ns saved 2 ns but read the tank's settling into the first kicks (failure note "Kicks started before the tank had settled"). A shorter spacing would read the steps before they settle: in the sign-off run's waveform, fitting from 0.8 ns after each kick instead of 1.0 ns moved the steps by 2 to 4% of the peak, and windows cut to a 1.8 ns spacing moved them by 1.1% rms. A run with a nominal 1.8 ns spacing stopped, because the placement on whole periods left a kick fewer than four crossings after it.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `startup_gain` (at least 2) | 3.386 | 3.386 | 2.374 | 2.374 | 4.160 | 4.160 |
+| `pn_1mhz_dbc` (at most -105 dBc/Hz), estimate | -117.145 | -117.236 | -117.284 | -117.325 | -114.853 | -114.965 |
+| Pair, tail, bias, coil (dBc/Hz) | -121.25, -125.14, -121.58, -127.82 | -121.33, -125.24, -121.70, -127.81 | -119.18, -127.46, -127.26, -125.68 | -119.21, -127.58, -127.39, -125.66 | -122.10, -123.57, -116.82, -128.92 | -122.09, -123.70, -116.97, -128.92 |
+| Flicker corner (kHz) | 852.9 | 848.8 | 499.4 | 494.2 | 1339.6 | 1330.3 |
+| `pn_1mhz_push_dbc` (dBc/Hz) | -116.05 | -116.09 | -117.11 | -117.14 | -113.07 | -113.08 |
+| Pushing, tail (MHz/mA) and supply (MHz/V) | -42.27, -100.25 | -42.24, -100.24 | -28.49, -73.84 | -28.48, -73.81 | -49.11, -108.97 | -49.07, -108.94 |
+| CPU of the bench (s) | 939 | 336 | 855 | 388 | 909 | 356 |
+
+"Before" is the bench of the clean-clone sign-off run of the README, and "after" is `signoff sim signoff/pll.toml dco_noise --corner CORNER` of the present bench, both on the schematic. Every row is met at every corner, and the phase noise moves by -0.04 to -0.11 dB. Against the sign-off run the fitted ISFs moved by at most 0.8% of their peak at the tank nodes and 2.1% at `ct` at ss, and by 1.9% and 4.5% at ff. The bench's CPU falls to 36 to 45% of the sign-off run's, under a load like that run's.
+
 ### Tail flicker
 
 The dc part of the ISF makes the tail's low-frequency noise the first concern. The first run at tt, before the tail gates were filtered (15:45, same command), gave -91.9 dBc/Hz at 1 MHz. The flicker of the bias block, mirrored 40 times into the tail, set the noise (its reference device `xm1` alone gave -92.7 dBc/Hz and the sink `xm3` -100.9 dBc/Hz), while the tail device's own flicker gave -131.5 dBc/Hz. The table shows the runs with the RC filter between `vbp` and the tail gates that `dco_core` now holds.
@@ -101,7 +137,7 @@ At ff the bias block still leads, through `xm1` (-116.8 dBc/Hz alone). The step 
 
 ## Pushing
 
-The pushing runs repeat the nominal run, 2.2 ns long, with a trim current of ±10 µA drawn from `vbp`, which moves the tail by about ±0.39 mA through the mirror, and with the supply of the oscillator, bias, drivers and buffers at ±5%. The frequency is the settled frequency that the coarse bench also measures: a fit of f - a exp(-(t - 0.6 ns)/tau) to the frequency of every cycle from 0.6 to 2.2 ns, with trap at a fixed 1 ps step in every run. The settling cancels in the pushing, which is a difference of two runs. The tail current is the tail device's drain current at the operating point.
+The pushing runs repeat the nominal run, 2.2 ns long, with a trim current of ±10 µA drawn from `vbp`, which moves the tail by about ±0.39 mA through the mirror, and with the supply of the oscillator, bias, drivers and buffers at ±5%. The frequency is the settled frequency that the coarse bench also measures: a fit of f - a exp(-(t - 0.6 ns)/tau) to the frequency of every cycle from 0.6 to 2.2 ns, with trap at a fixed 2 ps maximum step in every run. The settling and the trapezoidal rule's lowering of the frequency (about -0.01% at 2 ps against 1 ps, the same in every run) cancel in the pushing, which is a difference of two runs. The tail current is the tail device's drain current at the operating point.
 
 | Corner | df/dI tail (MHz/mA) | df/dVdd (MHz/V) | Nominal tail (mA) | Nominal swing (V, differential peak) |
 |---|---|---|---|---|
@@ -125,7 +161,7 @@ More tail current gives more swing and a lower frequency at every corner. A 1% s
 | `push_tail_mhz_per_ma`, `push_supply_mhz_per_v` | pushing |
 | `cpu_s` | CPU seconds of every ngspice run of the bench |
 
-`sources(setting)` in `benches/dco_noise.py` returns `pn_1mhz_dbc`, `flicker_corner_hz` and the parts by source for the model bench, which loads the script with `bbpll.spice.load_bench("dco_noise")`.
+`sources(setting)` in `benches/dco_noise.py` returns `pn_1mhz_dbc`, `flicker_corner_hz` and the parts by source for the model bench, which loads the script with `bbpll.spice.load_bench("dco_noise")`. With `quick=True` it runs the quick plan: 6 kicks at each node in the order `tankp`, `tankn`, `ct`, the ISF to the second harmonic and 8 bias points, at the same 2 ps step. In `signoff sim signoff/pll.toml model --corner tt` it took 188 CPU-s, against 507 in the clean-clone sign-off run, and gave -117.04 dBc/Hz with an 827 kHz flicker corner, against -116.96 dBc/Hz and 840 kHz there (estimates, schematic).
 
 ## Limits of the estimate
 
