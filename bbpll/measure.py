@@ -61,16 +61,19 @@ def check_wave(t, v):
     return t, v
 
 
+def crossing_samples(above, direction):
+    """Index of the sample before each crossing in the given direction."""
+    if direction == "rise":
+        return np.nonzero(~above[:-1] & above[1:])[0]
+    if direction == "fall":
+        return np.nonzero(above[:-1] & ~above[1:])[0]
+    raise MeasurementError(f"unknown direction {direction!r}")
+
+
 def crossings(t, v, level, direction="rise"):
     """Times where v crosses level, linearly interpolated."""
     t, v = check_wave(t, v)
-    above = v >= level
-    if direction == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    elif direction == "fall":
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    else:
-        raise MeasurementError(f"unknown direction {direction!r}")
+    index = crossing_samples(v >= level, direction)
     v0, v1 = v[index], v[index + 1]
     return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
 
@@ -82,13 +85,7 @@ def tank_crossings(t, vd, direction="rise"):
     that follows the tank's shape, which moved single frequencies by up to 25 ppm against 1 ps.
     """
     t, vd = check_wave(t, vd)
-    above = vd >= 0.0
-    if direction == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    elif direction == "fall":
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    else:
-        raise MeasurementError(f"unknown direction {direction!r}")
+    index = crossing_samples(vd >= 0.0, direction)
     v0, v1 = vd[index], vd[index + 1]
     width = t[index + 1] - t[index]
     # Take the first and last intervals as straight lines, since they lack a sample outside.
