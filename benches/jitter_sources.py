@@ -492,6 +492,17 @@ def jitter_from_noise(step_weights, white, flicker, fnoise=FNOISE, low=LOW_HZ, h
 
 # Paths
 
+def held_noise(setting, name, deck, params, text, times, step):
+    """White and flicker jitter of the weighted output over the held instants, and the run's CPU seconds."""
+    params = dict(params, hold=2, points=len(times))
+    folder, _, cpu = run(setting, name, deck, params, text)
+    table = read_table(os.path.join(folder, NOISE), "frequency")
+    if len(table["frequency"]) != len(times) or np.any(np.abs(table["frequency"] / FNOISE - 1) > 1e-6):
+        raise MeasurementError(f"{name}: {len(table['frequency'])} noise rows for {len(times)} instants at {FNOISE:g} Hz")
+    white_s, flicker_s = jitter_from_noise(step, *split_noise(table))
+    return white_s, flicker_s, cpu
+
+
 def edge_path(setting, name, path):
     """Jitter of a buffer or divider edge from held .noise along the edge; returns figures and CPU seconds."""
     vdd = setting["vdd"]
@@ -535,14 +546,8 @@ def edge_path(setting, name, path):
     step = trapezoid_weights(times, inside_any)
 
     text, names = hold_text(waves, times, weights, driven=driven)
-    params.update(hold=2, points=len(times))
-    folder, _, seconds = run(setting, name, path["deck"], params, text)
+    white_s, flicker_s, seconds = held_noise(setting, name, path["deck"], params, text, times, step)
     cpu += seconds
-    table = read_table(os.path.join(folder, NOISE), "frequency")
-    if len(table["frequency"]) != len(times) or np.any(np.abs(table["frequency"] / FNOISE - 1) > 1e-6):
-        raise MeasurementError(f"{name}: {len(table['frequency'])} noise rows for {len(times)} instants at {FNOISE:g} Hz")
-    white, flicker = split_noise(table)
-    white_s, flicker_s = jitter_from_noise(step, white, flicker)
     log(f"{name}: {len(edges)} nodes on the edge, {len(times)} held instants, "
         f"white {white_s * 1e12:.4f} ps, flicker {flicker_s * 1e12:.4f} ps, {cpu:.1f} CPU-s")
     return {"white_ps": white_s * 1e12, "flicker_ps": flicker_s * 1e12, "edges": edges,
@@ -700,14 +705,8 @@ def detector(setting):
     check_held(held, waves, names, times)
 
     text, names = kick_text([], waves, times, weights, driven)
-    params.update(hold=2, points=len(times))
-    folder, _, seconds = run(setting, name, path["deck"], params, text)
+    white_s, flicker_s, seconds = held_noise(setting, name, path["deck"], params, text, times, step)
     cpu += seconds
-    table = read_table(os.path.join(folder, NOISE), "frequency")
-    if len(table["frequency"]) != len(times) or np.any(np.abs(table["frequency"] / FNOISE - 1) > 1e-6):
-        raise MeasurementError(f"{name}: {len(table['frequency'])} noise rows for {len(times)} instants at {FNOISE:g} Hz")
-    white, flicker = split_noise(table)
-    white_s, flicker_s = jitter_from_noise(step, white, flicker)
     log(f"{name}: balance slope {slope * 1e-12 * 1e3:.2f} mV/ps at {(samples[sample]) * 1e9:.3f} ns, "
         f"{len(kick_rows)} kicks, {len(times)} held instants, white {white_s * 1e12:.4f} ps, "
         f"flicker {flicker_s * 1e12:.4f} ps, {cpu:.1f} CPU-s")
