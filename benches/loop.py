@@ -168,7 +168,7 @@ def coarse_levels(coarse, vdd, levels=None):
 def early_means(run):
     """Mean of each coarse switch node over the whole tank cycles of LEVEL_WINDOW."""
     # whole tank cycles only, since the switch nodes swing with the tank
-    zeros = measure.crossings(run["t"], run["tank"], 0.0, "rise")
+    zeros = measure.tank_crossings(run["t"], run["tank"], "rise")
     zeros = zeros[(zeros > LEVEL_WINDOW[0]) & (zeros < LEVEL_WINDOW[1])]
     if zeros.size < 2:
         raise measure.MeasurementError("the tank does not swing in the level window")
@@ -278,7 +278,7 @@ def read_run(setting, name, vdd, least=2):
 
 
 def dco_frequency(run, start, stop):
-    zeros = measure.crossings(run["t"], run["tank"], 0.0, "rise")
+    zeros = measure.tank_crossings(run["t"], run["tank"], "rise")
     zeros = zeros[(zeros > start) & (zeros < stop)]
     return measure.frequency(zeros)
 
@@ -421,7 +421,7 @@ def main():
     threshold = measure.decision_threshold(phases_all, decided)
 
     # simulator's frequency noise at the held code, over one reference cycle
-    zeros = measure.crossings(run["t"], run["tank"], 0.0, "rise")
+    zeros = measure.tank_crossings(run["t"], run["tank"], "rise")
     zeros = zeros[(zeros > SETTLE) & (zeros < ref_edges[START_EDGE + 1])]
     sim_noise, drift = measure.window_frequency_noise(zeros, NOISE_WINDOW, NOISE_HOP)
 
