@@ -195,7 +195,7 @@ The held frequency comes from the tank, as the map does, because the divider's d
 
 ### Figures at tt, 1 ps and 2 ps
 
-The 1 ps column is the clean-clone sign-off run of 23 December 2026 (commit e43fd20), which also started the switch nodes from their measured fall alone and took the held frequency from the divided edges. The 2 ps column is `signoff sim signoff/pll.toml loop --corner tt` on the bench of commit e2d6559 with `LOOP_PARALLEL=1`, run beside the same bench at ss and ff on a machine shared with other simulations (load 7 to 9 on 8 cores). Both are schematic runs. The start code and fraction come from each run's own search, and a 2 ps step reads every frequency about 0.01 % lower (fine 96: 3.202043 GHz at 1 ps, 3.201791 GHz at 2 ps), so the held code moved by one.
+The 1 ps column is the clean-clone sign-off run of 23 December 2026 (commit e43fd20), which also started the switch nodes from their measured fall alone and took the held frequency from the divided edges. The 2 ps column is `signoff sim signoff/pll.toml loop --corner tt` on the bench of commit b2c5eb8 with `LOOP_PARALLEL=1`, run beside the same bench at ss and ff on a machine shared with other simulations (load about 5 on 8 cores). Both are schematic runs. The start code and fraction come from each run's own search, and a 2 ps step reads every frequency about 0.01 % lower (fine 96: 3.202043 GHz at 1 ps, 3.201791 GHz at 2 ps), so the held code moved by one.
 
 | Figure | tt, 1 ps, sign-off | tt, 2 ps |
 |---|---|---|
@@ -203,33 +203,33 @@ The 1 ps column is the clean-clone sign-off run of 23 December 2026 (commit e43f
 | Start error (ps) | 8.263 | 7.490 |
 | Mean phase error, last 8 cycles (ps) | 0.534 | 1.201 |
 | Peak-to-peak, last 8 cycles (ps) | 2.875 | 4.307 |
-| Model difference (%) | 2.41 | 5.27 |
+| Model difference (%) | 2.41 | 5.33 |
 | Detector threshold in the loop (ps) | -0.065 | -0.368 |
-| Fine step of the search (kHz) | 261.37 | 261.33 |
-| Simulator's frequency noise (kHz) | 2.026 | 0.323 |
-| Held drift (kHz/ns) | 1.371 | 0.116 |
+| Fine step of the search (kHz) | 261.37 | 261.34 |
+| Simulator's frequency noise (kHz) | 2.026 | 0.383 |
+| Held drift (kHz/ns) | 1.371 | 0.115 |
 | Largest early mean of a switch node off its bias level (mV) | not measured | 0.35 |
-| Divided edges' held frequency less the tank's (kHz) | not measured | 19.11 |
+| Divided edges' held frequency less the tank's (kHz) | not measured | 19.07 |
 | Power (mW) | 10.452 | 10.453 |
 | Codes visited, cycles off the map, logic mismatches | 4, 0, 0 | 4, 0, 0 |
-| Bench CPU (s) | 2145 | 1357 |
+| Bench CPU (s) | 2145 | 1281 |
 
 ### Figures at the three corners, 2 ps
 
-These come from the three runs `signoff sim signoff/pll.toml loop --corner C` of commit e2d6559 above, schematic, made at the same time. The sign-off run at 1 ps gave 2.41, 12.04 and 20.81 % of model difference.
+These come from the three runs `signoff sim signoff/pll.toml loop --corner C` of commit b2c5eb8 above, schematic, made at the same time. The bench of commit e2d6559, which read the tank's crossings by linear interpolation, gave the same codes and closed runs, and 5.27, 7.17 and 2.16 %. The sign-off run at 1 ps gave 2.41, 12.04 and 20.81 % of model difference.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Mean phase error, last 8 of 20 cycles after the 8 ps step | at most 2 ps | 1.20 ps | 0.92 ps | 0.87 ps |
 | Peak-to-peak, last 8 cycles | none | 4.31 ps | 2.25 ps | 3.70 ps |
-| Model difference | at most 20 % | 5.27 % | 7.17 % | 2.16 % |
+| Model difference | at most 20 % | 5.33 % | 7.17 % | 1.82 % |
 | Cycles whose fine code the logic's copy does not reproduce | 0 | 0 | 0 | 0 |
-| Simulator's frequency noise over one reference cycle | at most 15 kHz | 0.32 kHz | 0.47 kHz | 0.20 kHz |
+| Simulator's frequency noise over one reference cycle | at most 15 kHz | 0.38 kHz | 0.47 kHz | 0.20 kHz |
 | Power | at most 24 mW at tt | 10.45 mW | 8.53 mW | 12.76 mW |
 | Held code | none | 102 + 218/256 | 61 + 124/256 | 133 + 177/256 |
 | Start error | none | 7.49 ps | 8.92 ps | 8.66 ps |
 | Detector threshold in the loop | none | -0.37 ps | -0.37 ps | -0.24 ps |
-| Held drift | none | 0.116 kHz/ns | 0.120 kHz/ns | 0.029 kHz/ns |
+| Held drift | none | 0.115 kHz/ns | 0.119 kHz/ns | 0.012 kHz/ns |
 | Largest early mean of a switch node off its bias level | none | 0.35 mV | 0.55 mV | 1.08 mV |
 | Divided edges' held frequency less the tank's | none | 19.1 kHz | 65.6 kHz | 4.6 kHz |
 | Codes visited, cycles off the map | none | 4, 0 | 3, 0 | 4, 0 |
@@ -242,13 +242,13 @@ The bench prints the ngspice CPU of each step (`cpu_levels_s`, `cpu_search_s`, `
 
 | CPU seconds, 2 ps | tt | ss | ff |
 |---|---|---|---|
-| Start levels | 54 | 45 | 54 |
-| Search | 84 | 77 | 90 |
-| Closed run | 1157 | 1127 | 1181 |
-| Fine map | 57 | 49 | 78 |
-| Whole bench, as run above | 1357 | 1302 | 1407 |
+| Start levels | 49 | 46 | 55 |
+| Search | 75 | 79 | 80 |
+| Closed run | 1054 | 963 | 1079 |
+| Fine map | 99 | 69 | 98 |
+| Whole bench, as run above | 1281 | 1160 | 1316 |
 
-The same bench at tt run alone afterwards (`signoff sim signoff/pll.toml loop --corner tt`, two ngspice runs at once, load 3 to 6 from other simulations) gave every figure to the last digit and took 1157 s (44 s start levels, 79 s search, 962 s closed run, 68 s fine map). The sign-off runs eight simulations at once, which costs about 1.5 to 2 times the CPU of a run alone, so the bench is still over its budget of 20 minutes a corner there. The closed run takes 83 % of the bench, and it cannot be shorter than its 20 locked cycles and the held cycles before them.
+The bench of commit e2d6559 at tt, run alone (`signoff sim signoff/pll.toml loop --corner tt`, two ngspice runs at once, load 3 to 6 from other simulations), gave the figures of its three-corner run to the last digit and took 1157 s (44 s start levels, 79 s search, 962 s closed run, 68 s fine map). The sign-off runs eight simulations at once, which costs about 1.5 to 2 times the CPU of a run alone, so the bench is still over its budget of 20 minutes a corner there. The closed run takes 80 to 85 % of the bench, and it cannot be shorter than its 20 locked cycles and the held cycles before them.
 
 ## Limits of the model
 
