@@ -238,7 +238,7 @@ The start error spreads over the 2 ps grid of the reference edges and the divide
 
 ### CPU
 
-The bench prints the ngspice CPU of each step (`cpu_levels_s`, `cpu_search_s`, `cpu_closed_s`, `cpu_map_s`) and `cpu_s` for the whole bench. The closed run is about 85 % of it, and it is bound by its maximum step.
+The bench prints the ngspice CPU of each step (`cpu_levels_s`, `cpu_search_s`, `cpu_closed_s`, `cpu_map_s`) and `cpu_s` for the whole bench. The closed run is 80 to 85 % of it, and it is bound by its maximum step.
 
 | CPU seconds, 2 ps | tt | ss | ff |
 |---|---|---|---|
