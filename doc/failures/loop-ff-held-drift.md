@@ -24,7 +24,7 @@ The early mean (over the whole tank cycles from 2 to 5 ns) moves by only 0.72 to
 | Measured fall added, as before | +159 and +183 mV | -44.8 and -28.4 mV |
 | Secant step | +222 and +216 mV | under 0.2 mV |
 
-These levels and the second row below come from `signoff sim signoff/pll.toml loop --corner ff` (schematic, 2 ps maximum step, `LOOP_PARALLEL=1`, with tt and ss at the same time). The frequency of each held window comes from the tank's zero crossings in the closed run. After the fix the held cycles are flat to 1 kHz, and at tt and ss the drift fell from 1.371 and 1.502 kHz/ns to 0.116 and 0.120 kHz/ns.
+These levels and the second row below come from `signoff sim signoff/pll.toml loop --corner ff` on the bench of commit e2d6559 (schematic, 2 ps maximum step, `LOOP_PARALLEL=1`, with tt and ss at the same time). With the cubic tank crossings of commit b2c5eb8 the same run reads 0.012 kHz/ns. The frequency of each held window comes from the tank's zero crossings in the closed run. After the fix the held cycles are flat to 1 kHz, and at tt and ss the drift fell from 1.371 and 1.502 kHz/ns to 0.116 and 0.120 kHz/ns.
 
 | Held windows at ff (ns) | 2 to 5.5 | 5.5 to 15.5 | 15.5 to 25.5 | 25.5 to 35.5 | 35.5 to 45.5 | Drift |
 |---|---|---|---|---|---|---|
