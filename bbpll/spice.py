@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 import time
@@ -19,6 +20,32 @@ LEAF_CELLS = ["coarse_bank", "fine_bank", "bank_drivers", "coil", "bias", "cml2c
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or printed an error."""
+
+
+# Log lines that void a run, in lower case
+FAILURE_MARKS = ("fatal", "could not find a valid modelname", "simulation(s) aborted", "timestep too small")
+
+
+def check_log(name, text, code, marks=(), failed_measures=False):
+    """Fail a run that exited non-zero or printed an error, any of marks, or with failed_measures a failed measure."""
+    marks = FAILURE_MARKS + tuple(marks)
+    problems = [line for line in text.splitlines()
+                if line.lower().startswith("error") or any(mark in line.lower() for mark in marks)
+                or failed_measures and re.match(r"^\w+\s*=?\s*failed", line, re.I)]
+    if code != 0 or problems:
+        detail = problems[0] if problems else f"exit code {code}"
+        raise SimulationError(f"{name}: {detail}")
+
+
+def with_params(text, values, digits=9):
+    """Set .param values of a deck's text; every name must already be there."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\b.*?\b{name}=)(\S+)", re.M)
+        if not pattern.search(text):
+            raise SimulationError(f"deck has no parameter {name}")
+        shown = f"{value:.{digits}g}" if isinstance(value, float) else str(value)
+        text = pattern.sub(lambda match: match.group(1) + shown, text, count=1)
+    return text
 
 
 def log(message):
@@ -96,14 +123,7 @@ def finish(process, timeout):
     after = os.times()
     with open(process.log_path) as handle:
         text = handle.read()
-    problems = [line for line in text.splitlines()
-                if line.lower().startswith("error") or "fatal" in line.lower()
-                or "could not find a valid modelname" in line.lower()
-                or "simulation(s) aborted" in line.lower()
-                or "timestep too small" in line.lower()]
-    if code != 0 or problems:
-        detail = problems[0] if problems else f"exit code {code}"
-        raise SimulationError(f"{os.path.basename(process.log_path)}: {detail}")
+    check_log(os.path.basename(process.log_path), text, code)
     return (after.children_user + after.children_system) - (before.children_user + before.children_system)
 
 

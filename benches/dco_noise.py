@@ -165,16 +165,6 @@ def plan_kicks(rise, period, pattern=KICK_PATTERN, repeats=KICK_REPEATS, first=N
     return kicks
 
 
-def with_params(text, values):
-    """Set .param values of a deck's text; every name must already be there."""
-    for name, value in values.items():
-        pattern = re.compile(rf"^(\.param\b.*?\b{name}=)(\S+)", re.M)
-        if not pattern.search(text):
-            raise spice.SimulationError(f"deck has no parameter {name}")
-        text = pattern.sub(lambda match: match.group(1) + format_value(value), text, count=1)
-    return text
-
-
 def with_points(text, blocks):
     """Put control blocks in place of the deck's lines from "* points" to "* end of points"."""
     lines = text.splitlines()
@@ -189,10 +179,6 @@ def with_points(text, blocks):
     return "\n".join(lines[:first] + body + lines[last + 1:]) + "\n"
 
 
-def format_value(value):
-    return f"{value:.6g}" if isinstance(value, float) else str(value)
-
-
 def run_deck(setting, name, deck, values, kicks=(), points=None):
     """Write a run folder, run its deck and return the RESULT figures, the folder and the CPU seconds."""
     folder = os.path.join(setting["dir"], "dco_noise", name)
@@ -205,7 +191,7 @@ def run_deck(setting, name, deck, values, kicks=(), points=None):
     with open(os.path.join(folder, "dco_noise_setup.inc"), "w") as handle:
         handle.write(setup_text(setting, kicks))
     with open(deck) as handle:
-        text = with_params(handle.read(), values)
+        text = spice.with_params(handle.read(), values, digits=6)
     if points is not None:
         text = with_points(text, points)
     path = os.path.join(folder, os.path.basename(deck))
@@ -223,7 +209,7 @@ def run_deck(setting, name, deck, values, kicks=(), points=None):
             raise spice.SimulationError(f"{name}: time-out after {TIMEOUT} s")
     with open(log_path) as handle:
         text = handle.read()
-    check_log(name, text, os.waitstatus_to_exitcode(status))
+    spice.check_log(name, text, os.waitstatus_to_exitcode(status), failed_measures=True)
     return parse_results(text), folder, usage.ru_utime + usage.ru_stime
 
 
@@ -238,18 +224,6 @@ def wait_for(process):
             os.kill(process.pid, signal.SIGKILL)
             raise subprocess.TimeoutExpired(process.args, TIMEOUT)
         time.sleep(0.2)
-
-
-def check_log(name, text, code):
-    problems = [line for line in text.splitlines()
-                if line.lower().startswith("error") or "fatal" in line.lower()
-                or "could not find a valid modelname" in line.lower()
-                or "simulation(s) aborted" in line.lower()
-                or "timestep too small" in line.lower()
-                or re.match(r"^\w+\s*=?\s*failed", line, re.I)]
-    if code != 0 or problems:
-        detail = problems[0] if problems else f"exit code {code}"
-        raise spice.SimulationError(f"{name}: {detail}")
 
 
 parse_results = measure.result_lines

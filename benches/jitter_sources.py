@@ -143,16 +143,10 @@ def deck_text(setting, deck, params):
     includes = [f".include {setting['header']}", f".include {setting['netlist']}",
                 f".include {corners.kit_cells()}"]
     text = "\n".join([lines[0], *includes, *kept])
-    for name, value in {"vdd": setting["vdd"], **params}.items():
-        pattern = re.compile(rf"^(\.param\b.*?\b{name}=)(\S+)", re.M)
-        if not pattern.search(text):
-            raise spice.SimulationError(f"{deck} has no parameter {name}")
-        text = pattern.sub(lambda match: match.group(1) + format_value(value), text, count=1)
-    return text
-
-
-def format_value(value):
-    return f"{value:.9g}" if isinstance(value, float) else str(value)
+    try:
+        return spice.with_params(text, {"vdd": setting["vdd"], **params})
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{deck}: {error}") from None
 
 
 def run(setting, name, deck, params, hold_text):
@@ -189,16 +183,7 @@ def run(setting, name, deck, params, hold_text):
 
 
 def check_log(name, text, code):
-    problems = [line for line in text.splitlines()
-                if line.lower().startswith("error") or "fatal" in line.lower()
-                or "could not find a valid modelname" in line.lower()
-                or "simulation(s) aborted" in line.lower()
-                or "timestep too small" in line.lower()
-                or "no such vector" in line.lower()
-                or "singular matrix" in line.lower()]
-    if code != 0 or problems:
-        detail = problems[0] if problems else f"exit code {code}"
-        raise spice.SimulationError(f"{name}: {detail}")
+    spice.check_log(name, text, code, marks=("no such vector", "singular matrix"))
     if "RESULT done 1" not in text:
         raise spice.SimulationError(f"{name}: the deck did not finish")
 

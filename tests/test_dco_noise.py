@@ -227,9 +227,9 @@ def test_results_and_parameters():
     with pytest.raises(MeasurementError):
         bench.need({"freq": float("nan")}, ("freq",), "run")
     text = ".param coarse=16 fine=128 supply=1\n"
-    assert bench.with_params(text, {"fine": 64, "supply": 0.95}) == ".param coarse=16 fine=64 supply=0.95\n"
+    assert bench.spice.with_params(text, {"fine": 64, "supply": 0.95}, digits=6) == ".param coarse=16 fine=64 supply=0.95\n"
     with pytest.raises(SimulationError):
-        bench.with_params(text, {"mode": 1})
+        bench.spice.with_params(text, {"mode": 1}, digits=6)
 
 
 def test_pushed_total_rescales_tail_flicker_only():
