@@ -492,7 +492,7 @@ def main():
     print(f"threshold_ps = {threshold * 1e12:.3f}")
     print(f"sim_frequency_noise_khz = {sim_noise / 1e3:.3f}")
     print(f"sim_frequency_noise_limit_khz = {-step / 10e3:.3f}")
-    print(f"held_drift_khz_per_ns = {drift * 1e-12:.3f}")
+    print(f"held_drift_khz_per_ns = {abs(drift) * 1e-12:.3f}")
     print(f"switch_start_error_mv = {switch_error * 1e3:.2f}")
     print(f"held_divided_offset_khz = {(f_held_divided - f_held) / 1e3:.2f}")
     print(f"map_codes = {len(visited)}")
