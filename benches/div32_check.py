@@ -13,9 +13,11 @@ REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, REPO)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bbpll import corners, spice  # noqa: E402
-from div32_measure import crossings, first_edge_count  # noqa: E402
+from div32_measure import crossings, first_edge_count, margins  # noqa: E402
 
 RELEASE = 2e-9
+# clk edges from the chain's wrap to the retimed edge: q4 on the next q1 rise, then on the next q0 rise
+LATENCY = 6
 
 DECK = """* Divide-by-32 bench
 {header}
@@ -53,7 +55,8 @@ tran 1p {tstop} 0 {step}
 meas tran idd_div avg i(vddd) from={t_avg0} to={t_avg1}
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(rst_n) v(xdiv.q0) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(div)
+wrdata waves.txt v(clk) v(rst_n) v(xdiv.q0) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(xdiv.r1) v(xdiv.r0)
++ v(xdiv.xr1.c) v(xdiv.xr0.c) v(xdiv.xr1.a) v(xdiv.xr0.a) v(div)
 .endc
 .end
 """
@@ -63,9 +66,9 @@ def deck(corner, preset, freq, amp, periods, step):
     vdd = corners.CORNERS[corner]["vdd"]
     presets = "\n".join(
         f"vp{k} p{k} 0 {vdd if (preset >> k) & 1 else 0}" for k in range(5))
-    tstop = RELEASE + (preset + 1 + 32 * periods + 4) / freq + 2e-9
+    tstop = RELEASE + (preset + 1 + LATENCY + 32 * periods + 4) / freq + 2e-9
     # average over whole divider periods after the first edge
-    t_avg0 = RELEASE + (preset + 2) / freq + 1e-9
+    t_avg0 = RELEASE + (preset + 2 + LATENCY) / freq + 1e-9
     t_avg1 = t_avg0 + 32 * max(periods - 1, 1) / freq
     return DECK.format(
         header=corners.header(corner), kit_cells=corners.kit_cells(), repo=REPO,
@@ -85,8 +88,8 @@ def read_waves(path):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
-def run(corner, preset, freq, amp, periods, step, label):
-    folder = os.path.join("/tmp/div", f"div32_{label}")
+def run(corner, preset, freq, amp, periods, step, label, base):
+    folder = os.path.join(base, f"div32_{label}")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -110,11 +113,26 @@ def figures(w, corner, preset, freq, idd, cpu):
     half = vdd / 2
     clk = crossings(t, w["v(clk)"], half)
     release = crossings(t, w["v(rst_n)"], half)[0]
-    stages = [crossings(t, w[f"v(xdiv.q{k})"], half) for k in (4, 3, 2, 1, 0)]
+    # the retimed edge goes back through r0 and q0 to its clk edge
+    stages = [crossings(t, w[f"v(xdiv.{name})"], half) for name in ("r0", "q0")]
     div_rise = crossings(t, w["v(div)"], half)
     div_fall = crossings(t, w["v(div)"], half, rising=False)
     n, trigger = first_edge_count(release, div_rise, stages, clk)
     out = {"preset": preset, "first_edge_n": n}
+
+    # setup and hold of each retiming flop at its internal clock, both data edges
+    for flop, data in (("xr1", "q4"), ("xr0", "r1")):
+        clock = crossings(t, w[f"v(xdiv.{flop}.c)"], half)
+        clock = clock[clock > release]
+        edges = np.sort(np.concatenate([crossings(t, w[f"v(xdiv.{data})"], half, rising=way)
+                                        for way in (True, False)]))
+        setup, hold = margins(edges[edges > release], clock)
+        out[f"{flop[1:]}_setup_ps"] = setup * 1e12
+        out[f"{flop[1:]}_hold_ps"] = hold * 1e12
+        # setup left once the input latch has followed d
+        latch = np.sort(np.concatenate([crossings(t, w[f"v(xdiv.{flop}.a)"], half, rising=way)
+                                        for way in (True, False)]))
+        out[f"{flop[1:]}_latch_setup_ps"] = margins(latch[latch > release], clock)[0] * 1e12
     out["div_delay_ps"] = (div_rise[div_rise > release][0] - trigger) * 1e12
     # division ratio from the clk edges between div rising edges
     after = div_rise[div_rise > release]
@@ -145,23 +163,27 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", nargs="*", default=["tt"])
     parser.add_argument("--presets", nargs="*", type=int, default=[0, 1, 16, 31])
+    parser.add_argument("--all-presets", action="store_true")
     parser.add_argument("--freq", type=float, default=3.2e9)
     parser.add_argument("--amp", type=float, default=0.6)
     parser.add_argument("--periods", type=int, default=3)
     parser.add_argument("--step", type=float, default=4e-12)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--dir", default=os.path.join(REPO, "build", "runs", "div32"))
     args = parser.parse_args()
+    if args.all_presets:
+        args.presets = list(range(32))
     jobs = [(c, p, args.freq, args.amp, args.periods, args.step,
-             f"{c}_p{p}_{args.freq / 1e9:g}") for c in args.corners for p in args.presets]
+             f"{c}_p{p}_{args.freq / 1e9:g}", os.path.abspath(args.dir)) for c in args.corners for p in args.presets]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda j: run(*j), jobs))
     failed = False
     for job, f in zip(jobs, results):
-        print(f"run {job[-1]}")
+        print(f"run {job[-2]}")
         for key, value in f.items():
             print(f"  {key} = {value:.4g}")
         faults = []
-        if f["first_edge_n"] != job[1] + 1:
+        if f["first_edge_n"] != job[1] + 1 + LATENCY:
             faults.append("first edge count")
         if f["div_periods"] < args.periods or f["ratio_min"] != 32 or f["ratio_max"] != 32:
             faults.append("division ratio")

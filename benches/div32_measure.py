@@ -49,3 +49,24 @@ def first_edge_count(release, div_rises, stage_rises, clk_rises):
     if trigger <= release:
         raise ValueError("first div edge was triggered before release")
     return int(np.count_nonzero((clk_rises > release) & (clk_rises <= trigger))), trigger
+
+
+def margins(data_edges, clock_rises):
+    """Least setup and hold of data edges against the clock rises either side of each.
+
+    Setup is the time from a data edge to the next clock rise, hold the time
+    from the clock rise before it. Only edges with a clock rise on both sides count.
+    """
+    data_edges = np.asarray(data_edges, dtype=float)
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    if clock_rises.ndim != 1 or len(clock_rises) < 2 or np.any(np.diff(clock_rises) <= 0):
+        raise ValueError("the clock needs two or more rising edges in order")
+    if not np.all(np.isfinite(data_edges)) or not np.all(np.isfinite(clock_rises)):
+        raise ValueError("garbled edge times")
+    inside = data_edges[(data_edges > clock_rises[0]) & (data_edges < clock_rises[-1])]
+    if len(inside) == 0:
+        raise ValueError("no data edge between two clock rises")
+    after = np.searchsorted(clock_rises, inside, side="right")
+    setup = clock_rises[after] - inside
+    hold = inside - clock_rises[after - 1]
+    return float(setup.min()), float(hold.min())

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-from div32_measure import crossings, first_edge_count, trigger_chain  # noqa: E402
+from div32_measure import crossings, first_edge_count, margins, trigger_chain  # noqa: E402
 
 
 def square(t, period, delay=0.0):
@@ -54,3 +54,32 @@ def test_garbled_input_fails():
         crossings([0, 1], [0, 1, 2], 0.5)
     with pytest.raises(ValueError):
         first_edge_count(5.0, np.array([1.0]), [], np.array([0.5, 1.5]))
+
+
+def test_margins_known_window():
+    # clock rises every 600 ps; data 150 ps after one rise and 200 ps before another
+    clock = 600e-12 * np.arange(1, 10)
+    data = np.array([clock[1] + 150e-12, clock[5] - 200e-12])
+    setup, hold = margins(data, clock)
+    assert setup == pytest.approx(200e-12)
+    assert hold == pytest.approx(150e-12)
+
+
+def test_margins_worst_in_either_order():
+    clock = 1e-9 * np.arange(1, 10)
+    tight_setup = clock[2] - 100e-12
+    tight_hold = clock[6] + 50e-12
+    for data in ([tight_setup, tight_hold], [tight_hold, tight_setup]):
+        setup, hold = margins(np.array(data), clock)
+        assert setup == pytest.approx(100e-12)
+        assert hold == pytest.approx(50e-12)
+
+
+def test_margins_bad_input_fails():
+    clock = 1e-9 * np.arange(1, 5)
+    with pytest.raises(ValueError):
+        margins(np.array([0.5e-9]), clock)
+    with pytest.raises(ValueError):
+        margins(np.array([1.5e-9]), clock[::-1])
+    with pytest.raises(ValueError):
+        margins(np.array([np.nan]), clock)
