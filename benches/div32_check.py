@@ -13,7 +13,7 @@ REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, REPO)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bbpll import corners, spice  # noqa: E402
-from div32_measure import crossings, first_edge_count, margins  # noqa: E402
+from div32_measure import crossings, first_edge_count, flop_window, margins  # noqa: E402
 
 RELEASE = 2e-9
 # clk edges from the chain's wrap to the retimed edge: q4 on the next q1 rise, then on the next q0 rise
@@ -62,6 +62,74 @@ wrdata waves.txt v(clk) v(rst_n) v(xdiv.q0) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(x
 """
 
 
+WINDOW_DECK = """* Retiming flop window
+{header}
+.include {repo}/circuits/div32.sp
+
+.param vdd={vdd} t_data=1n
+vdd vdd 0 {{vdd}}
+vrst rst 0 0
+vrst_n rst_n 0 {{vdd}}
+vp p 0 0
+
+* clock: a 60 ps edge through 50 ohm into an inverter of its stage's output size
+vck cks 0 pulse({{vdd}} 0 0.2n 60p 60p 0.3n 0.8n)
+rck cks ckr 50
+xnc cin ckr 0 0 sky130_fd_pr__nfet_01v8 w={clock_n:g} l=0.15
+xpc cin ckr vdd vdd sky130_fd_pr__pfet_01v8 w={clock_p:g} l=0.15
+
+* data the same way, from the output size of the stage or flop before
+vd ds 0 pwl(0 {d_from} {{t_data}} {d_from} {{t_data+60p}} {d_to})
+rd ds dr 50
+xnd d dr 0 0 sky130_fd_pr__nfet_01v8 w={data_n:g} l=0.15
+xpd d dr vdd vdd sky130_fd_pr__pfet_01v8 w={data_p:g} l=0.15
+
+xf cin d rst rst_n p q vdd 0 div32_flop s={s}
+* next stage, the output buffer's first inverter
+xnl ql q 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
+xpl ql q vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15
+
+.control
+set num_threads=1
+option method=trap
+let times = vector({count}) * {spacing} + {first}
+let k = 0
+while k < {count}
+  let t_now = times[k]
+  alterparam t_data = $&t_now
+  reset
+  tran 1p 1.7n 0 2p
+  let tc = -1
+  let td = -1
+  let tq = -1
+  meas tran tc when v(xf.c)={half} rise=2
+  meas tran td when v(d)={half} cross=1
+  meas tran tq when v(q)={half} cross=1 from=0.95n
+  let after = v(q)[length(v(q)) - 1]
+  meas tran q_low min v(q) from=0.95n to=1.7n
+  meas tran q_high max v(q) from=0.95n to=1.7n
+  echo $&t_now $&td $&tc $&tq $&after $&q_low $&q_high >> window_raw.txt
+  destroy all
+  let k = k + 1
+end
+echo done >> window_raw.txt
+.endc
+.end
+"""
+
+
+def window_deck(corner, scale, rising, first=0.75e-9, spacing=5e-12, count=101):
+    vdd = corners.CORNERS[corner]["vdd"]
+    levels = (vdd, 0.0) if rising else (0.0, vdd)
+    # xr1: clock q1 from stage 1, data q4 from stage 4; xr0: clock q0 from stage 0, data from xr1
+    clock_scale, data_scale = (1, 1) if scale == 2 else (4, 2)
+    return WINDOW_DECK.format(header=corners.header(corner), repo=REPO, vdd=vdd, s=scale,
+                              clock_n=0.84 * clock_scale, clock_p=1.26 * clock_scale,
+                              data_n=0.84 * data_scale, data_p=1.26 * data_scale,
+                              d_from=levels[0], d_to=levels[1], count=count, spacing=spacing,
+                              first=first, half=vdd / 2)
+
+
 def deck(corner, preset, freq, amp, periods, step):
     vdd = corners.CORNERS[corner]["vdd"]
     presets = "\n".join(
@@ -105,6 +173,50 @@ def run(corner, preset, freq, amp, periods, step, label, base):
     if m is None or not os.path.exists(waves):
         raise RuntimeError(f"{label}: simulation or measurement failed, see {folder}/bench.log")
     return figures(read_waves(waves), corner, preset, freq, float(m.group(1)), cpu)
+
+
+def run_window(corner, scale, rising, base):
+    """Setup and hold that one retiming flop needs, from a sweep of its data edge."""
+    label = f"window_{corner}_s{scale}_{'rise' if rising else 'fall'}"
+    folder = os.path.join(base, label)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    path = os.path.join(folder, "window.sp")
+    with open(path, "w") as f:
+        f.write(window_deck(corner, scale, rising))
+    raw = os.path.join(folder, "window_raw.txt")
+    if os.path.exists(raw):
+        os.remove(raw)
+    print(f"running {label}", flush=True)
+    _, cpu = ngspice(path, folder)
+    if not os.path.exists(raw):
+        raise RuntimeError(f"{label}: no sweep written, see {folder}/bench.log")
+    with open(raw) as f:
+        lines = [line.split() for line in f if line.strip()]
+    if not lines or lines[-1] != ["done"]:
+        raise RuntimeError(f"{label}: the sweep did not finish")
+    try:
+        rows = np.array([[float(x) for x in line] for line in lines[:-1]])
+    except ValueError:
+        raise RuntimeError(f"{label}: unparsed sweep row") from None
+    vdd = corners.CORNERS[corner]["vdd"]
+    found = flop_window(rows, vdd)
+    found["cpu_s"] = cpu
+    return found
+
+
+def plateau_excursion(t, v, vdd, guard=100e-12):
+    """Largest distance from its rail of a node inside its levels, guard away from its edges."""
+    half = vdd / 2
+    edges = np.sort(np.concatenate([crossings(t, v, half, rising=way) for way in (True, False)]))
+    inside = np.ones(len(t), dtype=bool)
+    for edge in edges:
+        inside &= np.abs(t - edge) > guard
+    inside &= t > edges[0] if len(edges) else True
+    high = inside & (v > half)
+    low = inside & (v <= half)
+    return float(max(vdd - v[high].min() if high.any() else 0.0, v[low].max() if low.any() else 0.0))
 
 
 def figures(w, corner, preset, freq, idd, cpu):
@@ -152,11 +264,30 @@ def figures(w, corner, preset, freq, idd, cpu):
         f20 = crossings(t, w["v(div)"], low, rising=False)
         out["rise_ps"] = (r80[r80 > after[-2]][0] - r20[r20 > after[-2] - 0.2e-9][0]) * 1e12
         out["fall_ps"] = (f20[f20 > fall - 0.2e-9][0] - f80[f80 > fall - 0.2e-9][0]) * 1e12
+    # largest excursion from the rail inside each level of r0 and div, edges excluded
+    for name in ("r0", "div"):
+        out[f"{name}_glitch_v"] = plateau_excursion(t, w[f"v(xdiv.{name})" if name == "r0" else "v(div)"], vdd)
     out["i_div_ma"] = -idd * 1e3
     out["p_div_mw"] = -idd * vdd * 1e3
     out["clk_ghz"] = 1e-9 * (len(clk) - 1) / (clk[-1] - clk[0])
     out["cpu_s"] = cpu
     return out
+
+
+def window_main(args):
+    """Setup and hold that xr1 and xr0 need at each corner, both data edges."""
+    jobs = [(c, scale, rising) for c in args.corners for scale in (2, 4) for rising in (True, False)]
+    base = os.path.abspath(args.dir)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda j: run_window(*j, base), jobs))
+    for (corner, scale, rising), found in zip(jobs, results):
+        flop = "xr1" if scale == 2 else "xr0"
+        print(f"window {corner} {flop} data {'rising' if rising else 'falling'}")
+        print(f"  setup_needed_ps = {found['setup_s'] * 1e12:.4g}")
+        print(f"  hold_needed_ps = {found['hold_s'] * 1e12:.4g}")
+        print(f"  clock_to_q_ps = {found['clock_to_q_s'] * 1e12:.4g}")
+        print(f"  cpu_s = {found['cpu_s']:.4g}")
+    return 0
 
 
 def main():
@@ -170,7 +301,10 @@ def main():
     parser.add_argument("--step", type=float, default=4e-12)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--dir", default=os.path.join(REPO, "build", "runs", "div32"))
+    parser.add_argument("--window", action="store_true", help="sweep each retiming flop's data edge instead")
     args = parser.parse_args()
+    if args.window:
+        sys.exit(window_main(args))
     if args.all_presets:
         args.presets = list(range(32))
     jobs = [(c, p, args.freq, args.amp, args.periods, args.step,
@@ -187,6 +321,8 @@ def main():
             faults.append("first edge count")
         if f["div_periods"] < args.periods or f["ratio_min"] != 32 or f["ratio_max"] != 32:
             faults.append("division ratio")
+        if f["div_glitch_v"] > 0.1 * corners.CORNERS[job[0]]["vdd"]:
+            faults.append("div glitch")
         if faults:
             failed = True
             print(f"  FAIL {', '.join(faults)}")

@@ -70,3 +70,45 @@ def margins(data_edges, clock_rises):
     setup = clock_rises[after] - inside
     hold = inside - clock_rises[after - 1]
     return float(setup.min()), float(hold.min())
+
+
+def flop_window(rows, vdd, push_out=1.1, settle=0.1, glitch=0.2):
+    """Setup and hold that a flop needs, from runs that sweep its data edge past its clock edge.
+
+    Each row holds the source time, the data edge td, the internal clock edge tc,
+    the first output crossing tq after the clock, the output at the end and its
+    least and greatest value after the clock. The earliest data must give the
+    new value and the latest the old one. Setup is the least tc - td from which
+    every earlier edge is taken with a clock-to-output delay within push_out of
+    the earliest's; hold is the least td - tc from which every later edge leaves
+    the output within glitch of the supply at its old value.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 7 or len(rows) < 10 or not np.all(np.isfinite(rows)):
+        raise ValueError("garbled window sweep")
+    if np.any(rows[:, 1] < 0) or np.any(rows[:, 2] < 0):
+        raise ValueError("a data or clock edge was not found")
+    delta = rows[:, 2] - rows[:, 1]
+    order = np.argsort(-delta)
+    delta, rows = delta[order], rows[order]
+    new, old = rows[0, 4], rows[-1, 4]
+    if abs(new - old) < vdd / 2:
+        raise ValueError("the sweep never changes the captured value")
+    if rows[0, 3] < 0:
+        raise ValueError("the output never moves for early data")
+    reference = rows[0, 3] - rows[0, 2]
+    setup = None
+    for d, row in zip(delta, rows):
+        taken = abs(row[4] - new) < settle * vdd and row[3] > 0 and row[3] - row[2] <= push_out * reference
+        if not taken:
+            break
+        setup = d
+    hold = None
+    for d, row in zip(delta[::-1], rows[::-1]):
+        excursion = row[6] if old < vdd / 2 else vdd - row[5]
+        if excursion > glitch * vdd:
+            break
+        hold = -d
+    if setup is None or hold is None:
+        raise ValueError("the sweep does not reach a clean capture on both sides")
+    return {"setup_s": float(setup), "hold_s": float(hold), "clock_to_q_s": float(reference)}

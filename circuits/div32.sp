@@ -57,9 +57,16 @@ xp4 b c vdd vdd sky130_fd_pr__pfet_01v8 w={0.84*s} l=0.15 ad={0.24*s} as={0.24*s
 xn5 b a y vss sky130_fd_pr__nfet_01v8 w={0.84*s} l=0.15 ad={0.24*s} as={0.24*s} pd={1.68*s+0.58} ps={1.68*s+0.58}
 xn6 y c vss vss sky130_fd_pr__nfet_01v8 w={0.84*s} l=0.15 ad={0.24*s} as={0.24*s} pd={1.68*s+0.58} ps={1.68*s+0.58}
 
-* output stage
+* output stage; its pull-down also waits for a delayed clock, because a flop that keeps
+* a 1 would otherwise pull q towards 0 until b has evaluated. c in the stack still opens it
+* at once on the falling clock, when b precharges.
+xd1 cd1 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2 cd1 c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xd3 cd cd1 vss vss sky130_fd_pr__nfet_01v8 w={0.21*s} l=0.15 ad={0.06*s} as={0.06*s} pd={0.42*s+0.58} ps={0.42*s+0.58}
+xd4 cd cd1 vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*s} l=0.15 ad={0.12*s} as={0.12*s} pd={0.84*s+0.58} ps={0.84*s+0.58}
 xp7 q b vdd vdd sky130_fd_pr__pfet_01v8 w={1.26*s} l=0.15 ad={0.37*s} as={0.37*s} pd={2.52*s+0.58} ps={2.52*s+0.58}
-xn8 q c z vss sky130_fd_pr__nfet_01v8 w={0.84*s} l=0.15 ad={0.24*s} as={0.24*s} pd={1.68*s+0.58} ps={1.68*s+0.58}
+xn8 q c zd vss sky130_fd_pr__nfet_01v8 w={0.84*s} l=0.15 ad={0.24*s} as={0.24*s} pd={1.68*s+0.58} ps={1.68*s+0.58}
+xn8d zd cd z vss sky130_fd_pr__nfet_01v8 w={0.84*s} l=0.15 ad={0.24*s} as={0.24*s} pd={1.68*s+0.58} ps={1.68*s+0.58}
 xn9 z b vss vss sky130_fd_pr__nfet_01v8 w={0.84*s} l=0.15 ad={0.24*s} as={0.24*s} pd={1.68*s+0.58} ps={1.68*s+0.58}
 
 * preset, a low and b the inverse of p

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
-from div32_measure import crossings, first_edge_count, margins, trigger_chain  # noqa: E402
+from div32_measure import crossings, first_edge_count, flop_window, margins, trigger_chain  # noqa: E402
 
 
 def square(t, period, delay=0.0):
@@ -83,3 +83,43 @@ def test_margins_bad_input_fails():
         margins(np.array([1.5e-9]), clock[::-1])
     with pytest.raises(ValueError):
         margins(np.array([np.nan]), clock)
+
+
+def window_rows(setup, hold, vdd=1.8, cq=60e-12):
+    """Synthetic sweep: clock at 1 ns, new value 0 for data earlier than setup, old value vdd after hold."""
+    rows = []
+    for td in np.linspace(0.8e-9, 1.2e-9, 81):
+        delta = 1e-9 - td
+        if delta >= setup:
+            rows.append([td, td, 1e-9, 1e-9 + cq, 0.0, 0.0, vdd])
+        elif -delta >= hold:
+            rows.append([td, td, 1e-9, -1, vdd, vdd, vdd])
+        else:
+            rows.append([td, td, 1e-9, 1e-9 + 3 * cq, 0.9, 0.5, vdd])
+    return rows
+
+
+def test_flop_window_known_answer():
+    found = flop_window(window_rows(40e-12, 20e-12), 1.8)
+    assert found["setup_s"] == pytest.approx(40e-12, abs=6e-12)
+    assert found["hold_s"] == pytest.approx(20e-12, abs=6e-12)
+    assert found["clock_to_q_s"] == pytest.approx(60e-12)
+
+
+def test_flop_window_row_order_does_not_matter():
+    rows = window_rows(80e-12, 30e-12)
+    a = flop_window(rows, 1.8)
+    b = flop_window(rows[::-1], 1.8)
+    assert a == b
+    assert a["setup_s"] == pytest.approx(80e-12, abs=6e-12)
+
+
+def test_flop_window_bad_input_fails():
+    rows = window_rows(40e-12, 20e-12)
+    with pytest.raises(ValueError):
+        flop_window([row[:6] for row in rows], 1.8)
+    with pytest.raises(ValueError):
+        flop_window([[r[0], -1] + r[2:] for r in rows], 1.8)
+    # never captures the new value
+    with pytest.raises(ValueError):
+        flop_window([r[:4] + [1.8, 1.8, 1.8] for r in rows], 1.8)
