@@ -22,7 +22,7 @@ Bang-bang detector offset
 .param clk_edge=30p
 .param release=0.25n
 * longest run; each run stops once the latch has decided
-.param t_stop=3.5n
+.param t_stop=5n
 .param t_max=2p
 .csparam half={vdd/2}
 .csparam low={0.1*vdd}
@@ -53,7 +53,7 @@ vrst rst_src 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 rrst rst_src rst_in 50
 xrstbuf rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
-* preset 0: div rises on the first clk edge after release
+* preset 0: div rises on the seventh clk edge after release
 xdiv clk rst_n 0 0 0 0 0 div_raw vdd 0 div32
 xdivbuf div_raw 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_4
 xdivlogic div 0 0 vdd vdd div_logic sky130_fd_sc_hd__clkbuf_2

@@ -70,7 +70,7 @@ xcadc adc_clk 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * divider buffer into the divider's first stage, which alone loads it
 xbufdiv tankp tankn dco_clk vdd 0 cml2cmos
-xdiv0 dco_clk 0 vdd 0 div2 vdd 0 div32_stage s=2
+xdiv0 dco_clk 0 vdd 0 div2 vdd 0 div32_stage s=4
 
 * kick the tank
 * Holding the ends 0.12 V apart drives about 26 mA through the coil's series

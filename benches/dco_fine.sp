@@ -50,7 +50,7 @@ xcadc adc 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * divider buffer into div32's first stage, which is its whole clock input
 xbufdiv tankp tankn dclk vdd 0 cml2cmos
-xdiv0 dclk 0 vdd 0 div2 vdd 0 div32_stage s=2
+xdiv0 dclk 0 vdd 0 div2 vdd 0 div32_stage s=4
 
 * bank drivers
 xdrivers coarse_n4 coarse_n3 coarse_n2 coarse_n1 coarse_n0

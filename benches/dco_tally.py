@@ -52,7 +52,7 @@ def groups(coarse, fine):
     found["wire"] = [renamed(line, "_wire") for line in core_lines("cwire")]
     found["coil"] = ["xcoil_coil p_coil n_coil vcm_ac0 0 coil"]
     found["buffers"] = ["xb1 p_buffers n_buffers o1 vdd 0 cml2cmos", "xb2 p_buffers n_buffers o2 vdd 0 cml2cmos",
-                        "xl1 o1 0 0 vdd vdd l1 sky130_fd_sc_hd__clkbuf_8", "xl2 o2 0 vdd 0 q2 vdd 0 div32_stage s=2",
+                        "xl1 o1 0 0 vdd vdd l1 sky130_fd_sc_hd__clkbuf_8", "xl2 o2 0 vdd 0 q2 vdd 0 div32_stage s=4",
                         "xcl1 o1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5"]
     found["coarse_bank"] = drivers(coarse, fine) + [
         "xcb p_coarse_bank n_coarse_bank " + " ".join(f"coarse{k}" for k in reversed(range(5))) + " vdd 0 coarse_bank"]

@@ -32,7 +32,7 @@ rtp tank_p tankp 50 noisy=0
 rtn tank_n tankn 50 noisy=0
 xbufdiv tankp tankn dco_clk vdd 0 cml2cmos
 
-* divider release through the loop's reset buffer; preset 0 puts div's edge on the first clk edge
+* divider release through the loop's reset buffer; preset 0 puts div's edge on the seventh clk edge
 brst rst_src 0 v = held > 0.5 ? held_rst_src(v(point)) : vdd * pwl(time, 0, 0, 0.15n, 0, 0.25n, 1, 1, 1)
 rrst rst_src rst_in 50 noisy=0
 xrstbuf rst_in 0 0 vdd vdd div_rst_n sky130_fd_sc_hd__buf_2
@@ -94,7 +94,7 @@ if hold = 3
     alter vkick dc = k
     * 2 ps steps against the kicks' 4 ps width: every run alike, so their differences hold
     tran 2p $&t_stop 0 2p
-    wrdata jitter_kicks.txt v(dco_clk) v(xdiv.q0) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(div)
+    wrdata jitter_kicks.txt v(dco_clk) v(xdiv.q0) v(xdiv.r0) v(div)
     destroy all
     let k = k + 1
   end

@@ -55,16 +55,16 @@ REFBUF = {
 def divider_nodes():
     """Weighted nodes of the divider's edge, from the output back to the buffer's inputs.
 
-    The TSPC stages toggle on the rising edge of their clock, so each stage's
-    nodes take their edge between that clock edge and the stage's output edge.
+    The retimed edge comes from xr0, clocked by q0, which stage 0 toggles on the
+    rising edge of the DCO clock; the later ripple stages set no edge of div.
     """
     nodes = [("div", None, "rise", None), ("xdivbuf.a_27_47#", "div", None, None),
              ("div_raw", "xdivbuf.a_27_47#", None, None), ("xdiv.qb", "div_raw", None, None),
-             ("xdiv.q4", "xdiv.qb", None, None)]
-    for k in range(4, -1, -1):
-        clock = "dco_clk" if k == 0 else f"xdiv.q{k - 1}"
-        nodes.append((clock, f"xdiv.q{k}", "rise", None))
-        nodes += [(f"xdiv.x{k}.{name}", f"xdiv.q{k}", None, clock) for name in STAGE_NODES]
+             ("xdiv.r0", "xdiv.qb", None, None)]
+    nodes.append(("xdiv.q0", "xdiv.r0", "rise", None))
+    nodes += [(f"xdiv.xr0.{name}", "xdiv.r0", None, "xdiv.q0") for name in STAGE_NODES]
+    nodes.append(("dco_clk", "xdiv.q0", "rise", None))
+    nodes += [(f"xdiv.x0.{name}", "xdiv.q0", None, "dco_clk") for name in STAGE_NODES]
     nodes += [("xbufdiv.cp", "dco_clk", None, None), ("xbufdiv.bp", "xbufdiv.cp", None, None),
               ("xbufdiv.bn", "xbufdiv.cp", None, None), ("xbufdiv.ap", "xbufdiv.bp", None, None),
               ("xbufdiv.an", "xbufdiv.bn", None, None)]
@@ -75,16 +75,11 @@ STAGE_NODES = ["nck", "c", "gm", "x1", "a", "b", "y", "z"]
 
 
 def divider_segments():
-    """Kicked nodes of each stage with the stage's output edge, which measures them.
-
-    A stage's clock input belongs to the stage, so that its kick is measured
-    after the stage has restored the edge's shape.
-    """
+    """Kicked nodes of each stage with the stage's output edge, which measures them."""
     segments = [([f"xbufdiv.{name}" for name in ("ap", "an", "bp", "bn", "cp")], "dco_clk")]
-    for k in range(5):
-        clock = "dco_clk" if k == 0 else f"xdiv.q{k - 1}"
-        segments.append(([clock] + [f"xdiv.x{k}.{name}" for name in STAGE_NODES], f"xdiv.q{k}"))
-    segments.append((["xdiv.q4", "xdiv.qb", "div_raw", "xdivbuf.a_27_47#"], "div"))
+    segments.append((["dco_clk"] + [f"xdiv.x0.{name}" for name in STAGE_NODES], "xdiv.q0"))
+    segments.append((["xdiv.q0"] + [f"xdiv.xr0.{name}" for name in STAGE_NODES], "xdiv.r0"))
+    segments.append((["xdiv.r0", "xdiv.qb", "div_raw", "xdivbuf.a_27_47#"], "div"))
     segments.append((["div"], "div"))
     return segments
 
@@ -93,12 +88,11 @@ DIVIDER = {
     "deck": "jitter_divider.sp",
     "nodes": divider_nodes(),
     "driven": ["tank_p", "tank_n", "rst_src"],
-    "t_stop": 3.0e-9,
+    "t_stop": 4.5e-9,
     "spacing": 8e-12,
     "segments": divider_segments(),
-    "edges": [("div", None, "rise", None), ("xdiv.q4", "div", "rise", None)]
-             + [(f"xdiv.q{k}", f"xdiv.q{k + 1}", "rise", None) for k in range(3, -1, -1)]
-             + [("dco_clk", "xdiv.q0", "rise", None)],
+    "edges": [("div", None, "rise", None), ("xdiv.r0", "div", "rise", None),
+              ("xdiv.q0", "xdiv.r0", "rise", None), ("dco_clk", "xdiv.q0", "rise", None)],
 }
 # Inputs of the buffer, AC coupled from the tank: their noise is slow, so it is taken from
 # .noise at the operating point and divided by their slope where the next stage switches
@@ -730,14 +724,7 @@ def measure_all(setting):
                    refbuf_jitter_ps=total_ps(reference["white_ps"], reference["flicker_ps"]),
                    cpu_refbuf_jitter_s=reference["cpu"])
 
-    divider = edge_path(setting, "divider", DIVIDER)
-    coupled = coupled_inputs(divider["values"], divider["waves"], setting["vdd"]) * 1e12
-    # the coupled inputs' noise lies below about 30 MHz, so it counts with the flicker as slow noise
-    slow = math.hypot(divider["flicker_ps"], coupled)
-    log(f"divider: AC-coupled inputs {coupled:.4f} ps")
-    figures.update(divider_white_ps=divider["white_ps"], divider_flicker_ps=divider["flicker_ps"],
-                   divider_coupled_ps=coupled, divider_jitter_ps=total_ps(divider["white_ps"], slow),
-                   cpu_divider_jitter_s=divider["cpu"])
+    figures.update(divider_jitter(setting))
 
     found = detector(setting)
     figures.update(detector_white_ps=found["white_ps"], detector_flicker_ps=found["flicker_ps"],
@@ -747,15 +734,29 @@ def measure_all(setting):
     return figures
 
 
+def divider_jitter(setting):
+    """The divider path's jitter, in ps, with its CPU seconds."""
+    divider = edge_path(setting, "divider", DIVIDER)
+    coupled = coupled_inputs(divider["values"], divider["waves"], setting["vdd"]) * 1e12
+    # the coupled inputs' noise lies below about 30 MHz, so it counts with the flicker as slow noise
+    slow = math.hypot(divider["flicker_ps"], coupled)
+    log(f"divider: AC-coupled inputs {coupled:.4f} ps")
+    return dict(divider_white_ps=divider["white_ps"], divider_flicker_ps=divider["flicker_ps"],
+                divider_coupled_ps=coupled, divider_jitter_ps=total_ps(divider["white_ps"], slow),
+                cpu_divider_jitter_s=divider["cpu"])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--divider-only", action="store_true")
     args = parser.parse_args()
     folder = os.path.abspath(args.dir or os.path.join(ROOT, "build", "runs", "jitter", args.corner))
     setting = spice.setting(args.corner, folder)
     log(f"jitter sources at {setting['corner']} in {setting['dir']}")
-    for name, value in measure_all(setting).items():
+    found = divider_jitter(setting) if args.divider_only else measure_all(setting)
+    for name, value in found.items():
         print(f"{name} = {value:.6g}", flush=True)
 
 

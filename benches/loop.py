@@ -55,7 +55,8 @@ STEP = 2e-12
 TAIL = 0.5e-9
 # Half the tank's steady differential kick: the coil then starts near its peak current
 KICK = 0.065
-PRESET = 4
+# Divider preset: the first divided edge on DCO edge 7 after release, about where preset 4 put it before retiming
+PRESET = 0
 
 # First coarse and fine codes tried at each corner
 # Span of the fine codes whose frequencies give the step; short spans drown in the settling wander
