@@ -30,8 +30,8 @@ def fixed(x):
 @dataclass
 class Registers:
     kp: list = field(default_factory=lambda: [16 * ONE, 4 * ONE, ONE, ONE // 2])
-    ki: list = field(default_factory=lambda: [ONE, ONE // 4, ONE // 16, ONE // 64])
-    length: list = field(default_factory=lambda: [16, 40, 40])
+    ki: list = field(default_factory=lambda: [ONE, ONE // 4, ONE // 16, ONE // 32])
+    length: list = field(default_factory=lambda: [16, 32, 32])
     start_gear: int = 0
     fallback: int = 0
     manual: int = 0

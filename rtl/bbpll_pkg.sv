@@ -11,12 +11,12 @@ package bbpll_pkg;
     localparam logic [15:0] KP2 = 16'h0100;
     localparam logic [15:0] KI2 = 16'h0010;
     localparam logic [15:0] KP3 = 16'h0080;
-    localparam logic [15:0] KI3 = 16'h0004;
+    localparam logic [15:0] KI3 = 16'h0008;
 
     // gear lengths, reference edges
     localparam logic [7:0] LENGTH0 = 8'd16;
-    localparam logic [7:0] LENGTH1 = 8'd40;
-    localparam logic [7:0] LENGTH2 = 8'd40;
+    localparam logic [7:0] LENGTH1 = 8'd32;
+    localparam logic [7:0] LENGTH2 = 8'd32;
 
     // sequencer
     localparam logic [15:0] BIAS_WAIT = 16'd12000;

@@ -48,7 +48,7 @@ def test_final_gear_dithers_either_side():
     lg = logic(start_gear=3, integ_load=fixed(100.25))
     out = run(lg, [0, 1, 0, 1])
     assert [o.fine for o in out] == [101, 100, 101, 100]
-    assert out[0].integ == fixed(100.25) + 4
+    assert out[0].integ == fixed(100.25) + 8
 
 
 def alternate(n):
@@ -67,7 +67,7 @@ def gear_lengths(lg, decisions):
 def test_gear_lengths():
     lg = logic(start_gear=1)
     lengths = gear_lengths(lg, alternate(120))
-    assert lengths == {1: 40, 2: 40, 3: 40}
+    assert lengths == {1: 32, 2: 32, 3: 56}
 
 
 def test_gear0_ends_16_after_third_change():

@@ -180,7 +180,7 @@ def test_fallback_set_and_cleared_while_running():
     logic.clock(0, 0, 1, we=1, addr=ADDRESS["mode"], wdata=0b1010)
     integ = logic.outputs().integ
     out = logic.clock(1, 0, 1)
-    assert out.gear == 1 and abs(out.integ - integ) == 0x04
+    assert out.gear == 1 and abs(out.integ - integ) == 0x08
 
 
 def test_gain_write_acts_from_the_next_edge():

@@ -304,7 +304,7 @@ async def fallback_toggle(dut):
     await h.cycle(write=("mode", 4))
     await h.cycle()
     assert h.expected.gear == 3
-    assert abs(h.expected.integ - integ) <= 8, "integrator reloaded"
+    assert abs(h.expected.integ - integ) <= 2 * 0x08, "integrator reloaded"
     await h.cycles(100)
     assert h.expected.gear == 3
     await h.cycle(write=("kp3", 0x0100))

@@ -61,11 +61,11 @@ The decision that the detector takes at reference edge n is retimed on the falli
 | Gear | Kp | Ki | Ends |
 |---|---|---|---|
 | 0 | 16 | 1 | `length0` (16) edges after its third sign change of `dec` |
-| 1 | 4 | 1/4 | after `length1` (40) edges |
-| 2 | 1 | 1/16 | after `length2` (40) edges |
-| 3 | 0.5 | 1/64 | never |
+| 1 | 4 | 1/4 | after `length1` (32) edges |
+| 2 | 1 | 1/16 | after `length2` (32) edges |
+| 3 | 0.5 | 1/32 | never |
 
-Gains are in fine steps and are the first candidates. Their reset values are set once, in `rtl/bbpll_pkg.sv`. Gears 0 to 2 keep Ki/Kp at 1/16. Each gear starts its own count of edges, sign changes and equal decisions. While the loop is held, the gear returns to the start gear (gear 3 with the fallback bit set).
+Gains are in fine steps and are the first candidates. Their reset values are set once, in `rtl/bbpll_pkg.sv`. Gears 0 to 2 keep Ki/Kp at 1/16. Gear 3's Ki is 1/32 and gears 1 and 2 last 32 edges: with 1/64 and 40 edges, the final gear could park the phase a few picoseconds off the threshold on a code next to the lock code and lose lock again, which made two of 100 relocks at tt take 2.41 µs (failure note Final gear parked off the threshold tripped a second loss of lock). Each gear starts its own count of edges, sign changes and equal decisions. While the loop is held, the gear returns to the start gear (gear 3 with the fallback bit set).
 
 Thirty-one equal decisions in a row within gear 2 or 3 are a loss of lock, and the next edge is in gear 0 with the integrator kept. Thirty are not. The model chose both. Entering gear 1 with a relock's 10 steps of error excited its orbit, and the worst relock took 1.87 us on the budget case against 1.15 us through gear 0. With 16 equal decisions the DCO's own noise tripped false losses in gears 2 and 3: on the blocks measured at ff the worst lock took 3.35 us and the worst relock 3.5 us, against 1.37 and 1.41 us with 31 (`python3 benches/model_bench.py --blocks` on the blocks that `--corner ff` saved). When gear 2 hands over to gear 3, the integrator is loaded with its mean over the last 16 edges of gear 2. If `length2` is below 16, no mean is loaded.
 
@@ -146,8 +146,8 @@ Gains are unsigned 8.8 fixed point. A write takes effect at the edge that sample
 |---|---|---|---|---|
 | 0x00 to 0x07 | `kp0`, `ki0` … `kp3`, `ki3` | 15:0 | see the gear table | gains of gears 0 to 3 |
 | 0x08 | `length0` | 7:0 | 16 | edges of gear 0 after its third sign change |
-| 0x09 | `length1` | 7:0 | 40 | edges of gear 1 |
-| 0x0A | `length2` | 7:0 | 40 | edges of gear 2 |
+| 0x09 | `length1` | 7:0 | 32 | edges of gear 1 |
+| 0x0A | `length2` | 7:0 | 32 | edges of gear 2 |
 | 0x0B | `mode` | 1:0 | `START_GEAR` | start gear |
 | 0x0B | `mode` | 2 | `FALLBACK` | fallback: gear 3 only, aided start |
 | 0x0B | `mode` | 3 | `MANUAL` | manual: sequencer bypassed |
