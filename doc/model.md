@@ -174,7 +174,7 @@ The bandwidth row and the lock and relock rows pull the gears apart, and the loc
 
 Every row of this table comes from the model with the budget case, 100 lock starts and 50 relock steps, through `python3 tools/model_gears.py --gains reset,proposed,half,third,under10,eighth` (about 5 s of CPU a line). No set of gains met all four rows. The proposed gains change gear 2 only (Kp 1.5, Ki 3/64, registers `kp2` = 0x0180 and `ki2` = 0x000C): at the whole lock code its crossover falls from 12.8 to 9.8 MHz and its margin rises from 17 to 34°, with the same lock, relock and jitter, and at 320 kHz it removes the reset gains' losses of lock. Over the lock-code fractions it is no better than the reset gear 2, so the proposal rests on the lock and relock at 320 kHz only, and it should be confirmed with the measured block figures of every corner before the logic adopts it. Gear 1 keeps the largest crossover, because it carries the relock.
 
-The relock is close to its limit and sensitive to the fine step. With the fine step of the case replaced (`--step-khz`), the reset and proposed gains relock in 3.13 and 3.10 us at 210 kHz and in 2.16 and 2.13 us at 320 kHz, so the row is not met over the spread of the budgets. At 320 kHz the reset gains also lose lock 33 times in 100 lock starts (worst lock 2.20 us), and the proposed gains never (1.23 us). A detector offset of -3 ps moves no lock or relock figure by more than 0.02 us.
+With the final gear's Ki at 1/64, two of 100 relocks at tt lost lock twice (2.41 µs): the final gear parked the phase 1 to 4 ps off the threshold on a code within 0.11 of the lock code, and its integrator took 28 to 29 cycles to cross the whole code (failure note Final gear parked off the threshold tripped a second loss of lock). With `ki3` at 1/32 and gears 1 and 2 at 32 cycles, the worst relock is 1.61, 1.61 and 1.34 µs at tt, ss and ff on the blocks measured with the divider before retiming, and 1.44 and 1.30 µs at tt with the fine step replaced by 210 and 320 kHz (model, `python3 tools/model_gears.py --blocks tests/cases/model_blocks_C_measured.toml --gains ki3_32 --lengths 16,32,32 --rows`). At ss the divider's 0.524 ps then still gave single relocks of 9 to 15 µs at some lock-code fractions and a fallback lock of 72.95 µs; with the divider at 0.378 ps they were 1.51 and 9.00 µs (`doc/attempts/relock.md`). On the blocks measured with the retimed divider (0.153 ps at tt, 0.235 ps at ss; `python3 benches/model_bench.py --blocks` on the blocks that `signoff sim signoff/pll.toml model --corner C` saved), the new schedule gives a worst relock of 1.38 µs at tt and 1.41 µs at ss, a lock with gears of 1.50 and 1.46 µs, and a fallback lock of 8.96 and 10.92 µs. A detector offset of -3 ps moves no lock or relock figure by more than 0.02 us.
 
 Gear 3 settles the transistor loop's 8 ps step without ringing: from a lock code of 127.7 (`python3 tools/model_gears.py --gains reset,proposed --fraction 0.3`), the last 8 of 20 cycles have a mean of -0.38 ps and a peak-to-peak of 1.4 ps, against -0.14 and 4.1 ps for the reset gear 2, -0.63 and 3.8 ps for the proposed gear 2 and 0.98 and 12.8 ps for gear 1.
 
