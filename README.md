@@ -54,7 +54,7 @@ The fallback's lock at ss and the model agreement at ff are new misses of this r
 
 Loss of lock is called at 31 equal decisions and returns to gear 0. With 16 decisions the DCO's own noise tripped false losses in gears 2 and 3, and an earlier sign-off run gave a worst lock of 3.35 µs at ff and a worst relock of 6.08 µs at ss (`doc/logic.md`). The logic's power from its flow is not measured yet, since the flow is not built.
 
-The transistor loop (`loop`) finds its codes with open-loop runs of its own deck, holds `run` low for the first three reference cycles to measure the held frequency, moves the reference so that the divided clock is 8 ps late at the start edge, and then runs 20 reference cycles in gear 2 with the gear controller acting. Open-loop runs of the same deck, 4 ns each, then measure the DCO at every fine code that the closed run visited, carries included. The model beside it is the phase-domain model of `model/` (the plant, run and bit-exact filter that carry the lock, jitter and bandwidth rows). It starts from the phase and held frequency measured in that deck, steps through that measured fine map, and decides at the detector threshold found from the deck's own decisions. The bench also feeds the deck's decisions to the model's logic and counts the cycles whose fine code differs from the deck's.
+The transistor loop (`loop`) starts the coarse bank's switch nodes at levels that two 5 ns runs and a secant step put on their settled means, so that the DCO drifts under 0.5 kHz/ns (own row), finds its codes with open-loop runs of its own deck, holds `run` low for the first three reference cycles to measure the held frequency from the tank, moves the reference so that the divided clock is 8 ps late at the start edge, and then runs 20 reference cycles in gear 2 with the gear controller acting. Open-loop runs of the same deck, 4 ns each, then measure the DCO at every fine code that the closed run visited, carries included. The model beside it is the phase-domain model of `model/` (the plant, run and bit-exact filter that carry the lock, jitter and bandwidth rows). It starts from the phase and held frequency measured in that deck, steps through that measured fine map, and decides at the detector threshold found from the deck's own decisions. The bench also feeds the deck's decisions to the model's logic and counts the cycles whose fine code differs from the deck's.
 
 ![Lock transient](doc/img/lock_tt.png)
 
@@ -89,7 +89,7 @@ You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the
 | `coil` | circuits/coil.sp | centre-tapped pi model of 2.25 nH, loss from `coil_q` |
 | `bias` | circuits/bias.sp | tail bias from a kit poly resistor, with start-up and enable |
 | `cml2cmos` | circuits/cml2cmos.sp | AC-coupled, self-biased tank-to-CMOS buffer, two instances |
-| `div32` | circuits/div32.sp | five TSPC divide-by-two stages with a 5-bit preset |
+| `div32` | circuits/div32.sp | five TSPC divide-by-two stages with a 5-bit preset, and the divided edge retimed on the first two stages' outputs, so that the ripple stages add no jitter to `div` |
 | `bbpd` | circuits/bbpd.sp | sense-amplifier flip-flop with a retiming flop |
 | `pll_top` | circuits/pll_top.sp | joins the blocks with the kit clock buffers |
 | logic | rtl/*.sv | `pll_ctrl` (sequencer), `band_search`, `freq_counter`, `align`, `aided_start`, `pi_filter`, `gear_ctrl`, `pll_regs`, and the cosimulation wrapper `pll_cosim` |
@@ -118,9 +118,9 @@ The whole `.ci/run` took 49 min 47 s of wall time and 275 CPU-minutes (16,355 s 
 | benches/dco_tune.py | DCO frequency, swing and current at chosen codes |
 | benches/dco_tally.py | tank capacitance and loss element by element |
 | benches/dco_fine_mismatch.py | the fine bank alone under a driven sine and the tank's common mode at twice the frequency, over mismatch seeds |
-| benches/div32_check.py | division ratio and first edge after release |
+| benches/div32_check.py | division ratio, first edge after release for every preset, setup and hold of the retiming flops |
 | benches/cml2cmos_check.py | input capacitance, delay and duty cycle of the buffer |
 | benches/bias_check.py | tail current and start-up of the bias |
 | benches/loop_behavioural.sp, .py | the loop with behavioural DCO, divider and detector around the RTL |
 
-The frequency benches and the loop use trap integration with a fixed 1 ps maximum step, because a longer step shifts the 3.2 GHz tone by a fraction of a fine step that depends on the step pattern. The loop runs at ngspice's default tolerances without device bypass, because both moved the DCO by up to a few MHz (`doc/failures/loop-dco-wander.md`). `benches/loop.py` writes `loop_params.inc` beside a copy of `benches/loop.sp` in each run folder, and `ngspice loop.sp` in that folder runs it again.
+The frequency benches, the noise bench and the loop use trap integration with a 2 ps maximum step, with every timed edge on that grid, and find the tank's zero crossings as roots of a cubic through four samples. Against 1 ps this reads every frequency about 0.01 % lower, the trapezoidal rule's warping of the LC tone, and moves steps by a few kHz; straight-line crossings at 2 ps had moved single fine steps by up to 30 kHz (`doc/failures/dco-2ps-crossings.md`, and the time-step sections of `doc/dco.md` and `doc/dco_noise.md`). The loop runs at ngspice's default tolerances without device bypass, because both moved the DCO by up to a few MHz (`doc/failures/loop-dco-wander.md`). `benches/loop.py` writes `loop_params.inc` beside a copy of `benches/loop.sp` in each run folder, and `ngspice loop.sp` in that folder runs it again.
