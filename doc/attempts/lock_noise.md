@@ -18,3 +18,10 @@ Each attempt below is a run of the model on the blocks that the bench measured a
 Attempts 1 to 4 ran on blocks measured with the clkinv_4 cell instances. Attempt 5 is the bench `model` at ss in the clean-clone run of `.ci/run` on 23 December 2026, whose drivers are the same devices written with `m` and with junction areas. Its fine map differs by a few tens of kHz, and the lock with gears then meets 3 µs at ss. The fallback's worst start (start 72 of seed 11) closes the loop at cycle 504 and is locked from about cycle 900, but the 16-cycle mean strays 4 ps at cycle 4,190, so the figure is 42.07 µs.
 
 None of the final gear's gains keeps the locked loop's 16-cycle mean within 2 ps over a whole run, and the lower gains lose the relock row. The stray comes from the divider's jitter, which is almost all in its four minimum-size ripple stages (`doc/model.md`). The next attempt is in the circuit: a retiming flop on the divided clock, clocked by the DCO's buffer, or larger stages 1 to 4, each checked again by the `loop` and `bbpd` benches.
+
+| Attempt | Change | Divider jitter at ss, estimate | Fallback at ss, worst | Lock with gears at ss | Relock at ss |
+|---|---|---|---|---|---|
+| 6 | divided edge retimed on q1 and then q0, stage 0 and the last flop at 4x (`doc/div32.md`) | 0.235 ps | 11.05 µs | 1.56 µs | 1.50 µs |
+| 7 | attempt 6 with the final gear's Ki at 1/32 and gears 1 and 2 at 32 edges (`doc/attempts/relock.md`) | 0.235 ps | 10.92 µs | 1.46 µs | 1.41 µs |
+
+Attempt 6 is `signoff sim signoff/pll.toml model --corner ss` on the retimed divider, with the fine and noise benches of before the 2 ps step. Attempt 7 replays that run's block figures with the new reset values (`python3 benches/model_bench.py --blocks FILE`). Both are model runs on block figures from the schematic. The retiming removes the ripple stages from the divided edge, and the divider's jitter at ss falls below its former figure at tt.
