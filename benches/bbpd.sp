@@ -93,8 +93,9 @@ while step < 40
     alterparam shift = $&shift_now
     reset
   end
-  stop when v(xdut.op) < $&low when v(div) > $&high
-  stop when v(xdut.on) < $&low when v(div) > $&high
+  * decided once one output is low and the other still high; near the offset both can fall at first
+  stop when v(xdut.op) < $&low when v(xdut.on) > $&high when v(div) > $&high
+  stop when v(xdut.on) < $&low when v(xdut.op) > $&high when v(div) > $&high
   tran 1p $&t_stop 0 $&t_max
   delete all
   let points = points + length(time)
