@@ -318,8 +318,9 @@ and the fix that went into the design.
        ``.noise`` along the edge, each node weighted by a measured charge kick,
        and prints every source and the random jitter apart from the limit
        cycle of a noiseless run. The measured divider jitter at ss (0.52 ps)
-       now holds the fallback's lock row open there
-       (``doc/attempts/lock_noise.md``).
+       held the fallback's lock row open there (42.07 µs), so the divider
+       now retimes its edge on its first two stages (0.235 ps at ss, fallback
+       8.99 µs; ``doc/attempts/lock_noise.md``).
      - ``model.refbuf_jitter_ps``, ``divider_jitter_ps`` and
        ``detector_jitter_ps`` at every corner
    * - 23
@@ -332,9 +333,10 @@ and the fix that went into the design.
        fewer kicks, and ``bbpd`` starts each sample's search near its offset
        and stops each run at the latch's decision. The bank drivers are
        written as the kit cells' devices with their fingers as ``m``, which
-       halves the DCO deck's CPU. The clean-clone ``.ci/run`` still took
-       275 CPU-minutes on a machine that gives each simulation about half
-       its speed when every core is busy, so the budget stays open.
+       halves the DCO deck's CPU. Every deck that holds the DCO runs at a
+       2 ps maximum step with cubic tank crossings, and the sign-off runs
+       four simulations at once. The clean-clone ``.ci/run`` of commit
+       c20c3dc took 179 CPU-minutes (283 before), so the budget stays open.
      - The README's bench table; ``.ci/run``'s CPU time
    * - 24
      - The agreement row compared the transistor loop with a second, simpler
@@ -348,6 +350,8 @@ and the fix that went into the design.
        loop's own deck measure at every code the closed run visits, carries
        included. The second loop model is removed and the bit-exact logic
        lives in ``model/``. The bench also checks that the model's logic,
-       fed the deck's decisions, gives every fine code of the run.
-     - ``loop.model_error_pct`` and ``loop.logic_code_mismatches`` at every
-       corner
+       fed the deck's decisions, gives every fine code of the run. The deck
+       starts the coarse switch nodes on their settled levels, so that the
+       held cycles do not drift (1.4 kHz/ns had given 20.81 % at ff).
+     - ``loop.model_error_pct``, ``loop.logic_code_mismatches`` and
+       ``loop.held_drift_khz_per_ns`` at every corner
