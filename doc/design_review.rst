@@ -336,7 +336,7 @@ and the fix that went into the design.
        halves the DCO deck's CPU. Every deck that holds the DCO runs at a
        2 ps maximum step with cubic tank crossings, and the sign-off runs
        four simulations at once. The clean-clone ``.ci/run`` of commit
-       c20c3dc took 179 CPU-minutes (283 before), so the budget stays open.
+       02d0d73 took 177 CPU-minutes (283 before), so the budget stays open.
      - The README's bench table; ``.ci/run``'s CPU time
    * - 24
      - The agreement row compared the transistor loop with a second, simpler

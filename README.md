@@ -16,41 +16,42 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-Every figure below comes from the schematic; no block is drawn yet. Each comes from `signoff run signoff/pll.toml` in the `.ci/run` made on 23 December 2026 on a clean clone of commit e43fd20, with an empty HOME. Later commits change only documents, the pending list and one helper that reads the decks' `RESULT` lines, which the noise and jitter benches share. The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches and the jitter decks at the same corner.
+Every figure below comes from the schematic; no block is drawn yet. Each comes from `signoff run signoff/pll.toml` in the `.ci/run` made on 23 December 2026 on a clean clone of commit 02d0d73, with an empty HOME. The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches and the jitter decks at the same corner.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lowest DCO frequency (coarse 31, fine 255) | at most 3.12 GHz | 3.054 GHz | 2.985 GHz | 3.074 GHz | `dco_coarse` |
-| Highest DCO frequency (coarse 0, fine 0) | at least 3.28 GHz | 3.465 GHz | 3.467 GHz | 3.417 GHz | `dco_coarse` |
+| Highest DCO frequency (coarse 0, fine 0) | at least 3.28 GHz | 3.465 GHz | 3.466 GHz | 3.417 GHz | `dco_coarse` |
 | Largest coarse step | at most 0.6 % | 0.377 % | 0.464 % | 0.305 % | `dco_coarse` |
-| Least band overlap | at least 0.5 steps | 5.10 | 3.72 | 6.41 | `dco_coarse` |
-| Coarse 0 and 31 at fine 128, where the search measures them | above 3.2833 and below 3.1169 GHz (own rows) | 3.424 and 3.084 GHz | 3.427 and 3.013 GHz | 3.378 and 3.104 GHz | `dco_coarse` |
-| Smallest fine step in the top and bottom covering bands | at least 150 kHz | 231.8 kHz | 216.2 kHz | 219.6 kHz | `dco_fine` |
-| Largest fine step in those bands | at most 400 kHz | 328.1 kHz | 289.6 kHz | 361.6 kHz | `dco_fine` |
-| Carry steps over 10 mismatch seeds | 150 to 400 kHz (own rows) | 228.6 to 349.3 kHz | 205.1 to 309.7 kHz | 249.6 to 370.4 kHz | `dco_fine` |
-| Largest carry kick against simultaneous switching | at most 0.3 ps (own row) | 0.016 ps | 0.013 ps | 0.034 ps | `dco_fine` |
+| Least band overlap | at least 0.5 steps | 5.11 | 3.72 | 6.41 | `dco_coarse` |
+| Coarse 0 and 31 at fine 128, where the search measures them | above 3.2833 and below 3.1169 GHz (own rows) | 3.424 and 3.084 GHz | 3.426 and 3.013 GHz | 3.377 and 3.103 GHz | `dco_coarse` |
+| Smallest fine step in the top and bottom covering bands | at least 150 kHz | 229.6 kHz | 227.7 kHz | 229.9 kHz | `dco_fine` |
+| Largest fine step in those bands | at most 400 kHz | 308.8 kHz | 306.2 kHz | 323.9 kHz | `dco_fine` |
+| Carry steps over 10 mismatch seeds | 150 to 400 kHz (own rows) | 232.2 to 330.0 kHz | 228.2 to 314.9 kHz | 253.3 to 336.7 kHz | `dco_fine` |
+| Largest carry kick against simultaneous switching | at most 0.3 ps (own row) | 0.014 ps | 0.008 ps | 0.033 ps | `dco_fine` |
 | Start-up loop gain, worse of coarse 0 and 31 | at least 2 | 3.39 | 2.37 | 4.16 | `dco_noise` |
-| DCO phase noise at 1 MHz, estimate | at most -105 dBc/Hz | -117.1 dBc/Hz | -117.3 dBc/Hz | -114.9 dBc/Hz | `dco_noise` |
-| Detector offset, worst of 20 mismatch samples | at most 3 ps | 1.57 ps | 2.29 ps | 1.33 ps | `bbpd` |
-| Jitter of the reference buffer, divider and detector, estimates | none | 0.063, 0.378 and 0.113 ps | 0.117, 0.524 and 0.219 ps | 0.032, 0.369 and 0.072 ps | `model` |
-| Lock with gears from a found band at 0.3 %, worst of 200 starts | at most 3 µs | 1.55 µs | 2.04 µs | 1.71 µs | `model` |
-| Lock in the fallback, worst of 100 starts | at most 30 µs | 9.07 µs | 42.07 µs, not met | 9.05 µs | `model` |
-| Relock after a 0.1 % reference step, worst of 100 | at most 2 µs | 1.32 µs | 1.50 µs | 1.88 µs | `model` |
+| DCO phase noise at 1 MHz, estimate | at most -105 dBc/Hz | -117.2 dBc/Hz | -117.3 dBc/Hz | -115.0 dBc/Hz | `dco_noise` |
+| Detector offset, worst of 20 mismatch samples | at most 3 ps | 1.09 ps | 1.81 ps | 0.84 ps | `bbpd` |
+| Jitter of the reference buffer, divider and detector, estimates | none | 0.063, 0.153 and 0.113 ps | 0.117, 0.235 and 0.219 ps | 0.032, 0.147 and 0.072 ps | `model` |
+| Lock with gears from a found band at 0.3 %, worst of 200 starts | at most 3 µs | 1.50 µs | 1.48 µs | 1.44 µs | `model` |
+| Lock in the fallback, worst of 100 starts | at most 30 µs | 8.96 µs | 8.99 µs | 8.55 µs | `model` |
+| Relock after a 0.1 % reference step, worst of 100 | at most 2 µs | 1.38 µs | 1.56 µs | 1.33 µs | `model` |
 | Band searches during the relock | 0 | 0 | 0 | 0 | `model` |
-| Random jitter 10 kHz to 50 MHz with gears, estimate | at most 1.5 ps | 1.08 ps | 1.04 ps | 1.01 ps | `model` |
-| Random jitter 10 kHz to 50 MHz in the fallback, estimate | at most 1.5 ps | 1.07 ps | 1.05 ps | 1.01 ps | `model` |
-| Limit-cycle jitter of a noiseless run, both modes (not random jitter) | none | 1.02 ps | 0.93 ps | 0.96 ps | `model` |
-| Largest linearised bandwidth over the gears (gear 0 at every corner) | at most 10 MHz | 13.46 MHz, not met | 13.37 MHz, not met | 13.21 MHz, not met | `model` |
-| Mean phase error, last 8 of 20 cycles after an 8 ps step | at most 2 ps | 0.53 ps | 1.82 ps | 0.00 ps | `loop`, transistor loop |
-| Peak-to-peak phase error, last 8 cycles | none | 2.88 ps | 2.82 ps | 3.15 ps | `loop` |
-| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 2.41 % | 12.04 % | 20.81 %, not met | `loop` |
+| Random jitter 10 kHz to 50 MHz with gears, estimate | at most 1.5 ps | 0.93 ps | 1.00 ps | 0.61 ps | `model` |
+| Random jitter 10 kHz to 50 MHz in the fallback, estimate | at most 1.5 ps | 0.93 ps | 1.00 ps | 0.61 ps | `model` |
+| Limit-cycle jitter of a noiseless run, both modes (not random jitter) | none | 0.96 ps | 0.94 ps | 0.55 ps | `model` |
+| Largest linearised bandwidth over the gears | at most 10 MHz | 13.31 MHz, not met | 13.55 MHz, not met | 13.16 MHz, not met | `model` |
+| Mean phase error, last 8 of 20 cycles after an 8 ps step | at most 2 ps | 0.57 ps | 0.65 ps | 0.66 ps | `loop`, transistor loop |
+| Peak-to-peak phase error, last 8 cycles | none | 2.97 ps | 2.37 ps | 3.10 ps | `loop` |
+| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 3.64 % | 2.09 % | 1.51 % | `loop` |
 | Cycles whose fine code the model's logic does not reproduce | 0 (own row) | 0 | 0 | 0 | `loop` |
-| Detector threshold in the loop | none | -0.07 ps | -0.56 ps | +0.08 ps | `loop` |
-| Simulator's frequency noise over one reference cycle | at most 15 kHz (own row) | 2.0 kHz | 1.0 kHz | 0.8 kHz | `loop` |
-| Supply power of the transistor loop | at most 24 mW at tt | 10.45 mW | 8.53 mW | 12.76 mW | `loop` |
+| Drift of the DCO over the held cycles | at most 0.5 kHz/ns (own row) | 0.117 kHz/ns | 0.120 kHz/ns | 0.007 kHz/ns | `loop` |
+| Detector threshold in the loop | none | -0.09 ps | -0.04 ps | -0.58 ps | `loop` |
+| Simulator's frequency noise over one reference cycle | at most 15 kHz (own row) | 0.38 kHz | 0.47 kHz | 0.16 kHz | `loop` |
+| Supply power of the transistor loop | at most 24 mW at tt | 11.22 mW | | | `loop` |
 | Logic bench: cases, failures, unknown bits after reset | at least 6, 0, 0 | 12, 0, 0 | | | `logic`, no corner |
 
-The fallback's lock at ss and the model agreement at ff are new misses of this run. In the fallback, the worst start at ss is locked from about 9 µs. Later in that run, the measured divider jitter makes the locked loop's 16-cycle mean stray 2 ps from its final value, and the lock-time measure counts that as not yet locked (`doc/attempts/lock_noise.md`). At ff the transistor loop's DCO drifts about 10 kHz above the map that the model steps through (`doc/failures/loop-ff-held-drift.md`).
+Against the sign-off run before it (commit e43fd20), the fallback's lock at ss (42.07 µs) and the model agreement at ff (20.81 %) are met again. The divider retimes its edge on its first two stages, so its jitter at ss falls from 0.524 to 0.235 ps (`doc/div32.md`, `doc/attempts/lock_noise.md`). The loop bench starts the coarse bank's switch nodes on their settled levels, so the held cycles no longer drift (`doc/failures/loop-ff-held-drift.md`). The final gear's Ki is 1/32 and gears 1 and 2 last 32 edges, because with 1/64 two of 100 relocks at tt lost lock twice on the new fine map and took 2.41 µs (`doc/attempts/relock.md`). The bandwidth row stays open, with its reason in the pending list.
 
 Loss of lock is called at 31 equal decisions and returns to gear 0. With 16 decisions the DCO's own noise tripped false losses in gears 2 and 3, and an earlier sign-off run gave a worst lock of 3.35 µs at ff and a worst relock of 6.08 µs at ss (`doc/logic.md`). The logic's power from its flow is not measured yet, since the flow is not built.
 
@@ -58,7 +59,7 @@ The transistor loop (`loop`) starts the coarse bank's switch nodes at levels tha
 
 ![Lock transient](doc/img/lock_tt.png)
 
-The plot shows the phase error at the detector's inputs and the fine code for each reference cycle of a standalone tt run of the loop bench (`python3 benches/loop.py --corner tt`, schematic, with the drivers as clkinv_4 cell instances), next to the model. Its figures are in `doc/attempts/lock_transistors_tt.md`. `tools/plot_lock.py` makes it from the run's `phase_errors.csv`.
+The plot shows the phase error at the detector's inputs and the fine code for each reference cycle of the loop bench at tt in the clean-clone sign-off run of commit c20c3dc (schematic), next to the model; commit 02d0d73 changes only the detector bench's stop. `tools/plot_lock.py` draws it from the run's `phase_errors.csv`.
 
 What is not met or not built yet is listed, with its reason and best figure, in [signoff/pending](signoff/pending).
 
@@ -68,7 +69,7 @@ You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up, finds the start codes and closes the transistor loop at tt, and prints the results (about 34 min of CPU on a loaded machine) |
+| `make loop` | sets up, finds the start codes and closes the transistor loop at tt, and prints the results (about 20 min of CPU) |
 | `make test` | sets up and runs the tests |
 | `make signoff` | runs `signoff run signoff/pll.toml` |
 | `make logic-bench` | runs the logic's cocotb bench |
@@ -99,19 +100,19 @@ Each block's own document in `doc/` gives its sizes, bench and results: `dco.md`
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the sign-off run above, with eight simulations at once on 8 cores.
+Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the clean-clone sign-off run of commit 02d0d73, with four simulations at once on 8 cores (`.ci/run` gives `signoff run -j 4`).
 
 | Bench | What it measures | tt | ss | ff |
 |---|---|---|---|---|
-| `loop`: benches/loop.sp, benches/loop.py | open-loop start codes, 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 34.3 min | 33.7 min | 38.1 min |
-| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0, 128 and 255 in one ngspice, with the settling fitted | 11.0 min | 10.4 min | 11.0 min |
-| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 7.8 min | 7.1 min | 7.5 min |
-| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at 16 bias points, pushing | 15.7 min | 14.5 min | 14.9 min |
-| `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search from the samples' offset to 0.25 ps, 20 mismatch samples | about 9 min | about 9 min | about 9 min |
-| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 13.3 min | 13.1 min | 12.5 min |
-| `logic`: benches/logic.py | 12 cocotb cases around a phase-domain plant | 1.3 min, no corner | | |
+| `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 19.9 min | 18.7 min | 20.7 min |
+| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0, 128 and 255 in one ngspice, with the settling fitted | 4.3 min | 4.2 min | 4.5 min |
+| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 3.5 min | 3.0 min | 3.5 min |
+| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 8.8 min | 6.6 min | 9.6 min |
+| `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search from the samples' offset to 0.25 ps, 20 mismatch samples | about 11.5 min | about 14.6 min | about 12.8 min |
+| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 8.9 min | 9.1 min | 9.6 min |
+| `logic`: benches/logic.py | 12 cocotb cases around a phase-domain plant | about 1.3 min, no corner | | |
 
-The whole `.ci/run` took 49 min 47 s of wall time and 275 CPU-minutes (16,355 s user and 142 s system, `/usr/bin/time -v`), against a budget of 150. The detector's deck prints no CPU time, so its figure is what is left of the total after the other benches, the tests and the set-up. The machine gives a simulation about half its speed when every core is busy: a 4 ns DCO run took 28 to 32 CPU-s with eight simulations at once and 14.5 CPU-s alone. Under that load the loop is over its budget of 20 minutes a corner, and `dco_noise` at tt over its 15.
+The whole `.ci/run` took 51 min 5 s of wall time and 177 CPU-minutes (10,530 s user and 89 s system, `/usr/bin/time -v`), against a budget of 150; the sign-off run before this session's changes took 283. It ended SIGNOFF OPEN. The detector's deck prints no CPU time, so its figure is the wall time of its single-threaded runs. Every deck that holds the DCO now runs at a 2 ps maximum step, which halved its CPU. Four simulations at once cost less CPU than eight on this machine: one DCO deck took 14.4 CPU-s alone, 17.4 with four at once and 21.3 with eight. The loop's closed run of 236 ns is about 85 % of its bench and is bound by its step, and the detector bench grew by about half because the retimed divider's first edge comes 1.2 ns later in each of its runs. The budget is not met yet.
 
 | Script | What it measures |
 |---|---|
