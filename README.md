@@ -16,7 +16,7 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-Every figure below comes from the schematic; no block is drawn yet. Each comes from `signoff run signoff/pll.toml` in the `.ci/run` made on 23 December 2026 on a clean clone of commit 02d0d73, with an empty HOME. The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches and the jitter decks at the same corner.
+Every figure below comes from the schematic; no block is drawn yet. Each comes from `signoff run signoff/pll.toml` in the `.ci/run` made on 23 December 2026 on a clean clone of commit 02d0d73, with an empty HOME. Later commits change only documents, the lock plot and the pending list's text. The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches and the jitter decks at the same corner.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
