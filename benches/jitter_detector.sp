@@ -72,7 +72,7 @@ if hold = 3
   * balance of the decision at each sample time, for each shift and kick
   echo run op0 on0 op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 > jitter_kicks.txt
   let k = 0
-  while k < kicks
+  while k < kicks - 0.5
     alter vkick dc = k
     tran 1p $&t_stop 0 1p
     let p0 = -9
@@ -115,7 +115,7 @@ end
 if hold = 2
   set appendwrite
   let k = 0
-  while k < points
+  while k < points - 0.5
     alter vpoint dc = k
     noise v(out) vin lin 1 $&fnoise $&fnoise 1
     wrdata jitter_noise.txt all

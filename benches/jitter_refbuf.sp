@@ -55,7 +55,7 @@ end
 if hold = 2
   set appendwrite
   let k = 0
-  while k < points
+  while k < points - 0.5
     alter vpoint dc = k
     noise v(out) vin lin 1 $&fnoise $&fnoise 1
     wrdata jitter_noise.txt all
@@ -67,7 +67,7 @@ if hold = 3
   * output edges of each kick run, run 0 without kicks
   set appendwrite
   let k = 0
-  while k < kicks
+  while k < kicks - 0.5
     alter vkick dc = k
     tran 0.5p $&t_stop 0 $&t_max
     wrdata jitter_kicks.txt v(ref)

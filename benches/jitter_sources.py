@@ -33,6 +33,9 @@ FNOISE = 1e6
 WINDOW_START = 0.1
 # Spacing of the held instants
 GRID_S = 2e-12
+# Largest step of the kick runs, and the start of a restarted kick run before its first kick
+KICK_STEP = 2e-12
+RESTART_LEAD = 100e-12
 
 # Nodes that the benches drive through their own B sources, held by those sources
 DRIVEN = {"ref_src", "div_src", "tank_p", "tank_n", "rst_src", "shift", "kick"}
@@ -90,6 +93,7 @@ DIVIDER = {
     "driven": ["tank_p", "tank_n", "rst_src"],
     "t_stop": 4.5e-9,
     "spacing": 8e-12,
+    "restart": True,
     "segments": divider_segments(),
     "edges": [("div", None, "rise", None), ("xdiv.r0", "div", "rise", None),
               ("xdiv.q0", "xdiv.r0", "rise", None), ("dco_clk", "xdiv.q0", "rise", None)],
@@ -200,7 +204,8 @@ def circuit_nodes(waves):
 def edge(t, v, vdd, before, after=-math.inf, direction=None):
     """Last crossing of half the supply in (after, before]: time, direction, window start and slew.
 
-    The window opens where the node last sat within WINDOW_START of the supply from its rail.
+    The window opens where the node last sat within WINDOW_START of the supply from its rail,
+    and never before after: a node that stays off its rail from there opens its window at after.
     """
     half = vdd / 2
     found = []
@@ -216,7 +221,7 @@ def edge(t, v, vdd, before, after=-math.inf, direction=None):
         quiet = np.nonzero((v[:index] <= v[:index].min() + WINDOW_START * vdd) & (t[:index] > after))[0]
     else:
         quiet = np.nonzero((v[:index] >= v[:index].max() - WINDOW_START * vdd) & (t[:index] > after))[0]
-    start = t[quiet[-1]] if quiet.size else t[0]
+    start = t[quiet[-1]] if quiet.size else max(t[0], after)
     slew = float(np.interp(crossing, t[1:], np.diff(v) / np.diff(t)))
     return {"time": float(crossing), "direction": direction, "start": float(start), "slew": slew}
 
@@ -289,15 +294,31 @@ def kick_plan(segments, edges, place, charge):
     return runs
 
 
-def kick_sources(runs):
-    """B sources of the kicks, each on in its own run only."""
+def kick_sources(runs, begin=0.0):
+    """B sources of the kicks, each on in its own run only, in the time of runs that start at begin."""
     lines = [".func kick_pulse(t) {exp(-(t / 4p) ** 2) / (sqrt(pi) * 4p)}"]
     count = 0
     for r, kicks in enumerate(runs, start=1):
         for kick in kicks:
             lines.append(f"bkick{count} 0 {kick['node']} i = (abs(v(kick) - {r}) < 0.5) * {kick['charge']:.6g}"
-                         f" * kick_pulse(time - {kick['time']:.6g})")
+                         f" * kick_pulse(time - {kick['time'] - begin:.6g})")
             count += 1
+    return "\n".join(lines) + "\n"
+
+
+def restart_time(plan, lead=RESTART_LEAD, step=KICK_STEP):
+    """Start of the kick runs: lead before the first kick, on the kick runs' step grid."""
+    first = min(kick["time"] for kicks in plan for kick in kicks)
+    return max(0.0, math.floor((first - lead) / step + 1e-9) * step)
+
+
+def initial_text(waves, when):
+    """Initial conditions of every circuit node at its voltage in the edge transient at when."""
+    t = waves["time"]
+    if not t[0] <= when <= t[-1]:
+        raise MeasurementError(f"restart at {when * 1e9:.3f} ns is outside the edge transient")
+    lines = ["* node voltages of the edge transient at the kick runs' start"]
+    lines += [f".ic v({name})={float(np.interp(when, t, waves[name])):.9g}" for name in circuit_nodes(waves)]
     return "\n".join(lines) + "\n"
 
 
@@ -350,12 +371,23 @@ def local_shifts(plan, shifts, segments):
     return found
 
 
-def kick_ratios(setting, name, path, params, edges, held_current, place=0.6, charge=0.5e-15):
-    """Kick weight of every edge node over its window weight -1/I; returns ratios and CPU seconds."""
+def kick_ratios(setting, name, path, params, edges, held_current, waves, place=0.6, charge=0.5e-15):
+    """Kick weight of every edge node over its window weight -1/I; returns ratios and CPU seconds.
+
+    With the path's restart set, every kick run starts shortly before the first kick from the
+    node voltages of the edge transient, since the runs agree until then.
+    """
     plan = kick_plan(path["segments"], edges, place, charge)
     runs = len(plan) + 1
     values = dict(params, hold=3, kicks=runs, points=1)
-    folder, _, cpu = run(setting, name, path["deck"], values, idle_text(path["driven"]) + kick_sources(plan))
+    text = idle_text(path["driven"])
+    begin = 0.0
+    if path.get("restart"):
+        begin = restart_time(plan)
+        values["t_begin"] = begin
+        text += initial_text(waves, begin)
+    text += kick_sources(plan, begin)
+    folder, _, cpu = run(setting, name, path["deck"], values, text)
     waves = split_runs(os.path.join(folder, KICKS), runs)
     times = []
     for wave in waves:
@@ -511,7 +543,7 @@ def edge_path(setting, name, path):
             raise MeasurementError(f"{node}: held current {current:.3e} A against a {found['direction']} edge")
         currents[node] = current
         found["current"] = current
-    ratios, seconds = kick_ratios(setting, name, path, params, edges, currents)
+    ratios, seconds = kick_ratios(setting, name, path, params, edges, currents, waves)
     cpu += seconds
     weights = {}
     inside_any = np.zeros(len(times), dtype=bool)

@@ -193,3 +193,37 @@ def test_runs_split_at_their_headers(tmp_path):
         js.split_runs(bad, 2)
     with pytest.raises(MeasurementError):
         js.split_runs(tmp_path / "none.txt", 2)
+
+
+def test_restarted_kick_runs_start_before_the_first_kick():
+    plan = [[{"node": "a", "time": 2500.0e-12, "charge": 1e-15}],
+            [{"node": "b", "time": 2215.3e-12, "charge": 1e-15}, {"node": "c", "time": 2700e-12, "charge": 1e-15}]]
+    assert js.restart_time(plan, 100e-12, 2e-12) == pytest.approx(2114e-12, abs=1e-18)
+    assert js.restart_time([[{"node": "a", "time": 50e-12}]], 100e-12, 2e-12) == 0.0
+    # kick times move into the restarted run's own time
+    text = js.kick_sources(plan, 2114e-12)
+    assert "kick_pulse(time - 3.86e-10)" in text and "kick_pulse(time - 1.013e-10)" in text
+    assert "kick_pulse(time - 2.5e-09)" in js.kick_sources(plan)
+
+
+def test_initial_conditions_of_a_restart():
+    t = np.array([0.0, 10e-12, 20e-12])
+    waves = {"time": t, "a": np.array([0.0, 0.9, 1.8]), "b": np.array([1.8, 1.0, 0.2]), "vdd": np.full(3, VDD),
+             "tank_p": np.zeros(3), "m.x1.m0#body": np.zeros(3), "vh0#branch": np.zeros(3)}
+    lines = js.initial_text(waves, 15e-12).split("\n")
+    assert ".ic v(a)=1.35" in lines and ".ic v(b)=0.6" in lines
+    assert not any("vdd" in line or "tank_p" in line or "m.x1" in line or "branch" in line for line in lines)
+    with pytest.raises(MeasurementError):
+        js.initial_text(waves, 25e-12)
+
+
+def test_window_never_opens_before_the_lower_bound():
+    t = np.arange(0, 400e-12, 0.5e-12)
+    # a node that leaves its rail by 20 ps, sits at 0.5 V until 250 ps, then rises
+    v = np.where(t < 250e-12, 0.5, 0.5 + (t - 250e-12) / 50e-12 * 1.3)
+    v = np.clip(np.where(t < 20e-12, t / 20e-12 * 0.5, v), 0, VDD)
+    free = js.edge(t, v, VDD, t[-1])
+    assert free["start"] == pytest.approx(7e-12, abs=0.6e-12)
+    bounded = js.edge(t, v, VDD, t[-1], after=240e-12)
+    assert bounded["time"] == pytest.approx(265.4e-12, abs=0.5e-12)
+    assert bounded["start"] == pytest.approx(240e-12, abs=1e-18)
