@@ -31,22 +31,46 @@ def cpu():
 
 
 def find_band(coarse_bench, setting):
-    """Coarse code nearest the target at mid-scale fine, by a short search."""
+    """Coarse code nearest the target at mid-scale fine, by a short search.
+
+    The frequency falls as the coarse code rises, so once two adjacent codes
+    bracket the target no other code can be nearer, and only the neighbour on
+    the target's side of the last code is measured.
+    """
+    target = block_figures.F_TARGET_HZ
     measured = {}
+
+    def measure(code):
+        if code not in measured:
+            measured.update(coarse_bench.frequencies(setting, [code], fine=MID_FINE))
+        return measured[code]
+
     code = COARSE_FIRST
     for _ in range(COARSE_TRIES):
         if code in measured:
             break
-        measured.update(coarse_bench.frequencies(setting, [code], fine=MID_FINE))
-        f = measured[code]
-        # the frequency falls as the coarse code rises
-        move = round(math.log(f / block_figures.F_TARGET_HZ) / math.log(1 + COARSE_STEP_GUESS))
+        move = round(math.log(measure(code) / target) / math.log(1 + COARSE_STEP_GUESS))
         code = min(max(code + move, 0), 31)
-    for neighbour in (code - 1, code + 1):
-        if 0 <= neighbour <= 31 and neighbour not in measured:
-            measured.update(coarse_bench.frequencies(setting, [neighbour], fine=MID_FINE))
-    band = min(measured, key=lambda c: abs(measured[c] - block_figures.F_TARGET_HZ))
-    return band, measured
+    # walk towards the target until it is bracketed or an end of the bank is reached
+    while True:
+        side = code + 1 if measure(code) > target else code - 1
+        if not 0 <= side <= 31 or (measure(side) - target) * (measured[code] - target) <= 0:
+            break
+        code = side
+    return nearest_band(measured, target), measured
+
+
+def nearest_band(measured, target):
+    """Measured code nearest the target; the codes must fall in frequency and bracket it, or pass an end of the bank."""
+    codes = sorted(measured)
+    for low, high in zip(codes, codes[1:]):
+        if measured[high] >= measured[low]:
+            raise ValueError(f"coarse {high} at {measured[high] / 1e9:.5f} GHz is not below coarse {low}")
+    bracketed = any(high == low + 1 and measured[low] >= target >= measured[high] for low, high in zip(codes, codes[1:]))
+    beyond = (codes[0] == 0 and measured[0] < target) or (codes[-1] == 31 and measured[31] > target)
+    if not (bracketed or beyond):
+        raise ValueError(f"no two adjacent measured coarse codes bracket {target / 1e9:.4f} GHz: {codes}")
+    return min(measured, key=lambda c: abs(measured[c] - target))
 
 
 def measure_blocks(setting):
