@@ -17,6 +17,9 @@ from bbpd_measure import offset_from_sweep, read_search, window_about_change  # 
 DECK = os.path.join(ROOT, "benches", "bbpd.sp")
 SEARCH = "bbpd_search.txt"
 EDGES = "bbpd_edges.txt"
+# the deck's output under signoff
+RUN_LOG = "run.log"
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
 # ref rising edge to the retiming edge, ref falling
 AVAILABLE = 5e-9
 MINUTES = 10
@@ -40,6 +43,17 @@ def pin_edges(path):
     if not (0 < ref_rise < 1e-9 and 0 < div_rise < 1e-9):
         raise ValueError(f"{path}: rise times out of range")
     return {"ref_rise": ref_rise, "div_rise": div_rise}
+
+
+def analysis_cpu(path, runs):
+    """Analysis CPU seconds of the deck's runs, one line a run."""
+    if not os.path.exists(path):
+        raise ValueError(f"no deck output {path}")
+    with open(path) as handle:
+        times = [float(match.group(1)) for match in map(ANALYSIS_TIME.match, handle) if match]
+    if len(times) != runs:
+        raise ValueError(f"{path}: {len(times)} analysis times for {runs} runs")
+    return sum(times)
 
 
 def report(values):
@@ -103,13 +117,17 @@ def main():
     parser.add_argument("--dir", default=None)
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="deck parameter")
     parser.add_argument("--search", default=SEARCH, help="file that the deck wrote, in the run folder")
+    parser.add_argument("--log", default=RUN_LOG, help="the deck's output, in the run folder")
     args = parser.parse_args()
 
     if args.post:
         folder = args.dir or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise SystemExit("bbpd: --post needs SIGNOFF_DIR or --dir")
-        report(figures(os.path.join(folder, args.search)))
+        values = figures(os.path.join(folder, args.search))
+        cpu = analysis_cpu(os.path.join(folder, args.log), values["runs"])
+        report(values)
+        print(f"cpu_s = {cpu:.1f}")
         return
 
     folder = os.path.abspath(args.dir or os.path.join(ROOT, "build", "runs", "bbpd", f"{args.corner}_seed{args.seed}"))

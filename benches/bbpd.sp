@@ -23,7 +23,8 @@ Bang-bang detector offset
 .param release=0.25n
 * longest run; each run stops once the latch has decided
 .param t_stop=5n
-.param t_max=2p
+* 4 ps gave the decisions of 2 ps on the four worst samples of a sign-off run, at about 35 % less CPU
+.param t_max=4p
 .csparam half={vdd/2}
 .csparam low={0.1*vdd}
 .csparam high={0.9*vdd}
@@ -97,6 +98,8 @@ while step < 40
   stop when v(xdut.op) < $&low when v(xdut.on) > $&high when v(div) > $&high
   stop when v(xdut.on) < $&low when v(xdut.op) > $&high when v(div) > $&high
   tran 1p $&t_stop 0 $&t_max
+  * this run's analysis CPU, summed by bbpd.py
+  rusage time
   delete all
   let points = points + length(time)
 

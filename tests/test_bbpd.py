@@ -29,21 +29,36 @@ def test_known_search():
     assert values["runs"] == 8
 
 
+def post(search, log="bbpd_run_good.log"):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "bbpd.py"), "--post", "--dir", CASES,
+                           "--search", search, "--log", log], capture_output=True, text=True)
+
+
 def test_post_prints_magnitude_and_sign():
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "bbpd.py"), "--post", "--dir", CASES,
-                             "--search", "bbpd_search_good.txt"], capture_output=True, text=True)
+    result = post("bbpd_search_good.txt")
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     assert float(printed["offset_ps"]) == pytest.approx(0.25)
     assert float(printed["offset_signed_ps"]) == pytest.approx(-0.25)
+    print("eight runs' analysis times, 20.5 s in all")
+    assert float(printed["cpu_s"]) == pytest.approx(20.5)
+
+
+@pytest.mark.parametrize("log", ["bbpd_run_short.log", "bbpd_run_none.log"])
+def test_post_fails_without_every_run_time(log):
+    print("seven analysis times for eight runs, or no deck output")
+    with pytest.raises(ValueError):
+        bbpd.analysis_cpu(os.path.join(CASES, log), 8)
+    result = post("bbpd_search_good.txt", log)
+    assert result.returncode != 0
+    assert "offset_ps" not in result.stdout
 
 
 @pytest.mark.parametrize("name", ["unfinished", "garbled", "flipped", "missing"])
 def test_bad_search_fails(name):
     with pytest.raises(ValueError):
         bbpd.figures(case(name))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "bbpd.py"), "--post", "--dir", CASES,
-                             "--search", f"bbpd_search_{name}.txt"], capture_output=True, text=True)
+    result = post(f"bbpd_search_{name}.txt")
     assert result.returncode != 0
     assert "offset_ps" not in result.stdout
 

@@ -45,15 +45,15 @@ A control loop finds the change of decision with `alterparam` and `reset`:
 3. The search steps out on the side that the decision points to, by 0.96 ps (`first_step`) and then doubling the step, until the decision changes. A step beyond ±4 ps (`span`) is held at the span's end.
 4. It halves the bracket until it is under 0.25 ps (`resolution`) wide. The offset is its middle.
 
-An offset within 0.96 ps of the start takes 5 runs, as most samples do, and one within 1.92 ps takes 6. The earlier search halved a bracket of ±4 ps from the middle and took 6 or 7 runs, each 1.5 ns past the div edge. At tt the 20 samples now need 121 thousand time points against 235 thousand, and every sample's offset moved by at most 0.16 ps, under the resolution. An offset beyond ±4 ps reads as the span's end, and the post script fails it. Each run appends its delay, decision and resolution time to `bbpd_search.txt`, and run 0 also writes the 10 to 90 % rise times of both pins to `bbpd_edges.txt`. The deck stops with an error if a measure fails, and never reads a stale one. It prints the time points of all its runs as `time_points`.
+An offset within 0.96 ps of the start takes 5 runs, as most samples do, and one within 1.92 ps takes 6. The earlier search halved a bracket of ±4 ps from the middle and took 6 or 7 runs, each 1.5 ns past the div edge. At tt the 20 samples now need 121 thousand time points against 235 thousand, and every sample's offset moved by at most 0.16 ps, under the resolution. An offset beyond ±4 ps reads as the span's end, and the post script fails it. Each run appends its delay, decision and resolution time to `bbpd_search.txt`, and run 0 also writes the 10 to 90 % rise times of both pins to `bbpd_edges.txt`. The deck stops with an error if a measure fails, and never reads a stale one. It prints the time points of all its runs as `time_points`, and each run's analysis time, which the post script sums as `cpu_s`; a run without its time fails the post script.
 
 | Parameter | Default | Meaning |
 |---|---|---|
 | span | 4p | the search's reach on either side of zero, at the pins |
 | resolution | 0.25p | bracket width at which the search stops |
 | start, first_step | -0.25p, 0.96p | delay of run 1, and the first step out from it |
-| t_max | 2p | maximum time step |
-| t_stop | 3.5n | longest run, if the latch never decides |
+| t_max | 4p | maximum time step |
+| t_stop | 5n | longest run, if the latch never decides |
 | ref_delay, release | 1.5n, 0.25n | reference source delay at zero shift, and the divider's release |
 | clk_period, clk_edge | 312.5p, 30p | divider clock |
 
@@ -86,27 +86,33 @@ minutes = 15
 
 ## Results
 
-Every figure comes from the schematic. The mismatch figures come from `signoff sim signoff/pll.toml bbpd --corner CORNER -j 1`, which draws the 20 fixed seeds of the row at every corner and judges `offset_ps` against 3 ps in each, run on 22 December 2026 on a machine shared with other runs (load about 7 on 8 cores). The mean and sigma are of the signed offset. The nominal figures come from `python3 benches/bbpd.py --corner CORNER`, without mismatch. CPU is the user and system time of the whole sign-off command on one core, which that load inflates, so the time points of the runs are given beside it.
+Every figure comes from the schematic. The mismatch figures come from `signoff sim signoff/pll.toml bbpd --corner tt -j 2` and `--corner ss,ff -j 2`, which draw the 20 fixed seeds of the row at every corner and judge `offset_ps` against 3 ps in each, run on 23 December 2026 on a machine shared with other runs (load 5 to 7 on 8 cores). The mean and sigma are of the signed offset. CPU is the user and system time of the whole sign-off command (tt) or the sum of the runs' analysis times that the post script prints (ss, ff; the command took 960 s for both), both inflated by that load.
 
 | Corner | Worst offset (ps) | Mean (ps) | Sigma (ps) | Signed range (ps) | Slowest resolution (ps) | Widest window (log10 ps) | Runs a sample | Time points, 20 samples | CPU, 20 samples (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.57 | -0.25 | 0.64 | -1.57 to +0.84 | 675 | -38.9 | 5 to 6 | 120936 | 412 |
-| ss, 1.71 V, 125 C | 2.29 | -0.36 | 0.85 | -2.29 to +1.55 | 824 | -30.5 | 5 to 8 | 155007 | 552 |
-| ff, 1.89 V, -40 C | 1.33 | -0.14 | 0.56 | -1.33 to +0.61 | 479 | -50.2 | 5 to 6 | 105189 | 446 |
+| tt, 1.8 V, 27 C | 1.11 (sample 8) | -0.12 | 0.60 | -1.11 to +0.84 | 676 | -39.0 | 5 to 6 | 109665 | 373, whole command |
+| ss, 1.71 V, 125 C | 1.81 (sample 8) | -0.22 | 0.86 | -1.81 to +1.07 | 799 | -30.5 | 5 to 6 | 117303 | 344, analysis |
+| ff, 1.89 V, -40 C | 0.84 (sample 19) | -0.02 | 0.46 | -0.70 to +0.84 | 452 | -50.7 | 5 to 7 | 107171 | 401, analysis |
 
-The row is met at every corner, with at least 0.7 ps to spare. Mismatch is drawn in every device of the bench, `div32` and the kit buffers included, but the delay is measured at the detector's pins, so only their edge shapes enter the offset. The worst is sample 19 at every corner. The earlier search gave 1.69, 2.38 and 1.12 ps under the same command (tt, ss, ff), within the 0.25 ps resolution of either search. At tt under load it took 6 or 7 runs a sample and 235124 time points, so the bench now needs about half its former CPU.
+The row is met at every corner, with at least 1.1 ps to spare. Mismatch is drawn in every device of the bench, `div32` and the kit buffers included, but the delay is measured at the detector's pins, so only their edge shapes enter the offset.
 
-| Corner | Offset (ps) | Tau (ps) | Window (log10 ps) | Slowest resolution (ps) | Pin rise, 10 to 90 % (ps) | Runs |
-|---|---|---|---|---|---|---|
-| tt | -0.13 | 50 | -40.2 | 457 | 130 | 5 |
-| ss | -0.13 | 63 | -30.9 | 691 | 163 | 5 |
-| ff | -0.04 | 39 | -52.3 | 372 | 115 | 6 |
+The nominal figures come from `python3 benches/bbpd.py --corner CORNER`, without mismatch, run the same day.
 
-Every decision is resolved within 0.9 ns of the ref edge, against the 5 ns before the retiming edge. The ref and div pins rise alike to within 0.4 ps, so the two kit buffers see equal loads. The first cut rose in 110 ps at tt, and the larger first stage slows each kit buffer's edge by about a fifth.
+| Corner | Offset (ps) | Tau (ps) | Window (log10 ps) | Slowest resolution (ps) | Pin rise, 10 to 90 % (ps) | Runs | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | -0.16 | 50 | -40.2 | 454 | 130 | 5 | 16.5 |
+| ss | -0.17 | 62 | -31.2 | 657 | 163 | 5 | 17.7 |
+| ff | -0.03 | 39 | -52.7 | 380 | 115 | 6 | 22.8 |
+
+Every decision is resolved within 0.9 ns of the ref edge, against the 5 ns before the retiming edge. The ref and div pins rise alike to within 0.4 ps, so the two kit buffers see equal loads.
 
 The first cut gave a worst offset of 5.03 ps at tt with the same bench and seeds (sigma 1.98 ps). The attempts are listed in `doc/failures/bbpd-latch-mismatch.md`.
 
-The maximum step was checked at tt without mismatch: 1 ps gives -0.152 ps against -0.151 ps at 2 ps (40 against 21 CPU seconds). On the first cut, 2, 1 and 0.5 ps put the change of decision within brackets that agree to 0.01 ps.
+### Time step
+
+The deck runs at a 4 ps maximum step. On the four worst samples of the clean-clone sign-off run of commit 02d0d73 (ss 8, ss 16, ff 2, tt 8), 4 ps gave every decision of the 2 ps runs, with delays within 0.05 ps, in about 35 % less CPU; 6 ps moved a bracket. Over all 60 samples, each offset at 4 ps lies within 0.21 ps of the one at 2 ps in that sign-off run, under the 0.25 ps resolution, and the worst moved from 1.09, 1.81 and 0.84 ps to 1.11, 1.81 and 0.84 ps at tt, ss and ff. Earlier, at tt without mismatch, 1 ps gave -0.152 ps against -0.151 ps at 2 ps, and on the first cut 2, 1 and 0.5 ps put the change of decision within brackets that agree to 0.01 ps.
+
+Each run starts again from `reset` after `alterparam`, which costs about a fifth of a sample's CPU. Moving the reference edge with `alter` on the pulse source instead takes effect only once in ngspice 45: later alters leave the source where the first put it.
 
 ## Open items
 
