@@ -29,7 +29,7 @@ TIMEOUT = 3600
 # Reference edge at which the closed loop starts. The codes stay held through
 # edge START_EDGE + 1, so edges FIRST_EDGE to START_EDGE + 1 give the held period.
 # The divider's first edge after release comes about 2 ps late, so it is left out.
-START_EDGE = 3
+START_EDGE = 2
 FIRST_EDGE = 1
 REF_DELAY = 5e-9
 DIV_RELEASE = 3e-9
@@ -49,8 +49,9 @@ LEVEL_RUN = 5e-9
 LEVEL_WINDOW = (2e-9, 5e-9)
 # A first correction under this is kept as it is, since it gives no usable slope
 LEVEL_LEAST = 2e-3
-# Maximum time step; the reference edges stay on its grid
-STEP = 2e-12
+# Maximum time step; the reference edges stay on its grid. The trapezoidal rule reads
+# the tank about 0.02 % low at 2.5 ps, alike in every run of the bench.
+STEP = 2.5e-12
 # Stop after the last divided edge; the deck moves the reference by under half of it
 TAIL = 0.5e-9
 # Half the tank's steady differential kick: the coil then starts near its peak current
@@ -83,7 +84,8 @@ PARAMS = """\
 .param ref_delay={ref_delay:.6e} div_release={div_release:.4e} logic_release={logic_release:.6e}
 .param run_at={run_at:.6e} closed={closed}
 .csparam vdd={{vdd}} half={{vdd/2}} closed={closed} ref_delay={ref_delay:.6e} ref_period={ref_period:.4e}
-.csparam step_error={step_error:.4e} t_stop={stop:.6e} t_align={align:.6e} t_back={back:.6e} held_span={span}
+.csparam step_error={step_error:.4e} t_stop={stop:.6e} t_align={align:.6e} t_back={back:.6e}
+.csparam f_target={f_target:.4e} divide={divide}
 .csparam max_shift={max_shift:.4e} t_step={step:.4e}
 
 .ic v(xtop.tankp)={kick_p} v(xtop.tankn)={kick_n}
@@ -137,7 +139,7 @@ def write_run(setting, name, integrator, coarse, ref_delay, closed, stop, levels
         run_at=ref_delay + START_EDGE * REF_PERIOD + 2e-9, closed=int(closed),
         ref_period=REF_PERIOD, step_error=STEP_ERROR, stop=stop,
         align=ref_delay + (START_EDGE - 1) * REF_PERIOD + 7.5e-9,
-        back=ref_delay + (FIRST_EDGE - 0.5) * REF_PERIOD, span=START_EDGE - 1 - FIRST_EDGE, max_shift=TAIL / 2,
+        back=ref_delay + (FIRST_EDGE - 0.5) * REF_PERIOD, f_target=F_TARGET, divide=DIVIDE, max_shift=TAIL / 2,
         step=STEP, kick_p=f"{0.65 + KICK:.4f}", kick_n=f"{0.65 - KICK:.4f}",
         coarse_levels=coarse_levels(coarse, setting["vdd"], levels), bias_levels=bias_levels(setting))
     with open(os.path.join(folder, "loop_params.inc"), "w") as handle:

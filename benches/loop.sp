@@ -77,11 +77,16 @@ else
   stop when time = $&t_align
   tran $&t_step $&t_stop 0 $&t_step
 
-  * divided edge at the start edge, from the last held period
+  * divided edge at the start edge, from the tank's held period
+  * Only one divided edge after the late first one is held, so the tank gives the period.
   meas tran div_last when v(div)=$&half rise=last
-  meas tran div_back when v(div)=$&half rise=1 td=$&t_back
   meas tran ref_last when v(ref_clk)=$&half rise=last
-  let period = (div_last - div_back) / held_span
+  let tank = v(xtop.tankp) - v(xtop.tankn)
+  meas tran tank_back when tank=0 rise=1 td=$&t_back
+  meas tran tank_last when tank=0 rise=last
+  unlet tank
+  let tank_cycles = floor((tank_last - tank_back) * f_target + 0.5)
+  let period = divide * (tank_last - tank_back) / tank_cycles
   let shift = div_last + period - step_error - ref_last - ref_period
   * a larger move would leave the last edge past the stop
   if abs(shift) > max_shift
