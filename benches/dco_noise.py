@@ -33,10 +33,14 @@ STARTUP_CODES = (0, 31)
 # Offset of the phase noise figure
 OFFSET = 1e6
 
-# Maximum time step of every transient
-STEP_PS = 2
+# Maximum time step of the nominal run and the run with kicks, and of the pushing runs
+# The dc part of the ISF falls with a coarser step: by 2% at 2.5 ps and 13% at 4 ps against 2 ps, at tt.
+# Pushing, a difference of two runs, moves by 0.2% at 4 ps.
+STEP_PS = 2.5
+PUSH_STEP_PS = 4
 
-# Charge kicks: 4 ps triangles of 5 fC, about 0.5% of the tank's peak charge
+# Charge kicks: triangles of 5 fC, about 0.5% of the tank's peak charge
+# Each edge lasts one maximum step and sits on its grid, which keeps every step of the run at the maximum step
 KICK_NODES = ("tankp", "tankn", "ct")
 KICK_SOURCES = {"tankp": "ikp", "tankn": "ikn", "ct": "ikct"}
 # Kicks: the nodes in this order, repeated; the k-th of n kicks falls at k/n of the cycle
@@ -49,8 +53,6 @@ KICK_REPEATS = 8
 # harmonics; the tail node's holds 8% of its peak at the sixth and takes 16 kicks.
 HARMONICS = {"tankp": 3, "tankn": 3, "ct": 6}
 KICK_CHARGE = 5e-15
-# Kick edges on the step grid keep every step of the run at the maximum step
-KICK_RAMP_PS = 2
 KICK_SPACING_PS = 2193
 FIRST_KICK_PS = 6000
 # The bias points come from the last whole cycle that starts this long before the first kick
@@ -87,7 +89,7 @@ def log(message):
 
 # Run folders and decks
 
-def setup_text(setting, kicks=()):
+def setup_text(setting, kicks=(), ramp_ps=STEP_PS):
     lines = [f"* DCO noise bench setup, {setting['corner']}",
              f".include {setting['header']}",
              f".include {setting['netlist']}",
@@ -96,7 +98,7 @@ def setup_text(setting, kicks=()):
              ".ic v(tankp)=0.72 v(tankn)=0.58"]
     for node in KICK_NODES:
         times = [start for start, where in kicks if where == node]
-        lines.append(kick_source(KICK_SOURCES[node], node, times))
+        lines.append(kick_source(KICK_SOURCES[node], node, times, ramp_ps=ramp_ps))
     return "\n".join(lines) + "\n"
 
 
@@ -110,7 +112,7 @@ def snapshot_core(setting):
     shutil.copy(os.path.join(ROOT, "circuits", "dco_core.sp"), core_path(setting))
 
 
-def kick_source(name, node, starts_ps, charge=KICK_CHARGE, ramp_ps=KICK_RAMP_PS):
+def kick_source(name, node, starts_ps, charge=KICK_CHARGE, ramp_ps=STEP_PS):
     """Current triangles into node, ramp_ps up and ramp_ps down."""
     if not starts_ps:
         return f"{name} 0 {node} dc 0"
@@ -122,12 +124,16 @@ def kick_source(name, node, starts_ps, charge=KICK_CHARGE, ramp_ps=KICK_RAMP_PS)
     return f"{name} 0 {node} pwl(" + " ".join(points) + ")"
 
 
-def kick_centre(start_ps, ramp_ps=KICK_RAMP_PS):
+def kick_centre(start_ps, ramp_ps=STEP_PS):
     return (start_ps + ramp_ps) * 1e-12
 
 
 def step_of(setting):
     return setting.get("step_ps", STEP_PS)
+
+
+def push_step_of(setting):
+    return setting.get("push_step_ps", PUSH_STEP_PS)
 
 
 def per_node(value, nodes=KICK_NODES):
@@ -140,7 +146,7 @@ def per_node(value, nodes=KICK_NODES):
 
 
 def plan_kicks(rise, period, pattern=KICK_PATTERN, repeats=KICK_REPEATS, first=None, spacing=None,
-               step_ps=STEP_PS, ramp_ps=KICK_RAMP_PS):
+               step_ps=STEP_PS, ramp_ps=None):
     """Kick start times in ps on the kick grid and their nodes, the pattern's nodes in turn.
 
     The k-th of n kicks falls k/n of a period after a whole number of periods from a rising crossing, so
@@ -150,9 +156,10 @@ def plan_kicks(rise, period, pattern=KICK_PATTERN, repeats=KICK_REPEATS, first=N
     """
     first = FIRST_KICK_PS * 1e-12 if first is None else first
     spacing = KICK_SPACING_PS * 1e-12 if spacing is None else spacing
+    ramp_ps = step_ps if ramp_ps is None else ramp_ps
     if set(pattern) != set(KICK_NODES) or repeats < 1:
         raise MeasurementError(f"a kick pattern must hold each of {', '.join(KICK_NODES)}")
-    if ramp_ps % step_ps:
+    if step_ps <= 0 or abs(ramp_ps / step_ps - round(ramp_ps / step_ps)) > 1e-9:
         raise MeasurementError(f"a {ramp_ps} ps kick ramp is off the {step_ps} ps step grid")
     sequence = list(pattern) * repeats
     kicks = []
@@ -161,7 +168,7 @@ def plan_kicks(rise, period, pattern=KICK_PATTERN, repeats=KICK_REPEATS, first=N
         nominal = first + k * spacing
         cycles = math.floor((nominal - rise) / period)
         centre = rise + (cycles + place) * period
-        kicks.append((ramp_ps * int(round((centre * 1e12 - ramp_ps) / ramp_ps)), node))
+        kicks.append((ramp_ps * round((centre * 1e12 - ramp_ps) / ramp_ps), node))
     return kicks
 
 
@@ -179,7 +186,7 @@ def with_points(text, blocks):
     return "\n".join(lines[:first] + body + lines[last + 1:]) + "\n"
 
 
-def run_deck(setting, name, deck, values, kicks=(), points=None):
+def run_deck(setting, name, deck, values, kicks=(), points=None, ramp_ps=STEP_PS):
     """Write a run folder, run its deck and return the RESULT figures, the folder and the CPU seconds."""
     folder = os.path.join(setting["dir"], "dco_noise", name)
     os.makedirs(folder, exist_ok=True)
@@ -189,7 +196,7 @@ def run_deck(setting, name, deck, values, kicks=(), points=None):
     if not os.path.exists(core_path(setting)):
         snapshot_core(setting)
     with open(os.path.join(folder, "dco_noise_setup.inc"), "w") as handle:
-        handle.write(setup_text(setting, kicks))
+        handle.write(setup_text(setting, kicks, ramp_ps))
     with open(deck) as handle:
         text = spice.with_params(handle.read(), values, digits=6)
     if points is not None:
@@ -498,7 +505,8 @@ def isf_run(setting, coarse, fine, nominal, pattern=KICK_PATTERN, repeats=KICK_R
     stop = (kicks[-1][0] + KICK_SPACING_PS) * 1e-12
     values, folder, cpu = run_deck(setting, "isf", DECK, {"coarse": coarse, "fine": fine, "tstop": stop,
                                                          "tstart": FIRST_KICK_PS * 1e-12 - BIAS_CYCLE_BEFORE,
-                                                         "smallsignal": 0, "tmax": step * 1e-12}, kicks)
+                                                         "smallsignal": 0, "tmax": step * 1e-12}, kicks,
+                                ramp_ps=step)
     need(values, ("isup", "vdmax"), "isf")
     result = isf_analyse(folder, kicks, harmonics, points, step)
     result.update({"isup": values["isup"], "vdmax": values["vdmax"]})
@@ -514,7 +522,7 @@ def isf_analyse(folder, kicks, harmonics=HARMONICS, points=BIAS_POINTS, step_ps=
     steps_ps = np.diff(t[t > 1e-9])
     if steps_ps.max() > 1.0001e-12 * step_ps:
         raise MeasurementError(f"time step reached {steps_ps.max()*1e12:.3f} ps")
-    centres = [kick_centre(start) for start, _ in kicks]
+    centres = [kick_centre(start, step_ps) for start, _ in kicks]
     places, steps = phase_steps(t, vd, centres, KICK_CHARGE)
     isf = {}
     for node in KICK_NODES:
@@ -661,7 +669,7 @@ def pushing(setting, nominal, coarse=CODE[0], fine=CODE[1]):
     cpu = 0.0
     for name, change in runs.items():
         values = {"coarse": coarse, "fine": fine, "tstop": PUSH_STOP, "tstart": PUSH_START, "smallsignal": 0,
-                  "itrim": 0.0, "supply": 1.0, "tmax": step_of(setting) * 1e-12}
+                  "itrim": 0.0, "supply": 1.0, "tmax": push_step_of(setting) * 1e-12}
         values.update(change)
         result, folder, seconds = run_deck(setting, f"push_{name}", DECK, values)
         need(result, ("isup", "vdmax", "itail"), f"push_{name}")
@@ -683,14 +691,18 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--skip-pushing", action="store_true")
-    parser.add_argument("--step-ps", type=int, default=STEP_PS, help="maximum time step of the transients")
+    parser.add_argument("--step-ps", type=float, default=STEP_PS,
+                        help="maximum time step of the nominal run and the run with kicks")
+    parser.add_argument("--push-step-ps", type=float, default=PUSH_STEP_PS, help="maximum time step of the pushing runs")
     args = parser.parse_args()
     folder = args.folder or os.path.join(ROOT, "build", "runs", "noise", args.corner)
     setting = spice.setting(args.corner, folder)
-    if args.step_ps < 1:
-        raise MeasurementError("the maximum step must be a whole number of picoseconds")
+    if min(args.step_ps, args.push_step_ps) < 1:
+        raise MeasurementError("a maximum step under 1 ps")
     setting["step_ps"] = args.step_ps
-    log(f"dco_noise at {setting['corner']}, {args.step_ps} ps maximum step, run folder {setting['dir']}")
+    setting["push_step_ps"] = args.push_step_ps
+    log(f"dco_noise at {setting['corner']}, {args.step_ps:g} ps maximum step, {args.push_step_ps:g} ps in the pushing "
+        f"runs, run folder {setting['dir']}")
     snapshot_core(setting)
     cpu = 0.0
     gains = {}

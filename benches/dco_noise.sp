@@ -70,7 +70,9 @@ xdiv dco_clk div_rst_n pre pre pre pre pre div_raw vload 0 div32
 * differential test current for the impedance, silent in the transient
 iac tankn tankp dc 0 ac 1
 
-.options sparse
+* Source stepping finds the operating point sooner than gmin stepping, which fails first at tt and ff.
+* Only the divider's latch state can differ between the two.
+.options sparse gminsteps=0
 
 .control
 set num_threads=1
@@ -79,6 +81,8 @@ option bypass=0
 set wr_vecnames
 set wr_singlescale
 if smallsignal < 0.5
+  * KLU runs the transient faster; it gives a wrong AC sweep, which stays on Sparse.
+  option klu
   op
   echo RESULT itail $&@m.xcore.xtail.msky130_fd_pr__pfet_01v8[id]
   save v(tankp) v(tankn) v(ct) i(vsup)

@@ -90,7 +90,9 @@ hwcct out5 0 vcct {wct}
 vin in 0 dc 0 ac 1
 rin in 0 1k
 
-.options sparse
+* Source stepping finds each held point's operating point in about a third of the time of gmin
+* stepping, which fails first at tt and ff. Only the divider's latch state can differ between the two.
+.options sparse gminsteps=0
 
 .control
 set num_threads=1

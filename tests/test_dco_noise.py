@@ -102,26 +102,31 @@ def test_isf_fit_of_eight_kicks_to_the_third_harmonic():
 
 
 def test_kick_source_charge():
-    print("two kicks of 5 fC as 4 ps triangles, every corner on the 2 ps grid")
-    line = bench.kick_source("ikp", "tankp", [1000, 3000])
-    values = [float(field) for field in line[line.index("(") + 1:-1].split()]
-    t, i = np.array(values[0::2]), np.array(values[1::2])
-    assert np.trapezoid(i, t) == pytest.approx(2 * 5e-15, rel=1e-6)
-    assert t[1] == pytest.approx(1e-9) and np.all(np.diff(t) > 0)
-    assert np.allclose(t[1:4] * 1e12, [1000, 1002, 1004])
-    assert i[2] == pytest.approx(2.5e-3) and i[3] == 0
-    assert np.allclose((t * 1e12 / 2) % 1, 0, atol=1e-6)
-    assert bench.kick_centre(1000) == pytest.approx(1002e-12)
+    print("two kicks of 5 fC as 4 ps and 5 ps triangles, every corner on the 2 ps and 2.5 ps grid")
+    for ramp, level in ((2, 2.5e-3), (2.5, 2e-3)):
+        line = bench.kick_source("ikp", "tankp", [1000, 75012.5], ramp_ps=ramp)
+        values = [float(field) for field in line[line.index("(") + 1:-1].split()]
+        t, i = np.array(values[0::2]), np.array(values[1::2])
+        assert np.trapezoid(i, t) == pytest.approx(2 * 5e-15, rel=1e-6)
+        assert t[1] == pytest.approx(1e-9) and np.all(np.diff(t) > 0)
+        assert np.allclose(t[1:4] * 1e12, [1000, 1000 + ramp, 1000 + 2 * ramp])
+        assert np.allclose(t[4:7] * 1e12, [75012.5, 75012.5 + ramp, 75012.5 + 2 * ramp])
+        assert i[2] == pytest.approx(level) and i[3] == 0
+        grid = t * 1e12 / 0.5
+        assert np.allclose(grid, np.round(grid), atol=1e-6)
+        assert bench.kick_centre(1000, ramp) == pytest.approx((1000 + ramp) * 1e-12)
     assert bench.kick_source("ikp", "tankp", []) == "ikp 0 tankp dc 0"
 
 
 def test_kicks_stay_on_the_step_grid():
-    print("every planned kick starts on the 2 ps grid at a 1 and a 2 ps step; a ramp off the grid is refused")
-    for step in (1, 2):
+    print("every planned kick starts on the grid of its step at 1, 2 and 2.5 ps; a ramp off the grid is refused")
+    for step in (1, 2, 2.5):
         kicks = bench.plan_kicks(4.0e-9, 309.03e-12, step_ps=step)
-        assert all(start % 2 == 0 for start, _ in kicks)
+        assert all(abs(start / step - round(start / step)) < 1e-9 for start, _ in kicks)
     with pytest.raises(MeasurementError):
         bench.plan_kicks(4.0e-9, 309.03e-12, step_ps=2, ramp_ps=3)
+    with pytest.raises(MeasurementError):
+        bench.plan_kicks(4.0e-9, 309.03e-12, step_ps=2.5, ramp_ps=4)
 
 
 def test_point_blocks_replace_the_deck_lines():
@@ -255,12 +260,12 @@ def test_planned_kicks_spread_over_the_cycle():
         assert np.all(np.diff(starts) > 1.5e-9)
         assert len(kicks) == 32
         for node in bench.KICK_NODES:
-            centres = np.array([start for start, where in kicks if where == node]) * 1e-12 + 2.0e-12
+            centres = np.array([bench.kick_centre(start) for start, where in kicks if where == node])
             places = ((centres - rise) / period) % 1.0
             expected = (np.arange(counts[node]) * 32 / counts[node] + offsets[node]) / 32
-            # a 1 ps rounding to the kick grid is 0.0032 of a cycle
+            # rounding to the 2.5 ps kick grid misses by up to 1.25 ps, 0.004 of a cycle
             miss = (places[:, None] - expected[None, :] + 0.5) % 1.0 - 0.5
-            assert np.all(np.min(np.abs(miss), axis=1) < 0.004)
+            assert np.all(np.min(np.abs(miss), axis=1) < 0.0041)
             assert sorted(np.argmin(np.abs(miss), axis=1)) == list(range(counts[node]))
 
 
