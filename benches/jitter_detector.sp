@@ -16,8 +16,11 @@ Detector input-referred jitter
 * sample times of the balance
 .param t_s0=0.5n t_s1=0.55n t_s2=0.6n t_s3=0.65n t_s4=0.7n t_s5=0.75n
 .param t_stop=0.8n t_max=0.5p fnoise=1e6
+* step of the shift and kick runs, and the width of a kick; against 1 ps and 2 ps
+* the balance's slope moves by 0.7 % or less at tt, ss and ff
+.param t_kick=2p w_kick=4p
 .csparam t_s0={t_s0} t_s1={t_s1} t_s2={t_s2} t_s3={t_s3} t_s4={t_s4} t_s5={t_s5}
-.csparam hold={hold} points={points} kicks={kicks} t_stop={t_stop} t_max={t_max} fnoise={fnoise}
+.csparam hold={hold} points={points} kicks={kicks} t_stop={t_stop} t_max={t_max} fnoise={fnoise} t_kick={t_kick}
 
 vdd vdd 0 {vdd}
 vpoint point 0 dc 0
@@ -40,8 +43,8 @@ xdivpins div_logic 0 sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 xdet ref div dec vdd 0 bbpd
 xdecload dec 0 0 vdd vdd dec_logic sky130_fd_sc_hd__inv_1
 
-* charge kicks: a 2 ps Gaussian of kick_charge into the node of index kick_node at kick_time
-.func pulse(t) {exp(-(t / 2p) ** 2) / (sqrt(pi) * 2p)}
+* charge kicks: a Gaussian of width w_kick and charge kick_charge into the node of index kick_node at kick_time
+.func pulse(t) {exp(-(t / w_kick) ** 2) / (sqrt(pi) * w_kick)}
 bk0 0 xdet.rb i = (abs(kick_node(v(kick)) - 0) < 0.5) * kick_charge(v(kick)) * pulse(time - kick_time(v(kick)))
 bk1 0 xdet.db i = (abs(kick_node(v(kick)) - 1) < 0.5) * kick_charge(v(kick)) * pulse(time - kick_time(v(kick)))
 bk2 0 xdet.ri i = (abs(kick_node(v(kick)) - 2) < 0.5) * kick_charge(v(kick)) * pulse(time - kick_time(v(kick)))
@@ -74,7 +77,7 @@ if hold = 3
   let k = 0
   while k < kicks - 0.5
     alter vkick dc = k
-    tran 1p $&t_stop 0 1p
+    tran $&t_kick $&t_stop 0 $&t_kick
     let p0 = -9
     let n0 = -9
     let p1 = -9

@@ -14,7 +14,7 @@ Reference buffer jitter
 .param hold=0 points=1 kicks=1
 .param held={(hold > 0.5) * (hold < 2.5)}
 .param t_stop=0.9n t_max=0.5p fnoise=1e6
-.csparam hold={hold} points={points} kicks={kicks} t_stop={t_stop} t_max={t_max} fnoise={fnoise}
+.csparam hold={hold} points={points} kicks={kicks} t_stop={t_stop} t_max={t_max} fnoise={fnoise} ref_high={0.9*vdd}
 
 vdd vdd 0 {vdd}
 vpoint point 0 dc 0
@@ -45,6 +45,8 @@ set wr_vecnames
 set wr_singlescale
 set numdgt=10
 if hold = 0
+  * end the run once ref's edge is through
+  stop when v(ref) > $&ref_high
   tran 0.5p $&t_stop 0 $&t_max
   wrdata jitter_wave.txt all
 end
@@ -66,6 +68,7 @@ end
 if hold = 3
   * output edges of each kick run, run 0 without kicks
   set appendwrite
+  stop when v(ref) > $&ref_high
   let k = 0
   while k < kicks - 0.5
     alter vkick dc = k

@@ -36,6 +36,8 @@ GRID_S = 2e-12
 # Largest step of the kick runs, and the start of a restarted kick run before its first kick
 KICK_STEP = 2e-12
 RESTART_LEAD = 100e-12
+# Least time from the edge that enters a segment to a kick that shares its run with that edge's segment
+KICK_GUARD = 12e-12
 
 # Nodes that the benches drive through their own B sources, held by those sources
 DRIVEN = {"ref_src", "div_src", "tank_p", "tank_n", "rst_src", "shift", "kick"}
@@ -271,26 +273,46 @@ def trapezoid_weights(times, inside):
 
 # Kick weights of edge nodes
 
-def kick_plan(segments, edges, place, charge):
-    """Kick runs: run r kicks the r-th node of every segment of one parity, at place in its window.
+def kick_plan(segments, edges, place, charge, guard=KICK_GUARD):
+    """Kick runs of the edge nodes, each node kicked once at place in its window.
 
-    Segments of one parity never neighbour, so the edge that measures a
-    segment is not kicked in the same run, and a segment's own effect is the
-    shift of its edge less the shift of the edge two segments before.
+    A node is free when it is no segment's measuring edge and its kick comes
+    guard after the edge that enters its segment. Run r kicks the r-th free
+    node of every segment, and a segment's own effect is the shift of its edge
+    less the shift of the edge that enters it. The other nodes are kicked in
+    runs of segments of one parity, which never neighbour, so their effect is
+    the shift of the segment's edge less that of the edge two segments before;
+    free nodes fill those runs where a segment has no other node left.
     """
+    measuring = {edge_name for _, edge_name in segments}
+    free, bound = [], []
+    for k, (names, _) in enumerate(segments):
+        free.append([])
+        bound.append([])
+        for node in (n for n in names if n in edges):
+            e = edges[node]
+            kick = {"node": node, "segment": k, "charge": charge,
+                    "time": e["start"] + place * (e["time"] - e["start"])}
+            entering = edges.get(segments[k - 1][1]) if k >= 1 else None
+            if node not in measuring and (k == 0 or (entering is not None
+                                                      and kick["time"] >= entering["time"] + guard)):
+                free[k].append(dict(kick, reference=k - 1 if k >= 1 else None))
+            else:
+                bound[k].append(dict(kick, reference=k - 2 if k >= 2 else None))
     runs = []
     for parity in (0, 1):
-        chosen = [k for k in range(parity, len(segments), 2)]
-        depth = max(len([n for n in segments[k][0] if n in edges]) for k in chosen)
-        for r in range(depth):
+        chosen = range(parity, len(segments), 2)
+        for r in range(max((len(bound[k]) for k in chosen), default=0)):
             kicks = []
             for k in chosen:
-                nodes = [n for n in segments[k][0] if n in edges]
-                if r < len(nodes):
-                    e = edges[nodes[r]]
-                    kicks.append({"node": nodes[r], "segment": k, "charge": charge,
-                                  "time": e["start"] + place * (e["time"] - e["start"])})
+                if r < len(bound[k]):
+                    kicks.append(bound[k][r])
+                elif free[k]:
+                    # a free node fills the run's gap, and takes off the edge two segments before
+                    kicks.append(dict(free[k].pop(), reference=k - 2 if k >= 2 else None))
             runs.append(kicks)
+    for r in range(max(len(nodes) for nodes in free)):
+        runs.append([nodes[r] for nodes in free if r < len(nodes)])
     return runs
 
 
@@ -360,13 +382,16 @@ def split_runs(path, count):
 
 
 def local_shifts(plan, shifts, segments):
-    """Shift of each kicked node's own segment per unit charge, from the measured edge shifts of each run."""
+    """Shift of each kicked node's own segment per unit charge, from the measured edge shifts of each run.
+
+    A kick's reference names the segment whose edge it takes off, or None for none.
+    """
     found = {}
     for kicks, shift in zip(plan, shifts):
         for kick in kicks:
-            k = kick["segment"]
-            edge_name = segments[k][1]
-            before = shift[segments[k - 2][1]] if k >= 2 else 0.0
+            edge_name = segments[kick["segment"]][1]
+            reference = kick["reference"]
+            before = shift[segments[reference][1]] if reference is not None else 0.0
             found[kick["node"]] = (shift[edge_name] - before) / kick["charge"]
     return found
 

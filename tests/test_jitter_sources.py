@@ -162,24 +162,30 @@ def test_failed_runs_fail():
 
 
 def test_kick_plan_never_kicks_a_measuring_edge():
-    segments = [(["a", "b"], "m1"), (["c"], "m2"), (["d", "e", "f", "quiet"], "m3")]
-    edges = {name: {"start": 10e-12 * k, "time": 10e-12 * k + 20e-12} for k, name in enumerate("abcdef")}
-    plan = js.kick_plan(segments, edges, 0.5, 1e-15)
-    assert [[kick["node"] for kick in kicks] for kicks in plan] == [["a", "d"], ["b", "e"], ["f"], ["c"]]
-    assert plan[0][1]["time"] == pytest.approx(edges["d"]["start"] + 10e-12)
+    segments = [(["a", "b"], "m1"), (["m1", "c", "d", "quiet"], "m2"), (["m2", "e"], "out"), (["out"], "out")]
+    windows = {"a": (0, 20), "b": (10, 30), "m1": (30, 40), "c": (45, 65), "d": (38, 48), "m2": (60, 70),
+               "e": (75, 95), "out": (90, 110)}
+    edges = {name: {"start": start * 1e-12, "time": stop * 1e-12} for name, (start, stop) in windows.items()}
+    plan = js.kick_plan(segments, edges, 0.5, 1e-15, guard=12e-12)
+    # d's kick comes 3 ps after m1's edge, too near to share a run with m1's segment
+    assert [[kick["node"] for kick in kicks] for kicks in plan] == [["b", "m2"], ["m1", "out"], ["d"], ["a", "c", "e"]]
+    references = {kick["node"]: kick["reference"] for kicks in plan for kick in kicks}
+    assert references == {"a": None, "b": None, "c": 0, "e": 1, "m2": 0, "m1": None, "out": 1, "d": None}
+    assert plan[3][1]["time"] == pytest.approx(55e-12)
     text = js.kick_sources(plan)
-    assert text.count("bkick") == 6 and "bkick5 0 c i = (abs(v(kick) - 4) < 0.5)" in text
+    assert text.count("bkick") == 8 and "bkick2 0 m1 i = (abs(v(kick) - 2) < 0.5)" in text
 
 
-def test_local_shift_takes_off_the_segment_two_before():
+def test_local_shift_takes_off_the_reference_edge():
     segments = [(["a"], "m1"), (["c"], "m2"), (["d"], "m3")]
-    plan = [[{"node": "a", "segment": 0, "charge": 1e-15}, {"node": "d", "segment": 2, "charge": 1e-15}],
-            [{"node": "c", "segment": 1, "charge": 1e-15}]]
-    shifts = [{"m1": 1e-12, "m2": 1e-12, "m3": 1.5e-12}, {"m1": 0.0, "m2": 0.7e-12, "m3": 0.7e-12}]
+    plan = [[{"node": "a", "segment": 0, "charge": 1e-15, "reference": None},
+             {"node": "d", "segment": 2, "charge": 1e-15, "reference": 0}],
+            [{"node": "c", "segment": 1, "charge": 1e-15, "reference": 0}]]
+    shifts = [{"m1": 1e-12, "m2": 1e-12, "m3": 1.5e-12}, {"m1": 0.2e-12, "m2": 0.7e-12, "m3": 0.7e-12}]
     local = js.local_shifts(plan, shifts, segments)
     assert local["a"] == pytest.approx(1e3)
     assert local["d"] == pytest.approx(0.5e3)
-    assert local["c"] == pytest.approx(0.7e3)
+    assert local["c"] == pytest.approx(0.5e3)
 
 
 def test_runs_split_at_their_headers(tmp_path):
@@ -227,3 +233,6 @@ def test_window_never_opens_before_the_lower_bound():
     bounded = js.edge(t, v, VDD, t[-1], after=240e-12)
     assert bounded["time"] == pytest.approx(265.4e-12, abs=0.5e-12)
     assert bounded["start"] == pytest.approx(240e-12, abs=1e-18)
+
+
+

@@ -40,19 +40,19 @@ The model draws the jitter of the reference buffer, the divider and the detector
 
 ### Buffer and divider edges
 
-1. A transient of one rising edge at the detector's pin (1 ps or 0.5 ps steps) gives every node's voltage. For each node on the edge's path the bench takes the crossing of half the supply that leads to the output's edge: the last one before the next node's edge, and for each TSPC stage the one between its clock's rising edge and its output's edge. The node's window opens where it last sat within a tenth of the supply of its rail.
+1. A transient of one rising edge at the detector's pin (1 ps or 0.5 ps steps) gives every node's voltage. The buffer's transient ends once `ref` is through 90 % of the supply, and the divider's once `div` is. For each node on the edge's path the bench takes the crossing of half the supply that leads to the output's edge: the last one before the next node's edge, and for each TSPC stage the one between its clock's rising edge (less 5 ps) and its output's edge. The node's window opens where it last sat within a tenth of the supply of its rail, and a TSPC node's window never opens before that lower bound (`doc/failures/noise-window-before-clock.md`).
 2. A DC sweep holds every circuit node at its voltage at each instant of the windows (one instant every 2 ps in the buffer and 8 ps in the divider, and each crossing). The current in a node's holding source is the charging current I of that node in the transient.
-3. A charge q into a node before its crossing moves the crossing by about -q/I(crossing), and the edge passes that delay on to the output. Because the next stage answers to the whole waveform and not only to its crossing, the bench measures each node's own weight with a 0.5 fC kick (a 4 ps Gaussian) at 0.6 of its window, and scales -1/I by the ratio over the whole window. The nodes are grouped by the stage whose output edge measures them (a stage's clock input belongs to the stage, so that the stage restores the edge's shape before it is measured). One run kicks one node of every other stage at once: a stage's own shift is its output edge's shift less that of the stage two before, since the stage between is not kicked and passes a clean shift on unchanged. The divider needs ten or eleven kick runs at 2 ps steps and the buffer two.
+3. A charge q into a node before its crossing moves the crossing by about -q/I(crossing), and the edge passes that delay on to the output. Because the next stage answers to the whole waveform and not only to its crossing, the bench measures each node's own weight with a 0.5 fC kick (a 4 ps Gaussian) at 0.6 of its window, and scales -1/I by the ratio over the whole window. The nodes are grouped by the stage whose output edge measures them (a stage's clock input belongs to the stage, so that the stage restores the edge's shape before it is measured). One run kicks one node of every stage at once, and a stage's own shift is its output edge's shift less that of the edge that enters it. A node that is itself the edge of another stage, or whose kick would come within 12 ps of the edge that enters its stage, is kicked in a run of every other stage instead, where its shift is taken against the edge two stages before, since the stage between is not kicked and passes a clean shift on unchanged. The divider needs six or seven kick runs at 2 ps steps and the buffer two. The kick runs agree with each other until the first kick, so the divider's start 100 ps before it, with every circuit node held at its voltage in the edge transient by an `.ic` for the operating point.
 4. At each instant a `.noise` run at 1 MHz takes the output Σ w·i, with i each holding source's current and w the node's weight inside its window and zero outside, so the noise of a device that feeds two nodes keeps its correlation.
 5. The white part (every generator but the flicker generator) gives the edge's variance as the sum over the instants of S(t)/2 times the instant's share of the window. The flicker part is slow against an edge, so each device's amplitude adds over the instants before the devices add in power, and its 1/f density is integrated from 10 kHz to 50 MHz.
 
 The buffer's input pin is held but not weighted (`doc/failures/noise-resistor-node.md`), and the 50 Ω resistors of the generators and of the tank drive are quiet, since their noise belongs to the reference generator and to the DCO. The divider's AC-coupled buffer inputs sit on 170 kΩ and the coupling capacitors, so their noise is slow (below about 25 MHz). It is taken as the integrated `.noise` of each input at the operating point, 1 kHz to 20 GHz, over its slope where the next stage crosses, and both inputs count in full.
 
-At tt the kicks gave 0.92 of -1/I at the reference buffer's two nodes, 0.66 to 0.97 at the divider's stage nodes and outputs, 0.2 to 0.23 at the short stack nodes (y) and 0.33 to 0.44 at the divider buffer's first two stages, whose cross-coupled second stage averages both sides. Without the kicks the divider's estimate at tt was 0.57 ps instead of 0.38 ps (see the failure note on the divider). `check_kicks` kicks single nodes at several places of their windows for design runs: at tt and ss its weights for stage 2 of the divider stayed within 10 % across the window (b 0.76 to 0.79, c 0.86 to 0.96, nck 0.78 to 0.82, q2 0.68 to 0.74 of -1/I), which supports one kick a node.
+At tt the kicks gave 0.92 of -1/I at the reference buffer's two nodes, 0.67 to 0.97 at the divider's stage nodes and outputs, 0.20 to 0.21 at the short stack nodes (y) and 0.33 to 0.44 at the divider buffer's first two stages, whose cross-coupled second stage averages both sides. The grouping is an approximation of its own, because an upstream kick also reshapes the edge that a later kick lands on. Kicking each of the divider's nodes in a run of its own (three times the kick runs) moved single ratios by up to 0.06 and gave 0.1440 ps of white jitter at tt and 0.2106 ps at ss, against 0.1452 and 0.2121 ps from the grouped runs; the earlier grouping of every other stage alone gave 0.1452 and 0.2174 ps (`benches/jitter_sources.py` with each plan, schematic). Starting the divider's kick runs at time 0 instead moved no ratio by more than 0.002. Without the kicks the divider's estimate at tt was 0.57 ps instead of 0.38 ps (see the failure note on the divider). `check_kicks` kicks single nodes at several places of their windows for design runs: at tt and ss its weights for stage 2 of the divider stayed within 10 % across the window (b 0.76 to 0.79, c 0.86 to 0.96, nck 0.78 to 0.82, q2 0.68 to 0.74 of -1/I), which supports one kick a node.
 
 ### Detector
 
-The detector's noise is referred to its input as the delay of `div` that moves its decision by as much. With both pins at equal times, the bench samples the latch's balance v(op) - v(on) at six times after its common mode falls through 60 % of the supply, and keeps the latest sample at which the balance is still under 15 % of the supply and moves linearly (within 20 %) for `div` 0.25 ps early and late. The balance's slope against the delay of `div` comes from those two runs. Charge kicks of 0.2 fC (2 ps Gaussian) into the div side's nodes (db, di, x1, op) at five times and into the common nodes (clk, tail) at three times give each node's weight, the delay of `div` that the charge equals. A ref-side node takes minus its mirror's weight, since both sides are the same at the balance point. The weights are interpolated onto instants 4 ps apart, and steps 2, 4 and 5 above give the rms. The clock and tail nodes come out more than 20 times below the pair and the latch, as the design intends.
+The detector's noise is referred to its input as the delay of `div` that moves its decision by as much. With both pins at equal times, the bench samples the latch's balance v(op) - v(on) at six times after its common mode falls through 60 % of the supply, and keeps the latest sample at which the balance is still under 15 % of the supply and moves linearly (within 20 %) for `div` 0.25 ps early and late. The balance's slope against the delay of `div` comes from those two runs. Charge kicks of 0.2 fC (4 ps Gaussian) into the div side's nodes (db, di, x1, op) at five times and into the common nodes (clk, tail) at three times give each node's weight, the delay of `div` that the charge equals. The shift and kick runs take 2 ps steps. Against 1 ps steps and 2 ps kicks this moved the balance's slope by 0.7 % or less and the detector's jitter by 0.7 % at ss and less at tt and ff, for a third less CPU. A ref-side node takes minus its mirror's weight, since both sides are the same at the balance point. The weights are interpolated onto instants 4 ps apart, and steps 2, 4 and 5 above give the rms. The clock and tail nodes come out more than 20 times below the pair and the latch, as the design intends.
 
 ### Approximations
 
@@ -182,73 +182,64 @@ Gear 3 settles the transistor loop's 8 ps step without ringing: from a lock code
 
 The bench `loop` runs the corner's whole transistor loop and this model beside it, and prints `model_error_pct`: the largest difference between 4-cycle means of the two phase errors over the 20 reference cycles after the 8 ps step, as a share of the step. The model is the plant and run of `model/` with the bit-exact filter in gear 2, with the gains and loaded integrator of the RTL in the deck. It starts from the phase error that the deck measures at the start edge and from the deck's held frequency, and it decides at the detector threshold found from the deck's own decisions. It has no noise, no metastable window and no carry kicks.
 
-The bench prepares and runs the deck in four steps, each at a 2 ps maximum step with the reference edges on that grid.
+The bench prepares and runs the deck in four steps, each at a 2.5 ps maximum step with the reference edges on that grid.
 
 | Step | Runs | What it gives |
 |---|---|---|
 | Start levels | two 5 ns runs at fine 128, from the bias levels and from the first correction | a start level for each coarse switch node whose mean over the tank cycles from 2 to 5 ns lands on its bias level, by one secant step (see the failure note Loop comparison at ff: the held drift) |
 | Search | two 8 ns open-loop runs 16 codes apart, frequency from 4 to 8 ns, moved until they bracket 3.2 GHz | coarse code, held code, integrator fraction, fine step and the phase at the start edge |
-| Closed run | one run of 3 held reference cycles and 20 cycles in gear 2 | phase errors, decisions, codes, threshold, power, and the held frequency from the tank's zero crossings between divided edges 1 and 4 |
+| Closed run | one run of 216 ns: 2 held reference cycles, then 20 cycles in gear 2 | phase errors, decisions, codes, threshold, power, and the held frequency from the tank's zero crossings between divided edges 1 and 3 |
 | Fine map | one 4 ns open-loop run at each code visited, frequency from 2 to 4 ns | the map that the model steps through, moved so that the held code sits at the held frequency |
 
-The held frequency comes from the tank, as the map does, because the divider's delay still settles over the first held edges (see the failure note Held frequency read from the divided edges).
+The held frequency comes from the tank, as the map does, because the divider's delay still settles over the first held edges (see the failure note Held frequency read from the divided edges). At the end of the held cycles the deck moves the reference once, so that the divided clock is 8 ps late at the start edge. It predicts that edge from the last held divided edge and 32 tank periods, timed over the tank's whole cycles from half a reference cycle after edge 0 to the move. Only one divided edge after the late first one is held, so the divided edges cannot give the period. The moved edge lands on the 2.5 ps grid, so the start error lies within 1.25 ps of 8 ps, less the divider's settling between divided edges 1 and 2 (0.49 ps at ss, 0.14 ps at tt).
 
-### Figures at tt, 1 ps and 2 ps
+The drift (`held_drift_khz_per_ns`) and the simulator's frequency noise (`sim_frequency_noise_khz`) are fitted over the held tank cycles from 4 ns to reference edge 3, nine windows of one reference cycle.
 
-The 1 ps column is the clean-clone sign-off run of 23 December 2026 (commit e43fd20), which also started the switch nodes from their measured fall alone and took the held frequency from the divided edges. The 2 ps column is `signoff sim signoff/pll.toml loop --corner tt` on the bench of commit b2c5eb8 with `LOOP_PARALLEL=1`, run beside the same bench at ss and ff on a machine shared with other simulations (load about 5 on 8 cores). Both are schematic runs. The start code and fraction come from each run's own search, and a 2 ps step reads every frequency about 0.01 % lower (fine 96: 3.202043 GHz at 1 ps, 3.201791 GHz at 2 ps), so the held code moved by one.
+### Time step and held cycles
 
-| Figure | tt, 1 ps, sign-off | tt, 2 ps |
-|---|---|---|
-| Held code | 103 + 209/256 | 102 + 218/256 |
-| Start error (ps) | 8.263 | 7.490 |
-| Mean phase error, last 8 cycles (ps) | 0.534 | 1.201 |
-| Peak-to-peak, last 8 cycles (ps) | 2.875 | 4.307 |
-| Model difference (%) | 2.41 | 5.33 |
-| Detector threshold in the loop (ps) | -0.065 | -0.368 |
-| Fine step of the search (kHz) | 261.37 | 261.34 |
-| Simulator's frequency noise (kHz) | 2.026 | 0.383 |
-| Held drift (kHz/ns) | 1.371 | 0.115 |
-| Largest early mean of a switch node off its bias level (mV) | not measured | 0.35 |
-| Divided edges' held frequency less the tank's (kHz) | not measured | 19.07 |
-| Power (mW) | 10.452 | 10.453 |
-| Codes visited, cycles off the map, logic mismatches | 4, 0, 0 | 4, 0, 0 |
-| Bench CPU (s) | 2145 | 1281 |
+At 2.5 ps the trapezoidal rule reads every frequency of the deck about 0.007 % lower than at 2 ps (fine 126 at ff: 3.201993 GHz at 2 ps, 3.201774 GHz at 2.5 ps), so the held code moves down by one and its fraction changes. The search's fine step moves by 0.06 kHz at each corner, and the map's steps lie between 256.9 and 260.5 kHz (256.8 to 265.3 kHz in the sign-off run). The map, the held frequency and the threshold all come from the same deck at the same step.
 
-### Figures at the three corners, 2 ps
+The shorter held span raises the fitted drift. The sign-off run's closed decks, read again over the tank cycles from 4 ns to edge 3 only, give 0.158, 0.178 and 0.010 kHz/ns of drift and 0.331, 0.386 and 0.136 kHz of noise at tt, ss and ff, against 0.117, 0.120 and 0.007 kHz/ns and 0.384, 0.474 and 0.160 kHz to edge 4. About half of the drift's rise in the table below therefore comes from the window, and the rest from the step.
 
-These come from the three runs `signoff sim signoff/pll.toml loop --corner C` of commit b2c5eb8 above, schematic, made at the same time. The bench of commit e2d6559, which read the tank's crossings by linear interpolation, gave the same codes and closed runs, and 5.27, 7.17 and 2.16 %. The sign-off run at 1 ps gave 2.41, 12.04 and 20.81 % of model difference.
+### Figures at the three corners
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Mean phase error, last 8 of 20 cycles after the 8 ps step | at most 2 ps | 1.20 ps | 0.92 ps | 0.87 ps |
-| Peak-to-peak, last 8 cycles | none | 4.31 ps | 2.25 ps | 3.70 ps |
-| Model difference | at most 20 % | 5.33 % | 7.17 % | 1.82 % |
-| Cycles whose fine code the logic's copy does not reproduce | 0 | 0 | 0 | 0 |
-| Simulator's frequency noise over one reference cycle | at most 15 kHz | 0.38 kHz | 0.47 kHz | 0.20 kHz |
-| Power | at most 24 mW at tt | 10.45 mW | 8.53 mW | 12.76 mW |
-| Held code | none | 102 + 218/256 | 61 + 124/256 | 133 + 177/256 |
-| Start error | none | 7.49 ps | 8.92 ps | 8.66 ps |
-| Detector threshold in the loop | none | -0.37 ps | -0.37 ps | -0.24 ps |
-| Held drift | none | 0.115 kHz/ns | 0.119 kHz/ns | 0.012 kHz/ns |
-| Largest early mean of a switch node off its bias level | none | 0.35 mV | 0.55 mV | 1.08 mV |
-| Divided edges' held frequency less the tank's | none | 19.1 kHz | 65.6 kHz | 4.6 kHz |
-| Codes visited, cycles off the map | none | 4, 0 | 3, 0 | 4, 0 |
+The columns marked 2 ps are the clean-clone sign-off run of 23 December 2026 (commit 02d0d73, `signoff run signoff/pll.toml`, 3 held cycles). The columns marked 2.5 ps are `signoff sim signoff/pll.toml loop --corner C` on the bench of commit 731611d with `LOOP_PARALLEL=1`, the three corners at once beside other simulations (load about 6 on 8 cores). The tt run again with two ngspice runs at once gave every figure to the last digit. All are schematic runs.
 
-The start error spreads over the 2 ps grid of the reference edges and the divider's settling between divided edges 1 and 2, from which the deck moves its reference.
+| Figure | Limit | tt, 2 ps | tt, 2.5 ps | ss, 2 ps | ss, 2.5 ps | ff, 2 ps | ff, 2.5 ps |
+|---|---|---|---|---|---|---|---|
+| Mean phase error, last 8 of 20 cycles after the 8 ps step (ps) | at most 2 | 0.57 | 1.25 | 0.65 | 0.39 | 0.66 | 1.06 |
+| Peak-to-peak, last 8 cycles (ps) | none | 2.97 | 4.59 | 2.37 | 3.46 | 3.10 | 4.49 |
+| Model difference (%) | at most 20 | 3.64 | 2.49 | 2.09 | 3.54 | 1.51 | 0.94 |
+| Cycles whose fine code the logic's copy does not reproduce | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Simulator's frequency noise over one reference cycle (kHz) | at most 15 | 0.384 | 0.275 | 0.474 | 0.353 | 0.160 | 0.325 |
+| Held drift (kHz/ns) | at most 0.5 | 0.117 | 0.198 | 0.120 | 0.220 | 0.007 | 0.061 |
+| Largest early mean of a switch node off its bias level (mV) | at most 5 | 0.35 | 0.36 | 0.55 | 0.56 | 1.08 | 1.08 |
+| Power (mW) | at most 24 at tt | 11.223 | 11.221 | 9.239 | 9.240 | 13.589 | 13.590 |
+| Held code | none | 102 + 218/256 | 101 + 247/256 | 61 + 124/256 | 60 + 143/256 | 133 + 177/256 | 132 + 216/256 |
+| Start error (ps) | none | 7.42 | 8.52 | 8.29 | 8.15 | 7.25 | 8.03 |
+| Detector threshold in the loop (ps) | none | -0.09 | 0.01 | -0.04 | -0.37 | -0.58 | -0.07 |
+| Fine step of the search (kHz) | none | 261.34 | 261.28 | 260.72 | 260.66 | 259.19 | 259.13 |
+| Divided edges' held frequency less the tank's (kHz) | none | 15.8 | 22.2 | 58.4 | 86.5 | 3.6 | 2.5 |
+| Codes visited, cycles off the map | none | 4, 0 | 4, 0 | 3, 0 | 4, 0 | 4, 0 | 4, 0 |
+
+The figures that do not follow the loop's path hold within these tolerances of the sign-off run: power within 0.01 mW, the switch nodes' start within 0.02 mV, the search's step within 0.1 kHz, and no logic mismatch. The model difference stays within 1.5 percentage points (the largest change is +1.45 at ss), and the simulator's noise within 0.2 kHz. The drift rises by up to 0.10 kHz/ns and stays under half its limit.
+
+The mean phase error and its peak-to-peak follow the start, which the step moves, so they hold no tolerance against the sign-off run. Both stay under the limit, but at tt the margin falls from 1.43 to 0.75 ps. The same bench at ff with its maximum step set back to 2 ps (2 held cycles) shows how the start acts: it held fine 133 + 177/256 as the sign-off run did and made the same decisions, and its start error was 7.76 ps against 7.25 ps, because the move now takes the tank's period. Its mean phase error was -0.16 ps against -0.66 ps, the same path 0.5 ps later, and its model difference 1.41 %. At 2.5 ps the held code, its fraction and the start on the coarser grid change the path itself.
 
 ### CPU
 
-The bench prints the ngspice CPU of each step (`cpu_levels_s`, `cpu_search_s`, `cpu_closed_s`, `cpu_map_s`) and `cpu_s` for the whole bench. The closed run is 80 to 85 % of it, and it is bound by its maximum step.
+The bench prints the ngspice CPU of each step (`cpu_levels_s`, `cpu_search_s`, `cpu_closed_s`, `cpu_map_s`) and `cpu_s` for the whole bench. The closed run is bound by its maximum step and takes about 80 % of the bench.
 
-| CPU seconds, 2 ps | tt | ss | ff |
-|---|---|---|---|
-| Start levels | 49 | 46 | 55 |
-| Search | 75 | 79 | 80 |
-| Closed run | 1054 | 963 | 1079 |
-| Fine map | 99 | 69 | 98 |
-| Whole bench, as run above | 1281 | 1160 | 1316 |
+| CPU seconds | tt, 2 ps | tt, 2.5 ps | ss, 2 ps | ss, 2.5 ps | ff, 2 ps | ff, 2.5 ps | ff, 2 ps, 2 held cycles |
+|---|---|---|---|---|---|---|---|
+| Start levels | 46.9 | 31.4 | 55.9 | 34.7 | 67.0 | 42.8 | 49.3 |
+| Search | 78.7 | 57.4 | 82.0 | 57.0 | 97.2 | 71.5 | 82.9 |
+| Closed run | 972.7 | 760.7 | 920.9 | 696.7 | 984.4 | 799.5 | 932.1 |
+| Fine map | 93.8 | 66.5 | 60.0 | 59.1 | 90.2 | 78.1 | 73.0 |
+| Whole bench | 1195.9 | 918.9 | 1122.4 | 850.4 | 1242.7 | 994.9 | 1140.8 |
+| Whole bench (min) | 19.9 | 15.3 | 18.7 | 14.2 | 20.7 | 16.6 | 19.0 |
 
-The bench of commit e2d6559 at tt, run alone (`signoff sim signoff/pll.toml loop --corner tt`, two ngspice runs at once, load 3 to 6 from other simulations), gave the figures of its three-corner run to the last digit and took 1157 s (44 s start levels, 79 s search, 962 s closed run, 68 s fine map). The sign-off runs eight simulations at once, which costs about 1.5 to 2 times the CPU of a run alone, so the bench is still over its budget of 20 minutes a corner there. The closed run takes 80 to 85 % of the bench, and it cannot be shorter than its 20 locked cycles and the held cycles before them.
+The last column ran beside the 2.5 ps runs at ff and tt. Its closed run cost 4.32 CPU-s a simulated nanosecond against 4.36 in the sign-off run, so these runs saw about the sign-off's load. One held cycle fewer alone saves about 100 s at ff, which leaves the bench over 17.5 minutes. The tt run with two ngspice runs at once took 896 s.
 
 ## Limits of the model
 
