@@ -12,4 +12,4 @@ The model's held code was anchored at the frequency of the divided edges of held
 
 Over edges 1 to 4 the delay falls by 0.18, 0.62 and 0.04 ps, which the divided edges read as 19.1, 65.6 and 4.6 kHz of extra frequency (`held_divided_offset_khz`). From edge 3, where the comparison starts, the delay is settled to 0.01 ps. The settling inside the divider path was not traced further. The sign-off runs at 1 ps had the same offset (17 kHz at tt), and at tt the DCO's upward drift in those runs made up for part of it.
 
-The map is measured on the tank, so the bench now takes the held frequency from the tank's zero crossings between divided edges 1 and 4, the same held cycles. The deck's own move of the reference to the 8 ps start still uses the divided edges 1 and 2, which leaves the start error within the 2 ps grid and this settling (7.5 to 8.9 ps). The same closed runs analysed again with the tank's held frequency, with every ngspice run skipped, gave 5.27 % at tt, 7.17 % at ss and 2.16 % at ff, and the bench rerun in full at the three corners gave the same figures.
+The map is measured on the tank, so the bench now takes the held frequency from the tank's zero crossings between divided edges 1 and 4, the same held cycles. The deck's own move of the reference to the 8 ps start then still used the divided edges 1 and 2, which left the start error within the 2 ps grid and this settling (7.5 to 8.9 ps). With one held cycle fewer it now times the tank's period instead (Phase-domain model, section Comparison with the transistor loop). The same closed runs analysed again with the tank's held frequency, with every ngspice run skipped, gave 5.27 % at tt, 7.17 % at ss and 2.16 % at ff, and the bench rerun in full at the three corners gave the same figures.
