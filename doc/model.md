@@ -203,7 +203,7 @@ The shorter held span raises the fitted drift. The sign-off run's closed decks, 
 
 ### Figures at the three corners
 
-The columns marked 2 ps are the clean-clone sign-off run of 23 December 2026 (commit 02d0d73, `signoff run signoff/pll.toml`, 3 held cycles). The columns marked 2.5 ps are `signoff sim signoff/pll.toml loop --corner C` on the bench of commit 731611d with `LOOP_PARALLEL=1`, the three corners at once beside other simulations (load about 6 on 8 cores). The tt run again with two ngspice runs at once gave every figure to the last digit. All are schematic runs.
+The columns marked 2 ps are the clean-clone sign-off run of 23 December 2026 (commit 02d0d73, `signoff run signoff/pll.toml`, 3 held cycles). The columns marked 2.5 ps are `signoff sim signoff/pll.toml loop --corner C` on the bench of commit 731611d with `LOOP_PARALLEL=1`, tt and ff at once beside the 2 ps run at ff of the last table, then ss beside the tt run again, with other simulations on the machine (load about 6 on 8 cores). The tt run again, with two ngspice runs at once, gave every figure to the last digit. All are schematic runs.
 
 | Figure | Limit | tt, 2 ps | tt, 2.5 ps | ss, 2 ps | ss, 2.5 ps | ff, 2 ps | ff, 2.5 ps |
 |---|---|---|---|---|---|---|---|
