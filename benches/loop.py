@@ -34,9 +34,9 @@ FIRST_EDGE = 1
 REF_DELAY = 5e-9
 DIV_RELEASE = 3e-9
 # Open-loop runs of the search: frequency from SETTLE on, phase at edge 0. With the switch
-# nodes started settled, 4 to 8 ns reads both codes 1 to 3 kHz below 4 to 12 ns.
+# nodes started settled, 4 to 6 ns reads both codes within 1 kHz of 4 to 8 ns at ff.
 SETTLE = 4e-9
-OPEN_RUN = 8e-9
+OPEN_RUN = 6e-9
 # Open-loop runs at the codes that the closed run visits, and their frequency window.
 # The DCO still settles in the window, but the steps between codes agree within
 # 2 kHz with those of a window from 4 to 12 ns.
