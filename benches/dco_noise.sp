@@ -70,9 +70,9 @@ xdiv dco_clk div_rst_n pre pre pre pre pre div_raw vload 0 div32
 * differential test current for the impedance, silent in the transient
 iac tankn tankp dc 0 ac 1
 
-* Source stepping finds the operating point sooner than gmin stepping, which fails first at tt and ff.
-* Only the divider's latch state can differ between the two.
-.options sparse gminsteps=0
+* Source stepping at once finds the same operating point sooner than plain Newton and gmin stepping,
+* which fail first at tt and ff. Only the divider's latch state can differ between the two.
+.options sparse gminsteps=0 noopiter
 
 .control
 set num_threads=1

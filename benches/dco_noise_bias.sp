@@ -90,9 +90,9 @@ hwcct out5 0 vcct {wct}
 vin in 0 dc 0 ac 1
 rin in 0 1k
 
-* Source stepping finds each held point's operating point in about a third of the time of gmin
-* stepping, which fails first at tt and ff. Only the divider's latch state can differ between the two.
-.options sparse gminsteps=0
+* Source stepping at once finds each held point's operating point in about a fifth of the time of plain
+* Newton and gmin stepping, which fail first at tt and ff. Only the divider's latch state can differ.
+.options sparse gminsteps=0 noopiter
 
 .control
 set num_threads=1

@@ -7,11 +7,11 @@ The `dco_noise` bench measures three things on the schematic of the LC oscillato
 | Command | Runs |
 |---|---|
 | `python3 benches/dco_noise.py --corner tt` | the whole bench at one corner, run folders under build/runs/noise/CORNER |
-| `python3 benches/dco_noise.py --corner tt --step-ps 1` | the same with every transient at a 1 ps maximum step, for a comparison |
+| `python3 benches/dco_noise.py --corner tt --step-ps 2 --push-step-ps 2` | the same with every transient at a 2 ps maximum step, for a comparison |
 | `signoff sim signoff/pll.toml dco_noise --corner tt` | the same, as sign-off runs it |
 | `python3 tools/plot_dco_noise.py build/runs/noise/tt/dco_noise/summary.json` | the plot of noise by source, from a run's summary |
 
-The bench writes a copy of `benches/dco_noise.sp` or `benches/dco_noise_bias.sp` into a run folder beside `dco_noise_setup.inc`, which holds the corner header, the cells and the kick sources. You can run any copy by hand with `ngspice -b` in its folder and change its `.param` line. The bench runs 8 decks with a transient or an AC sweep and one `.noise` deck that holds all 16 bias points, about 87 ns of transient at a 2 ps maximum step in all. Most of its CPU goes to the run with kicks (76 ns).
+The bench writes a copy of `benches/dco_noise.sp` or `benches/dco_noise_bias.sp` into a run folder beside `dco_noise_setup.inc`, which holds the corner header, the cells and the kick sources. You can run any copy by hand with `ngspice -b` in its folder and change its `.param` line. The bench runs 8 decks with a transient or an AC sweep and one `.noise` deck that holds all 16 bias points, about 87 ns of transient in all: the run with kicks (76 ns) and the 2.2 ns nominal run at a 2.5 ps maximum step, and the four 2.2 ns pushing runs at 4 ps. Most of its CPU goes to the run with kicks.
 
 ## Start-up gain
 
@@ -30,7 +30,7 @@ These come from `signoff sim build/noise/pll.toml dco_noise --corner CORNER` (a 
 The phase noise follows the impulse sensitivity function method (V. Orhan, *Design of a 2.4 GHz Low Power LC VCO in UMC 0.18 µm Technology*, section 3.3.2, after Hajimiri and Lee).
 
 1. A nominal run without kicks, 2.2 ns long like the pushing runs, gives the settled frequency and its last rising zero crossing of `tankp - tankn`, from which the kicks are placed.
-2. One transient of about 76 ns puts 32 charge kicks of 5 fC (4 ps triangles, 2 ps up and 2 ps down, about 0.5% of the tank's peak charge) into `tankp`, `ct`, `tankn` and `ct` in turn, about 2.2 ns apart from 6 ns on, when the amplitude has settled: 8 into each tank node and 16 into the tail node `ct`. The k-th of the 32 kicks falls k/32 of a settled period after a whole number of periods from that crossing, so each node's kicks spread evenly over the cycle, and each kick's place is then measured from the run's own crossings. The kick edges sit on the 2 ps step grid, so every step of the run is 2 ps.
+2. One transient of about 76 ns puts 32 charge kicks of 5 fC (5 ps triangles, 2.5 ps up and 2.5 ps down, about 0.5% of the tank's peak charge) into `tankp`, `ct`, `tankn` and `ct` in turn, about 2.2 ns apart from 6 ns on, when the amplitude has settled: 8 into each tank node and 16 into the tail node `ct`. The k-th of the 32 kicks falls k/32 of a settled period after a whole number of periods from that crossing, so each node's kicks spread evenly over the cycle, and each kick's place is then measured from the run's own crossings. The kick edges sit on the 2.5 ps step grid, so every step of the run is 2.5 ps.
 3. The phase step of each kick is read from the zero crossings. One fit covers the crossings of the 1.2 ns before the kick and those from 1 ns after it to the next kick, with a shared quadratic term for the tank's slow drift and one step term. A Fourier series through each node's steps gives that node's ISF in rad/C: 7 terms (to the third harmonic) through the 8 steps of each tank node, and 13 terms (to the sixth) through the 16 of `ct`.
 4. At 16 bias points of the last whole cycle that starts 0.75 ns before the first kick, `benches/dco_noise_bias.sp` holds `tankp`, `tankn` and `ct` at their voltages of that instant and runs `.noise` with the Sparse solver. Its output is the ISF-weighted sum of the currents of the three held nodes, and of the coil on its own held ports, so each device's contribution is already weighted by the ISF of the node it drives, with the correct signs where it drives more than one. One ngspice run reads the netlist once and sets each point's held voltages and weights with `alter` before its two `.noise` analyses, which saves the netlist and most operating points of 15 runs.
 5. The white part of each device is the mean over the cycle of its weighted density at the carrier. Its flicker part (the `1overf` generator at 1 MHz) is taken with the sign of the ISF of its node (`ct` for the tail and the bias block, its own drain for each pair device), averaged over the cycle and then squared, because only the dc part of the weighted flicker reaches the phase at low offsets. Other devices take the magnitude, which bounds their part from above. Devices are independent and add in power. L(Δf) is the sum divided by 2(2πΔf)².
@@ -87,11 +87,11 @@ On the present circuits (commit 0eb621a: 2.25 nH coil, more fixed capacitance an
 
 ### Maximum step of 2 ps
 
-Every transient of the bench now runs at a 2 ps maximum step, where it ran at 1 ps, which halves the steps of every DCO run. The trapezoidal rule lowers an LC tank's frequency by about (ωh)²/12, so the nominal run's settled frequency at tt moved from 3.23616 to 3.23584 GHz (-0.0099%). That shift is the same in every run, so it cancels in the pushing and in the phase steps. The kicks became 4 ps triangles on the 2 ps grid, where they were 3 ps pulses with 1 ps edges. Both carry 5 fC and are centred 2 ps after their start.
+Every transient of the bench was moved from a 1 ps to a 2 ps maximum step, which halves the steps of every DCO run. The trapezoidal rule lowers an LC tank's frequency by about (ωh)²/12, so the nominal run's settled frequency at tt moved from 3.23616 to 3.23584 GHz (-0.0099%). That shift is the same in every run, so it cancels in the pushing and in the phase steps. The kicks became 4 ps triangles on the 2 ps grid, where they were 3 ps pulses with 1 ps edges. Both carry 5 fC and are centred 2 ps after their start.
 
-The table compares four runs at tt on the present circuits (schematic). The first is the bench of the clean-clone sign-off run of the README (1 ps, 3 ps pulses, a 6.4 ns nominal run and 16 `.noise` decks). The second and third are `python3 benches/dco_noise.py --corner tt --step-ps 1` and `--step-ps 2` of the bench with the triangles and the single `.noise` deck, but still with the 6.4 ns nominal run. The 1 ps run's bias points and pushing were run again from its own kick run after the table check had stopped it (failure note "Noise table refused for a rounded carrier"). The last is the present bench, `signoff sim signoff/pll.toml dco_noise --corner tt`. The ISF figures are the peak and dc part of the fitted series and the magnitudes of its harmonics, in 10^11 rad/C, and the phase noise figures are estimates.
+The table compares four runs at tt on the present circuits (schematic). The first is the bench of the clean-clone sign-off run of the README (1 ps, 3 ps pulses, a 6.4 ns nominal run and 16 `.noise` decks). The second and third are `python3 benches/dco_noise.py --corner tt --step-ps 1` and `--step-ps 2` of the bench with the triangles and the single `.noise` deck, but still with the 6.4 ns nominal run. The 1 ps run's bias points and pushing were run again from its own kick run after the table check had stopped it (failure note "Noise table refused for a rounded carrier"). The last is the 2 ps bench, `signoff sim signoff/pll.toml dco_noise --corner tt`. The ISF figures are the peak and dc part of the fitted series and the magnitudes of its harmonics, in 10^11 rad/C, and the phase noise figures are estimates.
 
-| Figure at tt | 1 ps, sign-off run | 1 ps, triangles | 2 ps, triangles | Present bench, 2 ps |
+| Figure at tt | 1 ps, sign-off run | 1 ps, triangles | 2 ps, triangles | 2 ps bench |
 |---|---|---|---|---|
 | `tankp` ISF: peak, dc, harmonics 1 to 3 | 6.60, -1.992, 4.43 0.68 0.45 | 6.60, -1.993, 4.43 0.68 0.44 | 6.62, -1.967, 4.43 0.66 0.46 | 6.59, -1.965, 4.42 0.67 0.46 |
 | `tankn` ISF: peak, dc, harmonics 1 to 3 | 6.43, -2.066, 4.42 0.69 0.26 | 6.43, -2.061, 4.42 0.68 0.26 | 6.38, -2.039, 4.42 0.72 0.24 | 6.39, -2.047, 4.42 0.72 0.23 |
@@ -104,7 +104,7 @@ The table compares four runs at tt on the present circuits (schematic). The firs
 | Pushing, tail (MHz/mA) and supply (MHz/V) | -42.27, -100.25 | -42.27, -100.28 | -42.24, -100.24 | -42.24, -100.24 |
 | CPU of the bench (s) | 939 | 790, the sum of its runs | 501 | 336 |
 
-At 2 ps the fitted ISFs lie within 1.4% of their peak of the 1 ps ISFs at the tank nodes and within 4.1% at `ct`, their dc parts are 0.7 to 1.4% smaller, and the total is 0.09 dB lower. The triangles against the pulses at 1 ps change the ISF by at most 0.54% of its peak and the total by less than 0.001 dB, so a 4 ps kick is still short against the 309 ps cycle. The present bench places its kicks from the 2.2 ns nominal run's last rising crossing, carried forward by whole settled periods, so they fall where they fell before, and its figures match the third column's. Kicks placed at an arbitrary phase moved the ISFs by several percent and the model bench's quick plan by 0.5 dB (failure note "Quick kick plan aliased by the kicks' places"). The zero crossings stay linearly interpolated: read with the cubic crossings of the frequency benches, the present tt run's ISFs move by at most 0.9% of their peak and their dc parts by 0.3%. The CPU figures come from a machine with 5 to 9 runs on 8 cores, like the sign-off run, so they scatter by about 20% from run to run.
+At 2 ps the fitted ISFs lie within 1.4% of their peak of the 1 ps ISFs at the tank nodes and within 4.1% at `ct`, their dc parts are 0.7 to 1.4% smaller, and the total is 0.09 dB lower. The triangles against the pulses at 1 ps change the ISF by at most 0.54% of its peak and the total by less than 0.001 dB, so a 4 ps kick is still short against the 309 ps cycle. The bench places its kicks from the 2.2 ns nominal run's last rising crossing, carried forward by whole settled periods, so they fall where they fell before, and its figures match the third column's. Kicks placed at an arbitrary phase moved the ISFs by several percent and the model bench's quick plan by 0.5 dB (failure note "Quick kick plan aliased by the kicks' places"). The zero crossings stay linearly interpolated: read with the cubic crossings of the frequency benches, that 2 ps tt run's ISFs move by at most 0.9% of their peak and their dc parts by 0.3%. The CPU figures come from a machine with 5 to 9 runs on 8 cores, like the sign-off run, so they scatter by about 20% from run to run.
 
 The kick count, the spacing, the first kick and the pushing runs stay as they were. 32 kicks are the fewest that fit the third harmonic at each tank node and the sixth at `ct` with every tail kick after a tank kick. The four pushing runs are 2.2 ns long and cost about 55 CPU-s together. A first kick at 4 ns instead of 6 ns saved 2 ns but read the tank's settling into the first kicks (failure note "Kicks started before the tank had settled"). A shorter spacing would read the steps before they settle: in the sign-off run's waveform, fitting from 0.8 ns after each kick instead of 1.0 ns moved the steps by 2 to 4% of the peak, and windows cut to a 1.8 ns spacing moved them by 1.1% rms. A run with a nominal 1.8 ns spacing stopped, because the placement on whole periods left a kick fewer than four crossings after it.
 
@@ -118,7 +118,53 @@ The kick count, the spacing, the first kick and the pushing runs stay as they we
 | Pushing, tail (MHz/mA) and supply (MHz/V) | -42.27, -100.25 | -42.24, -100.24 | -28.49, -73.84 | -28.48, -73.81 | -49.11, -108.97 | -49.07, -108.94 |
 | CPU of the bench (s) | 939 | 336 | 855 | 388 | 909 | 356 |
 
-"Before" is the bench of the clean-clone sign-off run of the README, and "after" is `signoff sim signoff/pll.toml dco_noise --corner CORNER` of the present bench, both on the schematic. Every row is met at every corner, and the phase noise moves by -0.04 to -0.11 dB. Against the sign-off run the fitted ISFs moved by at most 0.8% of their peak at the tank nodes and 2.1% at `ct` at ss, and by 1.9% and 4.5% at ff. The bench's CPU falls to 36 to 45% of the sign-off run's, under a load like that run's.
+"Before" is the bench of the clean-clone sign-off run of the README, and "after" is `signoff sim signoff/pll.toml dco_noise --corner CORNER` of the 2 ps bench, both on the schematic. Every row is met at every corner, and the phase noise moves by -0.04 to -0.11 dB. Against the sign-off run the fitted ISFs moved by at most 0.8% of their peak at the tank nodes and 2.1% at `ct` at ss, and by 1.9% and 4.5% at ff. The bench's CPU falls to 36 to 45% of the sign-off run's, under a load like that run's.
+
+### Maximum step of 2.5 ps
+
+The run with kicks and the nominal run that places its kicks use a 2.5 ps maximum step, with 5 ps kick triangles on the 2.5 ps grid, and the four pushing runs use 4 ps. The transients run on the KLU solver, while the AC sweep and `.noise` stay on Sparse, because KLU gives a wrong AC solution on this netlist (failure note "Start-up gain halved by the KLU solver"). Every operating point is found by source stepping at once (`gminsteps=0 noopiter`). At tt and ff the plain Newton iteration and then gmin stepping fail first, which took most of the `.noise` deck's CPU. At 4 held points of tt, source stepping gave the same noise by source within 0.003 dB, and at tt the bench and the quick plan give the same figures with and without `noopiter`. The kick count, spacing, first kick, fit windows, harmonics and bias points have not changed.
+
+The step of the run with kicks was chosen from runs at tt on the header and cells of the clean-clone sign-off run (`python3 benches/dco_noise.py --corner tt --step-ps S`, schematic). The ISF's harmonics hardly move with the step, but its dc part shrinks much faster than trap's (ωh)²/12, and the flicker of the tail and the bias block scales with its square.
+
+| Figure at tt | 2 ps, sign-off run | 2.5 ps | 3 ps | 4 ps |
+|---|---|---|---|---|
+| ISF dc part at `tankp`, `tankn`, `ct` (10^11 rad/C) | -1.966, -2.047, -1.993 | -1.929, -2.002, -1.960 | -1.873, -1.961, -1.910 | -1.711, -1.763, -1.754 |
+| `pn_1mhz_dbc` (dBc/Hz), estimate | -117.24 | -117.30 | -117.44 | -117.87 |
+| `pn_1mhz_push_dbc` (dBc/Hz), estimate | -116.09 | -116.10 | -116.14 | -116.26 |
+| Pushing, tail (MHz/mA), at the step of the column | -42.24 | | | -42.16 |
+
+At 4 ps the dc part falls by 13% and the total by 0.63 dB (failure note "ISF dc part lost at a 4 ps step"), and at 3 ps by 4 to 5% and 0.21 dB. At 2.5 ps it falls by 0.7 to 2.4% at every corner, and the total moves by 0.05 to 0.06 dB. Pushing, a difference of two settled frequencies, moves by 0.2% at 4 ps, so the pushing runs take that step. The nominal run keeps the step of the run with kicks, because its period places the kicks.
+
+The table compares the clean-clone sign-off run of the README ("before", 2 ps) with `signoff sim signoff/pll.toml dco_noise --corner CORNER` of the present bench ("after"), both on the schematic. Phase noise figures are estimates. The largest ISF difference is that between the two fitted series over the cycle, in % of the sign-off run's peak.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `startup_gain` (at least 2) | 3.3864 | 3.3865 | 2.3738 | 2.3739 | 4.1601 | 4.1601 |
+| `pn_1mhz_dbc` (at most -105 dBc/Hz) | -117.237 | -117.301 | -117.325 | -117.386 | -114.965 | -115.017 |
+| Pair, tail, bias, coil (dBc/Hz) | -121.33, -125.24, -121.70, -127.81 | -121.32, -125.38, -121.85, -127.78 | -119.21, -127.58, -127.39, -125.66 | -119.25, -127.73, -127.55, -125.66 | -122.10, -123.70, -116.97, -128.92 | -122.07, -123.77, -117.06, -128.77 |
+| Banks, buffers (dBc/Hz) | -138.94, -154.11 | -139.02, -154.14 | -136.64, -152.53 | -136.69, -152.56 | -140.65, -156.17 | -140.76, -156.19 |
+| Flicker corner (kHz) | 848.9 | 838.8 | 494.2 | 488.3 | 1330.5 | 1323.5 |
+| `pn_1mhz_push_dbc` (dBc/Hz) | -116.09 | -116.10 | -117.14 | -117.18 | -113.08 | -113.09 |
+| Pushing, tail (MHz/mA) and supply (MHz/V) | -42.24, -100.24 | -42.16, -100.11 | -28.48, -73.81 | -28.43, -73.73 | -49.07, -108.94 | -48.98, -108.75 |
+| ISF dc part at `tankp`, `tankn`, `ct` (10^11 rad/C) | -1.966, -2.047, -1.993 | -1.929, -2.002, -1.960 | -1.515, -1.530, -1.518 | -1.483, -1.500, -1.490 | -2.256, -2.361, -2.291 | -2.241, -2.304, -2.268 |
+| Largest ISF difference, `tankp`, `tankn`, `ct` (% of peak) | | 2.0, 1.8, 2.8 | | 0.8, 0.7, 2.1 | | 0.6, 1.3, 9.0 |
+| Carrier (GHz) | 3.2366 | 3.2363 | 3.1962 | 3.1961 | 3.2283 | 3.2276 |
+
+Every row is met at every corner. Against the sign-off run, the start-up gains agree within 0.01%, the total within 0.07 dB, each source within 0.16 dB, the pushing within 0.22%, the flicker corner within 1.2% and the dc parts of the ISF within 2.4%. The pair's own flicker part, 11 to 26 dB under its white part, moves by up to 2.9 dB at tt, where it is smallest. The carrier falls by trap's warping at 2.5 ps. At ff the tail node's fitted ISF moves by up to 9% of its peak near the middle of the cycle (4.3% rms), mostly in its fourth harmonic (0.18 to 0.31·10^11 rad/C), while its peak moves by 2.9%, its dc part by 1.0% and the tail's part by 0.07 dB. That is the step's doing, not the solver's: the present bench at 2 ps (`python3 benches/dco_noise.py --corner ff --step-ps 2 --push-step-ps 2` on the sign-off run's header and cells) gives the sign-off run's ISFs within 0.6% of their peak and every figure within 0.01 dB (the pair's flicker part within 0.04 dB), in 349 CPU-s against 261 at 2.5 ps. KLU and source stepping therefore leave the figures as they were.
+
+| CPU by run (s) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Start-up, two runs | 18 | 6 | 10 | 6 | 21 | 8 |
+| Nominal run | 18 | 6 | 14 | 7 | 18 | 8 |
+| Run with kicks | 275 | 172 | 267 | 149 | 303 | 198 |
+| `.noise` at 16 bias points | 141 | 35 | 52 | 33 | 136 | 18 |
+| Pushing, four runs | 77 | 28 | 53 | 30 | 97 | 29 |
+| Bench, `cpu_s` | 530 | 248 | 397 | 226 | 576 | 261 |
+| Bench, `cpu_s`, a second run | | 301 | | 285 | | 295 |
+
+"Before" ran under the sign-off run's load (`signoff run -j 4` on 8 cores), "after" beside other benches at a load of 4 to 7 on 8 cores. The second runs, with `noopiter` added and the same figures, took 12 to 31% more CPU than the first under another mix of runs, so the two columns compare only roughly.
+
+A shorter kick spacing was tried and not kept. With 1.95 ns between kicks and a 0.85 ns window before each, the run with kicks is 10% shorter, but its dc parts fell by another 1.3 to 3% and the total came to -117.41 and -115.22 dBc/Hz at tt and ff, 0.17 and 0.26 dB under the sign-off run (`python3 benches/dco_noise.py --corner CORNER` with that spacing and window set in the script, on the sign-off run's header and cells, schematic). The kicks then read less of the tank's slow settling.
 
 ### Tail flicker
 
@@ -137,7 +183,7 @@ At ff the bias block still leads, through `xm1` (-116.8 dBc/Hz alone). The step 
 
 ## Pushing
 
-The pushing runs repeat the nominal run, 2.2 ns long, with a trim current of ±10 µA drawn from `vbp`, which moves the tail by about ±0.39 mA through the mirror, and with the supply of the oscillator, bias, drivers and buffers at ±5%. The frequency is the settled frequency that the coarse bench also measures: a fit of f - a exp(-(t - 0.6 ns)/tau) to the frequency of every cycle from 0.6 to 2.2 ns, with trap at a fixed 2 ps maximum step in every run. The settling and the trapezoidal rule's lowering of the frequency (about -0.01% at 2 ps against 1 ps, the same in every run) cancel in the pushing, which is a difference of two runs. The tail current is the tail device's drain current at the operating point.
+The pushing runs repeat the nominal run, 2.2 ns long, with a trim current of ±10 µA drawn from `vbp`, which moves the tail by about ±0.39 mA through the mirror, and with the supply of the oscillator, bias, drivers and buffers at ±5%. The frequency is the settled frequency that the coarse bench also measures: a fit of f - a exp(-(t - 0.6 ns)/tau) to the frequency of every cycle from 0.6 to 2.2 ns, with trap at a fixed 4 ps maximum step in every pushing run. The settling and the trapezoidal rule's lowering of the frequency (about -0.05% at 4 ps, the same in every run) cancel in the pushing, which is a difference of two runs: at 4 ps the pushing moves by 0.2% against 2 ps (section "Maximum step of 2.5 ps"). The tail current is the tail device's drain current at the operating point.
 
 | Corner | df/dI tail (MHz/mA) | df/dVdd (MHz/V) | Nominal tail (mA) | Nominal swing (V, differential peak) |
 |---|---|---|---|---|
@@ -161,7 +207,16 @@ More tail current gives more swing and a lower frequency at every corner. A 1% s
 | `push_tail_mhz_per_ma`, `push_supply_mhz_per_v` | pushing |
 | `cpu_s` | CPU seconds of every ngspice run of the bench |
 
-`sources(setting)` in `benches/dco_noise.py` returns `pn_1mhz_dbc`, `flicker_corner_hz` and the parts by source for the model bench, which loads the script with `bbpll.spice.load_bench("dco_noise")`. With `quick=True` it runs the quick plan: 6 kicks at each node in the order `tankp`, `tankn`, `ct`, the ISF to the second harmonic and 8 bias points, at the same 2 ps step. In `signoff sim signoff/pll.toml model --corner tt` it took 188 CPU-s, against 507 in the clean-clone sign-off run, and gave -117.04 dBc/Hz with an 827 kHz flicker corner, against -116.96 dBc/Hz and 840 kHz there (estimates, schematic).
+`sources(setting)` in `benches/dco_noise.py` returns `pn_1mhz_dbc`, `flicker_corner_hz` and the parts by source for the model bench, which loads the script with `bbpll.spice.load_bench("dco_noise")`. With `quick=True` it runs the quick plan: 6 kicks at each node in the order `tankp`, `tankn`, `ct`, the ISF to the second harmonic and 8 bias points, at the same 2.5 ps step as the full plan.
+
+| Quick plan | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `pn_1mhz_dbc` (dBc/Hz), estimate | -117.04 | -117.19 | -117.49 | -117.56 | -114.65 | -114.75 |
+| Flicker corner (kHz) | 827.1 | 814.2 | 496.0 | 485.4 | 1280.1 | 1226.8 |
+| ISF dc part at `tankp`, `tankn`, `ct` (10^11 rad/C) | -2.034, -2.005, -1.994 | -1.988, -1.979, -1.935 | -1.524, -1.519, -1.483 | -1.496, -1.490, -1.438 | -2.382, -2.359, -2.322 | -2.286, -2.288, -2.229 |
+| CPU of the quick plan (s) | 255 | 149 | 205 | 142 | 271 | 146 |
+
+"Before" is the model bench of the clean-clone sign-off run. "After" at tt is `signoff sim signoff/pll.toml model --corner tt` of the present bench, and at ss and ff `sources(setting, quick=True)` called alone on the sign-off run's header and cells (schematic, estimates). The quick plan moves by -0.06 to -0.15 dB and its flicker corner by -1.6 to -4.2%, more than the full plan, since its dc parts fall by 1.3 to 4.0%. At tt the DCO's period jitter that the model bench derives from them moves from 0.0440 to 0.0432 ps (estimate). A quick plan at 3 ps took 125 and 105 CPU-s at tt and ff, but moved the total by -0.32 and -0.41 dB, so it was not kept.
 
 ## Limits of the estimate
 
