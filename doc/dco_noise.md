@@ -214,9 +214,9 @@ More tail current gives more swing and a lower frequency at every corner. A 1% s
 | `pn_1mhz_dbc` (dBc/Hz), estimate | -117.04 | -117.19 | -117.49 | -117.56 | -114.65 | -114.75 |
 | Flicker corner (kHz) | 827.1 | 814.2 | 496.0 | 485.4 | 1280.1 | 1226.8 |
 | ISF dc part at `tankp`, `tankn`, `ct` (10^11 rad/C) | -2.034, -2.005, -1.994 | -1.988, -1.979, -1.935 | -1.524, -1.519, -1.483 | -1.496, -1.490, -1.438 | -2.382, -2.359, -2.322 | -2.286, -2.288, -2.229 |
-| CPU of the quick plan (s) | 255 | 149 | 205 | 142 | 271 | 146 |
+| CPU of the quick plan (s) | 255 | 149 and 138 | 205 | 142 | 271 | 146 |
 
-"Before" is the model bench of the clean-clone sign-off run. "After" at tt is `signoff sim signoff/pll.toml model --corner tt` of the present bench, and at ss and ff `sources(setting, quick=True)` called alone on the sign-off run's header and cells (schematic, estimates). The quick plan moves by -0.06 to -0.15 dB and its flicker corner by -1.6 to -4.2%, more than the full plan, since its dc parts fall by 1.3 to 4.0%. At tt the DCO's period jitter that the model bench derives from them moves from 0.0440 to 0.0432 ps (estimate). A quick plan at 3 ps took 125 and 105 CPU-s at tt and ff, but moved the total by -0.32 and -0.41 dB, so it was not kept.
+"Before" is the model bench of the clean-clone sign-off run. "After" at tt is `signoff sim signoff/pll.toml model --corner tt` of the present bench (two runs, the second with `noopiter`), and at ss and ff `sources(setting, quick=True)` called alone on the sign-off run's header and cells (schematic, estimates). The quick plan moves by -0.06 to -0.15 dB and its flicker corner by -1.6 to -4.2%, more than the full plan, since its dc parts fall by 1.3 to 4.0%. At tt the DCO's period jitter that the model bench derives from them moves from 0.0440 to 0.0432 ps (estimate). A quick plan at 3 ps took 125 and 105 CPU-s at tt and ff, but moved the total by -0.32 and -0.41 dB, so it was not kept.
 
 ## Limits of the estimate
 
