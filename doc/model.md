@@ -187,7 +187,7 @@ The bench prepares and runs the deck in four steps, each at a 2.5 ps maximum ste
 | Step | Runs | What it gives |
 |---|---|---|
 | Start levels | two 5 ns runs at fine 128, from the bias levels and from the first correction | a start level for each coarse switch node whose mean over the tank cycles from 2 to 5 ns lands on its bias level, by one secant step (see the failure note Loop comparison at ff: the held drift) |
-| Search | two 8 ns open-loop runs 16 codes apart, frequency from 4 to 8 ns, moved until they bracket 3.2 GHz | coarse code, held code, integrator fraction, fine step and the phase at the start edge |
+| Search | two 6.5 ns open-loop runs 16 codes apart, frequency from 4 to 6.5 ns, moved until they bracket 3.2 GHz | coarse code, held code, integrator fraction, fine step and the phase at the start edge |
 | Closed run | one run of 216 ns: 2 held reference cycles, then 20 cycles in gear 2 | phase errors, decisions, codes, threshold, power, and the held frequency from the tank's zero crossings between divided edges 1 and 3 |
 | Fine map | one 4 ns open-loop run at each code visited, frequency from 2 to 4 ns | the map that the model steps through, moved so that the held code sits at the held frequency |
 
@@ -203,7 +203,7 @@ The shorter held span raises the fitted drift. The sign-off run's closed decks, 
 
 ### Figures at the three corners
 
-The columns marked 2 ps are the clean-clone sign-off run of 23 December 2026 (commit 02d0d73, `signoff run signoff/pll.toml`, 3 held cycles). The columns marked 2.5 ps are `signoff sim signoff/pll.toml loop --corner C` on the bench of commit 731611d with `LOOP_PARALLEL=1`, tt and ff at once beside the 2 ps run at ff of the last table, then ss beside the tt run again, with other simulations on the machine (load about 6 on 8 cores). The tt run again, with two ngspice runs at once, gave every figure to the last digit. All are schematic runs.
+The columns marked 2 ps are the clean-clone sign-off run of 23 December 2026 (commit 02d0d73, `signoff run signoff/pll.toml`, 3 held cycles). The columns marked 2.5 ps are `signoff sim signoff/pll.toml loop --corner C` on the bench of commit 731611d with `LOOP_PARALLEL=1`, tt and ff at once beside the 2 ps run at ff of the last table, then ss beside the tt run again, with other simulations on the machine (load about 6 on 8 cores). The tt run again, with two ngspice runs at once, gave every figure to the last digit. The bench of commit c0ab7db, whose search runs end at 6.5 ns instead of 8 ns, gave every figure of the table again at the three corners (run the same way, all three at once), except held fractions of 245/256 at tt and 141/256 at ss and a search step 0.01 kHz lower at ff (see the failure note Loop search runs ended too near divided edge 0). All are schematic runs.
 
 | Figure | Limit | tt, 2 ps | tt, 2.5 ps | ss, 2 ps | ss, 2.5 ps | ff, 2 ps | ff, 2.5 ps |
 |---|---|---|---|---|---|---|---|
@@ -239,7 +239,7 @@ The bench prints the ngspice CPU of each step (`cpu_levels_s`, `cpu_search_s`, `
 | Whole bench | 1195.9 | 918.9 | 1122.4 | 850.4 | 1242.7 | 994.9 | 1140.8 |
 | Whole bench (min) | 19.9 | 15.3 | 18.7 | 14.2 | 20.7 | 16.6 | 19.0 |
 
-The last column ran beside the 2.5 ps runs at ff and tt. Its closed run cost 4.32 CPU-s a simulated nanosecond against 4.36 in the sign-off run, so these runs saw about the sign-off's load. One held cycle fewer alone saves about 100 s at ff, which leaves the bench over 17.5 minutes. The tt run with two ngspice runs at once took 896 s.
+The runs of commit c0ab7db, with 6.5 ns search runs, took 934.9, 891.2 and 1001.0 s at tt, ss and ff (search 49.6, 46.4 and 62.4 s; closed run 789.8, 746.0 and 821.4 s, under a heavier load than the runs above). The ff bench of commit 731611d run again with two ngspice runs at once took 1025.3 s, so the bench at ff sits 25 to 55 s under 17.5 minutes. The last column ran beside the 2.5 ps runs at ff and tt. Its closed run cost 4.32 CPU-s a simulated nanosecond against 4.36 in the sign-off run, so these runs saw about the sign-off's load. One held cycle fewer alone saves about 100 s at ff, which leaves the bench over 17.5 minutes. The tt run with two ngspice runs at once took 896 s.
 
 ## Limits of the model
 
