@@ -34,8 +34,8 @@ FIRST_EDGE = 1
 REF_DELAY = 5e-9
 DIV_RELEASE = 3e-9
 # Open-loop runs of the search: frequency from SETTLE on, phase at edge 0. With the switch
-# nodes started settled, 4 to 6 ns reads both codes within 1 kHz of 4 to 8 ns at ff. The
-# runs end at 6.5 ns, because divided edge 0 comes as late as 5.98 ns at ss.
+# nodes started settled, 4 to 6.5 ns reads both codes within 2 kHz of 4 to 8 ns. The runs
+# end no earlier, because divided edge 0 comes as late as 5.98 ns at ss.
 SETTLE = 4e-9
 OPEN_RUN = 6.5e-9
 # Open-loop runs at the codes that the closed run visits, and their frequency window.
