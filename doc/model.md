@@ -94,7 +94,7 @@ A run whose own last 512 cycles spread by more than 4 ps in their 16-cycle means
 | `python3 tools/model_gears.py --gains reset,proposed` | runs the map, lock, relock and jitter for candidate gains (`--step-khz` and `--offset-ps` vary the case) |
 | `python3 tools/plot_model.py` | draws `doc/img/model_lock.png` from the budget case |
 
-Under signoff the bench takes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` through `bbpll.spice.setting()`. It calls `dco_coarse.frequencies` on four to six coarse codes around 3.2 GHz, `dco_fine.code_map` on fine codes 0, 63, 64, 127, 128, 191, 192 and 255 with `dco_fine.carry_kicks` in that band, `bbpd.offset_and_window`, `dco_noise.sources` and `jitter_sources.measure_all`. Any failure of a block bench ends the bench with a non-zero exit, and it never falls back to the case file. No figure of the bench is typed in, and a block figure that is missing or zero fails `Blocks.check()`.
+Under signoff the bench takes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` through `bbpll.spice.setting()`. It calls `dco_coarse.frequencies` on two to four coarse codes around 3.2 GHz (the search's codes and the neighbour on the target's side), `dco_fine.code_map` on fine codes 0, 63, 64, 127, 128, 191, 192 and 255 with `dco_fine.carry_kicks` in that band, `bbpd.offset_and_window`, `dco_noise.sources` and `jitter_sources.measure_all`. Any failure of a block bench ends the bench with a non-zero exit, and it never falls back to the case file. No figure of the bench is typed in, and a block figure that is missing or zero fails `Blocks.check()`.
 
 ## Results at the corners
 
@@ -225,6 +225,21 @@ The columns marked 2 ps are the clean-clone sign-off run of 23 December 2026 (co
 The figures that do not follow the loop's path hold within these tolerances of the sign-off run: power within 0.01 mW, the switch nodes' start within 0.02 mV, the search's step within 0.1 kHz, and no logic mismatch. The model difference stays within 1.5 percentage points (the largest change is +1.45 at ss), and the simulator's noise within 0.2 kHz. The drift rises by up to 0.10 kHz/ns and stays under half its limit.
 
 The mean phase error and its peak-to-peak follow the start, which the step moves, so they hold no tolerance against the sign-off run. Both stay under the limit, but at tt the margin falls from 1.43 to 0.75 ps. The same bench at ff with its maximum step set back to 2 ps (2 held cycles) shows how the start acts: it held fine 133 + 177/256 as the sign-off run did and made the same decisions, and its start error was 7.76 ps against 7.25 ps, because the move now takes the tank's period. Its mean phase error was -0.16 ps against -0.66 ps, the same path 0.5 ps later, and its model difference 1.41 %. At 2.5 ps the held code, its fraction and the start on the coarser grid change the path itself.
+
+### Spread of the lock error over starts
+
+The lock row judges one start: the held code and fraction that the search finds, and the start error that the move leaves. The model of `model/`, on each run's own map, threshold and step, gives the lock error of other starts. `python3 tools/loop_start_spread.py LOG...` reads the command logs of loop bench runs and runs the model over held fractions 0 to 248 (steps of 8) and start errors of 6.75 to 9.25 ps (six values).
+
+| Run | Own start, model (ps) | Over the grid (ps) | Median (ps) | 90 % (ps) | Share over 2 ps |
+|---|---|---|---|---|---|
+| tt, sign-off run of 02d0d73, 2 ps | 0.30 | 0.05 to 2.37 | 0.81 | 1.93 | 9 % |
+| ss, sign-off run of 02d0d73, 2 ps | 0.48 | 0.10 to 1.24 | 0.70 | 0.83 | 0 % |
+| ff, sign-off run of 02d0d73, 2 ps | 0.75 | 0.24 to 2.26 | 1.25 | 1.55 | 4 % |
+| tt, commit c0ab7db, 2.5 ps | 1.22 | 0.04 to 3.23 | 0.89 | 2.78 | 23 % |
+| ss, commit c0ab7db, 2.5 ps | 0.14 | 0.02 to 1.89 | 0.97 | 1.25 | 0 % |
+| ff, commit c0ab7db, 2.5 ps | 1.09 | 0.03 to 1.97 | 0.58 | 1.58 | 0 % |
+
+In gear 2 (Kp one fine step, Ki 1/16) the loop is still in its limit cycle after 20 cycles, with a swing of 2.5 to 4.6 ps, and the mean of its last 8 cycles depends on where that cycle stands. Where the target frequency falls between two codes moves the spread: at tt it falls 0.92 of a step past code 102 at 2 ps and 0.02 past code 102 at 2.5 ps, which is why the same corner spreads differently at the two steps. The row is met on every start that the bench has run, but some starts at tt and ff would miss it, so a change that moves the DCO (a drawn core, a new fine unit) can move this row across its limit. No fix is made yet: the row stays met as run, and the spread is an open item for the change of the gears that the bandwidth row waits for.
 
 ### CPU
 
