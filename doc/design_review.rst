@@ -335,8 +335,12 @@ and the fix that went into the design.
        written as the kit cells' devices with their fingers as ``m``, which
        halves the DCO deck's CPU. Every deck that holds the DCO runs at a
        2 ps maximum step with cubic tank crossings, and the sign-off runs
-       four simulations at once. The clean-clone ``.ci/run`` of commit
-       02d0d73 took 177 CPU-minutes (283 before), so the budget stays open.
+       four simulations at once. Where the figures hold, the loop and the
+       noise bench's kick run step at 2.5 ps and the detector deck at 4 ps,
+       the loop holds two cycles, and the jitter decks start their kicked
+       runs near the first kick. The clean-clone ``.ci/run`` of commit
+       f4e71ca took 123 CPU-minutes (177 at 02d0d73, 283 before), with
+       every bench under 15 minutes a corner and the loop under 16.
      - The README's bench table; ``.ci/run``'s CPU time
    * - 24
      - The agreement row compared the transistor loop with a second, simpler

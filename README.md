@@ -16,7 +16,7 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-Every figure below comes from the schematic; no block is drawn yet. Each comes from `signoff run signoff/pll.toml` in the `.ci/run` made on 23 December 2026 on a clean clone of commit 02d0d73, with an empty HOME. Later commits change only documents, the lock plot and the pending list's text. The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches and the jitter decks at the same corner.
+Every figure below comes from the schematic; no block is drawn yet. Each comes from `signoff run signoff/pll.toml` in the `.ci/run` made on 23 December 2026 on a clean clone of commit f4e71ca, with an empty HOME. The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches and the jitter decks at the same corner.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -30,36 +30,37 @@ Every figure below comes from the schematic; no block is drawn yet. Each comes f
 | Carry steps over 10 mismatch seeds | 150 to 400 kHz (own rows) | 232.2 to 330.0 kHz | 228.2 to 314.9 kHz | 253.3 to 336.7 kHz | `dco_fine` |
 | Largest carry kick against simultaneous switching | at most 0.3 ps (own row) | 0.014 ps | 0.008 ps | 0.033 ps | `dco_fine` |
 | Start-up loop gain, worse of coarse 0 and 31 | at least 2 | 3.39 | 2.37 | 4.16 | `dco_noise` |
-| DCO phase noise at 1 MHz, estimate | at most -105 dBc/Hz | -117.2 dBc/Hz | -117.3 dBc/Hz | -115.0 dBc/Hz | `dco_noise` |
-| Detector offset, worst of 20 mismatch samples | at most 3 ps | 1.09 ps | 1.81 ps | 0.84 ps | `bbpd` |
-| Jitter of the reference buffer, divider and detector, estimates | none | 0.063, 0.153 and 0.113 ps | 0.117, 0.235 and 0.219 ps | 0.032, 0.147 and 0.072 ps | `model` |
-| Lock with gears from a found band at 0.3 %, worst of 200 starts | at most 3 µs | 1.50 µs | 1.48 µs | 1.44 µs | `model` |
-| Lock in the fallback, worst of 100 starts | at most 30 µs | 8.96 µs | 8.99 µs | 8.55 µs | `model` |
-| Relock after a 0.1 % reference step, worst of 100 | at most 2 µs | 1.38 µs | 1.56 µs | 1.33 µs | `model` |
+| DCO phase noise at 1 MHz, estimate | at most -105 dBc/Hz | -117.3 dBc/Hz | -117.4 dBc/Hz | -115.0 dBc/Hz | `dco_noise` |
+| Detector offset, worst of 20 mismatch samples | at most 3 ps | 1.11 ps | 1.81 ps | 0.84 ps | `bbpd` |
+| Jitter of the reference buffer, divider and detector, estimates | none | 0.063, 0.153 and 0.113 ps | 0.117, 0.223 and 0.221 ps | 0.032, 0.147 and 0.072 ps | `model` |
+| Lock with gears from a found band at 0.3 %, worst of 200 starts | at most 3 µs | 1.49 µs | 1.48 µs | 1.45 µs | `model` |
+| Lock in the fallback, worst of 100 starts | at most 30 µs | 8.95 µs | 8.99 µs | 8.61 µs | `model` |
+| Relock after a 0.1 % reference step, worst of 100 | at most 2 µs | 1.38 µs | 1.60 µs | 1.32 µs | `model` |
 | Band searches during the relock | 0 | 0 | 0 | 0 | `model` |
 | Random jitter 10 kHz to 50 MHz with gears, estimate | at most 1.5 ps | 0.93 ps | 1.00 ps | 0.61 ps | `model` |
 | Random jitter 10 kHz to 50 MHz in the fallback, estimate | at most 1.5 ps | 0.93 ps | 1.00 ps | 0.61 ps | `model` |
 | Limit-cycle jitter of a noiseless run, both modes (not random jitter) | none | 0.96 ps | 0.94 ps | 0.55 ps | `model` |
-| Largest linearised bandwidth over the gears | at most 10 MHz | 13.31 MHz, not met | 13.55 MHz, not met | 13.16 MHz, not met | `model` |
-| Mean phase error, last 8 of 20 cycles after an 8 ps step | at most 2 ps | 0.57 ps | 0.65 ps | 0.66 ps | `loop`, transistor loop |
-| Peak-to-peak phase error, last 8 cycles | none | 2.97 ps | 2.37 ps | 3.10 ps | `loop` |
-| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 3.64 % | 2.09 % | 1.51 % | `loop` |
+| Largest linearised bandwidth over the gears | at most 10 MHz | 13.31 MHz, not met | 13.49 MHz, not met | 13.16 MHz, not met | `model` |
+| Mean phase error, last 8 of 20 cycles after an 8 ps step | at most 2 ps | 1.25 ps | 0.39 ps | 1.06 ps | `loop`, transistor loop |
+| Peak-to-peak phase error, last 8 cycles | none | 4.59 ps | 3.46 ps | 4.49 ps | `loop` |
+| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 2.49 % | 3.54 % | 0.94 % | `loop` |
 | Cycles whose fine code the model's logic does not reproduce | 0 (own row) | 0 | 0 | 0 | `loop` |
-| Drift of the DCO over the held cycles | at most 0.5 kHz/ns (own row) | 0.117 kHz/ns | 0.120 kHz/ns | 0.007 kHz/ns | `loop` |
-| Detector threshold in the loop | none | -0.09 ps | -0.04 ps | -0.58 ps | `loop` |
-| Simulator's frequency noise over one reference cycle | at most 15 kHz (own row) | 0.38 kHz | 0.47 kHz | 0.16 kHz | `loop` |
+| Drift of the DCO over the held cycles | at most 0.5 kHz/ns (own row) | 0.198 kHz/ns | 0.220 kHz/ns | 0.061 kHz/ns | `loop` |
+| Early mean of a coarse switch node off its bias level | at most 5 mV (own row) | 0.36 mV | 0.56 mV | 1.08 mV | `loop` |
+| Detector threshold in the loop | none | 0.01 ps | -0.37 ps | -0.07 ps | `loop` |
+| Simulator's frequency noise over one reference cycle | at most 15 kHz (own row) | 0.28 kHz | 0.35 kHz | 0.33 kHz | `loop` |
 | Supply power of the transistor loop | at most 24 mW at tt | 11.22 mW | | | `loop` |
 | Logic bench: cases, failures, unknown bits after reset | at least 6, 0, 0 | 12, 0, 0 | | | `logic`, no corner |
 
-Against the sign-off run before it (commit e43fd20), the fallback's lock at ss (42.07 µs) and the model agreement at ff (20.81 %) are met again. The divider retimes its edge on its first two stages, so its jitter at ss falls from 0.524 to 0.235 ps (`doc/div32.md`, `doc/attempts/lock_noise.md`). The loop bench starts the coarse bank's switch nodes on their settled levels, so the held cycles no longer drift (`doc/failures/loop-ff-held-drift.md`). The final gear's Ki is 1/32 and gears 1 and 2 last 32 edges, because with 1/64 two of 100 relocks at tt lost lock twice on the new fine map and took 2.41 µs (`doc/attempts/relock.md`). The bandwidth row stays open, with its reason in the pending list.
+Against the sign-off run before it (commit 02d0d73), every row met there is met again, and the sign-off took 123 CPU-minutes instead of 177. The benches hold the DCO at a coarser step where their figures allow it (the loop and the noise bench's kick run at 2.5 ps, the detector deck at 4 ps), the loop holds two cycles instead of three, and the jitter decks start their kicked runs near the first kick; the Benches section gives each change and its check. Figures that follow the loop's path moved: the mean phase error after the 8 ps step is 1.25 ps at tt (0.57 before), because the held code, its fraction and the start on the 2.5 ps grid change the path. The model, run over other held fractions and start errors on each run's own map, puts that mean above 2 ps in 23 % of the starts at tt and up to 3.23 ps, and in 9 % at tt on the 2 ps run's map (`tools/loop_start_spread.py`, the loop comparison in `doc/model.md`): the row is met as run, but a change that moves the DCO can move it across its limit. The bandwidth row stays open, with its reason in the pending list.
 
 Loss of lock is called at 31 equal decisions and returns to gear 0. With 16 decisions the DCO's own noise tripped false losses in gears 2 and 3, and an earlier sign-off run gave a worst lock of 3.35 µs at ff and a worst relock of 6.08 µs at ss (`doc/logic.md`). The logic's power from its flow is not measured yet, since the flow is not built.
 
-The transistor loop (`loop`) starts the coarse bank's switch nodes at levels that two 5 ns runs and a secant step put on their settled means, so that the DCO drifts under 0.5 kHz/ns (own row), finds its codes with open-loop runs of its own deck, holds `run` low for the first three reference cycles to measure the held frequency from the tank, moves the reference so that the divided clock is 8 ps late at the start edge, and then runs 20 reference cycles in gear 2 with the gear controller acting. Open-loop runs of the same deck, 4 ns each, then measure the DCO at every fine code that the closed run visited, carries included. The model beside it is the phase-domain model of `model/` (the plant, run and bit-exact filter that carry the lock, jitter and bandwidth rows). It starts from the phase and held frequency measured in that deck, steps through that measured fine map, and decides at the detector threshold found from the deck's own decisions. The bench also feeds the deck's decisions to the model's logic and counts the cycles whose fine code differs from the deck's.
+The transistor loop (`loop`) starts the coarse bank's switch nodes at levels that two 5 ns runs and a secant step put on their settled means, so that the DCO drifts under 0.5 kHz/ns (own row), finds its codes with open-loop runs of its own deck, holds `run` low for the first two reference cycles to measure the held frequency from the tank, moves the reference so that the divided clock is 8 ps late at the start edge, and then runs 20 reference cycles in gear 2 with the gear controller acting. Open-loop runs of the same deck, 4 ns each, then measure the DCO at every fine code that the closed run visited, carries included. The model beside it is the phase-domain model of `model/` (the plant, run and bit-exact filter that carry the lock, jitter and bandwidth rows). It starts from the phase and held frequency measured in that deck, steps through that measured fine map, and decides at the detector threshold found from the deck's own decisions. The bench also feeds the deck's decisions to the model's logic and counts the cycles whose fine code differs from the deck's.
 
 ![Lock transient](doc/img/lock_tt.png)
 
-The plot shows the phase error at the detector's inputs and the fine code for each reference cycle of the loop bench at tt in the clean-clone sign-off run of commit c20c3dc (schematic), next to the model; commit 02d0d73 changes only the detector bench's stop. `tools/plot_lock.py` draws it from the run's `phase_errors.csv`.
+The plot shows the phase error at the detector's inputs and the fine code for each reference cycle of the loop bench at tt in the clean-clone sign-off run of commit f4e71ca (schematic), next to the model. `tools/plot_lock.py` draws it from the run's `phase_errors.csv`.
 
 What is not met or not built yet is listed, with its reason and best figure, in [signoff/pending](signoff/pending).
 
@@ -100,19 +101,26 @@ Each block's own document in `doc/` gives its sizes, bench and results: `dco.md`
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the clean-clone sign-off run of commit 02d0d73, with four simulations at once on 8 cores (`.ci/run` gives `signoff run -j 4`).
+Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the clean-clone sign-off run of commit f4e71ca, with four simulations at once on 8 cores (`.ci/run` gives `signoff run -j 4`).
 
 | Bench | What it measures | tt | ss | ff |
 |---|---|---|---|---|
-| `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 19.9 min | 18.7 min | 20.7 min |
-| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0, 128 and 255 in one ngspice, with the settling fitted | 4.3 min | 4.2 min | 4.5 min |
-| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 3.5 min | 3.0 min | 3.5 min |
-| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 8.8 min | 6.6 min | 9.6 min |
-| `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search from the samples' offset to 0.25 ps, 20 mismatch samples | about 11.5 min | about 14.6 min | about 12.8 min |
-| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 8.9 min | 9.1 min | 9.6 min |
+| `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, two held cycles and 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 13.9 min | 13.3 min | 15.1 min |
+| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0, 128 and 255 in one ngspice, with the settling fitted | 4.2 min | 4.1 min | 4.2 min |
+| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 3.0 min | 3.1 min | 3.7 min |
+| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 4.8 min | 4.8 min | 5.2 min |
+| `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search from the samples' offset to 0.25 ps, 20 mismatch samples | 6.4 min | 5.4 min | 6.8 min |
+| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 5.6 min | 5.6 min | 5.4 min |
 | `logic`: benches/logic.py | 12 cocotb cases around a phase-domain plant | about 1.3 min, no corner | | |
 
-The whole `.ci/run` took 51 min 5 s of wall time and 177 CPU-minutes (10,530 s user and 89 s system, `/usr/bin/time -v`), against a budget of 150; the sign-off run before this session's changes took 283. It ended SIGNOFF OPEN. The detector's deck prints no CPU time, so its figure is the wall time of its single-threaded runs. Every deck that holds the DCO now runs at a 2 ps maximum step, which halved its CPU. Four simulations at once cost less CPU than eight on this machine: one DCO deck took 14.4 CPU-s alone, 17.4 with four at once and 21.3 with eight. The loop's closed run of 236 ns is about 85 % of its bench and is bound by its step, and the detector bench grew by about half because the retimed divider's first edge comes 1.2 ns later in each of its runs. The budget is not met yet.
+The whole `.ci/run` took 36 min 2 s of wall time and 123 CPU-minutes (7,316 s user and 74 s system, `/usr/bin/time -v`), within the budget of 150; the run of commit 02d0d73 took 177. It ended SIGNOFF OPEN. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. The benches above add up to 115 CPU-minutes, and the tests, the set-up, the logic bench and the detector's parsing take the rest. What cut the CPU, and the check of each change against the run of 02d0d73:
+
+| Change | CPU saved | Check |
+|---|---|---|
+| loop: two held cycles, 2.5 ps step, 6.5 ns search runs | 5 to 6 min a corner | every row met; agreement within 1.5 points, see the loop comparison in `doc/model.md` |
+| bbpd: 4 ps step | about a third | every offset within 0.21 ps, under the 0.25 ps resolution (`doc/bbpd.md`) |
+| dco_noise: kick and nominal runs at 2.5 ps, pushing at 4 ps, source-stepped operating points | about half | phase noise within 0.07 dB, each source within 0.16 dB (`doc/dco_noise.md`) |
+| model: kicked divider runs started near the first kick, one node of each stage a run, shorter band search | about a third | each source within 5 %, lock, fallback and relock within 0.06 µs (`doc/attempts/jitter_sources_cpu.md`) |
 
 | Script | What it measures |
 |---|---|
@@ -124,4 +132,4 @@ The whole `.ci/run` took 51 min 5 s of wall time and 177 CPU-minutes (10,530 s u
 | benches/bias_check.py | tail current and start-up of the bias |
 | benches/loop_behavioural.sp, .py | the loop with behavioural DCO, divider and detector around the RTL |
 
-The frequency benches, the noise bench and the loop use trap integration with a 2 ps maximum step, with every timed edge on that grid, and find the tank's zero crossings as roots of a cubic through four samples. Against 1 ps this reads every frequency about 0.01 % lower, the trapezoidal rule's warping of the LC tone, and moves steps by a few kHz; straight-line crossings at 2 ps had moved single fine steps by up to 30 kHz (`doc/failures/dco-2ps-crossings.md`, and the time-step sections of `doc/dco.md` and `doc/dco_noise.md`). The loop runs at ngspice's default tolerances without device bypass, because both moved the DCO by up to a few MHz (`doc/failures/loop-dco-wander.md`). `benches/loop.py` writes `loop_params.inc` beside a copy of `benches/loop.sp` in each run folder, and `ngspice loop.sp` in that folder runs it again.
+The frequency benches use trap integration with a 2 ps maximum step, the loop and the noise bench's kick run 2.5 ps, with every timed edge on that grid, and find the tank's zero crossings as roots of a cubic through four samples. Against 1 ps this reads every frequency about 0.01 % lower, the trapezoidal rule's warping of the LC tone, and moves steps by a few kHz; straight-line crossings at 2 ps had moved single fine steps by up to 30 kHz (`doc/failures/dco-2ps-crossings.md`, and the time-step sections of `doc/dco.md` and `doc/dco_noise.md`). The loop runs at ngspice's default tolerances without device bypass, because both moved the DCO by up to a few MHz (`doc/failures/loop-dco-wander.md`). `benches/loop.py` writes `loop_params.inc` beside a copy of `benches/loop.sp` in each run folder, and `ngspice loop.sp` in that folder runs it again.

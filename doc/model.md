@@ -98,39 +98,37 @@ Under signoff the bench takes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOF
 
 ## Results at the corners
 
-These figures come from the model bench on the schematic's block benches at each corner, with the reset gains, on the tree of 22 December 2026 (the bench of commit 93c760b at tt and ff and of ed1e3b4 at ss, which differ only in a bound of the kick check). Each run is `signoff sim signoff/pll.toml model --corner CORNER` with the bench's time-out raised from 20 to 45 minutes in a copy of that configuration, because the machine was shared with other runs (load 8 to 9 on 8 cores), which also inflates the CPU figures. The random jitter and the three sources are estimates (see Noise sources).
+These figures come from the model bench on the schematic's block benches at each corner, with the reset gains, in the clean-clone sign-off run of commit f4e71ca (`signoff run signoff/pll.toml` in `.ci/run`, 23 December 2026, four simulations at once on 8 cores). The random jitter and the three sources are estimates (see Noise sources).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Reference buffer jitter (white, flicker) | none | 0.063 ps (0.059, 0.023) | 0.117 ps (0.109, 0.041) | 0.032 ps (0.030, 0.011) |
-| Divider jitter (white, flicker, coupled inputs) | none | 0.378 ps (0.369, 0.071, 0.037) | 0.524 ps (0.511, 0.112, 0.041) | 0.369 ps (0.365, 0.040, 0.031) |
-| Detector input-referred jitter (white, flicker) | none | 0.113 ps (0.111, 0.021) | 0.219 ps (0.216, 0.036) | 0.072 ps (0.070, 0.014) |
-| Detector balance slope at its sample | none | 480 mV/ps | 188 mV/ps | 406 mV/ps |
-| DCO phase noise at 1 MHz, and period jitter over a reference cycle | none | -117.0 dBc/Hz, 0.044 ps | -117.4 dBc/Hz, 0.042 ps | -114.6 dBc/Hz, 0.058 ps |
-| Random jitter with gears | at most 1.5 ps | 1.16 ps | 1.02 ps | 0.83 ps |
-| Random jitter in the fallback | at most 1.5 ps | 1.16 ps | 1.02 ps | 0.83 ps |
-| Limit cycle of a noiseless run, with gears and in the fallback (not random jitter) | none | 1.14 and 1.14 ps | 0.84 and 0.84 ps | 0.62 and 0.62 ps |
-| Lock with gears, worst of 200 | at most 3 µs | 1.89 µs | 14.91 µs, not met | 1.45 µs |
-| Lock in the fallback, worst of 100 | at most 30 µs | 8.56 µs | 77.68 µs, not met | 8.15 µs |
-| Relock, worst of 100 | at most 2 µs | 1.40 µs | 1.84 µs | 1.47 µs |
+| Divider jitter (white, flicker, coupled inputs) | none | 0.153 ps (0.145, 0.031, 0.037) | 0.223 ps (0.212, 0.057, 0.041) | 0.147 ps (0.143, 0.017, 0.030) |
+| Detector input-referred jitter (white, flicker) | none | 0.113 ps (0.112, 0.021) | 0.221 ps (0.218, 0.036) | 0.072 ps (0.070, 0.014) |
+| Detector balance slope at its sample | none | 477 mV/ps | 187 mV/ps | 405 mV/ps |
+| DCO phase noise at 1 MHz, and period jitter over a reference cycle | none | -117.2 dBc/Hz, 0.043 ps | -117.6 dBc/Hz, 0.041 ps | -114.8 dBc/Hz, 0.057 ps |
+| Random jitter with gears | at most 1.5 ps | 0.93 ps | 1.00 ps | 0.61 ps |
+| Random jitter in the fallback | at most 1.5 ps | 0.93 ps | 1.00 ps | 0.61 ps |
+| Limit cycle of a noiseless run, with gears and in the fallback (not random jitter) | none | 0.96 and 0.96 ps | 0.94 and 0.94 ps | 0.55 and 0.55 ps |
+| Lock with gears, worst of 200 | at most 3 µs | 1.49 µs | 1.48 µs | 1.45 µs |
+| Lock in the fallback, worst of 100 | at most 30 µs | 8.95 µs | 8.99 µs | 8.61 µs |
+| Relock, worst of 100 | at most 2 µs | 1.38 µs | 1.60 µs | 1.32 µs |
 | Band searches during the relock | 0 | 0 | 0 | 0 |
-| Crossover of gears 0, 1, 2 and 3 at the worst lock-code fraction | none | 13.12, 13.32, 11.15, 8.54 MHz | 13.35, 13.08, 8.98, 5.74 MHz | 13.05, 12.77, 10.55, 7.11 MHz |
-| Largest crossover (gear) | at most 10 MHz | 13.32 MHz (gear 1), not met | 13.35 MHz (gear 0), not met | 13.05 MHz (gear 0), not met |
-| Fine step at the lock code | none | 274.9 kHz | 241.9 kHz | 286.4 kHz |
-
-At ss the divider's 0.52 ps lies where the model's lock breaks (between 0.45 and 0.6 ps, `doc/failures/noise-divider-ripple.md`): the lock with gears (worst 14.91 µs, median 1.09 µs) and the fallback (worst 77.7 µs, median 9.5 µs) miss their rows in a few starts, while the relock meets its own. With the first estimate the slowest starts reached gear 3 as usual and then missed the 2 ps window because the 16-cycle mean phase wandered as the loop followed the noisy divided edge; this run's starts were not traced. The input noise also raises σ in gears 2 and 3 and so lowers their crossover; gears 0 and 1, whose σ is their own limit cycle, keep the largest. The first estimate of the divider, without the kicks, was 0.57 ps at tt and 0.87 ps at ss and broke the lock rows at ss and the fallback at tt.
-
-The clean-clone sign-off run of 23 December 2026 (commit e43fd20, the drivers written with `m` and with junction areas) gave 1.55, 2.04 and 1.71 µs with gears and 9.07, 42.07 and 9.05 µs in the fallback at tt, ss and ff (README). Its slowest starts were traced on the run's `blocks.toml`: they are locked within about 1 µs with gears and 9 µs in the fallback, and the figure is set by one late stray of the locked loop's 16-cycle mean past 2 ps, which the lock-time measure counts as not yet locked (`doc/attempts/lock_noise.md`).
+| Crossover of gears 0, 1, 2 and 3 at the worst lock-code fraction | none | 13.31, 12.80, 10.74, 7.53 MHz | 13.41, 13.49, 11.56, 8.99 MHz | 13.16, 12.63, 10.68, 7.61 MHz |
+| Largest crossover (gear) | at most 10 MHz | 13.31 MHz (gear 0), not met | 13.49 MHz (gear 1), not met | 13.16 MHz (gear 0), not met |
+| Fine step at the lock code | none | 264.8 kHz | 264.7 kHz | 271.4 kHz |
 
 | Part of the bench, CPU seconds | tt | ss | ff |
 |---|---|---|---|
-| Coarse band | 47 | 74 | 60 |
-| Fine map and carry kicks | 299 | 267 | 296 |
-| Detector offset | 27 | 26 | 25 |
-| DCO noise | 867 | 643 | 796 |
-| Jitter sources (buffer, divider, detector) | 117 (9, 70, 36) | 108 (8, 71, 28) | 115 (12, 69, 32) |
-| Model | 63 | 50 | 57 |
-| Whole bench | 1420 | 1169 | 1349 |
+| Coarse band | 11 | 16 | 12 |
+| Fine map and carry kicks | 58 | 49 | 56 |
+| Detector offset | 24 | 26 | 32 |
+| DCO noise | 144 | 134 | 132 |
+| Jitter sources | 55 | 67 | 50 |
+| Model | 45 | 45 | 44 |
+| Whole bench | 338 | 336 | 326 |
+
+The earlier runs of this table, with the divider before its retiming, are kept in `doc/attempts/lock_noise.md`: at ss its 0.52 ps lay where the model's lock breaks (between 0.45 and 0.6 ps, `doc/failures/noise-divider-ripple.md`), and the lock with gears (14.91 µs) and the fallback (77.68 µs) missed their rows in a few starts.
 
 ## Results from the budget case
 
