@@ -333,8 +333,8 @@ and the fix that went into the design.
        fewer kicks, and ``bbpd`` starts each sample's search near its offset
        and stops each run at the latch's decision. The bank drivers are
        written as the kit cells' devices with their fingers as ``m``, which
-       halves the DCO deck's CPU. Every deck that holds the DCO runs at a
-       2 ps maximum step with cubic tank crossings, and the sign-off runs
+       halves the DCO deck's CPU. The frequency decks run at a 2 ps
+       maximum step with cubic tank crossings, and the sign-off runs
        four simulations at once. Where the figures hold, the loop and the
        noise bench's kick run step at 2.5 ps and the detector deck at 4 ps,
        the loop holds two cycles, and the jitter decks start their kicked

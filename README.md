@@ -16,7 +16,7 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-Every figure below comes from the schematic; no block is drawn yet. Each comes from `signoff run signoff/pll.toml` in the `.ci/run` made on 23 December 2026 on a clean clone of commit f4e71ca, with an empty HOME. The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches and the jitter decks at the same corner.
+Every figure below comes from the schematic; no block is drawn yet. Each comes from `signoff run signoff/pll.toml` in the `.ci/run` made on 23 December 2026 on a clean clone of commit f4e71ca, with an empty HOME. A second clean-clone `.ci/run` of commit ef4431e, which adds documents, `tools/loop_start_spread.py` and its tests, gave every sign-off figure the same (126 CPU-minutes, 36 min 34 s). The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches and the jitter decks at the same corner.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -132,4 +132,4 @@ The whole `.ci/run` took 36 min 2 s of wall time and 123 CPU-minutes (7,316 s us
 | benches/bias_check.py | tail current and start-up of the bias |
 | benches/loop_behavioural.sp, .py | the loop with behavioural DCO, divider and detector around the RTL |
 
-The frequency benches use trap integration with a 2 ps maximum step, the loop and the noise bench's kick run 2.5 ps, with every timed edge on that grid, and find the tank's zero crossings as roots of a cubic through four samples. Against 1 ps this reads every frequency about 0.01 % lower, the trapezoidal rule's warping of the LC tone, and moves steps by a few kHz; straight-line crossings at 2 ps had moved single fine steps by up to 30 kHz (`doc/failures/dco-2ps-crossings.md`, and the time-step sections of `doc/dco.md` and `doc/dco_noise.md`). The loop runs at ngspice's default tolerances without device bypass, because both moved the DCO by up to a few MHz (`doc/failures/loop-dco-wander.md`). `benches/loop.py` writes `loop_params.inc` beside a copy of `benches/loop.sp` in each run folder, and `ngspice loop.sp` in that folder runs it again.
+The frequency benches use trap integration with a 2 ps maximum step, the loop and the noise bench's kick run at 2.5 ps, with every timed edge on that grid, and find the tank's zero crossings as roots of a cubic through four samples. Against 1 ps this reads every frequency about 0.01 % lower, the trapezoidal rule's warping of the LC tone, and moves steps by a few kHz; straight-line crossings at 2 ps had moved single fine steps by up to 30 kHz (`doc/failures/dco-2ps-crossings.md`, and the time-step sections of `doc/dco.md` and `doc/dco_noise.md`). The loop runs at ngspice's default tolerances without device bypass, because both moved the DCO by up to a few MHz (`doc/failures/loop-dco-wander.md`). `benches/loop.py` writes `loop_params.inc` beside a copy of `benches/loop.sp` in each run folder, and `ngspice loop.sp` in that folder runs it again.
