@@ -159,3 +159,185 @@ def main_guard(function):
     except Exception as error:
         print(f"{os.path.basename(sys.argv[0])} failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+
+
+# DCO core: the wired schematic or the sign-off extraction
+
+CORE = "dco_core"
+WIRES = os.path.join(ROOT, "circuits", "dco_wires.sp")
+# Subcircuits of the core's schematic and the names of their copies with wire estimates. ngspice keeps
+# the first of two subcircuits of one name, so the copies never reuse a name that the sign-off netlist holds.
+WIRED = {"dco_core": "dco_core_wired", "coarse_bank": "coarse_bank_wired", "coarse_bit": "coarse_bit_wired"}
+SCHEMATIC_FILES = {"dco_core": "dco_core.sp", "coarse_bank": "coarse_bank.sp", "coarse_bit": "coarse_bank.sp"}
+# Estimate subcircuit of each wired copy and its instance, in the copy's own nets
+WIRE_INSTANCES = {
+    "dco_core": "xwires tankp tankn ct vbpf " + " ".join(f"fcell{k}" for k in range(14, -1, -1))
+                + " fine3 fine2 fine1 fine0 vss dco_core_wires",
+    "coarse_bit": "xwires a b vss coarse_bit_wires units={units}",
+}
+
+
+def subcircuits(text):
+    """{lower-case name: (name, ports, [logical lines of the body])} of a netlist's text."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    found, inside = {}, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if inside is not None:
+                raise SimulationError(f"nested .subckt {words[1]} in {inside[0]}")
+            inside = (words[1], [word for word in words[2:] if "=" not in word], [], line)
+        elif head == ".ends":
+            if inside is None:
+                raise SimulationError(".ends without .subckt")
+            found[inside[0].lower()] = inside
+            inside = None
+        elif inside is not None:
+            inside[2].append(line)
+    if inside is not None:
+        raise SimulationError(f".subckt {inside[0]} has no .ends")
+    return found
+
+
+def instance_model(line):
+    """Subcircuit name of an X line, the last word before its parameters."""
+    words = [word for word in line.split() if "=" not in word]
+    return words[-1] if words[0][0] in "xX" and len(words) > 2 else None
+
+
+def nets_of(body):
+    """Nets named on the element lines of a subcircuit body."""
+    nets = set()
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0] in "xX":
+            nets.update(word.lower() for word in words[1:-1])
+        elif words[0][0] in "rRcClLvViImMdD":
+            nets.update(word.lower() for word in words[1:3 if words[0][0] in "rRcClLvViI" else 5])
+    return nets
+
+
+def wired_text(parts, wires_text):
+    """The core's schematic hierarchy renamed after WIRED, with the estimate subcircuits attached."""
+    estimates = subcircuits(wires_text)
+    out = ["* DCO core schematic with wire estimates, written by bbpll/spice.py", wires_text.strip(), ""]
+    for key, copy in WIRED.items():
+        if key not in parts:
+            raise SimulationError(f"the core's schematic has no .subckt {key}")
+        name, ports, body, head = parts[key]
+        lines = [re.sub(rf"^\.subckt\s+{name}\b", f".subckt {copy}", head, flags=re.I)]
+        for line in body:
+            model = instance_model(line)
+            if model and model.lower() in WIRED:
+                line = re.sub(rf"\s{re.escape(model)}(?=(\s|$))", f" {WIRED[model.lower()]}", line, count=1)
+            lines.append(line)
+        if key in WIRE_INSTANCES:
+            instance = WIRE_INSTANCES[key]
+            wanted = {word.lower() for word in instance.split()[1:-2 if "=" in instance else -1]}
+            known = {port.lower() for port in ports} | nets_of(body)
+            missing = sorted(wanted - known)
+            if missing:
+                raise SimulationError(f"{name} has no net {', '.join(missing)} for its wire estimates")
+            estimate = instance.split()[-2 if "=" in instance else -1]
+            if estimate not in estimates:
+                raise SimulationError(f"{WIRES} has no .subckt {estimate}")
+            lines.append(instance)
+        lines.append(f".ends {copy}")
+        out += lines + [""]
+    return "\n".join(out)
+
+
+def core(setting):
+    """Where the benches take dco_core from, decided once a setting from what the sign-off netlist holds.
+
+    Without dco_core in the netlist, or with its schematic there (signoff sim --schematic), the benches
+    simulate a copy of the schematic hierarchy with the wire estimates of circuits/dco_wires.sp, written
+    in the run folder. With an extraction there, they take it as it is. Returns kind ("schematic" or
+    "extracted"), the subcircuit name to instantiate, the file to include after the netlist ("" for
+    none), and the nets and element lines of an extracted core.
+    """
+    if "core" in setting:
+        return setting["core"]
+    with open(setting["netlist"]) as handle:
+        given = subcircuits(handle.read())
+    if CORE in given and not any(instance_model(line) and instance_model(line).lower() == "coarse_bank"
+                                 for line in given[CORE][2]):
+        found = {"kind": "extracted", "name": given[CORE][0], "include": "", "nets": nets_of(given[CORE][2])
+                 | {port.lower() for port in given[CORE][1]}, "body": given[CORE][2]}
+    else:
+        parts = dict(given)
+        for key, source in SCHEMATIC_FILES.items():
+            if key not in parts:
+                with open(os.path.join(ROOT, "circuits", source)) as handle:
+                    parts.update({name: part for name, part in subcircuits(handle.read()).items() if name not in parts})
+        with open(WIRES) as handle:
+            text = wired_text(parts, handle.read())
+        path = os.path.join(setting["dir"], "dco_core_wired.sp")
+        with open(path, "w") as handle:
+            handle.write(text + "\n")
+        found = {"kind": "schematic", "name": WIRED[CORE], "include": path, "nets": set(), "body": []}
+    setting["core"] = found
+    return found
+
+
+def core_include(setting):
+    """The .include line of the core's file, or nothing when the sign-off netlist holds the core."""
+    found = core(setting)
+    return f".include {found['include']}" if found["include"] else ""
+
+
+def core_node(setting, path):
+    """Simulator name of a node inside the core, from its schematic path below the core's instance.
+
+    An extraction is flat, so xcoarse.xbit0.a there is the net xcoarse_xbit0_a.
+    """
+    found = core(setting)
+    if found["kind"] == "schematic":
+        return path
+    flat = path.replace(".", "_")
+    if flat.lower() not in found["nets"]:
+        raise SimulationError(f"the extracted dco_core has no net {flat} for {path}")
+    return flat
+
+
+def with_core(setting, text, instance="xcore"):
+    """A deck's text with the core's subcircuit on its instance and its inner nodes named for the simulator.
+
+    Every v(...xcore.PATH) term is mapped by core_node; a missing net fails.
+    """
+    found = core(setting)
+    lines = text.split("\n")
+    count = 0
+    for first, line in enumerate(lines):
+        if not re.match(rf"{instance}\s", line, re.I):
+            continue
+        last = first
+        while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+            last += 1
+        lines[last], done = re.subn(rf"\s{CORE}(\s*)$", rf" {found['name']}\1", lines[last])
+        count += done
+    if count != 1:
+        raise SimulationError(f"the deck has {count} instances {instance} of {CORE}, expected one")
+
+    return core_nodes(setting, "\n".join(lines), instance)
+
+
+def core_nodes(setting, text, instance="xcore"):
+    """Text with every v(...INSTANCE.PATH) inside the core named for the simulator; a missing net fails."""
+
+    def rename(match):
+        return f"{match.group(1)}{instance}.{core_node(setting, match.group(2))}"
+
+    return re.sub(rf"(\b[vV]\((?:\w+\.)*){instance}\.([\w.]+)(?=\))", rename, text)
+
+
+def core_name(setting, name, instance="xcore"):
+    """Simulator name of a full node name such as xtop.xcore.xcoarse.xbit0.a."""
+    return core_nodes(setting, f"v({name})", instance)[2:-1]

@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import sys
 
 import numpy as np
@@ -43,12 +42,9 @@ class BenchError(RuntimeError):
 
 
 def setup_text(setting):
-    # Copy dco_core once a setting, as the leaf cells are, so that every run of a sweep sees one netlist.
-    if "dco_core" not in setting:
-        setting["dco_core"] = os.path.join(setting["dir"], "dco_core.sp")
-        shutil.copy(os.path.join(ROOT, "circuits", "dco_core.sp"), setting["dco_core"])
+    # The core is written once a setting, as the leaf cells are, so that every run of a sweep sees one netlist.
     return (f".include {setting['header']}\n.include {setting['netlist']}\n"
-            f".include {corners.kit_cells()}\n.include {setting['dco_core']}\n")
+            f".include {corners.kit_cells()}\n{spice.core_include(setting)}\n")
 
 
 def deck_text(pairs, stop=STOP, settle=SETTLE, step=STEP):
@@ -167,7 +163,7 @@ def write_run(setting, pairs, name, stop=STOP, settle=SETTLE, step=STEP):
     with open(os.path.join(folder, "dco_coarse.inc"), "w") as handle:
         handle.write(setup_text(setting))
     with open(os.path.join(folder, "dco_coarse.sp"), "w") as handle:
-        handle.write(deck_text(pairs, stop, settle, step))
+        handle.write(spice.with_core(setting, deck_text(pairs, stop, settle, step)))
     return folder
 
 

@@ -116,11 +116,16 @@ def header_file(setting, seed=None):
     return path
 
 
-def run_deck(source, folder, setup, values):
-    """Copy a deck into its run folder with its settings and run it; returns CPU seconds."""
+def run_deck(source, folder, setup, values, core_setting=None):
+    """Copy a deck into its run folder with its settings and run it; returns CPU seconds.
+
+    With core_setting, the deck's dco_core instance and inner nodes follow that setting's core.
+    """
     os.makedirs(folder, exist_ok=True)
     with open(source) as handle:
         text = set_params(handle.read(), values)
+    if core_setting is not None:
+        text = spice.with_core(core_setting, text)
     name = os.path.basename(source)
     with open(os.path.join(folder, name.replace(".sp", "_setup.inc")), "w") as handle:
         handle.write(setup)
@@ -132,7 +137,7 @@ def run_deck(source, folder, setup, values):
 
 def oscillator_setup(setting):
     return (f".include {setting['header']}\n.include {setting['netlist']}\n"
-            f".include {corners.kit_cells()}\n.include {ROOT}/circuits/dco_core.sp\n")
+            f".include {corners.kit_cells()}\n{spice.core_include(setting)}\n")
 
 
 # oscillator runs
@@ -300,7 +305,7 @@ def chain_run(setting, coarse, codes, name, settle=SETTLE, switch=T_SWITCH):
               "t_switch": f"{switch:.4e}", "t_hold": f"{T_HOLD:.4e}", "t_stop": f"{stop:.4e}",
               "t_step": f"{step:.4e}", "t_edge": f"{EDGE:.4e}",
               **{key: f"{value:.5f}" for key, value in levels.items()}}
-    cpu = run_deck(DECK, folder, oscillator_setup(setting), values)
+    cpu = run_deck(DECK, folder, oscillator_setup(setting), values, setting)
     waves = measure.read_wrdata(os.path.join(folder, "waves.txt"))
     result = analyse_band(waves, codes, setting["vdd"], settle, switch)
     t = waves["time"]
@@ -449,6 +454,10 @@ def bank_elements(setting, swing, seed=None):
     tag = "nominal" if seed is None else f"seed{seed}"
     folder = os.path.join(setting["dir"], f"fine_bank_{tag}")
     setup = f".include {header_file(setting, seed)}\n.include {setting['netlist']}\n.include {corners.kit_cells()}\n"
+    # The drawn core's extraction is flat, so the bank alone comes from its schematic there
+    with open(setting["netlist"]) as handle:
+        if not re.search(r"^\.subckt\s+fine_bank\s", handle.read(), re.M | re.I):
+            setup += f".include {os.path.join(ROOT, 'circuits', 'fine_bank.sp')}\n"
     values = {"vcm": f"{swing['vcm']:.4f}", "amp": f"{swing['amp']:.4f}", "freq": f"{swing['freq']:.6e}",
               "cm2": f"{swing['cm2']:.4f}", "phase": f"{swing['phase']:.2f}", "cycles": BANK_CYCLES}
     cpu = run_deck(BANK_DECK, folder, setup, values)

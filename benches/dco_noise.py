@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import shutil
 import signal
 import subprocess
 import sys
@@ -77,7 +76,7 @@ SOURCE_GROUPS = [
     ("pair", r"\.xcore\.xpair"),
     ("tail", r"\.xcore\.xtail"),
     ("bias", r"\.xbias\.|\.xcore\.xrfilt|\.xcore\.xcfilt"),
-    ("banks", r"\.xcore\.xcoarse\.|\.xcore\.xfine\.|\.xcore\.xfix|\.xdrivers\."),
+    ("banks", r"\.xcore\.xcoarse\.|\.xcore\.xfine\.|\.xcore\.xfix|\.xcore\.xbank\.|\.xcore\.xwires\.|\.xdrivers\."),
     ("buffers", r"\.xbufadc\.|\.xbufdiv\.|\.xadc\.|\.xcadc\.|\.xdiv\."),
 ]
 GENERATORS = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs", "thermal")
@@ -94,7 +93,7 @@ def setup_text(setting, kicks=(), ramp_ps=STEP_PS):
              f".include {setting['header']}",
              f".include {setting['netlist']}",
              f".include {corners.kit_cells()}",
-             f".include {core_path(setting)}",
+             spice.core_include(setting),
              ".ic v(tankp)=0.72 v(tankn)=0.58"]
     for node in KICK_NODES:
         times = [start for start, where in kicks if where == node]
@@ -102,14 +101,103 @@ def setup_text(setting, kicks=(), ramp_ps=STEP_PS):
     return "\n".join(lines) + "\n"
 
 
-def core_path(setting):
-    return os.path.join(setting["dir"], "dco_noise", "dco_core.sp")
-
-
 def snapshot_core(setting):
-    """Copy dco_core.sp once per bench run, so that every deck of the run sees the same core."""
-    os.makedirs(os.path.dirname(core_path(setting)), exist_ok=True)
-    shutil.copy(os.path.join(ROOT, "circuits", "dco_core.sp"), core_path(setting))
+    """Write the core once per bench run, so that every deck of the run sees the same core."""
+    os.makedirs(os.path.join(setting["dir"], "dco_noise"), exist_ok=True)
+    spice.core(setting)
+
+
+# Schematic instances of the core's devices, whose names the probes and source groups use
+ROLES = ("xpairp", "xpairn", "xtail", "xrfilt", "xcfilt")
+
+
+def device_roles(body):
+    """{extracted device: schematic instance} of the core, from each device's model and nets; the rest are xbank."""
+    roles = {}
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0] not in "xXmMrR" or len(words) < 4:
+            continue
+        name, nets, model = words[0].lower(), [word.lower() for word in words[1:-1]], words[-1].lower()
+        role = "xbank"
+        if model.endswith("nfet_01v8_lvt") and len(nets) == 4:
+            drain, gate, source = nets[:3]
+            for side, other in (("p", "n"), ("n", "p")):
+                if gate == f"tank{other}" and {drain, source} == {f"tank{side}", "vss"}:
+                    role = f"xpair{side}"
+        elif model.endswith("pfet_01v8") and len(nets) == 4 and "vbpf" in nets:
+            if nets[1] == "vbpf" and {nets[0], nets[2]} == {"ct", "vdd"}:
+                role = "xtail"
+            elif set(nets) == {"vbpf", "vdd"}:
+                role = "xcfilt"
+        roles[name] = role
+    for name in filter_chain(body):
+        roles[name] = "xrfilt"
+    found = set(roles.values())
+    missing = [role for role in ROLES if role not in found]
+    if missing:
+        raise MeasurementError(f"the extracted dco_core has no device of {', '.join(missing)}")
+    return roles
+
+
+def filter_chain(body):
+    """Names of the poly resistors in series from vbp to vbpf; the layout may draw the filter resistor in segments."""
+    resistors = {}
+    for line in body:
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if len(words) >= 4 and words[0][0] in "xr" and "res_xhigh_po" in words[-1]:
+            resistors[words[0]] = words[1:3]
+    chain, node = [], "vbp"
+    while node != "vbpf":
+        step = [name for name, ends in resistors.items() if node in ends and name not in chain]
+        if len(step) != 1:
+            return []
+        chain.append(step[0])
+        node = next(end for end in resistors[step[0]] if end != node)
+        if node.startswith("x") or node in ("vss", "vdd"):
+            return []
+    return chain
+
+
+def core_probes(setting, text):
+    """The deck with the pair's and tail's operating-point probes summed over the extracted core's devices."""
+    found = spice.core(setting)
+    if found["kind"] == "schematic":
+        return text
+    roles = device_roles(found["body"])
+    models = {}
+    for line in found["body"]:
+        words = [word for word in line.split() if "=" not in word]
+        models[words[0].lower()] = words[-1]
+
+    def total(match):
+        role, model, quantity = match.group(1), match.group(2), match.group(3)
+        terms = [f"@m.xcore.{name}.m{models[name]}[{quantity}]" for name, where in sorted(roles.items())
+                 if where == role and models[name].lower() == model.lower()]
+        if not terms:
+            raise MeasurementError(f"no {model} in the extracted dco_core's {role}")
+        return "(" + " + ".join(terms) + ")"
+
+    probe = re.compile(r"@m\.xcore\.(xpairp|xpairn|xtail)\.m(\w+)\[(\w+)\]")
+    lines = []
+    for line in text.split("\n"):
+        match = re.match(r"(\s*)echo RESULT (\w+) \$&(@m\.xcore\.\S+)$", line)
+        if match and probe.fullmatch(match.group(3)):
+            lines.append(f"{match.group(1)}let probe_{match.group(2)} = {probe.sub(total, match.group(3))}")
+            lines.append(f"{match.group(1)}echo RESULT {match.group(2)} $&probe_{match.group(2)}")
+        elif "@m.xcore." in line:
+            raise MeasurementError(f"no extracted form of the probe in: {line.strip()}")
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def canonical(device, roles):
+    """A noise source's device name with an extracted device put under its schematic instance."""
+    match = re.match(r"(\w\.xcore\.)(\w+)(\..*)?$", device)
+    if not roles or not match or match.group(2) not in roles:
+        return device
+    return match.group(1) + roles[match.group(2)] + (match.group(3) or "")
 
 
 def kick_source(name, node, starts_ps, charge=KICK_CHARGE, ramp_ps=STEP_PS):
@@ -193,12 +281,12 @@ def run_deck(setting, name, deck, values, kicks=(), points=None, ramp_ps=STEP_PS
     for stale in os.listdir(folder):
         if stale.endswith((".txt", ".log")):
             os.remove(os.path.join(folder, stale))
-    if not os.path.exists(core_path(setting)):
-        snapshot_core(setting)
+    snapshot_core(setting)
     with open(os.path.join(folder, "dco_noise_setup.inc"), "w") as handle:
         handle.write(setup_text(setting, kicks, ramp_ps))
     with open(deck) as handle:
         text = spice.with_params(handle.read(), values, digits=6)
+    text = core_probes(setting, spice.with_core(setting, text))
     if points is not None:
         text = with_points(text, points)
     path = os.path.join(folder, os.path.basename(deck))
@@ -588,7 +676,7 @@ def bias_noise(setting, coarse, fine, isf_result):
     return points, weights, cpu
 
 
-def noise_parts(points, weights):
+def noise_parts(points, weights, roles=None):
     """Phase noise parts by source at the offset (rad^2/Hz, single sideband)."""
     signs_ct = np.sign(weights["ct"])
     signs_p = np.sign(weights["tankp"])
@@ -597,15 +685,16 @@ def noise_parts(points, weights):
     omega = 2 * math.pi * OFFSET
     devices = sorted(set().union(*[set(point) for point in points]))
     for device in devices:
-        group = group_of(device)
+        named = canonical(device, roles)
+        group = group_of(named)
         white = np.array([point.get(device, {}).get("white", 0.0) for point in points])
         flicker = np.array([point.get(device, {}).get("flicker", 0.0) for point in points])
         slope = float(np.mean([point.get(device, {}).get("slope", 1.0) for point in points]))
         if group in ("tail", "bias"):
             sign = signs_ct
-        elif re.search(r"\.xpairp\.", "." + device):
+        elif re.search(r"\.xpairp\.", "." + named):
             sign = signs_p
-        elif re.search(r"\.xpairn\.", "." + device):
+        elif re.search(r"\.xpairn\.", "." + named):
             sign = signs_n
         else:
             # no single node: the magnitude bounds the cycle mean from above
@@ -633,7 +722,8 @@ def sources(setting, coarse=CODE[0], fine=CODE[1], nominal=None, quick=False):
         nominal, cpu_nominal = nominal_run(setting, coarse, fine)
     isf_result, cpu_isf = isf_run(setting, coarse, fine, nominal, **(QUICK if quick else {}))
     points, weights, cpu_noise = bias_noise(setting, coarse, fine, isf_result)
-    parts = noise_parts(points, weights)
+    found = spice.core(setting)
+    parts = noise_parts(points, weights, device_roles(found["body"]) if found["kind"] == "extracted" else None)
     by_source = {group: dbc(entry["white"] + entry["flicker"]) for group, entry in parts.items()}
     return {"pn_1mhz_dbc": dbc(level_at(parts, OFFSET)),
             "flicker_corner_hz": flicker_corner(parts),

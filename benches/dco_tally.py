@@ -43,19 +43,30 @@ def drivers(coarse, fine):
     return lines
 
 
-def groups(coarse, fine):
-    """Each tank element on its own differential source pair."""
+def buffer_groups():
+    return {"coil": ["xcoil_coil p_coil n_coil vcm_ac0 0 coil"],
+            "buffers": ["xb1 p_buffers n_buffers o1 vdd 0 cml2cmos", "xb2 p_buffers n_buffers o2 vdd 0 cml2cmos",
+                        "xl1 o1 0 0 vdd vdd l1 sky130_fd_sc_hd__clkbuf_8", "xl2 o2 0 vdd 0 q2 vdd 0 div32_stage s=4",
+                        "xcl1 o1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5"]}
+
+
+def groups(coarse, fine, kind="schematic"):
+    """Each tank element on its own differential source pair; an extracted core is one element."""
     found = {}
+    if kind == "extracted":
+        found["core"] = drivers(coarse, fine) + [
+            "xcore p_core n_core vcm_ac0 vdd " + " ".join(f"coarse{k}" for k in reversed(range(5))) + " "
+            + " ".join(f"fcell{k}" for k in reversed(range(15))) + " "
+            + " ".join(f"fine{k}" for k in reversed(range(4))) + f" vdd 0 {spice.CORE}"]
+        found.update(buffer_groups())
+        return found
     found["pair"] = [renamed(line, "_pair") for line in core_lines("xpair")]
     found["pair_gds"] = [renamed(line, "_pair_gds", gate_tie="vcm_ac0") for line in core_lines("xpair")]
     found["fixed_mos"] = [renamed(line, "_fixed_mos") for line in core_lines("xfix")]
-    found["wire"] = [renamed(line, "_wire") for line in core_lines("cwire")]
-    found["coil"] = ["xcoil_coil p_coil n_coil vcm_ac0 0 coil"]
-    found["buffers"] = ["xb1 p_buffers n_buffers o1 vdd 0 cml2cmos", "xb2 p_buffers n_buffers o2 vdd 0 cml2cmos",
-                        "xl1 o1 0 0 vdd vdd l1 sky130_fd_sc_hd__clkbuf_8", "xl2 o2 0 vdd 0 q2 vdd 0 div32_stage s=4",
-                        "xcl1 o1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5"]
+    found["wire"] = ["xwires_wire p_wire n_wire 0 0 " + " ".join(["0"] * 19) + " 0 dco_core_wires"]
+    found.update(buffer_groups())
     found["coarse_bank"] = drivers(coarse, fine) + [
-        "xcb p_coarse_bank n_coarse_bank " + " ".join(f"coarse{k}" for k in reversed(range(5))) + " vdd 0 coarse_bank"]
+        "xcb p_coarse_bank n_coarse_bank " + " ".join(f"coarse{k}" for k in reversed(range(5))) + " vdd 0 coarse_bank_wired"]
     found["fine_bank"] = [
         "xfb p_fine_bank n_fine_bank " + " ".join(f"fcell{k}" for k in reversed(range(15))) + " "
         + " ".join(f"fine{k}" for k in reversed(range(4))) + " vdd 0 fine_bank"]
@@ -64,9 +75,9 @@ def groups(coarse, fine):
 
 def deck(setting, coarse, fine, vcm, freq):
     lines = ["* DCO tank tally", f".include {setting['header']}", f".include {setting['netlist']}",
-             f".include {corners.kit_cells()}"]
+             f".include {corners.kit_cells()}", spice.core_include(setting)]
     lines += ["vaux vdd 0 {vdd}", f"vcm0 vcm_ac0 0 {vcm}"]
-    found = groups(coarse, fine)
+    found = groups(coarse, fine, spice.core(setting)["kind"])
     for name, body in found.items():
         lines.append(f"* {name}")
         lines.append(f"vp_{name} p_{name} 0 dc {vcm} ac 0.5")
@@ -85,7 +96,7 @@ def op_deck(setting, coarse, fine, folder):
     """The coarse bench's deck at the codes, with its transient swapped for an operating point."""
     with open(os.path.join(folder, "dco_coarse.inc"), "w") as handle:
         handle.write(dco_coarse.setup_text(setting))
-    text = dco_coarse.deck_text([(coarse, fine)])
+    text = spice.with_core(setting, dco_coarse.deck_text([(coarse, fine)]))
     control = ".control\nset num_threads=1\nop\nlet vc = (v(tankp)+v(tankn))/2\necho OP vcm $&vc\n.endc\n.end\n"
     return text[:text.index(".control")] + control
 
@@ -122,7 +133,7 @@ def tally(corner, coarse, fine, freq, folder):
     # take the winding's susceptance out of the coil row, leaving its shunts
     cap, cond = table["coil"]
     table["coil"] = (cap + 2 / (omega ** 2 * coil_inductance()), cond)
-    if len(table) != len(groups(coarse, fine)):
+    if len(table) != len(groups(coarse, fine, spice.core(setting)["kind"])):
         raise RuntimeError(f"{tag}: tally incomplete")
     return vcm, table
 
@@ -150,8 +161,11 @@ def main():
             total_c += cap
         if name != "pair":
             loss += cond
-    gm = table["pair_gds"][1] - table["pair"][1]
     print(f"total C per side {total_c*1e15:.1f} fF, small signal at the operating point")
+    # An extracted core is one element, whose pair cannot be held apart: its row is net of the pair's gm.
+    if "pair" not in table:
+        return
+    gm = table["pair_gds"][1] - table["pair"][1]
     print(f"pair gm {gm*1e3:.2f} mS, loss per side {loss*1e3:.3f} mS, start-up gain {gm/loss:.2f}")
 
 

@@ -5,7 +5,6 @@ import argparse
 import glob
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -79,7 +78,7 @@ PARAMS = """\
 .include {header}
 .include {netlist}
 .include {kit_cells}
-.include {circuits}/dco_core.sp
+{core_include}
 .include {circuits}/pll_top.sp
 
 .param ref_delay={ref_delay:.6e} div_release={div_release:.4e} logic_release={logic_release:.6e}
@@ -96,12 +95,15 @@ PARAMS = """\
 """
 
 
-def snapshot_circuits(folder):
-    """Copy the levels above the leaf cells into the run folder, so that every run of the bench simulates the same circuit."""
-    target = os.path.join(folder, "circuits")
+def snapshot_circuits(setting):
+    """Write the levels above the leaf cells into the run folder, so that every run of the bench simulates the same circuit."""
+    target = os.path.join(setting["dir"], "circuits")
     os.makedirs(target, exist_ok=True)
-    for name in ("dco_core.sp", "pll_top.sp"):
-        shutil.copy(os.path.join(ROOT, "circuits", name), os.path.join(target, name))
+    spice.core(setting)
+    with open(os.path.join(ROOT, "circuits", "pll_top.sp")) as handle:
+        text = spice.with_core(setting, handle.read())
+    with open(os.path.join(target, "pll_top.sp"), "w") as handle:
+        handle.write(text)
     return target
 
 
@@ -130,12 +132,15 @@ def write_run(setting, name, integrator, coarse, ref_delay, closed, stop, levels
     folder = os.path.join(setting["dir"], name)
     os.makedirs(folder, exist_ok=True)
     compile_logic(folder, integrator, coarse, 2)
-    shutil.copy(DECK, os.path.join(folder, "loop.sp"))
+    with open(DECK) as handle:
+        deck = spice.core_nodes(setting, handle.read())
+    with open(os.path.join(folder, "loop.sp"), "w") as handle:
+        handle.write(deck)
     # release the logic before reference edge 0, so its reset synchroniser is clear by the start edge
     release = max(ref_delay - 2e-9, 0.05e-9)
     text = PARAMS.format(
         name=name, header=setting["header"], netlist=setting["netlist"],
-        kit_cells=corners.kit_cells(), circuits=setting["circuits"],
+        kit_cells=corners.kit_cells(), circuits=setting["circuits"], core_include=spice.core_include(setting),
         ref_delay=ref_delay, div_release=DIV_RELEASE, logic_release=release,
         run_at=ref_delay + START_EDGE * REF_PERIOD + 2e-9, closed=int(closed),
         ref_period=REF_PERIOD, step_error=STEP_ERROR, stop=stop,
@@ -144,7 +149,7 @@ def write_run(setting, name, integrator, coarse, ref_delay, closed, stop, levels
         step=STEP, kick_p=f"{0.65 + KICK:.4f}", kick_n=f"{0.65 - KICK:.4f}",
         coarse_levels=coarse_levels(coarse, setting["vdd"], levels), bias_levels=bias_levels(setting))
     with open(os.path.join(folder, "loop_params.inc"), "w") as handle:
-        handle.write(text)
+        handle.write(spice.core_nodes(setting, text))
     return os.path.join(folder, "loop.sp")
 
 
@@ -271,6 +276,9 @@ quit 0
 
 def read_run(setting, name, vdd, least=2):
     waves = measure.read_wrdata(os.path.join(setting["dir"], name, "waves.txt"))
+    # switch nodes under their schematic names, whatever the core's netlist calls them
+    for node in SWITCH_NODES:
+        waves.setdefault(f"v({node})", waves[f"v({spice.core_name(setting, node)})"])
     t = waves["time"]
     half = vdd / 2
     tank = waves["v(xtop.tankp)"] - waves["v(xtop.tankn)"]
@@ -379,7 +387,7 @@ def main():
     RTL[0] = os.path.abspath(args.rtl)
     # ngspice runs in the run folder, so every path in it must be absolute
     setting = spice.setting(args.corner, args.folder and os.path.abspath(args.folder))
-    setting["circuits"] = snapshot_circuits(setting["dir"])
+    setting["circuits"] = snapshot_circuits(setting)
     corner = setting["corner"]
     vdd = setting["vdd"]
     spice.log(f"loop bench at corner {corner}, run folder {setting['dir']}, at most {PARALLEL} ngspice runs at once")
@@ -491,6 +499,7 @@ def main():
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"model_error_pct = {model_error:.2f}")
     print(f"start_offset_ppm = {start_offset_ppm:.3f}")
+    print(f"held_minus_target_khz = {(f_held - F_TARGET) / 1e3:.2f}")
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"fine_step_khz = {-step / 1e3:.2f}")
     print(f"threshold_ps = {threshold * 1e12:.3f}")

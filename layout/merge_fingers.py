@@ -1,0 +1,146 @@
+"""Merge parallel fingers of an extraction"""
+
+import argparse
+import os
+import re
+import sys
+
+SOURCE = os.path.join("build", "extracted", "dco_core.spice")
+TARGET = os.path.join("build", "extracted", "dco_core_merged.spice")
+MOSFET = re.compile(r"(?i)^sky130_fd_pr__[np]fet_\w+$")
+JUNCTIONS = ("ad", "as", "pd", "ps")
+SPICE_NUMBER = re.compile(r"(?i)^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$")
+SCALES = {None: 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+
+
+class MergeError(ValueError):
+    """An extraction that can't be read."""
+
+
+def number(word, where):
+    """Value of a SPICE number such as 3.89682k."""
+    match = SPICE_NUMBER.match(word)
+    if not match:
+        raise MergeError(f"{where}: {word!r} is not a number")
+    return float(match[1]) * SCALES[match[2] and match[2].lower()]
+
+
+def logical_lines(text):
+    """Lines with their continuations joined, blank lines dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise MergeError("a continuation line comes first")
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip():
+            lines.append(line.rstrip())
+    return lines
+
+
+def read_mosfet(line):
+    """Name, nodes, model, size and other values of a MOSFET line; None for any other line."""
+    words = line.split()
+    if words[0][0] not in "Xx":
+        return None
+    plain = [word for word in words[1:] if "=" not in word]
+    if not plain or not MOSFET.match(plain[-1]):
+        return None
+    if len(plain) != 5 or any("=" not in word for word in words[1 + len(plain):]):
+        raise MergeError(f"garbled MOSFET line: {line!r}")
+    values = {}
+    for word in words[6:]:
+        key, _, value = word.partition("=")
+        values[key.lower()] = number(value, words[0])
+    for key in ("w", "l", *JUNCTIONS):
+        if key not in values:
+            raise MergeError(f"{words[0]} has no {key}")
+    count = values.pop("m", 1)
+    if values.pop("mult", count) != count or count < 1 or count != int(count):
+        raise MergeError(f"{words[0]}: m and mult disagree or are not a whole count")
+    drain, gate, source, body, model = plain
+    return {"line": line, "name": words[0], "drain": drain, "gate": gate, "source": source, "body": body, "model": model,
+            "count": int(count), "values": values}
+
+
+def group_key(device):
+    """Devices alike in model, size, nets and other values; drain and source in a fixed order."""
+    if device["source"] < device["drain"]:
+        values = device["values"]
+        device["drain"], device["source"] = device["source"], device["drain"]
+        values["ad"], values["as"] = values["as"], values["ad"]
+        values["pd"], values["ps"] = values["ps"], values["pd"]
+    others = tuple(sorted((key, value) for key, value in device["values"].items() if key not in JUNCTIONS))
+    return (device["model"].lower(), device["drain"], device["gate"], device["source"], device["body"], others)
+
+
+def merged_line(devices):
+    first = devices[0]
+    if len(devices) == 1:
+        return first["line"]
+    total = sum(device["count"] for device in devices)
+    means = {key: sum(device["values"][key] * device["count"] for device in devices) / total for key in JUNCTIONS}
+    others = " ".join(f"{key}={value:.6g}" for key, value in first["values"].items() if key not in JUNCTIONS)
+    junctions = " ".join(f"{key}={means[key]:.10g}" for key in JUNCTIONS)
+    return (f"{first['name']} {first['drain']} {first['gate']} {first['source']} {first['body']} {first['model']} "
+            f"{junctions} {others} m={total} mult={total}")
+
+
+def merge(text, source_name=SOURCE):
+    """The extraction with its MOSFETs merged, and the number of fingers before and of lines after."""
+    lines = logical_lines(text)
+    heads = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt ")]
+    ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1 or not heads[0] < ends[0]:
+        raise MergeError("expected one flat .subckt with its .ends")
+    groups, body = {}, []
+    for line in lines[heads[0] + 1:ends[0]]:
+        if line.startswith("*"):
+            body.append(line)
+            continue
+        device = read_mosfet(line)
+        if device is None:
+            if line[0] in ".":
+                raise MergeError(f"unexpected card inside the subcircuit: {line!r}")
+            body.append(line)
+            continue
+        key = group_key(device)
+        if key not in groups:
+            groups[key] = []
+            body.append(key)
+        groups[key].append(device)
+    if not groups:
+        raise MergeError("no MOSFET in the extraction")
+    fingers = sum(device["count"] for devices in groups.values() for device in devices)
+    out = [f"* Generated by layout/merge_fingers.py from {source_name}: parallel MOSFET fingers merged"]
+    out += [line for line in lines[:heads[0]] if not line.startswith("*")]
+    out.append(lines[heads[0]])
+    for item in body:
+        out.append(merged_line(groups[item]) if isinstance(item, tuple) else item)
+    out += lines[ends[0]:]
+    return "\n".join(out) + "\n", fingers, len(groups)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="merge the parallel MOSFET fingers of a flat extraction")
+    parser.add_argument("source", nargs="?", default=SOURCE)
+    parser.add_argument("target", nargs="?", default=TARGET)
+    args = parser.parse_args()
+    try:
+        with open(args.source) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MergeError(f"cannot read {args.source}: {error.strerror}") from None
+    merged, fingers, kept = merge(text, args.source)
+    with open(args.target, "w") as handle:
+        handle.write(merged)
+    print(f"merge_fingers: {fingers} MOSFET fingers into {kept} lines, written to {args.target}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MergeError as error:
+        print(f"merge_fingers failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

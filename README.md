@@ -52,7 +52,7 @@ Every figure below comes from the schematic; no block is drawn yet. Each comes f
 | Supply power of the transistor loop | at most 24 mW at tt | 11.22 mW | | | `loop` |
 | Logic bench: cases, failures, unknown bits after reset | at least 6, 0, 0 | 12, 0, 0 | | | `logic`, no corner |
 
-Against the sign-off run before it (commit 02d0d73), every row met there is met again, and the sign-off took 123 CPU-minutes instead of 177. The benches hold the DCO at a coarser step where their figures allow it (the loop and the noise bench's kick run at 2.5 ps, the detector deck at 4 ps), the loop holds two cycles instead of three, and the jitter decks start their kicked runs near the first kick; the Benches section gives each change and its check. Figures that follow the loop's path moved: the mean phase error after the 8 ps step is 1.25 ps at tt (0.57 before), because the held code, its fraction and the start on the 2.5 ps grid change the path. The model, run over other held fractions and start errors on each run's own map, puts that mean above 2 ps in 23 % of the starts at tt and up to 3.23 ps, and in 9 % at tt on the 2 ps run's map (`tools/loop_start_spread.py`, the loop comparison in `doc/model.md`): the row is met as run, but a change that moves the DCO can move it across its limit. The bandwidth row stays open, with its reason in the pending list.
+Against the sign-off run before it (commit 02d0d73), every row met there is met again, and the sign-off took 123 CPU-minutes instead of 177. The benches hold the DCO at a coarser step where their figures allow it (the loop and the noise bench's kick run at 2.5 ps, the detector deck at 4 ps), the loop holds two cycles instead of three, and the jitter decks start their kicked runs near the first kick; the Benches section gives each change and its check. Figures that follow the loop's path moved: the mean phase error after the 8 ps step is 1.25 ps at tt (0.57 before), because the held code, its fraction and the start on the 2.5 ps grid change the path. The model, with each run's fine map moved with the target over 32 positions between two codes so that every start is on its locked code, and with start errors of 6.75 to 9.25 ps, puts that mean at most 1.98 ps at tt and 1.93 ps at ff, with no start over 2 ps, and at most 2.51 ps at ss, with 2.1 % of the starts over 2 ps (`tools/loop_start_spread.py` on the maps of `signoff sim signoff/pll.toml loop --corner C` runs at tt, ss and ff, schematic; the model document, Spread of the lock error over starts). A held frequency 30 kHz off the search's fraction takes the worst to 2.06, 2.61 and 2.41 ps. The row is met as run, but a later start or a change that moves the DCO can move it across its limit, at ss first. The bandwidth row stays open, with its reason in the pending list.
 
 Loss of lock is called at 31 equal decisions and returns to gear 0. With 16 decisions the DCO's own noise tripped false losses in gears 2 and 3, and an earlier sign-off run gave a worst lock of 3.35 µs at ff and a worst relock of 6.08 µs at ss (`doc/logic.md`). The logic's power from its flow is not measured yet, since the flow is not built.
 

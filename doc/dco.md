@@ -1,6 +1,6 @@
 # LC oscillator
 
-The oscillator is an NMOS cross-coupled pair on an LC tank, fed from a PMOS tail into the coil's centre tap. The tank holds a fixed thin-oxide MOS capacitor, a 5-bit coarse bank of switched MIM capacitors and a fine bank of switched MOS capacitors with 15 unary cells and 4 binary bits. The coil stays outside the drawn core as a pi model. Every figure below comes from the schematic.
+The oscillator is an NMOS cross-coupled pair on an LC tank, fed from a PMOS tail into the coil's centre tap. The tank holds a fixed thin-oxide MOS capacitor, a 5-bit coarse bank of switched MIM capacitors and a fine bank of switched MOS capacitors with 15 unary cells and 4 binary bits. The coil stays outside the drawn core as a pi model. Every figure below comes from the schematic. The runs of 23 December 2026 that carry the wire estimates (Wire estimates, below) say so, and the tables without that note come from the tank before them.
 
 ## Ports
 
@@ -21,8 +21,8 @@ A bank line high switches its capacitor on, which lowers the frequency. Coarse c
 |---|---|---|
 | Pair | nfet_01v8_lvt W = 5 um, L = 0.18 um, m = 16 a side | 2 mA a side near 0.75 V common mode, gm 20.7 mS at tt and 15.3 mS at ss |
 | Tail | pfet_01v8 W = 5 um, L = 1 um, m = 160 | 4 mA at 25 uA a unit from the bias block; one unit leaves saturation above about 30 uA with 1.1 V across it |
-| Tail gate filter | res_xhigh_po 0.35 x 134 um (about 1 Mohm), pfet_01v8 W = L = 5 um, m = 90 (about 20 pF) to the supply | corner near 8 kHz, so that the bias block's flicker noise does not reach the tail |
-| Fixed capacitor | nfet_01v8_lvt W = 1 um, L = 0.25 um, m = 755 a side, gate on the tank | about 1.47 pF a side, short L and narrow fingers to keep channel and gate resistance low; 145 units more than the first cut, with the smaller coil, lower the fine step by about 10% |
+| Tail gate filter | res_xhigh_po 0.35 x 134 um (about 1 Mohm), pfet_01v8 W = L = 5 um, m = 90, gate on `vbpf`, source, drain and body at the supply (about 16 pF) | corner near 10 kHz, so that the bias block's flicker noise does not reach the tail (`doc/failures/dco-filter-gate.md`) |
+| Fixed capacitor | nfet_01v8_lvt W = 4 um, L = 0.25 um, m = 172 a side, gate on the tank, each gate strapped at both ends | about 1.41 pF a side (8.19 fF a finger at tt, 5 % more a micron of width than 1 um fingers); the wire estimates' share came out of it, and fewer fingers have fewer poly ends and contacts |
 | Coarse unit | two cap_mim_m3_1 of 2.9 x 2.9 um (18.6 fF), nfet_01v8 switch W = 6.4 um | 15.3 fF a side change a unit at tt; the step of the top band stays near 0.52% at ss (`doc/failures/dco-coarse-unit.md`) |
 | Coarse bias | res_xhigh_po 0.35 x 20 um on each switch node, minimum inverter a bit | 150 kohm at 27 C, about 110 kohm at 125 C |
 | Fine cell | 16 nfet_01v8_lvt units of W = 0.42 um, L = 0.15 um a side, source and drain on the tank, gate on the line | 15 cells carry the top four bits of the code, so one code step never swaps more than one cell against the low bits; an on unit stays in strong inversion at the tank's peak |
@@ -31,24 +31,55 @@ A bank line high switches its capacitor on, which lowers the frequency. Coarse c
 
 The coil is two equal halves coupled with k = 0.5, and the centre tap is their midpoint. The differential inductance is 2.25 nH and each half carries half of the series resistance R = 2 pi (3.2 GHz) L / `coil_q`. A tail current into the tap sees the uncoupled part of each half, so the even-mode resonance lies well above the second harmonic. Each coarse bit is 2^k units through `m` and `mult` on the kit devices, and shares one pair of bias resistors and one minimum inverter. `mult` is set beside `m` on every kit device so that the mismatch models scale with the device's area.
 
-The fixed capacitor is a gate-on-tank nfet_01v8_lvt with source, drain and body at vss. It is inverted over most of the swing, but it drops towards depletion at the trough (about 1.0 fF against 2.1 fF a unit between 0.1 and 1.3 V). The kit models are quasi-static, so the channel and gate resistance of the fixed capacitor and of the fine units are not simulated. With 1 um fingers and L = 0.25 um the estimated Q of the fixed capacitor is above 100.
+The fixed capacitor is a gate-on-tank nfet_01v8_lvt with source, drain and body at vss. It is inverted over most of the swing, but it drops towards depletion at the trough. The kit models are quasi-static, so the channel and gate resistance of the fixed capacitor and of the fine units are not simulated. A 4 um finger strapped at both ends has about 64 ohm of effective gate resistance (48 ohm a square, W / 12 L), which alone gives a Q near 90 at 3.3 GHz; the channel, contacted on both sides, gives a Q of 80 to 120 whatever the width, so the estimated Q of the fixed capacitor is near 50. That is about 0.6 mS a side of loss that no bench simulates, against 4.5 to 5.6 mS of simulated loss, so the start-up gain at ss would fall from 2.37 to about 2.2 if it were counted.
+
+## Wire estimates
+
+The drawn core adds wiring capacitance that the kit's device models leave out, so every schematic run carries an estimate on each node before the core is drawn. The estimates are ideal capacitors, which LVS refuses, so they are kept out of `circuits/dco_core.sp`, `coarse_bank.sp` and `fine_bank.sp` and stand as subcircuits in `circuits/dco_wires.sp`. Each value comes from the area and perimeter capacitances to substrate in the extraction section of the kit's Magic technology file (`sky130A.tech`) over the floorplan of the drawn core: 8 um met4 tank rails at |x| = 36 to 44 um, about 165 um of stack, and control lines that leave on met2 at the bottom edge.
+
+| Node | Estimate | Reason |
+|---|---|---|
+| `tankp`, `tankn`: fixed capacitor | 48 fF a side | 172 fingers gated at both ends, poly end, poly, li and met1 straps, about 0.14 fF a finger end |
+| `tankp`, `tankn`: rail | 24 fF a side | met4 8 x 165 um, 11 fF of area (8.4 aF/um2) and 13 fF of edge (37 aF/um) |
+| `tankp`, `tankn`: pair | 11 fF a side | drain stripes and the gate strap that crosses to the other side, met2 about 80 x 1 um |
+| `tankp`, `tankn`: fine bank | 16 fF a side | source and drain stripes of 255 units and their straps to the rail |
+| `tankp`, `tankn`: coarse MIM tops | 12 fF a side | met4 from the rail to 31 top plates, about 124 um2 and 250 um of edge |
+| `tankp` to `tankn` | 4 fF, 8 fF a side in the differential mode | the pair's crossing gate straps and the mirrored straps that meet at the axis |
+| Coarse switch nodes `a` and `b` of each bit | 1.2 fF a unit on each (19.2 fF on bit 4's) | MIM bottom plate on met3, 3.2 x 3.2 um (0.13 fF of area, 0.52 fF of edge), its via stack and met2 to the switch's drain (0.35 fF), neighbours (0.2 fF) |
+| `fcell14..0`, `fine3..0` | 17 fF each | met2 from the bottom edge across both halves, about 90 um (7 fF), side coupling in the line bus (7 fF) and 32 gate contacts (3 fF) |
+| `ct` | 40 fF | tail drain stripes between the supply's, and the strap to the coil's tap at the top edge |
+| `vbpf` | 30 fF | tail gate straps of 160 fingers and the run to the filter capacitor |
+
+The tank carries 111 fF a side to vss and the 4 fF between the sides, 119 fF a side in all, against the 20 fF a side of the schematic before. The switch nodes add 24 fF a side to the coarse bank with every bit off, through the MIM capacitors, and almost nothing with every bit on. The fixed capacitor gave up 68 fF a side at tt (755 units of 1 um made 1476 fF, 172 fingers of 4 um make 1408 fF), so the small-signal tally adds a net 55 fF a side at coarse 0 and 31 fF at coarse 31. Against the schematic before, the coarse bench's frequencies at fine 128 give a net +62 and +41 fF a side at tt and +56 and +35 fF at ff, because the MOS part of the tank counts less over the swing. At ff, the corner that binds the band-search rows, both keep about 57 fF of margin a side (Coarse tuning, below).
+
+### Where a bench takes dco_core from
+
+Every bench that holds the core calls `bbpll.spice.core(setting)` once, which looks at the sign-off netlist (`$SIGNOFF_NETLIST`) and chooses one of three sources.
+
+| State | Netlist holds | Bench simulates |
+|---|---|---|
+| `dco_core` is not a sign-off cell | the banks, no `dco_core` | a copy of the schematic with the estimates, `dco_core_wired.sp` in the run folder |
+| `dco_core` is a cell with a layout | its extraction (no `coarse_bank` instance inside) | the extraction as it is, with no estimates |
+| `dco_core` is a cell, run with `signoff sim ... --schematic` | its schematic | the copy with the estimates, as in the first state |
+
+The copy renames `dco_core`, `coarse_bank` and `coarse_bit` to `dco_core_wired`, `coarse_bank_wired` and `coarse_bit_wired`, because ngspice keeps the first of two subcircuits of one name, and attaches `dco_core_wires` inside `dco_core_wired` and `coarse_bit_wires` inside each `coarse_bit_wired`. `bbpll.spice.with_core` puts the chosen name on a deck's `xcore` instance and names the probed and preset inner nodes for the simulator: a flat extraction calls `xcore.xcoarse.xbit0.a` `xcore.xcoarse_xbit0_a`. A node that the extraction lacks stops the bench with an error. In an extraction the noise bench finds the pair, tail and filter devices by their model and nets, sums the pair's and tail's operating-point figures over their fingers, and groups the noise sources as in the schematic. The tally script treats an extracted core as one element. The fine bench's bank-alone runs use the schematic `fine_bank` in every state.
 
 ## Tank tally
 
-The tally comes from `benches/dco_tally.py` (tt, schematic, for example `python3 benches/dco_tally.py --corner tt --coarse 0 --fine 0 --freq 3.4649e9 --folder FOLDER`). Each element is driven alone by a differential AC source at the oscillator's DC common mode (0.750 V), at 3.465 GHz for coarse 0, fine 0 and at 3.055 GHz for coarse 31, fine 255, the frequencies of the coarse bench at tt. The table gives its capacitance and conductance a side. The coil row is its shunt capacitance, with the part that the series resistance adds at that frequency.
+The tally comes from `benches/dco_tally.py` (tt, schematic with the wire estimates, for example `python3 benches/dco_tally.py --corner tt --coarse 0 --fine 0 --freq 3.4085e9 --folder FOLDER`). Each element is driven alone by a differential AC source at the oscillator's DC common mode (0.750 V), at 3.409 GHz for coarse 0, fine 0 and at 3.029 GHz for coarse 31, fine 255, the frequencies of the coarse bench at tt. The table gives its capacitance and conductance a side. The coil row is its shunt capacitance, with the part that the series resistance adds at that frequency.
 
 | Element | C a side (fF), coarse 0 fine 0 | C a side (fF), coarse 31 fine 255 | G a side (mS), coarse 0 / 31 |
 |---|---|---|---|
 | Pair (cross-coupled, with Miller) | 225 | 225 | 0.85 (own gds) |
-| Fixed MOS | 1476 | 1476 | 0.05 / 0.04 |
-| Wire estimate | 20 | 20 | 0 |
-| Coil shunts | 43 | 52 | 3.40 / 4.37 |
+| Fixed MOS | 1408 | 1408 | 0.04 / 0.03 |
+| Wire estimates on the tank | 119 | 119 | 0 |
+| Coil shunts | 44 | 52 | 3.52 / 4.45 |
 | Two cml2cmos inputs | 12 | 13 | 0.08 |
-| Coarse bank | 102 (all off) | 577 (all on) | 0.03 / 0.22 |
+| Coarse bank, with its switch-node estimates | 126 (all off) | 576 (all on) | 0.02 / 0.21 |
 | Fine bank | 139 (all off) | 234 (all on) | 0.00 / 0.01 |
-| Total | 2018 | 2597 | |
+| Total | 2074 | 2629 | |
 
-These small-signal totals lie about 7.5% above the large-signal tank capacitance that the coarse bench's frequencies give with 2.25 nH (1876 and 2413 fF a side), because the MOS capacitors lose capacitance at the trough of the swing, and the fixed capacitor is now a larger part of the tank.
+These small-signal totals lie about 7 % above the large-signal tank capacitance that the coarse bench's frequencies give with 2.25 nH (1938 and 2455 fF a side), because the MOS capacitors lose capacitance at the trough of the swing.
 
 ## Coarse tuning
 
@@ -67,21 +98,25 @@ The step is largest at fine 0, where the tank holds the least capacitance, so it
 
 ### Results
 
+The figures come from `signoff sim signoff/pll.toml dco_coarse --corner CORNER --out FOLDER` (schematic with the wire estimates, the fixed capacitor of 172 fingers of 4 um, the 2.25 nH coil, the drivers written with `m`, 2 ps step), run on 23 December 2026 with two to four simulations on 8 cores. The tt run came before the tail gate filter's fix (`doc/failures/dco-filter-gate.md`); at ff, run before and after it, no frequency moved by more than 0.1 MHz. The ss and ff corners use the kit's high and low resistor and capacitor corners, as the sign-off corners do.
+
 | Figure | Limit | tt (1.8 V, 27 C) | ss (1.71 V, 125 C) | ff (1.89 V, -40 C) |
 |---|---|---|---|---|
-| Highest frequency (GHz) | at least 3.28 | 3.4645 | 3.4661 | 3.4166 |
-| Lowest frequency (GHz) | at most 3.12 | 3.0540 | 2.9849 | 3.0735 |
-| Largest coarse step (%) | at most 0.6 | 0.3772 | 0.4640 | 0.3050 |
-| Smallest coarse step (%) | none | 0.3028 | 0.3654 | 0.2496 |
-| Least overlap (coarse steps) | at least 0.5 | 5.1055 | 3.7245 | 6.4061 |
-| Coarse 0 and 31 at fine 128 (GHz) | above 3.2833 and below 3.1169 | 3.42377 and 3.08374 | 3.42615 and 3.01276 | 3.37733 and 3.10330 |
-| CPU time of the sweep (s) | | 275.7 | 377.7 | 377.6 |
+| Highest frequency (GHz) | at least 3.28 | 3.4085 | 3.4038 | 3.3680 |
+| Lowest frequency (GHz) | at most 3.12 | 3.0285 | 2.9580 | 3.0511 |
+| Largest coarse step (%) | at most 0.6 | 0.3480 | 0.4302 | 0.2792 |
+| Smallest coarse step (%) | none | 0.2834 | 0.3435 | 0.2313 |
+| Least overlap (coarse steps) | at least 0.5 | 5.4054 | 3.9201 | 6.8727 |
+| Coarse 0 and 31 at fine 128 (GHz) | above 3.2833 and below 3.1169 | 3.36987 and 3.05747 | 3.36600 and 2.98502 | 3.33036 and 3.08020 |
+| Margin of coarse 0 at fine 128 (MHz, fF a side) | | 86.6, 106 | 82.7, 101 | 47.1, 59 |
+| Margin of coarse 31 at fine 128 (MHz, fF a side) | | 59.4, 91 | 131.9, 209 | 36.7, 56 |
+| CPU time of the sweep (s) | | 143.8 | 120.2 | 120.8 |
 
-The figures come from `signoff sim signoff/pll.toml dco_coarse --corner CORNER --out FOLDER` (schematic, the 2.25 nH coil, the fixed capacitor of 755 units and the drivers written with `m`, 2 ps step), run while the machine ran seven to nine simulations on 8 cores. The ss and ff corners use the kit's high and low resistor and capacitor corners, as the sign-off corners do.
+A margin in fF is the capacitance a side, C = 2 / ((2 pi f)^2 L) with L = 2.25 nH, that the extracted core may add (coarse 0) or lack (coarse 31) before its row fails. The ff corner binds both rows, and the fixed capacitor's 172 fingers leave them 59 and 56 fF. Before the wire estimates, with 755 fixed units of 1 um and 20 fF of estimate a side, the same bench gave 3.4645, 3.0540, 0.3772 %, 5.1055 steps and 3.42377 and 3.08374 GHz at tt, 3.4661, 2.9849, 0.4640 %, 3.7245 steps and 3.42615 and 3.01276 GHz at ss, and 3.4166, 3.0735, 0.3050 %, 6.4061 steps and 3.37733 and 3.10330 GHz at ff, which left the ff rows 115 and 20 fF.
 
 ### Time step
 
-The first table compares the coarse bench's figures in the clean-clone sign-off run of 23 December 2026 (1 ps step, crossings by straight lines) with the runs above (2 ps step, cubic crossings). The middle columns take the 1 ps run's stored waves through the present script, so they differ from the runs above by the step alone. Trap lowers every frequency by (ωh)²/12, about 0.003 to 0.004 % at 1 ps and 0.012 to 0.016 % at 2 ps over the range, and the 2 ps runs read 0.009 to 0.012 % below the 1 ps ones at every code of every corner. The largest step moves by at most 0.0002 percentage points and the least overlap by at most 0.006 steps.
+The time-step comparison was made on the tank before the wire estimates. The first table compares the coarse bench's figures in the clean-clone sign-off run of 23 December 2026 (1 ps step, crossings by straight lines) with the 2 ps runs of that tank (cubic crossings). The middle columns take the 1 ps run's stored waves through the present script, so they differ from the 2 ps runs by the step alone. Trap lowers every frequency by (ωh)²/12, about 0.003 to 0.004 % at 1 ps and 0.012 to 0.016 % at 2 ps over the range, and the 2 ps runs read 0.009 to 0.012 % below the 1 ps ones at every code of every corner. The largest step moves by at most 0.0002 percentage points and the least overlap by at most 0.006 steps.
 
 | Figure | tt 1 ps, sign-off | tt 1 ps, present script | tt 2 ps | ss 1 ps, sign-off | ss 1 ps, present script | ss 2 ps | ff 1 ps, sign-off | ff 1 ps, present script | ff 2 ps |
 |---|---|---|---|---|---|---|---|---|---|
@@ -112,25 +147,25 @@ The CPU times depend on the load. The sign-off run had eight simulations at once
 
 The plot shows every band from fine 0 to fine 255 at each corner, with the output range of 3.12 to 3.28 GHz shaded. `tools/plot_dco_coarse.py` makes it from the `dco_coarse_CORNER.csv` of each corner in the clean-clone sign-off run of 23 December 2026 (schematic, the drivers written with `m`), whose figures are in the README.
 
-The table gives the five bands that the bench also runs at fine 128, from the 2 ps runs of the results above.
+The table gives the five bands that the bench also runs at fine 128, from the runs of the results above (schematic with the wire estimates).
 
 | Corner | Coarse | Fine 0 (GHz) | Fine 128 (GHz) | Fine 255 (GHz) |
 |---|---|---|---|---|
-| tt | 0 | 3.46451 | 3.42377 | 3.38464 |
-| tt | 1 | 3.45149 | 3.41116 | 3.37241 |
-| tt | 15 | 3.28214 | 3.24687 | 3.21291 |
-| tt | 16 | 3.27081 | 3.23585 | 3.20218 |
-| tt | 31 | 3.11449 | 3.08374 | 3.05404 |
-| ss | 0 | 3.46610 | 3.42615 | 3.38765 |
-| ss | 1 | 3.45014 | 3.41065 | 3.37256 |
-| ss | 15 | 3.24319 | 3.20918 | 3.17633 |
-| ss | 16 | 3.22904 | 3.19538 | 3.16287 |
-| ss | 31 | 3.04163 | 3.01276 | 2.98487 |
-| ff | 0 | 3.41660 | 3.37733 | 3.33966 |
-| ff | 1 | 3.40621 | 3.36729 | 3.32994 |
-| ff | 15 | 3.27083 | 3.23607 | 3.20264 |
-| ff | 16 | 3.26209 | 3.22757 | 3.19436 |
-| ff | 31 | 3.13418 | 3.10330 | 3.07353 |
+| tt | 0 | 3.40854 | 3.36987 | 3.33266 |
+| tt | 1 | 3.39671 | 3.35844 | 3.32156 |
+| tt | 15 | 3.24229 | 3.20827 | 3.17547 |
+| tt | 16 | 3.23186 | 3.19812 | 3.16556 |
+| tt | 31 | 3.08738 | 3.05747 | 3.02855 |
+| ss | 0 | 3.40376 | 3.36600 | 3.32950 |
+| ss | 1 | 3.38927 | 3.35186 | 3.31573 |
+| ss | 15 | 3.19965 | 3.16705 | 3.13553 |
+| ss | 16 | 3.18662 | 3.15434 | 3.12312 |
+| ss | 31 | 3.01297 | 2.98502 | 2.95800 |
+| ff | 0 | 3.36798 | 3.33036 | 3.29417 |
+| ff | 1 | 3.35861 | 3.32127 | 3.28535 |
+| ff | 15 | 3.23550 | 3.20189 | 3.16952 |
+| ff | 16 | 3.22749 | 3.19409 | 3.16193 |
+| ff | 31 | 3.11029 | 3.08020 | 3.05114 |
 
 ## Start-up gain
 
@@ -138,10 +173,11 @@ The table gives the five bands that the bench also runs at fine 128, from the 2 
 
 | Corner | Coarse 0 | Coarse 31 |
 |---|---|---|
-| tt | 4.61 | 3.78 |
-| ss | 3.40 | 2.55 |
+| tt, with the wire estimates | 4.51 | 3.74 |
+| tt, before them | 4.61 | 3.78 |
+| ss, before them | 3.40 | 2.55 |
 
-These gains come from `benches/dco_tally.py` at fine 128 (for example `python3 benches/dco_tally.py --corner ss --coarse 31 --fine 128 --freq 3.0132e9`), with the pair biased at its DC common mode of about 0.75 V. The smaller coil lowers the tank's parallel resistance, so the gains fell by about a tenth from the first tank's 5.08 / 4.10 at tt and 3.80 / 2.78 at ss. The oscillating tank sits near 0.6 V at ss, where the pair has less gm, so the ss figures are optimistic. The sign-off figure comes from the `dco_noise` bench, whose start-up step gave 4.07 / 3.39 at tt, 3.11 / 2.37 at ss and 4.67 / 4.16 at ff with this tank (`signoff sim signoff/pll.toml dco_noise --corner CORNER`, from the bench's log, since the bench then timed out in its ISF run on a loaded machine).
+These gains come from `benches/dco_tally.py` at fine 128 (for example `python3 benches/dco_tally.py --corner ss --coarse 31 --fine 128 --freq 3.0132e9`), with the pair biased at its DC common mode of about 0.75 V. The smaller coil lowers the tank's parallel resistance, so the gains fell by about a tenth from the first tank's 5.08 / 4.10 at tt and 3.80 / 2.78 at ss. The oscillating tank sits near 0.6 V at ss, where the pair has less gm, so the ss figures are optimistic. The sign-off figure comes from the `dco_noise` bench, whose start-up step gave 4.07 / 3.39 at tt, 3.11 / 2.37 at ss and 4.67 / 4.16 at ff with this tank (`signoff sim signoff/pll.toml dco_noise --corner CORNER`, from the bench's log, since the bench then timed out in its ISF run on a loaded machine). With the wire estimates and the tail gate filter's fix, the bench gave 3.07 / 2.37 at ss (`signoff sim signoff/pll.toml dco_noise --corner ss --out FOLDER`).
 
 ## Fine bank and noise
 

@@ -96,6 +96,20 @@ Every figure below comes from the schematic, with the command `signoff sim signo
 | `mismatch_step_max_khz` | | 330.05 | 314.89 | 336.63 |
 | CPU (s) | | 275 | 285 | 273 |
 
+With the wire estimates and the fixed capacitor of 172 fingers of 4 um (`doc/dco.md`, Wire estimates), the bench at ff gave the figures below (`signoff sim signoff/pll.toml dco_fine --corner ff --out FOLDER`, schematic, run before the tail gate filter's fix, which moved no coarse frequency at ff by more than 0.1 MHz). The 17 fF on each line slow its edges, and the largest carry kick doubles, still a fifth of its limit.
+
+| Figure | Limit | ff, 755 units of 1 um | ff, wire estimates, 172 fingers of 4 um |
+|---|---|---|---|
+| Covering bands (top to bottom) | | 10 to 29 (20) | 6 to 26 (21) |
+| `step_min_khz` | at least 150 | 230.17 | 225.81 |
+| `step_max_khz` | at most 400 | 323.80 | 309.63 |
+| `carry_kick_max_ps` | at most 0.3 | 0.0334 | 0.0666 |
+| `landing_skew_max_ps` | | 7.44 | 10.88 |
+| `carry_mismatch_min_khz` | at least 150 | 253.37 | 247.15 |
+| `carry_mismatch_max_khz` | at most 400 | 336.63 | 324.66 |
+| `cell_units` | | 16.412 | 16.229 |
+| CPU (s) | | 273 | 129 |
+
 The largest nominal step is the cell carry from 239 to 240 in the top band at ff (323.8 kHz, against 273.8 to 287.0 kHz for the other steps at that end of coarse 10), and the cell carry 15 to 16 of the same band reads 317.8 kHz. A run of that high chain with the first change at 8 ns, after the tank's start has settled, gives 319.2 kHz for the carry (ff, coarse 10, 2 ps step). A carry into a cell still reads about 1.05 to 1.15 unit steps in the oscillator, while the bank alone under the tank's common mode reads it as 16.1 to 16.4 units of `fine0`. Mismatch adds up to 13 kHz to the largest carry at ff. The start band's measured steps differ by at most 11 to 19 kHz from those interpolated in f^3 from the end bands, which is about the spread of single 1.08 ns slots. The kicks stay under 0.04 ps, because the clkinv_4's wide pull-up and narrow pull-down land rising and falling lines within 8 ps of each other at tt and ff.
 
 The bench ran 2 to 4 probes of 2.5 ns, one run of 8 ns (the start band) and four of 12.3 to 14.5 ns (the end bands), about 70 ns of oscillator in all, and 11 bank-alone runs, which took a sixth to a fifth of the CPU. The 1 ps and 2 ps comparison, with a pair of whole runs at tt, is in the DCO document under "Time step".

@@ -85,6 +85,23 @@ On the present circuits (commit 0eb621a: 2.25 nH coil, more fixed capacitance an
 | carrier, coarse 16, fine 128 (GHz) | 3.236 | 3.228 |
 | CPU of the bench under that load (s) | 1352 | 963 |
 
+### Wire estimates and the tail gate filter
+
+The core then took the wire estimates of `doc/dco.md` (Wire estimates), 172 fixed fingers of 4 um, and the tail gate filter's capacitor with its gate on `vbpf` (`doc/failures/dco-filter-gate.md`), which raised the filter from 0.2 to about 16 pF. The table gives the bench at ss before and after that fix and at ff after it (`signoff sim signoff/pll.toml dco_noise --corner CORNER --out FOLDER`, schematic with the wire estimates, estimates of phase noise).
+
+| Figure | ss, filter as before | ss, filter fixed | ff, filter fixed |
+|---|---|---|---|
+| `startup_gain` (coarse 0, coarse 31), at least 2 | 2.35 (3.04, 2.35) | 2.37 (3.07, 2.37) | 4.14 (4.62, 4.14) |
+| `pn_1mhz_dbc` (dBc/Hz), at most -105 | -117.72 | -118.15 | -119.34 |
+| Pair, tail, bias, coil (dBc/Hz) | -119.49, -128.65, -128.61, -125.67 | -119.57, -128.61, -140.84, -125.78 | -122.36, -124.39, -130.46, -129.12 |
+| Flicker corner (kHz) | 457 | 192 | 501 |
+| `pn_1mhz_push_dbc` (dBc/Hz) | -117.57 | -118.11 | -118.72 |
+| Pushing, tail (MHz/mA) and supply (MHz/V) | -24.93, -66.15 | -25.12, -67.36 | -46.50, -104.59 |
+| Carrier, coarse 16, fine 128 (GHz) | 3.156 | 3.155 | 3.195 |
+| CPU of the bench (s) | 166 | 125 | 122 |
+
+At ff the bias block's flicker, which had set the total there, fell from -116.8 to -130.5 dBc/Hz, and the pair now leads at every corner.
+
 ### Maximum step of 2 ps
 
 Every transient of the bench was moved from a 1 ps to a 2 ps maximum step, which halves the steps of every DCO run. The trapezoidal rule lowers an LC tank's frequency by about (ωh)²/12, so the nominal run's settled frequency at tt moved from 3.23616 to 3.23584 GHz (-0.0099%). That shift is the same in every run, so it cancels in the pushing and in the phase steps. The kicks became 4 ps triangles on the 2 ps grid, where they were 3 ps pulses with 1 ps edges. Both carry 5 fC and are centred 2 ps after their start.

@@ -226,18 +226,21 @@ The mean phase error and its peak-to-peak follow the start, which the step moves
 
 ### Spread of the lock error over starts
 
-The lock row judges one start: the held code and fraction that the search finds, and the start error that the move leaves. The model of `model/`, on each run's own map, threshold and step, gives the lock error of other starts. `python3 tools/loop_start_spread.py LOG...` reads the command logs of loop bench runs and runs the model over held fractions 0 to 248 (steps of 8) and start errors of 6.75 to 9.25 ps (six values).
+The lock row judges one start: the held code and fraction that the search finds, and the start error that the move leaves. The model of `model/`, on each run's own map, threshold and step, gives the lock error of other starts. `python3 tools/loop_start_spread.py LOG...` reads the command logs of loop bench runs. It moves the run's fine map as a whole, so that the target frequency falls at each of 32 positions from 0 to 31/32 of a step past the held code, and loads the integrator at that position, so that every start is on its locked code. It runs each position from start errors of 6.75 to 9.25 ps (six values), and prints the worst mean of the last 8 cycles, the start that gives it and the share of starts over 2 ps.
 
-| Run | Own start, model (ps) | Over the grid (ps) | Median (ps) | 90 % (ps) | Share over 2 ps |
-|---|---|---|---|---|---|
-| tt, sign-off run of 02d0d73, 2 ps | 0.30 | 0.05 to 2.37 | 0.81 | 1.93 | 9 % |
-| ss, sign-off run of 02d0d73, 2 ps | 0.48 | 0.10 to 1.24 | 0.70 | 0.83 | 0 % |
-| ff, sign-off run of 02d0d73, 2 ps | 0.75 | 0.24 to 2.26 | 1.25 | 1.55 | 4 % |
-| tt, commit c0ab7db, 2.5 ps | 1.22 | 0.04 to 3.23 | 0.89 | 2.78 | 23 % |
-| ss, commit c0ab7db, 2.5 ps | 0.14 | 0.02 to 1.89 | 0.97 | 1.25 | 0 % |
-| ff, commit c0ab7db, 2.5 ps | 1.09 | 0.03 to 1.97 | 0.58 | 1.58 | 0 % |
+The search reads the held code from two short open-loop runs, so the held frequency misses what its fraction predicts by some kHz. The bench prints the held frequency less the target (`held_minus_target_khz`), and the tool sets that held error apart: it repeats the scan with the target moved by -30 to +30 kHz (five values) from the load, which covers the held errors of the three runs below with margin.
 
-In gear 2 (Kp one fine step, Ki 1/16) the loop is still in its limit cycle after 20 cycles, with a swing of 2.5 to 4.6 ps, and the mean of its last 8 cycles depends on where that cycle stands. Where the target frequency falls between two codes moves the spread: at tt it falls 0.92 of a step past code 102 at 2 ps and 0.02 past code 102 at 2.5 ps, which is why the same corner spreads differently at the two steps. The row is met on every start that the bench has run, but some starts at tt and ff would miss it, so a change that moves the DCO (a drawn core, a new fine unit) can move this row across its limit. No fix is made yet: the row stays met as run, and the spread is an open item for the change of the gears that the bandwidth row waits for.
+The runs are `LOOP_PARALLEL=1 signoff sim signoff/pll.toml loop --corner C --out FOLDER` on the schematic, at tt and ss together, then ff beside the DCO noise bench, on the tree of commit 2664ffc with the bias block's junction areas. Their loop figures equal those of the corner table above, except the threshold (-0.35 ps) and mean phase error (0.37 ps) at ss.
+
+| Corner | Held code | Held less target (kHz) | Held error (kHz) | Own start, model (ps) | Worst on the locked code (ps) | Its position (steps) and start error (ps) | Share over 2 ps | Worst, held error within 30 kHz (ps) | Share over 2 ps |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 101 + 245/256 | 265.7 | +15.7 | 1.22 | 1.98 | 0.125, 9.25 | 0 % | 2.06 | 0.2 % |
+| ss | 60 + 141/256 | 153.9 | +10.4 | 0.11 | 2.51 | 0.062, 9.25 | 2.1 % | 2.61 | 2.5 % |
+| ff | 132 + 216/256 | 200.2 | -18.4 | 1.09 | 1.93 | 0.125, 9.25 | 0 % | 2.41 | 0.5 % |
+
+In gear 2 (Kp one fine step, Ki 1/16) the loop is still in its limit cycle after 20 cycles, and the mean of its last 8 cycles depends on where that cycle stands. The worst starts are the latest (9.25 ps) at every corner. At ss four of the 192 starts miss the row, all at 9.25 ps: the integrator's overshoot takes the phase to about -3.7 ps in cycles 13 to 15, and it still unwinds at cycle 20, and the detector threshold of -0.35 ps adds to it. At tt and ff every start on its locked code meets the row, by 0.02 and 0.07 ps, and a held error of 30 kHz takes a few starts over it. The row is met on every start that the bench has run, but a change that moves the DCO or the start error (a drawn core, a new fine unit) can move it across its limit, at ss first. No fix is made yet: the spread is an open item for the change of the gears that the bandwidth row waits for.
+
+An earlier version of the tool kept each run's held code and map and scanned only the integrator's fraction, so the load moved away from the target. At tt the held code then ran 1.02 steps fast in every start, and the 23 % over 2 ps (up to 3.23 ps) at tt and 0 % at ss that it gave came from the method (see the failure note Start spread scanned the fraction on a fixed map).
 
 ### CPU
 
