@@ -15,13 +15,14 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # Transistor loop at one corner
-loop: setup
+loop: setup extract
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -v tests
 
-signoff: setup
+signoff: setup layout extract
+	signoff run signoff/dco_core.toml
 	signoff run signoff/pll.toml
 
 -include mk/*.mk

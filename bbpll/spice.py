@@ -16,6 +16,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 
 # Leaf cells in the order that signoff lists them
 LEAF_CELLS = ["coarse_bank", "fine_bank", "bank_drivers", "coil", "bias", "cml2cmos", "div32", "bbpd"]
+EXTRACTED_CORE = os.path.join(ROOT, "build", "extracted", "dco_core_merged.spice")
 
 
 class SimulationError(RuntimeError):
@@ -79,6 +80,11 @@ def setting(corner=None, folder=None):
     with open(netlist, "w") as handle:
         for cell in LEAF_CELLS:
             with open(os.path.join(ROOT, "circuits", cell + ".sp")) as source:
+                handle.write(source.read() + "\n")
+        # the drawn core's merged extraction, where make extract has written it
+        if os.path.exists(EXTRACTED_CORE):
+            log(f"dco_core from {os.path.relpath(EXTRACTED_CORE, ROOT)}")
+            with open(EXTRACTED_CORE) as source:
                 handle.write(source.read() + "\n")
     figures = corners.CORNERS[corner]
     return {"header": header, "netlist": netlist, "dir": folder, "corner": corner,

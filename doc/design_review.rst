@@ -359,3 +359,72 @@ and the fix that went into the design.
        held cycles do not drift (1.4 kHz/ns had given 20.81 % at ff).
      - ``loop.model_error_pct``, ``loop.logic_code_mismatches`` and
        ``loop.held_drift_khz_per_ns`` at every corner
+
+Review before drawing the core
+------------------------------
+
+The corners were closed and the sign-off came within its budget, with 22 of
+the 28 binding rows met. The review estimated the drawn core's wiring from the
+kit's technology file, ran the divider and the coarse bench at the crossings,
+and ran the model on the loop bench's own maps. The table keeps each fault that
+it showed and the fix that went into the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The schematic carried 20 fF a side of wiring and nothing on the
+       coarse switch nodes, the fine lines or ``ct``, while a compact drawing
+       adds 120 to 195 fF a side. At ff the band search's top row left only
+       115 fF a side, so the first extracted core would have missed it and
+       raised ``cal_fail`` near 3.28 GHz.
+     - High
+     - Every node of the core got an estimate from the kit's technology
+       file (``circuits/dco_wires.sp``, kept out of the netlists that LVS
+       reads), and the fixed capacitor was redrawn as 4 µm fingers strapped
+       at both ends and trimmed to 172 a side for them. The extracted tank
+       came out at 302 fF a side against the 119 fF estimated, mostly the
+       fixed capacitor's gate straps and the banks' wiring, so the fixed
+       capacitor was trimmed once more on the extracted core, to 148
+       fingers a side, which leaves the two band-search rows 44 and 47 MHz
+       of margin at ff (``doc/dco.md``, drawn core).
+     - ``dco_coarse`` rows and ``band_search_top``, ``band_search_bottom``
+       on the extracted core at every corner; ``drawn_coverage``; the table
+       of extracted against estimated capacitance in ``doc/dco_layout.md``
+   * - 26
+     - The bandwidth plan put an extra register stage in gears 0 to 2, but
+       the transistor loop runs its 20 cycles in gear 2, where the stage
+       breaks the 8 ps run (2.44, 1.06 and 2.29 ps on the bench's own start).
+     - High
+     - The plan's loop section now puts the stage in gears 0 and 1 only, and
+       designs gear 2 against the bandwidth and the transistor run's spread
+       together. It is built with the bandwidth row, which stays pending
+       until then.
+     - ``model.bandwidth_max_mhz`` (pending) and ``loop.lock_error_ps`` at
+       every corner
+   * - 27
+     - The start-spread tool kept the run's integer code and scanned only the
+       held fraction, so every start at tt was up to a step fast on one side:
+       its 23 % of starts over 2 ps at tt, and 0 % at ss, came from the
+       method.
+     - Medium
+     - The tool moves each run's fine map with the target over 32 positions,
+       so that every start is on its locked code, and scans the held error
+       apart. On the schematic loop runs no start at tt or ff exceeds 2 ps
+       (1.98 and 1.93 ps at worst), and 2.1 % do at ss (2.51 ps), where the
+       integrator's overshoot still unwinds in the last cycles. The loop
+       bench prints the held frequency less the target.
+     - The spread tool's tests and its table in ``doc/model.md``
+
+Also found: the bias block had no junction areas, and its two mirrors carried
+``m`` without ``mult``; both are mended, and no operating point moved. While
+the core was drawn, the tail-gate filter capacitor turned out to have its gate
+on the supply and ``vbpf`` on its drain, so it held 0.21 pF instead of about
+16 pF (``doc/failures/dco-filter-gate.md``); with the gate on ``vbpf`` the
+bias block's flicker at ff fell from -116.8 to -130.5 dBc/Hz at 1 MHz.

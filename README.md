@@ -16,43 +16,44 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-Every figure below comes from the schematic; no block is drawn yet. Each comes from `signoff run signoff/pll.toml` in the `.ci/run` made on 23 December 2026 on a clean clone of commit f4e71ca, with an empty HOME. A second clean-clone `.ci/run` of commit ef4431e, which adds documents, `tools/loop_start_spread.py` and its tests, gave every sign-off figure the same (126 CPU-minutes, 36 min 34 s). The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches and the jitter decks at the same corner.
+The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) is drawn, and every bench that holds it simulates its extracted layout: Magic's extraction with its parallel fingers merged (`make extract`, `doc/dco_layout.md`). Every other block is simulated from its schematic. The figures come from `signoff run signoff/pll.toml` on 23 December 2026 on the tree of this README (RUNNAME). The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches (with the extracted core) and the jitter decks at the same corner. The column Source says whether a figure comes from the extracted layout (the DCO benches and the transistor loop), the schematic or the model.
 
-| Figure | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Lowest DCO frequency (coarse 31, fine 255) | at most 3.12 GHz | 3.054 GHz | 2.985 GHz | 3.074 GHz | `dco_coarse` |
-| Highest DCO frequency (coarse 0, fine 0) | at least 3.28 GHz | 3.465 GHz | 3.466 GHz | 3.417 GHz | `dco_coarse` |
-| Largest coarse step | at most 0.6 % | 0.377 % | 0.464 % | 0.305 % | `dco_coarse` |
-| Least band overlap | at least 0.5 steps | 5.11 | 3.72 | 6.41 | `dco_coarse` |
-| Coarse 0 and 31 at fine 128, where the search measures them | above 3.2833 and below 3.1169 GHz (own rows) | 3.424 and 3.084 GHz | 3.426 and 3.013 GHz | 3.377 and 3.103 GHz | `dco_coarse` |
-| Smallest fine step in the top and bottom covering bands | at least 150 kHz | 229.6 kHz | 227.7 kHz | 229.9 kHz | `dco_fine` |
-| Largest fine step in those bands | at most 400 kHz | 308.8 kHz | 306.2 kHz | 323.9 kHz | `dco_fine` |
-| Carry steps over 10 mismatch seeds | 150 to 400 kHz (own rows) | 232.2 to 330.0 kHz | 228.2 to 314.9 kHz | 253.3 to 336.7 kHz | `dco_fine` |
-| Largest carry kick against simultaneous switching | at most 0.3 ps (own row) | 0.014 ps | 0.008 ps | 0.033 ps | `dco_fine` |
-| Start-up loop gain, worse of coarse 0 and 31 | at least 2 | 3.39 | 2.37 | 4.16 | `dco_noise` |
-| DCO phase noise at 1 MHz, estimate | at most -105 dBc/Hz | -117.3 dBc/Hz | -117.4 dBc/Hz | -115.0 dBc/Hz | `dco_noise` |
-| Detector offset, worst of 20 mismatch samples | at most 3 ps | 1.11 ps | 1.81 ps | 0.84 ps | `bbpd` |
-| Jitter of the reference buffer, divider and detector, estimates | none | 0.063, 0.153 and 0.113 ps | 0.117, 0.223 and 0.221 ps | 0.032, 0.147 and 0.072 ps | `model` |
-| Lock with gears from a found band at 0.3 %, worst of 200 starts | at most 3 µs | 1.49 µs | 1.48 µs | 1.45 µs | `model` |
-| Lock in the fallback, worst of 100 starts | at most 30 µs | 8.95 µs | 8.99 µs | 8.61 µs | `model` |
-| Relock after a 0.1 % reference step, worst of 100 | at most 2 µs | 1.38 µs | 1.60 µs | 1.32 µs | `model` |
-| Band searches during the relock | 0 | 0 | 0 | 0 | `model` |
-| Random jitter 10 kHz to 50 MHz with gears, estimate | at most 1.5 ps | 0.93 ps | 1.00 ps | 0.61 ps | `model` |
-| Random jitter 10 kHz to 50 MHz in the fallback, estimate | at most 1.5 ps | 0.93 ps | 1.00 ps | 0.61 ps | `model` |
-| Limit-cycle jitter of a noiseless run, both modes (not random jitter) | none | 0.96 ps | 0.94 ps | 0.55 ps | `model` |
-| Largest linearised bandwidth over the gears | at most 10 MHz | 13.31 MHz, not met | 13.49 MHz, not met | 13.16 MHz, not met | `model` |
-| Mean phase error, last 8 of 20 cycles after an 8 ps step | at most 2 ps | 1.25 ps | 0.39 ps | 1.06 ps | `loop`, transistor loop |
-| Peak-to-peak phase error, last 8 cycles | none | 4.59 ps | 3.46 ps | 4.49 ps | `loop` |
-| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 2.49 % | 3.54 % | 0.94 % | `loop` |
-| Cycles whose fine code the model's logic does not reproduce | 0 (own row) | 0 | 0 | 0 | `loop` |
-| Drift of the DCO over the held cycles | at most 0.5 kHz/ns (own row) | 0.198 kHz/ns | 0.220 kHz/ns | 0.061 kHz/ns | `loop` |
-| Early mean of a coarse switch node off its bias level | at most 5 mV (own row) | 0.36 mV | 0.56 mV | 1.08 mV | `loop` |
-| Detector threshold in the loop | none | 0.01 ps | -0.37 ps | -0.07 ps | `loop` |
-| Simulator's frequency noise over one reference cycle | at most 15 kHz (own row) | 0.28 kHz | 0.35 kHz | 0.33 kHz | `loop` |
-| Supply power of the transistor loop | at most 24 mW at tt | 11.22 mW | | | `loop` |
-| Logic bench: cases, failures, unknown bits after reset | at least 6, 0, 0 | 12, 0, 0 | | | `logic`, no corner |
+| Figure | Limit | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|---|
+| Lowest DCO frequency (coarse 31, fine 255) | at most 3.12 GHz | 3.018 GHz | 2.949 GHz | 3.041 GHz | `dco_coarse` | extracted layout |
+| Highest DCO frequency (coarse 0, fine 0) | at least 3.28 GHz | 3.405 GHz | 3.403 GHz | 3.365 GHz | `dco_coarse` | extracted layout |
+| Same, on the drawn core alone with its own bench | margin at least 0 | 102.1 MHz | 123.2 MHz | 78.9 MHz | `dco_drawn` (`signoff/dco_core.toml`) | extracted layout |
+| Largest coarse step | at most 0.6 % | 0.468 % | 0.569 % | 0.381 % | `dco_coarse` | extracted layout |
+| Least band overlap | at least 0.5 steps | 3.42 | 2.54 | 4.36 | `dco_coarse` | extracted layout |
+| Coarse 0 and 31 at fine 128, where the search measures them | above 3.2833 and below 3.1169 GHz (own rows) | 3.367 and 3.047 GHz | 3.365 and 2.975 GHz | 3.328 and 3.070 GHz | `dco_coarse` | extracted layout |
+| Smallest fine step in the top and bottom covering bands | at least 150 kHz | 228.4 kHz | 230.5 kHz | 237.6 kHz | `dco_fine` | extracted layout |
+| Largest fine step in those bands | at most 400 kHz | 309.5 kHz | 296.8 kHz | 325.5 kHz | `dco_fine` | extracted layout |
+| Carry steps over 10 mismatch seeds | 150 to 400 kHz (own rows) | 219.1 to 330.5 kHz | 223.6 to 300.5 kHz | 256.6 to 342.2 kHz | `dco_fine` | extracted layout, bank alone from the schematic |
+| Largest carry kick against simultaneous switching | at most 0.3 ps (own row) | 0.060 ps | 0.038 ps | 0.099 ps | `dco_fine` | extracted layout |
+| Start-up loop gain, worse of coarse 0 and 31 | at least 2 | 3.34 | 2.35 | 4.13 | `dco_noise` | extracted layout |
+| DCO phase noise at 1 MHz, estimate | at most -105 dBc/Hz | -119.8 dBc/Hz | -118.4 dBc/Hz | -119.6 dBc/Hz | `dco_noise` | extracted layout |
+| Detector offset, worst of 20 mismatch samples | at most 3 ps | 1.11 ps | 1.81 ps | 0.84 ps | `bbpd` | schematic |
+| Jitter of the reference buffer, divider and detector, estimates | none | 0.063, 0.153 and 0.113 ps | 0.117, 0.223 and 0.221 ps | 0.032, 0.147 and 0.072 ps | `model` | schematic |
+| Lock with gears from a found band at 0.3 %, worst of 200 starts | at most 3 µs | 1.44 µs | 1.53 µs | 1.47 µs | `model` | model |
+| Lock in the fallback, worst of 100 starts | at most 30 µs | 8.97 µs | 9.46 µs | 9.00 µs | `model` | model |
+| Relock after a 0.1 % reference step, worst of 100 | at most 2 µs | 1.26 µs | 1.36 µs | 1.41 µs | `model` | model |
+| Band searches during the relock | 0 | 0 | 0 | 0 | `model` | model |
+| Random jitter 10 kHz to 50 MHz with gears, estimate | at most 1.5 ps | 0.98 ps | 0.97 ps | 0.62 ps | `model` | model |
+| Random jitter 10 kHz to 50 MHz in the fallback, estimate | at most 1.5 ps | 0.98 ps | 0.97 ps | 0.62 ps | `model` | model |
+| Limit-cycle jitter of a noiseless run, both modes (not random jitter) | none | 0.98 ps | 0.90 ps | 0.56 ps | `model` | model |
+| Largest linearised bandwidth over the gears | at most 10 MHz | 13.43 MHz, not met | 13.63 MHz, not met | 13.27 MHz, not met | `model` | model |
+| Mean phase error, last 8 of 20 cycles after an 8 ps step | at most 2 ps | 1.31 ps | 0.55 ps | 0.74 ps | `loop`, transistor loop | extracted layout |
+| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 1.06 % | 3.58 % | 0.98 % | `loop` | extracted layout and model |
+| Cycles whose fine code the model's logic does not reproduce | 0 (own row) | 0 | 0 | 0 | `loop` | extracted layout |
+| Held frequency less the target | none | 39.3 kHz | 163.5 kHz | 231.2 kHz | `loop` | extracted layout |
+| Drift of the DCO over the held cycles | at most 0.5 kHz/ns (own row) | 0.195 kHz/ns | 0.304 kHz/ns | 0.072 kHz/ns | `loop` | extracted layout |
+| Early mean of a coarse switch node off its bias level | at most 5 mV (own row) | 0.23 mV | 1.78 mV | 0.95 mV | `loop` | extracted layout |
+| Detector threshold in the loop | none | -0.08 ps | -0.24 ps | -0.26 ps | `loop` | extracted layout |
+| Simulator's frequency noise over one reference cycle | at most 15 kHz (own row) | 0.27 kHz | 0.33 kHz | 0.30 kHz | `loop` | extracted layout |
+| Supply power of the transistor loop | at most 24 mW at tt | 11.22 mW | | | `loop` | extracted layout |
+| Logic bench: cases, failures, unknown bits after reset | at least 6, 0, 0 | 12, 0, 0 | | | `logic`, no corner | RTL |
 
-Against the sign-off run before it (commit 02d0d73), every row met there is met again, and the sign-off took 123 CPU-minutes instead of 177. The benches hold the DCO at a coarser step where their figures allow it (the loop and the noise bench's kick run at 2.5 ps, the detector deck at 4 ps), the loop holds two cycles instead of three, and the jitter decks start their kicked runs near the first kick; the Benches section gives each change and its check. Figures that follow the loop's path moved: the mean phase error after the 8 ps step is 1.25 ps at tt (0.57 before), because the held code, its fraction and the start on the 2.5 ps grid change the path. The model, with each run's fine map moved with the target over 32 positions between two codes so that every start is on its locked code, and with start errors of 6.75 to 9.25 ps, puts that mean at most 1.98 ps at tt and 1.93 ps at ff, with no start over 2 ps, and at most 2.51 ps at ss, with 2.1 % of the starts over 2 ps (`tools/loop_start_spread.py` on the maps of `signoff sim signoff/pll.toml loop --corner C` runs at tt, ss and ff, schematic; the model document, Spread of the lock error over starts). A held frequency 30 kHz off the search's fraction takes the worst to 2.06, 2.61 and 2.41 ps. The row is met as run, but a later start or a change that moves the DCO can move it across its limit, at ss first. The bandwidth row stays open, with its reason in the pending list.
+Against the schematic sign-off before the core was drawn (commit f4e71ca), every row met there is met again. The DCO's figures on the extracted core beside the schematic's are in `doc/dco.md` (Drawn core). The band moved down by about 60 MHz at its top, since the drawn tank carries about 300 fF a side of wiring, and the fixed capacitor was trimmed to 148 fingers a side on the extracted core, which leaves the band-search rows 44 and 47 MHz at ff. The largest coarse step rose to 0.569 % at ss, 5 % under its limit. The phase noise improved because the tail gate filter's capacitor, wired with its gate on the supply, now has its gate on `vbpf` (`doc/failures/dco-filter-gate.md`). The mean phase error after the 8 ps step follows the loop's start: the model, with each run's fine map moved with the target over 32 positions between two codes so that every start is on its locked code, and with start errors of 6.75 to 9.25 ps, puts that mean at most 1.98 ps at tt and 1.93 ps at ff, with no start over 2 ps, and at most 2.51 ps at ss, with 2.1 % of the starts over 2 ps (`tools/loop_start_spread.py` on the maps of schematic `signoff sim signoff/pll.toml loop --corner C` runs at tt, ss and ff; the model document, Spread of the lock error over starts). A held frequency 30 kHz off the search's fraction takes the worst to 2.06, 2.61 and 2.41 ps. The row is met as run, but a later start or a change that moves the DCO can move it across its limit, at ss first. The bandwidth row stays open, with its reason in the pending list.
 
 Loss of lock is called at 31 equal decisions and returns to gear 0. With 16 decisions the DCO's own noise tripped false losses in gears 2 and 3, and an earlier sign-off run gave a worst lock of 3.35 µs at ff and a worst relock of 6.08 µs at ss (`doc/logic.md`). The logic's power from its flow is not measured yet, since the flow is not built.
 
@@ -60,7 +61,7 @@ The transistor loop (`loop`) starts the coarse bank's switch nodes at levels tha
 
 ![Lock transient](doc/img/lock_tt.png)
 
-The plot shows the phase error at the detector's inputs and the fine code for each reference cycle of the loop bench at tt in the clean-clone sign-off run of commit f4e71ca (schematic), next to the model. `tools/plot_lock.py` draws it from the run's `phase_errors.csv`.
+The plot shows the phase error at the detector's inputs and the fine code for each reference cycle of the loop bench at tt in the sign-off run named above (extracted DCO core, the other blocks from their schematics), next to the model. `tools/plot_lock.py` draws it from the run's `phase_errors.csv`.
 
 What is not met or not built yet is listed, with its reason and best figure, in [signoff/pending](signoff/pending).
 
@@ -70,9 +71,12 @@ You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up, finds the start codes and closes the transistor loop at tt, and prints the results (about 20 min of CPU) |
+| `make loop` | sets up, draws and extracts the core, finds the start codes and closes the transistor loop at tt on the extracted core, and prints the results (about 12 min of CPU) |
 | `make test` | sets up and runs the tests |
-| `make signoff` | runs `signoff run signoff/pll.toml` |
+| `make layout` | draws the DCO core into `build/gds/dco_core.gds` |
+| `make extract` | extracts the drawn core with Magic and merges its parallel fingers into `build/extracted/dco_core_merged.spice`, which the benches simulate |
+| `make layout-check` | runs DRC and LVS of the drawn core, then `make extract` |
+| `make signoff` | draws and extracts the core, then runs `signoff run` on `signoff/dco_core.toml` and `signoff/pll.toml` |
 | `make logic-bench` | runs the logic's cocotb bench |
 | `make rtl-synth` | synthesises the logic to sky130_fd_sc_hd with Yosys |
 | `make behavioural` | runs the loop with behavioural DCO, divider and detector around the RTL |
@@ -84,7 +88,7 @@ You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the
 
 | Block | File | Role |
 |---|---|---|
-| `dco_core` | circuits/dco_core.sp | NMOS cross-coupled pair, PMOS tail with its gate filter, fixed MOS capacitance and both banks |
+| `dco_core` | circuits/dco_core.sp, layout/dco_core.py, layout/banks.py | NMOS cross-coupled pair, PMOS tail with its gate filter, fixed MOS capacitance and both banks; drawn by the gdstk scripts from the kit's devices, DRC- and LVS-clean (`doc/dco_layout.md`) |
 | `coarse_bank` | circuits/coarse_bank.sp | 5 binary bits of switched 2.9 µm MIM units |
 | `fine_bank` | circuits/fine_bank.sp | 15 unary cells of 16 units and 4 binary bits of switched lvt MOS capacitors |
 | `bank_drivers` | circuits/bank_drivers.sp | the devices of a kit clkinv_4 on each fine line and of an inv_2 on each coarse line, written with `m` |

@@ -1,6 +1,6 @@
 # LC oscillator
 
-The oscillator is an NMOS cross-coupled pair on an LC tank, fed from a PMOS tail into the coil's centre tap. The tank holds a fixed thin-oxide MOS capacitor, a 5-bit coarse bank of switched MIM capacitors and a fine bank of switched MOS capacitors with 15 unary cells and 4 binary bits. The coil stays outside the drawn core as a pi model. Every figure below comes from the schematic. The runs of 23 December 2026 that carry the wire estimates (Wire estimates, below) say so, and the tables without that note come from the tank before them.
+The oscillator is an NMOS cross-coupled pair on an LC tank, fed from a PMOS tail into the coil's centre tap. The tank holds a fixed thin-oxide MOS capacitor, a 5-bit coarse bank of switched MIM capacitors and a fine bank of switched MOS capacitors with 15 unary cells and 4 binary bits. The coil stays outside the drawn core as a pi model. The core is drawn (`doc/dco_layout.md`), and every sign-off bench simulates its extracted netlist; the section Drawn core gives the sign-off figures on it beside the schematic's. The other sections come from schematic runs, which say whether they carry the wire estimates (Wire estimates, below); the tables without that note come from the tank before them.
 
 ## Ports
 
@@ -22,7 +22,7 @@ A bank line high switches its capacitor on, which lowers the frequency. Coarse c
 | Pair | nfet_01v8_lvt W = 5 um, L = 0.18 um, m = 16 a side | 2 mA a side near 0.75 V common mode, gm 20.7 mS at tt and 15.3 mS at ss |
 | Tail | pfet_01v8 W = 5 um, L = 1 um, m = 160 | 4 mA at 25 uA a unit from the bias block; one unit leaves saturation above about 30 uA with 1.1 V across it |
 | Tail gate filter | res_xhigh_po 0.35 x 134 um (about 1 Mohm), pfet_01v8 W = L = 5 um, m = 90, gate on `vbpf`, source, drain and body at the supply (about 16 pF) | corner near 10 kHz, so that the bias block's flicker noise does not reach the tail (`doc/failures/dco-filter-gate.md`) |
-| Fixed capacitor | nfet_01v8_lvt W = 4 um, L = 0.25 um, m = 172 a side, gate on the tank, each gate strapped at both ends | about 1.41 pF a side (8.19 fF a finger at tt, 5 % more a micron of width than 1 um fingers); the wire estimates' share came out of it, and fewer fingers have fewer poly ends and contacts |
+| Fixed capacitor | nfet_01v8_lvt W = 4 um, L = 0.25 um, m = 148 a side, gate on the tank, each gate strapped at both ends | about 1.21 pF a side (8.19 fF a finger at tt, 5 % more a micron of width than 1 um fingers); 172 fingers carried the wire estimates, and 148 the extracted wiring, which was about 180 fF a side more; fewer, wider fingers have fewer poly ends and contacts |
 | Coarse unit | two cap_mim_m3_1 of 2.9 x 2.9 um (18.6 fF), nfet_01v8 switch W = 6.4 um | 15.3 fF a side change a unit at tt; the step of the top band stays near 0.52% at ss (`doc/failures/dco-coarse-unit.md`) |
 | Coarse bias | res_xhigh_po 0.35 x 20 um on each switch node, minimum inverter a bit | 150 kohm at 27 C, about 110 kohm at 125 C |
 | Fine cell | 16 nfet_01v8_lvt units of W = 0.42 um, L = 0.15 um a side, source and drain on the tank, gate on the line | 15 cells carry the top four bits of the code, so one code step never swaps more than one cell against the low bits; an on unit stays in strong inversion at the tank's peak |
@@ -63,6 +63,30 @@ Every bench that holds the core calls `bbpll.spice.core(setting)` once, which lo
 | `dco_core` is a cell, run with `signoff sim ... --schematic` | its schematic | the copy with the estimates, as in the first state |
 
 The copy renames `dco_core`, `coarse_bank` and `coarse_bit` to `dco_core_wired`, `coarse_bank_wired` and `coarse_bit_wired`, because ngspice keeps the first of two subcircuits of one name, and attaches `dco_core_wires` inside `dco_core_wired` and `coarse_bit_wires` inside each `coarse_bit_wired`. `bbpll.spice.with_core` puts the chosen name on a deck's `xcore` instance and names the probed and preset inner nodes for the simulator: a flat extraction calls `xcore.xcoarse.xbit0.a` `xcore.xcoarse_xbit0_a`. A node that the extraction lacks stops the bench with an error. In an extraction the noise bench finds the pair, tail and filter devices by their model and nets, sums the pair's and tail's operating-point figures over their fingers, and groups the noise sources as in the schematic. The tally script treats an extracted core as one element. The fine bench's bank-alone runs use the schematic `fine_bank` in every state.
+
+## Drawn core
+
+The extracted core has 148 fixed-capacitor fingers a side: the first drawing, with 172, put coarse 0 at fine 128 near 3.23 GHz at ff, below the band search's 3.2833 GHz, because its tank carried about 180 fF a side more than the wire estimates (`doc/dco_layout.md` gives the extracted capacitance of every node against its estimate). The table sets the sign-off figures on the extracted layout beside those of the schematic before the estimates (755 fixed units of 1 um, 20 fF of wiring a side), which come from the clean-clone sign-off of commit f4e71ca. The extracted figures come from `signoff run signoff/pll.toml` on 23 December 2026, with `dco_core` simulated from `build/extracted/dco_core_merged.spice` (`make extract`: Magic's extraction with its parallel fingers merged) and every other block from its schematic.
+
+| Figure | Limit | Schematic tt / ss / ff | Extracted layout tt / ss / ff |
+|---|---|---|---|
+| Highest frequency, coarse 0 fine 0 (GHz) | at least 3.28 | 3.4645 / 3.4661 / 3.4166 | 3.4054 / 3.4031 / 3.3650 |
+| Lowest frequency, coarse 31 fine 255 (GHz) | at most 3.12 | 3.0540 / 2.9849 / 3.0735 | 3.0178 / 2.9486 / 3.0411 |
+| Coarse 0 at fine 128 (GHz) | above 3.2833 | 3.42377 / 3.42615 / 3.37733 | 3.36685 / 3.36524 / 3.32756 |
+| Coarse 31 at fine 128 (GHz) | below 3.1169 | 3.08374 / 3.01276 / 3.10330 | 3.04655 / 2.97531 / 3.07004 |
+| Largest coarse step (%) | at most 0.6 | 0.3772 / 0.4640 / 0.3050 | 0.4677 / 0.5694 / 0.3810 |
+| Least band overlap (steps) | at least 0.5 | 5.11 / 3.72 / 6.41 | 3.42 / 2.54 / 4.36 |
+| Smallest fine step (kHz) | at least 150 | 229.6 / 227.7 / 229.9 | 228.4 / 230.5 / 237.6 |
+| Largest fine step (kHz) | at most 400 | 308.8 / 306.2 / 323.9 | 309.5 / 296.8 / 325.5 |
+| Carry steps over 10 mismatch seeds (kHz) | 150 to 400 | 232.2 to 330.0 / 228.2 to 314.9 / 253.3 to 336.7 | 219.1 to 330.5 / 223.6 to 300.5 / 256.6 to 342.2 |
+| Largest carry kick (ps) | at most 0.3 | 0.014 / 0.008 / 0.033 | 0.060 / 0.038 / 0.099 |
+| Start-up loop gain | at least 2 | 3.39 / 2.37 / 4.16 | 3.34 / 2.35 / 4.13 |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | at most -105 | -117.3 / -117.4 / -115.0 | -119.8 / -118.4 / -119.6 |
+| CPU of dco_coarse, dco_fine, dco_noise (min) | | 4.2, 3.0, 4.8 at tt | 3.7, 3.1, 4.9 at tt |
+
+The band-search rows keep 44 and 47 MHz at ff, the corner that binds them, which is about 53 and 57 fF a side. The largest coarse step grew by about a fifth, because the fixed capacitor is smaller and each MIM unit's plates couple through the drawn wiring (about 3.8 fF a unit on each switch node against the 1.2 fF estimated); it stays under 0.6 % with 5 % to spare at ss. The fine steps hardly move, since the fine unit and the coil set them. The carry kick rose with the fine lines' wiring but stays a third of its limit. The phase noise improved by 1 to 4.6 dB because the tail gate filter now works (`doc/failures/dco-filter-gate.md`), not because of the layout. The phase noise is an estimate from simulated sensitivities and device noise.
+
+The merged netlist runs about 6 times faster than Magic's flat one, which holds a device for every finger. Merging reads about 0.4 % lower in frequency, because Magic puts each fine cell's whole tank-side diffusion on one finger, behind that finger's source resistance, where the merge spreads it over the fingers as the schematic does (`doc/failures/dco-drawn-lumped-junction.md`).
 
 ## Tank tally
 

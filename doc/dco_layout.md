@@ -14,7 +14,7 @@ The core is 94.2 um wide and 259.6 um tall (24,460 um² by LVS). The axis of sym
 |---|---|---|
 | Tail and filter | 148.5 to 259.5 | filter resistor in 3 segments, 4 tail rows of 40 fingers, 7 filter capacitor rows of 13 fingers, in one n-well |
 | Pair | 131.5 to 149.1 | 8 pieces of 4 fingers in the order A B B A B A A B, a dummy at each end |
-| Fixed capacitor | 110.1 to 132.1 | 3 rows a side of 58, 57 and 57 fingers, a dummy at each end of a row |
+| Fixed capacitor | 110.1 to 132.1 | 3 rows a side of 50, 49 and 49 fingers, a dummy at each end of a row |
 | Coarse bank | 50.7 to 109.1 | cell `coarse_bank` |
 | Fine bank | 4.4 to 49.7 | cell `fine_bank` |
 | Line strip | 0 to 4.4 | control lines to the bottom edge |
@@ -62,21 +62,22 @@ The coarse lines run down the fine bank's met3 channel (|x| up to 4 um) and turn
 |---|---|
 | `make layout` | writes `build/gds/dco_core.gds` |
 | `make layout-png` | writes the picture above with KLayout |
-| `make layout-check` | `signoff run signoff/dco_core.toml --only drc,lvs`, then `signoff extract signoff/dco_core.toml dco_core` |
+| `make layout-check` | `signoff run signoff/dco_core.toml --only drc,lvs`, then `make extract` |
+| `make extract` | Magic's flat extraction into `build/extracted/dco_core.spice` and the merged netlist `dco_core_merged.spice` that the benches simulate |
 
 The script needs `layout/banks.py`; `python3 layout/dco_core.py --no-banks` draws the core without them. If the bank cells change, the script searches the coarse bank for a free column to its `vdd` pin and stops with an error if it finds none.
 
 ## Results
 
-`signoff run signoff/dco_core.toml --only drc,lvs,pex` on 23 December 2026 passed: no error in Magic's full rules or in the kit's KLayout deck, and LVS matched with sizes within 1%. `dco_core.wiring_fF` is 2788 fF.
+`signoff run signoff/dco_core.toml` passes DRC (no error in Magic's full rules or in the kit's KLayout deck), LVS (sizes within 1%), the extraction and the row `drawn_coverage`, and its planted layout fault is caught (Planted fault, below). The run that made the figures is named in the README's results.
 
-The table compares the extracted layout (`signoff extract signoff/dco_core.toml dco_core`, Magic's capacitance to `vss` and to every other net, summed per node) with the wire estimates that the schematic runs carry. The block figures for the tank come from each block extracted alone with its piece of the rails.
+The table compares the extracted layout with 148 fixed-capacitor fingers a side (`make extract`, Magic's capacitance to `vss` and to every other net, summed per node) with the wire estimates that the schematic runs carry. The block figures for the tank come from each block extracted alone with its piece of the rails.
 
 | Node | Estimate (fF) | Extracted layout (fF) |
 |---|---|---|
-| `tankp`, whole core | 115 to `vss`, 4 to `tankn` | 315.3 (213.9 to `vss`, 11.7 to `tankn`) |
-| `tankn`, whole core | 115 to `vss`, 4 to `tankp` | 313.6 (212.5 to `vss`) |
-| Tank, fixed capacitor block, a side | 48 | 115.1 |
+| `tankp`, whole core | 115 to `vss`, 4 to `tankn` | 302.2 (200.9 to `vss`, 11.7 to `tankn`) |
+| `tankn`, whole core | 115 to `vss`, 4 to `tankp` | 300.5 (199.5 to `vss`) |
+| Tank, fixed capacitor block, a side | 48 | 115.1, drawn with 172 fingers |
 | Tank, pair block, a side | 11, with 4 across | 53.9, with 11.7 across |
 | Tank, rails over the tail block, a side | part of the rail's 24 | 21.3 |
 | Tank, coarse bank, a side | 12 | 76.0 |
@@ -86,6 +87,11 @@ The table compares the extracted layout (`signoff extract signoff/dco_core.toml 
 | `fcell0` to `fcell14` | 17 each | 20.3 to 24.2 |
 | `fine0` to `fine3` | 17 each | 19.2 to 20.1 |
 | `coarse0` to `coarse4` | none | 14.0 to 22.5 |
-| Coarse switch nodes a and b, bits 0 to 4 | 1.2 a unit (1.2 to 19.2) | 7.0, 10.9, 19.8, 33.8 and 61.2 |
+| Coarse switch nodes a and b, bits 0 to 4 | 1.2 a unit (1.2 to 19.2) | 6.7 to 7.0, 10.6 to 10.9, 19.5 to 19.8, 33.6 to 33.8 and 60.9 to 61.5 |
 
-The tank carries about 200 fF a side more than the estimates, about 24 fixed-capacitor fingers of 8.2 fF. The fixed capacitor's gate straps and their poly, li and met1 layers account for most of its block's share.
+The first extraction, with 172 fingers a side, carried about 200 fF a side more on the tank than the estimates, most of it in the fixed capacitor's gate straps (poly, li and met1) and the banks' wiring. At ff that put coarse 0 at fine 128 near 3.23 GHz, below the band search's 3.2833 GHz, so the fixed capacitor was trimmed to 148 fingers a side on the extracted core. `circuits/dco_core.sp` gives the count and the script reads it, so the trim needed no edit of the layout. The coarse switch nodes carry about 3.8 fF a unit against the 1.2 estimated, because the generator's MIM and the switch's fingers couple the two plates; this and the smaller fixed capacitor raise the largest coarse step at ss from 0.46 % on the schematic to 0.57 %, against the limit of 0.6 % (`doc/dco.md`).
+
+## Planted fault
+
+`tests/faults/layout_tank_shield.patch` is a deliberate test bug that the sign-off applies to a copy of the project. It draws a met3 shield beneath the `tankp` rail and straps it across the fixed capacitor to the `tankn` rail. LVS still matches, because the shield is wiring of `tankn`, but about 170 fF then couple the two sides of the tank, and the row `drawn_coverage` misses at every corner (-183, -194 and -209 MHz at tt, ss and ff in a trial of `signoff sim signoff/dco_core.toml dco_drawn` on the patched copy).
+
