@@ -16,7 +16,7 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) is drawn, and every bench that holds it simulates its extracted layout: Magic's extraction with its parallel fingers merged (`make extract`, `doc/dco_layout.md`). Every other block is simulated from its schematic. The figures come from `signoff run signoff/pll.toml` on 23 December 2026 on the tree of this README (RUNNAME). The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches (with the extracted core) and the jitter decks at the same corner. The column Source says whether a figure comes from the extracted layout (the DCO benches and the transistor loop), the schematic or the model.
+The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) is drawn, and every bench that holds it simulates its extracted layout: Magic's extraction with its parallel fingers merged (`make extract`, `doc/dco_layout.md`). Every other block is simulated from its schematic. The figures come from `signoff run signoff/pll.toml` in the `.ci/run` made on 23 December 2026 on a clean clone of commit ef1087b, with an empty HOME and `shared/` read-only beside it. That run drew and extracted the core, passed `signoff run signoff/dco_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, `drawn_coverage` and its planted layout fault) and ended `signoff run signoff/pll.toml` SIGNOFF OPEN, with only the pending rows open. The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches (with the extracted core) and the jitter decks at the same corner. The column Source says whether a figure comes from the extracted layout (the DCO benches and the transistor loop), the schematic or the model.
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -105,19 +105,20 @@ Each block's own document in `doc/` gives its sizes, bench and results: `dco.md`
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the clean-clone sign-off run of commit f4e71ca, with four simulations at once on 8 cores (`.ci/run` gives `signoff run -j 4`).
+Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the clean-clone `.ci/run` of commit ef1087b, with four simulations at once on 8 cores (`.ci/run` gives `signoff run -j 4`). Every bench that holds the DCO simulates the merged extraction of the drawn core.
 
 | Bench | What it measures | tt | ss | ff |
 |---|---|---|---|---|
-| `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, two held cycles and 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 13.9 min | 13.3 min | 15.1 min |
-| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0, 128 and 255 in one ngspice, with the settling fitted | 4.2 min | 4.1 min | 4.2 min |
-| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 3.0 min | 3.1 min | 3.7 min |
-| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 4.8 min | 4.8 min | 5.2 min |
-| `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search from the samples' offset to 0.25 ps, 20 mismatch samples | 6.4 min | 5.4 min | 6.8 min |
-| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 5.6 min | 5.6 min | 5.4 min |
+| `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, two held cycles and 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 12.4 min | 11.7 min | 14.1 min |
+| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0, 128 and 255 in one ngspice, with the settling fitted | 3.0 min | 2.9 min | 3.0 min |
+| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 2.5 min | 2.5 min | 3.3 min |
+| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 4.3 min | 4.4 min | 3.8 min |
+| `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search from the samples' offset to 0.25 ps, 20 mismatch samples | 3.7 min | 3.9 min | 3.8 min |
+| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 4.3 min | 4.5 min | 4.5 min |
+| `dco_drawn`: benches/dco_drawn.sp, .py (`signoff/dco_core.toml`) | both band ends of the drawn core alone, with the coil, bias and buffer loads | 0.12 min | 0.13 min | 0.11 min |
 | `logic`: benches/logic.py | 12 cocotb cases around a phase-domain plant | about 1.3 min, no corner | | |
 
-The whole `.ci/run` took 36 min 2 s of wall time and 123 CPU-minutes (7,316 s user and 74 s system, `/usr/bin/time -v`), within the budget of 150; the run of commit 02d0d73 took 177. It ended SIGNOFF OPEN. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. The benches above add up to 115 CPU-minutes, and the tests, the set-up, the logic bench and the detector's parsing take the rest. What cut the CPU, and the check of each change against the run of 02d0d73:
+The whole `.ci/run` took 29 min 50 s of wall time and 100 CPU-minutes (5,941 s user and 73 s system, `/usr/bin/time -v`), within the budget of 150; the schematic run of commit f4e71ca took 123. It includes the drawing, Magic's extraction, DRC, LVS and the planted layout fault, which take under two minutes. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. On Magic's own netlist, with a device for every finger, a DCO deck runs about 6 times slower than on the merged one. What cut the CPU of the schematic sign-off before it, and the check of each change against the run of 02d0d73:
 
 | Change | CPU saved | Check |
 |---|---|---|

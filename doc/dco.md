@@ -66,7 +66,7 @@ The copy renames `dco_core`, `coarse_bank` and `coarse_bit` to `dco_core_wired`,
 
 ## Drawn core
 
-The extracted core has 148 fixed-capacitor fingers a side: the first drawing, with 172, put coarse 0 at fine 128 near 3.23 GHz at ff, below the band search's 3.2833 GHz, because its tank carried about 180 fF a side more than the wire estimates (`doc/dco_layout.md` gives the extracted capacitance of every node against its estimate). The table sets the sign-off figures on the extracted layout beside those of the schematic before the estimates (755 fixed units of 1 um, 20 fF of wiring a side), which come from the clean-clone sign-off of commit f4e71ca. The extracted figures come from `signoff run signoff/pll.toml` on 23 December 2026, with `dco_core` simulated from `build/extracted/dco_core_merged.spice` (`make extract`: Magic's extraction with its parallel fingers merged) and every other block from its schematic.
+The extracted core has 148 fixed-capacitor fingers a side: the first drawing, with 172, put coarse 0 at fine 128 near 3.23 GHz at ff, below the band search's 3.2833 GHz, because its tank carried about 180 fF a side more than the wire estimates (`doc/dco_layout.md` gives the extracted capacitance of every node against its estimate). The table sets the sign-off figures on the extracted layout beside those of the schematic before the estimates (755 fixed units of 1 um, 20 fF of wiring a side), which come from the clean-clone sign-off of commit f4e71ca. The extracted figures come from `signoff run signoff/pll.toml` in the clean-clone `.ci/run` of commit ef1087b on 23 December 2026, with `dco_core` simulated from `build/extracted/dco_core_merged.spice` (`make extract`: Magic's extraction with its parallel fingers merged) and every other block from its schematic.
 
 | Figure | Limit | Schematic tt / ss / ff | Extracted layout tt / ss / ff |
 |---|---|---|---|
@@ -82,9 +82,11 @@ The extracted core has 148 fixed-capacitor fingers a side: the first drawing, wi
 | Largest carry kick (ps) | at most 0.3 | 0.014 / 0.008 / 0.033 | 0.060 / 0.038 / 0.099 |
 | Start-up loop gain | at least 2 | 3.39 / 2.37 / 4.16 | 3.34 / 2.35 / 4.13 |
 | Phase noise at 1 MHz, estimate (dBc/Hz) | at most -105 | -117.3 / -117.4 / -115.0 | -119.8 / -118.4 / -119.6 |
-| CPU of dco_coarse, dco_fine, dco_noise (min) | | 4.2, 3.0, 4.8 at tt | 3.7, 3.1, 4.9 at tt |
+| CPU of dco_coarse, dco_fine, dco_noise (min) | | 4.2, 3.0, 4.8 at tt | 3.0, 2.5, 4.3 at tt |
 
 The band-search rows keep 44 and 47 MHz at ff, the corner that binds them, which is about 53 and 57 fF a side. The largest coarse step grew by about a fifth, because the fixed capacitor is smaller and each MIM unit's plates couple through the drawn wiring (about 3.8 fF a unit on each switch node against the 1.2 fF estimated); it stays under 0.6 % with 5 % to spare at ss. The fine steps hardly move, since the fine unit and the coil set them. The carry kick rose with the fine lines' wiring but stays a third of its limit. The phase noise improved by 1 to 4.6 dB because the tail gate filter now works (`doc/failures/dco-filter-gate.md`), not because of the layout. The phase noise is an estimate from simulated sensitivities and device noise.
+
+The loop's gains were set for a fine step near 285 kHz, and the extracted steps lie where the schematic's did, so the gains stand. The loop bench checks them on the extracted core itself: its model, which steps through the fine map that the loop's own deck measures, agrees with the transistors within 1.06, 3.58 and 0.98 % of the step at tt, ss and ff.
 
 The merged netlist runs about 6 times faster than Magic's flat one, which holds a device for every finger. Merging reads about 0.4 % lower in frequency, because Magic puts each fine cell's whole tank-side diffusion on one finger, behind that finger's source resistance, where the merge spreads it over the fingers as the schematic does (`doc/failures/dco-drawn-lumped-junction.md`).
 

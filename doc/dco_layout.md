@@ -69,7 +69,7 @@ The script needs `layout/banks.py`; `python3 layout/dco_core.py --no-banks` draw
 
 ## Results
 
-`signoff run signoff/dco_core.toml` passes DRC (no error in Magic's full rules or in the kit's KLayout deck), LVS (sizes within 1%), the extraction and the row `drawn_coverage`, and its planted layout fault is caught (Planted fault, below). The run that made the figures is named in the README's results.
+`signoff run signoff/dco_core.toml` passes DRC (no error in Magic's full rules or in the kit's KLayout deck), LVS (sizes within 1%), the extraction and the row `drawn_coverage`, and its planted layout fault is caught (Planted fault, below). It did so in the clean-clone `.ci/run` of commit ef1087b on 23 December 2026, where `dco_core.area_um2` is 24,462 um².
 
 The table compares the extracted layout with 148 fixed-capacitor fingers a side (`make extract`, Magic's capacitance to `vss` and to every other net, summed per node) with the wire estimates that the schematic runs carry. The block figures for the tank come from each block extracted alone with its piece of the rails.
 
