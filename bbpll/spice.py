@@ -260,6 +260,14 @@ def wired_text(parts, wires_text):
     return "\n".join(out)
 
 
+def netlist_parts(setting):
+    """Subcircuits of the setting's netlist, read once a setting."""
+    if "parts" not in setting:
+        with open(setting["netlist"]) as handle:
+            setting["parts"] = subcircuits(handle.read())
+    return setting["parts"]
+
+
 def core(setting):
     """Where the benches take dco_core from, decided once a setting from what the sign-off netlist holds.
 
@@ -271,8 +279,7 @@ def core(setting):
     """
     if "core" in setting:
         return setting["core"]
-    with open(setting["netlist"]) as handle:
-        given = subcircuits(handle.read())
+    given = netlist_parts(setting)
     if CORE in given and not any(instance_model(line) and instance_model(line).lower() == "coarse_bank"
                                  for line in given[CORE][2]):
         found = {"kind": "extracted", "name": given[CORE][0], "include": "", "nets": nets_of(given[CORE][2])

@@ -109,8 +109,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"dco_drawn failed: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    spice.main_guard(main)

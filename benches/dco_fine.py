@@ -455,9 +455,8 @@ def bank_elements(setting, swing, seed=None):
     folder = os.path.join(setting["dir"], f"fine_bank_{tag}")
     setup = f".include {header_file(setting, seed)}\n.include {setting['netlist']}\n.include {corners.kit_cells()}\n"
     # The drawn core's extraction is flat, so the bank alone comes from its schematic there
-    with open(setting["netlist"]) as handle:
-        if not re.search(r"^\.subckt\s+fine_bank\s", handle.read(), re.M | re.I):
-            setup += f".include {os.path.join(ROOT, 'circuits', 'fine_bank.sp')}\n"
+    if "fine_bank" not in spice.netlist_parts(setting):
+        setup += f".include {os.path.join(ROOT, 'circuits', 'fine_bank.sp')}\n"
     values = {"vcm": f"{swing['vcm']:.4f}", "amp": f"{swing['amp']:.4f}", "freq": f"{swing['freq']:.6e}",
               "cm2": f"{swing['cm2']:.4f}", "phase": f"{swing['phase']:.2f}", "cycles": BANK_CYCLES}
     cpu = run_deck(BANK_DECK, folder, setup, values)
