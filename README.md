@@ -118,7 +118,7 @@ Each bench is a plain ngspice deck under `benches/` that you can run by hand; it
 | `dco_drawn`: benches/dco_drawn.sp, .py (`signoff/dco_core.toml`) | both band ends of the drawn core alone, with the coil, bias and buffer loads | 0.12 min | 0.13 min | 0.11 min |
 | `logic`: benches/logic.py | 12 cocotb cases around a phase-domain plant | about 1.3 min, no corner | | |
 
-The whole `.ci/run` took 29 min 50 s of wall time and 100 CPU-minutes (5,941 s user and 73 s system, `/usr/bin/time -v`), within the budget of 150; the schematic run of commit f4e71ca took 123. It includes the drawing, Magic's extraction, DRC, LVS and the planted layout fault, which take under two minutes. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. On Magic's own netlist, with a device for every finger, a DCO deck runs about 6 times slower than on the merged one. What cut the CPU of the schematic sign-off before it, and the check of each change against the run of 02d0d73:
+The whole `.ci/run` took 29 min 50 s of wall time and 100 CPU-minutes (5,941 s user and 73 s system, `/usr/bin/time -v`), within the budget of 150; the schematic run of commit f4e71ca took 123. A second clean-clone `.ci/run`, of commit 0faa022, which reads the netlist's subcircuits once a setting and changes no figure, gave every sign-off figure the same in 35 min 38 s and 121 CPU-minutes (7,192 s user and 81 s system): the same decks took longer on the machine that day, the loop 16.4, 16.1 and 17.1 minutes a corner, under its 20. It includes the drawing, Magic's extraction, DRC, LVS and the planted layout fault, which take under two minutes. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. On Magic's own netlist, with a device for every finger, a DCO deck runs about 6 times slower than on the merged one. What cut the CPU of the schematic sign-off before it, and the check of each change against the run of 02d0d73:
 
 | Change | CPU saved | Check |
 |---|---|---|
