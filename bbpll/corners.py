@@ -10,6 +10,15 @@ CORNERS = {
     "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "coil_q": 12, "rescap": "low"},
 }
 
+# Crossings of the specification's ranges, for standalone runs only; the coil's Q follows the temperature
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "coil_q": 12, "rescap": "high"},
+    "ff_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125, "coil_q": 10, "rescap": "low"},
+    "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 125, "coil_q": 10, "rescap": "low"},
+    "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "coil_q": 12, "rescap": "high"},
+}
+CORNERS.update(CROSSINGS)
+
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")

@@ -12,9 +12,12 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from bbpll import corners, spice  # noqa: E402
-from bbpd_measure import offset_from_sweep, read_search, window_about_change  # noqa: E402
+from bbpd_measure import (decisions_of, latency_from_decisions, offset_from_sweep, read_latency,  # noqa: E402
+                          read_search, window_about_change)
 
 DECK = os.path.join(ROOT, "benches", "bbpd.sp")
+LATENCY_DECK = os.path.join(ROOT, "benches", "bbpd_latency.sp")
+LATENCY = "bbpd_latency.txt"
 SEARCH = "bbpd_search.txt"
 EDGES = "bbpd_edges.txt"
 # the deck's output under signoff
@@ -66,9 +69,9 @@ def report(values):
     print(f"runs = {values['runs']}")
 
 
-def deck_for(setting, params=None):
+def deck_for(setting, params=None, deck=DECK):
     """The plain deck with the setting's models and cells in place of its own."""
-    with open(DECK) as handle:
+    with open(deck) as handle:
         lines = handle.read().split("\n")
     kept = [line for line in lines[1:] if not re.match(r"(?i)\s*\.(lib|include)\s", line)]
     includes = [f".include {setting['header']}", f".include {setting['netlist']}", f".include {corners.kit_cells()}"]
@@ -99,6 +102,24 @@ def offset_and_window(setting, params=None):
     return values["offset"] * 1e12, values["window"] * 1e12, values["tau"] * 1e12
 
 
+def latency(setting, params=None):
+    """Run the latency deck; returns the logic edges from the deciding edge to the one that takes the decision."""
+    folder = os.path.join(setting["dir"], "bbpd_latency")
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "bbpd_latency.sp")
+    with open(path, "w") as handle:
+        handle.write(deck_for(setting, params, LATENCY_DECK))
+    result = os.path.join(folder, LATENCY)
+    if os.path.exists(result):
+        os.remove(result)
+    spice.log(f"bbpd: {setting['corner']}, reading dec at the logic's edges")
+    cpu = spice.finish(spice.start(path), MINUTES * 60)
+    delays, levels = read_latency(result)
+    cycles = latency_from_decisions(delays, decisions_of(levels))
+    setting["bbpd_latency"] = {"latency_cycles": cycles, "cpu": cpu}
+    return cycles
+
+
 def mismatch_setting(corner, seed, folder):
     """A setting whose header draws one mismatch sample, for runs outside signoff."""
     setting = spice.setting(corner, folder)
@@ -118,6 +139,7 @@ def main():
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="deck parameter")
     parser.add_argument("--search", default=SEARCH, help="file that the deck wrote, in the run folder")
     parser.add_argument("--log", default=RUN_LOG, help="the deck's output, in the run folder")
+    parser.add_argument("--latency", action="store_true", help="run the latency deck instead of the offset search")
     args = parser.parse_args()
 
     if args.post:
@@ -134,6 +156,11 @@ def main():
     os.makedirs(folder, exist_ok=True)
     setting = mismatch_setting(args.corner, args.seed, folder) if args.seed else spice.setting(args.corner, folder)
     params = dict(item.split("=", 1) for item in args.set)
+    if args.latency:
+        latency(setting, params)
+        print(f"latency_cycles = {setting['bbpd_latency']['latency_cycles']}")
+        print(f"cpu_s = {setting['bbpd_latency']['cpu']:.1f}")
+        return
     offset_and_window(setting, params)
     report(setting["bbpd"])
     print(f"ref_rise_ps = {setting['bbpd']['ref_rise'] * 1e12:.1f}")

@@ -104,3 +104,67 @@ def window_about_change(delays, decs, resolve, available, span=2e-12, grid=201):
         raise ValueError("resolution time does not grow toward the offset")
     _, tau, intercept, change = best
     return tau, 2 * np.exp((intercept - available) / tau), change
+
+
+def read_latency(path):
+    """Pin delays and dec levels that benches/bbpd_latency.sp wrote, one cycle a line."""
+    if not os.path.exists(path):
+        raise ValueError(f"no latency file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != ["ref_edge_s", "delay_s", "logic_edge_s", "dec_fraction"]:
+        raise ValueError(f"{path}: no header line")
+    if lines[-1] != ["done"]:
+        raise ValueError(f"{path}: the run did not finish")
+    try:
+        rows = np.array([[float(word) for word in words] for words in lines[1:-1]])
+    except ValueError:
+        raise ValueError(f"{path}: unreadable line") from None
+    if rows.ndim != 2 or rows.shape[1] != 4 or not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: garbled lines")
+    ref_edges, delays, logic_edges, levels = rows.T
+    if np.any(np.diff(ref_edges) <= 0) or np.any(logic_edges <= ref_edges):
+        raise ValueError(f"{path}: edges out of order")
+    if np.any(logic_edges[:-1] >= ref_edges[1:]):
+        raise ValueError(f"{path}: a logic edge falls after the next reference edge")
+    if np.any(np.abs(delays) > 1e-9):
+        raise ValueError(f"{path}: a pin delay over 1 ns")
+    return delays, levels
+
+
+def decisions_of(levels, low=0.1, high=0.9):
+    """dec levels as a fraction of the supply, read as decisions; a level between low and high fails."""
+    levels = np.asarray(levels, dtype=float)
+    if np.any((levels > low) & (levels < high)) or not np.all(np.isfinite(levels)):
+        raise ValueError(f"dec between levels at a logic edge: {np.round(levels, 3).tolist()}")
+    return levels >= high
+
+
+def latency_from_decisions(delays, decisions, most=3, margin=5e-12):
+    """Logic edges from the reference edge that decided to the first logic edge that reads the decision.
+
+    delays are div minus ref at the detector's pins, one a cycle, so a positive delay
+    (div lags) should give dec high; decisions are dec read at the logic's edge of each
+    cycle. Every latency from 0 to most is tried on the same cycles, from cycle most on,
+    and exactly one must match every one of them.
+    """
+    delays = np.asarray(delays, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if delays.ndim != 1 or delays.shape != decisions.shape:
+        raise ValueError("need one delay and one decision a cycle")
+    if len(delays) < most + 4:
+        raise ValueError(f"{len(delays)} cycles, too few for latencies up to {most}")
+    if np.any(np.abs(delays) < margin):
+        raise ValueError(f"a pin delay within {margin * 1e12:g} ps of zero gives no certain decision")
+    expected = delays > 0
+    n = len(delays)
+    reads = decisions[most:]
+    shifted = {latency: expected[most - latency:n - latency] for latency in range(most + 1)}
+    for a in range(most + 1):
+        for b in range(a + 1, most + 1):
+            if np.array_equal(shifted[a], shifted[b]):
+                raise ValueError(f"the sign pattern can't tell latency {a} from {b}")
+    matches = [latency for latency, signs in shifted.items() if np.array_equal(reads, signs)]
+    if len(matches) != 1:
+        raise ValueError(f"decisions {reads.astype(int).tolist()} follow the sign pattern at no single latency")
+    return matches[0]

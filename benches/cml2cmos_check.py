@@ -124,8 +124,8 @@ def parse(text):
     return values
 
 
-def run(corner, amp, freq, label):
-    folder = os.path.join("/tmp/div", f"cml2cmos_{label}")
+def run(corner, amp, freq, label, base="/tmp/div"):
+    folder = os.path.join(base, f"cml2cmos_{label}")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -188,12 +188,14 @@ def main():
     parser.add_argument("--amp", type=float, default=0.6)
     parser.add_argument("--freq", type=float, default=FREQ)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--dir", default="/tmp/div", help="folder of the run folders")
     args = parser.parse_args()
-    jobs = [(c, args.amp, args.freq, f"{c}_{args.amp:g}_{args.freq / 1e9:g}") for c in args.corners]
+    jobs = [(c, args.amp, args.freq, f"{c}_{args.amp:g}_{args.freq / 1e9:g}", os.path.abspath(args.dir))
+            for c in args.corners]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda j: run(*j), jobs))
     failed = False
-    for (corner, _, _, label), f in zip(jobs, results):
+    for (corner, _, _, label, _), f in zip(jobs, results):
         print(f"corner {label}")
         for key, value in f.items():
             print(f"  {key} = {value:.4g}")

@@ -246,11 +246,13 @@ def main():
     parser.add_argument("--codes", default=None, help="first and last coarse code, for a partial sweep (for example 0,3)")
     parser.add_argument("--hand", default=None, help="write the run folder of one code pair (for example 16,128) and stop")
     parser.add_argument("--step", type=float, default=STEP * 1e12, help="largest time step in ps")
+    parser.add_argument("--stop", type=float, default=STOP * 1e9, help="end of each run in ns")
     args = parser.parse_args()
     setting = spice.setting(args.corner, args.folder)
     if args.hand:
         coarse, fine = (int(value) for value in args.hand.split(","))
-        folder = write_run(setting, [(coarse, fine)], f"c{coarse}_f{fine}", step=args.step * 1e-12)
+        folder = write_run(setting, [(coarse, fine)], f"c{coarse}_f{fine}", stop=args.stop * 1e-9,
+                           step=args.step * 1e-12)
         init = os.environ.get("SPICE_USERINIT_DIR")
         prefix = f"SPICE_USERINIT_DIR={init} " if init else ""
         spice.log(f"run it with: cd {folder} && {prefix}ngspice -b dco_coarse.sp")
@@ -263,7 +265,7 @@ def main():
               f"run folder {setting['dir']}")
 
     pairs = [(code, fine) for code in codes for fine in FINE_ENDS + ((128,) if code in MID_CODES else ())]
-    found, cpu = run(setting, pairs, "sweep", step=args.step * 1e-12)
+    found, cpu = run(setting, pairs, "sweep", stop=args.stop * 1e-9, step=args.step * 1e-12)
     bands = {code: {} for code in codes}
     for (code, fine), values in found.items():
         bands[code][fine] = values["freq"]

@@ -781,6 +781,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--skip-pushing", action="store_true")
+    parser.add_argument("--startup-only", action="store_true", help="measure the start-up gain and stop")
     parser.add_argument("--step-ps", type=float, default=STEP_PS,
                         help="maximum time step of the nominal run and the run with kicks")
     parser.add_argument("--push-step-ps", type=float, default=PUSH_STEP_PS, help="maximum time step of the pushing runs")
@@ -800,6 +801,12 @@ def main():
         gains[coarse], seconds = startup(setting, coarse)
         cpu += seconds
     worst = worst_gain(gains)
+    if args.startup_only:
+        print(f"startup_gain = {worst['gain']:.6g}")
+        for coarse in STARTUP_CODES:
+            print(f"startup_gain_c{coarse} = {gains[coarse]['gain']:.6g}")
+        print(f"cpu_s = {cpu:.6g}", flush=True)
+        return
     nominal, seconds = nominal_run(setting, *CODE)
     cpu += seconds
     found = sources(setting, nominal=nominal)

@@ -95,8 +95,13 @@ def measure_blocks(setting):
     kicks = block_figures.carry_kicks(fine_bench.carry_kicks(setting, band))
     part("fine")
 
-    offset, window, tau = spice.load_bench("bbpd").offset_and_window(setting)
+    detector = spice.load_bench("bbpd")
+    offset, window, tau = detector.offset_and_window(setting)
     part("detector_offset")
+
+    latency = detector.latency(setting)
+    log(f"detector latency {latency} reference cycles")
+    part("detector_latency")
 
     noise = spice.load_bench("dco_noise").sources(setting, quick=True)
     part("dco_noise")
@@ -107,7 +112,7 @@ def measure_blocks(setting):
     blocks = block_figures.Blocks(
         corner=setting["corner"], coarse_hz={int(c): float(f) for c, f in coarse.items()}, band=band,
         fine_hz={int(c): float(f) for c, f in fine.items()}, carry_kicks_ps=kicks,
-        offset_ps=float(offset), window_ps=float(window), tau_ps=float(tau),
+        offset_ps=float(offset), window_ps=float(window), tau_ps=float(tau), latency_cycles=int(latency),
         pn_1mhz_dbc=float(noise["pn_1mhz_dbc"]), flicker_corner_hz=float(noise["flicker_corner_hz"]),
         refbuf_jitter_ps=jitter["refbuf_jitter_ps"], divider_jitter_ps=jitter["divider_jitter_ps"],
         detector_jitter_ps=jitter["detector_jitter_ps"], source=f"block benches at {setting['corner']}")
@@ -122,6 +127,7 @@ def block_lines(blocks):
         "fine_span_mhz": (f.max() - f.min()) / 1e6,
         "offset_ps": blocks.offset_ps,
         "window_ps": blocks.window_ps,
+        "latency_cycles": blocks.latency_cycles,
         "pn_1mhz_dbc": blocks.pn_1mhz_dbc,
         "flicker_corner_khz": blocks.flicker_corner_hz / 1e3,
         "carry_kick_max_ps": max((abs(k) for k in blocks.carry_kicks_ps.values()), default=0.0),

@@ -30,6 +30,8 @@ class Blocks:
     offset_ps: float = 0.0
     window_ps: float = 0.0
     tau_ps: float = 0.0
+    # logic edges from the deciding edge to the one that takes the decision, measured, never defaulted
+    latency_cycles: int = None
     pn_1mhz_dbc: float = -118.0
     flicker_corner_hz: float = 0.0
     # measured at the corner, never defaulted: a missing one fails check()
@@ -60,6 +62,9 @@ class Blocks:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or not low <= value <= high:
                 raise BlockError(f"{name} = {value!r} is outside {low} to {high}")
+        if not isinstance(self.latency_cycles, int) or isinstance(self.latency_cycles, bool) \
+                or not 1 <= self.latency_cycles <= 4:
+            raise BlockError(f"latency_cycles = {self.latency_cycles!r} is not a measured latency of 1 to 4 cycles")
         # a device's noise is never exactly zero, so a zero jitter is a measurement that did not run
         for name in ("refbuf_jitter_ps", "divider_jitter_ps", "detector_jitter_ps"):
             if getattr(self, name) <= 0:
@@ -127,6 +132,7 @@ band = {blocks.band}
 offset_ps = {blocks.offset_ps!r}
 window_ps = {blocks.window_ps!r}
 tau_ps = {blocks.tau_ps!r}
+latency_cycles = {blocks.latency_cycles!r}
 
 [noise]
 pn_1mhz_dbc = {blocks.pn_1mhz_dbc!r}
@@ -159,6 +165,7 @@ def load(path):
             offset_ps=float(detector["offset_ps"]),
             window_ps=float(detector["window_ps"]),
             tau_ps=float(detector["tau_ps"]),
+            latency_cycles=detector["latency_cycles"],
             pn_1mhz_dbc=float(noise["pn_1mhz_dbc"]),
             flicker_corner_hz=float(noise["flicker_corner_hz"]),
             refbuf_jitter_ps=float(noise["refbuf_jitter_ps"]),
@@ -217,5 +224,5 @@ def budget_case(corner="tt", step_hz=312e3, coarse_step=0.0045, band_hz=F_TARGET
     coarse = {c: band_hz * (1 + coarse_step) ** (16 - c) for c in range(32)}
     fine = {c: band_hz - (c - 128) * step_hz for c in [0] + [1 << k for k in range(FINE_BITS)] + [255]}
     return Blocks(corner=corner, coarse_hz=coarse, band=16, fine_hz=fine, offset_ps=1.0, window_ps=0.1,
-                  tau_ps=47.0, pn_1mhz_dbc=-118.0, flicker_corner_hz=0.0, refbuf_jitter_ps=0.15,
-                  divider_jitter_ps=0.15, detector_jitter_ps=0.1, source="budget").check()
+                  tau_ps=47.0, latency_cycles=1, pn_1mhz_dbc=-118.0, flicker_corner_hz=0.0,
+                  refbuf_jitter_ps=0.15, divider_jitter_ps=0.15, detector_jitter_ps=0.1, source="budget").check()

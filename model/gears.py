@@ -55,7 +55,7 @@ def gear_map(plant, regs, gear, cycles=8192, seed=1):
     sigma = float(np.std(record.comparator[SETTLE:]))
     code = plant.lock_code()
     kp, ki = regs.kp[gear] / ONE, regs.ki[gear] / ONE
-    return linear.loop_map(sigma, plant.gain_ps(code), kp, ki)
+    return linear.loop_map(sigma, plant.gain_ps(code), kp, ki, latency=plant.latency_cycles)
 
 
 @dataclass

@@ -55,6 +55,8 @@ class Plant:
     offset_ps: float
     window_ps: float
     noise: Noise
+    # logic edges from a decision's edge to the edge whose filter step takes it
+    latency_cycles: int = 1
 
     @property
     def period_ps(self):
@@ -83,7 +85,7 @@ def plant_of(blocks, error=0.0, noise=None, offset=True):
     table = np.array([bits(c) for c in range(FINE_CODES)])
     kick = table @ bit_kicks(blocks.carry_kicks_ps)
     return Plant(f, kick, blocks.offset_ps if offset else 0.0, blocks.window_ps if offset else 0.0,
-                 noise_of(blocks) if noise is None else noise)
+                 noise_of(blocks) if noise is None else noise, blocks.latency_cycles)
 
 
 def ideal_plant(step_hz=-312e3, error=0.0, noise=None, centre=FINE_CODES // 2):

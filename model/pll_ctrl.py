@@ -82,7 +82,7 @@ class FreqCounter:
 class BandSearch:
     """band_search: codes 0 and 31 first, then halving, then the nearer band."""
 
-    IDLE, SETTLING, COUNTING = range(3)
+    IDLE, SETTLING, COUNTING, CHOOSING = range(4)
     TOP, BOTTOM, MIDDLE = range(3)
 
     def __init__(self, coarse_reset=16):
@@ -104,6 +104,11 @@ class BandSearch:
                 self.count_start, self.phase = 1, self.COUNTING
             else:
                 self.timer -= 1
+        elif self.phase == self.CHOOSING:
+            # a cycle after the last count, from the registered bracket
+            nearer_low = self.count_low - TARGET <= TARGET - self.count_high
+            self.coarse = self.low if nearer_low else self.high
+            self.busy, self.done, self.phase = 0, 1, self.IDLE
         elif count_done:
             self.timer, self.phase = SETTLE - 1, self.SETTLING
             if self.step == self.TOP:
@@ -124,9 +129,7 @@ class BandSearch:
                 if self.high - self.low > 1:
                     self.coarse = (self.low + self.high) >> 1
                 else:
-                    nearer_low = self.count_low - TARGET <= TARGET - self.count_high
-                    self.coarse = self.low if nearer_low else self.high
-                    self.busy, self.done, self.phase = 0, 1, self.IDLE
+                    self.phase = self.CHOOSING
 
 
 class Align:
@@ -188,7 +191,7 @@ class Align:
 class AidedStart:
     """aided_start: half beats at base - offset and base + offset, then the corrected code."""
 
-    IDLE, FAST, SLOW, PREPARE, DIVIDE, WAIT = range(6)
+    IDLE, FAST, SLOW, PREPARE, SCALE, DIVIDE, WAIT = range(7)
 
     def __init__(self, base=MID):
         self.base = base
@@ -197,6 +200,7 @@ class AidedStart:
         self.settle = self.timer = 0
         self.fast = self.slow = 0
         self.dividend = self.remainder = self.quotient = self.bits = 0
+        self.product_low = self.product_middle = self.product_high = 0
         self.fine = base
         self.load_value = (base << FRAC) | 0x80
         self.busy = self.done = 0
@@ -262,7 +266,15 @@ class AidedStart:
                 else:
                     self.slow, self.phase = timer, self.PREPARE
         elif self.phase == self.PREPARE:
-            self.dividend = (2 * offset * abs(self.slow - self.fast)) & 0xFFFFF
+            # the product takes two edges: digit products, then their sum
+            half_diff = abs(self.slow - self.fast)
+            self.product_low = offset * (half_diff & 0xF)
+            self.product_middle = offset * ((half_diff >> 4) & 0xF)
+            self.product_high = offset * (half_diff >> 8)
+            self.phase = self.SCALE
+        elif self.phase == self.SCALE:
+            product = (self.product_high << 8) + (self.product_middle << 4) + self.product_low
+            self.dividend = (2 * product) & 0xFFFFF
             self.remainder = self.quotient = 0
             self.bits, self.phase = 19, self.DIVIDE
         elif self.phase == self.DIVIDE:

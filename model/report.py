@@ -10,7 +10,7 @@ def log(message):
     print(message, flush=True)
 
 
-def figures(blocks, regs, starts=200, relocks=100, fallback_starts=100):
+def figures(blocks, regs, starts=200, relocks=100, fallback_starts=100, fallback_relocks=50):
     """Run the model on one corner's block figures; returns figures by name."""
     started_all = time.process_time()
     out = {}
@@ -75,6 +75,15 @@ def figures(blocks, regs, starts=200, relocks=100, fallback_starts=100):
     out["relock_band_searches"] = relock.band_searches
     out["relock_losses"] = relock.losses
     log(f"relock, {relock.starts} steps, done in {time.process_time() - started:.1f} s of CPU")
+
+    # relock in the fallback
+    started = time.process_time()
+    relock = scenarios.relock(blocks, regs, count=fallback_relocks, fallback=True)
+    out["relock_fallback_us"] = relock.worst_us
+    out["relock_fallback_median_us"] = relock.median_us
+    out["relock_fallback_unsettled"] = relock.unsettled
+    out["relock_fallback_band_searches"] = relock.band_searches
+    log(f"relock in the fallback, {relock.starts} steps, done in {time.process_time() - started:.1f} s of CPU")
 
     # jitter: noise-driven runs, and noiseless runs whose jitter is the limit cycle alone
     started = time.process_time()

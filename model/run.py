@@ -47,13 +47,13 @@ def simulate(controller, plant, cycles, phase_ps=0.0, rng=None, ref_period_ps=T_
     decisions = np.empty(cycles, dtype=int)
     comparator = np.empty(cycles)
 
+    latency = plant.latency_cycles
     phase = phase_ps
     out = 0.0
-    dec = None
     code_before = None
     for n in range(cycles):
-        # filter takes the decision of the last edge
-        code = controller.edge(dec)
+        # filter takes the decision of latency edges before
+        code = controller.edge(int(decisions[n - latency]) if n >= latency else None)
 
         # decide on this edge
         x = wrap(phase + div[n] - ref[n] - offset + det[n])

@@ -59,15 +59,17 @@ def lock(blocks, regs, fallback=False, count=200, cycles=None, seed=11):
     return summary(times, cycles, searches, losses)
 
 
-def relock(blocks, regs, count=100, before=600, after=1500, seed=21):
-    """Relock after a 0.1% step of the reference, from a loop locked with gears."""
+def relock(blocks, regs, count=100, before=None, after=None, seed=21, fallback=False):
+    """Relock after a 0.1% step of the reference, from a loop locked with gears or in the fallback."""
+    before = before or (1500 if fallback else 600)
+    after = after or (10000 if fallback else 1500)
     rng = np.random.default_rng(seed)
     times, searches, losses = [], 0, 0
     for k in range(count):
         sign = 1.0 if k % 2 == 0 else -1.0
         step_at = before + int(rng.integers(0, 64))
         plant = plants.plant_of(blocks)
-        controller = sequencer.Sequencer(copy.deepcopy(regs))
+        controller = sequencer.Sequencer(copy.deepcopy(regs), fallback)
         record = run.simulate(controller, plant, step_at + after, rng.uniform(0.0, START_PHASE_PS),
                               np.random.default_rng(seed * 1000 + k),
                               ref_period_ps=T_REF_PS / (1 + sign * REF_STEP), step_at=step_at)

@@ -20,12 +20,27 @@ module align #(
 
     phase_t     phase;
     logic       first_trial, first_dec, timer;
-    logic [4:0] low, high, middle, low_new, high_new;
+    logic [4:0] low, high, middle;
+    logic [4:0] low_new [2];
+    logic [4:0] high_new [2];
+    logic [4:0] preset_new [2];
+    logic       last [2];
 
-    // bracket after a trial
+    // bracket after a trial, for either decision
     assign middle = 5'((6'(low) + 6'(high)) >> 1);
-    assign low_new = (dec == first_dec) ? middle : low;
-    assign high_new = (dec == first_dec) ? high : middle;
+
+    for (genvar d = 0; d < 2; d++) begin : decision
+        logic [4:0] centre;
+
+        assign low_new[d] = (d == 1) == first_dec ? middle : low;
+        assign high_new[d] = (d == 1) == first_dec ? high : middle;
+        assign centre = 5'((6'(low_new[d]) + 6'(high_new[d])) >> 1);
+        assign last[d] = !(high_new[d] - low_new[d] > 5'd1);
+
+        // keep the preset whose edge lags
+        assign preset_new[d] = last[d] ? (first_dec ? FIRST - low_new[d] : FIRST + high_new[d])
+                                       : (first_dec ? FIRST - centre : FIRST + centre);
+    end
 
     // Each trial holds the divider for two edges, releases it at an edge r and
     // reads at r+2 the detector's decision taken at r+1.
@@ -80,16 +95,11 @@ module align #(
                             first_dec   <= dec;
                             preset      <= dec ? FIRST - 5'd8 : FIRST + 5'd8;
                         end else begin
-                            low  <= low_new;
-                            high <= high_new;
-                            if (high_new - low_new > 5'd1) begin
-                                preset <= first_dec ? FIRST - 5'((6'(low_new) + 6'(high_new)) >> 1)
-                                                    : FIRST + 5'((6'(low_new) + 6'(high_new)) >> 1);
-                            end else begin
-                                // keep the preset whose edge lags
-                                preset <= first_dec ? FIRST - low_new : FIRST + high_new;
-                                phase  <= FINAL;
-                            end
+                            low    <= low_new[dec];
+                            high   <= high_new[dec];
+                            preset <= preset_new[dec];
+                            if (last[dec])
+                                phase <= FINAL;
                         end
                     end
 

@@ -18,7 +18,7 @@ module band_search #(
     output logic        fail
 );
 
-    typedef enum logic [1:0] {IDLE, SETTLING, COUNTING} phase_t;
+    typedef enum logic [1:0] {IDLE, SETTLING, COUNTING, CHOOSING} phase_t;
     typedef enum logic [1:0] {TOP, BOTTOM, MIDDLE} step_t;
 
     phase_t      phase;
@@ -71,6 +71,16 @@ module band_search #(
                         timer <= timer - 4'd1;
                     end
 
+                // Compare the two bands' distances a cycle after the last count,
+                // from the registered bracket, to keep the count off this path.
+                CHOOSING: begin
+                    // keep the nearer of the last two bands
+                    coarse <= (count_low - TARGET <= TARGET - count_high) ? low : high;
+                    busy   <= 1'b0;
+                    done   <= 1'b1;
+                    phase  <= IDLE;
+                end
+
                 default:
                     if (count_done) begin
                         timer <= SETTLE - 4'd1;
@@ -110,12 +120,7 @@ module band_search #(
                                 if (high_new - low_new > 5'd1) begin
                                     coarse <= 5'((6'(low_new) + 6'(high_new)) >> 1);
                                 end else begin
-                                    // keep the nearer of the last two bands
-                                    coarse <= (count_low_new - TARGET <= TARGET - count_high_new)
-                                              ? low_new : high_new;
-                                    busy   <= 1'b0;
-                                    done   <= 1'b1;
-                                    phase  <= IDLE;
+                                    phase <= CHOOSING;
                                 end
                             end
                         endcase

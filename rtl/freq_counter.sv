@@ -28,9 +28,13 @@ module freq_counter #(
         end
     end
 
-    // Gray code to binary
-    for (genvar i = 0; i < 16; i++)
-        assign now[i] = ^sync2[15:i];
+    // Gray code to binary, as a prefix in four levels
+    always_comb begin
+        now = sync2 ^ (sync2 >> 1);
+        now = now ^ (now >> 2);
+        now = now ^ (now >> 4);
+        now = now ^ (now >> 8);
+    end
 
     // window in the reference domain
     always_ff @(posedge clk or negedge rst_n) begin

@@ -15,9 +15,9 @@ module gear_ctrl #(
     input  logic [1:0] start_gear,
     input  logic       fallback,
     output logic [1:0] gear,
-    output logic       accumulate,
-    output logic       handover,
-    output logic       loss,
+    output logic [1:0] gear_next [2],
+    output logic [1:0] accumulate,
+    output logic [1:0] handover,
     output logic       locked,
     output logic       fine_rail
 );
@@ -30,30 +30,48 @@ module gear_ctrl #(
 
     logic [7:0] count, count_next;
     logic [8:0] count_inc;
-    logic [1:0] changes, changes_next;
-    logic [4:0] same, same_new;
+    logic [1:0] changes;
+    logic [1:0] changes_next [2];
+    logic [4:0] same;
+    logic [4:0] same_new [2];
+    logic [7:0] count_kept [2];
+    logic [1:0] changes_kept [2];
+    logic [4:0] same_kept [2];
+    logic [6:0] lock_next [2];
     logic       previous, fallback_q;
     logic [6:0] rail, lock;
-    logic       change, finished;
-    logic [1:0] gear_next;
+    logic       finished;
+    logic [1:0] loss;
 
     // decision history
-    always_comb begin
-        change = (same != 5'd0) && (dec != previous);
-        if ((same != 5'd0) && (dec == previous))
-            same_new = (same == LOSS_RUN) ? LOSS_RUN : same + 5'd1;
-        else
-            same_new = 5'd1;
-    end
+    function automatic logic [4:0] same_after(input logic d, input logic [4:0] same, input logic previous);
+        if ((same != 5'd0) && (d == previous))
+            return (same == LOSS_RUN) ? LOSS_RUN : same + 5'd1;
+        return 5'd1;
+    endfunction
 
-    assign loss = !fallback && (gear >= 2'd2) && (same_new == LOSS_RUN);
+    // Every register that follows dec is worked out for both decisions, so
+    // that dec only selects, because dec arrives half a cycle late.
+    for (genvar d = 0; d < 2; d++) begin : decision
+        assign same_new[d] = same_after(d == 1, same, previous);
+        assign loss[d] = !fallback && (gear >= 2'd2) && (same_new[d] == LOSS_RUN);
+
+        // restart the counts in a new gear
+        assign count_kept[d] = gear_next[d] != gear ? 8'd0 : count_next;
+        assign changes_kept[d] = gear_next[d] != gear ? 2'd0 : changes_next[d];
+        assign same_kept[d] = gear_next[d] != gear ? 5'd0 : same_new[d];
+
+        assign lock_next[d] = gear == 2'd3 && same_new[d] != LOSS_RUN
+                            ? ((lock == LOCK_CYCLES) ? lock : lock + 7'd1) : 7'd0;
+    end
 
     // end of the current gear
     assign count_inc = {1'b0, count} + 9'd1;
 
     always_comb begin
         count_next = count + 8'd1;
-        changes_next = changes;
+        changes_next[0] = changes;
+        changes_next[1] = changes;
         finished = 1'b0;
         case (gear)
             2'd0:
@@ -61,27 +79,32 @@ module gear_ctrl #(
                     finished = count_inc == {1'b0, length0};
                 end else begin
                     count_next = 8'd0;
-                    changes_next = changes + {1'b0, change};
+                    changes_next[0] = changes + {1'b0, (same != 5'd0) && previous};
+                    changes_next[1] = changes + {1'b0, (same != 5'd0) && !previous};
                 end
             2'd1: finished = count_inc == {1'b0, length1};
             2'd2: finished = count_inc == {1'b0, length2};
             default: count_next = 8'd0;
         endcase
 
-        accumulate = (gear == 2'd2) && ({1'b0, count} + WINDOW >= {1'b0, length2}) && !loss;
-        handover = (gear == 2'd2) && finished && !loss && (length2 >= 8'd16);
+        for (int d = 0; d < 2; d++) begin
+            accumulate[d] = (gear == 2'd2) && ({1'b0, count} + WINDOW >= {1'b0, length2}) && !loss[d];
+            handover[d] = (gear == 2'd2) && finished && !loss[d] && (length2 >= 8'd16);
 
-        if (fallback)
-            gear_next = 2'd3;
-        else if (fallback_q)
-            gear_next = 2'd1;
-        // gear 0 pulls a relock's frequency error in within a few cycles; gear 1 rang for microseconds
-        else if (loss)
-            gear_next = 2'd0;
-        else if (finished && gear != 2'd3)
-            gear_next = gear + 2'd1;
-        else
-            gear_next = gear;
+            if (!run)
+                gear_next[d] = fallback ? 2'd3 : start_gear;
+            else if (fallback)
+                gear_next[d] = 2'd3;
+            else if (fallback_q)
+                gear_next[d] = 2'd1;
+            // gear 0 pulls a relock's frequency error in within a few cycles; gear 1 rang for microseconds
+            else if (loss[d])
+                gear_next[d] = 2'd0;
+            else if (finished && gear != 2'd3)
+                gear_next[d] = gear + 2'd1;
+            else
+                gear_next[d] = gear;
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -96,7 +119,7 @@ module gear_ctrl #(
             lock     <= 7'd0;
         end else if (!run) begin
             fallback_q <= fallback;
-            gear     <= fallback ? 2'd3 : start_gear;
+            gear     <= gear_next[dec];
             count    <= 8'd0;
             changes  <= 2'd0;
             same     <= 5'd0;
@@ -104,30 +127,20 @@ module gear_ctrl #(
             rail     <= 7'd0;
             lock     <= 7'd0;
         end else begin
-            gear     <= gear_next;
+            gear     <= gear_next[dec];
             previous <= dec;
             fallback_q <= fallback;
 
-            // restart the counts in a new gear
-            if (gear_next != gear) begin
-                count   <= 8'd0;
-                changes <= 2'd0;
-                same    <= 5'd0;
-            end else begin
-                count   <= count_next;
-                changes <= changes_next;
-                same    <= same_new;
-            end
+            count    <= count_kept[dec];
+            changes  <= changes_kept[dec];
+            same     <= same_kept[dec];
 
             // rail and lock counts
             if (fine == 8'd0 || fine == 8'd255)
                 rail <= (rail == RAIL_CYCLES) ? rail : rail + 7'd1;
             else
                 rail <= 7'd0;
-            if (gear == 2'd3 && same_new != LOSS_RUN)
-                lock <= (lock == LOCK_CYCLES) ? lock : lock + 7'd1;
-            else
-                lock <= 7'd0;
+            lock <= lock_next[dec];
         end
     end
 

@@ -37,6 +37,16 @@ module pll_ctrl #(
     } state_t;
 
     localparam logic [7:0] MID = bbpll_pkg::MID_CODE;
+    localparam logic [1:0] GEAR_RESET = FALLBACK ? 2'd3 : START_GEAR;
+
+    function automatic logic [15:0] gain_reset(input logic integral);
+        case (GEAR_RESET)
+            2'd0: return integral ? bbpll_pkg::KI0 : bbpll_pkg::KP0;
+            2'd1: return integral ? bbpll_pkg::KI1 : bbpll_pkg::KP1;
+            2'd2: return integral ? KI2 : KP2;
+            default: return integral ? bbpll_pkg::KI3 : bbpll_pkg::KP3;
+        endcase
+    endfunction
 
     state_t      state;
     logic [1:0]  reset_sync;
@@ -46,6 +56,10 @@ module pll_ctrl #(
 
     logic [15:0] kp [4];
     logic [15:0] ki [4];
+    logic [15:0] kp_next [4];
+    logic [15:0] ki_next [4];
+    logic [1:0]  gear_next [2];
+    logic [15:0] gain_kp, gain_ki;
     logic [7:0]  length0, length1, length2;
     logic [1:0]  start_gear;
     logic        fallback, manual;
@@ -54,9 +68,12 @@ module pll_ctrl #(
     logic [7:0]  aid_offset;
     logic        reg_load;
 
-    logic        filter_load, accumulate, handover, loss;
+    logic        filter_load;
+    logic [1:0]  accumulate, handover;
     logic [15:0] filter_load_value, integ;
-    logic [7:0]  filter_fine, filter_fine_d;
+    logic [7:0]  filter_fine;
+    logic [7:0]  filter_fine_next [2];
+    logic [14:0] filter_cells_next [2];
 
     logic        search_start, count_start, count_done, count_busy;
     logic [15:0] count;
@@ -67,12 +84,14 @@ module pll_ctrl #(
     logic [4:0]  align_preset;
 
     logic        aided_start_pulse, aided_busy, aided_done;
-    logic [7:0]  aided_fine, aided_fine_d;
+    logic [7:0]  aided_fine;
+    logic [7:0]  aided_fine_next [2];
     logic [15:0] aided_load_value;
 
-    logic [7:0]  fine, fine_d;
+    logic [7:0]  fine;
+    logic [7:0]  fine_next [2];
+    logic [14:0] cells_next [2];
     logic [4:0]  coarse_d;
-    logic [14:0] cells_d;
 
     // release reset on a clock edge
     always_ff @(posedge clk or negedge rst_n) begin
@@ -154,6 +173,8 @@ module pll_ctrl #(
         .rdata(rdata),
         .kp(kp),
         .ki(ki),
+        .kp_next(kp_next),
+        .ki_next(ki_next),
         .length0(length0),
         .length1(length1),
         .length2(length2),
@@ -228,14 +249,14 @@ module pll_ctrl #(
         .dec(dec),
         .offset(aid_offset),
         .fine(aided_fine),
-        .fine_d(aided_fine_d),
+        .fine_next(aided_fine_next),
         .load_value(aided_load_value),
         .busy(aided_busy),
         .done(aided_done)
     );
 
     gear_ctrl #(
-        .GEAR_RESET(FALLBACK ? 2'd3 : START_GEAR)
+        .GEAR_RESET(GEAR_RESET)
     ) gears (
         .clk(clk),
         .rst_n(rst_sync_n),
@@ -248,12 +269,24 @@ module pll_ctrl #(
         .start_gear(start_gear),
         .fallback(fallback),
         .gear(gear),
+        .gear_next(gear_next),
         .accumulate(accumulate),
         .handover(handover),
-        .loss(loss),
         .locked(locked),
         .fine_rail(fine_rail)
     );
+
+    // Register the gains of the gear that the next edge holds, so that the
+    // gear select stays off the filter's adders.
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            gain_kp <= gain_reset(1'b0);
+            gain_ki <= gain_reset(1'b1);
+        end else begin
+            gain_kp <= dec ? kp_next[gear_next[1]] : kp_next[gear_next[0]];
+            gain_ki <= dec ? ki_next[gear_next[1]] : ki_next[gear_next[0]];
+        end
+    end
 
     // filter start value: the register in manual mode, else the sequencer's
     assign filter_load = manual ? reg_load : !tracking;
@@ -267,25 +300,31 @@ module pll_ctrl #(
         .rst_n(rst_sync_n),
         .run(loop_run),
         .dec(dec),
-        .kp(kp[gear]),
-        .ki(ki[gear]),
+        .kp(gain_kp),
+        .ki(gain_ki),
         .load(filter_load),
         .load_value(filter_load_value),
         .accumulate(accumulate),
         .handover(handover),
         .fine(filter_fine),
-        .fine_d(filter_fine_d),
+        .fine_next(filter_fine_next),
+        .cells_next(filter_cells_next),
         .integ(integ)
     );
 
-    // bank codes
-    assign fine_d = manual || tracking ? filter_fine_d
-                  : state == AIDED ? aided_fine_d : MID;
+    // bank codes for either decision
+    for (genvar d = 0; d < 2; d++) begin : decision
+        logic [14:0] aided_cells;
+
+        assign fine_next[d] = manual || tracking ? filter_fine_next[d]
+                            : state == AIDED ? aided_fine_next[d] : MID;
+        for (genvar i = 0; i < 15; i++)
+            assign aided_cells[i] = aided_fine_next[d][7:4] > 4'(i);
+        assign cells_next[d] = manual || tracking ? filter_cells_next[d]
+                             : state == AIDED ? aided_cells : 15'(16'hffff >> (16 - MID[7:4]));
+    end
     assign coarse_d = manual ? reg_coarse : search_coarse;
     assign preset = manual ? reg_preset : align_preset;
-
-    for (genvar i = 0; i < 15; i++)
-        assign cells_d[i] = fine_d[7:4] > 4'(i);
 
     // Every bank bit comes from this one register stage, so that all bits of a
     // code step switch on the same edge.
@@ -296,10 +335,10 @@ module pll_ctrl #(
             fine_cells <= 15'((16'd1 << INTEG_LOAD[15:12]) - 16'd1);
             fine_low   <= INTEG_LOAD[11:8];
         end else begin
-            fine       <= fine_d;
+            fine       <= fine_next[dec];
             coarse     <= coarse_d;
-            fine_cells <= cells_d;
-            fine_low   <= fine_d[3:0];
+            fine_cells <= cells_next[dec];
+            fine_low   <= fine_next[dec][3:0];
         end
     end
 

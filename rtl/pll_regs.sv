@@ -30,6 +30,8 @@ module pll_regs #(
     output logic [15:0] rdata,
     output logic [15:0] kp [4],
     output logic [15:0] ki [4],
+    output logic [15:0] kp_next [4],
+    output logic [15:0] ki_next [4],
     output logic [7:0]  length0,
     output logic [7:0]  length1,
     output logic [7:0]  length2,
@@ -64,6 +66,14 @@ module pll_regs #(
     localparam logic [4:0] A_BIAS_WAIT = 5'h12, A_AID_OFFSET = 5'h13;
     localparam logic [4:0] A_FOUND = 5'h14, A_COUNT = 5'h15, A_AIDED = 5'h16;
 
+    // gains after the next edge
+    always_comb begin
+        for (int i = 0; i < 4; i++) begin
+            kp_next[i] = we && addr == A_KP0 + 5'(2 * i) ? wdata : kp[i];
+            ki_next[i] = we && addr == A_KI0 + 5'(2 * i) ? wdata : ki[i];
+        end
+    end
+
     // write port
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -85,16 +95,12 @@ module pll_regs #(
             load       <= 1'b0;
         end else begin
             load <= we && addr == A_LOAD;
+            for (int i = 0; i < 4; i++) begin
+                kp[i] <= kp_next[i];
+                ki[i] <= ki_next[i];
+            end
             if (we) begin
                 case (addr)
-                    A_KP0: kp[0] <= wdata;
-                    A_KI0: ki[0] <= wdata;
-                    A_KP1: kp[1] <= wdata;
-                    A_KI1: ki[1] <= wdata;
-                    A_KP2: kp[2] <= wdata;
-                    A_KI2: ki[2] <= wdata;
-                    A_KP3: kp[3] <= wdata;
-                    A_KI3: ki[3] <= wdata;
                     A_LENGTH0: length0 <= wdata[7:0];
                     A_LENGTH1: length1 <= wdata[7:0];
                     A_LENGTH2: length2 <= wdata[7:0];

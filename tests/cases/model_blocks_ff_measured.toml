@@ -32,6 +32,7 @@ band = 19
 offset_ps = -0.041999999999999996
 window_ps = 4.512561839349661e-53
 tau_ps = 39.21021274541167
+latency_cycles = 1
 
 [noise]
 pn_1mhz_dbc = -114.64969113731217

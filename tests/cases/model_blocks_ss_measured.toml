@@ -33,6 +33,7 @@ band = 16
 offset_ps = -0.1255
 window_ps = 1.2402579304074116e-31
 tau_ps = 62.946307221303584
+latency_cycles = 1
 
 [noise]
 pn_1mhz_dbc = -117.4923888197224

@@ -24,6 +24,7 @@ band = 16
 offset_ps = 1.0
 window_ps = 0.1
 tau_ps = 47.0
+latency_cycles = 1
 
 [noise]
 pn_1mhz_dbc = -118.0

@@ -32,6 +32,7 @@ band = 19
 offset_ps = -0.1275
 window_ps = 6.505966222539181e-41
 tau_ps = 49.980544394949455
+latency_cycles = 1
 
 [noise]
 pn_1mhz_dbc = -117.03909168329724

@@ -81,6 +81,10 @@ You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the
 | `make rtl-synth` | synthesises the logic to sky130_fd_sc_hd with Yosys |
 | `make behavioural` | runs the loop with behavioural DCO, divider and detector around the RTL |
 | `make tables` | sweeps gm/ID and delay tables of the kit into `doc/tables/` |
+| `make flow` | runs the logic through OpenROAD-flow-scripts' sky130hd platform into `build/flow` and times it at the slow and fast Liberty with a 5 % derate (`doc/flow.md`) |
+| `make crossings` | runs each block's shortest bench at the four crossings of the specification's ranges, outside CI (`doc/crossings.md`; `make -j3 crossings` runs three at once) |
+| `make crossings-logic` | times the routed logic of `build/flow` at the kit's cold slow and hot fast Liberty |
+| `make datasheet-plots` | draws the datasheet's plots from a sign-off run folder (`DATASHEET_RUN`, by default `build/signoff/pll`) |
 
 `signoff` is the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
@@ -101,7 +105,7 @@ You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the
 | logic | rtl/*.sv | `pll_ctrl` (sequencer), `band_search`, `freq_counter`, `align`, `aided_start`, `pi_filter`, `gear_ctrl`, `pll_regs`, and the cosimulation wrapper `pll_cosim` |
 | model | model/*.py | linearised gain of each gear, limit cycles, lock runs and the transistor loop's comparison, around the bit-exact copy of the logic (`model/filter.py`, `model/pll_ctrl.py`) |
 
-Each block's own document in `doc/` gives its sizes, bench and results: `dco.md`, `dco_fine.md`, `dco_noise.md`, `bbpd.md`, `div32.md`, `cml2cmos.md`, `bias.md`, `logic.md` and `model.md`. Design failures are kept in `doc/failures/`, and the reviews of the plan, of the first transistor loop and of the loop at three corners in `doc/design_review.rst`.
+The datasheet is `doc/datasheet.md`. Each block's own document in `doc/` gives its sizes, bench and results: `dco.md`, `dco_fine.md`, `dco_noise.md`, `bbpd.md`, `div32.md`, `cml2cmos.md`, `bias.md`, `logic.md`, `flow.md` and `model.md`. The runs at the crossings of the specification's ranges are recorded in `doc/crossings.md`. Design failures are kept in `doc/failures/`, and the reviews of the plan, of the first transistor loop and of the loop at three corners in `doc/design_review.rst`.
 
 ## Benches
 
@@ -110,7 +114,7 @@ Each bench is a plain ngspice deck under `benches/` that you can run by hand; it
 | Bench | What it measures | tt | ss | ff |
 |---|---|---|---|---|
 | `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, two held cycles and 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 12.4 min | 11.7 min | 14.1 min |
-| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0, 128 and 255 in one ngspice, with the settling fitted | 3.0 min | 2.9 min | 3.0 min |
+| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0 and 255, and coarse 0, 1, 15, 16 and 31 at fine 128, in one ngspice, with the settling fitted | 3.0 min | 2.9 min | 3.0 min |
 | `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 2.5 min | 2.5 min | 3.3 min |
 | `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 4.3 min | 4.4 min | 3.8 min |
 | `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search from the samples' offset to 0.25 ps, 20 mismatch samples | 3.7 min | 3.9 min | 3.8 min |

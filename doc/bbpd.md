@@ -114,9 +114,25 @@ The deck runs at a 4 ps maximum step. On the four worst samples of the clean-clo
 
 Each run starts again from `reset` after `alterparam`, which costs about a fifth of a sample's CPU. Moving the reference edge with `alter` on the pulse source instead takes effect only once in ngspice 45: later alters leave the source where the first put it.
 
+## Latency bench
+
+`benches/bbpd_latency.sp` is a plain ngspice deck that counts the reference cycles between a decision and the logic edge that takes it. The reference comes through 50 ohm with 100 ps edges into the kit clkbuf_4, whose output also drives the logic's clkbuf_2 with 20 fF, as in the offset bench. The divided clock is a steady 100 MHz source with the same impedance and edges, through the loop's clkbuf_4 and clkbuf_2, so both pins rise together at zero shift. The reference's rising edges are moved 20 ps early or late (`lead`) in a fixed pattern of 12 cycles, 1 0 1 0 0 1 1 0 0 1 0 1, where 1 puts ref early so that div lags. The deck measures the pin delay of every cycle and reads `dec` where the logic's clock `ref_logic` crosses half the supply. It runs one transient of 113 ns at a 10 ps maximum step, which gave the pin delays within 0.1 ps of a 4 ps run at tt for under half the CPU.
+
+The script reads the file that the deck writes (`python3 benches/bbpd.py --latency`, and `bbpd.latency` in the model bench). Each cycle's expected decision is the sign of its pin delay. Every latency from 0 to 3 is tried on the reads of the last nine cycles, and exactly one must match all nine. Any other latency, or the right one with its sign swapped, disagrees with at least three reads of this pattern. A pin delay within 5 ps of zero, a `dec` level between 10 and 90 % of the supply at a logic edge, or edges out of order fail the bench. The result is printed as `latency_cycles`, the number of logic edges from the reference edge that decided to the first logic edge that reads the decision.
+
+The figures below come from the schematic, with `python3 benches/bbpd.py --latency --corner CORNER`, without mismatch, run on 23 December 2026 on a shared machine. CPU is that of the ngspice run without the fault. The pin delays read 19.9 to 20.2 ps on either side at every corner. The faulted column is the same command on a copy with the retiming flop clocked on ref instead of refb, the planted fault of the sign-off.
+
+| Corner | latency_cycles | latency_cycles, flop on ref | CPU (s) |
+|---|---|---|---|
+| tt | 1 | 2 | 7.4 |
+| ss | 1 | 2 | 8.6 |
+| ff | 1 | 2 | 9.8 |
+
+The decisions follow the pattern from the first cycle, so a decision shows no memory of the previous one of the other sign at 20 ps. In the faulted run at ff, `dec` moves 35 ps after the logic's clock pin crosses half the supply, so that fault's second cycle rests on the logic's hold margin there.
+
 ## Open items
 
-- Every decision starts from the operating point, so this bench does not test for memory of the previous decision. The first cut, with the same tail hold and latch inverters, showed no hysteresis when each decision followed one of the other sign.
+- Every decision of the offset bench starts from the operating point, so that bench does not test for memory of the previous decision. The first cut, with the same tail hold and latch inverters, showed no hysteresis when each decision followed one of the other sign, and the latency bench takes 12 decisions in a row at 20 ps.
 - The metastability window is extrapolated from resolution times of 0.2 to 0.9 ns to the 5 ns available, and the retiming flop's own setup is not included.
 - The slower pin edges raise the reference buffer's share of random jitter, which is not yet estimated.
 - The kit cells carry no junction areas, and no wire loads are estimated.

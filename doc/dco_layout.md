@@ -69,7 +69,7 @@ The script needs `layout/banks.py`; `python3 layout/dco_core.py --no-banks` draw
 
 ## Results
 
-`signoff run signoff/dco_core.toml` passes DRC (no error in Magic's full rules or in the kit's KLayout deck), LVS (sizes within 1%), the extraction and the row `drawn_coverage`, and its planted layout fault is caught (Planted fault, below). It did so in the clean-clone `.ci/run` of commit ef1087b on 23 December 2026, where `dco_core.area_um2` is 24,462 um².
+`signoff run signoff/dco_core.toml` passes DRC (no error in Magic's full rules or in the kit's KLayout deck), LVS (sizes within 1%), the extraction and the row `drawn_coverage`, and both its planted faults are caught (Planted faults, below). It did so in the clean-clone `.ci/run` of commit ef1087b on 23 December 2026, where `dco_core.area_um2` is 24,462 um².
 
 The table compares the extracted layout with 148 fixed-capacitor fingers a side (`make extract`, Magic's capacitance to `vss` and to every other net, summed per node) with the wire estimates that the schematic runs carry. The block figures for the tank come from each block extracted alone with its piece of the rails.
 
@@ -91,7 +91,9 @@ The table compares the extracted layout with 148 fixed-capacitor fingers a side 
 
 The first extraction, with 172 fingers a side, carried about 200 fF a side more on the tank than the estimates, most of it in the fixed capacitor's gate straps (poly, li and met1) and the banks' wiring. At ff that put coarse 0 at fine 128 near 3.23 GHz, below the band search's 3.2833 GHz, so the fixed capacitor was trimmed to 148 fingers a side on the extracted core. `circuits/dco_core.sp` gives the count and the script reads it, so the trim needed no edit of the layout. The coarse switch nodes carry about 3.8 fF a unit against the 1.2 estimated, because the generator's MIM and the switch's fingers couple the two plates; this and the smaller fixed capacitor raise the largest coarse step at ss from 0.46 % on the schematic to 0.57 %, against the limit of 0.6 % (`doc/dco.md`).
 
-## Planted fault
+## Planted faults
 
 `tests/faults/layout_tank_shield.patch` is a deliberate test bug that the sign-off applies to a copy of the project. It draws a met3 shield beneath the `tankp` rail and straps it across the fixed capacitor to the `tankn` rail. LVS still matches, because the shield is wiring of `tankn`, but about 170 fF then couple the two sides of the tank, and the row `drawn_coverage` misses at every corner (-183, -194 and -209 MHz at tt, ss and ff in a trial of `signoff sim signoff/dco_core.toml dco_drawn` on the patched copy).
+
+`tests/faults/fixed_cap_untrimmed.patch` is a slip in the schematic: it leaves the fixed capacitor at the 172 fingers a side that it had before the trim on the extracted core, while the comment beside it still says 148. The layout script reads the count from the schematic, so the drawn core follows and LVS still matches. The row `drawn_coverage` then misses at every corner: -18.1, -25.3 and -51.7 MHz at tt, ss and ff (`signoff run signoff/dco_core.toml --only faults -v`, extracted layout of the patched copy). The fault adds about 1.2 CPU-minutes to a sign-off run.
 

@@ -25,7 +25,7 @@ A loss of lock never restarts the search. It only sends the filter back to gear 
 
 `freq_counter` counts rising edges of `div` in a 16-bit counter clocked by `div` itself. The count crosses to the reference domain in Gray code through two flip-flops, and a window of exactly 2048 reference edges is the difference of two samples. On frequency the count is 2048, and one count is 0.049%.
 
-`band_search` measures coarse code 0 (the highest band) and then code 31 (the lowest) at fine code 128. A count below 2048 at code 0, or above 2048 at code 31, raises `cal_fail` and holds that code. Otherwise it halves the bracket until the two codes either side of the target are adjacent, and keeps the one whose count is nearer 2048 (the lower code on a tie). Each measurement waits 9 edges after the code change and counts for 2048 edges, about 2,060 edges in all, so a search of 6 or 7 measurements takes about 12,400 or 14,400 edges.
+`band_search` measures coarse code 0 (the highest band) and then code 31 (the lowest) at fine code 128. A count below 2048 at code 0, or above 2048 at code 31, raises `cal_fail` and holds that code. Otherwise it halves the bracket until the two codes either side of the target are adjacent, and keeps the one whose count is nearer 2048 (the lower code on a tie). That last comparison takes one edge of its own after the last count, from the registered counts. Each measurement waits 9 edges after the code change and counts for 2048 edges, about 2,060 edges in all, so a search of 6 or 7 measurements takes about 12,400 or 14,400 edges.
 
 ## Alignment
 
@@ -39,7 +39,7 @@ In the fallback the final gains pull in only about 100 kHz, so `aided_start` set
 
 c = `aid_offset` · (H2 - H1) / (H2 + H1), rounded to the nearest step,
 
-and the corrected code is 128 + c. The fine step size cancels out, and the timing is fast at any band error, including zero, as long as the error is smaller than the offset. The division is a restoring divider of 20 edges. The start then waits, still at the slow code, for a sign change from early to late (a zero crossing rather than the wrap), loads the integrator with the corrected code plus one half, and closes the loop in gear 3. A half beat that is not seen within 2047 edges ends the start with the code at 128.
+and the corrected code is 128 + c. The fine step size cancels out, and the timing is fast at any band error, including zero, as long as the error is smaller than the offset. The product of the offset and the difference takes two edges, one for each half of the difference, and the division is a restoring divider of 20 edges. The start then waits, still at the slow code, for a sign change from early to late (a zero crossing rather than the wrap), loads the integrator with the corrected code plus one half, and closes the loop in gear 3. A half beat that is not seen within 2047 edges ends the start with the code at 128.
 
 The default offset of 62 steps is about 0.6% at 312 kHz a step. In a sweep of the Python copy against the bench's plant with a 0.6% coarse step (band errors from -0.26% to +0.20%, detector noise 0.3 ps rms), the corrected code was within 0.5 step of the ideal, the aided start took 318 to 445 edges, and the 8-cycle mean phase stayed within 2 ps of its final value from 520 to 671 edges after the start. These figures come from `python3 benches/logic/sweep_aided.py`, a run of the Python copy of the logic and not of the schematic. The lock rows of the specification are judged by the model bench.
 
@@ -54,7 +54,7 @@ A decision `dec` = 1 means the divided clock lagged the reference, so the DCO is
 
 I has 8 integer and 8 fractional bits. Kp and Ki are 16-bit registers in the same 8.8 format. With Kp = 0.5 the code steps between the two codes either side of I. While the loop is held, I keeps its value or takes the start value, and the fine code is ⌊I⌋.
 
-The decision that the detector takes at reference edge n is retimed on the falling edge. The filter uses it at edge n+1, and the new code reaches the DCO before edge n+2. This is one cycle of latency. The bank register takes the filter's next code directly, so it adds no register to the path.
+The decision that the detector takes at reference edge n is retimed on the falling edge. The filter uses it at edge n+1, and the new code reaches the DCO before edge n+2. This is one cycle of latency. The bank register takes the filter's next code directly, so it adds no register to the path. Because `dec` arrives half a cycle late, the filter works out its next integrator, mean, code and fine cells for both decisions from registered values, and `dec` only selects one of the two (see Timing).
 
 ## Gears
 
@@ -224,10 +224,22 @@ In `cold_start_top` the count of code 1 and code 2 differ from 2048 by almost th
 
 | Figure, `make rtl-synth` | Result |
 |---|---|
-| cells | 3717 |
-| flip-flops | 630 (580 `dfrtp_1`, 50 `dfstp_1`) |
-| cell area | 35,433 µm² |
+| cells | 5409 |
+| flip-flops | 721 (670 `dfrtp_1`, 51 `dfstp_1`) |
+| cell area | 47,723 µm² |
 | latches, `check` problems | 0 |
+
+## Timing
+
+The logic runs on the buffered 100 MHz reference and must meet setup and hold at the kit's slow (`ss_100C_1v60`) and fast Liberty views with a 5 % derate. The section Timing closure of Logic flow gives the routed results. Three choices in the RTL shorten its paths, and each keeps every edge's arithmetic as it was.
+
+| Choice | Where | Reason |
+|---|---|---|
+| `dec` last | `pi_filter`, `gear_ctrl`, `align`, `aided_start`, bank register | `dec` is retimed on the falling edge and arrives about 6 ns into the cycle. Every register that follows it has its next value worked out for both decisions, and `dec` selects one of the two. |
+| registered gains | `gain_kp`, `gain_ki` in `pll_ctrl` | They hold the gains of the gear that the next edge holds (taken from the register block's next values), so a gain write acts on the same edge as before. |
+| folded sums | `pi_filter` | Each code is one sum of registered operands with the rounding and the handover's shift folded in, and no two sums share a partial sum, so each is one carry-save tree and one carry chain. The cells are decoded ahead of the selects. |
+
+Two sequencer steps take one more edge than before, so `model/pll_ctrl.py` takes them as well: the aided start's product of offset and half-beat difference (PREPARE, then SCALE), and the band search's choice of the nearer band (CHOOSING, after the last count).
 
 ## Verification
 

@@ -6,9 +6,9 @@ The model is a Python package (`model/`) that runs the loop one reference cycle 
 
 The phase is the divided clock's edge minus the reference edge at the detector, in picoseconds, positive when the divided clock lags. The detector decides `dec` = 1 when the phase, less its offset, is above zero. Inside the metastability window the decision is a coin toss with a fixed seed. The phase wraps at half a reference period, so a slip past 5 ns reverses the decision as it does in the circuit.
 
-The decision of edge n is used by the filter at edge n+1, and its code drives the DCO until edge n+2. Each cycle the phase moves by 32 DCO periods at the current code, less the reference period, plus the DCO's own period noise and the kick of any carry that switched. The open loop of a gear is therefore
+The decision of edge n is used by the filter at edge n+D, and its code drives the DCO until edge n+D+1. D is the detector's latency (`latency_cycles`), which the bench measures on the detector's transistors at its corner (Bang-bang phase detector, section Latency bench). The retiming on the falling edge of ref gives D = 1. Each cycle the phase moves by 32 DCO periods at the current code, less the reference period, plus the DCO's own period noise and the kick of any carry that switched. The open loop of a gear is therefore
 
-L(z) = Kbb Kd z^-2 (Kp + Ki / (1 - z^-1)) / (1 - z^-1)
+L(z) = Kbb Kd z^-(D+1) (Kp + Ki / (1 - z^-1)) / (1 - z^-1)
 
 with Kd the phase that one fine step moves in one reference cycle (fine step times Tref over 3.2 GHz, 0.975 ps at 312 kHz) and Kbb = sqrt(2/pi)/σ. σ is the rms input of the detector in that gear's own noise-driven steady state, limit cycle included, taken from a run that holds the gear's gains for 8192 cycles after 1024 cycles of settling.
 
@@ -75,8 +75,9 @@ The detector's noise is referred to its input as the delay of `div` that moves i
 | `bandwidth_gearN_mhz` | crossover of L(z) of gear N, the larger of the one at the measured lock code and the worst of eight fractions of the lock code |
 | `bandwidth_max_mhz`, `bandwidth_worst_gear` | the largest of the four and its gear |
 | `refbuf_jitter_ps`, `divider_jitter_ps`, `detector_jitter_ps` | each source's rms at the detector's input, white and flicker together, an estimate (see Noise sources); `_white_ps` and `_flicker_ps` give the parts, `divider_coupled_ps` the buffer's AC-coupled inputs |
+| `latency_cycles` | the detector's latency D, in reference cycles, from the latency bench at the corner |
 | `dco_period_jitter_ps` | the DCO's rms period error over one reference cycle, from its phase noise at 1 MHz |
-| `cpu_NAME_s` | CPU seconds of each part of the bench: coarse band, fine map, detector offset, DCO noise, jitter sources (and each source alone), the model; `cpu_s` is the whole bench |
+| `cpu_NAME_s` | CPU seconds of each part of the bench: coarse band, fine map, detector offset, detector latency, DCO noise, jitter sources (and each source alone), the model; `cpu_s` is the whole bench |
 | `gearN_worst_sigma_ps`, `_worst_crossover_mhz`, `_worst_phase_margin_deg` | the map of gear N at the lock-code fraction (0, 1/8, ... 7/8 of a step) that gives the largest crossover |
 | `gearN_sigma_ps`, `_crossover_mhz`, `_minus3db_mhz`, `_peaking_db`, `_phase_margin_deg` | the linearised map of gear N |
 | `gearN_limit_period_cycles`, `_limit_amplitude_ps` | noiseless limit cycle of gear N held alone: period of its decisions and half its peak-to-peak phase |
@@ -94,7 +95,7 @@ A run whose own last 512 cycles spread by more than 4 ps in their 16-cycle means
 | `python3 tools/model_gears.py --gains reset,proposed` | runs the map, lock, relock and jitter for candidate gains (`--step-khz` and `--offset-ps` vary the case) |
 | `python3 tools/plot_model.py` | draws `doc/img/model_lock.png` from the budget case |
 
-Under signoff the bench takes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` through `bbpll.spice.setting()`. It calls `dco_coarse.frequencies` on two to four coarse codes around 3.2 GHz (the search's codes and the neighbour on the target's side), `dco_fine.code_map` on fine codes 0, 63, 64, 127, 128, 191, 192 and 255 with `dco_fine.carry_kicks` in that band, `bbpd.offset_and_window`, `dco_noise.sources` and `jitter_sources.measure_all`. Any failure of a block bench ends the bench with a non-zero exit, and it never falls back to the case file. No figure of the bench is typed in, and a block figure that is missing or zero fails `Blocks.check()`.
+Under signoff the bench takes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR` through `bbpll.spice.setting()`. It calls `dco_coarse.frequencies` on two to four coarse codes around 3.2 GHz (the search's codes and the neighbour on the target's side), `dco_fine.code_map` on fine codes 0, 63, 64, 127, 128, 191, 192 and 255 with `dco_fine.carry_kicks` in that band, `bbpd.offset_and_window`, `bbpd.latency`, `dco_noise.sources` and `jitter_sources.measure_all`. Any failure of a block bench ends the bench with a non-zero exit, and it never falls back to the case file. No figure of the bench is typed in, and a block figure that is missing or zero fails `Blocks.check()`.
 
 ## Results at the corners
 

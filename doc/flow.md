@@ -1,0 +1,107 @@
+# Logic flow
+
+The loop logic (`pll_ctrl` and its modules under `rtl/`, without the cosimulation wrapper) goes through the stock OpenROAD-flow-scripts sky130hd platform by one script, `flow/flow.sh`. The bench `flow` runs that script from scratch and then judges the routed block itself, one Liberty corner at a time.
+
+You run the flow alone with
+
+    flow/flow.sh [BUILD_FOLDER] [TARGET]
+
+where the build folder defaults to `build/flow` and the target to `finish`. Every file the flow writes lies under the build folder, and the flow's own installation (`$FLOW_HOME`) is only read. `make flow` runs the bench into `build/flow`, and the sign-off runs it as the bench `flow` in its own run folder.
+
+## Settings
+
+The configuration is `flow/config.mk` and the constraints are `flow/pll_ctrl.sdc`.
+
+| Setting | Value | Reason |
+|---|---|---|
+| `SYNTH_HDL_FRONTEND` | `slang` | Yosys's own reader refuses the unpacked array ports of `aided_start` |
+| `ADDER_MAP_FILE` | empty | Yosys's Kogge-Stone carries are faster than the ripple adders of the platform's map |
+| `CORNERS` | `slow fast` | the flow repairs setup and hold at both views in one session |
+| `SLOW_LIB_FILES` | `sky130_fd_sc_hd__ss_100C_1v60.lib` | stands in for the analog ss corner (1.71 V, 125 °C), which has no view of its own |
+| `FAST_LIB_FILES` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | faster than the analog ff corner (1.89 V, -40 °C) |
+| `HOLD_SLACK_MARGIN` | 0.1 ns | covers the difference between the flow's estimate and the extracted result |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 30 %, 0.50 | fewer violations in the router's first passes than at 40 % and 0.60 |
+| `TNS_END_PERCENT`, `SKIP_LAST_GASP` | 5, 1 | bound the repair time while the filter path misses (see below) |
+| `PRE_GLOBAL_ROUTE_TCL`, `DETAILED_ROUTE_ARGS` | one access point a pin | pin access with the default of three took 4 CPU-minutes each time it ran |
+| `NUM_CORES` | 1 | two threads cost about a third more CPU time for the same result |
+
+The flow takes the SDC's derate of 5 % early and late on cells and nets, so its repairs already see the derate that the bench applies.
+
+## Constraints
+
+| Port | Constraint | Reason |
+|---|---|---|
+| `clk` | 10 ns clock, driven by a `clkbuf_8` | buffered 100 MHz reference |
+| `div` | 9 ns clock, driven by a `clkbuf_8` | the divided DCO reaches about 109 MHz at the top of the ff band |
+| `dec` | 0.2 to 1.0 ns after the falling edge of `clk` | the detector's retiming flop is clocked on the falling edge of the reference |
+| `run`, `we`, `addr`, `wdata` | 0.3 to 3.0 ns after `clk` | host register port |
+| `rdata`, `gear`, `locked`, `fine_rail`, `cal_fail` | 3.0 ns before `clk`, 20 fF | host register port, where `rdata` is combinational from `addr` |
+| `fine_cells`, `fine_low`, `coarse`, `preset`, `div_rst_n`, `bias_en` | 3.0 ns before `clk`, 20 fF | the bank drivers, divider and bias must settle within the cycle |
+| `rst_n` | at most 10 ns, no hold check | asynchronous, released through a two-flop synchroniser |
+
+Every input other than the clocks is driven by a `buf_2`. The clock uncertainty is 0.2 ns for setup and 0.05 ns for hold. The Gray-coded count crosses from `div` to `clk` through two flops, and the synchronised reset crosses from `clk` to `div`. Both crossings are held to 9 ns without clock latency and have no hold check.
+
+## How the bench judges the result
+
+The bench reads `6_final.odb` and the flow's extracted `6_final.spef` into a fresh OpenROAD session for each corner (slow, then fast), with only that corner's Liberty loaded. It reads the committed SDC, propagates the clocks and sets a derate of 0.95 early and 1.05 late on cell and net delays. It prints the worst setup and hold slack over both corners. The derate that it prints is read back from the tool: the data arrival of the worst register path is taken with the derate and again without it, and the smaller of the early and late ratios is reported.
+
+The router's violation count is the detailed router's count after its last iteration (`5_2_route.log`). The antenna count comes from `check_antennas` on the routed database. Area is the cell area of every instance except well taps and fillers. Power comes from `report_power` at the typical view (`tt_025C_1v80`) with the extracted parasitics, with every data input toggling on 10 % of clock cycles. The extraction has one RC corner, which serves both timing corners.
+
+A report or section that is missing or can't be read fails the bench. The parsers have their own tests in `tests/test_flow.py` (`make test-flow`). To judge a flow already run into a folder, use `python3 benches/flow.py --folder FOLDER --judge-only`.
+
+## Results
+
+Every figure below comes from the routed and extracted layout of the logic, from one run of the bench under sign-off (`signoff sim signoff/pll.toml flow`, which runs `python3 benches/flow.py`). The bench has no transistor corner, and sign-off lists it at tt.
+
+| Figure | Slow | Fast | Row |
+|---|---|---|---|
+| Worst setup slack, 5 % derate (ns) | -6.345 | 0.516 | `flow_setup`, missed |
+| Worst hold slack, 5 % derate (ns) | 0.231 | 0.136 | `flow_hold`, met |
+| Derate read back (%) | 5.00 | 5.00 | `flow_derate`, met |
+| Router violations after the last iteration | 0 | | `flow_route`, met |
+| Antenna violations | 0 | | `flow_antenna`, met |
+
+| Figure | Value |
+|---|---|
+| Cell area, without taps and fillers | 54,120 µm² |
+| Power at tt, 100 MHz, input activity 0.1 | 12.21 mW |
+| CPU time of the flow | 12.21 min |
+| CPU time of the bench's own timing | 0.19 min |
+| Wall time of the run | 12.4 min |
+
+At the slow corner 130 endpoints miss setup, with a total of -357 ns. The power estimate is well above the 1 mW that the power budget allows the logic, and it depends on the assumed activity. In lock `dec` can change on most edges, so 0.1 is not a bound.
+
+## Timing closure
+
+The first routed block missed setup by 6.35 ns at the slow corner (run `/tmp/flowhelper/b5`). The worst path of each group at the slow corner, with the derate, was as follows (the same run, timed again in `openroad` on its `6_final.odb` and `6_final.spef` with the committed SDC).
+
+| From | Through | To | Slack (ns) |
+|---|---|---|---|
+| `dec`, falling edge | integral sum, clamp, proportional sum, rounding, clamp, cell decoder | `fine`, `fine_cells` | -6.34 |
+| `gears.gear` | gain select, then the same filter path | `fine_cells` | -5.63 |
+| `counter.count` | comparison and bracket update in `band_search` | `search.coarse` | -5.26 |
+| `aid.slow` | product of offset and half-beat difference in `aided_start` | `aid.dividend` | -5.25 |
+| `dec`, falling edge | integral sum and clamp | `filter.integ` | -3.87 |
+| `dec`, falling edge | handover sum | `filter.sum` | -2.41 |
+| `addr` | register read select | `rdata` | -1.12 |
+
+No flow setting recovers 6 ns on a 10 ns period, so the fixes are in the RTL, and the section Timing of Loop logic describes them. Each run below is `python3 benches/flow.py --folder RUN` on the RTL of that step, with the flow settings unchanged. Cells exclude fill and tap cells.
+
+| Run | RTL step | Setup, slow (ns) | Setup, fast (ns) | Hold (ns) | Cells | Repair buffers | Area (µm²) | Power (mW) | Flow CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| `/tmp/flowhelper/b5` | before | -6.345 | 0.516 | 0.136 | 6,162 | 1,557 | 54,120 | 12.21 | 16.5 |
+| `/tmp/rtltiming/b1` | `dec` last in the filter and bank register, registered gains, folded filter sums | -2.867 | 2.159 | 0.100 | 7,715 | 1,807 | 64,920 | 24.79 | 13.5 |
+| `/tmp/rtltiming/b2` | filter sums without shared partial sums, band search choice on its own edge, aided product over two edges | -0.600 | 2.287 | 0.113 | 7,771 | 1,452 | 66,340 | 21.70 | 17.2 |
+| `/tmp/rtltiming/b3` | `dec` last in `align` and `gear_ctrl`, cells decoded ahead of the selects, registered half-beat sum, Gray decode in four levels | -0.845 | 2.208 | 0.106 | 8,499 | 1,625 | 69,820 | 24.63 | 17.2 |
+| `/tmp/rtltiming/b7` | aided product of three digit products, differences taken from the borrow | -0.122 | 2.463 | 0.097 | 8,308 | 1,455 | 70,710 | 23.39 | 18.9 |
+
+The setup row is not met yet. Run `/tmp/rtltiming/b7`, on the RTL as it stands, misses by 0.12 ns at the slow corner. In run `/tmp/rtltiming/b3` 74 endpoints missed at the slow corner, and the worst paths are these:
+
+| From | Through | To | Slack (ns) |
+|---|---|---|---|
+| `addr` | register read select | `rdata` | -0.84 |
+| `gain_kp` | rounding constant, filter sum, clamp, cell decoder | `fine_cells` | -0.71 |
+| `filter.sum` | handover sum and selects | `filter.integ` | -0.59 |
+| `aid.half_diff`, `aid.offset` | aided product, difference of the half beats | `aid.product_low`, `aid.half_diff` | -0.32 |
+
+Port buffering inserts the kit's delay cell `clkdlybuf4s15_1` at every input and output (the placement log's RSZ-0027 and RSZ-0028), which adds about 1 ns to the host's read path from `addr` to `rdata` at the slow corner. That path missed by 1.12 ns already in the first run. The logic's power at the typical corner rose from 12.2 mW to between 21.7 and 24.8 mW with the added arithmetic and registers.
