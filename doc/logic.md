@@ -218,6 +218,10 @@ Results of `python3 benches/logic.py` (RTL in Icarus 13 around the plant, no tra
 
 In `cold_start_top` the count of code 1 and code 2 differ from 2048 by almost the same amount, so the search kept code 1. The edges to locked include the 64 edges that the lock flag counts. After the reference step the loop was locked again 272 edges later, and after the phase jump 278 edges later. These runs check the logic, and the lock rows of the specification are judged by the model.
 
+### Planted fault
+
+`tests/faults/band_search_farther.patch` is a deliberate test bug that the sign-off applies to a copy: the band search's last comparison has its two distances swapped, so that it keeps the farther of the two bands either side of the target. The logic bench then misses 8 of its 12 cases, each at the edge where the search ends, with the RTL one band off the model's copy (`cold_start_middle` ends on coarse 17 against 16). `cold_start_top` still passes, because its two last bands lie equally far from the target and a tie keeps the lower code either way. The reset case and both `cal_fail` cases never reach the comparison. The fault adds one logic bench run, about 0.6 CPU-minutes, to a sign-off run.
+
 ## Synthesis
 
 `make rtl-synth` reads `rtl/` with `yosys` `read_slang`, synthesises `pll_ctrl` flattened to sky130_fd_sc_hd at tt_025C_1v80 (without the `lpflow` cells), and fails on a latch, a multiple driver or an unmapped cell.
