@@ -49,41 +49,20 @@ def figures(blocks, regs, starts=200, relocks=100, fallback_starts=100, fallback
     out["bandwidth_worst_gear"] = max(range(4), key=lambda g: crossovers[g])
     log(f"gear map done in {time.process_time() - started:.1f} s of CPU")
 
-    # lock with gears
-    started = time.process_time()
-    lock = scenarios.lock(blocks, regs, fallback=False, count=starts)
-    out["lock_gears_us"] = lock.worst_us
-    out["lock_gears_median_us"] = lock.median_us
-    out["lock_gears_unsettled"] = lock.unsettled
-    out["lock_gears_losses"] = lock.losses
-    log(f"lock with gears, {lock.starts} starts, done in {time.process_time() - started:.1f} s of CPU")
-
-    # lock in the fallback
-    started = time.process_time()
-    lock = scenarios.lock(blocks, regs, fallback=True, count=fallback_starts)
-    out["lock_fallback_us"] = lock.worst_us
-    out["lock_fallback_median_us"] = lock.median_us
-    out["lock_fallback_unsettled"] = lock.unsettled
-    log(f"lock in the fallback, {lock.starts} starts, done in {time.process_time() - started:.1f} s of CPU")
-
-    # relock
-    started = time.process_time()
-    relock = scenarios.relock(blocks, regs, count=relocks)
-    out["relock_us"] = relock.worst_us
-    out["relock_median_us"] = relock.median_us
-    out["relock_unsettled"] = relock.unsettled
-    out["relock_band_searches"] = relock.band_searches
-    out["relock_losses"] = relock.losses
-    log(f"relock, {relock.starts} steps, done in {time.process_time() - started:.1f} s of CPU")
-
-    # relock in the fallback
-    started = time.process_time()
-    relock = scenarios.relock(blocks, regs, count=fallback_relocks, fallback=True)
-    out["relock_fallback_us"] = relock.worst_us
-    out["relock_fallback_median_us"] = relock.median_us
-    out["relock_fallback_unsettled"] = relock.unsettled
-    out["relock_fallback_band_searches"] = relock.band_searches
-    log(f"relock in the fallback, {relock.starts} steps, done in {time.process_time() - started:.1f} s of CPU")
+    # lock and relock, with gears and in the fallback
+    runs = (("lock_gears", "lock with gears", scenarios.lock, False, starts, "starts"),
+            ("lock_fallback", "lock in the fallback", scenarios.lock, True, fallback_starts, "starts"),
+            ("relock", "relock", scenarios.relock, False, relocks, "steps"),
+            ("relock_fallback", "relock in the fallback", scenarios.relock, True, fallback_relocks, "steps"))
+    for key, name, scenario, fallback, count, unit in runs:
+        started = time.process_time()
+        result = scenario(blocks, regs, fallback=fallback, count=count)
+        out[f"{key}_us"] = result.worst_us
+        out[f"{key}_median_us"] = result.median_us
+        out[f"{key}_unsettled"] = result.unsettled
+        out[f"{key}_losses"] = result.losses
+        out[f"{key}_band_searches"] = result.band_searches
+        log(f"{name}, {result.starts} {unit}, done in {time.process_time() - started:.1f} s of CPU")
 
     # jitter: noise-driven runs, and noiseless runs whose jitter is the limit cycle alone
     started = time.process_time()
