@@ -181,7 +181,7 @@ class Logic:
         return self.outputs()
 
     def read(self, addr):
-        """Return what the read port shows before the next edge."""
+        """Return what the read port takes for addr at the next edge."""
         r = self.regs
         table = {ADDRESS[f"kp{g}"]: r.kp[g] for g in range(4)}
         table.update({ADDRESS[f"ki{g}"]: r.ki[g] for g in range(4)})

@@ -49,6 +49,7 @@ class PllOutputs:
     cal_fail: int
     state: int
     integ: int
+    rdata: int
 
 
 class FreqCounter:
@@ -325,6 +326,7 @@ class PllLogic:
         self.aid = AidedStart(MID)
         self.fine = regs.integ_load >> FRAC
         self.coarse = regs.coarse
+        self.rdata = 0
 
     def outputs(self):
         r = self.regs
@@ -343,10 +345,11 @@ class PllLogic:
             cal_fail=self.search.fail,
             state=self.state,
             integ=flags.integ,
+            rdata=self.rdata,
         )
 
     def read(self, addr):
-        """Return what the read port shows for addr before the next edge."""
+        """Return what the read port takes for addr at the next edge."""
         o = self.outputs()
         r = self.regs
         if addr == ADDRESS["status"]:
@@ -368,7 +371,8 @@ class PllLogic:
         dec is the retimed decision that the edge samples, div_edges the number
         of rising edges of the divided clock since the previous reference edge,
         run the loop's run input (manual mode only), and we, addr, wdata the
-        register write that the edge samples.
+        register access that the edge samples. The read data of addr appears
+        after the edge.
         """
         for name, value, top in (("dec", dec, 1), ("div_edges", div_edges, 15), ("run", run, 1),
                                  ("we", we, 1), ("addr", addr, 31), ("wdata", wdata, MASK16)):
@@ -382,6 +386,7 @@ class PllLogic:
         dec = int(dec)
         self.counter.divided(div_edges)
         r = self.regs
+        rdata = self.read(addr)
 
         # signals from the registers before the edge
         state = self.state
@@ -448,7 +453,8 @@ class PllLogic:
             self.fine = MID
         self.coarse = coarse_d
 
-        # register write
+        # register write and read
+        self.rdata = rdata
         self.load_pending = int(bool(we) and addr == ADDRESS["load"])
         if we:
             self.logic.write(addr, wdata)

@@ -120,33 +120,37 @@ module pll_regs #(
         end
     end
 
-    // read port
-    always_comb begin
-        case (addr)
-            A_KP0: rdata = kp[0];
-            A_KI0: rdata = ki[0];
-            A_KP1: rdata = kp[1];
-            A_KI1: rdata = ki[1];
-            A_KP2: rdata = kp[2];
-            A_KI2: rdata = ki[2];
-            A_KP3: rdata = kp[3];
-            A_KI3: rdata = ki[3];
-            A_LENGTH0: rdata = {8'd0, length0};
-            A_LENGTH1: rdata = {8'd0, length1};
-            A_LENGTH2: rdata = {8'd0, length2};
-            A_MODE: rdata = {12'd0, manual, fallback, start_gear};
-            A_COARSE: rdata = {11'd0, coarse};
-            A_PRESET: rdata = {11'd0, preset};
-            A_LOAD_VALUE: rdata = integ_load;
-            A_STATUS: rdata = {fine, state, cal_fail, fine_rail, locked, gear};
-            A_INTEG: rdata = integ;
-            A_BIAS_WAIT: rdata = bias_wait;
-            A_AID_OFFSET: rdata = {8'd0, aid_offset};
-            A_FOUND: rdata = {3'd0, found_preset, 3'd0, found_coarse};
-            A_COUNT: rdata = count;
-            A_AIDED: rdata = {8'd0, aided_code};
-            default: rdata = 16'd0;
-        endcase
+    // Register the read port, so that rdata changes one edge after addr and
+    // the host's read path ends at a flop.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rdata <= 16'd0;
+        else
+            case (addr)
+                A_KP0: rdata <= kp[0];
+                A_KI0: rdata <= ki[0];
+                A_KP1: rdata <= kp[1];
+                A_KI1: rdata <= ki[1];
+                A_KP2: rdata <= kp[2];
+                A_KI2: rdata <= ki[2];
+                A_KP3: rdata <= kp[3];
+                A_KI3: rdata <= ki[3];
+                A_LENGTH0: rdata <= {8'd0, length0};
+                A_LENGTH1: rdata <= {8'd0, length1};
+                A_LENGTH2: rdata <= {8'd0, length2};
+                A_MODE: rdata <= {12'd0, manual, fallback, start_gear};
+                A_COARSE: rdata <= {11'd0, coarse};
+                A_PRESET: rdata <= {11'd0, preset};
+                A_LOAD_VALUE: rdata <= integ_load;
+                A_STATUS: rdata <= {fine, state, cal_fail, fine_rail, locked, gear};
+                A_INTEG: rdata <= integ;
+                A_BIAS_WAIT: rdata <= bias_wait;
+                A_AID_OFFSET: rdata <= {8'd0, aid_offset};
+                A_FOUND: rdata <= {3'd0, found_preset, 3'd0, found_coarse};
+                A_COUNT: rdata <= count;
+                A_AIDED: rdata <= {8'd0, aided_code};
+                default: rdata <= 16'd0;
+            endcase
     end
 
 endmodule

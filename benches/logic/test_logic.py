@@ -48,8 +48,6 @@ class Harness:
         self.plant = plant
         self.model = PllLogic(regs)
         self.expected = self.model.outputs()
-        self.addr = STATUS
-        self.inputs_unknown = True
         self.cycle_count = 0
         self.log = []
 
@@ -58,10 +56,6 @@ class Harness:
         values = {}
         for name in OUTPUTS:
             text = str(getattr(self.dut, name).value)
-            # the read port follows an unknown address
-            if name == "rdata" and self.inputs_unknown:
-                values[name] = None
-                continue
             bad = sum(c not in "01" for c in text)
             if bad:
                 unknowns["bits"] += bad
@@ -76,9 +70,9 @@ class Harness:
             "bias_en": want.bias_en, "div_rst_n": want.div_rst_n, "preset": want.preset,
             "coarse": want.coarse, "fine_cells": want.fine_cells, "fine_low": want.fine_low,
             "gear": want.gear, "locked": want.locked, "fine_rail": want.fine_rail,
-            "cal_fail": want.cal_fail, "rdata": self.model.read(self.addr),
+            "cal_fail": want.cal_fail, "rdata": want.rdata,
         }
-        diff = {k: (got[k], model[k]) for k in OUTPUTS if got[k] is not None and got[k] != model[k]}
+        diff = {k: (got[k], model[k]) for k in OUTPUTS if got[k] != model[k]}
         if diff:
             raise Mismatch(f"cycle {self.cycle_count}: RTL and model.pll_ctrl differ (rtl, python) {diff}")
 
@@ -103,7 +97,6 @@ class Harness:
 
     def drive(self, dec, pulses, run, addr, wdata, we):
         d = self.dut
-        self.inputs_unknown = False
         d.dec.value = dec
         d.div_pulses.value = pulses
         d.run.value = run
@@ -120,7 +113,6 @@ class Harness:
         addr, wdata, we = (ADDRESS[write[0]], write[1], 1) if write else (STATUS, 0, 0)
         self.drive(dec, pulses, run, addr, wdata, we)
         self.expected = self.model.clock(dec, pulses, run, we, addr, wdata)
-        self.addr = addr
         self.log.append((self.cycle_count, self.expected.state, got["gear"], fine_code(got),
                          self.plant.phase_s, got["locked"], got["coarse"]))
         self.cycle_count += 1
@@ -325,7 +317,6 @@ async def reset_while_locked(dut):
     await cold_start(h)
     for name, width in INPUTS.items():
         getattr(dut, name).value = Logic("X") if width == 1 else LogicArray("X" * width)
-    h.inputs_unknown = True
     await h.reset(cycles=4)
     h.drive(0, 0, 0, STATUS, 0, 0)
     got = await h.cycle()

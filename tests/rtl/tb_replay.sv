@@ -10,7 +10,7 @@ module tb_replay;
     logic        we = 1'b0;
     logic [4:0]  addr = 5'd0;
     logic [15:0] wdata = 16'd0;
-    logic [15:0] rdata, read_before;
+    logic [15:0] rdata;
     logic [7:0]  fine;
     logic [4:0]  coarse, preset;
     logic [1:0]  gear;
@@ -60,10 +60,9 @@ module tb_replay;
             we = next_we[0];
             addr = next_addr[4:0];
             wdata = next_wdata[15:0];
-            #4 read_before = rdata;
             @(posedge clk);
             #1 $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d", fine, gear, locked, fine_rail,
-                         dut.integ, coarse, preset, read_before);
+                         dut.integ, coarse, preset, rdata);
             cycles = cycles + 1;
             if (cycles % 2000 == 0)
                 $display("tb_replay: %0d cycles", cycles);

@@ -43,7 +43,7 @@ The ports of `pll_ctrl` that are not joined to `pll_top` are the IP's logic pins
 | `addr` | in | 5 | register address |
 | `wdata` | in | 16 | write data |
 | `we` | in | 1 | write enable, sampled at the rising edge of `clk` |
-| `rdata` | out | 16 | read data for `addr`, combinational |
+| `rdata` | out | 16 | read data for the `addr` of the previous edge, registered |
 | `run` | in | 1 | closes the loop in manual mode only |
 | `gear` | out | 2 | current gear |
 | `locked` | out | 1 | lock flag |
@@ -52,7 +52,7 @@ The ports of `pll_ctrl` that are not joined to `pll_top` are the IP's logic pins
 
 ## Registers
 
-Gains are unsigned 8.8 fixed point, in fine steps. A write takes effect at the edge that samples `we`, and the logic uses the new value from the next edge. The loop logic document (Registers, Gears and Sequencer) gives the behaviour behind each field.
+Gains are unsigned 8.8 fixed point, in fine steps. A write takes effect at the edge that samples `we`, and the logic uses the new value from the next edge. A read returns on `rdata` one edge after the edge that samples `addr`. The loop logic document (Registers, Gears and Sequencer) gives the behaviour behind each field.
 
 | Address | Name | Bits | Reset | Description |
 |---|---|---|---|---|

@@ -35,7 +35,7 @@ The flow takes the SDC's derate of 5 % early and late on cells and nets, so its 
 | `div` | 9 ns clock, driven by a `clkbuf_8` | the divided DCO reaches about 109 MHz at the top of the ff band |
 | `dec` | 0.2 to 1.0 ns after the falling edge of `clk` | the detector's retiming flop is clocked on the falling edge of the reference |
 | `run`, `we`, `addr`, `wdata` | 0.3 to 3.0 ns after `clk` | host register port |
-| `rdata`, `gear`, `locked`, `fine_rail`, `cal_fail` | 3.0 ns before `clk`, 20 fF | host register port, where `rdata` is combinational from `addr` |
+| `rdata`, `gear`, `locked`, `fine_rail`, `cal_fail` | 3.0 ns before `clk`, 20 fF | host register port, where `rdata` comes from a register one edge after `addr` |
 | `fine_cells`, `fine_low`, `coarse`, `preset`, `div_rst_n`, `bias_en` | 3.0 ns before `clk`, 20 fF | the bank drivers, divider and bias must settle within the cycle |
 | `rst_n` | at most 10 ns, no hold check | asynchronous, released through a two-flop synchroniser |
 
@@ -85,7 +85,7 @@ The first routed block missed setup by 6.35 ns at the slow corner (run `/tmp/flo
 | `dec`, falling edge | handover sum | `filter.sum` | -2.41 |
 | `addr` | register read select | `rdata` | -1.12 |
 
-No flow setting recovers 6 ns on a 10 ns period, so the fixes are in the RTL, and the section Timing of Loop logic describes them. Each run below is `python3 benches/flow.py --folder RUN` on the RTL of that step, with the flow settings unchanged. Cells exclude fill and tap cells.
+No flow setting recovers 6 ns on a 10 ns period, so the fixes are in the RTL, and the section Timing of Loop logic describes them. Each run below is `python3 benches/flow.py --folder RUN` on the RTL of that step, with the flow settings unchanged. Cells exclude fill and tap cells. In runs `/tmp/t5a` and `/tmp/t5c_full` the repair buffers are the instances that the resizer named `place`, `rebuffer`, `split` and `hold` in the final netlist.
 
 | Run | RTL step | Setup, slow (ns) | Setup, fast (ns) | Hold (ns) | Cells | Repair buffers | Area (µm²) | Power (mW) | Flow CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -94,14 +94,17 @@ No flow setting recovers 6 ns on a 10 ns period, so the fixes are in the RTL, an
 | `/tmp/rtltiming/b2` | filter sums without shared partial sums, band search choice on its own edge, aided product over two edges | -0.600 | 2.287 | 0.113 | 7,771 | 1,452 | 66,340 | 21.70 | 17.2 |
 | `/tmp/rtltiming/b3` | `dec` last in `align` and `gear_ctrl`, cells decoded ahead of the selects, registered half-beat sum, Gray decode in four levels | -0.845 | 2.208 | 0.106 | 8,499 | 1,625 | 69,820 | 24.63 | 17.2 |
 | `/tmp/rtltiming/b7` | aided product of three digit products, differences taken from the borrow | -0.122 | 2.463 | 0.097 | 8,308 | 1,455 | 70,710 | 23.39 | 18.9 |
+| `/tmp/t5a` | registered read port, gain sums for both signs registered after the gear select | -2.915 | 2.679 | 0.122 | 10,337 | 2,435 | 87,150 | 27.75 | 23.6 |
+| `/tmp/t5c_full` | registered read port, gains as in `/tmp/rtltiming/b7` | 0.050 | 3.003 | 0.110 | 8,173 | 1,204 | 69,290 | 24.53 | 14.5 |
 
-The setup row is not met yet. Run `/tmp/rtltiming/b7`, on the RTL as it stands, misses by 0.12 ns at the slow corner. In run `/tmp/rtltiming/b3` 74 endpoints missed at the slow corner, and the worst paths are these:
+The setup row is met. Run `/tmp/t5c_full`, on the RTL as it stands, has 0.050 ns of setup slack at the slow corner and none negative, and 17 endpoints lie within 0.2 ns. A second run into `/tmp/t5c_rep` gave the same figures, with 15.2 flow CPU-minutes against 14.5. The closest paths at the slow corner are these:
 
 | From | Through | To | Slack (ns) |
 |---|---|---|---|
-| `addr` | register read select | `rdata` | -0.84 |
-| `gain_kp` | rounding constant, filter sum, clamp, cell decoder | `fine_cells` | -0.71 |
-| `filter.sum` | handover sum and selects | `filter.integ` | -0.59 |
-| `aid.half_diff`, `aid.offset` | aided product, difference of the half beats | `aid.product_low`, `aid.half_diff` | -0.32 |
+| `gain_ki` | code sum, clamp | `fine` | 0.050 |
+| `filter.sum` | handover code sum, wrap correction, clamp | `fine` | 0.083 |
+| `search.count_high` | nearer-band choice in `band_search` | `search.coarse` | 0.120 |
+| `filter.sum` | handover sum and selects | `filter.integ` | 0.154 |
+| `aid.dividend` | division step in `aided_start` | `aid.remainder` | 0.187 |
 
-Port buffering inserts the kit's delay cell `clkdlybuf4s15_1` at every input and output (the placement log's RSZ-0027 and RSZ-0028), which adds about 1 ns to the host's read path from `addr` to `rdata` at the slow corner. That path missed by 1.12 ns already in the first run. The logic's power at the typical corner rose from 12.2 mW to between 21.7 and 24.8 mW with the added arithmetic and registers.
+Port buffering inserts the kit's delay cell `clkdlybuf4s15_1` at every input and output (the placement log's RSZ-0027 and RSZ-0028), which adds about 1 ns to every path from or to a port at the slow corner. The host's read path from `addr` to `rdata` missed by 1.12 ns in the first run and by 0.84 ns in run `/tmp/rtltiming/b3`. With the read port registered, the path from `addr` to the read register has 1.62 ns of slack and the output 3.42 ns. Folding the gains into registers after the gear select (run `/tmp/t5a`) made the block worse (failure note Gain sums registered after the gear select). The logic's power at the typical corner rose from 12.2 mW to between 21.7 and 27.8 mW with the added arithmetic and registers.

@@ -114,7 +114,7 @@ Changes while the loop runs act as follows:
 | `addr` | in | 5 | register address |
 | `wdata` | in | 16 | write data |
 | `we` | in | 1 | write enable, sampled at the rising edge |
-| `rdata` | out | 16 | read data for `addr`, combinational |
+| `rdata` | out | 16 | read data for the `addr` of the previous edge, registered |
 | `bias_en` | out | 1 | bias block enable |
 | `div_rst_n` | out | 1 | `div32` reset, active low |
 | `preset` | out | 5 | `div32` preset |
@@ -141,6 +141,8 @@ Changes while the loop runs act as follows:
 ## Registers
 
 Gains are unsigned 8.8 fixed point. A write takes effect at the edge that samples `we`, and the logic uses the new value from the next edge.
+
+The read port is registered. The edge that samples `addr` loads `rdata`, so the data appears one edge after the address and holds until the next edge. It shows the register as it was before that edge, so a read and a write of the same address on one edge return the old value.
 
 | Address | Name | Bits | Reset | Description |
 |---|---|---|---|---|
@@ -235,13 +237,14 @@ In `cold_start_top` the count of code 1 and code 2 differ from 2048 by almost th
 
 ## Timing
 
-The logic runs on the buffered 100 MHz reference and must meet setup and hold at the kit's slow (`ss_100C_1v60`) and fast Liberty views with a 5 % derate. The section Timing closure of Logic flow gives the routed results. Three choices in the RTL shorten its paths, and each keeps every edge's arithmetic as it was.
+The logic runs on the buffered 100 MHz reference and must meet setup and hold at the kit's slow (`ss_100C_1v60`) and fast Liberty views with a 5 % derate. The section Timing closure of Logic flow gives the routed results. Four choices in the RTL shorten its paths. The first three keep every edge's arithmetic as it was, and the fourth adds one edge of read latency.
 
 | Choice | Where | Reason |
 |---|---|---|
 | `dec` last | `pi_filter`, `gear_ctrl`, `align`, `aided_start`, bank register | `dec` is retimed on the falling edge and arrives about 6 ns into the cycle. Every register that follows it has its next value worked out for both decisions, and `dec` selects one of the two. |
 | registered gains | `gain_kp`, `gain_ki` in `pll_ctrl` | They hold the gains of the gear that the next edge holds (taken from the register block's next values), so a gain write acts on the same edge as before. |
 | folded sums | `pi_filter` | Each code is one sum of registered operands with the rounding and the handover's shift folded in, and no two sums share a partial sum, so each is one carry-save tree and one carry chain. The cells are decoded ahead of the selects. |
+| registered read port | `pll_regs` | The edge that samples `addr` loads `rdata`. The host's read path, with the port buffers at both ends, then ends at a flop. |
 
 Two sequencer steps take one more edge than before, so `model/pll_ctrl.py` takes them as well: the aided start's product of offset and half-beat difference (PREPARE, then SCALE), and the band search's choice of the nearer band (CHOOSING, after the last count).
 
@@ -250,7 +253,7 @@ Two sequencer steps take one more edge than before, so `model/pll_ctrl.py` takes
 | Test | What it checks |
 |---|---|
 | `tests/test_filter.py` | known codes, half-up rounding, floor while held, gear lengths, gear 0 end, loss of lock at 16 and not 15, clamps and `fine_rail`, `locked`, loop sign, handover for `length2` = 40 … 47 |
-| `tests/test_rtl.py` | 1,986 edges of fixed-seed stimulus replayed into `pll_ctrl` in manual mode and compared edge by edge with `model/filter.py` (codes, gear, lock, rail, integrator and every register read below the sequencer's status registers), and the reset test of `pll_cosim` |
+| `tests/test_rtl.py` | 1,986 edges of fixed-seed stimulus replayed into `pll_ctrl` in manual mode and compared edge by edge with `model/filter.py` (codes, gear, lock, rail, integrator and every register read below the sequencer's status registers, one edge after its address), and the reset test of `pll_cosim` |
 | `tests/test_logic_sequencer.py` | Gray code, thermometer, counter window (a factor of 2 fails), search order and nearer band on both sides, `cal_fail` at both ends, alignment for seven aligned presets, aided start within 1.5 steps, manual mode against the filter copy, fallback and gain writes while running, garbled inputs |
 | `tests/test_logic_bench.py` | one cocotb case through `benches/logic.py`, its results reader, garbled, empty and missing results, and a missing simulator |
 

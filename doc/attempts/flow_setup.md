@@ -11,11 +11,27 @@ The row `flow_setup` asks for no negative setup slack at the slow and fast Liber
 | 2 | no shared partial sums in the filter; the band search's choice on an edge of its own; the aided start's product over two edges (`flow-shared-partial-sums.md`, `flow-sequencer-paths.md`) | -0.600 ns | 2.287 ns | 0.113 ns | 7,771 | 1,452 | 66,340 µm² | 21.70 mW | 17.2 min |
 | 3 | the decision last in `align` and `gear_ctrl` too, fine cells decoded early, the half-beat sum registered, the Gray decode in four levels | -0.845 ns | 2.208 ns | 0.106 ns | 8,499 | 1,625 | 69,820 µm² | 24.63 mW | 17.2 min |
 | 4 | the aided product as three digit products; differences and the divider's test from a subtraction's borrow | -0.122 ns | 2.463 ns | 0.097 ns | 8,308 | 1,455 | 70,710 µm² | 23.39 mW | 18.9 min |
+| 5 | a registered read port; the gain sums for both signs registered after the gear select (`doc/failures/flow-gain-sums.md`) | -2.915 ns | 2.679 ns | 0.122 ns | 10,337 | 2,435 | 87,150 µm² | 27.75 mW | 23.6 min |
+| 6 | the registered read port alone, with the gains of attempt 4 | 0.050 ns | 3.003 ns | 0.110 ns | 8,173 | 1,204 | 69,290 µm² | 24.53 mW | 14.5 min |
 
 Attempts 1 and 2 keep every edge of the filter bit-exact with the model's copy. The sequencer's two new edges (the band search's choice and the aided start's scaling) are in the model's copy too, and the logic bench passes on each. A random comparison of attempt 4 against the RTL before attempt 1 gave no mismatch in 400,000 edges of the whole design and 2,000,000 edges of the filter.
 
+Attempts 5 and 6 ran on 24 December 2026 (folders `/tmp/t5a` and `/tmp/t5c_full`). Their repair buffers are the instances that the resizer named `place`, `rebuffer`, `split` and `hold` in the final netlist. The registered read port returns `rdata` one edge after the edge that samples `addr`. The model's copy (`PllLogic.rdata`), the logic bench and the register replay of `tests/test_rtl.py` take the same latency, and both fail on the combinational port of attempt 4. The filter of attempt 5 agreed with that of attempt 4 on 2,000,000 random edges, with the mean set at random so that its wrap occurs. The logic bench passes on both attempts.
+
 ## What still misses
 
-In attempt 3 the worst paths at the slow view were the register read from `addr` to `rdata` (-0.84 ns, with ORFS's delay cells as port buffers on both ends), the rounding after the registered Kp into the fine cells (-0.71 ns), the handover sum into the integrator (-0.59 ns) and the aided product (about -0.3 ns). Attempt 4 removed most of the last and moved the rest. The flow's repair then runs on paths that it cannot fix, which brings its CPU to 18.9 minutes against the bench's budget of 15.
+No setup path misses in attempt 6. The slow corner has 0.050 ns of setup slack, and 17 endpoints lie within 0.2 ns. A second run of the same RTL into a fresh folder (`/tmp/t5c_rep`) gave every timing, area and power figure the same. Its flow took 15.2 CPU-minutes against 14.5 in the first run, while other flows shared the machine. The flow's CPU therefore sits at the budget of 15 minutes, with no margin. The closest paths at the slow corner are these:
 
-The next steps are a registered read port (one edge of read latency, which the host bus allows), the rounding constant folded into the registered Kp (128 ± Kp), and the handover sum over two edges in the sequencer's handover, each with the model's copy and the logic bench. The logic's power rose with the added registers and adders; clock gating of the register block and of the sequencer's idle blocks is the lever for it (`signoff/pending`, power_with_logic).
+| From | Through | To | Slack |
+|---|---|---|---|
+| `gain_ki` | code sum, clamp | `fine` | 0.050 ns |
+| `filter.sum` | handover code sum, wrap correction, clamp | `fine` | 0.083 ns |
+| `search.count_high` | nearer-band choice in `band_search` | `search.coarse` | 0.120 ns |
+| `filter.sum` | handover sum and selects | `filter.integ` | 0.154 ns |
+| `aid.dividend` | division step in `aided_start` | `aid.remainder` | 0.187 ns |
+
+The read path from `addr` to the read register has 1.62 ns of slack, and `rdata` leaves its register with 3.42 ns.
+
+The gain sums of attempt 5 (128 ± (Kp + Ki) and 2048 ± (16 Kp + Ki) for each sign) are not in the RTL. Their registers follow the host's write and the gear select, which made them the worst paths of the block, and ABC, which maps at the typical Liberty without the port delays, recovered area on the filter's shorter sums until those were slower than before. A form with only incrementers (±Ki and 128 ± Kp) was worse at placement as well, and so was a handover code that tests its bits for the mean's wrap in place of subtracting 256 (-1.38 ns against -0.98 ns for the RTL of attempt 6, each timed on `3_place.odb` of `flow/flow.sh FOLDER place` in `openroad` with the slow Liberty, the committed SDC, `estimate_parasitics -placement` and the derate, before the flow's repair). The handover sum into the integrator, for which a partial sum one edge ahead was proposed, now has 0.154 ns of slack, so it was left as it is. The margin is thin, and an RTL change anywhere in the block can move ABC's mapping of the filter by a few tenths of a nanosecond either way.
+
+The logic's power stays high at 24.5 mW. Clock gating of the register block and of the sequencer's idle blocks is the lever for it (`signoff/pending`, power_with_logic).
