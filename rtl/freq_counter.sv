@@ -7,6 +7,7 @@ module freq_counter #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        div,
+    input  logic        active,
     input  logic        start,
     output logic        busy,
     output logic        done,
@@ -16,6 +17,7 @@ module freq_counter #(
     logic [15:0] div_count, div_gray;
     logic [15:0] sync1, sync2, now, base;
     logic [11:0] timer;
+    logic        window_clk;
 
     // divided clock domain
     always_ff @(posedge div or negedge rst_n) begin
@@ -37,7 +39,12 @@ module freq_counter #(
     end
 
     // window in the reference domain
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The synchronised count is read only at start and at the end of the
+    // window, so it is clocked only while active, which must rise two edges
+    // or more before start.
+    clock_gate gate (.clk(clk), .enable(active || start || busy || done), .gclk(window_clk));
+
+    always_ff @(posedge window_clk or negedge rst_n) begin
         if (!rst_n) begin
             sync1 <= 16'd0;
             sync2 <= 16'd0;

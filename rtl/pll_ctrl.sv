@@ -204,6 +204,7 @@ module pll_ctrl #(
         .clk(clk),
         .rst_n(rst_sync_n),
         .div(div),
+        .active(search_busy),
         .start(count_start),
         .busy(count_busy),
         .done(count_done),

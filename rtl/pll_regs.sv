@@ -76,49 +76,111 @@ module pll_regs #(
 
     // write port
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            load <= 1'b0;
+        else
+            load <= we && addr == A_LOAD;
+    end
+
+    // Each word has a clock gate that opens on a write to its address. The
+    // word keeps its hold in the data path as well, so a gate only removes
+    // edges on which the word would hold.
+    for (genvar i = 0; i < 4; i++) begin : gain
+        localparam logic [15:0] KP_RESET = i == 0 ? KP0 : i == 1 ? KP1 : i == 2 ? KP2 : KP3;
+        localparam logic [15:0] KI_RESET = i == 0 ? KI0 : i == 1 ? KI1 : i == 2 ? KI2 : KI3;
+        logic        kp_clk, ki_clk;
+        logic [15:0] kp_word, ki_word;
+
+        clock_gate kp_gate (.clk(clk), .enable(we && addr == A_KP0 + 5'(2 * i)), .gclk(kp_clk));
+        clock_gate ki_gate (.clk(clk), .enable(we && addr == A_KI0 + 5'(2 * i)), .gclk(ki_clk));
+
+        always_ff @(posedge kp_clk or negedge rst_n)
+            if (!rst_n)
+                kp_word <= KP_RESET;
+            else
+                kp_word <= kp_next[i];
+
+        always_ff @(posedge ki_clk or negedge rst_n)
+            if (!rst_n)
+                ki_word <= KI_RESET;
+            else
+                ki_word <= ki_next[i];
+
+        assign kp[i] = kp_word;
+        assign ki[i] = ki_word;
+    end
+
+    logic length0_clk, length1_clk, length2_clk, mode_clk, coarse_clk, preset_clk;
+    logic integ_load_clk, bias_wait_clk, aid_offset_clk;
+
+    clock_gate length0_gate (.clk(clk), .enable(we && addr == A_LENGTH0), .gclk(length0_clk));
+    clock_gate length1_gate (.clk(clk), .enable(we && addr == A_LENGTH1), .gclk(length1_clk));
+    clock_gate length2_gate (.clk(clk), .enable(we && addr == A_LENGTH2), .gclk(length2_clk));
+    clock_gate mode_gate (.clk(clk), .enable(we && addr == A_MODE), .gclk(mode_clk));
+    clock_gate coarse_gate (.clk(clk), .enable(we && addr == A_COARSE), .gclk(coarse_clk));
+    clock_gate preset_gate (.clk(clk), .enable(we && addr == A_PRESET), .gclk(preset_clk));
+    clock_gate integ_load_gate (.clk(clk), .enable(we && addr == A_LOAD_VALUE), .gclk(integ_load_clk));
+    clock_gate bias_wait_gate (.clk(clk), .enable(we && addr == A_BIAS_WAIT), .gclk(bias_wait_clk));
+    clock_gate aid_offset_gate (.clk(clk), .enable(we && addr == A_AID_OFFSET), .gclk(aid_offset_clk));
+
+    always_ff @(posedge length0_clk or negedge rst_n)
+        if (!rst_n)
+            length0 <= LENGTH0;
+        else if (we && addr == A_LENGTH0)
+            length0 <= wdata[7:0];
+
+    always_ff @(posedge length1_clk or negedge rst_n)
+        if (!rst_n)
+            length1 <= LENGTH1;
+        else if (we && addr == A_LENGTH1)
+            length1 <= wdata[7:0];
+
+    always_ff @(posedge length2_clk or negedge rst_n)
+        if (!rst_n)
+            length2 <= LENGTH2;
+        else if (we && addr == A_LENGTH2)
+            length2 <= wdata[7:0];
+
+    always_ff @(posedge mode_clk or negedge rst_n)
         if (!rst_n) begin
-            kp[0] <= KP0;  ki[0] <= KI0;
-            kp[1] <= KP1;  ki[1] <= KI1;
-            kp[2] <= KP2;  ki[2] <= KI2;
-            kp[3] <= KP3;  ki[3] <= KI3;
-            length0    <= LENGTH0;
-            length1    <= LENGTH1;
-            length2    <= LENGTH2;
             start_gear <= START_GEAR;
             fallback   <= FALLBACK;
             manual     <= MANUAL;
-            coarse     <= COARSE;
-            integ_load <= INTEG_LOAD;
-            preset     <= PRESET;
-            bias_wait  <= BIAS_WAIT;
-            aid_offset <= AID_OFFSET;
-            load       <= 1'b0;
-        end else begin
-            load <= we && addr == A_LOAD;
-            for (int i = 0; i < 4; i++) begin
-                kp[i] <= kp_next[i];
-                ki[i] <= ki_next[i];
-            end
-            if (we) begin
-                case (addr)
-                    A_LENGTH0: length0 <= wdata[7:0];
-                    A_LENGTH1: length1 <= wdata[7:0];
-                    A_LENGTH2: length2 <= wdata[7:0];
-                    A_MODE: begin
-                        start_gear <= wdata[1:0];
-                        fallback   <= wdata[2];
-                        manual     <= wdata[3];
-                    end
-                    A_COARSE: coarse <= wdata[4:0];
-                    A_PRESET: preset <= wdata[4:0];
-                    A_LOAD_VALUE: integ_load <= wdata;
-                    A_BIAS_WAIT: bias_wait <= wdata;
-                    A_AID_OFFSET: aid_offset <= wdata[7:0];
-                    default: ;
-                endcase
-            end
+        end else if (we && addr == A_MODE) begin
+            start_gear <= wdata[1:0];
+            fallback   <= wdata[2];
+            manual     <= wdata[3];
         end
-    end
+
+    always_ff @(posedge coarse_clk or negedge rst_n)
+        if (!rst_n)
+            coarse <= COARSE;
+        else if (we && addr == A_COARSE)
+            coarse <= wdata[4:0];
+
+    always_ff @(posedge preset_clk or negedge rst_n)
+        if (!rst_n)
+            preset <= PRESET;
+        else if (we && addr == A_PRESET)
+            preset <= wdata[4:0];
+
+    always_ff @(posedge integ_load_clk or negedge rst_n)
+        if (!rst_n)
+            integ_load <= INTEG_LOAD;
+        else if (we && addr == A_LOAD_VALUE)
+            integ_load <= wdata;
+
+    always_ff @(posedge bias_wait_clk or negedge rst_n)
+        if (!rst_n)
+            bias_wait <= BIAS_WAIT;
+        else if (we && addr == A_BIAS_WAIT)
+            bias_wait <= wdata;
+
+    always_ff @(posedge aid_offset_clk or negedge rst_n)
+        if (!rst_n)
+            aid_offset <= AID_OFFSET;
+        else if (we && addr == A_AID_OFFSET)
+            aid_offset <= wdata[7:0];
 
     // read port
     always_comb begin

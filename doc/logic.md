@@ -228,9 +228,10 @@ In `cold_start_top` the count of code 1 and code 2 differ from 2048 by almost th
 
 | Figure, `make rtl-synth` | Result |
 |---|---|
-| cells | 5409 |
-| flip-flops | 721 (670 `dfrtp_1`, 51 `dfstp_1`) |
-| cell area | 47,723 µm² |
+| cells | 5388 |
+| flip-flops | 722 (671 `dfrtp_1`, 51 `dfstp_1`) |
+| clock gates | 18 `dlclkp_1` |
+| cell area | 48,011 µm² |
 | latches, `check` problems | 0 |
 
 ## Timing
@@ -244,6 +245,33 @@ The logic runs on the buffered 100 MHz reference and must meet setup and hold at
 | folded sums | `pi_filter` | Each code is one sum of registered operands with the rounding and the handover's shift folded in, and no two sums share a partial sum, so each is one carry-save tree and one carry chain. The cells are decoded ahead of the selects. |
 
 Two sequencer steps take one more edge than before, so `model/pll_ctrl.py` takes them as well: the aided start's product of offset and half-beat difference (PREPARE, then SCALE), and the band search's choice of the nearer band (CHOOSING, after the last count).
+
+## Clock gates
+
+The register block and the frequency counter's window take their clock through the kit's integrated clock gate, `sky130_fd_sc_hd__dlclkp_1`, which latches the enable while the clock is low. `rtl/clock_gate.sv` holds the one instance. Under `SYNTHESIS` it is the kit cell, and otherwise a latch and an AND gate that Icarus and Verilator simulate. Both synthesis runs read the Liberty before the sources (`make rtl-synth` with `read_liberty -lib`, the flow in its `synth_stdcells.tcl`), and `read_slang` defines `SYNTHESIS` and resolves the instance to that cell, so the latch stays inside a kit cell and the latch check still passes.
+
+| Gate | Flip-flops | Opens on |
+|---|---|---|
+| one for each gain word (8) | 16 each | a write to its address |
+| `length0`, `length1`, `length2`, `aid_offset` | 8 each | a write to its address |
+| `mode`, `coarse`, `preset` | 4, 5, 5 | a write to its address |
+| `load_value`, `bias_wait` | 16 each | a write to its address |
+| the counter's window (`freq_counter`) | 78 | the band search busy, a count start, busy or done |
+
+Every word of the register block keeps its hold in the data path, so a gate only removes edges on which the word would hold. The counter's synchronised Gray count holds while the gate is shut, which does no harm because it is read only at a count's start and end, and the band search is busy for several edges before its first count. The register gates have no reset term, because their registers reset asynchronously.
+
+In the flow the clock tree synthesis treats each gate's clock pin as a macro sink of `clk` and builds one tree for each gated net, and it inserts delay buffers on the ungated flip-flops' branch to balance the latency through the gates. OpenSTA checks each gate's enable for setup and hold against its clock pin.
+
+The start-up blocks (`band_search`, `align`, `aided_start`) and the bias wait are idle in lock and could be gated the same way. They are not, because with their gates the vectorless estimate of the locked power rose to 22.9 mW, against 10.3 mW without them, although their clock and sequential power fell (failure note Clock gates of the start-up blocks raised the vectorless power).
+
+| Figure, `python3 benches/flow.py` | Before the gates, run `/tmp/fb0` | With the gates, run `/tmp/p1F1` |
+|---|---|---|
+| locked power, vectorless, tt | 13.40 mW | 12.02 mW |
+| power with inputs at 0.1 | 23.39 mW | 6.98 mW |
+| sequential part, locked | 3.16 mW | 2.02 mW |
+| clock part, locked | 3.28 mW | 2.66 mW |
+
+The combinational part of the vectorless figure moves by several milliwatts with changes that do nothing in lock, so treat a difference of less than about 2 mW as unresolved. The attempts and their figures are in `doc/attempts/logic_power.md`.
 
 ## Verification
 
