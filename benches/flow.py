@@ -15,7 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 FLOW_SCRIPT = ROOT / "flow" / "flow.sh"
 SDC = ROOT / "flow" / "pll_ctrl.sdc"
 DESIGN = "pll_ctrl"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+LIBRARY = KIT / "lib"
+CELL_MODELS = [KIT / "verilog" / "primitives.v", KIT / "verilog" / "sky130_fd_sc_hd.v"]
+TESTBENCH = ROOT / "benches" / "flow" / "tb_power.sv"
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
@@ -23,8 +26,12 @@ CORNERS = {
 TYPICAL = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 DERATE = 0.05
 ACTIVITY = 0.1
-# Locked: host port and run idle, the detector's decision toggling on half the edges
+# Vectorless locked: host port and run idle, the detector's decision toggling on half the edges
 LOCKED_DEC_ACTIVITY = 0.5
+# Simulated lock: window of reference edges in the testbench, and the least share of pins it must annotate
+CLOCK_NS = 10.0
+WINDOW_EDGES = 2000
+MIN_ANNOTATED = 0.99
 
 
 class BenchError(Exception):
@@ -113,6 +120,96 @@ def total_power_mw(text):
     if abs(internal + switching + leakage - total) > 0.02 * abs(total) + 1e-9:
         raise BenchError("report_power's total is not the sum of its parts")
     return total * 1e3
+
+
+def power_groups_mw(text):
+    """Sequential, combinational and clock parts of report_power, in mW."""
+    total = total_power_mw(text)
+    groups = {}
+    for name in ("Sequential", "Combinational", "Clock"):
+        found = re.findall(rf"^{name}\s+\S+\s+\S+\s+\S+\s+(\S+)\s+\S+%\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"report_power has no {name.lower()} row")
+        groups[name.lower()] = number(found[0]) * 1e3
+    if abs(sum(groups.values()) - total) > 0.02 * abs(total) + 1e-6:
+        raise BenchError("report_power's groups do not add up to its total")
+    return groups
+
+
+def annotated_share(text):
+    """Share of pins with activity from the VCD, from report_activity_annotation; too small a share fails."""
+    counts = {}
+    for origin, count in re.findall(r"^(\w+)\s+(\d+)\s*$", text, re.MULTILINE):
+        if origin in counts:
+            raise BenchError(f"the annotation report has two rows {origin}")
+        counts[origin] = int(count)
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise BenchError("the annotation report has no vcd or unannotated count")
+    total = sum(counts.values())
+    if total == 0:
+        raise BenchError("the annotation report counts no pins")
+    share = counts["vcd"] / total
+    if share < MIN_ANNOTATED:
+        raise BenchError(f"the VCD annotates {share * 100:.1f} % of the pins, under {MIN_ANNOTATED * 100:.0f} %")
+    return share
+
+
+def lock_window(log):
+    """Lock and window of the power testbench, from its log."""
+    if re.search(r"^(FATAL|ERROR|tb_power: no lock)", log, re.MULTILINE):
+        raise BenchError("the power testbench did not reach or hold lock")
+    patterns = {
+        "lock": r"^tb_power: locked (\d+) edges after run$",
+        "window": r"^tb_power: window (\d+) edges from (\S+) ns to (\S+) ns$",
+        "outside": r"^tb_power: edges out of lock (\d+), out of gear 3 (\d+)$",
+        "activity": r"^tb_power: dec changed on (\d+) edges, fine code (\d+) to (\d+)$",
+    }
+    found = {}
+    for key, pattern in patterns.items():
+        matches = re.findall(pattern, log, re.MULTILINE)
+        if len(matches) != 1:
+            raise BenchError(f"the power testbench's log has no single {key} line")
+        found[key] = matches[0] if isinstance(matches[0], tuple) else (matches[0],)
+    edges, start, end = int(found["window"][0]), number(found["window"][1]), number(found["window"][2])
+    if edges != WINDOW_EDGES or abs(end - start - WINDOW_EDGES * CLOCK_NS) > 1e-3:
+        raise BenchError(f"the window holds {edges} edges over {end - start} ns")
+    unlocked, wrong_gear = (int(value) for value in found["outside"])
+    if unlocked or wrong_gear:
+        raise BenchError(f"the window left lock on {unlocked} edges and gear 3 on {wrong_gear}")
+    dec_changes, code_low, code_high = (int(value) for value in found["activity"])
+    return {"lock_edges": int(found["lock"][0]), "start_ns": start, "end_ns": end,
+            "dec_activity": dec_changes / edges, "code_low": code_low, "code_high": code_high}
+
+
+def vcd_span_ns(lines):
+    """First and last time of a VCD, in ns; an unknown or floating value fails."""
+    units = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
+    scale, first, last, header, timescale = None, None, None, True, False
+    for line in lines:
+        line = line.strip()
+        if header:
+            if line.startswith("$timescale"):
+                timescale = True
+                line = line[len("$timescale"):].strip()
+            if timescale and line:
+                unit = re.match(r"^(1|10|100)\s*(s|ms|us|ns|ps|fs)\b", line)
+                if unit:
+                    scale = int(unit.group(1)) * units[unit.group(2)]
+                if "$end" in line:
+                    timescale = False
+            if line.startswith("$enddefinitions"):
+                header = False
+        elif line.startswith("#"):
+            time = number(line[1:])
+            first = time if first is None else first
+            last = time
+        elif re.match(r"^([xz]|b[01]*[xz])", line, re.IGNORECASE):
+            raise BenchError(f"the VCD holds an unknown value at {last}: {line}")
+    if scale is None:
+        raise BenchError("the VCD has no timescale")
+    if first is None or last <= first:
+        raise BenchError("the VCD holds no time span")
+    return first * scale, last * scale
 
 
 def cell_area_um2(text):
@@ -210,6 +307,22 @@ check_antennas
 """
 
 
+LOCKED_SESSION = """\
+read_db {odb}
+read_liberty {liberty}
+read_sdc {sdc}
+read_spef {spef}
+set_propagated_clock [all_clocks]
+read_vcd -scope tb_power/dut {vcd}
+
+puts "@@ annotation"
+report_activity_annotation
+
+puts "@@ power_simulated"
+report_power -digits 6
+"""
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -242,11 +355,48 @@ def run_flow(folder):
     return work
 
 
+def run_logged(command, log, cwd):
+    with open(log, "w") as out:
+        return subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=cwd).returncode
+
+
+def simulate_locked(netlist, folder):
+    """Gate-level simulation of the routed netlist into lock; returns the window and the VCD."""
+    sim = folder / "power"
+    if sim.exists():
+        shutil.rmtree(sim)
+    sim.mkdir()
+    for path in [netlist, TESTBENCH, *CELL_MODELS]:
+        if not path.is_file():
+            raise BenchError(f"missing {path}")
+
+    # Zero delay in the gates and one unit in the flops, so glitches are not simulated
+    compile_log = sim / "compile.log"
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "tb_power", "-o", "tb_power.vvp",
+               *map(str, CELL_MODELS), str(netlist), str(TESTBENCH)]
+    if run_logged(command, compile_log, sim) != 0:
+        raise BenchError(f"the power testbench did not compile, see {compile_log}")
+
+    sim_log = sim / "sim.log"
+    if run_logged(["vvp", "-n", "tb_power.vvp"], sim_log, sim) != 0:
+        raise BenchError(f"the power simulation failed, see {sim_log}")
+    window = lock_window(sim_log.read_text())
+
+    vcd = sim / "locked.vcd"
+    if not vcd.is_file():
+        raise BenchError(f"the power simulation wrote no {vcd}")
+    with open(vcd) as lines:
+        start, end = vcd_span_ns(lines)
+    if abs(start - window["start_ns"]) > 1e-3 or abs(end - window["end_ns"]) > 1e-3:
+        raise BenchError(f"the VCD spans {start} to {end} ns, not the window")
+    return window, vcd
+
+
 def judge(work, folder):
     results = work / "results" / "sky130hd" / DESIGN / "base"
     logs = work / "logs" / "sky130hd" / DESIGN / "base"
-    odb, spef = results / "6_final.odb", results / "6_final.spef"
-    for path in (odb, spef, SDC):
+    odb, spef, netlist = results / "6_final.odb", results / "6_final.spef", results / "6_final.v"
+    for path in (odb, spef, netlist, SDC):
         if not path.is_file():
             raise BenchError(f"missing {path}")
     figures = {}
@@ -277,7 +427,24 @@ def judge(work, folder):
     figures["antenna_violations"] = antenna_violations(section(parts, "antenna"))
     figures["area_um2"] = cell_area_um2(section(parts, "area"))
     figures["power_mw"] = total_power_mw(section(parts, "power"))
-    figures["power_locked_mw"] = total_power_mw(section(parts, "power_locked"))
+    vectorless_locked = total_power_mw(section(parts, "power_locked"))
+
+    print("simulating the routed netlist into lock", flush=True)
+    window, vcd = simulate_locked(netlist, folder)
+    print(f"  locked {window['lock_edges']} edges after run, window {window['start_ns']:.1f} to "
+          f"{window['end_ns']:.1f} ns, dec changed on {window['dec_activity']:.2f} of the edges, "
+          f"fine code {window['code_low']} to {window['code_high']}", flush=True)
+    print("measuring the locked power from the simulated activity", flush=True)
+    parts = openroad(LOCKED_SESSION.format(odb=odb, liberty=LIBRARY / TYPICAL, sdc=SDC, spef=spef, vcd=vcd),
+                     folder, "locked")
+    share = annotated_share(section(parts, "annotation"))
+    print(f"  {share * 100:.2f} % of the pins annotated from the VCD", flush=True)
+    simulated = section(parts, "power_simulated")
+    figures["power_locked_mw"] = total_power_mw(simulated)
+    for name, value in power_groups_mw(simulated).items():
+        figures[f"power_locked_{name}_mw"] = value
+    figures["power_locked_vectorless_mw"] = vectorless_locked
+    figures["locked_dec_activity"] = window["dec_activity"]
     return figures
 
 
@@ -289,7 +456,7 @@ def main():
     args = parser.parse_args()
     folder = args.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for tool in ("openroad", "yosys", "make"):
+    for tool in ("openroad", "yosys", "make", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
     if not os.environ.get("FLOW_HOME"):
@@ -301,8 +468,13 @@ def main():
     figures = judge(work, folder)
     timing_cpu = cpu_seconds() - start - flow_cpu
 
-    print(f"power from the typical Liberty at 100 MHz: power_mw with every input toggling on {ACTIVITY} "
-          f"of the clock edges, power_locked_mw with the host port and run idle and dec on {LOCKED_DEC_ACTIVITY}")
+    print("power from the typical Liberty at 100 MHz with the extracted parasitics")
+    print(f"  power_mw: vectorless, every input toggling on {ACTIVITY} of the clock edges; OpenSTA's "
+          f"propagation does not converge on this design, so its combinational part is not resolved")
+    print(f"  power_locked_mw and its parts: activity of a zero-delay gate-level simulation of the routed netlist "
+          f"in lock over {WINDOW_EDGES} edges, without glitches")
+    print(f"  power_locked_vectorless_mw: vectorless, host port and run idle, dec on {LOCKED_DEC_ACTIVITY}, "
+          f"for comparison only")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     if not args.judge_only:

@@ -45,9 +45,41 @@ Every input other than the clocks is driven by a `buf_2`. The clock uncertainty 
 
 The bench reads `6_final.odb` and the flow's extracted `6_final.spef` into a fresh OpenROAD session for each corner (slow, then fast), with only that corner's Liberty loaded. It reads the committed SDC, propagates the clocks and sets a derate of 0.95 early and 1.05 late on cell and net delays. It prints the worst setup and hold slack over both corners. The derate that it prints is read back from the tool: the data arrival of the worst register path is taken with the derate and again without it, and the smaller of the early and late ratios is reported.
 
-The router's violation count is the detailed router's count after its last iteration (`5_2_route.log`). The antenna count comes from `check_antennas` on the routed database. Area is the cell area of every instance except well taps and fillers. Power comes from `report_power` at the typical view (`tt_025C_1v80`) with the extracted parasitics, with every data input toggling on 10 % of clock cycles. The extraction has one RC corner, which serves both timing corners.
+The router's violation count is the detailed router's count after its last iteration (`5_2_route.log`). The antenna count comes from `check_antennas` on the routed database. Area is the cell area of every instance except well taps and fillers. Power comes from `report_power` at the typical view (`tt_025C_1v80`) with the extracted parasitics. The figure `power_mw` is OpenSTA's vectorless estimate with every data input toggling on 10 % of clock cycles. That propagation does not converge on this design (it stops at its pass limit), so its combinational part can move by several mW between netlists that behave alike. The locked power is simulated instead (section Locked power). The extraction has one RC corner, which serves both timing corners.
 
 A report or section that is missing or can't be read fails the bench. The parsers have their own tests in `tests/test_flow.py` (`make test-flow`). To judge a flow already run into a folder, use `python3 benches/flow.py --folder FOLDER --judge-only`.
+
+## Locked power
+
+The locked power (`power_locked_mw`) comes from a gate-level simulation of the routed netlist `6_final.v` in lock. The bench compiles the netlist in Icarus Verilog (`iverilog -g2012`) with the kit's functional cell models (`primitives.v` and `sky130_fd_sc_hd.v`, with `FUNCTIONAL` and `UNIT_DELAY=#1`) and the testbench `benches/flow/tb_power.sv`, and runs it in the folder `power` of the run folder. The gates have zero delay and the flops one unit of delay, so the simulation holds no glitches, and the combinational part leaves out the power of glitches.
+
+The testbench releases `rst_n` after four edges of the 100 MHz clock, sets the mode register's `manual` bit through the host port and raises `run`. Manual mode skips the bias wait, the band search and the alignment. In lock the filter and the gear logic run as they do in automatic mode, and the start-up blocks are idle in both. A behavioural plant closes the loop:
+
+| Input | Behaviour in the testbench |
+|---|---|
+| `dec` | sign of the DCO phase plus Gaussian noise of 1 ps rms, 0.5 ns after the falling edge of `clk` |
+| DCO phase | advances by (fine code − 137.3) × 0.975 ps on each edge, that is 312 kHz a step over 10 ns at 3.2 GHz |
+| `div` | 100 MHz, rising 1 ns after `clk` while `div_rst_n` is high |
+| `we`, `addr`, `wdata` | one write, then idle at address 0, changing 2 ns after `clk` |
+| `run` | high from 2 ns after the edge that follows the write |
+
+Once `locked` is high, the testbench waits 500 edges and then dumps a VCD of the netlist over the next 2,000 edges, starting 3.5 ns after an edge. On every edge of that window `locked` must be high and `gear` must be 3. A fresh OpenROAD session loads the typical Liberty, the SDC and the SPEF, reads the VCD with `read_vcd -scope tb_power/dut` and reports the power. At least 99 % of the pins must take their activity from the VCD (`report_activity_annotation`), and the pins left over are the antenna diodes, which have no simulation model. OpenSTA warns that the VCD's period of `div` (10 ns) differs from the SDC's 9 ns. This is expected, because the SDC bounds the top of the band and the divided clock runs at the reference frequency in lock.
+
+The bench fails on a missing netlist, a testbench that does not compile or run, no lock within 4,000 edges of `run`, a window that leaves lock or gear 3, a VCD whose span is not the window or that holds an unknown value, an annotation under 99 % and a power report that can't be parsed. It prints the locked power with its sequential, combinational and clock parts, the share of edges on which `dec` changed in the window, and the vectorless locked estimate (`power_locked_vectorless_mw`, host port and `run` idle, `dec` toggling on half the edges) for comparison only. The simulation, its check and its power session take about 7 CPU-seconds.
+
+The routed block of the RTL as it stands gave the figures below (flow run `/tmp/m1`, copied to `/tmp/g1` and judged with `python3 benches/flow.py --folder /tmp/g1 --judge-only`). They come from the extracted layout at the tt Liberty, with the activity of the zero-delay simulation.
+
+| Figure | Simulated | Vectorless |
+|---|---|---|
+| Locked power | 5.17 mW | 15.25 mW |
+| Sequential part | 1.90 mW | 2.26 mW |
+| Combinational part | 0.60 mW, without glitches | 10.29 mW |
+| Clock part | 2.67 mW | 2.69 mW |
+| Share of edges on which `dec` changes | 0.29 | 0.5 |
+| Pins annotated from the VCD | 99.99 % | |
+| Power with every input toggling on 10 % of the edges | | 10.11 mW |
+
+The clock parts agree, so the window's length and the clock's activity are read as intended. The vectorless combinational part is 17 times the simulated one. With the testbench's detector noise set by hand between 0.3 and 30 ps rms (`dec` changing on 0.23 to 0.46 of the edges) and its target code between 136.9 and 137.5, the simulated locked power of the same netlist stayed between 5.16 and 5.24 mW.
 
 ## Results
 
@@ -64,7 +96,7 @@ Every figure below comes from the routed and extracted layout of the logic, from
 | Figure | Value |
 |---|---|
 | Cell area, without taps and fillers | 54,120 µm² |
-| Power at tt, 100 MHz, input activity 0.1 | 12.21 mW |
+| Power at tt, 100 MHz, input activity 0.1, vectorless | 12.21 mW |
 | CPU time of the flow | 12.21 min |
 | CPU time of the bench's own timing | 0.19 min |
 | Wall time of the run | 12.4 min |

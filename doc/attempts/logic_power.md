@@ -22,3 +22,14 @@ The clock gates do what they should in the sequential part, which fell from 3.16
 The combinational part carries no real change of the design, yet it moved between 5.5 and 17.2 mW from one attempt to the next. OpenSTA's vectorless propagation stops at its pass limit without converging, and the set of gates changes which registers it updates (failure note Clock gates of the start-up blocks raised the vectorless power). The gap between attempts 3 and 4, which differ only in four unconnected gate cells and one kept flip-flop, is of the same origin. A difference below about 2 mW between two RTL versions is therefore not resolved by this figure.
 
 The start-up blocks and the bias wait hold about 300 flip-flops that are idle in lock. Gating them lowered the clock and sequential parts further (to 1.68 and 1.46 mW with the aided start gated, after clock tree synthesis), but raised the vectorless estimate. Their gates wait for a locked power from simulated activity. The next largest part after the gates is combinational logic behind `dec`: the filter works out both decisions on every edge, and the registered gains (`gain_kp`, `gain_ki`, 32 flip-flops) and the filter's mean (`filter.sum`, 20 flip-flops) are loaded on every edge although they hold in lock. Replacing the asynchronous reset flip-flops by ones without reset saves area only, because at tt the clock pin of a `dfxtp_1` takes 4.07 µW at 100 MHz against 4.12 µW for a `dfrtp_1`.
+
+## Locked power from simulated activity
+
+The bench now takes the locked power from a zero-delay gate-level simulation of the routed netlist in lock (`doc/flow.md`, section Locked power), and keeps the vectorless figure for comparison. Glitches are not simulated. The table gives both for attempt 4 and for the RTL as it stands, each judged again with `python3 benches/flow.py --folder FOLDER --judge-only` on a copy of the flow's folder.
+
+| Flow run | RTL | Simulated locked | Clock / sequential / combinational | Vectorless locked | At 0.1, vectorless |
+|---|---|---|---|---|---|
+| `/tmp/p1F1` | attempt 4 | 5.05 mW | 2.63 / 1.84 / 0.58 mW | 12.02 mW | 6.98 mW |
+| `/tmp/m1` | as it stands | 5.17 mW | 2.67 / 1.90 / 0.60 mW | 15.25 mW | 10.11 mW |
+
+The clock and sequential parts agree with the vectorless ones within 0.4 mW. The combinational part is about 0.6 mW, against 7.3 and 10.3 mW from the vectorless propagation, so the clock tree and the flip-flops' clock pins now carry about 88 % of the locked power. The gates of the start-up blocks and the bias wait, which raised the vectorless estimate, can now be judged by this figure.
