@@ -35,7 +35,6 @@ export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pin_access.tcl
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -drc_report_iter_step 5 -min_access_points 1 -verbose 1
 
 # Repair effort
-# Setup repair works on the worst 5% of failing endpoints and skips the last gasp,
-# which bounds its time while the filter path misses at the slow corner.
+# Setup repair works on the worst 5% of failing endpoints. Its last gasp takes the
+# filter's code path over its last 0.1 ns at the slow corner.
 export TNS_END_PERCENT = 5
-export SKIP_LAST_GASP = 1

@@ -86,16 +86,16 @@ A start kick that follows the corner's tail current would let one run length ser
 
 ## Logic at the crossings
 
-`make crossings-logic CROSSING_FLOW_DIR=/tmp/rtltiming/b7/orfs` timed the routed logic of flow run b7 (the RTL of this commit, routed layout with the flow's extracted parasitics) with OpenSTA and the 5 % derate, on 24 December 2026. The kit has no cold slow view at 1.71 V, so the cold slow crossing is bracketed by the views at 1.60 and 1.76 V. The kit's slow cells at 1.60 V are slower at -40 °C than at 100 °C.
+`make crossings-logic CROSSING_FLOW_DIR=/tmp/v2/orfs` timed the routed logic of flow run `/tmp/v2` (the RTL and flow settings of this commit, routed layout with the flow's extracted parasitics) with OpenSTA and the 5 % derate, on 24 December 2026. The views at 1.76 V and the flow's own slow corner were timed the same way, with `CROSSING_LOGIC_CORNERS` set to them. The kit has no cold slow view at 1.71 V, so the cold slow crossing is bracketed by the views at 1.60 and 1.76 V. The kit's slow cells at 1.60 V are slower at -40 °C than at 100 °C.
 
 | Liberty view | Stands for | Setup slack | Hold slack | Setup TNS |
 |---|---|---|---|---|
-| `ss_n40C_1v60` | ss_cold, below its supply | -2.683 ns | 0.040 ns | -142.4 ns |
-| `ss_n40C_1v76` | ss_cold, above its supply | 0.404 ns | 0.136 ns | 0 |
-| `ff_100C_1v65` | ff_hot_low, below its supply | 2.133 ns | 0.153 ns | 0 |
-| `ss_100C_1v60` | the flow's own slow corner, for comparison | -0.114 ns | 0.271 ns | -0.77 ns |
+| `ss_n40C_1v60` | ss_cold, below its supply | -2.451 ns | 0.093 ns | -107.6 ns |
+| `ss_n40C_1v76` | ss_cold, above its supply | 1.140 ns | 0.166 ns | 0 |
+| `ff_100C_1v65` | ff_hot_low, below its supply | 2.941 ns | 0.142 ns | 0 |
+| `ss_100C_1v60` | the flow's own slow corner, for comparison | 0.049 ns | 0.297 ns | 0 |
 
-The logic misses setup at the cold slow view of 1.60 V by 2.68 ns, and meets it at 1.76 V. It stands in `signoff/pending` (`crossings_logic_ss_cold`) with the flow's own setup row, and the same RTL work serves both.
+The logic misses setup at the cold slow view of 1.60 V by 2.45 ns, and meets it at 1.76 V. It stands in `signoff/pending` (`crossings_logic_ss_cold`). Before the registered read port and the clock gates, run b7 gave -2.683, 0.404 and 2.133 ns at the first three views.
 
 ## Runs
 

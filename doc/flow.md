@@ -21,7 +21,7 @@ The configuration is `flow/config.mk` and the constraints are `flow/pll_ctrl.sdc
 | `FAST_LIB_FILES` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | faster than the analog ff corner (1.89 V, -40 °C) |
 | `HOLD_SLACK_MARGIN` | 0.1 ns | covers the difference between the flow's estimate and the extracted result |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 30 %, 0.50 | fewer violations in the router's first passes than at 40 % and 0.60 |
-| `TNS_END_PERCENT`, `SKIP_LAST_GASP` | 5, 1 | bound the repair time while the filter path misses (see below) |
+| `TNS_END_PERCENT` | 5 | setup repair works on the worst 5 % of failing endpoints, which bounds its time; its last gasp stays on, because it takes the filter's code path over its last 0.1 ns (see below) |
 | `PRE_GLOBAL_ROUTE_TCL`, `DETAILED_ROUTE_ARGS` | one access point a pin | pin access with the default of three took 4 CPU-minutes each time it ran |
 | `NUM_CORES` | 1 | two threads cost about a third more CPU time for the same result |
 
@@ -128,8 +128,10 @@ No flow setting recovers 6 ns on a 10 ns period, so the fixes are in the RTL, an
 | `/tmp/rtltiming/b7` | aided product of three digit products, differences taken from the borrow | -0.122 | 2.463 | 0.097 | 8,308 | 1,455 | 70,710 | 23.39 | 18.9 |
 | `/tmp/t5a` | registered read port, gain sums for both signs registered after the gear select | -2.915 | 2.679 | 0.122 | 10,337 | 2,435 | 87,150 | 27.75 | 23.6 |
 | `/tmp/t5c_full` | registered read port, gains as in `/tmp/rtltiming/b7` | 0.050 | 3.003 | 0.110 | 8,173 | 1,204 | 69,290 | 24.53 | 14.5 |
+| `/tmp/m1` | as `/tmp/t5c_full`, with the clock gates of the register block and the counter's window | -0.046 | 3.136 | 0.102 | 8,359 | 1,358 | 70,960 | 10.11 | 19.7 |
+| `/tmp/v2` | as `/tmp/m1`, with the repair's last gasp on | 0.049 | 3.128 | 0.093 | 8,352 | 1,348 | 71,100 | 10.16 | 17.1 |
 
-The setup row is met. Run `/tmp/t5c_full`, on the RTL as it stands, has 0.050 ns of setup slack at the slow corner and none negative, and 17 endpoints lie within 0.2 ns. A second run into `/tmp/t5c_rep` gave the same figures, with 15.2 flow CPU-minutes against 14.5. The closest paths at the slow corner are these:
+Run `/tmp/t5c_full` had 0.050 ns of setup slack at the slow corner, and 17 endpoints lay within 0.2 ns. A second run into `/tmp/t5c_rep` gave the same figures, with 15.2 flow CPU-minutes against 14.5. The clock gates (section Clock gates of Loop logic) moved the mapping of the filter by a few tenths of a nanosecond, and run `/tmp/m1` missed by 0.046 ns on the path from `gain_kp` through the code sum to `fine_cells`. With the repair's last gasp on, as the configuration now has it, run `/tmp/v2` met setup with 0.049 ns at the slow corner, and its flow took 17.1 CPU-minutes, over the bench's budget of 15. In `/tmp/m1` the detailed router spent 4.5 CPU-minutes on six violations in a stubborn-tile pass, which `/tmp/v2` did not need. The power column up to `/tmp/t5c_full` is the vectorless estimate with inputs at 0.1, which does not converge (section Locked power). The closest paths of `/tmp/t5c_full` at the slow corner were these:
 
 | From | Through | To | Slack (ns) |
 |---|---|---|---|

@@ -13,6 +13,8 @@ The row `flow_setup` asks for no negative setup slack at the slow and fast Liber
 | 4 | the aided product as three digit products; differences and the divider's test from a subtraction's borrow | -0.122 ns | 2.463 ns | 0.097 ns | 8,308 | 1,455 | 70,710 µm² | 23.39 mW | 18.9 min |
 | 5 | a registered read port; the gain sums for both signs registered after the gear select (`doc/failures/flow-gain-sums.md`) | -2.915 ns | 2.679 ns | 0.122 ns | 10,337 | 2,435 | 87,150 µm² | 27.75 mW | 23.6 min |
 | 6 | the registered read port alone, with the gains of attempt 4 | 0.050 ns | 3.003 ns | 0.110 ns | 8,173 | 1,204 | 69,290 µm² | 24.53 mW | 14.5 min |
+| 7 | the clock gates of the register block and the counter's window, beside attempt 6 (`doc/attempts/logic_power.md`) | -0.046 ns | 3.136 ns | 0.102 ns | 8,359 | 1,358 | 70,960 µm² | 10.11 mW | 19.7 min |
+| 8 | attempt 7 with the repair's last gasp on (flow setting) | 0.049 ns | 3.128 ns | 0.093 ns | 8,352 | 1,348 | 71,100 µm² | 10.16 mW | 17.1 min |
 
 Attempts 1 and 2 keep every edge of the filter bit-exact with the model's copy. The sequencer's two new edges (the band search's choice and the aided start's scaling) are in the model's copy too, and the logic bench passes on each. A random comparison of attempt 4 against the RTL before attempt 1 gave no mismatch in 400,000 edges of the whole design and 2,000,000 edges of the filter.
 
@@ -20,18 +22,6 @@ Attempts 5 and 6 ran on 24 December 2026 (folders `/tmp/t5a` and `/tmp/t5c_full`
 
 ## What still misses
 
-No setup path misses in attempt 6. The slow corner has 0.050 ns of setup slack, and 17 endpoints lie within 0.2 ns. A second run of the same RTL into a fresh folder (`/tmp/t5c_rep`) gave every timing, area and power figure the same. Its flow took 15.2 CPU-minutes against 14.5 in the first run, while other flows shared the machine. The flow's CPU therefore sits at the budget of 15 minutes, with no margin. The closest paths at the slow corner are these:
+No setup path misses in attempt 8, the RTL and settings as they stand (folder `/tmp/v2`, 24 December 2026). The slow corner has 0.049 ns of setup slack on the filter's code path from `gain_kp` to `fine_cells`. Attempt 7 differs from attempt 6 only by the clock gates, which move no logic path, yet the mapping of the filter moved by 0.1 ns, and the margin of either sign is of that size. The power column is the vectorless estimate with every input at 0.1, which does not converge on this design, so it does not compare between attempts (`doc/flow.md`, Locked power).
 
-| From | Through | To | Slack |
-|---|---|---|---|
-| `gain_ki` | code sum, clamp | `fine` | 0.050 ns |
-| `filter.sum` | handover code sum, wrap correction, clamp | `fine` | 0.083 ns |
-| `search.count_high` | nearer-band choice in `band_search` | `search.coarse` | 0.120 ns |
-| `filter.sum` | handover sum and selects | `filter.integ` | 0.154 ns |
-| `aid.dividend` | division step in `aided_start` | `aid.remainder` | 0.187 ns |
-
-The read path from `addr` to the read register has 1.62 ns of slack, and `rdata` leaves its register with 3.42 ns.
-
-The gain sums of attempt 5 (128 ± (Kp + Ki) and 2048 ± (16 Kp + Ki) for each sign) are not in the RTL. Their registers follow the host's write and the gear select, which made them the worst paths of the block, and ABC, which maps at the typical Liberty without the port delays, recovered area on the filter's shorter sums until those were slower than before. A form with only incrementers (±Ki and 128 ± Kp) was worse at placement as well, and so was a handover code that tests its bits for the mean's wrap in place of subtracting 256 (-1.38 ns against -0.98 ns for the RTL of attempt 6, each timed on `3_place.odb` of `flow/flow.sh FOLDER place` in `openroad` with the slow Liberty, the committed SDC, `estimate_parasitics -placement` and the derate, before the flow's repair). The handover sum into the integrator, for which a partial sum one edge ahead was proposed, now has 0.154 ns of slack, so it was left as it is. The margin is thin, and an RTL change anywhere in the block can move ABC's mapping of the filter by a few tenths of a nanosecond either way.
-
-The logic's power stays high at 24.5 mW. Clock gating of the register block and of the sequencer's idle blocks is the lever for it (`signoff/pending`, power_with_logic).
+The flow's CPU time is over the bench's budget of 15 minutes in attempts 7 and 8. Detailed routing takes 12 CPU-minutes of the 17, in four passes from about 5,000 first-pass violations to none, and in attempt 7 a stubborn-tile pass added 4.5 minutes for six violations. Lowering `PLACE_DENSITY` to 0.40 gave -0.043 ns and 17.8 minutes, and raising it to 0.60 gave -0.166 ns and 18.1 minutes (folders `/tmp/v1` and `/tmp/v3`). The flow's time stands in `signoff/pending` (`flow_cpu_budget`).
