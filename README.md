@@ -16,7 +16,7 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) is drawn, and every bench that holds it simulates its extracted layout: Magic's extraction with its parallel fingers merged (`make extract`, `doc/dco_layout.md`). Every other block is simulated from its schematic. The figures come from `signoff run signoff/pll.toml` in the `.ci/run` made on 23 December 2026 on a clean clone of commit ef1087b, with an empty HOME and `shared/` read-only beside it. That run drew and extracted the core, passed `signoff run signoff/dco_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, `drawn_coverage` and its planted layout fault) and ended `signoff run signoff/pll.toml` SIGNOFF OPEN, with only the pending rows open. The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches (with the extracted core) and the jitter decks at the same corner. The column Source says whether a figure comes from the extracted layout (the DCO benches and the transistor loop), the schematic or the model.
+The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) is drawn, and every bench that holds it simulates its extracted layout: Magic's extraction with its parallel fingers merged (`make extract`, `doc/dco_layout.md`). Every other analog block is simulated from its schematic, and the logic is routed by OpenROAD-flow-scripts (`doc/flow.md`). The figures come from `signoff run signoff/pll.toml` in the `.ci/run` made on 24 December 2026 on a clean clone of commit 3fd090a, with an empty HOME and `shared/` read-only beside it. That run drew and extracted the core, passed `signoff run signoff/dco_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, `drawn_coverage` and its two planted layout faults) and ended `signoff run signoff/pll.toml` SIGNOFF OPEN, with only the pending rows open and both of its planted faults caught. The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches (with the extracted core) and the jitter decks at the same corner. The column Source says whether a figure comes from the extracted layout (the DCO benches and the transistor loop), the schematic, the routed logic or the model.
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -37,6 +37,7 @@ The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) i
 | Lock with gears from a found band at 0.3 %, worst of 200 starts | at most 3 µs | 1.44 µs | 1.53 µs | 1.47 µs | `model` | model |
 | Lock in the fallback, worst of 100 starts | at most 30 µs | 8.97 µs | 9.46 µs | 9.00 µs | `model` | model |
 | Relock after a 0.1 % reference step, worst of 100 | at most 2 µs | 1.26 µs | 1.36 µs | 1.41 µs | `model` | model |
+| Relock in the fallback after the same step, worst of 50 | none | 51.32 µs | 54.35 µs | 51.81 µs | `model` | model |
 | Band searches during the relock | 0 | 0 | 0 | 0 | `model` | model |
 | Random jitter 10 kHz to 50 MHz with gears, estimate | at most 1.5 ps | 0.98 ps | 0.97 ps | 0.62 ps | `model` | model |
 | Random jitter 10 kHz to 50 MHz in the fallback, estimate | at most 1.5 ps | 0.98 ps | 0.97 ps | 0.62 ps | `model` | model |
@@ -49,13 +50,31 @@ The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) i
 | Drift of the DCO over the held cycles | at most 0.5 kHz/ns (own row) | 0.195 kHz/ns | 0.304 kHz/ns | 0.072 kHz/ns | `loop` | extracted layout |
 | Early mean of a coarse switch node off its bias level | at most 5 mV (own row) | 0.23 mV | 1.78 mV | 0.95 mV | `loop` | extracted layout |
 | Detector threshold in the loop | none | -0.08 ps | -0.24 ps | -0.26 ps | `loop` | extracted layout |
+| Detector latency, reference edges from sampling to `dec` at the logic | none (the model takes it) | 1 | 1 | 1 | `model` | schematic |
 | Simulator's frequency noise over one reference cycle | at most 15 kHz (own row) | 0.27 kHz | 0.33 kHz | 0.30 kHz | `loop` | extracted layout |
-| Supply power of the transistor loop | at most 24 mW at tt | 11.22 mW | | | `loop` | extracted layout |
+| Supply power of the transistor loop | at most 24 mW at tt | 11.22 mW | 9.35 mW | 13.59 mW | `loop` | extracted layout |
+| Logic power in lock at 100 MHz, tt Liberty, estimate from a zero-delay simulation | none | 5.17 mW | | | `flow`, no corner | routed logic |
+| Transistor loop and logic together | none; the plan's budget of 24 mW covers both | 16.39 mW | | | `loop` and `flow` | extracted layout and routed logic |
 | Logic bench: cases, failures, unknown bits after reset | at least 6, 0, 0 | 12, 0, 0 | | | `logic`, no corner | RTL |
+| Logic setup slack at the slow and fast Liberty, 5 % derate | at least 0 | 0.049 ns (ss_100C_1v60), 3.128 ns (ff_n40C_1v95) | | | `flow`, no corner | routed logic |
+| Logic hold slack at both, 5 % derate | at least 0 | 0.093 ns | | | `flow` | routed logic |
+| Router and antenna violations | 0 | 0 and 0 | | | `flow` | routed logic |
+| Logic cell area | none | 71,100 µm², 8,352 cells | | | `flow` | routed logic |
 
 Against the schematic sign-off before the core was drawn (commit f4e71ca), every row met there is met again. The DCO's figures on the extracted core beside the schematic's are in `doc/dco.md` (Drawn core). The band moved down by about 60 MHz at its top, since the drawn tank carries about 300 fF a side of wiring, and the fixed capacitor was trimmed to 148 fingers a side on the extracted core, which leaves the band-search rows 44 and 47 MHz at ff. The largest coarse step rose to 0.569 % at ss, 5 % under its limit. The phase noise improved because the tail gate filter's capacitor, wired with its gate on the supply, now has its gate on `vbpf` (`doc/failures/dco-filter-gate.md`). The mean phase error after the 8 ps step follows the loop's start: the model, with each run's fine map moved with the target over 32 positions between two codes so that every start is on its locked code, and with start errors of 6.75 to 9.25 ps, puts that mean at most 1.98 ps at tt and 1.93 ps at ff, with no start over 2 ps, and at most 2.51 ps at ss, with 2.1 % of the starts over 2 ps (`tools/loop_start_spread.py` on the maps of schematic `signoff sim signoff/pll.toml loop --corner C` runs at tt, ss and ff; the model document, Spread of the lock error over starts). A held frequency 30 kHz off the search's fraction takes the worst to 2.06, 2.61 and 2.41 ps. The row is met as run, but a later start or a change that moves the DCO can move it across its limit, at ss first. The bandwidth row stays open, with its reason in the pending list.
 
-Loss of lock is called at 31 equal decisions and returns to gear 0. With 16 decisions the DCO's own noise tripped false losses in gears 2 and 3, and an earlier sign-off run gave a worst lock of 3.35 µs at ff and a worst relock of 6.08 µs at ss (`doc/logic.md`). The logic's power from its flow is not measured yet, since the flow is not built.
+Loss of lock is called at 31 equal decisions and returns to gear 0. With 16 decisions the DCO's own noise tripped false losses in gears 2 and 3, and an earlier sign-off run gave a worst lock of 3.35 µs at ff and a worst relock of 6.08 µs at ss (`doc/logic.md`).
+
+The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock, read into OpenSTA with the extracted parasitics at the tt Liberty (`doc/flow.md`, Locked power). It leaves out glitches, and it is an estimate. Of its 5.17 mW, 2.67 mW is the clock tree, 1.91 mW the flip-flops and 0.60 mW the gates. The register block and the frequency counter's window have clock gates of the kit (`doc/logic.md`, Clock gates). OpenSTA's vectorless estimate does not converge on this design, and it is printed for comparison only. The plan gave the logic about 1 mW, and the sum with the transistor loop is 16.4 mW. The flow's setup slack at the slow Liberty is 0.049 ns, met with little margin after eight recorded attempts (`doc/attempts/flow_setup.md`), and the flow took 19.3 CPU-minutes in this run, over its budget of 15 (`signoff/pending`).
+
+The sign-off plants four faults, each a patch that it applies to a copy and whose first lines say that it is a deliberate test bug. Each is caught in this run:
+
+| Fault | Configuration | What it does | Caught by |
+|---|---|---|---|
+| `layout_tank_shield` | `signoff/dco_core.toml` | a met3 shield under `tankp`, strapped to `tankn` | `drawn_coverage`, -183 to -209 MHz |
+| `fixed_cap_untrimmed` | `signoff/dco_core.toml` | the fixed capacitor left at its untrimmed 172 fingers a side | `drawn_coverage`, -18.1 to -51.7 MHz |
+| `bbpd_retime_edge` | `signoff/pll.toml` | the detector's retiming flop on the wrong edge, which adds a cycle of latency | `relock`, 14.83 µs at ss (1.80 µs at tt) |
+| `band_search_farther` | `signoff/pll.toml` | the band search keeps the farther of its last two bands | `logic_bench`, 8 of 12 cases missed |
 
 The transistor loop (`loop`) starts the coarse bank's switch nodes at levels that two 5 ns runs and a secant step put on their settled means, so that the DCO drifts under 0.5 kHz/ns (own row), finds its codes with open-loop runs of its own deck, holds `run` low for the first two reference cycles to measure the held frequency from the tank, moves the reference so that the divided clock is 8 ps late at the start edge, and then runs 20 reference cycles in gear 2 with the gear controller acting. Open-loop runs of the same deck, 4 ns each, then measure the DCO at every fine code that the closed run visited, carries included. The model beside it is the phase-domain model of `model/` (the plant, run and bit-exact filter that carry the lock, jitter and bandwidth rows). It starts from the phase and held frequency measured in that deck, steps through that measured fine map, and decides at the detector threshold found from the deck's own decisions. The bench also feeds the deck's decisions to the model's logic and counts the cycles whose fine code differs from the deck's.
 
@@ -109,20 +128,21 @@ The datasheet is `doc/datasheet.md`. Each block's own document in `doc/` gives i
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the clean-clone `.ci/run` of commit ef1087b, with four simulations at once on 8 cores (`.ci/run` gives `signoff run -j 4`). Every bench that holds the DCO simulates the merged extraction of the drawn core.
+Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the clean-clone `.ci/run` of commit 3fd090a, with four simulations at once on 8 cores (`.ci/run` gives `signoff run -j 4`). Every bench that holds the DCO simulates the merged extraction of the drawn core.
 
 | Bench | What it measures | tt | ss | ff |
 |---|---|---|---|---|
-| `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, two held cycles and 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 12.4 min | 11.7 min | 14.1 min |
-| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0 and 255, and coarse 0, 1, 15, 16 and 31 at fine 128, in one ngspice, with the settling fitted | 3.0 min | 2.9 min | 3.0 min |
-| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 2.5 min | 2.5 min | 3.3 min |
-| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 4.3 min | 4.4 min | 3.8 min |
-| `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search from the samples' offset to 0.25 ps, 20 mismatch samples | 3.7 min | 3.9 min | 3.8 min |
-| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 4.3 min | 4.5 min | 4.5 min |
-| `dco_drawn`: benches/dco_drawn.sp, .py (`signoff/dco_core.toml`) | both band ends of the drawn core alone, with the coil, bias and buffer loads | 0.12 min | 0.13 min | 0.11 min |
-| `logic`: benches/logic.py | 12 cocotb cases around a phase-domain plant | about 1.3 min, no corner | | |
+| `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, two held cycles and 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 10.6 min | 10.7 min | 12.2 min |
+| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0 and 255, and coarse 0, 1, 15, 16 and 31 at fine 128, in one ngspice, with the settling fitted | 3.4 min | 3.0 min | 3.4 min |
+| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 2.7 min | 2.2 min | 2.5 min |
+| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 2.7 min | 2.6 min | 2.5 min |
+| `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search from the samples' offset to 0.25 ps, 20 mismatch samples | 3.2 min | 3.7 min | 4.4 min |
+| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 4.5 min | 4.5 min | 4.7 min |
+| `dco_drawn`: benches/dco_drawn.sp, .py (`signoff/dco_core.toml`) | both band ends of the drawn core alone, with the coil, bias and buffer loads | 0.11 min | 0.10 min | 0.11 min |
+| `logic`: benches/logic.py | 12 cocotb cases around a phase-domain plant | 0.9 min of simulation, no corner | | |
+| `flow`: benches/flow.py, flow/, benches/flow/tb_power.sv | the logic through OpenROAD-flow-scripts, its timing at the slow and fast Liberty, and its locked power from a gate-level simulation | 19.7 min, no corner (19.3 of them the flow) | | |
 
-The whole `.ci/run` took 29 min 50 s of wall time and 100 CPU-minutes (5,941 s user and 73 s system, `/usr/bin/time -v`), within the budget of 150; the schematic run of commit f4e71ca took 123. A second clean-clone `.ci/run`, of commit 0faa022, which reads the netlist's subcircuits once a setting and changes no figure, gave every sign-off figure the same in 35 min 38 s and 121 CPU-minutes (7,192 s user and 81 s system): the same decks took longer on the machine that day, the loop 16.4, 16.1 and 17.1 minutes a corner, under its 20. It includes the drawing, Magic's extraction, DRC, LVS and the planted layout fault, which take under two minutes. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. On Magic's own netlist, with a device for every finger, a DCO deck runs about 6 times slower than on the merged one. What cut the CPU of the schematic sign-off before it, and the check of each change against the run of 02d0d73:
+The whole `.ci/run` of commit 3fd090a took 46 min 22 s of wall time and 126 CPU-minutes (7,427 s user and 131 s system, `/usr/bin/time -v`), within the budget of 150. It includes the tests, the drawing, Magic's extraction, DRC, LVS and the two planted layout faults (under three minutes), the flow's 19.7 CPU-minutes, and the two faults of `signoff/pll.toml`, which took 497 s of wall time because the detector's fault reruns the detector and the model at every corner. The run before the flow, of commit 0faa022, took 121 CPU-minutes. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. On Magic's own netlist, with a device for every finger, a DCO deck runs about 6 times slower than on the merged one. What cut the CPU of the schematic sign-off before it, and the check of each change against the run of 02d0d73:
 
 | Change | CPU saved | Check |
 |---|---|---|

@@ -82,7 +82,7 @@ A length of 0 means that the gear never ends. The registers take their reset val
 
 ## Results
 
-Unless a row says otherwise, every figure comes from the sign-off run `signoff run signoff/pll.toml` in the `.ci/run` of a clean clone of commit 0faa022, which ended SIGNOFF OPEN. The column Run names the bench. You can repeat one bench at one corner with `signoff sim signoff/pll.toml BENCH --corner CORNER --out FOLDER`. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors).
+Unless a row says otherwise, every figure comes from the sign-off run `signoff run signoff/pll.toml` in the `.ci/run` of a clean clone of commit 3fd090a on 24 December 2026, which ended SIGNOFF OPEN. The column Run names the bench. You can repeat one bench at one corner with `signoff sim signoff/pll.toml BENCH --corner CORNER --out FOLDER`. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors).
 
 The column Source says where a figure comes from. Extracted layout means the DCO core's extracted layout with every other block from its schematic. The model is the phase-domain model around a bit-exact copy of the logic, whose parameters the bench `model` measures at the same corner on the block benches, with the extracted core. Random jitter and phase noise are estimates from simulated sensitivities (the ISF from charge kicks) and device noise (`.noise` at the cycle's bias points), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -111,12 +111,12 @@ The lock starts from a found band with 0.3 % frequency error and the alignment's
 | Lock with gears, worst of 200 starts (median) | at most 3 µs | 1.44 µs (1.05) | 1.53 µs (1.11) | 1.47 µs (1.10) | `model` | model |
 | Lock in the fallback, aided start included, worst of 100 starts (median) | at most 30 µs | 8.97 µs (8.47) | 9.46 µs (7.69) | 9.00 µs (8.60) | `model` | model |
 | Relock with gears, worst of 100 steps (median) | at most 2 µs | 1.26 µs (1.00) | 1.36 µs (1.04) | 1.41 µs (1.03) | `model` | model |
-| Relock in the fallback, worst of 50 steps (median) | none | 51.32 µs (49.93) | 54.35 µs (53.27) | 51.81 µs (50.60) | model bench on the sign-off blocks, below | model |
-| Band searches during the relocks, both modes | 0 | 0 | 0 | 0 | `model`, and below | model |
+| Relock in the fallback, worst of 50 steps (median) | none | 51.32 µs (49.93) | 54.35 µs (53.27) | 51.81 µs (50.60) | `model` | model |
+| Band searches during the relocks, both modes | 0 | 0 | 0 | 0 | `model` | model |
 | Mean phase error over the last 8 of 20 cycles after an 8 ps step, gear 2 | at most 2 ps | 1.31 ps | 0.55 ps | 0.74 ps | `loop` | extracted layout |
 | Model against the transistor loop, largest 4-cycle difference | at most 20 % of the step | 1.06 % | 3.58 % | 0.98 % | `loop` | extracted layout and model |
 
-The relock in the fallback is not a figure of the sign-off run. It comes from `python3 benches/model_bench.py --blocks FOLDER/spec/model/CORNER/blocks.toml`, where FOLDER is the sign-off run folder (`build/signoff/pll` of that clone). This is a model run on the block figures that the sign-off run's bench `model` measured and saved at each corner, with the model of commit 0faa022 and its relock scenario run again with the fallback bit set (7.6 to 8.0 s of CPU a corner). Every other figure of those runs equals the sign-off run's. In the fallback the 0.1 % step (about 12 fine steps) is far beyond the final gear's pull-in, and the phase rings down over about 50 µs while the integrator moves 1/32 of a step a cycle. No loss of lock is acted on, so the loop stays in gear 3 throughout. Clear the fallback bit if your system needs a relock within a few microseconds.
+In the fallback the 0.1 % step (about 12 fine steps) is far beyond the final gear's pull-in, and the phase rings down over about 50 µs while the integrator moves 1/32 of a step a cycle. No loss of lock is acted on, so the loop stays in gear 3 throughout. Clear the fallback bit if your system needs a relock within a few microseconds.
 
 A cold start adds the sequencer's own steps ahead of the lock: the bias wait (`bias_wait`, 12,000 edges at reset), a band search of about 12,400 or 14,400 edges and the alignment of five trials.
 
@@ -171,9 +171,20 @@ The bandwidth of a gear is the unity-gain frequency of the linearised discrete-t
 |---|---|---|---|---|---|---|
 | Supply power of `pll_top` with gears, over the 20 closed cycles | at most 24 mW at tt | 11.22 mW | 9.35 mW | 13.59 mW | `loop` | extracted layout |
 | Supply power of `pll_top` in the fallback | none | not simulated | not simulated | not simulated | | |
-| Logic area and power at 100 MHz, from the OpenROAD flow | none | not measured yet | | | | |
+| Logic power in lock at 100 MHz, both modes, estimate | none | 5.17 mW | | | `flow` | routed logic, tt Liberty |
+| Logic power with every input toggling on 10 % of the edges, vectorless | none | 10.16 mW | | | `flow` | routed logic, tt Liberty |
+| Logic cell area | none | 71,100 µm² in 8,352 cells | | | `flow` | routed logic |
 
-The transistor loop runs in gear 2 and holds no run in the fallback. The fallback changes only the logic's gains, and the loop settles on the same codes, so the power of `pll_top` is expected to be the same in both modes. The figure covers every block of `pll_top` on its `vdd`. It leaves out the ADC's clock driver, which the bench supplies apart, and the logic, which the bench simulates as RTL.
+The transistor loop runs in gear 2 and holds no run in the fallback. The fallback changes only the logic's gains, and the loop settles on the same codes, so the power of `pll_top` is expected to be the same in both modes. The figure covers every block of `pll_top` on its `vdd`. It leaves out the ADC's clock driver, which the bench supplies apart, and the logic, which the bench simulates as RTL. The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock in the final gear, with the extracted parasitics at the tt Liberty, so it leaves out glitches. Both modes lock in gear 3, so the figure serves both. Of the 5.17 mW, the clock tree takes 2.67 mW, the flip-flops 1.91 mW and the gates 0.60 mW. The transistor loop and the logic take 16.4 mW together at tt. The vectorless figure does not converge on this design and is given only as printed by the bench (`flow.md`, Locked power).
+
+### Logic timing
+
+| Figure | Limit | Slow (ss_100C_1v60) | Fast (ff_n40C_1v95) | Run | Source |
+|---|---|---|---|---|---|
+| Setup slack at 100 MHz, 5 % derate | at least 0 | 0.049 ns | 3.128 ns | `flow` | routed logic |
+| Hold slack, 5 % derate | at least 0 | 0.093 ns, worst of both | | `flow` | routed logic |
+
+The kit has no slow view at 1.71 V and 125 °C, so the view at 1.60 V and 100 °C stands in. At the cold slow crossing of the specification's ranges the logic misses setup at 1.60 V and meets it at 1.76 V (`crossings.md`).
 
 ## Plots
 

@@ -67,7 +67,7 @@ Once `locked` is high, the testbench waits 500 edges and then dumps a VCD of the
 
 The bench fails on a missing netlist, a testbench that does not compile or run, no lock within 4,000 edges of `run`, a window that leaves lock or gear 3, a VCD whose span is not the window or that holds an unknown value, an annotation under 99 % and a power report that can't be parsed. It prints the locked power with its sequential, combinational and clock parts, the share of edges on which `dec` changed in the window, and the vectorless locked estimate (`power_locked_vectorless_mw`, host port and `run` idle, `dec` toggling on half the edges) for comparison only. The simulation, its check and its power session take about 7 CPU-seconds.
 
-The routed block of the RTL as it stands gave the figures below (flow run `/tmp/m1`, copied to `/tmp/g1` and judged with `python3 benches/flow.py --folder /tmp/g1 --judge-only`). They come from the extracted layout at the tt Liberty, with the activity of the zero-delay simulation.
+The routed block of flow run `/tmp/m1` (the RTL as it stands, with the repair's last gasp still off) gave the figures below, copied to `/tmp/g1` and judged with `python3 benches/flow.py --folder /tmp/g1 --judge-only`. They come from the extracted layout at the tt Liberty, with the activity of the zero-delay simulation.
 
 | Figure | Simulated | Vectorless |
 |---|---|---|
@@ -83,25 +83,26 @@ The clock parts agree, so the window's length and the clock's activity are read 
 
 ## Results
 
-Every figure below comes from the routed and extracted layout of the logic, from one run of the bench under sign-off (`signoff sim signoff/pll.toml flow`, which runs `python3 benches/flow.py`). The bench has no transistor corner, and sign-off lists it at tt.
+Every figure below comes from the routed and extracted layout of the logic, from the bench `flow` in the sign-off run of the clean-clone `.ci/run` of commit 3fd090a (24 December 2026), which runs `python3 benches/flow.py`. The bench has no transistor corner, and sign-off lists it at tt. `signoff sim signoff/pll.toml flow` runs it alone.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack, 5 % derate (ns) | -6.345 | 0.516 | `flow_setup`, missed |
-| Worst hold slack, 5 % derate (ns) | 0.231 | 0.136 | `flow_hold`, met |
+| Worst setup slack, 5 % derate (ns) | 0.049 | 3.128 | `flow_setup`, met |
+| Worst hold slack, 5 % derate (ns) | 0.297 | 0.093 | `flow_hold`, met |
 | Derate read back (%) | 5.00 | 5.00 | `flow_derate`, met |
 | Router violations after the last iteration | 0 | | `flow_route`, met |
 | Antenna violations | 0 | | `flow_antenna`, met |
 
 | Figure | Value |
 |---|---|
-| Cell area, without taps and fillers | 54,120 µm² |
-| Power at tt, 100 MHz, input activity 0.1, vectorless | 12.21 mW |
-| CPU time of the flow | 12.21 min |
-| CPU time of the bench's own timing | 0.19 min |
-| Wall time of the run | 12.4 min |
+| Cell area, without taps and fillers | 71,100 µm² in 8,352 cells |
+| Locked power at tt, simulated activity, estimate without glitches | 5.17 mW (clock 2.67, sequential 1.91, combinational 0.60) |
+| Power at tt, input activity 0.1, vectorless (not converged) | 10.16 mW |
+| Share of edges on which `dec` changed in the locked window | 0.29 |
+| CPU time of the flow | 19.31 min |
+| CPU time of the bench's own timing and power | 0.39 min |
 
-At the slow corner 130 endpoints miss setup, with a total of -357 ns. The power estimate is well above the 1 mW that the power budget allows the logic, and it depends on the assumed activity. In lock `dec` can change on most edges, so 0.1 is not a bound.
+The same RTL and settings in flow run `/tmp/v2`, on a quieter machine, gave every figure the same with 17.1 CPU-minutes for the flow. The flow is over its budget of 15 CPU-minutes (`signoff/pending`, `flow_cpu_budget`). The setup margin at the slow corner is 0.049 ns on the filter's code path (section Timing closure).
 
 ## Timing closure
 

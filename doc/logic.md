@@ -274,7 +274,7 @@ The start-up blocks (`band_search`, `align`, `aided_start`) and the bias wait ar
 | sequential part, locked | 3.16 mW | 2.02 mW |
 | clock part, locked | 3.28 mW | 2.66 mW |
 
-The combinational part of the vectorless figure moves by several milliwatts with changes that do nothing in lock, so treat a difference of less than about 2 mW as unresolved. The attempts and their figures are in `doc/attempts/logic_power.md`.
+The combinational part of the vectorless figure moves by several milliwatts with changes that do nothing in lock, so treat a difference of less than about 2 mW as unresolved. The bench now takes the locked power from a gate-level simulation of the routed netlist in lock instead (`doc/flow.md`, Locked power): 5.17 mW at tt in the sign-off run of the clean-clone `.ci/run` of commit 3fd090a, of which 2.67 mW is the clock tree and 1.91 mW the flip-flops. Gates on the start-up blocks would cut the last two and have not been judged by that figure yet. The attempts and their figures are in `doc/attempts/logic_power.md`.
 
 ## Verification
 
