@@ -84,6 +84,8 @@ The plot shows the phase error at the detector's inputs and the fine code for ea
 
 What is not met or not built yet is listed, with its reason and best figure, in [signoff/pending](signoff/pending).
 
+`signoff run --release` holds every row to its bar with nothing left open. On commit 3fd090a (24 December 2026, the same tree as the run above) `signoff/dco_core.toml` ended SIGNOFF PASS and `signoff/pll.toml` ended SIGNOFF FAIL. In the latter only `bandwidth` failed, the row that stands with five recorded attempts (`doc/attempts/bandwidth.md`), and every other row and both planted faults passed with the figures above. The project's own pending keys (`crossings_logic_ss_cold`, `crossings_coarse_settling`, `flow_cpu_budget`) lie outside the sign-off's checks.
+
 ## Getting started
 
 You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3.11, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`. The Python packages (NumPy, SciPy, Matplotlib, pytest and cocotb) are installed into `build/venv` by the Makefile.
