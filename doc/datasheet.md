@@ -170,7 +170,7 @@ The bandwidth of a gear is the unity-gain frequency of the linearised discrete-t
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
 | Supply power of `pll_top` with gears, over the 20 closed cycles | at most 24 mW at tt | 11.22 mW | 9.35 mW | 13.59 mW | `loop` | extracted layout |
-| Supply power of `pll_top` in the fallback | none | not simulated | not simulated | not simulated | | |
+| Supply power of `pll_top` in the fallback | none | not simulated (`signoff/pending`) | not simulated | not simulated | | |
 | Logic power in lock at 100 MHz, both modes, estimate | none | 5.17 mW | | | `flow` | routed logic, tt Liberty |
 | Logic power with every input toggling on 10 % of the edges, vectorless | none | 10.16 mW | | | `flow` | routed logic, tt Liberty |
 | Logic cell area | none | 71,100 µm² in 8,352 cells | | | `flow` | routed logic |
