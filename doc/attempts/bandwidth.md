@@ -11,3 +11,20 @@ The row asks for at most 10 MHz over every gear: the unity-gain frequency of the
 | 5, built | 16/1, 4/0.25, 1/0.0625, 0.5/0.0156, measured blocks at tt, ss and ff | 13.11, 13.47 and 13.00 MHz | 1.42, 1.47 and 3.35 µs (before loss of lock moved to 31 decisions) | 1.14, 6.08 and 5.93 µs (the same) |
 
 With one cycle of latency, a gear whose spread is its own limit cycle has σ of about 0.96 Kp Kd, so its crossover is about 13 MHz whatever Kp is. Only a large Ki/Kp (0.37 or more, with 8 to 13° of margin) or the code's rounding at Kp of 1.5 or less widens σ enough, and the gears that do so ring for microseconds and miss the lock and relock rows. The row is left unmet with its best figure, 13.0 MHz at ff, and the gains that meet lock, relock and jitter are kept. The reserve that the architecture names, a proportional step below one fine step switched for part of the reference period, is not built.
+
+## Model study of a decision stage and paired updates
+
+A study on 24 December 2026 ran a copy of the model, outside the repository, on the blocks that the bench `model` measured at tt, ss and ff in the sign-off run of the clean-clone `.ci/run` of commit 3fd090a, and on the transistor loop's logs of that run. The copy adds two options to the bit-exact filter: a register stage between the decision and the filter, and paired updates, in which the filter adds two decisions and updates the code on every second edge, holding it on the edge between. About 150 candidates were run, each at the three corners with fixed seeds, over the rows below. The spread is the worst mean error over the last 8 of 20 cycles after the 8 ps step in gear 2, over 32 target positions and start errors of 6.75 to 9.25 ps, as `tools/loop_start_spread.py` computes it. None of these is built in the RTL or run in the transistor loop, so the row stays open.
+
+| Scheme, gains Kp/Ki of gears 0 to 3 | Worst crossover, gears 0 / 1 / 2 / 3 (MHz) | Spread, tt / ss / ff (ps) | Lock, worst of 200 (µs) | Relock, worst of 100 (µs) | Jitter (ps) |
+|---|---|---|---|---|---|
+| as built, 16/1, 4/1/4, 1/1/16, 0.5/1/32 | 13.4 / 13.6 / 11.9 / 9.7 | 1.97 / 2.45 / 2.38 | 1.44 / 1.53 / 1.47 | 1.26 / 1.36 / 1.41 | 0.98 / 0.97 / 0.62 |
+| stage in gears 0 and 1 only | 8.5 / 8.4 / 11.9 / 9.7 | as built | | | |
+| stage in gears 0 to 2, gear 2 at 2/1/32 | 8.5 / 8.4 / 8.3 / 9.7 | 2.35 / 2.29 / 2.32 | | | |
+| stage in gears 0 and 1, gear 2 paired at 1/1/16 | 8.5 / 8.4 / 8.7 / 9.7 | 2.15 / 2.00 / 1.90 | | | |
+| stage in gears 0 and 1, gears 2 and 3 paired, 0.796875/7/128 and 0.3125/1/32 | 8.5 / 8.4 / 8.8 / 8.1 | 1.48 / 1.53 / 1.60 | 1.72 / 1.87 / 1.80 | 1.52 / 1.50 / 1.70 | 1.20 / 1.05 / 0.76 |
+| every gear paired, 8/1, 2/1/4, 0.796875/7/128, 0.3125/1/32 | 8.7 / 8.7 / 8.8 / 8.1 | 1.48 / 1.53 / 1.60 | 1.87 / 2.49 / 1.85 | 1.69 / 1.54 / 1.48 | 1.20 / 1.05 / 0.76 |
+
+The stage alone brings gears 0 and 1 to 8.4 to 8.5 MHz. In gear 2 it misses the spread at every gain tried (2.35 to 4.17 ps), and so does every schedule that ends the transistor run in gear 3 (2.31 to 6.46 ps). Paired updates put gear 2 at 8.0 to 9.8 MHz for every gain tried, but only Kp of 0.78 to 0.80 with Ki of 3/64 to 1/16 meets the spread at every corner, because the code's rounding sets the step sizes. Gear 3 as built crosses at 10.00 and 10.02 MHz at tt with two of four noise seeds, and paired at 0.3125/1/32 it stays at 7.5 to 8.2 MHz over the four. Dropping the proportional step on the edge between, in place of holding the code, gave 10 to 11.7 MHz.
+
+The best set meets every row in the model with little margin. With the held frequency 30 kHz off the search's fraction its spread is 1.60, 1.78 and 1.96 ps, and with fine steps 10 % smaller the spread at ss is 2.01 ps. The linearised phase margins fall to 7 to 17°, from 13 to 40°. In the RTL it needs two flip-flops and a mux ahead of the decision's retiming for the stage, a toggle flip-flop, a second pair of gain registers and a clock gate on the filter and bank registers for the held edge, and an even `length2`, with no new adder. On these logs the gears as built give a spread of 2.45 and 2.38 ps at ss and ff, over the 2 ps that the own row will ask.
