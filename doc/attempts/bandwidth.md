@@ -27,4 +27,4 @@ A study on 24 December 2026 ran a copy of the model, outside the repository, on 
 
 The stage alone brings gears 0 and 1 to 8.4 to 8.5 MHz. In gear 2 it misses the spread at every gain tried (2.35 to 4.17 ps), and so does every schedule that ends the transistor run in gear 3 (2.31 to 6.46 ps). Paired updates put gear 2 at 8.0 to 9.8 MHz for every gain tried, but only Kp of 0.78 to 0.80 with Ki of 3/64 to 1/16 meets the spread at every corner, because the code's rounding sets the step sizes. Gear 3 as built crosses at 10.00 and 10.02 MHz at tt with two of four noise seeds, and paired at 0.3125/1/32 it stays at 7.5 to 8.2 MHz over the four. Dropping the proportional step on the edge between, in place of holding the code, gave 10 to 11.7 MHz.
 
-The best set meets every row in the model with little margin. With the held frequency 30 kHz off the search's fraction its spread is 1.60, 1.78 and 1.96 ps, and with fine steps 10 % smaller the spread at ss is 2.01 ps. The linearised phase margins fall to 7 to 17°, from 13 to 40°. In the RTL it needs two flip-flops and a mux ahead of the decision's retiming for the stage, a toggle flip-flop, a second pair of gain registers and a clock gate on the filter and bank registers for the held edge, and an even `length2`, with no new adder. On these logs the gears as built give a spread of 2.45 and 2.38 ps at ss and ff, over 2 ps, against the 1.98, 2.55 and 1.93 ps of the earlier schematic loop runs that the README cites.
+The best set meets every row in the model with little margin. With the held frequency 30 kHz off the search's fraction its spread is 1.60, 1.78 and 1.96 ps, and with fine steps 10 % smaller the spread at ss is 2.01 ps. The linearised phase margins fall to 7 to 17°, from 13 to 40°. In the RTL it needs two flip-flops and a mux ahead of the decision's retiming for the stage, a toggle flip-flop, a second pair of gain registers and a clock gate on the filter and bank registers for the held edge, and an even `length2`, with no new adder. On these logs the gears as built give a spread of 2.45 and 2.38 ps at ss and ff, over 2 ps, against the 1.98, 2.51 and 1.93 ps at tt, ss and ff of the earlier schematic loop runs that the README cites.
