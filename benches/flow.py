@@ -328,15 +328,18 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def run_logged(command, log, cwd):
+    with open(log, "w") as out:
+        return subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=cwd).returncode
+
+
 def openroad(script, folder, name):
     path = folder / f"{name}.tcl"
     log = folder / f"{name}.log"
     path.write_text(script)
-    with open(log, "w") as out:
-        result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(path)],
-                                stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    returncode = run_logged(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(path)], log, folder)
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"^(\[ERROR|Error:)", text, re.MULTILINE):
+    if returncode != 0 or re.search(r"^(\[ERROR|Error:)", text, re.MULTILINE):
         raise BenchError(f"openroad session {name} failed, see {log}")
     return sections(text)
 
@@ -347,17 +350,9 @@ def run_flow(folder):
         shutil.rmtree(work)
     log = folder / "flow.log"
     print(f"running the flow into {work}", flush=True)
-    with open(log, "w") as out:
-        result = subprocess.run([str(FLOW_SCRIPT), str(work), "finish"], stdout=out, stderr=subprocess.STDOUT,
-                                cwd=ROOT)
-    if result.returncode != 0:
+    if run_logged([str(FLOW_SCRIPT), str(work), "finish"], log, ROOT) != 0:
         raise BenchError(f"the flow failed, see {log}")
     return work
-
-
-def run_logged(command, log, cwd):
-    with open(log, "w") as out:
-        return subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=cwd).returncode
 
 
 def simulate_locked(netlist, folder):
