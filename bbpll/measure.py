@@ -226,6 +226,30 @@ def decision_threshold(phases, decisions):
     return float(0.5 * (best.min() + best.max()))
 
 
+def switch_time(zeros, edge, before=(3e-9, 0.2e-9), after=(3e-9, 8e-9)):
+    """Effective time after edge at which the tank's frequency steps to that of a new code.
+
+    A straight line through the crossing times against their count before the
+    edge, and one well after it, meet where a sudden step of the period
+    would have to fall to give both lines; that instant less the edge is the
+    result. before and after give each window as its distance before and after
+    the edge.
+    """
+    zeros = np.asarray(zeros, dtype=float)
+    count = np.arange(zeros.size)
+    early = (zeros > edge - before[0]) & (zeros < edge - before[1])
+    late = (zeros > edge + after[0]) & (zeros < edge + after[1])
+    if early.sum() < 4 or late.sum() < 4:
+        raise MeasurementError(f"too few tank crossings around the code change at {edge * 1e9:.3f} ns")
+    p0, a0 = np.polyfit(count[early], zeros[early], 1)
+    p1, a1 = np.polyfit(count[late], zeros[late], 1)
+    if abs(p1 - p0) < 1e-6 * p0:
+        raise MeasurementError(f"no frequency step at the code change at {edge * 1e9:.3f} ns")
+    # the two lines give the same time at this count
+    meet = (a0 - a1) / (p1 - p0)
+    return float(a0 + p0 * meet - edge)
+
+
 def window_frequency_noise(zeros, periods, hop=None):
     """Spread of the frequency measured over windows of a held run.
 

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bbpll import corners, measure, spice  # noqa: E402
-from model import compare  # noqa: E402
+from model import compare, gears, plant  # noqa: E402
 from model import filter as logic_model  # noqa: E402
 
 ROOT = spice.ROOT
@@ -65,7 +65,7 @@ SPAN = 16
 GUESS = {"tt": (20, 96), "ss": (17, 54), "ff": (19, 126)}
 COARSE_STEPS = 40
 # Gear 2 gains of the run, 8.8 fixed point
-GEAR2 = [256, 16]
+GEAR2 = [0x00D0, 0x000E]
 
 RTL = [os.path.join(ROOT, "rtl")]
 # Windows of the simulator's frequency noise: one reference cycle, started every 8 DCO cycles
@@ -470,13 +470,44 @@ def main():
                   + (f", step from {code - 1} {(freqs[code] - freqs[code - 1]) / 1e3:+.1f} kHz"
                      if code - 1 in freqs else ""))
 
-    # model from the start phase, held frequency and threshold of the same run
-    record = compare.model_run(registers, integrator, freqs, step, threshold * 1e12, errors[0] * 1e12, CYCLES)
+    # Delay of a code change as the model's phase sees it: the tank's frequency steps a little after the
+    # logic's edge, and the divided edge that ends the cycle lags the tank edges that it counts. Each
+    # code change of the closed run gives it from its phase step against the map's, as the threshold is
+    # found from the run's own decisions. The tank's own step time is printed beside it.
+    all_zeros = measure.tank_crossings(run["t"], run["tank"], "rise")
+    changes = [n for n in range(1, codes.size) if codes[n] != codes[n - 1]]
+    tank_steps, delays = [], []
+    for n in changes:
+        edge = ref_edges[START_EDGE + n]
+        tank_steps.append(measure.switch_time(all_zeros, edge))
+        old, new = DIVIDE / freqs[int(codes[n - 1])], DIVIDE / freqs[int(codes[n])]
+        step_error = (errors[n + 1] - errors[n]) - (new - (ref_edges[START_EDGE + n + 1] - edge))
+        delays.append(step_error / (old - new) * REF_PERIOD)
+    switch_delay = float(np.median(delays)) if delays else 0.0
+    if switch_delay < 0:
+        spice.log(f"  switch delay {switch_delay * 1e9:.3f} ns from the phase steps is below zero; the model takes 0")
+        switch_delay = 0.0
+    spice.log(f"  code changes at cycles {changes}: tank steps "
+              + ", ".join(f"{d * 1e9:.2f}" for d in tank_steps) + " ns after the edge, phase steps as if "
+              + ", ".join(f"{d * 1e9:.2f}" for d in delays) + " ns")
+
+    # model from the start phase, held frequency, threshold and switch delay of the same run
+    record = compare.model_run(registers, integrator, freqs, step, threshold * 1e12, errors[0] * 1e12, CYCLES,
+                               switch_delay * 1e12)
     model_errors = record.phase * 1e-12
     unmeasured = int(np.sum(~np.isin(record.code[:-1], visited)))
     difference, block = measure.largest_difference(measure.block_means(errors, 4),
                                                    measure.block_means(model_errors, 4))
     model_error = difference / STEP_ERROR * 100
+
+    # the same run in the model over target positions and start errors, on this run's map and threshold
+    spread = gears.start_spread(plant.measured_plant(freqs, step, offset_ps=threshold * 1e12,
+                                                     switch_delay_ps=switch_delay * 1e12),
+                                registers, cycles=CYCLES)
+    spice.log(f"  model over {gears.POSITIONS} target positions and start errors of "
+              f"{gears.START_ERRORS_PS[0]:g} to {gears.START_ERRORS_PS[-1]:g} ps: worst {spread.worst_ps:.2f} ps "
+              f"at {spread.position:.3f} steps and {spread.start_ps:.2f} ps, "
+              f"{spread.share_over * 100:.1f} % of starts over 2 ps")
 
     for index in range(CYCLES):
         code = f"{codes[index]:3d}" if index < codes.size else "  -"
@@ -498,11 +529,15 @@ def main():
     print(f"lock_swing_ps = {swing * 1e12:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"model_error_pct = {model_error:.2f}")
+    print(f"start_spread_ps = {spread.worst_ps:.4f}")
     print(f"start_offset_ppm = {start_offset_ppm:.3f}")
     print(f"held_minus_target_khz = {(f_held - F_TARGET) / 1e3:.2f}")
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"fine_step_khz = {-step / 1e3:.2f}")
     print(f"threshold_ps = {threshold * 1e12:.3f}")
+    print(f"switch_delay_ns = {switch_delay * 1e9:.4f}")
+    print(f"tank_step_ns = {float(np.median(tank_steps)) * 1e9 if tank_steps else 0.0:.4f}")
+    print(f"code_changes = {len(changes)}")
     print(f"sim_frequency_noise_khz = {sim_noise / 1e3:.3f}")
     print(f"sim_frequency_noise_limit_khz = {-step / 10e3:.3f}")
     print(f"held_drift_khz_per_ns = {abs(drift) * 1e-12:.3f}")

@@ -19,15 +19,16 @@ def anchored_map(open_hz, held, held_hz):
     return {code: f + shift for code, f in open_hz.items()}
 
 
-def model_run(registers, integ, f_hz, step_hz, threshold_ps, phase_ps, cycles):
+def model_run(registers, integ, f_hz, step_hz, threshold_ps, phase_ps, cycles, switch_delay_ps=0.0):
     """Noiseless run of the model from the transistor loop's start.
 
     registers hold the gains and start gear, integ the loaded integrator (8.8),
     f_hz the measured frequency of each fine code, step_hz the step beyond the
     measured codes, threshold_ps the phase at which the detector's decision
-    changes and phase_ps the phase error at the first edge, which is held.
+    changes, phase_ps the phase error at the first edge, which is held, and
+    switch_delay_ps the measured time from an edge to the DCO's frequency step.
     """
-    loop = plant.measured_plant(f_hz, step_hz, offset_ps=threshold_ps)
+    loop = plant.measured_plant(f_hz, step_hz, offset_ps=threshold_ps, switch_delay_ps=switch_delay_ps)
     controller = sequencer.Filter(copy.deepcopy(registers), integ=integ)
     return run.simulate(controller, loop, cycles, phase_ps)
 

@@ -29,8 +29,8 @@ def fixed(x):
 
 @dataclass
 class Registers:
-    kp: list = field(default_factory=lambda: [16 * ONE, 4 * ONE, ONE, ONE // 2])
-    ki: list = field(default_factory=lambda: [ONE, ONE // 4, ONE // 16, ONE // 32])
+    kp: list = field(default_factory=lambda: [16 * ONE, 4 * ONE, 0x00D0, 0x0050])
+    ki: list = field(default_factory=lambda: [ONE, ONE // 8, 0x000E, ONE // 32])
     length: list = field(default_factory=lambda: [16, 32, 32])
     start_gear: int = 0
     fallback: int = 0
@@ -40,6 +40,9 @@ class Registers:
     preset: int = 0
     bias_wait: int = 12000
     aid_offset: int = 62
+    # fixed in the RTL, not host registers
+    stage_gears: tuple = (0, 1)
+    pair_gears: tuple = (2, 3)
 
 
 @dataclass
@@ -74,6 +77,12 @@ class Logic:
         self.lock = 0
         self.losses = 0
         self.load_pending = 0
+        self.dec_q = 0
+        self.pair = 0
+        self.first = 0
+        # as after a held loop
+        self.last_kp = ONE // 2
+        self.last_dir = 1
 
     def outputs(self):
         return Outputs(self.fine, self.gear, int(self.lock == LOCK_CYCLES),
@@ -83,11 +92,18 @@ class Logic:
         """Clock one rising edge with the retimed decision dec.
 
         A load takes load_value, or the load_value register when it is None.
+        Gears in stage_gears take the decision of the edge before. Gears in
+        pair_gears step the code by the sum of two decisions on the second
+        edge of each pair; on the first edge they repeat the proportional
+        step of the edge before, in its direction and without integral gain,
+        so that the code holds.
         """
         r = self.regs
         if load_value is None:
             load_value = r.integ_load
-        dec = int(dec)
+        dec_in = int(dec)
+        dec = self.dec_q if self.gear in r.stage_gears else dec_in
+        self.dec_q = dec_in
         fine_now = self.fine
 
         # held loop
@@ -100,10 +116,25 @@ class Logic:
             self.count = self.changes = self.same = self.prev = 0
             self.fallback_q = r.fallback
             self.rail = self.lock = 0
+            # the first run edge of a paired gear steps half a step down with no integral gain: the floor of I
+            self.pair = 0
+            self.last_kp, self.last_dir = ONE // 2, 1
             return self.outputs()
 
         g = self.gear
-        e = -1 if dec else 1
+
+        # gains and direction of this edge's filter step
+        kp, ki, code_dec = r.kp[g], r.ki[g], dec
+        if g in r.pair_gears:
+            if not self.pair:
+                kp, ki, code_dec = self.last_kp, 0, self.last_dir
+                self.first = dec
+            elif dec == self.first:
+                kp, ki = 2 * kp, 2 * ki
+            else:
+                kp = ki = 0
+        self.last_kp, self.last_dir = kp, code_dec
+        e = -1 if code_dec else 1
 
         # decision history
         change = self.same != 0 and dec != self.prev
@@ -127,11 +158,10 @@ class Logic:
         elif g in (1, 2):
             end = self.count + 1 == r.length[g]
         window = g == 2 and self.count + WINDOW >= r.length[2]
-        handover = (g == 2 and end and not loss and r.length[2] >= WINDOW
-                    and self.handover_enabled)
+        handover = g == 2 and end and r.length[2] >= WINDOW and self.handover_enabled
 
         # integral path
-        integ_new = min(max(self.integ + e * r.ki[g], 0), INTEG_MAX)
+        integ_new = min(max(self.integ + e * ki, 0), INTEG_MAX)
         sum_new = self.sum + integ_new
         if handover:
             integ_new = sum_new >> 4
@@ -142,10 +172,10 @@ class Logic:
         if load:
             self.fine = integ_new >> FRAC
         else:
-            s = integ_new + e * r.kp[g]
+            s = integ_new + e * kp
             self.fine = min(max((s + ONE // 2) >> FRAC, 0), CODE_MAX)
         self.integ = integ_new
-        self.sum = sum_new if window and not loss else 0
+        self.sum = sum_new if window else 0
 
         # gear schedule
         if r.fallback:
@@ -165,6 +195,7 @@ class Logic:
             self.count = count_next if g != 3 else 0
             self.changes = changes_next
             self.same = same_new
+        self.pair = int(gear_next == g and g in r.pair_gears and not self.pair)
         self.prev = dec
         self.fallback_q = r.fallback
         self.gear = gear_next

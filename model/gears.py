@@ -14,7 +14,9 @@ SETTLE = 1024
 def held(regs, gear):
     """Registers that hold gear's gains for ever, with loss of lock ignored."""
     kp, ki = regs.kp[gear], regs.ki[gear]
-    return rtl.Registers(kp=[kp] * 4, ki=[ki] * 4, length=list(regs.length), fallback=1)
+    return rtl.Registers(kp=[kp] * 4, ki=[ki] * 4, length=list(regs.length), fallback=1,
+                         stage_gears=(3,) if gear in regs.stage_gears else (),
+                         pair_gears=(3,) if gear in regs.pair_gears else ())
 
 
 def held_run(plant, regs, gear, cycles, seed=1):
@@ -55,7 +57,8 @@ def gear_map(plant, regs, gear, cycles=8192, seed=1):
     sigma = float(np.std(record.comparator[SETTLE:]))
     code = plant.lock_code()
     kp, ki = regs.kp[gear] / ONE, regs.ki[gear] / ONE
-    return linear.loop_map(sigma, plant.gain_ps(code), kp, ki, latency=plant.latency_cycles)
+    latency = plant.latency_cycles + (gear in regs.stage_gears)
+    return linear.loop_map(sigma, plant.gain_ps(code), kp, ki, latency=latency, paired=gear in regs.pair_gears)
 
 
 @dataclass
@@ -91,3 +94,44 @@ def worst_map(plant, regs, gear, fractions=FRACTIONS):
         moved = replace(plant, f_hz=plant.f_hz - fraction * step)
         maps.append(gear_map(moved, regs, gear))
     return max(maps, key=lambda m: m.crossover_mhz)
+
+
+START_ERRORS_PS = tuple(np.linspace(6.75, 9.25, 6))
+POSITIONS = 32
+LAST = 8
+
+
+@dataclass
+class Spread:
+    worst_ps: float
+    position: float
+    start_ps: float
+    share_over: float
+
+
+def start_spread(plant, regs, gear=2, starts=START_ERRORS_PS, positions=POSITIONS, cycles=20, limit_ps=2.0):
+    """Worst mean error of the last LAST cycles of the transistor loop's run, over its starts.
+
+    The run starts in gear with the integrator loaded on the target, as the
+    search's fraction puts it, and the divided edge starts late by each start
+    error. The target moves over positions fractions of a fine step, with
+    the map moved with it, and the detector keeps the plant's offset.
+    """
+    quiet = replace(plant, noise=plants.quiet(), window_ps=0.0)
+    base = int(quiet.lock_code())
+    step = quiet.step_hz(base)
+    errors, cases = [], []
+    for k in range(positions):
+        position = k / positions
+        moved = replace(quiet, f_hz=quiet.f_hz - (base + position - quiet.lock_code()) * step)
+        integ = base * ONE + int(round(position * ONE))
+        for start in starts:
+            registers = replace(regs, start_gear=gear, fallback=0, manual=0)
+            registers.kp, registers.ki = list(regs.kp), list(regs.ki)
+            controller = sequencer.Filter(registers, integ=integ)
+            phase = run.simulate(controller, moved, cycles, float(start)).phase
+            errors.append(abs(float(np.mean(phase[-LAST:]))))
+            cases.append((position, float(start)))
+    errors = np.array(errors)
+    worst = int(np.argmax(errors))
+    return Spread(float(errors[worst]), cases[worst][0], cases[worst][1], float(np.mean(errors > limit_ps)))

@@ -57,6 +57,8 @@ class Plant:
     noise: Noise
     # logic edges from a decision's edge to the edge whose filter step takes it
     latency_cycles: int = 1
+    # time from the edge to the DCO's frequency step when the code changes
+    switch_delay_ps: float = 0.0
 
     @property
     def period_ps(self):
@@ -94,12 +96,13 @@ def ideal_plant(step_hz=-312e3, error=0.0, noise=None, centre=FINE_CODES // 2):
     return Plant(f, np.zeros(FINE_CODES), 0.0, 0.0, quiet() if noise is None else noise)
 
 
-def measured_plant(f_hz, step_hz, offset_ps=0.0, noise=None):
+def measured_plant(f_hz, step_hz, offset_ps=0.0, noise=None, switch_delay_ps=0.0):
     """Plant from frequencies measured at some fine codes, with no kicks.
 
     Codes between two measured ones are interpolated, and codes beyond them
     move by step_hz a code from the nearest measured one. offset_ps is the
-    phase at which the detector's decision changes.
+    phase at which the detector's decision changes, and switch_delay_ps the
+    time after the edge at which a new code moves the frequency.
     """
     if not f_hz:
         raise BlockError("no measured fine codes")
@@ -109,9 +112,12 @@ def measured_plant(f_hz, step_hz, offset_ps=0.0, noise=None):
         raise BlockError(f"measured fine map out of range: {dict(f_hz)}")
     if not math.isfinite(step_hz) or step_hz == 0 or not math.isfinite(offset_ps):
         raise BlockError(f"fine step {step_hz!r} Hz or offset {offset_ps!r} ps")
+    if not 0.0 <= switch_delay_ps < T_REF_PS:
+        raise BlockError(f"switch delay {switch_delay_ps!r} ps is not within a reference period")
     every = np.arange(FINE_CODES)
     f = np.interp(every, codes, values)
     f = np.where(every < codes[0], values[0] + (every - codes[0]) * step_hz, f)
     f = np.where(every > codes[-1], values[-1] + (every - codes[-1]) * step_hz, f)
-    return Plant(f, np.zeros(FINE_CODES), float(offset_ps), 0.0, quiet() if noise is None else noise)
+    return Plant(f, np.zeros(FINE_CODES), float(offset_ps), 0.0, quiet() if noise is None else noise,
+                 switch_delay_ps=float(switch_delay_ps))
 

@@ -31,7 +31,8 @@ def figures(blocks, regs, starts=200, relocks=100, fallback_starts=100, fallback
         step = gears.step_response(plant, regs, g)
         crossovers.append(max(m.crossover_mhz, worst.crossover_mhz))
         out[f"bandwidth_gear{g}_mhz"] = crossovers[-1]
-        log(f"gear {g}: Kp {regs.kp[g] / ONE:g}, Ki {regs.ki[g] / ONE:g} fine steps")
+        timing = "staged" if g in regs.stage_gears else "paired" if g in regs.pair_gears else "every edge"
+        log(f"gear {g}: Kp {regs.kp[g] / ONE:g}, Ki {regs.ki[g] / ONE:g} fine steps, {timing}")
         out[f"gear{g}_sigma_ps"] = m.sigma_ps
         out[f"gear{g}_crossover_mhz"] = m.crossover_mhz
         out[f"gear{g}_minus3db_mhz"] = m.minus3db_mhz
@@ -48,6 +49,15 @@ def figures(blocks, regs, starts=200, relocks=100, fallback_starts=100, fallback
     out["bandwidth_max_mhz"] = max(crossovers)
     out["bandwidth_worst_gear"] = max(range(4), key=lambda g: crossovers[g])
     log(f"gear map done in {time.process_time() - started:.1f} s of CPU")
+
+    # the transistor loop's run in gear 2, over target positions and start errors
+    started = time.process_time()
+    spread = gears.start_spread(plant, regs)
+    out["start_spread_ps"] = spread.worst_ps
+    out["start_spread_position"] = spread.position
+    out["start_spread_start_ps"] = spread.start_ps
+    out["start_spread_share_over"] = spread.share_over
+    log(f"start spread done in {time.process_time() - started:.1f} s of CPU")
 
     # lock and relock, with gears and in the fallback
     runs = (("lock_gears", "lock with gears", scenarios.lock, False, starts, "starts"),

@@ -48,6 +48,7 @@ def simulate(controller, plant, cycles, phase_ps=0.0, rng=None, ref_period_ps=T_
     comparator = np.empty(cycles)
 
     latency = plant.latency_cycles
+    delay = plant.switch_delay_ps / T_REF_PS
     phase = phase_ps
     out = 0.0
     code_before = None
@@ -62,9 +63,10 @@ def simulate(controller, plant, cycles, phase_ps=0.0, rng=None, ref_period_ps=T_
         phase_out[n], output[n], codes[n], gears[n], decisions[n], comparator[n] = (
             phase, out, code, controller.gear, dec, x)
 
-        # move the divided edge by one DCO period sum
+        # move the divided edge by one DCO period sum, the old code's for the switch delay
         jump = kick[code] - kick[code_before] if code_before is not None else 0.0
-        drift = period[code] + dco[n] + jump
+        late = (period[code_before] - period[code]) * delay if code_before is not None else 0.0
+        drift = period[code] + dco[n] + jump + late
         phase += drift - t_ref[n]
         out += drift - T_REF_PS
         code_before = code

@@ -7,10 +7,10 @@ package bbpll_pkg;
     localparam logic [15:0] KP0 = 16'h1000;
     localparam logic [15:0] KI0 = 16'h0100;
     localparam logic [15:0] KP1 = 16'h0400;
-    localparam logic [15:0] KI1 = 16'h0040;
-    localparam logic [15:0] KP2 = 16'h0100;
-    localparam logic [15:0] KI2 = 16'h0010;
-    localparam logic [15:0] KP3 = 16'h0080;
+    localparam logic [15:0] KI1 = 16'h0020;
+    localparam logic [15:0] KP2 = 16'h00D0;
+    localparam logic [15:0] KI2 = 16'h000E;
+    localparam logic [15:0] KP3 = 16'h0050;
     localparam logic [15:0] KI3 = 16'h0008;
 
     // gear lengths, reference edges

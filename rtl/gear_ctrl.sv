@@ -16,8 +16,9 @@ module gear_ctrl #(
     input  logic       fallback,
     output logic [1:0] gear,
     output logic [1:0] gear_next [2],
-    output logic [1:0] accumulate,
-    output logic [1:0] handover,
+    output logic       accumulate,
+    output logic       handover,
+    output logic [1:0] update_next,
     output logic       locked,
     output logic       fine_rail
 );
@@ -38,7 +39,7 @@ module gear_ctrl #(
     logic [1:0] changes_kept [2];
     logic [4:0] same_kept [2];
     logic [6:0] lock_next [2];
-    logic       previous, fallback_q;
+    logic       previous, fallback_q, pair;
     logic [6:0] rail, lock;
     logic       finished;
     logic [1:0] loss;
@@ -63,7 +64,11 @@ module gear_ctrl #(
 
         assign lock_next[d] = gear == 2'd3 && same_new[d] != LOSS_RUN
                             ? ((lock == LOCK_CYCLES) ? lock : lock + 7'd1) : 7'd0;
+
+        // the next edge closes a pair
+        assign update_next[d] = run && gear[1] && !pair && gear_next[d] == gear;
     end
+
 
     // end of the current gear
     assign count_inc = {1'b0, count} + 9'd1;
@@ -87,9 +92,10 @@ module gear_ctrl #(
             default: count_next = 8'd0;
         endcase
 
+        accumulate = (gear == 2'd2) && ({1'b0, count} + WINDOW >= {1'b0, length2});
+        handover = (gear == 2'd2) && finished && (length2 >= 8'd16);
+
         for (int d = 0; d < 2; d++) begin
-            accumulate[d] = (gear == 2'd2) && ({1'b0, count} + WINDOW >= {1'b0, length2}) && !loss[d];
-            handover[d] = (gear == 2'd2) && finished && !loss[d] && (length2 >= 8'd16);
 
             if (!run)
                 gear_next[d] = fallback ? 2'd3 : start_gear;
@@ -115,6 +121,7 @@ module gear_ctrl #(
             same     <= 5'd0;
             previous <= 1'b0;
             fallback_q <= 1'b0;
+            pair     <= 1'b0;
             rail     <= 7'd0;
             lock     <= 7'd0;
         end else if (!run) begin
@@ -124,12 +131,14 @@ module gear_ctrl #(
             changes  <= 2'd0;
             same     <= 5'd0;
             previous <= 1'b0;
+            pair     <= 1'b0;
             rail     <= 7'd0;
             lock     <= 7'd0;
         end else begin
             gear     <= gear_next[dec];
             previous <= dec;
             fallback_q <= fallback;
+            pair     <= update_next[dec];
 
             count    <= count_kept[dec];
             changes  <= changes_kept[dec];

@@ -8,14 +8,16 @@ module pi_filter #(
     input  logic        rst_n,
     input  logic        run,
     input  logic        dec,
-    input  logic [15:0] kp,
-    input  logic [15:0] ki,
+    input  logic [16:0] kp [2],
+    input  logic [16:0] ki [2],
     input  logic        load,
     input  logic [15:0] load_value,
-    input  logic [1:0]  accumulate,
-    input  logic [1:0]  handover,
+    input  logic        accumulate,
+    input  logic        handover,
+    input  logic [7:0]  held_fine [2],
+    input  logic [14:0] held_cells [2],
     output logic [7:0]  fine,
-    output logic [7:0]  fine_next [2],
+    output logic [7:0]  bank_next [2],
     output logic [14:0] cells_next [2],
     output logic [15:0] integ
 );
@@ -28,6 +30,7 @@ module pi_filter #(
     } next_t;
 
     logic [19:0] sum;
+    logic [7:0]  fine_next [2];
     logic [15:0] integ_next [2];
     logic [19:0] sum_next [2];
 
@@ -44,7 +47,7 @@ module pi_filter #(
     // selects between them, because dec arrives half a cycle late.
     function automatic next_t step(
         input logic d, input logic take, input logic hand, input logic [15:0] integ,
-        input logic [19:0] sum, input logic [15:0] kp, input logic [15:0] ki,
+        input logic [19:0] sum, input logic [16:0] kp, input logic [16:0] ki,
         input logic load, input logic [15:0] load_value
     );
         logic signed [23:0] i, k, p, p16, s;
@@ -56,9 +59,9 @@ module pi_filter #(
         next_t              result;
 
         i = {8'd0, integ};
-        k = {8'd0, ki};
-        p = {8'd0, kp};
-        p16 = {4'd0, kp, 4'd0};
+        k = {7'd0, ki};
+        p = {7'd0, kp};
+        p16 = {3'd0, kp, 4'd0};
         s = {4'd0, sum};
 
         // The sums below share no partial sum, written in this order, so that
@@ -67,7 +70,7 @@ module pi_filter #(
         // integral step and its clamp
         integ_step = d ? i - k : i + k;
         low = d && integ_step < 0;
-        high = !d && integ_step[16];
+        high = !d && |integ_step[17:16];
         integ_clamped = low ? 16'd0 : high ? 16'hffff : integ_step[15:0];
 
         // code without handover, rounded half up
@@ -99,13 +102,14 @@ module pi_filter #(
     for (genvar d = 0; d < 2; d++) begin : decision
         next_t result;
 
-        assign result = step(d == 1, accumulate[d], handover[d], integ, sum, kp, ki, load, load_value);
+        assign result = step(d == 1, accumulate, handover, integ, sum, kp[d], ki[d], load, load_value);
         assign integ_next[d] = result.integ;
         assign sum_next[d] = result.sum;
 
-        // next code, also taken by the bank register
+        // next code; the bank register takes the held code from outside, one select from the register
         assign fine_next[d] = !run ? (load ? load_value[15:8] : integ[15:8]) : result.fine;
-        assign cells_next[d] = !run ? cells_of(load ? load_value[15:8] : integ[15:8]) : result.cells;
+        assign bank_next[d] = !run ? held_fine[d] : result.fine;
+        assign cells_next[d] = !run ? held_cells[d] : result.cells;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -7,8 +7,8 @@ module pll_cosim #(
     parameter START_GEAR = 0,
     parameter FALLBACK = 0,
     parameter PRESET = 0,
-    parameter KP2 = 256,
-    parameter KI2 = 16
+    parameter KP2 = 208,
+    parameter KI2 = 14
 ) (
     input  logic [3:0]  in_vec,
     output logic [31:0] out_vec

@@ -39,12 +39,12 @@ module pll_ctrl #(
     localparam logic [7:0] MID = bbpll_pkg::MID_CODE;
     localparam logic [1:0] GEAR_RESET = FALLBACK ? 2'd3 : START_GEAR;
 
-    function automatic logic [15:0] gain_reset(input logic integral);
+    // A paired gear starts on the first edge of a pair, as after a held loop.
+    function automatic logic [16:0] gain_reset(input logic integral);
         case (GEAR_RESET)
-            2'd0: return integral ? bbpll_pkg::KI0 : bbpll_pkg::KP0;
-            2'd1: return integral ? bbpll_pkg::KI1 : bbpll_pkg::KP1;
-            2'd2: return integral ? KI2 : KP2;
-            default: return integral ? bbpll_pkg::KI3 : bbpll_pkg::KP3;
+            2'd0: return {1'b0, integral ? bbpll_pkg::KI0 : bbpll_pkg::KP0};
+            2'd1: return {1'b0, integral ? bbpll_pkg::KI1 : bbpll_pkg::KP1};
+            default: return integral ? 17'd0 : 17'h00080;
         endcase
     endfunction
 
@@ -59,7 +59,10 @@ module pll_ctrl #(
     logic [15:0] kp_next [4];
     logic [15:0] ki_next [4];
     logic [1:0]  gear_next [2];
-    logic [15:0] gain_kp, gain_ki;
+    logic [16:0] gain_kp [2];
+    logic [16:0] gain_ki [2];
+    logic        dec_q, dec_gear, dec_code, dec_bank, hold_q, dir_q;
+    logic [1:0]  update_next;
     logic [7:0]  length0, length1, length2;
     logic [1:0]  start_gear;
     logic        fallback, manual;
@@ -69,11 +72,11 @@ module pll_ctrl #(
     logic        reg_load;
 
     logic        filter_load;
-    logic [1:0]  accumulate, handover;
+    logic        accumulate, handover;
     logic [15:0] filter_load_value, integ;
     logic [7:0]  filter_fine;
-    logic [7:0]  filter_fine_next [2];
-    logic [14:0] filter_cells_next [2];
+    logic [7:0]  held_fine [2];
+    logic [14:0] held_cells [2];
 
     logic        search_start, count_start, count_done, count_busy;
     logic [15:0] count;
@@ -110,6 +113,16 @@ module pll_ctrl #(
     assign align_start = state == SEARCH && search_done;
     assign aided_start_pulse = state == ALIGN && align_done && fallback;
     assign cal_fail = search_fail;
+
+    // Gears 0 and 1 take the decision one edge later, through dec_q. On the
+    // first edge of a pair in gears 2 and 3 the filter repeats the step of
+    // the edge before, with its direction dir_q and no integral gain, so
+    // that the code holds. dec_gear drives the gear schedule, dec_code the
+    // filter and dec_bank the bank register, which takes the aided start's
+    // code on dec itself. Each reaches dec through one mux.
+    assign dec_gear = gear[1] ? dec : dec_q;
+    assign dec_code = hold_q || !gear[1] ? (hold_q ? dir_q : dec_q) : dec;
+    assign dec_bank = (manual || tracking) && (hold_q || !gear[1]) ? (hold_q ? dir_q : dec_q) : dec;
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -262,7 +275,7 @@ module pll_ctrl #(
         .clk(clk),
         .rst_n(rst_sync_n),
         .run(loop_run),
-        .dec(dec),
+        .dec(dec_gear),
         .fine(filter_fine),
         .length0(length0),
         .length1(length1),
@@ -273,19 +286,63 @@ module pll_ctrl #(
         .gear_next(gear_next),
         .accumulate(accumulate),
         .handover(handover),
+        .update_next(update_next),
         .locked(locked),
         .fine_rail(fine_rail)
     );
 
-    // Register the gains of the gear that the next edge holds, so that the
-    // gear select stays off the filter's adders.
+    // Register the gains that the next edge takes, one pair for each
+    // decision of that edge, so that the gear select stays off the filter's
+    // adders. In a paired gear the edge that closes a pair takes twice the
+    // gear's gains when its decision repeats the first one and none when it
+    // does not. The first edge of a pair repeats the proportional gain of
+    // the edge before and takes no integral gain. After a held loop it steps
+    // half a step down, which gives the held code, the floor of I.
+    logic [16:0] kp_now;
+    logic [1:0]  held_next;
+
+    assign kp_now = !loop_run ? 17'h00080 : dec_code ? gain_kp[1] : gain_kp[0];
+
+    for (genvar d = 0; d < 2; d++) begin : next_edge
+        assign held_next[d] = gear_next[d][1] && !update_next[d];
+    end
+
+    for (genvar j = 0; j < 2; j++) begin : gain
+        logic [16:0] kp_d [2];
+        logic [16:0] ki_d [2];
+
+        for (genvar d = 0; d < 2; d++) begin : decision
+            logic [15:0] kp_gear, ki_gear;
+
+            assign kp_gear = kp_next[gear_next[d]];
+            assign ki_gear = ki_next[gear_next[d]];
+            assign kp_d[d] = !gear_next[d][1] ? {1'b0, kp_gear}
+                           : held_next[d] ? kp_now
+                           : update_next[d] && d == j ? {kp_gear, 1'b0} : 17'd0;
+            assign ki_d[d] = !gear_next[d][1] ? {1'b0, ki_gear}
+                           : update_next[d] && d == j ? {ki_gear, 1'b0} : 17'd0;
+        end
+
+        always_ff @(posedge clk or negedge rst_sync_n) begin
+            if (!rst_sync_n) begin
+                gain_kp[j] <= gain_reset(1'b0);
+                gain_ki[j] <= gain_reset(1'b1);
+            end else begin
+                gain_kp[j] <= kp_d[dec_gear];
+                gain_ki[j] <= ki_d[dec_gear];
+            end
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            gain_kp <= gain_reset(1'b0);
-            gain_ki <= gain_reset(1'b1);
+            dec_q  <= 1'b0;
+            hold_q <= GEAR_RESET[1];
+            dir_q  <= 1'b1;
         end else begin
-            gain_kp <= dec ? kp_next[gear_next[1]] : kp_next[gear_next[0]];
-            gain_ki <= dec ? ki_next[gear_next[1]] : ki_next[gear_next[0]];
+            dec_q  <= dec;
+            hold_q <= held_next[dec_gear];
+            dir_q  <= dec_code || !loop_run;
         end
     end
 
@@ -300,7 +357,7 @@ module pll_ctrl #(
         .clk(clk),
         .rst_n(rst_sync_n),
         .run(loop_run),
-        .dec(dec),
+        .dec(dec_code),
         .kp(gain_kp),
         .ki(gain_ki),
         .load(filter_load),
@@ -308,21 +365,24 @@ module pll_ctrl #(
         .accumulate(accumulate),
         .handover(handover),
         .fine(filter_fine),
-        .fine_next(filter_fine_next),
-        .cells_next(filter_cells_next),
+        .held_fine(held_fine),
+        .held_cells(held_cells),
+        .bank_next(fine_next),
+        .cells_next(cells_next),
         .integ(integ)
     );
 
-    // bank codes for either decision
+    // Bank codes while the loop is held, for either decision: the filter's
+    // held code in manual mode, else the sequencer's. The filter selects
+    // them, so the code path ends in a single select.
     for (genvar d = 0; d < 2; d++) begin : decision
-        logic [14:0] aided_cells;
+        logic [7:0] code;
 
-        assign fine_next[d] = manual || tracking ? filter_fine_next[d]
-                            : state == AIDED ? aided_fine_next[d] : MID;
+        assign code = manual ? (filter_load ? filter_load_value[15:8] : integ[15:8])
+                    : state == AIDED ? aided_fine_next[d] : MID;
+        assign held_fine[d] = code;
         for (genvar i = 0; i < 15; i++)
-            assign aided_cells[i] = aided_fine_next[d][7:4] > 4'(i);
-        assign cells_next[d] = manual || tracking ? filter_cells_next[d]
-                             : state == AIDED ? aided_cells : 15'(16'hffff >> (16 - MID[7:4]));
+            assign held_cells[d][i] = code[7:4] > 4'(i);
     end
     assign coarse_d = manual ? reg_coarse : search_coarse;
     assign preset = manual ? reg_preset : align_preset;
@@ -336,10 +396,10 @@ module pll_ctrl #(
             fine_cells <= 15'((16'd1 << INTEG_LOAD[15:12]) - 16'd1);
             fine_low   <= INTEG_LOAD[11:8];
         end else begin
-            fine       <= fine_next[dec];
+            fine       <= fine_next[dec_bank];
             coarse     <= coarse_d;
-            fine_cells <= cells_next[dec];
-            fine_low   <= fine_next[dec][3:0];
+            fine_cells <= cells_next[dec_bank];
+            fine_low   <= fine_next[dec_bank][3:0];
         end
     end
 

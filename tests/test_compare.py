@@ -20,7 +20,8 @@ def carry_map(codes, centre=127.5):
 
 
 def gear2():
-    regs = Registers(start_gear=2)
+    # a gear 2 that steps on every edge keeps the hand-worked codes below
+    regs = Registers(start_gear=2, pair_gears=())
     regs.kp[2], regs.ki[2] = ONE, ONE // 16
     return regs
 
@@ -58,6 +59,13 @@ def test_replay_codes_of_gear2():
     assert codes == [127, 126, 126, 128, 129]
     with pytest.raises(BlockError):
         compare.replay_codes(gear2(), 127 * ONE, [1, 2])
+
+
+def test_replay_codes_of_paired_gear2():
+    # held loop at the floor of I, then pairs: held, both down, held, mixed, held, both up
+    regs = Registers(start_gear=2)
+    codes = compare.replay_codes(regs, 127 * ONE + ONE // 2, [1, 1, 0, 1, 0, 0])
+    assert codes == [127, 127, 126, 126, 127, 127, 129]
 
 
 def periods(measured, codes):

@@ -24,18 +24,34 @@ def run(lg, decisions):
 
 
 def test_known_codes_gear2():
+    # pairs: both down, both up, mixed; twice the gains on agreement, none on a mixed pair
     lg = logic(start_gear=2, integ_load=fixed(100.25))
     assert lg.fine == 100
     out = run(lg, [1, 1, 0, 0, 1, 0])
-    assert [o.fine for o in out] == [99, 99, 101, 101, 99, 101]
-    assert [o.integ for o in out] == [fixed(x) for x in (100.1875, 100.125, 100.1875, 100.25, 100.1875, 100.25)]
+    assert [o.fine for o in out] == [100, 99, 99, 102, 102, 100]
+    assert [o.integ for o in out] == [25664, 25636, 25636, 25664, 25664, 25664]
     print("gear 2 codes", [o.fine for o in out])
+
+
+def test_first_edge_of_a_pair_repeats_the_edge_before():
+    # from a held loop the first edge keeps the floor of I; after a staged gear it keeps that gear's code
+    lg = logic(start_gear=2, integ_load=fixed(100.75))
+    assert lg.fine == 100
+    assert lg.step(0).fine == 100
+    assert lg.step(0).fine == 102
+    lg = logic(start_gear=1, integ_load=fixed(100.25), length=[16, 4, 32])
+    out = run(lg, [0, 0, 0, 0, 1])
+    assert [o.gear for o in out] == [1, 1, 1, 2, 2]
+    assert out[3].fine == out[4].fine == round(out[4].integ / ONE + 4)
+    # an agreeing pair after it steps with twice gear 2's gains
+    after = lg.step(1)
+    assert after.integ == out[4].integ - 2 * 0x0E
 
 
 def test_rounding_is_half_up():
     lg = logic(start_gear=3, integ_load=100 * ONE)
-    lg.regs.ki[3] = 0
-    assert [o.fine for o in run(lg, [0, 1, 0])] == [101, 100, 101]
+    lg.regs.kp[3], lg.regs.ki[3] = ONE // 4, 0
+    assert [o.fine for o in run(lg, [0, 0, 1, 1, 0, 0])] == [100, 101, 101, 100, 100, 101]
 
 
 def test_held_code_is_floor():
@@ -46,9 +62,9 @@ def test_held_code_is_floor():
 
 def test_final_gear_dithers_either_side():
     lg = logic(start_gear=3, integ_load=fixed(100.25))
-    out = run(lg, [0, 1, 0, 1])
-    assert [o.fine for o in out] == [101, 100, 101, 100]
-    assert out[0].integ == fixed(100.25) + 8
+    out = run(lg, [0, 0, 1, 1])
+    assert [o.fine for o in out] == [100, 101, 101, 100]
+    assert out[1].integ == fixed(100.25) + 16
 
 
 def alternate(n):
@@ -71,10 +87,11 @@ def test_gear_lengths():
 
 
 def test_gear0_ends_16_after_third_change():
+    # gear 0 takes each decision an edge late, so its third change comes at the seventh edge
     lg = logic()
     head = [1, 1, 1, 0, 0, 1, 1, 0]
     lengths = gear_lengths(lg, head + [0] * 16 + [1])
-    assert lengths == {0: len(head) + 16, 1: 1}
+    assert lengths == {0: 7 + 16, 1: 2}
     print("gear 0 lasted", lengths[0], "cycles")
 
 
@@ -109,7 +126,8 @@ def test_clamp_and_rail():
     out = run(lg, [1] * 70)
     assert min(o.fine for o in out) == 0 and out[-1].integ == 0
     assert out[-1].fine_rail == 1
-    # the flag follows the registered code, so it drops one edge after the code leaves
+    # the flag follows the registered code, which gear 0 moves an edge after the decision
+    assert lg.step(0).fine_rail == 1
     assert lg.step(0).fine_rail == 1
     assert lg.step(0).fine_rail == 0
 

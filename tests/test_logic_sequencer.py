@@ -173,14 +173,16 @@ def test_fallback_set_and_cleared_while_running():
     for n in range(10):
         logic.clock(n % 2, 0, 1)
     assert logic.outputs().gear == 2
-    logic.clock(0, 0, 1, we=1, addr=ADDRESS["mode"], wdata=0b1110)
+    # the write comes on the first edge of a pair, and the pair agrees: twice Ki2
+    logic.clock(1, 0, 1, we=1, addr=ADDRESS["mode"], wdata=0b1110)
     integ = logic.outputs().integ
     out = logic.clock(1, 0, 1)
-    assert out.gear == 3 and abs(out.integ - integ) == 0x10
-    logic.clock(0, 0, 1, we=1, addr=ADDRESS["mode"], wdata=0b1010)
+    assert out.gear == 3 and abs(out.integ - integ) == 2 * 0x0E
+    # gear 3 starts on the first edge of a pair: twice Ki3 on the pair's second edge
+    logic.clock(1, 0, 1, we=1, addr=ADDRESS["mode"], wdata=0b1010)
     integ = logic.outputs().integ
     out = logic.clock(1, 0, 1)
-    assert out.gear == 1 and abs(out.integ - integ) == 0x08
+    assert out.gear == 1 and abs(out.integ - integ) == 2 * 0x08
 
 
 def test_gain_write_acts_from_the_next_edge():
@@ -188,9 +190,11 @@ def test_gain_write_acts_from_the_next_edge():
     logic = PllLogic(regs)
     for _ in range(3):
         logic.clock(0)
-    logic.clock(0, 0, 1, we=1, addr=ADDRESS["kp3"], wdata=0x0400)
-    assert logic.outputs().fine == 101
-    assert logic.clock(0, 0, 1).fine == 104
+    # a pair at the old Kp3 of 0.3125, then a pair at 4
+    logic.clock(0, 0, 1)
+    assert logic.clock(0, 0, 1, we=1, addr=ADDRESS["kp3"], wdata=0x0400).fine == 101
+    assert logic.clock(0, 0, 1).fine == 101
+    assert logic.clock(0, 0, 1).fine == 108
 
 
 @pytest.mark.parametrize("field, value", [("dec", 2), ("dec", None), ("div_edges", -1),

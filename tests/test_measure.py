@@ -269,3 +269,24 @@ def test_tank_crossings_of_garbled_waves_fail():
     vd[100] = np.nan
     with pytest.raises(Exception):
         measure.tank_crossings(t, vd, "rise")
+
+
+def stepped_crossings(step_at, before=312.5e-12, after=312.4e-12, start=0.0, stop=20e-9):
+    """Crossings of a tank whose period steps at step_at."""
+    times, t = [], start
+    while t < stop:
+        times.append(t)
+        t += before if t < step_at else after
+    return np.array(times)
+
+
+def test_switch_time_finds_the_step():
+    zeros = stepped_crossings(10.4e-9)
+    # the first shorter period starts at the first crossing from 10.4 ns on
+    first = zeros[zeros >= 10.4e-9][0]
+    assert measure.switch_time(zeros, 10e-9) == pytest.approx(first - 10e-9, abs=1e-12)
+    print("a step after the later window is not seen, and a missing one is an error")
+    with pytest.raises(measure.MeasurementError):
+        measure.switch_time(stepped_crossings(30e-9), 10e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.switch_time(zeros[zeros < 11e-9], 10e-9)

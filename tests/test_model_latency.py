@@ -14,9 +14,14 @@ from model.filter import ONE
 CASE = os.path.join(os.path.dirname(__file__), "cases", "model_blocks_tt.toml")
 
 
+def every_edge(kp, ki=0):
+    """Gains on every gear, each gear stepping on every edge without a stage."""
+    return rtl.Registers(kp=[kp] * 4, ki=[ki] * 4, stage_gears=(), pair_gears=())
+
+
 def proportional_run(latency, cycles=8):
     ideal = replace(plant.ideal_plant(), latency_cycles=latency)
-    registers = rtl.Registers(kp=[ONE] * 4, ki=[0] * 4)
+    registers = every_edge(ONE)
     controller = sequencer.Filter(gears.held(registers, 0), integ=128 * ONE)
     return run.simulate(controller, ideal, cycles, 10.0).phase, ideal.period_ps[128] - ideal.period_ps[127]
 
@@ -32,12 +37,40 @@ def test_decision_reaches_the_phase_after_latency_and_one(latency):
 
 def test_one_more_cycle_widens_the_limit_cycle():
     ideal = plant.ideal_plant()
-    registers = rtl.Registers(kp=[ONE] * 4, ki=[0] * 4)
+    registers = every_edge(ONE)
     one = gears.limit_cycle(ideal, registers, 0)
     two = gears.limit_cycle(replace(ideal, latency_cycles=2), registers, 0)
     # a first-order bang-bang loop of delay D cycles the phase with period 4D + 2
     assert (one.period, two.period) == (6, 10)
     assert two.amplitude_ps == pytest.approx(2.5 * 0.975, rel=1e-3)
+
+
+def test_stage_is_one_more_cycle():
+    ideal = plant.ideal_plant()
+    staged = every_edge(ONE)
+    staged.stage_gears = (0,)
+    cycle = gears.limit_cycle(ideal, staged, 0)
+    assert (cycle.period, cycle.exact) == (10, True)
+    assert cycle.amplitude_ps == pytest.approx(2.5 * 0.975, rel=1e-3)
+    assert gears.held(staged, 0).stage_gears == (3,)
+    assert gears.held(staged, 1).stage_gears == ()
+
+
+def test_pair_steps_on_every_second_edge():
+    ideal = plant.ideal_plant()
+    paired = every_edge(ONE // 2, ONE // 8)
+    paired.pair_gears = (2,)
+    controller = sequencer.Filter(gears.held(paired, 2), integ=128 * ONE)
+    record = run.simulate(controller, ideal, 16, 10.0)
+    # held start edge, then pairs: 2 Kp and 2 Ki on agreeing pairs, code moves on second edges only
+    assert list(record.code) == [128, 128, 127, 127, 127, 127, 126, 126, 126, 126, 126, 126, 128, 128, 128, 128]
+    assert list(record.dec[:12]) == [1] * 10 + [0] * 2
+
+
+def test_paired_open_loop_by_hand():
+    z = 1j
+    by_hand = 0.5 * z ** -2 * (1 + 1 / z) ** 2 / 2 * (1 + 0.25 / (1 - z ** -2)) / (1 - 1 / z)
+    assert linear.open_loop(25e6, 0.5, 1.0, 1.0, 0.25, paired=True) == pytest.approx(by_hand)
 
 
 def test_open_loop_by_hand():

@@ -9,7 +9,7 @@ from model import blocks, gears, plant, run, scenarios, sequencer
 
 
 def proportional_registers(kp):
-    return rtl.Registers(kp=[kp * ONE] * 4, ki=[0] * 4)
+    return rtl.Registers(kp=[kp * ONE] * 4, ki=[0] * 4, stage_gears=(), pair_gears=())
 
 
 def test_latency_and_sign_on_a_trivial_plant():
@@ -67,7 +67,8 @@ def test_wrap_keeps_half_a_period():
 
 def test_worst_fraction_is_not_below_the_whole_code():
     budget = plant.plant_of(blocks.budget_case())
-    regs = rtl.Registers()
+    regs = rtl.Registers(pair_gears=())
+    regs.kp[3] = ONE // 2
     whole = gears.gear_map(budget, regs, 3)
     worst = gears.worst_map(budget, regs, 3, fractions=[0.0, 0.5])
     assert worst.crossover_mhz >= whole.crossover_mhz
@@ -88,3 +89,20 @@ def test_report_gives_every_gear_and_the_limit_cycle_apart():
         assert out[f"limit_cycle_{mode}_ps"] > 0 and out[f"jitter_{mode}_ps"] > 0
         assert out[f"limit_cycle_{mode}_ps"] != out[f"jitter_{mode}_ps"]
     assert "limit_cycle_jitter_gears_ps" not in out
+
+
+def test_switch_delay_takes_part_of_the_old_code():
+    ideal = plant.ideal_plant()
+    late = plant.measured_plant({c: ideal.f_hz[c] for c in (126, 127, 128, 129)}, -312e3, switch_delay_ps=2500.0)
+    prompt = plant.measured_plant({c: ideal.f_hz[c] for c in (126, 127, 128, 129)}, -312e3)
+    registers = rtl.Registers(kp=[ONE] * 4, ki=[0] * 4, stage_gears=(), pair_gears=())
+    runs = [run.simulate(sequencer.Filter(gears.held(registers, 0), integ=128 * ONE), p, 6, 10.0)
+            for p in (prompt, late)]
+    kd = ideal.period_ps[128] - ideal.period_ps[127]
+    # the first code change moves the phase by a quarter less; later cycles at the same code alike
+    first = np.nonzero(np.diff(runs[0].code))[0][0] + 1
+    steps = [np.diff(r.phase) for r in runs]
+    assert steps[1][first] - steps[0][first] == pytest.approx(0.25 * kd, rel=1e-3)
+    assert steps[1][first + 1] == pytest.approx(steps[0][first + 1])
+    with pytest.raises(blocks.BlockError):
+        plant.measured_plant({127: 3.2e9}, -312e3, switch_delay_ps=-1.0)

@@ -149,6 +149,26 @@ def build_stimulus():
     s.hold(1)
     s.random_decisions(40)
 
+    # large gains in a paired gear, whose agreeing pairs double them
+    s.hold(2)
+    s.write("mode", 2)
+    s.write("length2", 0)
+    s.write("kp2", 0xFFFF)
+    s.write("ki2", 0xFFFF)
+    s.hold(1)
+    s.random_decisions(60)
+    s.constant(1, 20)
+    s.constant(0, 20)
+
+    # odd gear 2 length, whose handover falls on a pair's first edge
+    s.hold(2)
+    s.write("kp2", 0x00CC)
+    s.write("ki2", 0x000E)
+    s.write("length2", 21)
+    s.write("load", 1)
+    s.hold(2)
+    s.closed_loop(80, phase_ps=3.0, centre=C0 + 0.3)
+
     # read every address while running
     for addr in range(0x18):
         s.lines.append((1, s.random.getrandbits(1), 0, addr, 0))

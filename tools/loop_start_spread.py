@@ -27,16 +27,20 @@ POSITIONS = 32
 STARTS = 6
 LIMIT_PS = 2.0
 HELD_ERRORS = 5
+# gear 2 of the runs that the logs come from; main() can set both for older logs
+GEAR2 = list(loop.GEAR2)
+SCHEME = {}
 
 
 class Run:
     """What the loop bench printed about one run."""
 
-    def __init__(self, path, corner, fine, fraction, freqs, step, threshold, start, held_hz):
+    def __init__(self, path, corner, fine, fraction, freqs, step, threshold, start, held_hz, switch_delay_ps=0.0):
         self.path, self.corner = path, corner
         self.fine, self.fraction = fine, fraction
         self.freqs, self.step, self.threshold, self.start = freqs, step, threshold, start
         self.held_hz = held_hz
+        self.switch_delay_ps = switch_delay_ps
 
     @property
     def held_error_hz(self):
@@ -83,8 +87,9 @@ def read_log(path):
             raise ValueError(f"{path}: held frequency {printed / 1e9:.6f} GHz, but fine {fine} "
                              f"on the map {held_hz / 1e9:.6f} GHz")
         held_hz = printed
+    # logs of the bench before it measured the switch delay take none
     return Run(path, corner or "?", fine, fraction, freqs, step, values["threshold_ps"],
-               values["start_error_ps"], held_hz)
+               values["start_error_ps"], held_hz, values.get("switch_delay_ns", 0.0) * 1e3)
 
 
 def moved_map(freqs, step, code):
@@ -97,9 +102,10 @@ def moved_map(freqs, step, code):
 
 
 def model_run(run, freqs, integ, start):
-    registers = logic_model.Registers(start_gear=2, integ_load=integ, coarse=0, preset=loop.PRESET)
-    registers.kp[2], registers.ki[2] = loop.GEAR2
-    return compare.model_run(registers, integ, freqs, run.step, run.threshold, start, loop.CYCLES)
+    registers = logic_model.Registers(start_gear=2, integ_load=integ, coarse=0, preset=loop.PRESET, **SCHEME)
+    registers.kp[2], registers.ki[2] = GEAR2
+    return compare.model_run(registers, integ, freqs, run.step, run.threshold, start, loop.CYCLES,
+                             run.switch_delay_ps)
 
 
 def mean_of_last(record):
@@ -157,7 +163,14 @@ def main():
     parser.add_argument("--starts", default="6.75,9.25", help="start errors scanned, ps")
     parser.add_argument("--held-error", type=float, default=30.0,
                         help="held frequency's error scanned either side, kHz")
+    parser.add_argument("--gear2", type=int, nargs=2, default=GEAR2, metavar=("KP", "KI"),
+                        help="gear 2 gains of the logged runs, 8.8 fixed point")
+    parser.add_argument("--every-edge", action="store_true",
+                        help="the logged runs stepped gear 2 on every edge, as before paired updates")
     args = parser.parse_args()
+    GEAR2[:] = args.gear2
+    if args.every_edge:
+        SCHEME["pair_gears"] = ()
     low, high = parse_range(args.starts, "--starts")
     starts = np.linspace(low, high, STARTS)
     positions = np.arange(POSITIONS) / POSITIONS

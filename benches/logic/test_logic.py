@@ -114,7 +114,7 @@ class Harness:
         self.drive(dec, pulses, run, addr, wdata, we)
         self.expected = self.model.clock(dec, pulses, run, we, addr, wdata)
         self.log.append((self.cycle_count, self.expected.state, got["gear"], fine_code(got),
-                         self.plant.phase_s, got["locked"], got["coarse"]))
+                         self.plant.phase_s, got["locked"], got["coarse"], dec))
         self.cycle_count += 1
         await FallingEdge(self.dut.clk)
         return got
@@ -264,6 +264,37 @@ async def loss_of_lock(dut):
 
 
 @cocotb.test()
+async def decision_timing(dut):
+    """Gear 3 moves the code on every second edge only; gear 0 follows each decision two edges on."""
+    h = await setup(dut, F_TOP["middle"])
+    await cold_start(h)
+    locked = len(h.log)
+    await h.cycles(256)
+    codes = [rec[3] for rec in h.log[locked:]]
+    moves = [n for n in range(1, len(codes)) if codes[n] != codes[n - 1]]
+    assert moves, "the locked code never moved"
+    assert all(b - a >= 2 and (b - a) % 2 == 0 for a, b in zip(moves, moves[1:])), \
+        f"gear 3 moved the code on edges {moves[:12]}"
+
+    # a phase jump drops to gear 0, whose code moves against the decision of two cycles before
+    h.plant.cycles_to_rise += 0.4e-9 * h.plant.frequency_now
+    jump = len(h.log)
+    await h.run_until(lambda o, s: o["gear"] == 0, 100)
+    await h.run_until(lambda o, s: o["gear"] != 0, 200)
+    checked = 0
+    for n in range(jump, len(h.log) - 2):
+        before, after = h.log[n + 1], h.log[n + 2]
+        if before[2] == 0 and after[2] == 0 and 0 < after[3] < 255 and 0 < before[3] < 255:
+            want = -1 if h.log[n][7] else 1
+            assert (after[3] - before[3]) * want > 0, \
+                f"cycle {h.log[n][0]}: decision {h.log[n][7]}, code {before[3]} then {after[3]}"
+            checked += 1
+    assert checked >= 8, f"only {checked} gear 0 edges checked"
+    h.dut._log.info(f"gear 3 moves on edges {moves[:6]}..., {checked} gear 0 edges checked")
+    await h.run_until(lambda o, s: s == LOCKED, 3000)
+
+
+@cocotb.test()
 async def fine_rail(dut):
     """A reference ramp that the fine range can't follow holds the code at 0 and raises fine_rail."""
     h = await setup(dut, F_TOP["middle"])
@@ -305,7 +336,7 @@ async def fallback_toggle(dut):
     await h.cycle(write=("mode", 0))
     await h.cycle()
     assert h.expected.gear == 1, f"gear {h.expected.gear} after clearing fallback"
-    assert abs(h.expected.integ - integ) <= 2 * 0x40, "integrator reloaded"
+    assert abs(h.expected.integ - integ) <= 2 * 0x08, "integrator reloaded"
     await h.cycle(write=("kp3", 0x0080))
     await h.run_until(lambda o, s: s == LOCKED, 3000)
 

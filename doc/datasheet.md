@@ -1,6 +1,6 @@
 # 3.2 GHz bang-bang PLL datasheet
 
-The PLL clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz from a 100 MHz reference. An LC DCO with a 5-bit coarse bank and an 8-bit fine bank runs at 32 times the reference. A sense-amplifier bang-bang detector compares the reference with the DCO divided by 32, and a proportional-integral filter in the loop logic writes the DCO's codes on every reference edge. The filter's gains shift through four gears, so that the loop locks and relocks fast and then settles at low gains for low jitter. A register bit selects a fixed-gain fallback, which runs at the final gains from the start and closes the loop after a frequency-aided start.
+The PLL clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz from a 100 MHz reference. An LC DCO with a 5-bit coarse bank and an 8-bit fine bank runs at 32 times the reference. A sense-amplifier bang-bang detector compares the reference with the DCO divided by 32, and a proportional-integral filter in the loop logic writes the DCO's codes. The filter's gains shift through four gears, so that the loop locks and relocks fast and then settles at low gains for low jitter. Gears 0 and 1 take each decision one reference edge late, and gears 2 and 3 step the code once in two edges by the sum of two decisions, which keeps every gear's bandwidth under 10 MHz. A register bit selects a fixed-gain fallback, which runs at the final gains from the start and closes the loop after a frequency-aided start.
 
 After reset, a start-up sequencer turns on the bias, finds the coarse band with a frequency counter, aligns the divider and closes the loop. A loss of lock sends the filter back to gear 0 without a new band search.
 
@@ -57,12 +57,12 @@ Gains are unsigned 8.8 fixed point, in fine steps. A write takes effect at the e
 | Address | Name | Bits | Reset | Description |
 |---|---|---|---|---|
 | 0x00, 0x01 | `kp0`, `ki0` | 15:0 | 0x1000, 0x0100 (16, 1) | gains of gear 0 |
-| 0x02, 0x03 | `kp1`, `ki1` | 15:0 | 0x0400, 0x0040 (4, 1/4) | gains of gear 1 |
-| 0x04, 0x05 | `kp2`, `ki2` | 15:0 | 0x0100, 0x0010 (1, 1/16) | gains of gear 2 |
-| 0x06, 0x07 | `kp3`, `ki3` | 15:0 | 0x0080, 0x0008 (0.5, 1/32) | gains of gear 3, the final gear and the fallback |
+| 0x02, 0x03 | `kp1`, `ki1` | 15:0 | 0x0400, 0x0020 (4, 1/8) | gains of gear 1 |
+| 0x04, 0x05 | `kp2`, `ki2` | 15:0 | 0x00CC, 0x000E (0.796875, 7/128) | gains of gear 2, per decision of a pair |
+| 0x06, 0x07 | `kp3`, `ki3` | 15:0 | 0x0050, 0x0008 (0.3125, 1/32) | gains of gear 3, the final gear and the fallback, per decision of a pair |
 | 0x08 | `length0` | 7:0 | 16 | edges of gear 0 after its third sign change of `dec` |
 | 0x09 | `length1` | 7:0 | 32 | edges of gear 1 |
-| 0x0A | `length2` | 7:0 | 32 | edges of gear 2 |
+| 0x0A | `length2` | 7:0 | 32 | edges of gear 2; keep it even, so that gear 2 ends on the second edge of a pair |
 | 0x0B | `mode` | 1:0 | 0 | start gear |
 | 0x0B | `mode` | 2 | 0 | fallback: gear 3 only, aided start, loss of lock not acted on |
 | 0x0B | `mode` | 3 | 0 | manual: sequencer bypassed, codes from the registers |

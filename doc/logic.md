@@ -45,27 +45,44 @@ The default offset of 62 steps is about 0.6% at 312 kHz a step. In a sweep of th
 
 ## Filter
 
-A decision `dec` = 1 means the divided clock lagged the reference, so the DCO is slow and the filter lowers the fine code (less capacitance). With e = +1 for `dec` = 0 and e = -1 for `dec` = 1, every edge in track or locked does:
+A decision `dec` = 1 means the divided clock lagged the reference, so the DCO is slow and the filter lowers the fine code (less capacitance). With e = +1 for a decision of 0 and e = -1 for a decision of 1, each filter step does:
 
 | Step | Operation |
 |---|---|
 | Integral | I ← clamp(I + e·Ki) to 0 … 255 + 255/256 |
 | Proportional | fine ← clamp(⌊I + e·Kp + 1/2⌋) to 0 … 255 |
 
-I has 8 integer and 8 fractional bits. Kp and Ki are 16-bit registers in the same 8.8 format. With Kp = 0.5 the code steps between the two codes either side of I. While the loop is held, I keeps its value or takes the start value, and the fine code is ⌊I⌋.
+I has 8 integer and 8 fractional bits. Kp and Ki are 16-bit registers in the same 8.8 format. While the loop is held, I keeps its value or takes the start value, and the fine code is ⌊I⌋.
 
-The decision that the detector takes at reference edge n is retimed on the falling edge. The filter uses it at edge n+1, and the new code reaches the DCO before edge n+2. This is one cycle of latency. The bank register takes the filter's next code directly, so it adds no register to the path. Because `dec` arrives half a cycle late, the filter works out its next integrator, mean, code and fine cells for both decisions from registered values, and `dec` only selects one of the two (see Timing).
+The decision that the detector takes at reference edge n is retimed on the falling edge and reaches the logic at edge n+1. How the filter takes it depends on the gear:
+
+| Gears | Timing | Step |
+|---|---|---|
+| 0 and 1 | staged: the decision passes `dec_q`, one more flip-flop, and the filter uses it at edge n+2 | every edge, with e of the staged decision |
+| 2 and 3 | paired: edges alternate between the first and the second of a pair | first edge: the code and I hold, and the decision is kept; second edge: if both decisions agree, one step with 2·Kp and 2·Ki, and if they differ, fine ← ⌊I + 1/2⌋ with I unchanged |
+
+In a paired gear the new code reaches the DCO before the edge after the pair's second decision, so each code lasts two cycles. The first edge of a pair holds without a register enable: the filter repeats the proportional step of the edge before, in the same direction, with no integral step, which gives the same code and leaves I as it was. After a held loop it steps half a step down, which gives ⌊I⌋, the held code. A new gear, a loss of lock and a held loop all start a pair afresh, so the first edge in gear 2 or 3 holds. Gear 2 then ends on the second edge of a pair when `length2` is even, and its handover (below) acts on that edge; with an odd `length2` the handover loads I on a first edge, and the code follows on the next pair.
+
+Both schemes lower the bandwidth of a gear whose spread is its own limit cycle, which one cycle of latency kept near 13 MHz whatever its gains (`doc/attempts/bandwidth.md`). The stage adds a cycle of latency. The pair halves the update rate and, through the sum of two decisions, gives a zero step when the decisions differ.
+
+The bank register takes the filter's next code directly, so it adds no register to the path. Because `dec` arrives half a cycle late, the filter works out its next integrator, mean, code and fine cells for both decisions from registered values, and a decision only selects one of the two (see Timing). Three copies of the decision, each one mux from `dec`, do the selecting:
+
+| Signal | Drives | Is |
+|---|---|---|
+| `dec_gear` | gear schedule, loss and lock counts | `dec_q` in gears 0 and 1, `dec` in gears 2 and 3 |
+| `dec_code` | filter | as `dec_gear`, but the direction of the edge before (`dir_q`) on the first edge of a pair |
+| `dec_bank` | bank register | `dec_code` in track, locked and manual mode, `dec` otherwise, for the aided start |
 
 ## Gears
 
-| Gear | Kp | Ki | Ends |
-|---|---|---|---|
-| 0 | 16 | 1 | `length0` (16) edges after its third sign change of `dec` |
-| 1 | 4 | 1/4 | after `length1` (32) edges |
-| 2 | 1 | 1/16 | after `length2` (32) edges |
-| 3 | 0.5 | 1/32 | never |
+| Gear | Timing | Kp | Ki | Ends |
+|---|---|---|---|---|
+| 0 | staged | 16 (0x1000) | 1 (0x0100) | `length0` (16) edges after its third sign change of the staged decision |
+| 1 | staged | 4 (0x0400) | 1/8 (0x0020) | after `length1` (32) edges |
+| 2 | paired | 0.796875 (0x00CC) | 7/128 (0x000E) | after `length2` (32) edges |
+| 3 | paired | 0.3125 (0x0050) | 1/32 (0x0008) | never |
 
-Gains are in fine steps and are the first candidates. Their reset values are set once, in `rtl/bbpll_pkg.sv`. Gears 0 to 2 keep Ki/Kp at 1/16. Gear 3's Ki is 1/32 and gears 1 and 2 last 32 edges: with 1/64 and 40 edges, the final gear could park the phase a few picoseconds off the threshold on a code next to the lock code and lose lock again, which made two of 100 relocks at tt take 2.41 µs (failure note Final gear parked off the threshold tripped a second loss of lock). Each gear starts its own count of edges, sign changes and equal decisions. While the loop is held, the gear returns to the start gear (gear 3 with the fallback bit set).
+Gains are in fine steps, per decision. A paired gear's step when both decisions agree is twice the table's gains. The reset values are set once, in `rtl/bbpll_pkg.sv`, and were chosen on the model's map at tt, ss and ff (`doc/attempts/bandwidth.md`). Gear 2's gains are the ones whose rounding keeps the transistor loop's 20-cycle run within 2 ps from every target position and start error, and gear 1's Ki of 1/8 gives it 10 to 16° of linearised margin against 8 to 12° with 1/4. Gear 3's Ki is 1/32 and gears 1 and 2 last 32 edges: with 1/64 and 40 edges, the final gear could park the phase a few picoseconds off the threshold on a code next to the lock code and lose lock again, which made two of 100 relocks at tt take 2.41 µs (failure note Final gear parked off the threshold tripped a second loss of lock). Each gear starts its own count of edges, sign changes and equal decisions. While the loop is held, the gear returns to the start gear (gear 3 with the fallback bit set). The fallback runs gear 3 paired, as the gear schedule does.
 
 Thirty-one equal decisions in a row within gear 2 or 3 are a loss of lock, and the next edge is in gear 0 with the integrator kept. Thirty are not. The model chose both. Entering gear 1 with a relock's 10 steps of error excited its orbit, and the worst relock took 1.87 us on the budget case against 1.15 us through gear 0. With 16 equal decisions the DCO's own noise tripped false losses in gears 2 and 3: on the blocks measured at ff the worst lock took 3.35 us and the worst relock 3.5 us, against 1.37 and 1.41 us with 31 (`python3 benches/model_bench.py --blocks` on the blocks that `--corner ff` saved). When gear 2 hands over to gear 3, the integrator is loaded with its mean over the last 16 edges of gear 2. If `length2` is below 16, no mean is loaded.
 
@@ -136,7 +153,7 @@ Changes while the loop runs act as follows:
 | `FALLBACK` | 0 | fallback bit |
 | `MANUAL` | 0 | manual bit |
 | `PRESET` | 0 | preset register |
-| `KP2`, `KI2` | 0x0100, 0x0010 | gains of gear 2 |
+| `KP2`, `KI2` | 0x00CC, 0x000E | gains of gear 2 |
 
 ## Registers
 
@@ -149,7 +166,7 @@ The read port is registered. The edge that samples `addr` loads `rdata`, so the 
 | 0x00 to 0x07 | `kp0`, `ki0` … `kp3`, `ki3` | 15:0 | see the gear table | gains of gears 0 to 3 |
 | 0x08 | `length0` | 7:0 | 16 | edges of gear 0 after its third sign change |
 | 0x09 | `length1` | 7:0 | 32 | edges of gear 1 |
-| 0x0A | `length2` | 7:0 | 32 | edges of gear 2 |
+| 0x0A | `length2` | 7:0 | 32 | edges of gear 2; keep it even, so that gear 2 ends on the second edge of a pair |
 | 0x0B | `mode` | 1:0 | `START_GEAR` | start gear |
 | 0x0B | `mode` | 2 | `FALLBACK` | fallback: gear 3 only, aided start |
 | 0x0B | `mode` | 3 | `MANUAL` | manual: sequencer bypassed |
@@ -197,6 +214,7 @@ The transistor loop (`benches/loop.sp`, `benches/loop.py`) and the behavioural l
 | `cold_start_fallback` | the same in the fallback: aided start, corrected code within 3 steps, gear 3 only |
 | `relock_reference_step` | 0.1% faster reference after lock: relock without a new search, coarse code kept |
 | `loss_of_lock` | 400 ps phase jump after lock: gear 0, `locked` falls, relock without a new search |
+| `decision_timing` | 256 edges in lock: the code moves only on every second edge; then a 400 ps phase jump: in gear 0 every code step away from the rails goes against the decision of two edges before; relock |
 | `fine_rail` | reference ramped 5 steps past code 0: fine code 0, `fine_rail`, no restart; ramped back: relock |
 | `fallback_toggle` | fallback set in lock: gear 3 on the next edge with the integrator kept; a `kp3` write; fallback cleared: gear 1 with the integrator kept, relock |
 | `reset_while_locked` | reset in lock with unknown inputs: reset values, then the whole sequence again |
@@ -242,8 +260,8 @@ The logic runs on the buffered 100 MHz reference and must meet setup and hold at
 
 | Choice | Where | Reason |
 |---|---|---|
-| `dec` last | `pi_filter`, `gear_ctrl`, `align`, `aided_start`, bank register | `dec` is retimed on the falling edge and arrives about 6 ns into the cycle. Every register that follows it has its next value worked out for both decisions, and `dec` selects one of the two. |
-| registered gains | `gain_kp`, `gain_ki` in `pll_ctrl` | They hold the gains of the gear that the next edge holds (taken from the register block's next values), so a gain write acts on the same edge as before. |
+| `dec` last | `pi_filter`, `gear_ctrl`, `align`, `aided_start`, bank register | `dec` is retimed on the falling edge and arrives about 6 ns into the cycle. Every register that follows it has its next value worked out for both decisions, and `dec` selects one of the two. The selects take `dec_gear`, `dec_code` or `dec_bank` (section Filter), each one mux from `dec` with its select and other input registered. |
+| registered gains | `gain_kp`, `gain_ki` in `pll_ctrl`, one pair for each decision | They hold the gains that the next edge takes, for each of its two decisions (taken from the register block's next values), so a gain write acts on the same edge as before. On a pair's second edge they hold 0, or twice the gear's gains for the decision that repeats the pair's first one, and on a first edge the proportional gain of the edge before and no integral gain, so the pairs need no adder and no hold of their own. |
 | folded sums | `pi_filter` | Each code is one sum of registered operands with the rounding and the handover's shift folded in, and no two sums share a partial sum, so each is one carry-save tree and one carry chain. The cells are decoded ahead of the selects. |
 | registered read port | `pll_regs` | The edge that samples `addr` loads `rdata`. The host's read path, with the port buffers at both ends, then ends at a flop. |
 
@@ -280,7 +298,7 @@ The combinational part of the vectorless figure moves by several milliwatts with
 
 | Test | What it checks |
 |---|---|
-| `tests/test_filter.py` | known codes, half-up rounding, floor while held, gear lengths, gear 0 end, loss of lock at 16 and not 15, clamps and `fine_rail`, `locked`, loop sign, handover for `length2` = 40 … 47 |
+| `tests/test_filter.py` | known codes of paired gears (agreeing and mixed pairs), half-up rounding, floor while held, gear lengths, gear 0 end with the staged decision, loss of lock at 31 and not 30, clamps and `fine_rail`, `locked`, loop sign, handover for `length2` = 40 … 47 |
 | `tests/test_rtl.py` | 1,986 edges of fixed-seed stimulus replayed into `pll_ctrl` in manual mode and compared edge by edge with `model/filter.py` (codes, gear, lock, rail, integrator and every register read below the sequencer's status registers, one edge after its address), and the reset test of `pll_cosim` |
 | `tests/test_logic_sequencer.py` | Gray code, thermometer, counter window (a factor of 2 fails), search order and nearer band on both sides, `cal_fail` at both ends, alignment for seven aligned presets, aided start within 1.5 steps, manual mode against the filter copy, fallback and gain writes while running, garbled inputs |
 | `tests/test_logic_bench.py` | one cocotb case through `benches/logic.py`, its results reader, garbled, empty and missing results, and a missing simulator |

@@ -10,7 +10,11 @@ The decision of edge n is used by the filter at edge n+D, and its code drives th
 
 L(z) = Kbb Kd z^-(D+1) (Kp + Ki / (1 - z^-1)) / (1 - z^-1)
 
-with Kd the phase that one fine step moves in one reference cycle (fine step times Tref over 3.2 GHz, 0.975 ps at 312 kHz) and Kbb = sqrt(2/pi)/σ. σ is the rms input of the detector in that gear's own noise-driven steady state, limit cycle included, taken from a run that holds the gear's gains for 8192 cycles after 1024 cycles of settling.
+for a gear that steps on every edge, with one more cycle of latency, z^-(D+2), in the staged gears 0 and 1. A paired gear (2 and 3) adds two decisions, updates on every second edge and holds the code between, and its integrator steps once in two edges. Its open loop is taken as
+
+L(z) = Kbb Kd z^-(D+1) (1 + z^-1)^2 / 2 · (Kp + Ki / (1 - z^-2)) / (1 - z^-1)
+
+where one factor (1 + z^-1) is the sum of the pair and (1 + z^-1)/2 the hold of the code over two edges, with the images of the half-rate update left out. The code of a paired gear is held by the logic itself, so this form is exact for the integrator and approximate only in that hold. In both forms Kd is the phase that one fine step moves in one reference cycle (fine step times Tref over 3.2 GHz, 0.975 ps at 312 kHz) and Kbb = sqrt(2/pi)/σ. σ is the rms input of the detector in that gear's own noise-driven steady state, limit cycle included, taken from a run that holds the gear's gains for 8192 cycles after 1024 cycles of settling.
 
 | Part | How it is built | Module |
 |---|---|---|
@@ -82,6 +86,7 @@ The detector's noise is referred to its input as the delay of `div` that moves i
 | `gearN_sigma_ps`, `_crossover_mhz`, `_minus3db_mhz`, `_peaking_db`, `_phase_margin_deg` | the linearised map of gear N |
 | `gearN_limit_period_cycles`, `_limit_amplitude_ps` | noiseless limit cycle of gear N held alone: period of its decisions and half its peak-to-peak phase |
 | `gearN_step_error_ps`, `_step_pp_ps` | mean and peak-to-peak of the last 8 of 20 cycles after an 8 ps step in gear N alone, noiseless, as the transistor loop starts |
+| `start_spread_ps` | the transistor loop's run in the model, noiseless, on the bench's fine map with the detector's offset: gear 2 from the integrator loaded on the target, 20 cycles from a late start; the worst magnitude of the mean phase over the last 8 cycles, over 32 target positions across a fine step (map moved with the target) and six start errors from 6.75 to 9.25 ps; `_position`, `_start_ps` and `_share_over` give the worst case's position and start and the share of cases over 2 ps. The loop bench prints the same figure on its own map and threshold. |
 
 A run whose own last 512 cycles spread by more than 4 ps in their 16-cycle means counts as unsettled, and its lock time is the run's length. A lock figure is therefore never shorter than the truth.
 
@@ -179,7 +184,7 @@ Gear 3 settles the transistor loop's 8 ps step without ringing: from a lock code
 
 ## Comparison with the transistor loop
 
-The bench `loop` runs the corner's whole transistor loop and this model beside it, and prints `model_error_pct`: the largest difference between 4-cycle means of the two phase errors over the 20 reference cycles after the 8 ps step, as a share of the step. The model is the plant and run of `model/` with the bit-exact filter in gear 2, with the gains and loaded integrator of the RTL in the deck. It starts from the phase error that the deck measures at the start edge and from the deck's held frequency, and it decides at the detector threshold found from the deck's own decisions. It has no noise, no metastable window and no carry kicks.
+The bench `loop` runs the corner's whole transistor loop and this model beside it, and prints `model_error_pct`: the largest difference between 4-cycle means of the two phase errors over the 20 reference cycles after the 8 ps step, as a share of the step. The model is the plant and run of `model/` with the bit-exact filter in gear 2, with the gains and loaded integrator of the RTL in the deck. It starts from the phase error that the deck measures at the start edge and from the deck's held frequency, and it decides at the detector threshold found from the deck's own decisions. It has no noise, no metastable window and no carry kicks. It takes the deck's switch delay: a new code acts on the phase as if it came `switch_delay_ns` after the reference edge, because the tank's frequency steps a little after the logic's edge and the divided edge lags the tank edges that it counts. The bench finds the delay at each code change of the closed run from the phase step against the map's, and takes the median (failure note Model beside the transistor loop parted at ss after a two-code step). The model bench's own plant has no such delay.
 
 The bench prepares and runs the deck in four steps, each at a 2.5 ps maximum step with the reference edges on that grid.
 
