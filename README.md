@@ -1,6 +1,6 @@
 # 3.2 GHz bang-bang PLL for SKY130
 
-This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz from a 100 MHz reference. It is a bang-bang digital PLL: a sense-amplifier detector compares the reference with the DCO divided by 32, and a proportional-integral filter in SystemVerilog, whose gains shift through four gears, writes the fine and coarse codes of an LC DCO. A start-up sequencer waits for the bias, finds the coarse band with a frequency counter, aligns the divider and hands over to the filter, which reports lock and loss of lock. A register bit holds the filter at its final gains from the start, as a fixed-gain fallback, with a frequency-aided start. The supply is 1.8 V ± 5 % and the temperature range -40 to 125 °C.
+This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz from a 100 MHz reference. It is a bang-bang digital PLL: a sense-amplifier detector compares the reference with the DCO divided by 32, and a proportional-integral filter in SystemVerilog, whose gains shift through four gears, writes the fine and coarse codes of an LC DCO. Gears 0 and 1 take each decision one reference edge late, and gears 2 and 3 step the code once in two edges by the sum of two decisions, which keeps every gear's linearised bandwidth under 10 MHz. A start-up sequencer waits for the bias, finds the coarse band with a frequency counter, aligns the divider and hands over to the filter, which reports lock and loss of lock. A register bit holds the filter at its final gains from the start, as a fixed-gain fallback, with a frequency-aided start. The supply is 1.8 V ± 5 % and the temperature range -40 to 125 °C.
 
 ```
  ref 100 MHz ─ 50 Ω ─► clkbuf_4 ─┬────────────► bbpd ──► dec ──► logic: sequencer, band search, alignment,
@@ -16,7 +16,7 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) is drawn, and every bench that holds it simulates its extracted layout: Magic's extraction with its parallel fingers merged (`make extract`, `doc/dco_layout.md`). Every other analog block is simulated from its schematic, and the logic is routed by OpenROAD-flow-scripts (`doc/flow.md`). The figures come from `signoff run signoff/pll.toml` in the `.ci/run` made on 24 December 2026 on a clean clone of commit 3fd090a, with an empty HOME and `shared/` read-only beside it. That run drew and extracted the core, passed `signoff run signoff/dco_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, `drawn_coverage` and its two planted layout faults) and ended `signoff run signoff/pll.toml` SIGNOFF OPEN, with only the pending rows open and both of its planted faults caught. The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches (with the extracted core) and the jitter decks at the same corner. The column Source says whether a figure comes from the extracted layout (the DCO benches and the transistor loop), the schematic, the routed logic or the model.
+The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) is drawn, and every bench that holds it simulates its extracted layout: Magic's extraction with its parallel fingers merged (`make extract`, `doc/dco_layout.md`). Every other analog block is simulated from its schematic, and the logic is routed by OpenROAD-flow-scripts (`doc/flow.md`). The figures come from `signoff run signoff/pll.toml` in the `.ci/run` made on 24 December 2026 on a clean clone of commit e1d28a0, with an empty HOME and `shared/` read-only beside it. That run drew and extracted the core, passed `signoff run signoff/dco_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, `drawn_coverage` and its two planted layout faults) and passed `signoff run signoff/pll.toml` (SIGNOFF PASS: all 39 rows met and both of its planted faults caught). The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches (with the extracted core) and the jitter decks at the same corner. The column Source says whether a figure comes from the extracted layout (the DCO benches and the transistor loop), the schematic, the routed logic or the model.
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -34,38 +34,52 @@ The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) i
 | DCO phase noise at 1 MHz, estimate | at most -105 dBc/Hz | -119.8 dBc/Hz | -118.4 dBc/Hz | -119.6 dBc/Hz | `dco_noise` | extracted layout |
 | Detector offset, worst of 20 mismatch samples | at most 3 ps | 1.11 ps | 1.81 ps | 0.84 ps | `bbpd` | schematic |
 | Jitter of the reference buffer, divider and detector, estimates | none | 0.063, 0.153 and 0.113 ps | 0.117, 0.223 and 0.221 ps | 0.032, 0.147 and 0.072 ps | `model` | schematic |
-| Lock with gears from a found band at 0.3 %, worst of 200 starts | at most 3 µs | 1.44 µs | 1.53 µs | 1.47 µs | `model` | model |
-| Lock in the fallback, worst of 100 starts | at most 30 µs | 8.97 µs | 9.46 µs | 9.00 µs | `model` | model |
-| Relock after a 0.1 % reference step, worst of 100 | at most 2 µs | 1.26 µs | 1.36 µs | 1.41 µs | `model` | model |
-| Relock in the fallback after the same step, worst of 50 | none | 51.32 µs | 54.35 µs | 51.81 µs | `model` | model |
+| Lock with gears from a found band at 0.3 %, worst of 200 starts | at most 3 µs | 1.85 µs | 1.97 µs | 1.69 µs | `model` | model |
+| Lock in the fallback, worst of 100 starts | at most 30 µs | 8.82 µs | 9.32 µs | 8.91 µs | `model` | model |
+| Relock after a 0.1 % reference step, worst of 100 | at most 2 µs | 1.54 µs | 1.44 µs | 1.46 µs | `model` | model |
+| Relock in the fallback after the same step, worst of 50 | none | 42.53 µs | 44.78 µs | 42.57 µs | `model` | model |
 | Band searches during the relock | 0 | 0 | 0 | 0 | `model` | model |
-| Random jitter 10 kHz to 50 MHz with gears, estimate | at most 1.5 ps | 0.98 ps | 0.97 ps | 0.62 ps | `model` | model |
-| Random jitter 10 kHz to 50 MHz in the fallback, estimate | at most 1.5 ps | 0.98 ps | 0.97 ps | 0.62 ps | `model` | model |
-| Limit-cycle jitter of a noiseless run, both modes (not random jitter) | none | 0.98 ps | 0.90 ps | 0.56 ps | `model` | model |
-| Largest linearised bandwidth over the gears | at most 10 MHz | 13.43 MHz, not met | 13.63 MHz, not met | 13.27 MHz, not met | `model` | model |
-| Mean phase error, last 8 of 20 cycles after an 8 ps step | at most 2 ps | 1.31 ps | 0.55 ps | 0.74 ps | `loop`, transistor loop | extracted layout |
-| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 1.06 % | 3.58 % | 0.98 % | `loop` | extracted layout and model |
+| Random jitter 10 kHz to 50 MHz with gears, estimate | at most 1.5 ps | 1.20 ps | 1.05 ps | 0.76 ps | `model` | model |
+| Random jitter 10 kHz to 50 MHz in the fallback, estimate | at most 1.5 ps | 1.20 ps | 1.05 ps | 0.76 ps | `model` | model |
+| Limit-cycle jitter of a noiseless run, both modes (not random jitter) | none | 1.22 ps | 1.14 ps | 0.77 ps | `model` | model |
+| Largest linearised bandwidth over the gears | at most 10 MHz | 8.91 MHz (gear 2) | 8.56 MHz (gear 2) | 8.75 MHz (gear 2) | `model` | model |
+| Transistor loop's 20-cycle run in the model on the bench's map, worst of 32 targets and 6 starts | at most 2 ps (own row) | 1.45 ps | 1.42 ps | 1.59 ps | `model` | model |
+| Mean phase error, last 8 of 20 cycles after an 8 ps step | at most 2 ps | 0.02 ps | 0.73 ps | 0.34 ps | `loop`, transistor loop | extracted layout |
+| Model against transistors, largest 4-cycle difference | at most 20 % of the step | 0.71 % | 2.93 % | 0.84 % | `loop` | extracted layout and model |
+| The same run in the model on the loop's map, worst of 32 targets and 6 starts | at most 2 ps (own row) | 1.46 ps | 1.71 ps | 1.34 ps | `loop` | extracted layout and model |
+| Delay of a code change as the model's phase sees it, median of the run's changes | none | 0.66 ns | 0.89 ns | 0.53 ns | `loop` | extracted layout |
 | Cycles whose fine code the model's logic does not reproduce | 0 (own row) | 0 | 0 | 0 | `loop` | extracted layout |
 | Held frequency less the target | none | 39.3 kHz | 163.5 kHz | 231.2 kHz | `loop` | extracted layout |
 | Drift of the DCO over the held cycles | at most 0.5 kHz/ns (own row) | 0.195 kHz/ns | 0.304 kHz/ns | 0.072 kHz/ns | `loop` | extracted layout |
 | Early mean of a coarse switch node off its bias level | at most 5 mV (own row) | 0.23 mV | 1.78 mV | 0.95 mV | `loop` | extracted layout |
-| Detector threshold in the loop | none | -0.08 ps | -0.24 ps | -0.26 ps | `loop` | extracted layout |
+| Detector threshold in the loop | none | -0.35 ps | 0.04 ps | -0.26 ps | `loop` | extracted layout |
 | Detector latency, reference edges from sampling to `dec` at the logic | none (the model takes it) | 1 | 1 | 1 | `model` | schematic |
 | Simulator's frequency noise over one reference cycle | at most 15 kHz (own row) | 0.27 kHz | 0.33 kHz | 0.30 kHz | `loop` | extracted layout |
 | Supply power of the transistor loop | at most 24 mW at tt | 11.22 mW | 9.35 mW | 13.59 mW | `loop` | extracted layout |
-| Logic power in lock at 100 MHz, tt Liberty, estimate from a zero-delay simulation | none | 5.17 mW | | | `flow`, no corner | routed logic |
-| Transistor loop and logic together | none; the plan's budget of 24 mW covers both | 16.39 mW | | | `loop` and `flow` | extracted layout and routed logic |
-| Logic bench: cases, failures, unknown bits after reset | at least 6, 0, 0 | 12, 0, 0 | | | `logic`, no corner | RTL |
-| Logic setup slack at the slow and fast Liberty, 5 % derate | at least 0 | 0.049 ns (ss_100C_1v60), 3.128 ns (ff_n40C_1v95) | | | `flow`, no corner | routed logic |
-| Logic hold slack at both, 5 % derate | at least 0 | 0.093 ns | | | `flow` | routed logic |
+| Logic power in lock at 100 MHz, tt Liberty, estimate from a zero-delay simulation | none | 6.03 mW | | | `flow`, no corner | routed logic |
+| Transistor loop and logic together | none; the plan's budget of 24 mW covers both | 17.25 mW | | | `loop` and `flow` | extracted layout and routed logic |
+| Logic bench: cases, failures, unknown bits after reset | at least 6, 0, 0 | 13, 0, 0 | | | `logic`, no corner | RTL |
+| Logic setup slack at the slow and fast Liberty, 5 % derate | at least 0 | 0.071 ns (ss_100C_1v60), 2.849 ns (ff_n40C_1v95) | | | `flow`, no corner | routed logic |
+| Logic hold slack at both, 5 % derate | at least 0 | 0.149 ns | | | `flow` | routed logic |
 | Router and antenna violations | 0 | 0 and 0 | | | `flow` | routed logic |
-| Logic cell area | none | 71,100 µm², 8,352 cells | | | `flow` | routed logic |
+| Logic cell area | none | 73,560 µm², 8,523 cells | | | `flow` | routed logic |
 
-Against the schematic sign-off before the core was drawn (commit f4e71ca), every row met there is met again. The DCO's figures on the extracted core beside the schematic's are in `doc/dco.md` (Drawn core). The band moved down by about 60 MHz at its top, since the drawn tank carries about 300 fF a side of wiring, and the fixed capacitor was trimmed to 148 fingers a side on the extracted core, which leaves the band-search rows 44 and 47 MHz at ff. The largest coarse step rose to 0.569 % at ss, 5 % under its limit. The phase noise improved because the tail gate filter's capacitor, wired with its gate on the supply, now has its gate on `vbpf` (`doc/failures/dco-filter-gate.md`). The mean phase error after the 8 ps step follows the loop's start: the model, with each run's fine map moved with the target over 32 positions between two codes so that every start is on its locked code, and with start errors of 6.75 to 9.25 ps, puts that mean at most 1.98 ps at tt and 1.93 ps at ff, with no start over 2 ps, and at most 2.51 ps at ss, with 2.1 % of the starts over 2 ps (`tools/loop_start_spread.py` on the maps of schematic `signoff sim signoff/pll.toml loop --corner C` runs at tt, ss and ff; the model document, Spread of the lock error over starts). A held frequency 30 kHz off the search's fraction takes the worst to 2.06, 2.61 and 2.41 ps. The row is met as run, but a later start or a change that moves the DCO can move it across its limit, at ss first. The bandwidth row stays open, with its reason in the pending list.
+Against the schematic sign-off before the core was drawn (commit f4e71ca), every row met there is met again. The DCO's figures on the extracted core beside the schematic's are in `doc/dco.md` (Drawn core). The band moved down by about 60 MHz at its top, since the drawn tank carries about 300 fF a side of wiring, and the fixed capacitor was trimmed to 148 fingers a side on the extracted core, which leaves the band-search rows 44 and 47 MHz at ff. The largest coarse step rose to 0.569 % at ss, 5 % under its limit. The phase noise improved because the tail gate filter's capacitor, wired with its gate on the supply, now has its gate on `vbpf` (`doc/failures/dco-filter-gate.md`). Against the sign-off run of commit 3fd090a, before the decision stage and the paired gears, every row met there is met again and the bandwidth row is now met; the stretch goals of 1 ps of jitter are missed at tt and ss (1.20 and 1.05 ps against 0.98 and 0.97 ps), and the lock's stretch goal of 1.5 µs at every corner. The transistor loop's start is judged over its spread as well: the model runs the loop's 20-cycle run from 32 target positions across a fine step and start errors of 6.75 to 9.25 ps, on the model bench's map (own row `start_spread_model`) and on the loop's own map, threshold and switch delay (own row `start_spread_loop`); the worst is 1.71 ps, at ss.
+
+Each gear's linearised map at its worst lock-code fraction, from `python3 tools/gear_map_table.py --brief` on the sign-off run (model; the datasheet gives the whole map):
+
+| Gear | Timing | Kp, Ki (fine steps) | Worst crossover, tt / ss / ff (MHz) | Margin there, tt / ss / ff (°) |
+|---|---|---|---|---|
+| 0 | staged | 16, 1 | 8.52 / 8.46 / 8.43 | 7 / 8 / 8 |
+| 1 | staged | 4, 0.125 | 8.39 / 8.54 / 8.14 | 11 / 10 / 13 |
+| 2 | paired | 0.8125, 0.0546875 | 8.91 / 8.56 / 8.75 | 7 / 10 / 8 |
+| 3 | paired | 0.3125, 0.03125 | 8.09 / 7.53 / 7.95 | 12 / 17 / 13 |
+
+The margins at the worst fraction are thin, 7 to 17°: the bandwidth row is met by slowing the gears' timing, and the loop rings more than before (`doc/attempts/bandwidth.md`, Attempt 6).
 
 Loss of lock is called at 31 equal decisions and returns to gear 0. With 16 decisions the DCO's own noise tripped false losses in gears 2 and 3, and an earlier sign-off run gave a worst lock of 3.35 µs at ff and a worst relock of 6.08 µs at ss (`doc/logic.md`).
 
-The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock, read into OpenSTA with the extracted parasitics at the tt Liberty (`doc/flow.md`, Locked power). It leaves out glitches, and it is an estimate. Of its 5.17 mW, 2.67 mW is the clock tree, 1.91 mW the flip-flops and 0.60 mW the gates. The register block and the frequency counter's window have clock gates of the kit (`doc/logic.md`, Clock gates). OpenSTA's vectorless estimate does not converge on this design, and it is printed for comparison only. The plan gave the logic about 1 mW, and the sum with the transistor loop is 16.4 mW. The flow's setup slack at the slow Liberty is 0.049 ns, met with little margin after eight recorded attempts (`doc/attempts/flow_setup.md`), and the flow took 19.3 CPU-minutes in this run, over its budget of 15 (`signoff/pending`).
+The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock, read into OpenSTA with the extracted parasitics at the tt Liberty (`doc/flow.md`, Locked power). It leaves out glitches, and it is an estimate. Of its 6.03 mW, 2.99 mW is the clock tree, 2.07 mW the flip-flops and 0.97 mW the gates. The register block and the frequency counter's window have clock gates of the kit (`doc/logic.md`, Clock gates). OpenSTA's vectorless estimate does not converge on this design, and it is printed for comparison only. The plan gave the logic about 1 mW, and the sum with the transistor loop is 17.3 mW. The flow's setup slack at the slow Liberty is 0.071 ns, met with little margin after twelve recorded attempts (`doc/attempts/flow_setup.md`), and the flow took 17.2 CPU-minutes in this run, over its budget of 15 (`signoff/pending`).
 
 The sign-off plants four faults, each a patch that it applies to a copy and whose first lines say that it is a deliberate test bug. Each is caught in this run:
 
@@ -73,10 +87,10 @@ The sign-off plants four faults, each a patch that it applies to a copy and whos
 |---|---|---|---|
 | `layout_tank_shield` | `signoff/dco_core.toml` | a met3 shield under `tankp`, strapped to `tankn` | `drawn_coverage`, -183 to -209 MHz |
 | `fixed_cap_untrimmed` | `signoff/dco_core.toml` | the fixed capacitor left at its untrimmed 172 fingers a side | `drawn_coverage`, -18.1 to -51.7 MHz |
-| `bbpd_retime_edge` | `signoff/pll.toml` | the detector's retiming flop on the wrong edge, which adds a cycle of latency | `relock`, 14.83 µs at ss (1.80 µs at tt) |
-| `band_search_farther` | `signoff/pll.toml` | the band search keeps the farther of its last two bands | `logic_bench`, 8 of 12 cases missed |
+| `bbpd_retime_edge` | `signoff/pll.toml` | the detector's retiming flop on the wrong edge, which adds a cycle of latency | `relock`, 11.64 µs at ss (1.90 µs at tt) |
+| `band_search_farther` | `signoff/pll.toml` | the band search keeps the farther of its last two bands | `logic_bench`, 9 of 13 cases missed |
 
-The transistor loop (`loop`) starts the coarse bank's switch nodes at levels that two 5 ns runs and a secant step put on their settled means, so that the DCO drifts under 0.5 kHz/ns (own row), finds its codes with open-loop runs of its own deck, holds `run` low for the first two reference cycles to measure the held frequency from the tank, moves the reference so that the divided clock is 8 ps late at the start edge, and then runs 20 reference cycles in gear 2 with the gear controller acting. Open-loop runs of the same deck, 4 ns each, then measure the DCO at every fine code that the closed run visited, carries included. The model beside it is the phase-domain model of `model/` (the plant, run and bit-exact filter that carry the lock, jitter and bandwidth rows). It starts from the phase and held frequency measured in that deck, steps through that measured fine map, and decides at the detector threshold found from the deck's own decisions. The bench also feeds the deck's decisions to the model's logic and counts the cycles whose fine code differs from the deck's.
+The transistor loop (`loop`) starts the coarse bank's switch nodes at levels that two 5 ns runs and a secant step put on their settled means, so that the DCO drifts under 0.5 kHz/ns (own row), finds its codes with open-loop runs of its own deck, holds `run` low for the first two reference cycles to measure the held frequency from the tank, moves the reference so that the divided clock is 8 ps late at the start edge, and then runs 20 reference cycles in gear 2 with the gear controller acting. Open-loop runs of the same deck, 4 ns each, then measure the DCO at every fine code that the closed run visited, carries included. The model beside it is the phase-domain model of `model/` (the plant, run and bit-exact filter that carry the lock, jitter and bandwidth rows). It starts from the phase and held frequency measured in that deck, steps through that measured fine map, decides at the detector threshold found from the deck's own decisions, and lets each new code act after the switch delay found from the deck's own code changes (`doc/failures/loop-model-switch-delay.md`). The bench also feeds the deck's decisions to the model's logic and counts the cycles whose fine code differs from the deck's.
 
 ![Lock transient](doc/img/lock_tt.png)
 
@@ -84,7 +98,7 @@ The plot shows the phase error at the detector's inputs and the fine code for ea
 
 What is not met or not built yet is listed, with its reason and best figure, in [signoff/pending](signoff/pending).
 
-`signoff run --release` holds every row to its bar with nothing left open. On commit 3fd090a (24 December 2026, the same tree as the run above) `signoff/dco_core.toml` ended SIGNOFF PASS and `signoff/pll.toml` ended SIGNOFF FAIL. In the latter only `bandwidth` failed, the row that stands with five recorded attempts (`doc/attempts/bandwidth.md`), and every other row and both planted faults passed with the figures above. The project's own pending keys (`crossings_logic_ss_cold`, `crossings_coarse_settling`, `flow_cpu_budget`) lie outside the sign-off's checks.
+`signoff run --release` holds every row to its bar with nothing left open. The run above ended SIGNOFF PASS on both configurations, with every row met; `signoff run --release` was not run again on commit e1d28a0. The project's own pending keys (`crossings_logic_ss_cold`, `crossings_coarse_settling`, `flow_cpu_budget`, `datasheet_power_fallback`) lie outside the sign-off's checks.
 
 ## Getting started
 
@@ -130,21 +144,21 @@ The datasheet is `doc/datasheet.md`. Each block's own document in `doc/` gives i
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the clean-clone `.ci/run` of commit 3fd090a, with four simulations at once on 8 cores (`.ci/run` gives `signoff run -j 4`). Every bench that holds the DCO simulates the merged extraction of the drawn core.
+Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the clean-clone `.ci/run` of commit e1d28a0, with four simulations at once on 8 cores (`.ci/run` gives `signoff run -j 4`); the figures of `bbpd` and `dco_drawn`, whose circuits did not change, are those of the run of commit 3fd090a. Every bench that holds the DCO simulates the merged extraction of the drawn core.
 
 | Bench | What it measures | tt | ss | ff |
 |---|---|---|---|---|
-| `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, two held cycles and 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 10.6 min | 10.7 min | 12.2 min |
-| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0 and 255, and coarse 0, 1, 15, 16 and 31 at fine 128, in one ngspice, with the settling fitted | 3.4 min | 3.0 min | 3.4 min |
-| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 2.7 min | 2.2 min | 2.5 min |
-| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 2.7 min | 2.6 min | 2.5 min |
+| `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, two held cycles and 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 12.1 min | 11.8 min | 13.3 min |
+| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0 and 255, and coarse 0, 1, 15, 16 and 31 at fine 128, in one ngspice, with the settling fitted | 2.2 min | 2.1 min | 2.3 min |
+| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 1.8 min | 1.4 min | 1.6 min |
+| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 2.5 min | 2.4 min | 2.6 min |
 | `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search from the samples' offset to 0.25 ps, 20 mismatch samples | 3.2 min | 3.7 min | 4.4 min |
-| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 4.5 min | 4.5 min | 4.7 min |
+| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 3.5 min | 3.3 min | 3.4 min |
 | `dco_drawn`: benches/dco_drawn.sp, .py (`signoff/dco_core.toml`) | both band ends of the drawn core alone, with the coil, bias and buffer loads | 0.11 min | 0.10 min | 0.11 min |
-| `logic`: benches/logic.py | 12 cocotb cases around a phase-domain plant | 0.9 min of simulation, no corner | | |
-| `flow`: benches/flow.py, flow/, benches/flow/tb_power.sv | the logic through OpenROAD-flow-scripts, its timing at the slow and fast Liberty, and its locked power from a gate-level simulation | 19.7 min, no corner (19.3 of them the flow) | | |
+| `logic`: benches/logic.py | 13 cocotb cases around a phase-domain plant | 0.5 min of simulation, no corner | | |
+| `flow`: benches/flow.py, flow/, benches/flow/tb_power.sv | the logic through OpenROAD-flow-scripts, its timing at the slow and fast Liberty, and its locked power from a gate-level simulation | 17.5 min, no corner (17.2 of them the flow) | | |
 
-The whole `.ci/run` of commit 3fd090a took 46 min 22 s of wall time and 126 CPU-minutes (7,427 s user and 131 s system, `/usr/bin/time -v`), within the budget of 150. It includes the tests, the drawing, Magic's extraction, DRC, LVS and the two planted layout faults (under three minutes), the flow's 19.7 CPU-minutes, and the two faults of `signoff/pll.toml`, which took 497 s of wall time because the detector's fault reruns the detector and the model at every corner. The run before the flow, of commit 0faa022, took 121 CPU-minutes. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. On Magic's own netlist, with a device for every finger, a DCO deck runs about 6 times slower than on the merged one. What cut the CPU of the schematic sign-off before it, and the check of each change against the run of 02d0d73:
+The whole `.ci/run` of commit e1d28a0 took 37 min 28 s of wall time and 109 CPU-minutes (6,414 s user and 129 s system, `/usr/bin/time -v`), within the budget of 150; that of commit 3fd090a took 126 CPU-minutes. It includes the tests, the drawing, Magic's extraction, DRC, LVS and the two planted layout faults (under three minutes), the flow's 17.5 CPU-minutes, and the two faults of `signoff/pll.toml`, which took 349 s of wall time because the detector's fault reruns the detector and the model at every corner. The run before the flow, of commit 0faa022, took 121 CPU-minutes. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. On Magic's own netlist, with a device for every finger, a DCO deck runs about 6 times slower than on the merged one. What cut the CPU of the schematic sign-off before it, and the check of each change against the run of 02d0d73:
 
 | Change | CPU saved | Check |
 |---|---|---|

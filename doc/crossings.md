@@ -86,16 +86,16 @@ A start kick that follows the corner's tail current would let one run length ser
 
 ## Logic at the crossings
 
-`make crossings-logic CROSSING_FLOW_DIR=/tmp/v2/orfs` timed the routed logic of flow run `/tmp/v2` (the RTL and flow settings of this commit, routed layout with the flow's extracted parasitics) with OpenSTA and the 5 % derate, on 24 December 2026. The views at 1.76 V and the flow's own slow corner were timed the same way, with `CROSSING_LOGIC_CORNERS` set to them. The kit has no cold slow view at 1.71 V, so the cold slow crossing is bracketed by the views at 1.60 and 1.76 V. The kit's slow cells at 1.60 V are slower at -40 °C than at 100 °C.
+`make crossings-logic CROSSING_FLOW_DIR=/tmp/fl6/orfs` timed the routed logic of flow run `/tmp/fl6` (the RTL and flow settings of commit e1d28a0, with the decision stage and the paired gears; routed layout with the flow's extracted parasitics) with OpenSTA and the 5 % derate, on 24 December 2026. The view at 1.76 V and the flow's own slow corner were timed the same way, with `CROSSING_LOGIC_CORNERS` set to them. The kit has no cold slow view at 1.71 V, so the cold slow crossing is bracketed by the views at 1.60 and 1.76 V. The kit's slow cells at 1.60 V are slower at -40 °C than at 100 °C.
 
 | Liberty view | Stands for | Setup slack | Hold slack | Setup TNS |
 |---|---|---|---|---|
-| `ss_n40C_1v60` | ss_cold, below its supply | -2.451 ns | 0.093 ns | -107.6 ns |
-| `ss_n40C_1v76` | ss_cold, above its supply | 1.140 ns | 0.166 ns | 0 |
-| `ff_100C_1v65` | ff_hot_low, below its supply | 2.941 ns | 0.142 ns | 0 |
-| `ss_100C_1v60` | the flow's own slow corner, for comparison | 0.049 ns | 0.297 ns | 0 |
+| `ss_n40C_1v60` | ss_cold, below its supply | -2.056 ns | 0.108 ns | -119.0 ns |
+| `ss_n40C_1v76` | ss_cold, above its supply | 0.745 ns | 0.062 ns | 0 |
+| `ff_100C_1v65` | ff_hot_low, below its supply | 2.581 ns | 0.157 ns | 0 |
+| `ss_100C_1v60` | the flow's own slow corner, for comparison | 0.071 ns | 0.229 ns | 0 |
 
-The logic misses setup at the cold slow view of 1.60 V by 2.45 ns, and meets it at 1.76 V. It stands in `signoff/pending` (`crossings_logic_ss_cold`). Before the registered read port and the clock gates, run b7 gave -2.683, 0.404 and 2.133 ns at the first three views.
+The logic misses setup at the cold slow view of 1.60 V by 2.06 ns, and meets it at 1.76 V. It stands in `signoff/pending` (`crossings_logic_ss_cold`). The routed logic before the stage and the pairs (flow run `/tmp/v2`) gave -2.451, 1.140, 2.941 and 0.049 ns at the four views, and run b7, before the registered read port and the clock gates, -2.683, 0.404 and 2.133 ns at the first three.
 
 ## Runs
 

@@ -82,7 +82,7 @@ A length of 0 means that the gear never ends. The registers take their reset val
 
 ## Results
 
-Unless a row says otherwise, every figure comes from the sign-off run `signoff run signoff/pll.toml` in the `.ci/run` of a clean clone of commit 3fd090a on 24 December 2026, which ended SIGNOFF OPEN. The column Run names the bench. You can repeat one bench at one corner with `signoff sim signoff/pll.toml BENCH --corner CORNER --out FOLDER`. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors).
+Unless a row says otherwise, every figure comes from the sign-off run `signoff run signoff/pll.toml` in the `.ci/run` of a clean clone of commit e1d28a0 on 24 December 2026, which ended SIGNOFF PASS. The column Run names the bench. You can repeat one bench at one corner with `signoff sim signoff/pll.toml BENCH --corner CORNER --out FOLDER`. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors).
 
 The column Source says where a figure comes from. Extracted layout means the DCO core's extracted layout with every other block from its schematic. The model is the phase-domain model around a bit-exact copy of the logic, whose parameters the bench `model` measures at the same corner on the block benches, with the extracted core. Random jitter and phase noise are estimates from simulated sensitivities (the ISF from charge kicks) and device noise (`.noise` at the cycle's bias points), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -108,15 +108,17 @@ The lock starts from a found band with 0.3 % frequency error and the alignment's
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| Lock with gears, worst of 200 starts (median) | at most 3 µs | 1.44 µs (1.05) | 1.53 µs (1.11) | 1.47 µs (1.10) | `model` | model |
-| Lock in the fallback, aided start included, worst of 100 starts (median) | at most 30 µs | 8.97 µs (8.47) | 9.46 µs (7.69) | 9.00 µs (8.60) | `model` | model |
-| Relock with gears, worst of 100 steps (median) | at most 2 µs | 1.26 µs (1.00) | 1.36 µs (1.04) | 1.41 µs (1.03) | `model` | model |
-| Relock in the fallback, worst of 50 steps (median) | none | 51.32 µs (49.93) | 54.35 µs (53.27) | 51.81 µs (50.60) | `model` | model |
+| Lock with gears, worst of 200 starts (median) | at most 3 µs | 1.85 µs (1.36) | 1.97 µs (1.38) | 1.69 µs (1.34) | `model` | model |
+| Lock in the fallback, aided start included, worst of 100 starts (median) | at most 30 µs | 8.82 µs (7.76) | 9.32 µs (7.22) | 8.91 µs (7.74) | `model` | model |
+| Relock with gears, worst of 100 steps (median) | at most 2 µs | 1.54 µs (1.32) | 1.44 µs (1.26) | 1.46 µs (1.26) | `model` | model |
+| Relock in the fallback, worst of 50 steps (median) | none | 42.53 µs (41.00) | 44.78 µs (43.57) | 42.57 µs (41.20) | `model` | model |
 | Band searches during the relocks, both modes | 0 | 0 | 0 | 0 | `model` | model |
-| Mean phase error over the last 8 of 20 cycles after an 8 ps step, gear 2 | at most 2 ps | 1.31 ps | 0.55 ps | 0.74 ps | `loop` | extracted layout |
-| Model against the transistor loop, largest 4-cycle difference | at most 20 % of the step | 1.06 % | 3.58 % | 0.98 % | `loop` | extracted layout and model |
+| Mean phase error over the last 8 of 20 cycles after an 8 ps step, gear 2 | at most 2 ps | 0.02 ps | 0.73 ps | 0.34 ps | `loop` | extracted layout |
+| Model against the transistor loop, largest 4-cycle difference | at most 20 % of the step | 0.71 % | 2.93 % | 0.84 % | `loop` | extracted layout and model |
+| The same 20-cycle run in the model, worst over 32 target positions and start errors of 6.75 to 9.25 ps, on the loop's map | at most 2 ps | 1.46 ps | 1.71 ps | 1.34 ps | `loop` | extracted layout and model |
+| The same on the model bench's map | at most 2 ps | 1.45 ps | 1.42 ps | 1.59 ps | `model` | model |
 
-In the fallback the 0.1 % step (about 12 fine steps) is far beyond the final gear's pull-in, and the phase rings down over about 50 µs while the integrator moves 1/32 of a step a cycle. No loss of lock is acted on, so the loop stays in gear 3 throughout. Clear the fallback bit if your system needs a relock within a few microseconds.
+In the fallback the 0.1 % step (about 12 fine steps) is far beyond the final gear's pull-in, and the phase rings down over about 45 µs while the integrator moves 1/16 of a step a pair of cycles. No loss of lock is acted on, so the loop stays in gear 3 throughout. Clear the fallback bit if your system needs a relock within a few microseconds.
 
 A cold start adds the sequencer's own steps ahead of the lock: the bias wait (`bias_wait`, 12,000 edges at reset), a band search of about 12,400 or 14,400 edges and the alignment of five trials.
 
@@ -124,13 +126,13 @@ A cold start adds the sequencer's own steps ahead of the lock: the bias wait (`b
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
-| Random jitter 10 kHz to 50 MHz with gears, estimate | at most 1.5 ps | 0.98 ps | 0.97 ps | 0.62 ps | `model` | model |
-| Random jitter 10 kHz to 50 MHz in the fallback, estimate | at most 1.5 ps | 0.98 ps | 0.97 ps | 0.62 ps | `model` | model |
-| Limit-cycle jitter of a noiseless run, both modes (not random jitter) | none | 0.98 ps | 0.90 ps | 0.56 ps | `model` | model |
+| Random jitter 10 kHz to 50 MHz with gears, estimate | at most 1.5 ps | 1.20 ps | 1.05 ps | 0.76 ps | `model` | model |
+| Random jitter 10 kHz to 50 MHz in the fallback, estimate | at most 1.5 ps | 1.20 ps | 1.05 ps | 0.76 ps | `model` | model |
+| Limit-cycle jitter of a noiseless run, both modes (not random jitter) | none | 1.22 ps | 1.14 ps | 0.77 ps | `model` | model |
 | Jitter of the reference buffer, divider and detector, estimates | none | 0.063, 0.153 and 0.113 ps | 0.117, 0.223 and 0.221 ps | 0.032, 0.147 and 0.072 ps | `model` | schematic |
 | DCO phase noise at 1 MHz, estimate | at most -105 dBc/Hz | -119.8 dBc/Hz | -118.4 dBc/Hz | -119.6 dBc/Hz | `dco_noise` | extracted layout |
 
-Once locked, both modes run in gear 3, so their random jitter differs by less than 0.01 ps, and the final gear's limit cycle sets most of it. The phase noise at 1 MHz splits by source as follows (bench `dco_noise`, extracted layout, estimates in dBc/Hz at coarse 16 and fine 128):
+Once locked, both modes run in gear 3, so their random jitter differs by less than 0.01 ps, and the final gear's limit cycle sets most of it. The paired updates of gear 3 cost about 0.2 ps against a final gear that steps on every edge (0.98, 0.97 and 0.62 ps in the sign-off run of commit 3fd090a), and the specification's stretch goal of 1 ps is missed at tt and ss. The phase noise at 1 MHz splits by source as follows (bench `dco_noise`, extracted layout, estimates in dBc/Hz at coarse 16 and fine 128):
 
 | Source | tt | ss | ff |
 |---|---|---|---|
@@ -147,15 +149,40 @@ Once locked, both modes run in gear 3, so their random jitter differs by less th
 
 ### Loop bandwidth
 
-The bandwidth of a gear is the unity-gain frequency of the linearised discrete-time loop, latency included, with the detector's gain taken from that gear's own steady-state jitter. Each figure is the larger of the crossover at the whole lock code and the worst over fractions of a fine step (bench `model`, model). The specification asks for less than 10 MHz in every gear, and gears 0 to 2 do not meet it. The reason and the best figure stand in the sign-off's pending list.
+The bandwidth of a gear is the unity-gain frequency of the linearised discrete-time loop, latency included, with the detector's gain taken from that gear's own steady-state jitter. Gears 0 and 1 take each decision an edge late, which adds a cycle of latency, and gears 2 and 3 step once a pair of decisions, which the model takes as the sum of the pair, the hold of the code over two edges and an integrator that steps once in two edges (`model.md`, Loop as modelled). Each gear's worst crossover is the larger of the one at the whole lock code and the worst over eighths of a fine step, and its margin is read there. Every gear stays under the specification's 10 MHz at every corner. The table comes from `python3 tools/gear_map_table.py` on the sign-off run (bench `model`, model); σ is the rms input of the detector in the gear's own steady state, limit cycle included.
 
-| Gear | Kp, Ki (fine steps) | tt | ss | ff |
-|---|---|---|---|---|
-| 0 | 16, 1 | 13.43 MHz | 13.35 MHz | 13.27 MHz |
-| 1 | 4, 1/4 | 13.35 MHz | 13.63 MHz | 12.98 MHz |
-| 2 | 1, 1/16 | 11.89 MHz | 11.55 MHz | 10.77 MHz |
-| 3 and the fallback | 0.5, 1/32 | 9.69 MHz | 9.01 MHz | 8.06 MHz |
-| Gear 3 at the whole lock code alone | | 5.05 MHz | 4.76 MHz | 4.96 MHz |
+| Gear | Timing | Kp, Ki | Figure | tt | ss | ff |
+|---|---|---|---|---|---|---|
+| 0 | staged | 16, 1 | Crossover, worst (MHz) | 8.52 | 8.46 | 8.43 |
+|  | |  | Crossover at the lock code (MHz) | 7.20 | 7.23 | 7.24 |
+|  | |  | Margin at the lock code (°) | 17.7 | 17.5 | 17.4 |
+|  | |  | Margin at the worst fraction (°) | 7.0 | 7.5 | 7.8 |
+|  | |  | Closed-loop -3 dB (MHz) | 14.42 | 14.44 | 14.46 |
+|  | |  | Peaking (dB) | 13.00 | 13.14 | 13.20 |
+|  | |  | σ at the detector (ps) | 24.53 | 23.72 | 24.27 |
+| 1 | staged | 4, 0.125 | Crossover, worst (MHz) | 8.39 | 8.54 | 8.14 |
+|  | |  | Crossover at the lock code (MHz) | 8.39 | 8.54 | 7.81 |
+|  | |  | Margin at the lock code (°) | 11.2 | 9.9 | 16.2 |
+|  | |  | Margin at the worst fraction (°) | 11.2 | 9.9 | 13.4 |
+|  | |  | Closed-loop -3 dB (MHz) | 15.53 | 15.64 | 15.09 |
+|  | |  | Peaking (dB) | 18.29 | 19.51 | 14.61 |
+|  | |  | σ at the detector (ps) | 5.16 | 4.92 | 5.51 |
+| 2 | paired | 0.8125, 0.0546875 | Crossover, worst (MHz) | 8.91 | 8.56 | 8.75 |
+|  | |  | Crossover at the lock code (MHz) | 7.20 | 7.22 | 6.92 |
+|  | |  | Margin at the lock code (°) | 21.4 | 21.2 | 23.7 |
+|  | |  | Margin at the worst fraction (°) | 6.9 | 9.9 | 8.2 |
+|  | |  | Closed-loop -3 dB (MHz) | 13.61 | 13.63 | 13.35 |
+|  | |  | Peaking (dB) | 10.98 | 11.05 | 9.86 |
+|  | |  | σ at the detector (ps) | 2.36 | 2.28 | 2.45 |
+| 3 | paired | 0.3125, 0.03125 | Crossover, worst (MHz) | 8.09 | 7.53 | 7.95 |
+|  | |  | Crossover at the lock code (MHz) | 5.56 | 5.49 | 5.27 |
+|  | |  | Margin at the lock code (°) | 32.5 | 33.0 | 34.7 |
+|  | |  | Margin at the worst fraction (°) | 12.3 | 16.9 | 13.4 |
+|  | |  | Closed-loop -3 dB (MHz) | 11.72 | 11.63 | 11.32 |
+|  | |  | Peaking (dB) | 5.95 | 5.78 | 5.20 |
+|  | |  | σ at the detector (ps) | 1.22 | 1.20 | 1.29 |
+
+The margins at the worst fraction are thin, 7 to 17°, and the closed loop peaks by 10 to 20 dB in gears 0 to 2, which last 16 to 80 edges; the final gear peaks by 5 to 6 dB. The fallback runs gear 3 alone.
 
 ### Detector
 
@@ -163,7 +190,7 @@ The bandwidth of a gear is the unity-gain frequency of the linearised discrete-t
 |---|---|---|---|---|---|---|
 | Offset, worst of 20 mismatch samples, before any trim | at most 3 ps | 1.11 ps | 1.81 ps | 0.84 ps | `bbpd` | schematic |
 | Offset without mismatch | none | -0.16 ps | -0.17 ps | -0.03 ps | `model` | schematic |
-| Threshold in the transistor loop | none | -0.08 ps | -0.24 ps | -0.26 ps | `loop` | extracted layout |
+| Threshold in the transistor loop | none | -0.35 ps | 0.04 ps | -0.26 ps | `loop` | extracted layout |
 
 ### Power
 
@@ -171,18 +198,18 @@ The bandwidth of a gear is the unity-gain frequency of the linearised discrete-t
 |---|---|---|---|---|---|---|
 | Supply power of `pll_top` with gears, over the 20 closed cycles | at most 24 mW at tt | 11.22 mW | 9.35 mW | 13.59 mW | `loop` | extracted layout |
 | Supply power of `pll_top` in the fallback | none | not simulated (`signoff/pending`) | not simulated | not simulated | | |
-| Logic power in lock at 100 MHz, both modes, estimate | none | 5.17 mW | | | `flow` | routed logic, tt Liberty |
-| Logic power with every input toggling on 10 % of the edges, vectorless | none | 10.16 mW | | | `flow` | routed logic, tt Liberty |
-| Logic cell area | none | 71,100 µm² in 8,352 cells | | | `flow` | routed logic |
+| Logic power in lock at 100 MHz, both modes, estimate | none | 6.03 mW | | | `flow` | routed logic, tt Liberty |
+| Logic power with every input toggling on 10 % of the edges, vectorless | none | 18.78 mW | | | `flow` | routed logic, tt Liberty |
+| Logic cell area | none | 73,560 µm² in 8,523 cells | | | `flow` | routed logic |
 
-The transistor loop runs in gear 2 and holds no run in the fallback. The fallback changes only the logic's gains, and the loop settles on the same codes, so the power of `pll_top` is expected to be the same in both modes. The figure covers every block of `pll_top` on its `vdd`. It leaves out the ADC's clock driver, which the bench supplies apart, and the logic, which the bench simulates as RTL. The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock in the final gear, with the extracted parasitics at the tt Liberty, so it leaves out glitches. Both modes lock in gear 3, so the figure serves both. Of the 5.17 mW, the clock tree takes 2.67 mW, the flip-flops 1.91 mW and the gates 0.60 mW. The transistor loop and the logic take 16.4 mW together at tt. The vectorless figure does not converge on this design and is given only as printed by the bench (`flow.md`, Locked power).
+The transistor loop runs in gear 2 and holds no run in the fallback. The fallback changes only the logic's gains, and the loop settles on the same codes, so the power of `pll_top` is expected to be the same in both modes. The figure covers every block of `pll_top` on its `vdd`. It leaves out the ADC's clock driver, which the bench supplies apart, and the logic, which the bench simulates as RTL. The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock in the final gear, with the extracted parasitics at the tt Liberty, so it leaves out glitches. Both modes lock in gear 3, so the figure serves both. Of the 6.03 mW, the clock tree takes 2.99 mW, the flip-flops 2.07 mW and the gates 0.97 mW. The transistor loop and the logic take 17.3 mW together at tt. The vectorless figure does not converge on this design and is given only as printed by the bench (`flow.md`, Locked power).
 
 ### Logic timing
 
 | Figure | Limit | Slow (ss_100C_1v60) | Fast (ff_n40C_1v95) | Run | Source |
 |---|---|---|---|---|---|
-| Setup slack at 100 MHz, 5 % derate | at least 0 | 0.049 ns | 3.128 ns | `flow` | routed logic |
-| Hold slack, 5 % derate | at least 0 | 0.093 ns, worst of both | | `flow` | routed logic |
+| Setup slack at 100 MHz, 5 % derate | at least 0 | 0.071 ns | 2.849 ns | `flow` | routed logic |
+| Hold slack, 5 % derate | at least 0 | 0.149 ns, worst of both | | `flow` | routed logic |
 
 The kit has no slow view at 1.71 V and 125 °C, so the view at 1.60 V and 100 °C stands in. At the cold slow crossing of the specification's ranges the logic misses setup at 1.60 V and meets it at 1.76 V (`crossings.md`).
 

@@ -221,26 +221,26 @@ The transistor loop (`benches/loop.sp`, `benches/loop.py`) and the behavioural l
 | `cal_fail_too_fast` | DCO above 3.2 GHz at code 31: `cal_fail`, coarse 31, fine 128 held |
 | `cal_fail_too_slow` | DCO below 3.2 GHz at code 0: `cal_fail`, coarse 0, fine 128 held |
 
-Results of `python3 benches/logic.py` (RTL in Icarus 13 around the plant, no transistor corner), 19.2 s of CPU:
+Results of the bench `logic` in the sign-off run of the clean-clone `.ci/run` of commit e1d28a0 (RTL in Icarus 13 around the plant, no transistor corner), 31.2 s of simulation CPU:
 
 | Figure | Result |
 |---|---|
-| `cases` | 12 |
+| `cases` | 13 |
 | `failures` | 0 |
 | `reset_unknowns` | 0 |
 
 | Case | Band (nearest) | First phase (ps) | Edges from track or aided to locked |
 |---|---|---|---|
-| `cold_start_middle` | 16 (16) | 90.5 | 176 |
-| `cold_start_top` | 1 (2) | 69.6 | 198 |
-| `cold_start_bottom` | 30 (30) | 307.8 | 194 |
-| `cold_start_fallback` | 7 (7) | 260.8 | 675, of which 326 in the aided start (code 120 against 119.80) |
+| `cold_start_middle` | 16 (16) | 22.1 | 159 |
+| `cold_start_top` | 1 (2) | 217.5 | 190 |
+| `cold_start_bottom` | 30 (30) | 61.0 | 164 |
+| `cold_start_fallback` | 7 (7) | 192.1 | 562, of which 325 in the aided start (code 120 against 119.80) |
 
-In `cold_start_top` the count of code 1 and code 2 differ from 2048 by almost the same amount, so the search kept code 1. The edges to locked include the 64 edges that the lock flag counts. After the reference step the loop was locked again 272 edges later, and after the phase jump 278 edges later. These runs check the logic, and the lock rows of the specification are judged by the model.
+In `cold_start_top` the count of code 1 and code 2 differ from 2048 by almost the same amount, so the search kept code 1. The edges to locked include the 64 edges that the lock flag counts. After the reference step the loop was locked again 211 edges later, and after the phase jump 217 edges later. In `decision_timing` gear 3 moved the code on edges 1, 7, 13, 17, 23 and 27 of its window, always two or more apart, and 57 edges of gear 0 followed the decision of two edges before. These runs check the logic, and the lock rows of the specification are judged by the model.
 
 ### Planted fault
 
-`tests/faults/band_search_farther.patch` is a deliberate test bug that the sign-off applies to a copy: the band search's last comparison has its two distances swapped, so that it keeps the farther of the two bands either side of the target. The logic bench then misses 8 of its 12 cases, each at the edge where the search ends, with the RTL one band off the model's copy (`cold_start_middle` ends on coarse 17 against 16). `cold_start_top` still passes, because its two last bands lie equally far from the target and a tie keeps the lower code either way. The reset case and both `cal_fail` cases never reach the comparison. The fault adds one logic bench run, about 0.6 CPU-minutes, to a sign-off run.
+`tests/faults/band_search_farther.patch` is a deliberate test bug that the sign-off applies to a copy: the band search's last comparison has its two distances swapped, so that it keeps the farther of the two bands either side of the target. In the sign-off run of commit e1d28a0 the logic bench then missed 9 of its 13 cases, each at the edge where the search ends, with the RTL one band off the model's copy (`cold_start_middle` ends on coarse 17 against 16). `cold_start_top` still passes, because its two last bands lie equally far from the target and a tie keeps the lower code either way. The reset case and both `cal_fail` cases never reach the comparison. The fault adds one logic bench run, about 0.6 CPU-minutes, to a sign-off run.
 
 ## Synthesis
 
@@ -292,7 +292,7 @@ The start-up blocks (`band_search`, `align`, `aided_start`) and the bias wait ar
 | sequential part, locked | 3.16 mW | 2.02 mW |
 | clock part, locked | 3.28 mW | 2.66 mW |
 
-The combinational part of the vectorless figure moves by several milliwatts with changes that do nothing in lock, so treat a difference of less than about 2 mW as unresolved. The bench now takes the locked power from a gate-level simulation of the routed netlist in lock instead (`doc/flow.md`, Locked power): 5.17 mW at tt in the sign-off run of the clean-clone `.ci/run` of commit 3fd090a, of which 2.67 mW is the clock tree and 1.91 mW the flip-flops. Gates on the start-up blocks would cut the last two and have not been judged by that figure yet. The attempts and their figures are in `doc/attempts/logic_power.md`.
+The combinational part of the vectorless figure moves by several milliwatts with changes that do nothing in lock, so treat a difference of less than about 2 mW as unresolved. The bench now takes the locked power from a gate-level simulation of the routed netlist in lock instead (`doc/flow.md`, Locked power): 6.03 mW at tt in the sign-off run of the clean-clone `.ci/run` of commit e1d28a0, of which 2.99 mW is the clock tree and 2.07 mW the flip-flops (5.17, 2.67 and 1.91 mW before the stage and the pairs, commit 3fd090a). Gates on the start-up blocks would cut the last two and have not been judged by that figure yet. The attempts and their figures are in `doc/attempts/logic_power.md`.
 
 ## Verification
 

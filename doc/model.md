@@ -104,7 +104,7 @@ Under signoff the bench takes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOF
 
 ## Results at the corners
 
-These figures come from the model bench on the schematic's block benches at each corner, with the reset gains, in the clean-clone sign-off run of commit f4e71ca (`signoff run signoff/pll.toml` in `.ci/run`, 23 December 2026, four simulations at once on 8 cores). The random jitter and the three sources are estimates (see Noise sources).
+The block figures (the first five rows and the fine step) come from the model bench on the schematic's block benches at each corner in the clean-clone sign-off run of commit f4e71ca (`signoff run signoff/pll.toml` in `.ci/run`, 23 December 2026, four simulations at once on 8 cores). The model rows (jitter, lock, relock and crossovers) come from the same bench in the clean-clone sign-off run of commit e1d28a0 (24 December 2026), with the extracted DCO core, the decision stage and paired gears and the reset gains. The random jitter and the three sources are estimates (see Noise sources).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -113,15 +113,16 @@ These figures come from the model bench on the schematic's block benches at each
 | Detector input-referred jitter (white, flicker) | none | 0.113 ps (0.112, 0.021) | 0.221 ps (0.218, 0.036) | 0.072 ps (0.070, 0.014) |
 | Detector balance slope at its sample | none | 477 mV/ps | 187 mV/ps | 405 mV/ps |
 | DCO phase noise at 1 MHz, and period jitter over a reference cycle | none | -117.2 dBc/Hz, 0.043 ps | -117.6 dBc/Hz, 0.041 ps | -114.8 dBc/Hz, 0.057 ps |
-| Random jitter with gears | at most 1.5 ps | 0.93 ps | 1.00 ps | 0.61 ps |
-| Random jitter in the fallback | at most 1.5 ps | 0.93 ps | 1.00 ps | 0.61 ps |
-| Limit cycle of a noiseless run, with gears and in the fallback (not random jitter) | none | 0.96 and 0.96 ps | 0.94 and 0.94 ps | 0.55 and 0.55 ps |
-| Lock with gears, worst of 200 | at most 3 µs | 1.49 µs | 1.48 µs | 1.45 µs |
-| Lock in the fallback, worst of 100 | at most 30 µs | 8.95 µs | 8.99 µs | 8.61 µs |
-| Relock, worst of 100 | at most 2 µs | 1.38 µs | 1.60 µs | 1.32 µs |
+| Random jitter with gears | at most 1.5 ps | 1.20 ps | 1.05 ps | 0.76 ps |
+| Random jitter in the fallback | at most 1.5 ps | 1.20 ps | 1.05 ps | 0.76 ps |
+| Limit cycle of a noiseless run, with gears and in the fallback (not random jitter) | none | 1.22 and 1.22 ps | 1.14 and 1.14 ps | 0.77 and 0.77 ps |
+| Lock with gears, worst of 200 | at most 3 µs | 1.85 µs | 1.97 µs | 1.69 µs |
+| Lock in the fallback, worst of 100 | at most 30 µs | 8.82 µs | 9.32 µs | 8.91 µs |
+| Relock, worst of 100 | at most 2 µs | 1.54 µs | 1.44 µs | 1.46 µs |
 | Band searches during the relock | 0 | 0 | 0 | 0 |
-| Crossover of gears 0, 1, 2 and 3 at the worst lock-code fraction | none | 13.31, 12.80, 10.74, 7.53 MHz | 13.41, 13.49, 11.56, 8.99 MHz | 13.16, 12.63, 10.68, 7.61 MHz |
-| Largest crossover (gear) | at most 10 MHz | 13.31 MHz (gear 0), not met | 13.49 MHz (gear 1), not met | 13.16 MHz (gear 0), not met |
+| Crossover of gears 0, 1, 2 and 3 at the worst lock-code fraction | none | 8.52, 8.39, 8.91, 8.09 MHz | 8.46, 8.54, 8.56, 7.53 MHz | 8.43, 8.14, 8.75, 7.95 MHz |
+| Largest crossover (gear) | at most 10 MHz | 8.91 MHz (gear 2) | 8.56 MHz (gear 2) | 8.75 MHz (gear 2) |
+| Transistor loop's run in the model, worst start (`start_spread_ps`) | at most 2 ps (own row) | 1.45 ps | 1.42 ps | 1.59 ps |
 | Fine step at the lock code | none | 264.8 kHz | 264.7 kHz | 271.4 kHz |
 
 | Part of the bench, CPU seconds | tt | ss | ff |
@@ -164,6 +165,8 @@ These figures come from the model with block figures typed in from the architect
 The plot shows the phase at the detector for one start with gears (dotted lines at the gear changes) and one in the fallback, both from +0.3 % and +156 ps, from the budget case (drawn before the start range became 0 to 312.5 ps).
 
 ## Choosing the gains
+
+The gears as built take each decision an edge late in gears 0 and 1 and step gears 2 and 3 once a pair of decisions (`doc/logic.md`, Filter), which puts every gear under 10 MHz at every corner (`doc/attempts/bandwidth.md`, Attempt 6). The rest of this section is the analysis of the gears before, each with one cycle of latency and an update on every edge, which showed why gains alone could not meet the row. Its tables and figures are those runs' and not the gears' as built.
 
 The bandwidth row and the lock and relock rows pull the gears apart, and the lock code's fraction moves every gear's map. The table above holds the whole lock code of the case. With the fine map moved by part of a step, gear 3 reaches 11.1 MHz at half a step (its two codes then average exactly to the lock code, so its σ is the bare limit cycle), gear 0 reaches 13.3 MHz, and gear 2 falls to 8.0 to 9.8 MHz away from the whole code. The proposed gear 2 below reaches 10.6 to 12.9 MHz between 3/8 and 5/8 of a step. No gear of any set of gains tried stays under 10 MHz at every fraction, so the row is out of reach by gains alone. A gear whose σ is its own limit cycle has a crossover set by the latency alone: with Kp only, σ is about 0.96 Kp Kd and the crossover is about 13 MHz whatever Kp is. σ grows against Kp Kd only through a large Ki/Kp or, for Kp of 0.5, 0.75 and 1.5, through the rounding of the code. Every gear with Kp of 2 or more therefore needs Ki/Kp of about 0.37 or more to stay under 10 MHz, which leaves 8 to 13° of margin. Such gears carry large orbits that do not decay (±130 ps with a period of about 56 cycles in gear 1 at Kp 4, Ki 1.5), and the relock, which enters gear 1 with about 160 ps and 10 steps of error, excites them. Gear 2 then tripped loss of lock and the loop returned to gear 1. A loss of lock now returns to gear 0, which brought the worst relock of the budget case from 1.87 to 1.15 us (`python3 benches/model_bench.py --blocks tests/cases/model_blocks_tt.toml`).
 
@@ -244,7 +247,7 @@ The runs are `LOOP_PARALLEL=1 signoff sim signoff/pll.toml loop --corner C --out
 | ss | 60 + 141/256 | 153.9 | +10.4 | 0.11 | 2.51 | 0.062, 9.25 | 2.1 % | 2.61 | 2.5 % |
 | ff | 132 + 216/256 | 200.2 | -18.4 | 1.09 | 1.93 | 0.125, 9.25 | 0 % | 2.41 | 0.5 % |
 
-In gear 2 (Kp one fine step, Ki 1/16) the loop is still in its limit cycle after 20 cycles, and the mean of its last 8 cycles depends on where that cycle stands. The worst starts are the latest (9.25 ps) at every corner. At ss four of the 192 starts miss the row, all at 9.25 ps: the integrator's overshoot takes the phase to about -3.7 ps in cycles 13 to 15, and it still unwinds at cycle 20, and the detector threshold of -0.35 ps adds to it. At tt and ff every start on its locked code meets the row, by 0.02 and 0.07 ps, and a held error of 30 kHz takes a few starts over it. The row is met on every start that the bench has run, but a change that moves the DCO or the start error (a drawn core, a new fine unit) can move it across its limit, at ss first. No fix is made yet: the spread is an open item for the change of the gears that the bandwidth row waits for.
+With gear 2 as it was then (Kp one fine step, Ki 1/16), the loop is still in its limit cycle after 20 cycles, and the mean of its last 8 cycles depends on where that cycle stands. The worst starts are the latest (9.25 ps) at every corner. At ss four of the 192 starts miss the row, all at 9.25 ps: the integrator's overshoot takes the phase to about -3.7 ps in cycles 13 to 15, and it still unwinds at cycle 20, and the detector threshold of -0.35 ps adds to it. At tt and ff every start on its locked code meets the row, by 0.02 and 0.07 ps, and a held error of 30 kHz takes a few starts over it. The row is met on every start that the bench has run, but a change that moves the DCO or the start error (a drawn core, a new fine unit) can move it across its limit, at ss first. With the paired gear 2 as built (Kp 0.8125, Ki 7/128) and the switch delay, the loop bench itself now prints the worst start on its own map (`start_spread_ps`, own row `start_spread_loop`): 1.46, 1.71 and 1.34 ps at tt, ss and ff in the sign-off run of commit e1d28a0, and the model bench prints it on its map (1.45, 1.42 and 1.59 ps). The tool gives 2.25, 1.91 and 2.01 ps with the held frequency 30 kHz off, on the runs before gear 2's Kp was raised (`doc/attempts/bandwidth.md`, Attempt 6).
 
 An earlier version of the tool kept each run's held code and map and scanned only the integrator's fraction, so the load moved away from the target. At tt the held code then ran 1.02 steps fast in every start, and the 23 % over 2 ps (up to 3.23 ps) at tt and 0 % at ss that it gave came from the method (see the failure note Start spread scanned the fraction on a fixed map).
 

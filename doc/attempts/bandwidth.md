@@ -8,9 +8,10 @@ The row asks for at most 10 MHz over every gear: the unity-gain frequency of the
 | 2 | 16/5.33, 4/1.33, 1.5/0.094, 0.5/0.0156 (Ki/Kp = 1/3) | 10.5 MHz | 3.46 µs | 4.10 µs |
 | 3 | 16/6, 4/1.5, 1.5/0.047, 0.5/0.0156 (every gear under 10 MHz at the whole lock code) | 9.8 MHz | 8.15 µs | 6.24 µs |
 | 4 | 16/2, 8/1, 1.5/0.047, 0.5/0.0156 (Ki/Kp = 1/8) | 10.6 MHz | 5.90 µs | 2.42 µs |
-| 5, built | 16/1, 4/0.25, 1/0.0625, 0.5/0.0156, measured blocks at tt, ss and ff | 13.11, 13.47 and 13.00 MHz | 1.42, 1.47 and 3.35 µs (before loss of lock moved to 31 decisions) | 1.14, 6.08 and 5.93 µs (the same) |
+| 5 | 16/1, 4/0.25, 1/0.0625, 0.5/0.0156, measured blocks at tt, ss and ff | 13.11, 13.47 and 13.00 MHz | 1.42, 1.47 and 3.35 µs (before loss of lock moved to 31 decisions) | 1.14, 6.08 and 5.93 µs (the same) |
+| 6, built | gears 0 and 1 a decision late, gears 2 and 3 paired: 16/1, 4/0.125, 0.8125/0.0547, 0.3125/0.03125; sign-off run of e1d28a0 | 8.91, 8.56 and 8.75 MHz, met | 1.85, 1.97 and 1.69 µs | 1.54, 1.44 and 1.46 µs |
 
-With one cycle of latency, a gear whose spread is its own limit cycle has σ of about 0.96 Kp Kd, so its crossover is about 13 MHz whatever Kp is. Only a large Ki/Kp (0.37 or more, with 8 to 13° of margin) or the code's rounding at Kp of 1.5 or less widens σ enough, and the gears that do so ring for microseconds and miss the lock and relock rows. The row is left unmet with its best figure, 13.0 MHz at ff, and the gains that meet lock, relock and jitter are kept. The reserve that the architecture names, a proportional step below one fine step switched for part of the reference period, is not built.
+With one cycle of latency, a gear whose spread is its own limit cycle has σ of about 0.96 Kp Kd, so its crossover is about 13 MHz whatever Kp is. Only a large Ki/Kp (0.37 or more, with 8 to 13° of margin) or the code's rounding at Kp of 1.5 or less widens σ enough, and the gears that do so ring for microseconds and miss the lock and relock rows. Attempts 1 to 5 left the row unmet with its best figure, 13.0 MHz at ff, and kept the gains that meet lock, relock and jitter. The reserve that the architecture names, a proportional step below one fine step switched for part of the reference period, is not built.
 
 ## Model study of a decision stage and paired updates
 
@@ -45,4 +46,4 @@ Gear 2's gains came from a grid of Kp 0.766 to 0.906 and Ki 1/32 to 9/128 on the
 | 208 / 12 | 2.19 / 1.68 / 1.71 | 2.33 / 1.91 / 2.22 |
 | 212 / 14 | 1.52 / 1.97 / 1.45 | 2.32 / 1.97 / 2.01 |
 
-The sign-off run's figures for attempt 6 stand in the table at the top and in the README.
+In the sign-off run of the clean-clone `.ci/run` of commit e1d28a0 (24 December 2026) every gear crossed under 10 MHz at every corner, the largest being gear 2's at 8.91, 8.56 and 8.75 MHz, and `signoff/pll.toml` ended SIGNOFF PASS. The start spread was 1.45, 1.42 and 1.59 ps on the model bench's map and 1.46, 1.71 and 1.34 ps on the loop's, the random jitter 1.20, 1.05 and 0.76 ps (estimates), against 0.98, 0.97 and 0.62 ps before, and the mean phase error of the transistor loop 0.02, 0.73 and 0.34 ps. The price is margin: at the worst lock-code fraction the linearised phase margins are 7 to 8° in gear 0, 10 to 13° in gear 1, 7 to 10° in gear 2 and 12 to 17° in gear 3, and the final gear's closed loop peaks by 5 to 6 dB (datasheet, Loop bandwidth).
