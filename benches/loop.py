@@ -66,6 +66,8 @@ GUESS = {"tt": (20, 96), "ss": (17, 54), "ff": (19, 126)}
 COARSE_STEPS = 40
 # Gear 2 gains of the run, 8.8 fixed point
 GEAR2 = [0x00D0, 0x000E]
+# Fallback: gear 3 alone at its reset gains, set by --fallback
+FALLBACK = [0]
 
 RTL = [os.path.join(ROOT, "rtl")]
 # Windows of the simulator's frequency noise: one reference cycle, started every 8 DCO cycles
@@ -114,7 +116,7 @@ def compile_logic(folder, integrator, coarse, gear):
                f"-Ppll_cosim.COARSE={coarse}",
                f"-Ppll_cosim.START_GEAR={gear}",
                f"-Ppll_cosim.PRESET={PRESET}",
-               "-Ppll_cosim.FALLBACK=0",
+               f"-Ppll_cosim.FALLBACK={FALLBACK[0]}",
                f"-Ppll_cosim.KP2={GEAR2[0]}",
                f"-Ppll_cosim.KI2={GEAR2[1]}"]
     # packages first, since Icarus reads them before their users
@@ -382,15 +384,19 @@ def main():
     parser.add_argument("--rtl", default=RTL[0], help="folder of the logic's SystemVerilog")
     parser.add_argument("--gear2", type=int, nargs=2, default=GEAR2, metavar=("KP", "KI"),
                         help="gear 2 gains in 8.8 fixed point")
+    parser.add_argument("--fallback", action="store_true",
+                        help="run the logic in its fallback, gear 3 alone, as the mode register's bit sets it")
     args = parser.parse_args()
     GEAR2[:] = args.gear2
+    FALLBACK[0] = int(args.fallback)
     RTL[0] = os.path.abspath(args.rtl)
     # ngspice runs in the run folder, so every path in it must be absolute
     setting = spice.setting(args.corner, args.folder and os.path.abspath(args.folder))
     setting["circuits"] = snapshot_circuits(setting)
     corner = setting["corner"]
     vdd = setting["vdd"]
-    spice.log(f"loop bench at corner {corner}, run folder {setting['dir']}, at most {PARALLEL} ngspice runs at once")
+    spice.log(f"loop bench at corner {corner}, run folder {setting['dir']}, at most {PARALLEL} ngspice runs at once"
+              + (", logic in its fallback" if FALLBACK[0] else ""))
     # ngspice CPU seconds of each part
     cpu = {"levels": 0.0, "search": 0.0, "closed": 0.0, "map": 0.0}
     coarse, fine, fraction, step, phase, levels = search(setting, cpu)
@@ -456,6 +462,7 @@ def main():
                                [waves[f"v(fine_n{bit})"] for bit in range(4)], middles, vdd)
     registers = logic_model.Registers(start_gear=2, integ_load=integrator, coarse=coarse, preset=PRESET)
     registers.kp[2], registers.ki[2] = GEAR2
+    registers.fallback = FALLBACK[0]
     replayed = compare.replay_codes(registers, integrator, decisions)
     mismatches = int(np.sum(np.array(replayed[:-1]) != codes))
     if codes[0] != fine:

@@ -38,3 +38,6 @@ export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -drc_report_iter_step 5 -min_ac
 # Setup repair works on the worst 5% of failing endpoints. Its last gasp takes the
 # filter's code path over its last 0.1 ns at the slow corner.
 export TNS_END_PERCENT = 5
+
+# Global routing capacity
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

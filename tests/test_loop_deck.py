@@ -92,3 +92,19 @@ def test_move_without_a_tank_fails(tmp_path):
 def test_move_too_far_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         move_reference(str(tmp_path), div_lead=400e-12)
+
+
+@pytest.mark.parametrize("fallback", [0, 1])
+def test_logic_built_with_the_fallback_bit(monkeypatch, tmp_path, fallback):
+    print(f"fallback {fallback}: the bit reaches the compiled logic")
+    calls = []
+
+    def run(command, **_):
+        calls.append(command)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(LOOP, "FALLBACK", [fallback])
+    monkeypatch.setattr(LOOP.subprocess, "run", run)
+    LOOP.compile_logic(str(tmp_path), 25600, 16, 2)
+    assert f"-Ppll_cosim.FALLBACK={fallback}" in calls[0]
+    assert "-Ppll_cosim.START_GEAR=2" in calls[0]

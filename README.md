@@ -56,6 +56,7 @@ The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) i
 | Detector latency, reference edges from sampling to `dec` at the logic | none (the model takes it) | 1 | 1 | 1 | `model` | schematic |
 | Simulator's frequency noise over one reference cycle | at most 15 kHz (own row) | 0.27 kHz | 0.33 kHz | 0.30 kHz | `loop` | extracted layout |
 | Supply power of the transistor loop | at most 24 mW at tt | 11.22 mW | 9.35 mW | 13.59 mW | `loop` | extracted layout |
+| Supply power of the transistor loop in the fallback | none | 11.22 mW | 9.35 mW | 13.59 mW | `loop --fallback`, outside the sign-off | extracted layout |
 | Logic power in lock at 100 MHz, tt Liberty, estimate from a zero-delay simulation | none | 6.03 mW | | | `flow`, no corner | routed logic |
 | Transistor loop and logic together | none; the plan's budget of 24 mW covers both | 17.25 mW | | | `loop` and `flow` | extracted layout and routed logic |
 | Logic bench: cases, failures, unknown bits after reset | at least 6, 0, 0 | 13, 0, 0 | | | `logic`, no corner | RTL |

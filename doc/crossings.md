@@ -82,20 +82,20 @@ The buffer's duty cycle into the ADC load at ss_cold is 45.3 %, 0.3 points insid
 
 `dco_coarse` stopped at ss_cold and ff_rc_high with the sign-off's run length of 1.6 ns, before it printed a figure. Its settling fit left a correction of 6.95 and 6.92 MHz from the last cycle, over its 0.2 % guard. The block oscillated and settled in every run. At these crossings the bias block's reference resistor is at its high corner and the tail carries 3.0 and 3.57 mA, so the tank settles to a smaller swing than the deck's start gives, and the frequency rises by about 1.3 % over the first 2 ns. The failure note Coarse bench stops at the cold crossings with high resistors gives the waveforms. The rows above come from runs of 2.0 ns at ss_cold and 2.4 ns at ff_rc_high (`--stop`, set in `mk/crossings.mk`). At ss_cold a 2.4 ns run tripped the fit's 50 kHz residual guard instead. The failed runs are kept in `build/crossings/CROSSING/dco_coarse_stop1.6/` and `dco_coarse_stop2.4/`.
 
-A start kick that follows the corner's tail current would let one run length serve at every corner and crossing. The sign-off bench is unchanged, and its runs at tt, ss and ff are not affected.
+A start kick scaled to the corner by probe runs lets 1.6 ns serve at both crossings, but then trips the fit's residual guard at ss, because a slower part of the settling that the fixed kick hides is left alone (`doc/attempts/coarse_settling.md`). The sign-off bench is unchanged, and its runs at tt, ss and ff are not affected.
 
 ## Logic at the crossings
 
-`make crossings-logic CROSSING_FLOW_DIR=/tmp/fl6/orfs` timed the routed logic of flow run `/tmp/fl6` (the RTL and flow settings of commit e1d28a0, with the decision stage and the paired gears; routed layout with the flow's extracted parasitics) with OpenSTA and the 5 % derate, on 24 December 2026. The view at 1.76 V and the flow's own slow corner were timed the same way, with `CROSSING_LOGIC_CORNERS` set to them. The kit has no cold slow view at 1.71 V, so the cold slow crossing is bracketed by the views at 1.60 and 1.76 V. The kit's slow cells at 1.60 V are slower at -40 °C than at 100 °C.
+`make crossings-logic CROSSING_FLOW_DIR=/tmp/fa/f1/run/orfs` timed the routed logic of flow run `/tmp/fa/f1` (the RTL of commit 1ec057d with the flow settings of this release, which keep 65 % of each layer for global routing; routed layout with the flow's extracted parasitics) with OpenSTA and the 5 % derate, on 24 December 2026. The view at 1.76 V and the flow's own slow corner were timed the same way, with `CROSSING_LOGIC_CORNERS` set to them. The kit has no cold slow view at 1.71 V, so the cold slow crossing is bracketed by the views at 1.60 and 1.76 V. The kit's slow cells at 1.60 V are slower at -40 °C than at 100 °C.
 
 | Liberty view | Stands for | Setup slack | Hold slack | Setup TNS |
 |---|---|---|---|---|
-| `ss_n40C_1v60` | ss_cold, below its supply | -2.056 ns | 0.108 ns | -119.0 ns |
-| `ss_n40C_1v76` | ss_cold, above its supply | 0.745 ns | 0.062 ns | 0 |
-| `ff_100C_1v65` | ff_hot_low, below its supply | 2.581 ns | 0.157 ns | 0 |
-| `ss_100C_1v60` | the flow's own slow corner, for comparison | 0.071 ns | 0.229 ns | 0 |
+| `ss_n40C_1v60` | ss_cold, below its supply | -2.038 ns | 0.088 ns | -120.4 ns |
+| `ss_n40C_1v76` | ss_cold, above its supply | 0.677 ns | 0.062 ns | 0 |
+| `ff_100C_1v65` | ff_hot_low, below its supply | 2.390 ns | 0.177 ns | 0 |
+| `ss_100C_1v60` | the flow's own slow corner, for comparison | 0.083 ns | 0.232 ns | 0 |
 
-The logic misses setup at the cold slow view of 1.60 V by 2.06 ns, and meets it at 1.76 V. It stands in `signoff/pending` (`crossings_logic_ss_cold`). The routed logic before the stage and the pairs (flow run `/tmp/v2`) gave -2.451, 1.140, 2.941 and 0.049 ns at the four views, and run b7, before the registered read port and the clock gates, -2.683, 0.404 and 2.133 ns at the first three.
+The logic misses setup at the cold slow view of 1.60 V by 2.04 ns, and meets it at 1.76 V. It stands in `signoff/pending` (`crossings_logic_ss_cold`), with three attempts in `doc/attempts/logic_ss_cold.md`. The flow settings of commit 1ec057d (run `/tmp/fl6`) gave -2.056, 0.745, 2.581 and 0.071 ns at the four views, the routed logic before the stage and the pairs (run `/tmp/v2`) -2.451, 1.140, 2.941 and 0.049 ns, and run b7, before the registered read port and the clock gates, -2.683, 0.404 and 2.133 ns at the first three.
 
 ## Runs
 

@@ -22,6 +22,7 @@ The configuration is `flow/config.mk` and the constraints are `flow/pll_ctrl.sdc
 | `HOLD_SLACK_MARGIN` | 0.1 ns | covers the difference between the flow's estimate and the extracted result |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 30 %, 0.50 | fewer violations in the router's first passes than at 40 % and 0.60 |
 | `TNS_END_PERCENT` | 5 | setup repair works on the worst 5 % of failing endpoints, which bounds its time; its last gasp stays on, because it takes the filter's code path over its last 0.1 ns (see below) |
+| `FASTROUTE_TCL` | `flow/fastroute.tcl`, 65 % of each layer for global routing | the platform's 80 % left the detailed router about 5,000 first-pass violations; 65 % left 4,200 and saved about a CPU-minute (`doc/attempts/flow_cpu.md`) |
 | `PRE_GLOBAL_ROUTE_TCL`, `DETAILED_ROUTE_ARGS` | one access point a pin | pin access with the default of three took 4 CPU-minutes each time it ran |
 | `NUM_CORES` | 1 | two threads cost about a third more CPU time for the same result |
 

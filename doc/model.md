@@ -198,6 +198,8 @@ The bench prepares and runs the deck in four steps, each at a 2.5 ps maximum ste
 | Closed run | one run of 216 ns: 2 held reference cycles, then 20 cycles in gear 2 | phase errors, decisions, codes, threshold, power, and the held frequency from the tank's zero crossings between divided edges 1 and 3 |
 | Fine map | one 4 ns open-loop run at each code visited, frequency from 2 to 4 ns | the map that the model steps through, moved so that the held code sits at the held frequency |
 
+With `--fallback` the bench builds the logic with its fallback bit set, so the closed run steps in gear 3 alone at its reset gains, and the model replays the run with the same bit. The datasheet's fallback power comes from these runs; the sign-off runs the bench without it.
+
 The held frequency comes from the tank, as the map does, because the divider's delay still settles over the first held edges (see the failure note Held frequency read from the divided edges). At the end of the held cycles the deck moves the reference once, so that the divided clock is 8 ps late at the start edge. It predicts that edge from the last held divided edge and 32 tank periods, timed over the tank's whole cycles from half a reference cycle after edge 0 to the move. Only one divided edge after the late first one is held, so the divided edges cannot give the period. The moved edge lands on the 2.5 ps grid, so the start error lies within 1.25 ps of 8 ps, less the divider's settling between divided edges 1 and 2 (0.49 ps at ss, 0.14 ps at tt).
 
 The drift (`held_drift_khz_per_ns`) and the simulator's frequency noise (`sim_frequency_noise_khz`) are fitted over the held tank cycles from 4 ns to reference edge 3, nine windows of one reference cycle.
