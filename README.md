@@ -16,7 +16,7 @@ This IP clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz fro
 
 ## Results
 
-The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) is drawn, and every bench that holds it simulates its extracted layout: Magic's extraction with its parallel fingers merged (`make extract`, `doc/dco_layout.md`). Every other analog block is simulated from its schematic, and the logic is routed by OpenROAD-flow-scripts (`doc/flow.md`). The figures come from `signoff run signoff/pll.toml` in the `.ci/run` made on 24 December 2026 on a clean clone of commit e1d28a0, with an empty HOME and `shared/` read-only beside it. That run drew and extracted the core, passed `signoff run signoff/dco_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, `drawn_coverage` and its two planted layout faults) and passed `signoff run signoff/pll.toml` (SIGNOFF PASS: all 39 rows met and both of its planted faults caught). The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches (with the extracted core) and the jitter decks at the same corner. The column Source says whether a figure comes from the extracted layout (the DCO benches and the transistor loop), the schematic, the routed logic or the model.
+The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) is drawn, and every bench that holds it simulates its extracted layout: Magic's extraction with its parallel fingers merged (`make extract`, `doc/dco_layout.md`). Every other analog block is simulated from its schematic, and the logic is routed by OpenROAD-flow-scripts (`doc/flow.md`). The figures come from `signoff run signoff/pll.toml` in the `.ci/run` made on 24 December 2026 on a clean clone of commit 651a644, with an empty HOME and `shared/` read-only beside it. That run drew and extracted the core, passed `signoff run signoff/dco_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, `drawn_coverage` and its two planted layout faults) and passed `signoff run signoff/pll.toml` (SIGNOFF PASS: all 39 rows met and both of its planted faults caught). The run covers every bench at the three corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors). Random jitter and phase noise are estimates from simulated sensitivities and device noise. The model rows come from the phase-domain model, whose parameters the bench `model` measures on the block benches (with the extracted core) and the jitter decks at the same corner. The column Source says whether a figure comes from the extracted layout (the DCO benches and the transistor loop), the schematic, the routed logic or the model.
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -57,13 +57,13 @@ The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) i
 | Simulator's frequency noise over one reference cycle | at most 15 kHz (own row) | 0.27 kHz | 0.33 kHz | 0.30 kHz | `loop` | extracted layout |
 | Supply power of the transistor loop | at most 24 mW at tt | 11.22 mW | 9.35 mW | 13.59 mW | `loop` | extracted layout |
 | Supply power of the transistor loop in the fallback | none | 11.22 mW | 9.35 mW | 13.59 mW | `loop --fallback`, outside the sign-off | extracted layout |
-| Logic power in lock at 100 MHz, tt Liberty, estimate from a zero-delay simulation | none | 6.03 mW | | | `flow`, no corner | routed logic |
-| Transistor loop and logic together | none; the plan's budget of 24 mW covers both | 17.25 mW | | | `loop` and `flow` | extracted layout and routed logic |
+| Logic power in lock at 100 MHz, tt Liberty, estimate from a zero-delay simulation | none | 5.80 mW | | | `flow`, no corner | routed logic |
+| Transistor loop and logic together | none; the plan's budget of 24 mW covers both | 17.02 mW | | | `loop` and `flow` | extracted layout and routed logic |
 | Logic bench: cases, failures, unknown bits after reset | at least 6, 0, 0 | 13, 0, 0 | | | `logic`, no corner | RTL |
-| Logic setup slack at the slow and fast Liberty, 5 % derate | at least 0 | 0.071 ns (ss_100C_1v60), 2.849 ns (ff_n40C_1v95) | | | `flow`, no corner | routed logic |
-| Logic hold slack at both, 5 % derate | at least 0 | 0.149 ns | | | `flow` | routed logic |
+| Logic setup slack at the slow and fast Liberty, 5 % derate | at least 0 | 0.083 ns (ss_100C_1v60), 2.695 ns (ff_n40C_1v95) | | | `flow`, no corner | routed logic |
+| Logic hold slack at both, 5 % derate | at least 0 | 0.112 ns | | | `flow` | routed logic |
 | Router and antenna violations | 0 | 0 and 0 | | | `flow` | routed logic |
-| Logic cell area | none | 73,560 µm², 8,523 cells | | | `flow` | routed logic |
+| Logic cell area | none | 73,896 µm², 8,614 cells | | | `flow` | routed logic |
 
 Against the schematic sign-off before the core was drawn (commit f4e71ca), every row met there is met again. The DCO's figures on the extracted core beside the schematic's are in `doc/dco.md` (Drawn core). The band moved down by about 60 MHz at its top, since the drawn tank carries about 300 fF a side of wiring, and the fixed capacitor was trimmed to 148 fingers a side on the extracted core, which leaves the band-search rows 44 and 47 MHz at ff. The largest coarse step rose to 0.569 % at ss, 5 % under its limit. The phase noise improved because the tail gate filter's capacitor, wired with its gate on the supply, now has its gate on `vbpf` (`doc/failures/dco-filter-gate.md`). Against the sign-off run of commit 3fd090a, before the decision stage and the paired gears, every row met there is met again and the bandwidth row is now met; the stretch goals of 1 ps of jitter are missed at tt and ss (1.20 and 1.05 ps against 0.98 and 0.97 ps), and the lock's stretch goal of 1.5 µs at every corner. The transistor loop's start is judged over its spread as well: the model runs the loop's 20-cycle run from 32 target positions across a fine step and start errors of 6.75 to 9.25 ps, on the model bench's map (own row `start_spread_model`) and on the loop's own map, threshold and switch delay (own row `start_spread_loop`); the worst is 1.71 ps, at ss.
 
@@ -80,7 +80,7 @@ The margins at the worst fraction are thin, 7 to 17°: the bandwidth row is met 
 
 Loss of lock is called at 31 equal decisions and returns to gear 0. With 16 decisions the DCO's own noise tripped false losses in gears 2 and 3, and an earlier sign-off run gave a worst lock of 3.35 µs at ff and a worst relock of 6.08 µs at ss (`doc/logic.md`).
 
-The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock, read into OpenSTA with the extracted parasitics at the tt Liberty (`doc/flow.md`, Locked power). It leaves out glitches, and it is an estimate. Of its 6.03 mW, 2.99 mW is the clock tree, 2.07 mW the flip-flops and 0.97 mW the gates. The register block and the frequency counter's window have clock gates of the kit (`doc/logic.md`, Clock gates). OpenSTA's vectorless estimate does not converge on this design, and it is printed for comparison only. The plan gave the logic about 1 mW, and the sum with the transistor loop is 17.3 mW. The flow's setup slack at the slow Liberty is 0.071 ns, met with little margin after twelve recorded attempts (`doc/attempts/flow_setup.md`), and the flow took 17.2 CPU-minutes in this run, over its budget of 15 (`signoff/pending`).
+The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock, read into OpenSTA with the extracted parasitics at the tt Liberty (`doc/flow.md`, Locked power). It leaves out glitches, and it is an estimate. Of its 5.80 mW, 2.76 mW is the clock tree, 2.08 mW the flip-flops and 0.96 mW the gates. The register block and the frequency counter's window have clock gates of the kit (`doc/logic.md`, Clock gates). OpenSTA's vectorless estimate does not converge on this design, and it is printed for comparison only. The plan gave the logic about 1 mW, and the sum with the transistor loop is 17.0 mW. The flow's setup slack at the slow Liberty is 0.083 ns, met with little margin after twelve recorded attempts (`doc/attempts/flow_setup.md`), and the flow took 16.89 CPU-minutes in this run, over its budget of 15 after seven recorded attempts at its time (`doc/attempts/flow_cpu.md`, `signoff/pending`). Global routing keeps 65 % of each layer, against the platform's 80 %, which saved about a CPU-minute.
 
 The sign-off plants four faults, each a patch that it applies to a copy and whose first lines say that it is a deliberate test bug. Each is caught in this run:
 
@@ -99,7 +99,7 @@ The plot shows the phase error at the detector's inputs and the fine code for ea
 
 What is not met or not built yet is listed, with its reason and best figure, in [signoff/pending](signoff/pending).
 
-`signoff run --release` holds every row to its bar with nothing left open. The run above ended SIGNOFF PASS on both configurations, with every row met; `signoff run --release` was not run again on commit e1d28a0. The project's own pending keys (`crossings_logic_ss_cold`, `crossings_coarse_settling`, `flow_cpu_budget`, `datasheet_power_fallback`) lie outside the sign-off's checks.
+`signoff run --release` holds every row to its bar with nothing left open. The run above ended SIGNOFF PASS on both configurations, with every row met; `signoff run signoff/dco_core.toml --release` and `signoff run signoff/pll.toml --release`, run on 24 December 2026 on the circuits, RTL and settings of commit 651a644, ended SIGNOFF PASS too, with the three stretch rows of jitter and lock printed as missed notes. The project's own pending keys (`crossings_logic_ss_cold`, `crossings_coarse_settling`, `flow_cpu_budget`) lie outside the sign-off's checks, and each has three or more recorded attempts under `doc/attempts/`.
 
 ## Getting started
 
@@ -145,21 +145,21 @@ The datasheet is `doc/datasheet.md`. Each block's own document in `doc/` gives i
 
 ## Benches
 
-Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the clean-clone `.ci/run` of commit e1d28a0, with four simulations at once on 8 cores (`.ci/run` gives `signoff run -j 4`); the figures of `bbpd` and `dco_drawn`, whose circuits did not change, are those of the run of commit 3fd090a. Every bench that holds the DCO simulates the merged extraction of the drawn core.
+Each bench is a plain ngspice deck under `benches/` that you can run by hand; its Python script sets the parameters, runs it and measures. The CPU time of each bench at each corner is the one it printed in the clean-clone `.ci/run` of commit 651a644, with four simulations at once on 8 cores (`.ci/run` gives `signoff run -j 4`); the figures of `bbpd` and `dco_drawn`, whose circuits did not change, are those of the run of commit 3fd090a. Every bench that holds the DCO simulates the merged extraction of the drawn core.
 
 | Bench | What it measures | tt | ss | ff |
 |---|---|---|---|---|
-| `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, two held cycles and 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 12.1 min | 11.8 min | 13.3 min |
-| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0 and 255, and coarse 0, 1, 15, 16 and 31 at fine 128, in one ngspice, with the settling fitted | 2.2 min | 2.1 min | 2.3 min |
-| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 1.8 min | 1.4 min | 1.6 min |
-| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 2.5 min | 2.4 min | 2.6 min |
+| `loop`: benches/loop.sp, benches/loop.py | settled start levels, open-loop start codes, two held cycles and 20 closed-loop cycles from an 8 ps step, the fine map at every code visited, and the model beside them | 9.2 min | 9.2 min | 10.9 min |
+| `dco_coarse`: benches/dco_coarse.sp, .py | every band at fine 0 and 255, and coarse 0, 1, 15, 16 and 31 at fine 128, in one ngspice, with the settling fitted | 2.7 min | 2.7 min | 2.7 min |
+| `dco_fine`: benches/dco_fine.sp, .py, dco_fine_bank.sp | every carry type at both ends of the top and bottom covering bands, the start band's middle directly, carries under 10 mismatch seeds | 2.2 min | 1.9 min | 2.3 min |
+| `dco_noise`: benches/dco_noise.sp, dco_noise_bias.sp, .py | start-up gain, ISF from charge kicks, .noise at the bias points in one deck, pushing | 2.3 min | 2.3 min | 2.3 min |
 | `bbpd`: benches/bbpd.sp, benches/bbpd.py | offset search from the samples' offset to 0.25 ps, 20 mismatch samples | 3.2 min | 3.7 min | 4.4 min |
-| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 3.5 min | 3.3 min | 3.4 min |
+| `model`: benches/model_bench.py, jitter_sources.py and its decks | the blocks again (short runs), the jitter of the reference buffer, divider and detector, then the model | 3.9 min | 4.0 min | 4.0 min |
 | `dco_drawn`: benches/dco_drawn.sp, .py (`signoff/dco_core.toml`) | both band ends of the drawn core alone, with the coil, bias and buffer loads | 0.11 min | 0.10 min | 0.11 min |
-| `logic`: benches/logic.py | 13 cocotb cases around a phase-domain plant | 0.5 min of simulation, no corner | | |
-| `flow`: benches/flow.py, flow/, benches/flow/tb_power.sv | the logic through OpenROAD-flow-scripts, its timing at the slow and fast Liberty, and its locked power from a gate-level simulation | 17.5 min, no corner (17.2 of them the flow) | | |
+| `logic`: benches/logic.py | 13 cocotb cases around a phase-domain plant | 0.9 min of simulation, no corner | | |
+| `flow`: benches/flow.py, flow/, benches/flow/tb_power.sv | the logic through OpenROAD-flow-scripts, its timing at the slow and fast Liberty, and its locked power from a gate-level simulation | 17.3 min, no corner (16.9 of them the flow) | | |
 
-The whole `.ci/run` of commit e1d28a0 took 37 min 28 s of wall time and 109 CPU-minutes (6,414 s user and 129 s system, `/usr/bin/time -v`), within the budget of 150; that of commit 3fd090a took 126 CPU-minutes. It includes the tests, the drawing, Magic's extraction, DRC, LVS and the two planted layout faults (under three minutes), the flow's 17.5 CPU-minutes, and the two faults of `signoff/pll.toml`, which took 349 s of wall time because the detector's fault reruns the detector and the model at every corner. The run before the flow, of commit 0faa022, took 121 CPU-minutes. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. On Magic's own netlist, with a device for every finger, a DCO deck runs about 6 times slower than on the merged one. What cut the CPU of the schematic sign-off before it, and the check of each change against the run of 02d0d73:
+The whole `.ci/run` of commit 651a644 took 41 min 10 s of wall time and 110 CPU-minutes (6,504 s user and 120 s system, `/usr/bin/time -v`), within the budget of 150; that of commit 3fd090a took 126 CPU-minutes. It includes the tests, the drawing, Magic's extraction, DRC, LVS and the two planted layout faults (under three minutes), the flow's 17.3 CPU-minutes, and the two faults of `signoff/pll.toml`, which took 464 s of wall time because the detector's fault reruns the detector and the model at every corner. The run before the flow, of commit 0faa022, took 121 CPU-minutes. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. On Magic's own netlist, with a device for every finger, a DCO deck runs about 6 times slower than on the merged one. What cut the CPU of the schematic sign-off before it, and the check of each change against the run of 02d0d73:
 
 | Change | CPU saved | Check |
 |---|---|---|

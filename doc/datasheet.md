@@ -82,7 +82,7 @@ A length of 0 means that the gear never ends. The registers take their reset val
 
 ## Results
 
-Unless a row says otherwise, every figure comes from the sign-off run `signoff run signoff/pll.toml` in the `.ci/run` of a clean clone of commit e1d28a0 on 24 December 2026, which ended SIGNOFF PASS. The column Run names the bench. You can repeat one bench at one corner with `signoff sim signoff/pll.toml BENCH --corner CORNER --out FOLDER`. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors).
+Unless a row says otherwise, every figure comes from the sign-off run `signoff run signoff/pll.toml` in the `.ci/run` of a clean clone of commit 651a644 on 24 December 2026, which ended SIGNOFF PASS. The column Run names the bench. You can repeat one bench at one corner with `signoff sim signoff/pll.toml BENCH --corner CORNER --out FOLDER`. The corners are tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistors and capacitors) and ff (1.89 V, -40 °C, low resistors and capacitors).
 
 The column Source says where a figure comes from. Extracted layout means the DCO core's extracted layout with every other block from its schematic. The model is the phase-domain model around a bit-exact copy of the logic, whose parameters the bench `model` measures at the same corner on the block benches, with the extracted core. Random jitter and phase noise are estimates from simulated sensitivities (the ISF from charge kicks) and device noise (`.noise` at the cycle's bias points), because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -198,18 +198,18 @@ The margins at the worst fraction are thin, 7 to 17°, and the closed loop peaks
 |---|---|---|---|---|---|---|
 | Supply power of `pll_top` with gears, over the 20 closed cycles | at most 24 mW at tt | 11.22 mW | 9.35 mW | 13.59 mW | `loop` | extracted layout |
 | Supply power of `pll_top` in the fallback, over the 20 closed cycles | none | 11.22 mW | 9.35 mW | 13.59 mW | `loop --fallback` | extracted layout |
-| Logic power in lock at 100 MHz, both modes, estimate | none | 6.03 mW | | | `flow` | routed logic, tt Liberty |
-| Logic power with every input toggling on 10 % of the edges, vectorless | none | 18.78 mW | | | `flow` | routed logic, tt Liberty |
-| Logic cell area | none | 73,560 µm² in 8,523 cells | | | `flow` | routed logic |
+| Logic power in lock at 100 MHz, both modes, estimate | none | 5.80 mW | | | `flow` | routed logic, tt Liberty |
+| Logic power with every input toggling on 10 % of the edges, vectorless | none | 18.93 mW | | | `flow` | routed logic, tt Liberty |
+| Logic cell area | none | 73,896 µm² in 8,614 cells | | | `flow` | routed logic |
 
-The fallback figures come from `python3 benches/loop.py --corner C --fallback --folder F`, run outside the sign-off on 24 December 2026 on the extracted core of this release's layout. That run builds the logic with its fallback bit set, so the closed loop runs in gear 3 alone at its reset gains, and the logic's model replays its decisions with the same bit. Its codes agreed with the model's on every cycle at each corner. Within the 20 cycles gear 3 brings the 8 ps start to within 2.18, 0.86 and 0.63 ps at tt, ss and ff; the fallback's lock time is the model's, above. The power agrees with that of the run with gears to the 0.01 mW given, because the fallback changes only the logic's gains. Each figure covers every block of `pll_top` on its `vdd`. It leaves out the ADC's clock driver, which the bench supplies apart, and the logic, which the bench simulates as RTL. The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock in the final gear, with the extracted parasitics at the tt Liberty, so it leaves out glitches. Both modes lock in gear 3, so the figure serves both. Of the 6.03 mW, the clock tree takes 2.99 mW, the flip-flops 2.07 mW and the gates 0.97 mW. The transistor loop and the logic take 17.3 mW together at tt. The vectorless figure does not converge on this design and is given only as printed by the bench (`flow.md`, Locked power).
+The fallback figures come from `python3 benches/loop.py --corner C --fallback --folder F`, run outside the sign-off on 24 December 2026 on the extracted core of this release's layout. That run builds the logic with its fallback bit set, so the closed loop runs in gear 3 alone at its reset gains, and the logic's model replays its decisions with the same bit. Its codes agreed with the model's on every cycle at each corner. Within the 20 cycles gear 3 brings the 8 ps start to within 2.18, 0.86 and 0.63 ps at tt, ss and ff; the fallback's lock time is the model's, above. The power agrees with that of the run with gears to the 0.01 mW given, because the fallback changes only the logic's gains. Each figure covers every block of `pll_top` on its `vdd`. It leaves out the ADC's clock driver, which the bench supplies apart, and the logic, which the bench simulates as RTL. The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock in the final gear, with the extracted parasitics at the tt Liberty, so it leaves out glitches. Both modes lock in gear 3, so the figure serves both. Of the 5.80 mW, the clock tree takes 2.76 mW, the flip-flops 2.08 mW and the gates 0.96 mW. The transistor loop and the logic take 17.0 mW together at tt. The vectorless figure does not converge on this design and is given only as printed by the bench (`flow.md`, Locked power).
 
 ### Logic timing
 
 | Figure | Limit | Slow (ss_100C_1v60) | Fast (ff_n40C_1v95) | Run | Source |
 |---|---|---|---|---|---|
-| Setup slack at 100 MHz, 5 % derate | at least 0 | 0.071 ns | 2.849 ns | `flow` | routed logic |
-| Hold slack, 5 % derate | at least 0 | 0.149 ns, worst of both | | `flow` | routed logic |
+| Setup slack at 100 MHz, 5 % derate | at least 0 | 0.083 ns | 2.695 ns | `flow` | routed logic |
+| Hold slack, 5 % derate | at least 0 | 0.112 ns, worst of both | | `flow` | routed logic |
 
 The kit has no slow view at 1.71 V and 125 °C, so the view at 1.60 V and 100 °C stands in. At the cold slow crossing of the specification's ranges the logic misses setup at 1.60 V and meets it at 1.76 V (`crossings.md`).
 

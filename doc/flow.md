@@ -84,26 +84,26 @@ The clock parts agree, so the window's length and the clock's activity are read 
 
 ## Results
 
-Every figure below comes from the routed and extracted layout of the logic, from the bench `flow` in the sign-off run of the clean-clone `.ci/run` of commit e1d28a0 (24 December 2026), which runs `python3 benches/flow.py`. The bench has no transistor corner, and sign-off lists it at tt. `signoff sim signoff/pll.toml flow` runs it alone.
+Every figure below comes from the routed and extracted layout of the logic, from the bench `flow` in the sign-off run of the clean-clone `.ci/run` of commit 651a644 (24 December 2026), which runs `python3 benches/flow.py`. The bench has no transistor corner, and sign-off lists it at tt. `signoff sim signoff/pll.toml flow` runs it alone.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
-| Worst setup slack, 5 % derate (ns) | 0.071 | 2.849 | `flow_setup`, met |
-| Worst hold slack, 5 % derate (ns) | 0.229 | 0.149 | `flow_hold`, met |
+| Worst setup slack, 5 % derate (ns) | 0.083 | 2.695 | `flow_setup`, met |
+| Worst hold slack, 5 % derate (ns) | 0.232 | 0.112 | `flow_hold`, met |
 | Derate read back (%) | 5.00 | 5.00 | `flow_derate`, met |
 | Router violations after the last iteration | 0 | | `flow_route`, met |
 | Antenna violations | 0 | | `flow_antenna`, met |
 
 | Figure | Value |
 |---|---|
-| Cell area, without taps and fillers | 73,560 µm² in 8,523 cells |
-| Locked power at tt, simulated activity, estimate without glitches | 6.03 mW (clock 2.99, sequential 2.07, combinational 0.97) |
-| Power at tt, input activity 0.1, vectorless (not converged) | 18.78 mW |
+| Cell area, without taps and fillers | 73,896 µm² in 8,614 cells |
+| Locked power at tt, simulated activity, estimate without glitches | 5.80 mW (clock 2.76, sequential 2.08, combinational 0.96) |
+| Power at tt, input activity 0.1, vectorless (not converged) | 18.93 mW |
 | Share of edges on which `dec` changed in the locked window | 0.30 |
-| CPU time of the flow | 17.19 min |
-| CPU time of the bench's own timing and power | 0.34 min |
+| CPU time of the flow | 16.89 min |
+| CPU time of the bench's own timing and power | 0.39 min |
 
-Flow run `/tmp/fl6`, on the same RTL and settings, gave the same slack, area and power. The flow is over its budget of 15 CPU-minutes (`signoff/pending`, `flow_cpu_budget`). The setup margin at the slow corner is 0.071 ns on the filter's code path (section Timing closure and `doc/attempts/flow_setup.md`, attempts 9 to 12, which brought in the decision stage and the paired gears).
+Flow run `/tmp/fa/f1`, on the same RTL and settings, gave the same slack, area and power in 16.83 CPU-minutes. The settings of commit 1ec057d, with the platform's 80 % of each layer for global routing, gave 0.071 ns of setup slack, 0.149 ns of hold slack and 73,560 µm² in 8,523 cells, with the flow taking 17.19 and 18.14 CPU-minutes in two sign-off runs. The flow is over its budget of 15 CPU-minutes (`signoff/pending`, `flow_cpu_budget`, `doc/attempts/flow_cpu.md`). The setup margin at the slow corner is 0.083 ns on the filter's code path (section Timing closure and `doc/attempts/flow_setup.md`, attempts 9 to 12, which brought in the decision stage and the paired gears).
 
 ## Timing closure
 

@@ -221,7 +221,7 @@ The transistor loop (`benches/loop.sp`, `benches/loop.py`) and the behavioural l
 | `cal_fail_too_fast` | DCO above 3.2 GHz at code 31: `cal_fail`, coarse 31, fine 128 held |
 | `cal_fail_too_slow` | DCO below 3.2 GHz at code 0: `cal_fail`, coarse 0, fine 128 held |
 
-Results of the bench `logic` in the sign-off run of the clean-clone `.ci/run` of commit e1d28a0 (RTL in Icarus 13 around the plant, no transistor corner), 31.2 s of simulation CPU:
+Results of the bench `logic` in the sign-off run of the clean-clone `.ci/run` of commit 651a644 (RTL in Icarus 13 around the plant, no transistor corner), 51.0 s of simulation CPU on a loaded machine:
 
 | Figure | Result |
 |---|---|

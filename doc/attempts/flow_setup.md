@@ -28,6 +28,6 @@ Attempts 5 and 6 ran on 24 December 2026 (folders `/tmp/t5a` and `/tmp/t5c_full`
 
 ## What still misses
 
-No setup path misses in attempt 12 with the gains as built, the RTL and settings as they stand (folder `/tmp/fl6` and the sign-off run of the clean-clone `.ci/run` of commit e1d28a0, 24 December 2026, both 0.071 ns). The slow corner's worst path is the filter's code path from the gain registers to the bank register. Before the stage and the pairs, attempt 8 had 0.049 ns on the same path (folder `/tmp/v2`). Attempt 7 differs from attempt 6 only by the clock gates, which move no logic path, yet the mapping of the filter moved by 0.1 ns, and the margin of either sign is of that size. The power column is the vectorless estimate with every input at 0.1, which does not converge on this design, so it does not compare between attempts (`doc/flow.md`, Locked power).
+No setup path misses in attempt 12 with the gains as built, the RTL and settings as they stand (folder `/tmp/fl6` and the sign-off run of the clean-clone `.ci/run` of commit e1d28a0, 24 December 2026, both 0.071 ns). With global routing at 65 % of each layer (`doc/attempts/flow_cpu.md`, attempt 3), the same RTL meets it by 0.083 ns (folder `/tmp/fa/f1` and the sign-off run of commit 651a644). The slow corner's worst path is the filter's code path from the gain registers to the bank register. Before the stage and the pairs, attempt 8 had 0.049 ns on the same path (folder `/tmp/v2`). Attempt 7 differs from attempt 6 only by the clock gates, which move no logic path, yet the mapping of the filter moved by 0.1 ns, and the margin of either sign is of that size. The power column is the vectorless estimate with every input at 0.1, which does not converge on this design, so it does not compare between attempts (`doc/flow.md`, Locked power).
 
-The flow's CPU time is over the bench's budget of 15 minutes in attempts 7 and 8. Detailed routing takes 12 CPU-minutes of the 17, in four passes from about 5,000 first-pass violations to none, and in attempt 7 a stubborn-tile pass added 4.5 minutes for six violations. Lowering `PLACE_DENSITY` to 0.40 gave -0.043 ns and 17.8 minutes, and raising it to 0.60 gave -0.166 ns and 18.1 minutes (folders `/tmp/v1` and `/tmp/v3`). The flow's time stands in `signoff/pending` (`flow_cpu_budget`).
+The flow's CPU time is over the bench's budget of 15 minutes in attempts 7 and 8. Detailed routing takes 12 CPU-minutes of the 17, in four passes from about 5,000 first-pass violations to none, and in attempt 7 a stubborn-tile pass added 4.5 minutes for six violations. Lowering `PLACE_DENSITY` to 0.40 gave -0.043 ns and 17.8 minutes, and raising it to 0.60 gave -0.166 ns and 18.1 minutes (folders `/tmp/v1` and `/tmp/v3`). The flow's time stands in `signoff/pending` (`flow_cpu_budget`), with its attempts in `doc/attempts/flow_cpu.md`.
