@@ -202,7 +202,7 @@ The margins at the worst fraction are thin, 7 to 17°, and the closed loop peaks
 | Logic power with every input toggling on 10 % of the edges, vectorless | none | 18.93 mW | | | `flow` | routed logic, tt Liberty |
 | Logic cell area | none | 73,896 µm² in 8,614 cells | | | `flow` | routed logic |
 
-The fallback figures come from `python3 benches/loop.py --corner C --fallback --folder F`, run outside the sign-off on 24 December 2026 on the extracted core of this release's layout. That run builds the logic with its fallback bit set, so the closed loop runs in gear 3 alone at its reset gains, and the logic's model replays its decisions with the same bit. Its codes agreed with the model's on every cycle at each corner. Within the 20 cycles gear 3 brings the 8 ps start to within 2.18, 0.86 and 0.63 ps at tt, ss and ff; the fallback's lock time is the model's, above. The power agrees with that of the run with gears to the 0.01 mW given, because the fallback changes only the logic's gains. Each figure covers every block of `pll_top` on its `vdd`. It leaves out the ADC's clock driver, which the bench supplies apart, and the logic, which the bench simulates as RTL. The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock in the final gear, with the extracted parasitics at the tt Liberty, so it leaves out glitches. Both modes lock in gear 3, so the figure serves both. Of the 5.80 mW, the clock tree takes 2.76 mW, the flip-flops 2.08 mW and the gates 0.96 mW. The transistor loop and the logic take 17.0 mW together at tt. The vectorless figure does not converge on this design and is given only as printed by the bench (`flow.md`, Locked power).
+The fallback figures come from `python3 benches/loop.py --corner C --fallback --folder F`, run outside the sign-off on 24 December 2026 on the circuits and extracted core of commit 1ec057d, which this release keeps, with the option that commit 651a644 added. That run builds the logic with its fallback bit set, so the closed loop runs in gear 3 alone at its reset gains, and the logic's model replays its decisions with the same bit. Its codes agreed with the model's on every cycle at each corner. Within the 20 cycles gear 3 brings the 8 ps start to within 2.18, 0.86 and 0.63 ps at tt, ss and ff; the fallback's lock time is the model's, above. The power agrees with that of the run with gears to the 0.01 mW given, because the fallback changes only the logic's gains. Each figure covers every block of `pll_top` on its `vdd`. It leaves out the ADC's clock driver, which the bench supplies apart, and the logic, which the bench simulates as RTL. The logic's locked power comes from a zero-delay gate-level simulation of the routed netlist in lock in the final gear, with the extracted parasitics at the tt Liberty, so it leaves out glitches. Both modes lock in gear 3, so the figure serves both. Of the 5.80 mW, the clock tree takes 2.76 mW, the flip-flops 2.08 mW and the gates 0.96 mW. The transistor loop and the logic take 17.0 mW together at tt. The vectorless figure does not converge on this design and is given only as printed by the bench (`flow.md`, Locked power).
 
 ### Logic timing
 
