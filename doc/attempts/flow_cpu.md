@@ -15,7 +15,7 @@ The flow bench's budget is 15 CPU-minutes for the flow. Every figure below comes
 | 6 | attempts 3 and 5 together | 0.073 ns | 0.112 ns | 73,900 µm² | 4,302 | 16.33 min |
 | 7 | attempt 3 with `-no_pin_access` in detailed routing | | | | | the router aborted (signal 6) in its second pass, after the antenna diodes |
 
-Attempts 1 and 2 are those of `doc/attempts/flow_setup.md`. Attempt 3 stands in `flow/config.mk`, because it keeps the most setup slack of those that save time. The flow is deterministic for the same inputs, so the sign-off's flow repeats its slack, hold and area. The sign-off runs of commits 651a644 and 54221cd took 16.89 and about 17 CPU-minutes for it. The form that now stands, which sources the platform's script and then sets the 65 % (folder `/tmp/fa/f8`, 24 December 2026), gave the same slack, hold, area and power in 15.14 CPU-minutes, on a machine that ran nothing else. So about 1.7 of the minutes that the loaded runs take come from the load.
+Attempts 1 and 2 are those of `doc/attempts/flow_setup.md`. Attempt 3 stands in `flow/config.mk`, because it keeps the most setup slack of those that save time. The flow is deterministic for the same inputs, so the sign-off's flow repeats its slack, hold and area. The sign-off runs of commits 651a644 and 54221cd took 16.89 and 15.96 CPU-minutes for it. The form that now stands, which sources the platform's script and then sets the 65 % (folder `/tmp/fa/f8`, 24 December 2026), gave the same slack, hold, area and power in 15.14 CPU-minutes, on a machine that ran nothing else. So about 1.7 of the minutes that the loaded runs take come from the load.
 
 ## Where the time goes
 
