@@ -428,3 +428,23 @@ the core was drawn, the tail-gate filter capacitor turned out to have its gate
 on the supply and ``vbpf`` on its drain, so it held 0.21 pF instead of about
 16 pF (``doc/failures/dco-filter-gate.md``); with the gate on ``vbpf`` the
 bias block's flicker at ff fell from -116.8 to -130.5 dBc/Hz at 1 MHz.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The datasheet gave gear 2's old reset Kp, omitted that a band may
+       not hold over temperature, and gave lock and jitter without switch
+       delay or lock-code fraction.
+     - Medium
+     - Mended in the datasheet and logic guide.
+     - Datasheet

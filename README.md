@@ -65,7 +65,7 @@ The DCO core (pair, tail with its gate filter, fixed capacitor and both banks) i
 | Router and antenna violations | 0 | 0 and 0 | | | `flow` | routed logic |
 | Logic cell area | none | 73,896 µm², 8,614 cells | | | `flow` | routed logic |
 
-Against the schematic sign-off before the core was drawn (commit f4e71ca), every row met there is met again. The DCO's figures on the extracted core beside the schematic's are in `doc/dco.md` (Drawn core). The band moved down by about 60 MHz at its top, since the drawn tank carries about 300 fF a side of wiring, and the fixed capacitor was trimmed to 148 fingers a side on the extracted core, which leaves the band-search rows 44 and 47 MHz at ff. The largest coarse step rose to 0.569 % at ss, 5 % under its limit. The phase noise improved because the tail gate filter's capacitor, wired with its gate on the supply, now has its gate on `vbpf` (`doc/failures/dco-filter-gate.md`). Against the sign-off run of commit 3fd090a, before the decision stage and the paired gears, every row met there is met again and the bandwidth row is now met; the stretch goals of 1 ps of jitter are missed at tt and ss (1.20 and 1.05 ps against 0.98 and 0.97 ps), and the lock's stretch goal of 1.5 µs at every corner. The transistor loop's start is judged over its spread as well: the model runs the loop's 20-cycle run from 32 target positions across a fine step and start errors of 6.75 to 9.25 ps, on the model bench's map (own row `start_spread_model`) and on the loop's own map, threshold and switch delay (own row `start_spread_loop`); the worst is 1.71 ps, at ss.
+Against the schematic sign-off before the core was drawn (commit f4e71ca), every row met there is met again. The DCO's figures on the extracted core beside the schematic's are in `doc/dco.md` (Drawn core). The band moved down by about 60 MHz at its top, since the drawn tank carries about 300 fF a side of wiring, and the fixed capacitor was trimmed to 148 fingers a side on the extracted core, which leaves the band-search rows 44 and 47 MHz at ff. The largest coarse step rose to 0.569 % at ss, 5 % under its limit. The phase noise improved because the tail gate filter's capacitor, wired with its gate on the supply, now has its gate on `vbpf` (`doc/failures/dco-filter-gate.md`). Against the sign-off run of commit 3fd090a, before the decision stage and the paired gears, every row met there is met again and the bandwidth row is now met. The lock's stretch goal of 1.5 µs is missed at every corner. Each jitter figure holds the lock code at one fraction of a fine step. The jitter depends on that fraction, which moves from die to die and with temperature, and the stretch goal of 1 ps is missed at some fraction at every corner; at the fraction of the run, tt and ss give 1.20 and 1.05 ps, against 0.98 and 0.97 ps in the run of 3fd090a. The transistor loop's start is judged over its spread as well: the model runs the loop's 20-cycle run from 32 target positions across a fine step and start errors of 6.75 to 9.25 ps, on the model bench's map (own row `start_spread_model`) and on the loop's own map, threshold and switch delay (own row `start_spread_loop`); the worst is 1.71 ps, at ss.
 
 Each gear's linearised map at its worst lock-code fraction, from `python3 tools/gear_map_table.py --brief` on the sign-off run (model; the datasheet gives the whole map):
 

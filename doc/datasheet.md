@@ -2,7 +2,7 @@
 
 The PLL clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz from a 100 MHz reference. An LC DCO with a 5-bit coarse bank and an 8-bit fine bank runs at 32 times the reference. A sense-amplifier bang-bang detector compares the reference with the DCO divided by 32, and a proportional-integral filter in the loop logic writes the DCO's codes. The filter's gains shift through four gears, so that the loop locks and relocks fast and then settles at low gains for low jitter. Gears 0 and 1 take each decision one reference edge late, and gears 2 and 3 step the code once in two edges by the sum of two decisions, which keeps every gear's bandwidth under 10 MHz. A register bit selects a fixed-gain fallback, which runs at the final gains from the start and closes the loop after a frequency-aided start.
 
-After reset, a start-up sequencer turns on the bias, finds the coarse band with a frequency counter, aligns the divider and closes the loop. A loss of lock sends the filter back to gear 0 without a new band search.
+After reset, a start-up sequencer turns on the bias, finds the coarse band with a frequency counter, aligns the divider and closes the loop. A loss of lock sends the filter back to gear 0 without a new band search. The band found holds over a limited change of temperature. At the slow corner a band found at -40 °C no longer reaches 3.2 GHz at 125 °C, nor one found at 125 °C at -40 °C, because the DCO at a held code moves by about 2.3 % between the two (coarse 0 at fine 128: 3.443 GHz in the ss_cold crossing run of `crossings.md`, 3.365 GHz at ss), more than the 255 fine steps of about 260 kHz span. When `fine_rail` rises, restart the sequence (set and clear `manual`, or reset) to search again.
 
 | Condition | Value |
 |---|---|
@@ -47,7 +47,7 @@ The ports of `pll_ctrl` that are not joined to `pll_top` are the IP's logic pins
 | `run` | in | 1 | closes the loop in manual mode only |
 | `gear` | out | 2 | current gear |
 | `locked` | out | 1 | lock flag |
-| `fine_rail` | out | 1 | fine code held at 0 or 255 for 64 edges |
+| `fine_rail` | out | 1 | fine code held at 0 or 255 for 64 edges; restart the sequence |
 | `cal_fail` | out | 1 | band search found the target beyond coarse 0 or 31 |
 
 ## Registers
@@ -58,7 +58,7 @@ Gains are unsigned 8.8 fixed point, in fine steps. A write takes effect at the e
 |---|---|---|---|---|
 | 0x00, 0x01 | `kp0`, `ki0` | 15:0 | 0x1000, 0x0100 (16, 1) | gains of gear 0 |
 | 0x02, 0x03 | `kp1`, `ki1` | 15:0 | 0x0400, 0x0020 (4, 1/8) | gains of gear 1 |
-| 0x04, 0x05 | `kp2`, `ki2` | 15:0 | 0x00CC, 0x000E (0.796875, 7/128) | gains of gear 2, per decision of a pair |
+| 0x04, 0x05 | `kp2`, `ki2` | 15:0 | 0x00D0, 0x000E (0.8125, 7/128) | gains of gear 2, per decision of a pair |
 | 0x06, 0x07 | `kp3`, `ki3` | 15:0 | 0x0050, 0x0008 (0.3125, 1/32) | gains of gear 3, the final gear and the fallback, per decision of a pair |
 | 0x08 | `length0` | 7:0 | 16 | edges of gear 0 after its third sign change of `dec` |
 | 0x09 | `length1` | 7:0 | 32 | edges of gear 1 |
@@ -104,7 +104,7 @@ The column Source says where a figure comes from. Extracted layout means the DCO
 
 ### Lock and relock
 
-The lock starts from a found band with 0.3 % frequency error and the alignment's residual phase (0 to 312.5 ps late), and ends when every 16-cycle mean of the phase at the detector stays within 2 ps of its final value. The relock follows a reference step of +0.1 % or -0.1 % from a loop that has locked in the same mode.
+The lock starts from a found band with 0.3 % frequency error and the alignment's residual phase (0 to 312.5 ps late), and ends when every 16-cycle mean of the phase at the detector stays within 2 ps of its final value. The relock follows a reference step of +0.1 % or -0.1 % from a loop that has locked in the same mode. The model takes each new code at the reference edge, without the switch delay of 0.53 to 0.89 ns that the loop bench measures, and holds the lock code at one fraction of a fine step, so the worst lock of a chip can be longer.
 
 | Figure | Limit | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ A cold start adds the sequencer's own steps ahead of the lock: the bias wait (`b
 | Jitter of the reference buffer, divider and detector, estimates | none | 0.063, 0.153 and 0.113 ps | 0.117, 0.223 and 0.221 ps | 0.032, 0.147 and 0.072 ps | `model` | schematic |
 | DCO phase noise at 1 MHz, estimate | at most -105 dBc/Hz | -119.8 dBc/Hz | -118.4 dBc/Hz | -119.6 dBc/Hz | `dco_noise` | extracted layout |
 
-Once locked, both modes run in gear 3, so their random jitter differs by less than 0.01 ps, and the final gear's limit cycle sets most of it. The paired updates of gear 3 cost about 0.2 ps against a final gear that steps on every edge (0.98, 0.97 and 0.62 ps in the sign-off run of commit 3fd090a), and the specification's stretch goal of 1 ps is missed at tt and ss. The phase noise at 1 MHz splits by source as follows (bench `dco_noise`, extracted layout, estimates in dBc/Hz at coarse 16 and fine 128):
+Once locked, both modes run in gear 3, so their random jitter differs by less than 0.01 ps, and the final gear's limit cycle sets most of it. The paired updates of gear 3 cost about 0.2 ps against a final gear that steps on every edge (0.98, 0.97 and 0.62 ps in the sign-off run of commit 3fd090a). Each figure holds the lock code at one fraction of a fine step. The jitter depends on that fraction, which moves from die to die and with temperature, and the specification's stretch goal of 1 ps is missed at some fraction at every corner. The phase noise at 1 MHz splits by source as follows (bench `dco_noise`, extracted layout, estimates in dBc/Hz at coarse 16 and fine 128):
 
 | Source | tt | ss | ff |
 |---|---|---|---|

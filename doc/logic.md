@@ -79,7 +79,7 @@ The bank register takes the filter's next code directly, so it adds no register 
 |---|---|---|---|---|
 | 0 | staged | 16 (0x1000) | 1 (0x0100) | `length0` (16) edges after its third sign change of the staged decision |
 | 1 | staged | 4 (0x0400) | 1/8 (0x0020) | after `length1` (32) edges |
-| 2 | paired | 0.796875 (0x00CC) | 7/128 (0x000E) | after `length2` (32) edges |
+| 2 | paired | 0.8125 (0x00D0) | 7/128 (0x000E) | after `length2` (32) edges |
 | 3 | paired | 0.3125 (0x0050) | 1/32 (0x0008) | never |
 
 Gains are in fine steps, per decision. A paired gear's step when both decisions agree is twice the table's gains. The reset values are set once, in `rtl/bbpll_pkg.sv`, and were chosen on the model's map at tt, ss and ff (`doc/attempts/bandwidth.md`). Gear 2's gains are the ones whose rounding keeps the transistor loop's 20-cycle run within 2 ps from every target position and start error, and gear 1's Ki of 1/8 gives it 10 to 16° of linearised margin against 8 to 12° with 1/4. Gear 3's Ki is 1/32 and gears 1 and 2 last 32 edges: with 1/64 and 40 edges, the final gear could park the phase a few picoseconds off the threshold on a code next to the lock code and lose lock again, which made two of 100 relocks at tt take 2.41 µs (failure note Final gear parked off the threshold tripped a second loss of lock). Each gear starts its own count of edges, sign changes and equal decisions. While the loop is held, the gear returns to the start gear (gear 3 with the fallback bit set). The fallback runs gear 3 paired, as the gear schedule does.
@@ -153,7 +153,7 @@ Changes while the loop runs act as follows:
 | `FALLBACK` | 0 | fallback bit |
 | `MANUAL` | 0 | manual bit |
 | `PRESET` | 0 | preset register |
-| `KP2`, `KI2` | 0x00CC, 0x000E | gains of gear 2 |
+| `KP2`, `KI2` | 0x00D0, 0x000E | gains of gear 2 |
 
 ## Registers
 
