@@ -2,7 +2,7 @@
 
 The PLL clocks the ADC of a SKY130 mixed-signal receiver at 3.12 to 3.28 GHz from a 100 MHz reference. An LC DCO with a 5-bit coarse bank and an 8-bit fine bank runs at 32 times the reference. A sense-amplifier bang-bang detector compares the reference with the DCO divided by 32, and a proportional-integral filter in the loop logic writes the DCO's codes. The filter's gains shift through four gears, so that the loop locks and relocks fast and then settles at low gains for low jitter. Gears 0 and 1 take each decision one reference edge late, and gears 2 and 3 step the code once in two edges by the sum of two decisions, which keeps every gear's bandwidth under 10 MHz. A register bit selects a fixed-gain fallback, which runs at the final gains from the start and closes the loop after a frequency-aided start.
 
-After reset, a start-up sequencer turns on the bias, finds the coarse band with a frequency counter, aligns the divider and closes the loop. A loss of lock sends the filter back to gear 0 without a new band search. The band found holds over a limited change of temperature. At the slow corner a band found at -40 °C no longer reaches 3.2 GHz at 125 °C, nor one found at 125 °C at -40 °C, because the DCO at a held code moves by about 2.3 % between the two (coarse 0 at fine 128: 3.443 GHz in the ss_cold crossing run of `crossings.md`, 3.365 GHz at ss), more than the 255 fine steps of about 260 kHz span. When `fine_rail` rises, restart the sequence (set and clear `manual`, or reset) to search again.
+After reset, a start-up sequencer turns on the bias, finds the coarse band with a frequency counter, aligns the divider and closes the loop. A loss of lock sends the filter back to gear 0 without a new band search. The band found holds over a limited change of temperature. At the slow corner a band found at -40 °C no longer reaches 3.2 GHz at 125 °C, nor one found at 125 °C at -40 °C, because at a held code the DCO moves by about 2.3 % between -40 and 125 °C (coarse 0 at fine 128: 3.443 GHz in the ss_cold crossing run of `crossings.md`, 3.365 GHz at ss), more than the fine bank's 255 steps of about 260 kHz span. When `fine_rail` rises, restart the sequence (set and clear `manual`, or reset) to search again.
 
 | Condition | Value |
 |---|---|
