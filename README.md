@@ -99,7 +99,7 @@ The plot shows the phase error at the detector's inputs and the fine code for ea
 
 What is not met or not built yet is listed, with its reason and best figure, in [signoff/pending](signoff/pending).
 
-`signoff run --release` holds every row to its bar with nothing left open. The run above ended SIGNOFF PASS on both configurations, with every row met; `signoff run signoff/dco_core.toml --release` and `signoff run signoff/pll.toml --release`, run on 24 December 2026 on the circuits, RTL and settings of commit 651a644, ended SIGNOFF PASS too, with the three stretch rows of jitter and lock printed as missed notes. The project's own pending keys (`crossings_logic_ss_cold`, `crossings_coarse_settling`, `flow_cpu_budget`) lie outside the sign-off's checks, and each has three or more recorded attempts under `doc/attempts/`.
+`signoff run --release` holds every row to its bar with nothing left open. The run above ended SIGNOFF PASS on both configurations, with every row met; `signoff run signoff/dco_core.toml --release` and `signoff run signoff/pll.toml --release`, run on 24 December 2026 on the circuits, RTL and settings of commit 651a644, ended SIGNOFF PASS too, with the three stretch rows of jitter and lock printed as missed notes. The project's own pending keys (`crossings_logic_ss_cold`, `crossings_coarse_settling`, `flow_cpu_budget`, `signoff_cpu_budget`) lie outside the sign-off's checks. The first three have three or more recorded attempts under `doc/attempts/`; the last is set by the machine's speed.
 
 ## Getting started
 
@@ -159,7 +159,7 @@ Each bench is a plain ngspice deck under `benches/` that you can run by hand; it
 | `logic`: benches/logic.py | 13 cocotb cases around a phase-domain plant | 0.9 min of simulation, no corner | | |
 | `flow`: benches/flow.py, flow/, benches/flow/tb_power.sv | the logic through OpenROAD-flow-scripts, its timing at the slow and fast Liberty, and its locked power from a gate-level simulation | 17.3 min, no corner (16.9 of them the flow) | | |
 
-The whole `.ci/run` of commit 651a644 took 41 min 10 s of wall time and 110 CPU-minutes (6,504 s user and 120 s system, `/usr/bin/time -v`), within the budget of 150; that of commit 3fd090a took 126 CPU-minutes. It includes the tests, the drawing, Magic's extraction, DRC, LVS and the two planted layout faults (under three minutes), the flow's 17.3 CPU-minutes, and the two faults of `signoff/pll.toml`, which took 464 s of wall time because the detector's fault reruns the detector and the model at every corner. The run before the flow, of commit 0faa022, took 121 CPU-minutes. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. On Magic's own netlist, with a device for every finger, a DCO deck runs about 6 times slower than on the merged one. What cut the CPU of the schematic sign-off before it, and the check of each change against the run of 02d0d73:
+The whole `.ci/run` of commit 651a644 took 41 min 10 s of wall time and 110 CPU-minutes (6,504 s user and 120 s system, `/usr/bin/time -v`), within the budget of 150; that of commit 3fd090a took 126 CPU-minutes. On a slower machine the same work of commit 1762c7b took 95 min and 272 CPU-minutes, with identical figures (`signoff/pending`, `signoff_cpu_budget`). It includes the tests, the drawing, Magic's extraction, DRC, LVS and the two planted layout faults (under three minutes), the flow's 17.3 CPU-minutes, and the two faults of `signoff/pll.toml`, which took 464 s of wall time because the detector's fault reruns the detector and the model at every corner. The run before the flow, of commit 0faa022, took 121 CPU-minutes. The detector's figure is the sum of its runs' analysis times, which its post script prints; parsing the deck and its resets add about a quarter. On Magic's own netlist, with a device for every finger, a DCO deck runs about 6 times slower than on the merged one. What cut the CPU of the schematic sign-off before it, and the check of each change against the run of 02d0d73:
 
 | Change | CPU saved | Check |
 |---|---|---|
